@@ -1,0 +1,2 @@
+cell sg13g2_inv_1
+library {unclosed

@@ -1,0 +1,170 @@
+Design review
+=============
+
+This table keeps the findings of the design review of the first plan, R1 to
+R12, and the two cases of issue 6, S1 and S2. Each row gives the failing case,
+its severity, what the design does about it and what covers it.
+
+The design review changed the plan for every R finding. Its figures for R3
+(inv_1 leakage against its off NMOS) and R12 were repeated with short ngspice
+runs on the kit models. The other figures come from the reviewers' own runs or
+from arithmetic on the plan, and were not repeated. S1 and S2 were found by
+reading the plan and the specification, and nothing was simulated for them.
+Both hold for the plan as written. The parts they touch are not built yet, so
+their rules are written in doc/method.md and their cases stand on the pending
+list.
+
+The current work (issue 2) builds the characterise and liberty steps for
+sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor3_2 at typ 1.20 V and -40, 25 and
+125 C, with the header reader, the deck templates, the worker pool with resume
+and the grid generator. A cover marked "not built yet" waits for a later part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - R1
+     - The setup search of sg13g2_dfrbp_1 at 18.6 ps slews measured clock to
+       Q. A probe that did not capture gave no Q edge, so the ``meas`` failed,
+       the job failed and the cell fell out of every library. Removal has no
+       clock to Q edge at all, so it could never pass.
+     - high
+     - Each probe reads the output level with ``meas ... find ... at``, which
+       always returns a value. Setup and recovery pass when the new value is
+       captured within 10% pushout of clock to Q. Hold and removal pass when
+       the stored or reset value stays, with a glitch under 10% of the supply.
+       A job fails only when its relaxed reference fails or the bracket does
+       not straddle the boundary.
+     - Not built yet. sg13g2_dfrbp_1 and its constraint search are later work.
+   * - R2
+     - Each library sized its own load index. For nor3_2 the rule gave 0.41,
+       0.265 and 0.64 pF at typ, slow and fast, so most load columns did not
+       pair across libraries. A slow against typ shift at the top entry read
+       +3% where the kit shows +57%.
+     - high
+     - One load index per cell, sized at typ 1.20 V 25 C, frozen and shared
+       by every library of the cell. max_capacitance is an attribute of each
+       library.
+     - lib/betherm/grids.tcl, written by the grid generator.
+       tests/characterise.test covers the max_capacitance limit case and a
+       direct transient at the written value. Predict refusing unequal
+       indexes is not built yet.
+   * - R3
+     - Leakage predicted from weighted device Ioff misses gate tunnelling and
+       stack effects. inv_1 at A=0 leaks 12.5 pA at -40 C where its off NMOS
+       gives 0.69 pA, and 60 C came out -15% to +36% off.
+     - high
+     - Leakage of each state is fitted as floor + exp(quadratic in T) in
+       relative error over the five leakage anchors.
+     - Not built yet. Prediction and our leakage bench at 5% are later work.
+   * - R4
+     - ln(Ioff) quadratic in T missed sg13_lv_nmos by +11% at -20 C and
+       -7.1% at 60 C. ln(beta) linear in T missed npn13G2 by +7.3% at 60 C.
+     - high
+     - Ioff as floor + exp(quadratic in T). ln(beta) linear in 1/T, with T in
+       kelvin.
+     - Not built yet. The playback rows of signoff/devices.toml are later
+       work.
+   * - R5
+     - Taken with signed values, the SS point of a PMOS lies above threshold.
+       sg13_lv_pmos at ss 1.08 V 25 C gives 82 mV/dec at the intended point
+       and 166 mV/dec at the wrong one, and a shared extraction would hide
+       the error from playback.
+     - medium
+     - Magnitudes throughout. An independent SS from two points a decade
+       apart on the raw curve.
+     - Not built yet. The check on one NMOS and one PMOS comes with the
+       device sweeps.
+   * - R6
+     - tstep taken from the input ramp alone came to about 209 ps for a Q
+       edge of about 20 ps, with sg13g2_dfrbp_1 at a 2.5 ns clock slew.
+     - medium
+     - tstep is the shorter of the input ramp and the expected output
+       transition, divided by 20, and the window is sized to the expected
+       output. Both expectations come from the neighbouring entry.
+     - tests/deck.test halves tstep on one row of each built cell and expects
+       every entry within 0.5%. The sg13g2_dfrbp_1 row is not built yet.
+   * - R7
+     - A single signoff configuration for CI and the full build. The full
+       build's corners either go unchecked or make CI fail on libraries it
+       does not build.
+     - medium
+     - A full-build configuration, signoff/betherm-full.toml, beside the CI
+       one.
+     - signoff/betherm.toml is the CI configuration. The full-build
+       configuration is not built yet.
+   * - R8
+     - At the plan's tstep rule, with dfrbp_1, midpoint probes and TIV
+       counted, CI came to 56 to 67 minutes on 2 cores against 40 planned
+       and 60 allowed.
+     - high
+     - A CI sample of five cells at typ 1.20 V, a frozen grid, windows sized
+       to the entry, bracketed bisection, one TIV arc per sample cell and a
+       reduced peer grid. The first issue times CI on 2 cores.
+     - CI prints its duration on each landing. The sample holds three cells
+       so far. sg13g2_xor2_1, sg13g2_dfrbp_1, TIV and the peer in CI are not
+       built yet.
+   * - R9
+     - The full build of five libraries or more, TIV at three sections and
+       the peer came to 2.65 to 4 hours on 2 cores, more than an issue can
+       hold.
+     - medium
+     - A job whose deck text is unchanged is skipped, so an issue reruns only
+       what it touches. The peer gets a budget of its own.
+     - tests/pool.test kills a build, reruns it and checks that no finished
+       job runs again. The peer and its budget are not built yet.
+   * - R10
+     - The Vth sign-flip patch edits the fit code, but the copied build keeps
+       the clean fits.csv, so no check fails.
+     - medium
+     - The fault's ``build`` reruns ``betherm fit``.
+     - Not built yet. The fit step, the patch and signoff/devices.toml are
+       later work.
+   * - R11
+     - A library without sg13g2_inv_1, sg13g2_nand2_1 or sg13g2_dfrbp_1 makes
+       Yosys mapping and the timed path stop with errors instead of standing
+       as a listed miss.
+     - medium
+     - Mapping and paths of that library go on the pending list beside the
+       missing cell.
+     - Not built yet. Mapping and paths are later work.
+   * - R12
+     - Delay predicted as a + b x Ion(25 C)/Ion(T) missed nor3_2 A to Y at
+       60 C, 2.5 ns slew and 1 fF by +8.5% on the fall and -3.5% on the rise.
+       The input crossing follows Vth, which the Ion term does not carry.
+     - high
+     - v(T) = a + b x g(T) + c x h(T), with h the fitted Vth shift of the
+       input device, three coefficients solved on the three anchors.
+     - Not built yet. The signoff arcs on the predicted 60 C library come
+       with prediction.
+   * - S1
+     - Predicted constraints and energy go untested. The form passes through
+       the three anchors exactly, so only a predicted library can test it,
+       and the plan checks delay and slew there through signoff and leakage
+       through its own bench. A hold of 30 ps in ngspice written as 10 ps
+       would fail nothing. A constraint is a difference of data and clock
+       path delays, so good delays do not vouch for it.
+     - high
+     - At each held-out temperature, every constraint kind and the energy
+       are simulated directly at grid points that include the table corners
+       and compared with the predicted entries in a bounded bench of our
+       own, as for leakage.
+     - Not built yet. Prediction, sg13g2_dfrbp_1 and the bench are later
+       work. The case is on the pending list.
+   * - S2
+     - ``.op`` has no history. In sg13g2_dfrbp_1 with RESET_B high, a closed
+       latch may settle at either stored value or at its balance point, where
+       crowbar current far above leakage flows. The anchors and the leakage
+       bench share the same ``.op``, so a metastable figure agrees with
+       itself and ships.
+     - high
+     - For each input state both stored values are clocked in, and the latch
+       nodes must sit within 10% of a rail before the supply current is
+       read. Q is part of the leakage ``when``.
+     - Not built yet. sg13g2_dfrbp_1 and its leakage are later work. The
+       case is on the pending list.

@@ -1,0 +1,13 @@
+namespace eval betherm {
+    variable library [file dirname [file normalize [info script]]]
+    variable root [file dirname [file dirname $library]]
+}
+
+foreach part {config kit ngspice pool cells table grid characterise liberty pending} {
+    source [file join $betherm::library $part.tcl]
+}
+if {[file exists [file join $betherm::library grids.tcl]]} {
+    source [file join $betherm::library grids.tcl]
+}
+
+package provide betherm 0.1

@@ -1,0 +1,367 @@
+namespace eval betherm::characterise {
+    # Window per edge: ramp plus this many expected delays and slews
+    variable settle 3
+    # First expected output slew and delay, before any entry is simulated
+    variable guess 100e-12
+    # An output within this share of the supply of its rail has settled
+    variable settled 0.01
+    variable options "reltol=1e-4"
+}
+
+proc betherm::characterise::context {library} {
+    set context [betherm::config::library_parse $library]
+    dict with context {}
+    dict set context header [betherm::kit::header $corner $vdd $temp]
+    dict set context models [betherm::kit::models]
+    dict set context netlist [betherm::kit::netlist]
+    return $context
+}
+
+proc betherm::characterise::volts {context key} {
+    expr {[dict get $context header $key] / 100.0 * [dict get $context vdd]}
+}
+
+# Output level before the related pin rises, and so the first output edge
+proc betherm::characterise::edges {description arc state} {
+    set function [dict get $description function [dict get $arc pin]]
+    set inputs [dict get $description inputs]
+    set before [betherm::cells::evaluate $function $inputs [concat $state [list [dict get $arc related] 0]]]
+    expr {$before ? {fall rise} : {rise fall}}
+}
+
+proc betherm::characterise::fixture {context description arc state} {
+    set cell [dict get $description name]
+    set sides {}
+    dict for {pin level} $state {
+        lappend sides "v$pin $pin 0 [expr {$level ? [dict get $context vdd] : 0}]"
+    }
+    set others {}
+    foreach output [dict get $description outputs] {
+        if {$output ne [dict get $arc pin]} {
+            lappend others "cload_$output $output 0 1f"
+        }
+    }
+    lassign [edges $description $arc $state] first second
+    set values [dict create \
+        TITLE "$cell [dict get $arc related] to [dict get $arc pin] at [dict get $context name]" \
+        MODELS [dict get $context models] SECTION mos_[dict get $context section] \
+        NETLIST [dict get $context netlist] VDD [dict get $context vdd] TEMP [dict get $context temp] \
+        OPTIONS $betherm::characterise::options \
+        RELATED [dict get $arc related] PIN [dict get $arc pin] SIDES [join $sides \n] \
+        PORTS [betherm::cells::ports $cell [dict get $context netlist]] CELL $cell \
+        OTHER_LOADS [join $others \n] FIRST $first SECOND $second \
+        IN_RISE [volts $context input_threshold_pct_rise] IN_FALL [volts $context input_threshold_pct_fall] \
+        OUT_FIRST [volts $context output_threshold_pct_$first] \
+        OUT_SECOND [volts $context output_threshold_pct_$second] \
+        SETTLE $betherm::characterise::settle]
+    foreach {edge key} [list $first FIRST $second SECOND] {
+        set lower [volts $context slew_lower_threshold_pct_$edge]
+        set upper [volts $context slew_upper_threshold_pct_$edge]
+        dict set values FROM_$key [expr {$edge eq "rise" ? $lower : $upper}]
+        dict set values TO_$key [expr {$edge eq "rise" ? $upper : $lower}]
+    }
+    return $values
+}
+
+proc betherm::characterise::ramps {context slews} {
+    set header [dict get $context header]
+    set scale [expr {[betherm::kit::ramp_per_slew $header rise] * [dict get $header unit time]}]
+    set ramps {}
+    foreach slew $slews {
+        lappend ramps [format %.6g [expr {$slew * $scale}]]
+    }
+    return $ramps
+}
+
+proc betherm::characterise::timing_deck {context description arc state slews loads {step_scale 1}} {
+    set values [fixture $context $description $arc $state]
+    set unit [dict get $context header unit capacitance]
+    set farads {}
+    foreach load $loads {
+        lappend farads [format %.6g [expr {$load * $unit}]]
+    }
+    dict set values RAMPS [ramps $context $slews]
+    dict set values LOADS $farads
+    dict set values GUESS $betherm::characterise::guess
+    dict set values STEP_SCALE $step_scale
+    betherm::ngspice::fill timing $values
+}
+
+proc betherm::characterise::max_capacitance_deck {context description arc state slew start} {
+    set header [dict get $context header]
+    set values [fixture $context $description $arc $state]
+    dict set values RAMP [ramps $context [list $slew]]
+    dict set values TARGET [format %.6g [expr {[dict get $header default_max_transition] * [dict get $header unit time]}]]
+    dict set values DERATE [dict get $header slew_derate_from_library]
+    dict set values START [format %.6g $start]
+    dict set values STEPS $betherm::config::search_steps
+    dict set values TOLERANCE $betherm::config::search_tolerance
+    betherm::ngspice::fill max_capacitance $values
+}
+
+proc betherm::characterise::leakage_deck {context description} {
+    set cell [dict get $description name]
+    set vdd [dict get $context vdd]
+    set inputs {}
+    foreach pin [dict get $description inputs] {
+        lappend inputs "v$pin $pin 0 dc 0"
+    }
+    set lines {}
+    set index 0
+    foreach state [betherm::cells::assignments [dict get $description inputs]] {
+        set power "$vdd * i(vdd)"
+        dict for {pin level} $state {
+            lappend lines "alter v$pin dc = [expr {$level ? $vdd : 0}]"
+            if {$level} {
+                append power " + $vdd * i(v$pin)"
+            }
+        }
+        lappend lines op "let power = -($power)" "let supply = -i(vdd)" \
+            "echo \"leakage_$index = \$&power\"" "echo \"supply_$index = \$&supply\"" {destroy $curplot}
+        incr index
+    }
+    betherm::ngspice::fill leakage [dict create \
+        TITLE "$cell leakage at [dict get $context name]" MODELS [dict get $context models] \
+        SECTION mos_[dict get $context section] NETLIST [dict get $context netlist] \
+        VDD $vdd TEMP [dict get $context temp] OPTIONS $betherm::characterise::options \
+        INPUTS [join $inputs \n] PORTS [betherm::cells::ports $cell [dict get $context netlist]] \
+        CELL $cell STATES [join $lines \n]]
+}
+
+# JOBS OF ONE CELL
+
+proc betherm::characterise::arc_name {arc state} {
+    set name "[dict get $arc related]_[dict get $arc pin]"
+    dict for {pin level} $state {
+        append name _$pin$level
+    }
+    return $name
+}
+
+proc betherm::characterise::timing_expect {slews loads} {
+    set names {}
+    for {set i 0} {$i < [llength $slews]} {incr i} {
+        for {set j 0} {$j < [llength $loads]} {incr j} {
+            foreach kind {delay_first slew_first delay_second slew_second supply_first supply_second
+                          input_first input_second settled_first settled_second window_first} {
+                lappend names ${kind}_${i}_$j
+            }
+        }
+    }
+    return $names
+}
+
+proc betherm::characterise::jobs {context description slews loads} {
+    set cell [dict get $description name]
+    set library [dict get $context name]
+    set jobs {}
+    set start [expr {[lindex $loads end] * [dict get $context header unit capacitance]}]
+    foreach arc [betherm::cells::arcs $description] {
+        foreach state [dict get $arc states] {
+            set name [arc_name $arc $state]
+            lappend jobs [dict create name $library/$cell/timing/$name \
+                deck [timing_deck $context $description $arc $state $slews $loads] \
+                expect [timing_expect $slews $loads]]
+            lappend jobs [dict create name $library/$cell/max_capacitance/$name \
+                deck [max_capacitance_deck $context $description $arc $state [lindex $slews 0] $start] \
+                expect max_capacitance]
+        }
+    }
+    set count [llength [betherm::cells::assignments [dict get $description inputs]]]
+    set expect {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend expect leakage_$index supply_$index
+    }
+    lappend jobs [dict create name $library/$cell/leakage deck [leakage_deck $context $description] expect $expect]
+    return $jobs
+}
+
+# TABLES OF ONE CELL
+
+proc betherm::characterise::state_index {description state} {
+    set index 0
+    set weight [expr {1 << ([llength [dict get $description inputs]] - 1)}]
+    foreach pin [dict get $description inputs] {
+        if {[dict get $state $pin]} {
+            incr index $weight
+        }
+        set weight [expr {$weight >> 1}]
+    }
+    return $index
+}
+
+# Energy of one edge: supply energy less leakage over the window, and on a
+# rising output less the load's C x VDD^2, which the supply delivers there.
+proc betherm::characterise::energy {vdd charge window leak_before leak_after load edge} {
+    set drawn [expr {-$vdd * $charge}]
+    set leaked [expr {$vdd * ($leak_before + $leak_after) / 2.0 * $window}]
+    set stored [expr {$edge eq "rise" ? $load * $vdd * $vdd : 0.0}]
+    expr {$drawn - $leaked - $stored}
+}
+
+# Entries of one arc and side state, or an error naming what failed
+proc betherm::characterise::arc_tables {context description arc state values leakage slews loads} {
+    set vdd [dict get $context vdd]
+    set header [dict get $context header]
+    set derate [dict get $header slew_derate_from_library]
+    set unit [dict get $header unit capacitance]
+    lassign [edges $description $arc $state] first second
+    set related [dict get $arc related]
+    set before [state_index $description [concat $state [list $related 0]]]
+    set after [state_index $description [concat $state [list $related 1]]]
+    set leak_low [dict get $leakage supply_$before]
+    set leak_high [dict get $leakage supply_$after]
+    set rails [dict create rise $vdd fall 0.0]
+    set tables {}
+    for {set i 0} {$i < [llength $slews]} {incr i} {
+        for {set j 0} {$j < [llength $loads]} {incr j} {
+            set at ${i}_$j
+            set load [expr {[lindex $loads $j] * $unit}]
+            foreach order {first second} edge [list $first $second] {
+                set level [dict get $values settled_${order}_$at]
+                if {abs($level - [dict get $rails $edge]) > $betherm::characterise::settled * $vdd} {
+                    error "output at [format %.4g $level] V, not settled at the end of the $order window, entry $i $j"
+                }
+                set window [dict get $values window_first_$at]
+                set leaks [expr {$order eq "first" ? [list $leak_low $leak_high] : [list $leak_high $leak_low]}]
+                dict set tables cell_$edge $i $j [dict get $values delay_${order}_$at]
+                dict set tables ${edge}_transition $i $j [expr {[dict get $values slew_${order}_$at] / $derate}]
+                dict set tables ${edge}_power $i $j \
+                    [energy $vdd [dict get $values supply_${order}_$at] $window {*}$leaks $load $edge]
+            }
+        }
+    }
+    dict set tables rise_capacitance [expr {abs([dict get $values input_first_0_0]) / $vdd}]
+    dict set tables fall_capacitance [expr {abs([dict get $values input_second_0_0]) / $vdd}]
+    return $tables
+}
+
+# The slowest of several side states, entry by entry
+proc betherm::characterise::slowest {candidates} {
+    set chosen [lindex $candidates 0]
+    foreach other [lrange $candidates 1 end] {
+        foreach kind {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+            dict for {i row} [dict get $other $kind] {
+                dict for {j value} $row {
+                    if {$value > [dict get $chosen $kind $i $j]} {
+                        dict set chosen $kind $i $j $value
+                    }
+                }
+            }
+        }
+    }
+    return $chosen
+}
+
+proc betherm::characterise::matrix {rows} {
+    set found {}
+    foreach i [lsort -integer [dict keys $rows]] {
+        set row {}
+        foreach j [lsort -integer [dict keys [dict get $rows $i]]] {
+            lappend row [dict get $rows $i $j]
+        }
+        lappend found $row
+    }
+    return $found
+}
+
+proc betherm::characterise::mean {values} {
+    expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
+}
+
+# Cell tables from the results of its jobs; an error names the first failure
+proc betherm::characterise::cell_table {context description slews loads results} {
+    set cell [dict get $description name]
+    set library [dict get $context name]
+    set unit [dict get $context header unit capacitance]
+    dict for {name result} $results {
+        if {[string match $library/$cell/* $name] && [dict get $result state] ne "done"} {
+            error "[lindex [split $name /] end-1] [lindex [split $name /] end]: [dict get $result reason]"
+        }
+    }
+    set leakage [dict get $results $library/$cell/leakage values]
+    set table [dict create cell $cell library $library area [betherm::kit::area $cell] \
+        function [dict get $description function] inputs [dict get $description inputs] \
+        outputs [dict get $description outputs] index_1 $slews index_2 $loads]
+    set arcs {}
+    set capacitance {}
+    set limits {}
+    foreach arc [betherm::cells::arcs $description] {
+        set candidates {}
+        foreach state [dict get $arc states] {
+            set name [arc_name $arc $state]
+            set values [dict get $results $library/$cell/timing/$name values]
+            if {[catch {arc_tables $context $description $arc $state $values $leakage $slews $loads} tables]} {
+                error "timing $name: $tables"
+            }
+            lappend candidates $tables
+            dict lappend capacitance [dict get $arc related] \
+                [dict get $tables rise_capacitance] [dict get $tables fall_capacitance]
+            dict lappend limits [dict get $arc pin] \
+                [dict get $results $library/$cell/max_capacitance/$name values max_capacitance]
+        }
+        set chosen [slowest $candidates]
+        set entry [dict create pin [dict get $arc pin] related [dict get $arc related] \
+            sense [dict get $arc sense] when [dict get $arc when]]
+        foreach kind {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+            dict set entry $kind [matrix [dict get $chosen $kind]]
+        }
+        lappend arcs $entry
+    }
+    dict set table arcs $arcs
+    set pins {}
+    dict for {pin values} $capacitance {
+        set rises {}
+        set falls {}
+        foreach {rise fall} $values {
+            lappend rises $rise
+            lappend falls $fall
+        }
+        dict set pins $pin [dict create rise_capacitance [mean $rises] fall_capacitance [mean $falls]]
+    }
+    dict set table pins $pins
+    set least {}
+    dict for {pin values} $limits {
+        dict set least $pin [tcl::mathfunc::min {*}$values]
+    }
+    dict set table max_capacitance $least
+    set states {}
+    set index 0
+    foreach state [betherm::cells::assignments [dict get $description inputs]] {
+        lappend states [dict create when [betherm::cells::condition $state] value [dict get $leakage leakage_$index]]
+        incr index
+    }
+    dict set table leakage $states
+    return $table
+}
+
+# ONE LIBRARY
+
+proc betherm::characterise::library {library cells args} {
+    set options [dict merge [dict create -jobs [betherm::pool::cores]] $args]
+    set context [context $library]
+    set jobs {}
+    set grids {}
+    foreach cell $cells {
+        set description [betherm::cells::describe $cell]
+        lassign [betherm::grid::index $cell [dict get $context header]] slews loads
+        dict set grids $cell [list $description $slews $loads]
+        lappend jobs {*}[jobs $context $description $slews $loads]
+    }
+    set results [betherm::pool::run $jobs -jobs [dict get $options -jobs]]
+    set folder [betherm::config::build tables $library]
+    file mkdir $folder
+    set failures {}
+    dict for {cell grid} $grids {
+        lassign $grid description slews loads
+        set target [file join $folder $cell.tcl]
+        file delete $target
+        if {[catch {cell_table $context $description $slews $loads $results} table]} {
+            dict set failures $cell $table
+            continue
+        }
+        betherm::table::save $target $table
+    }
+    betherm::pending::record $library $cells $failures
+    return $failures
+}

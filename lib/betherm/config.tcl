@@ -1,0 +1,71 @@
+namespace eval betherm::config {
+    variable kit ihp-sg13g2
+
+    # Library corner names and their model sections
+    variable sections {typ tt slow ss fast ff}
+
+    # TEMPERATURE SETS
+    variable cell_anchors {-40 25 125}
+    variable leakage_anchors {-40 0 25 85 125}
+    variable held_out_ci {60}
+    variable held_out_full {-20 105}
+    variable extrapolation {-55 150}
+    variable rated {-40 125}
+
+    # Grid reference corner
+    variable grid_corner typ
+    variable grid_vdd 1.20
+    variable grid_temp 25
+    variable grid_points 7
+    variable grid_first_load 1e-15
+    variable grid_most_points 10
+    variable midpoint_limit 0.02
+
+    # CI sample
+    variable sample_cells {sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_2}
+    variable sample_libraries {betherm_typ_1p20V_m40C betherm_typ_1p20V_25C betherm_typ_1p20V_125C}
+
+    # Bounded searches
+    variable search_steps 10
+    variable search_tolerance 1e-3
+}
+
+proc betherm::config::section {corner} {
+    variable sections
+    if {![dict exists $sections $corner]} {
+        error "unknown corner '$corner': one of [join [dict keys $sections] {, }]"
+    }
+    dict get $sections $corner
+}
+
+# Library names follow the kit: betherm_typ_1p20V_m40C
+proc betherm::config::library_parse {name} {
+    if {![regexp {^betherm_([a-z]+)_(\d+)p(\d+)V_(m?)(\d+)C$} $name -> corner whole fraction minus degrees]} {
+        error "library name '$name' is not of the form betherm_typ_1p20V_25C"
+    }
+    section $corner
+    set temp [expr {($minus eq "m" ? -1 : 1) * [scan $degrees %d]}]
+    dict create name $name corner $corner vdd [expr {double("$whole.$fraction")}] temp $temp \
+        section [section $corner]
+}
+
+proc betherm::config::library_name {corner vdd temp} {
+    section $corner
+    set volts [string map {. p} [format %.2f $vdd]]
+    set degrees [expr {$temp < 0 ? "m[expr {-$temp}]" : $temp}]
+    return betherm_${corner}_${volts}V_${degrees}C
+}
+
+proc betherm::config::extrapolated {temp} {
+    variable rated
+    expr {$temp < [lindex $rated 0] || $temp > [lindex $rated 1]}
+}
+
+# Tests point the build folder and the pending list elsewhere
+proc betherm::config::build {args} {
+    variable build_folder
+    if {![info exists build_folder]} {
+        set build_folder [file join $betherm::root build]
+    }
+    file join $build_folder {*}$args
+}

@@ -1,0 +1,70 @@
+* @TITLE@
+.lib @MODELS@ @SECTION@
+.include @NETLIST@
+.param vdd=@VDD@ ramp=@RAMP@ cl=1f t1=10p t2=1n
+.temp @TEMP@
+.option @OPTIONS@
+
+vdd VDD 0 {vdd}
+vss VSS 0 0
+vin @RELATED@ 0 pwl(0 0 {t1} 0 {t1+ramp} {vdd} {t2} {vdd} {t2+ramp} 0)
+@SIDES@
+xdut @PORTS@ @CELL@
+cload @PIN@ 0 {cl}
+@OTHER_LOADS@
+
+.control
+set num_threads=1
+let target = @TARGET@
+let ramp = @RAMP@
+let load = @START@
+let slew = 0
+let previous_load = 0
+let previous_slew = 0
+let steps = 0
+let found = 0
+while steps < @STEPS@
+  let expect = target * 1.5
+  let shorter = expect
+  if ramp < expect
+    let shorter = ramp
+  end
+  let tstep = shorter / 20
+  let edge = ramp + @SETTLE@ * 2 * expect + 20p
+  let t2 = 10p + edge
+  let tstop = t2 + edge + 10 * tstep
+  alterparam cl = $&load
+  alterparam t2 = $&t2
+  reset
+  option temp = @TEMP@
+  tran $&tstep $&tstop
+  meas tran slew_first trig v(@PIN@) val=@FROM_FIRST@ @FIRST@=1 targ v(@PIN@) val=@TO_FIRST@ @FIRST@=1
+  meas tran slew_second trig v(@PIN@) val=@FROM_SECOND@ @SECOND@=1 targ v(@PIN@) val=@TO_SECOND@ @SECOND@=1
+  let const.slew = slew_first / @DERATE@
+  if slew_second > slew_first
+    let const.slew = slew_second / @DERATE@
+  end
+  destroy $curplot
+  let steps = steps + 1
+  echo "probe_{$&steps} = $&load"
+  echo "probe_slew_{$&steps} = $&slew"
+  if abs(slew / target - 1) < @TOLERANCE@
+    let found = 1
+    break
+  end
+  if steps = 1
+    let next_load = load * target / slew
+  else
+    let next_load = load + (target - slew) * (load - previous_load) / (slew - previous_slew)
+  end
+  let previous_load = load
+  let previous_slew = slew
+  let load = next_load
+end
+if found = 1
+  echo "max_capacitance = $&load"
+  echo "transition_at_max = $&slew"
+  echo "search_steps = $&steps"
+end
+.endc
+.end

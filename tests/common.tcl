@@ -1,0 +1,21 @@
+package require tcltest
+namespace import -force tcltest::*
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join [file dirname $here] lib]
+package require betherm
+
+set cases [file join $here cases]
+
+# Scratch build folder and pending list, so tests leave the project's alone
+proc scratch {name} {
+    set folder [file join [file dirname $::here] build tests $name]
+    file delete -force $folder
+    file mkdir $folder
+    set betherm::config::build_folder [file join $folder build]
+    set betherm::pending::path [file join $folder pending]
+    return $folder
+}
+
+proc relative {a b} {
+    expr {abs($a - $b) / abs($b)}
+}

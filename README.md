@@ -1,0 +1,41 @@
+# Betherm
+
+Betherm turns ngspice runs of the IHP SG13G2 kit into temperature models: Liberty for standard cells at each temperature, and later device look-up tables, temperature fits, predicted libraries and each arc's temperature-inversion supply. The plan and its open parts are in doc/ and signoff/pending.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | the main job on its default: characterises the CI sample (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_2) at typ 1.20 V and -40, 25 and 125 C, and writes build/lib/betherm_typ_1p20V_{m40C,25C,125C}.lib |
+| `make test` | builds the same libraries, runs the tcltest suites in tests/, runs `signoff run signoff/betherm.toml`, prints signoff/pending and ends with "N passed, N failed" |
+
+`make grid` regenerates lib/betherm/grids.tcl, the frozen load index of each cell, and refines it by the midpoint rule over the three anchor libraries. Its output is committed. Each step is also a subcommand of bin/betherm (`grid`, `characterise`, `liberty`), and `bin/betherm STEP -help` lists its options.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| ngspice (with OSDI) | every simulation, one thread a run |
+| IHP SG13G2 kit at $PDK_ROOT/ihp-sg13g2 | device models, cell netlists, the shipped Liberty headers and LEF sizes |
+| tclsh 8.6 and tcllib | the flow and its tests |
+| OpenSTA and Yosys | read the written Liberty inside `signoff` |
+| `signoff` | the project's sign-off. Only a last line of SIGNOFF PASS is signed off |
+
+.ci/run installs tcl, tcllib and make from Debian's packages where they are missing, checks that the other tools are on the machine, and calls `make test` on a fresh build.
+
+## How a library is made
+
+- The header reader takes thresholds, units, slew derating and the delay template from the shipped Liberty of the same corner, or of typ_1p20V_25C where the kit ships none. All shipped headers must agree on thresholds.
+- Arcs, senses and side states follow from each cell's `function` in lib/betherm/cells.tcl.
+- One ngspice session runs each arc and side state over its whole table from templates/timing.sp. The input is a rail-to-rail ramp whose 20 to 80% time is the table's slew, the load is an ideal capacitor, and each entry sizes its time step and window from the entry before it.
+- Leakage is an operating point at every input state. max_capacitance is a bounded secant search on the load at which the slowest output slew, at the smallest input slew, reaches default_max_transition.
+- A failed run never becomes a number. Its cell is left out of the Liberty, and a row naming the cell, the corner and the failure goes into signoff/pending.
+
+## Results
+
+| Figure | Value | Run that made it |
+|---|---|---|
+| Kit median error of delays and slews, typ_1p20V_25C | 4.8% over 2,128 entries (bound 25%) | `signoff run signoff/betherm.toml` on the libraries of `make` from this tree, figure kit_median_error_typ_1p20V_25C_plain_pct |
+| signoff verdict, CI sample | SIGNOFF PASS, 203 of 203 arc items | the same run |
+
+results/lib/ holds the three libraries of that build, which signoff's `rebuilt` check compares with each fresh build.
