@@ -9,10 +9,10 @@ The design review changed the plan for every R finding. Its figures for R3
 (inv_1 leakage against its off NMOS) and R12 were repeated with short ngspice
 runs on the kit models. The other figures come from the reviewers' own runs or
 from arithmetic on the plan, and were not repeated. S1 and S2 were found by
-reading the plan and the specification, and nothing was simulated for them.
-Both hold for the plan as written. The parts they touch are not built yet, so
-their rules are written in doc/method.md and their cases stand on the pending
-list.
+reading the plan and the specification. Both follow from the plan as written,
+but neither was simulated, since the parts they touch (the predict step and
+sg13g2_dfrbp_1) are not built yet. Their rules are written in doc/method.md and
+their cases stand on the pending list.
 
 The current work (issue 2) builds the characterise and liberty steps for
 sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor3_2 at typ 1.20 V and -40, 25 and
@@ -168,3 +168,21 @@ and the grid generator. A cover marked "not built yet" waits for a later part.
        read. Q is part of the leakage ``when``.
      - Not built yet. sg13g2_dfrbp_1 and its leakage are later work. The
        case is on the pending list.
+
+Found while building
+--------------------
+
+- A first tstep rule took the time step from the expected slew that also sized
+  the window, scaled up by the load ratio, and from a 100 ps guess on the first
+  entry of a row. Halving tstep on the third slew row then moved the fall slew
+  of sg13g2_inv_1 at 1 fF by 1.5%. The step now follows the neighbour's slew as
+  measured, with a 10 ps guess on a row's first entry, and the same rows move
+  by 0.07% at most. tests/deck.test keeps the case.
+- With the seven-point load index and the header's seven slews, signoff's
+  between-point check missed sg13g2_inv_1 A to Y rise at -40 C, slew 1885 ps
+  and load 143.6 fF, by -5.1%. The grid generator now adds the midpoint of
+  every interval that misses bilinear interpolation by more than 2% in any of
+  the three anchor libraries, up to 10 points an axis.
+- A one-element vector made by ``compose`` is a scalar in ngspice and can't be
+  indexed, so a one-slew deck failed. Each list in the timing template carries
+  one unused trailing zero.

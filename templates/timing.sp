@@ -19,24 +19,29 @@ set num_threads=1
 * carries one unused trailing zero
 compose ramps values @RAMPS@ 0
 compose loads values @LOADS@ 0
-let row_slew = @GUESS@
+let row_slew = @GUESS_STEP@
+let row_window_slew = @GUESS@
 let row_delay = @GUESS@
 let last_slew = @GUESS@
 let last_delay = @GUESS@
 let i = 0
 while i < length(ramps) - 1
   let j = 0
-  let expect_slew = row_slew
-  let expect_delay = row_delay
   while j < length(loads) - 1
     let ramp = ramps[i]
     let cl = loads[j]
-    if j > 0
+    * The step follows the neighbour's slew as measured, the window its scaled-up copy
+    if j = 0
+      let step_slew = row_slew
+      let expect_slew = row_window_slew
+      let expect_delay = row_delay
+    else
+      let step_slew = last_slew
       let expect_slew = last_slew * loads[j] / loads[j - 1]
       let expect_delay = last_delay * loads[j] / loads[j - 1]
     end
-    let shorter = expect_slew
-    if ramp < expect_slew
+    let shorter = step_slew
+    if ramp < step_slew
       let shorter = ramp
     end
     let tstep = @STEP_SCALE@ * shorter / 20
@@ -84,6 +89,7 @@ while i < length(ramps) - 1
     destroy $curplot
     if j = 0
       let row_slew = last_slew
+      let row_window_slew = last_slew
       let row_delay = last_delay
     end
     let j = j + 1

@@ -138,4 +138,21 @@ test characterise-max-capacitance-1 {the written max_capacitance gives default_m
     list [expr {[lindex $found 0] < 1.0}] [expr {abs([lindex $found 1] - 1.0) < 0.02}] [expr {[lindex $found 2] > 1.0}]
 } -result {1 1 1}
 
+test characterise-max-capacitance-2 {a search that can't converge within its steps gives no result and fails} -setup {
+    scratch search_steps
+    set saved $betherm::config::search_steps
+    set betherm::config::search_steps 1
+} -body {
+    set context [betherm::characterise::context betherm_typ_1p20V_25C]
+    set description [betherm::cells::describe sg13g2_inv_1]
+    set arc [lindex [betherm::cells::arcs $description] 0]
+    # One probe at 0.1 pF lies far from the limit, so one step can't meet the 0.1% tolerance
+    set deck [betherm::characterise::max_capacitance_deck $context $description $arc {} 0.0186 1e-13]
+    set result [dict get [betherm::pool::run [list [dict create name search deck $deck expect max_capacitance]] \
+        -jobs 1 -quiet 1] search]
+    list [dict get $result state] [dict get $result reason]
+} -cleanup {
+    set betherm::config::search_steps $saved
+} -result {failed {no result max_capacitance}}
+
 cleanupTests

@@ -1,8 +1,10 @@
 namespace eval betherm::characterise {
     # Window per edge: ramp plus this many expected delays and slews
     variable settle 3
-    # First expected output slew and delay, before any entry is simulated
+    # First expected output slew and delay, before any entry is simulated: a long
+    # one sizes the window and a short one the time step, so both err on the safe side
     variable guess 100e-12
+    variable guess_step 10e-12
     # An output within this share of the supply of its rail has settled
     variable settled 0.01
     variable options "reltol=1e-4"
@@ -83,6 +85,7 @@ proc betherm::characterise::timing_deck {context description arc state slews loa
     dict set values RAMPS [ramps $context $slews]
     dict set values LOADS $farads
     dict set values GUESS $betherm::characterise::guess
+    dict set values GUESS_STEP $betherm::characterise::guess_step
     dict set values STEP_SCALE $step_scale
     betherm::ngspice::fill timing $values
 }
