@@ -2,7 +2,7 @@ Design review
 =============
 
 This table keeps the findings of the design review of the first plan, R1 to
-R12, and the two cases of issue 6, S1 and S2. Each row gives the failing case,
+R12, and the two cases of the second review of the plan, S1 and S2. Each row gives the failing case,
 its severity, what the design does about it and what covers it.
 
 The design review changed the plan for every R finding. Its figures for R3
@@ -14,7 +14,7 @@ but neither was simulated, since the parts they touch (the predict step and
 sg13g2_dfrbp_1) are not built yet. Their rules are written in doc/method.md and
 their cases stand on the pending list.
 
-The current work (issue 2) builds the characterise and liberty steps for
+So far we have built the characterise and liberty steps for
 sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor3_2 at typ 1.20 V and -40, 25 and
 125 C, with the header reader, the deck templates, the worker pool with resume
 and the grid generator. A cover marked "not built yet" waits for a later part.

@@ -338,33 +338,53 @@ proc betherm::characterise::cell_table {context description slews loads results}
     return $table
 }
 
-# ONE LIBRARY
+# LIBRARIES
+
+# One pool runs the jobs of every library, so short libraries fill the cores
+proc betherm::characterise::libraries {libraries cells args} {
+    set options [dict merge [dict create -jobs [betherm::pool::cores]] $args]
+    set jobs {}
+    set plans {}
+    foreach library $libraries {
+        set context [context $library]
+        foreach cell $cells {
+            set description [betherm::cells::describe $cell]
+            lassign [betherm::grid::index $cell [dict get $context header]] slews loads
+            dict set plans $library $cell [list $context $description $slews $loads]
+            lappend jobs {*}[jobs $context $description $slews $loads]
+        }
+    }
+    # Long timing runs go first, so the short ones fill the cores at the end
+    set ordered {}
+    foreach kind {timing max_capacitance leakage} {
+        foreach job $jobs {
+            if {[lindex [split [dict get $job name] /] 2] eq $kind} {
+                lappend ordered $job
+            }
+        }
+    }
+    set results [betherm::pool::run $ordered -jobs [dict get $options -jobs]]
+    set outcome {}
+    dict for {library plan} $plans {
+        set folder [betherm::config::build tables $library]
+        file mkdir $folder
+        set failures {}
+        dict for {cell entry} $plan {
+            lassign $entry context description slews loads
+            set target [file join $folder $cell.tcl]
+            file delete $target
+            if {[catch {cell_table $context $description $slews $loads $results} table]} {
+                dict set failures $cell $table
+                continue
+            }
+            betherm::table::save $target $table
+        }
+        betherm::pending::record $library $cells $failures
+        dict set outcome $library $failures
+    }
+    return $outcome
+}
 
 proc betherm::characterise::library {library cells args} {
-    set options [dict merge [dict create -jobs [betherm::pool::cores]] $args]
-    set context [context $library]
-    set jobs {}
-    set grids {}
-    foreach cell $cells {
-        set description [betherm::cells::describe $cell]
-        lassign [betherm::grid::index $cell [dict get $context header]] slews loads
-        dict set grids $cell [list $description $slews $loads]
-        lappend jobs {*}[jobs $context $description $slews $loads]
-    }
-    set results [betherm::pool::run $jobs -jobs [dict get $options -jobs]]
-    set folder [betherm::config::build tables $library]
-    file mkdir $folder
-    set failures {}
-    dict for {cell grid} $grids {
-        lassign $grid description slews loads
-        set target [file join $folder $cell.tcl]
-        file delete $target
-        if {[catch {cell_table $context $description $slews $loads $results} table]} {
-            dict set failures $cell $table
-            continue
-        }
-        betherm::table::save $target $table
-    }
-    betherm::pending::record $library $cells $failures
-    return $failures
+    dict get [libraries [list $library] $cells {*}$args] $library
 }

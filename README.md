@@ -35,7 +35,9 @@ Betherm turns ngspice runs of the IHP SG13G2 kit into temperature models: Libert
 
 | Figure | Value | Run that made it |
 |---|---|---|
-| Kit median error of delays and slews, typ_1p20V_25C | 4.8% over 2,128 entries (bound 25%) | `signoff run signoff/betherm.toml` on the libraries of `make` from this tree, figure kit_median_error_typ_1p20V_25C_plain_pct |
+| Kit median error of delays and slews, typ_1p20V_25C | 4.8% over 2,128 entries (bound 25%) | `signoff run signoff/betherm.toml` on the libraries of `make`, figure kit_median_error_typ_1p20V_25C_plain_pct |
 | signoff verdict, CI sample | SIGNOFF PASS, 203 of 203 arc items | the same run |
+| CI duration | 345 s on 2 cores | `bash .ci/run` on a fresh clone under `taskset -c 0,1`, empty HOME |
+| Core-seconds of one library, three cells on the refined grid | 164 (-40 C), 179 (25 C), 181 (125 C) | the sum of job times that the same CI run printed |
 
 results/lib/ holds the three libraries of that build, which signoff's `rebuilt` check compares with each fresh build.

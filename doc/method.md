@@ -8,7 +8,7 @@ The code follows the measurement conventions of the architecture plan as they st
 
 ## Rules for parts not built yet
 
-Issue 6 adds two rules. The parts they govern are not built yet, and both cases stand on the pending list until they are.
+A second review of the plan, "Cases from a second review of the plan", adds two rules. The parts they govern are not built yet, and both cases stand on the pending list until they are.
 
 ### Predicted constraints and energy (S1)
 
