@@ -7,6 +7,7 @@ namespace eval betherm::characterise {
     variable guess_step 10e-12
     # An output within this share of the supply of its rail has settled
     variable settled 0.01
+    # Ten times tighter than ngspice's default relative tolerance
     variable options "reltol=1e-4"
 }
 
