@@ -1,15 +1,23 @@
-# Main job: the CI sample libraries at typ 1.20 V, -40, 25 and 125 C
+# Main job: the CI sample libraries at typ 1.20 V, -40, 25 and 125 C, and the device sweeps and fits
 LIBRARIES = betherm_typ_1p20V_m40C,betherm_typ_1p20V_25C,betherm_typ_1p20V_125C
 ANCHORS = $(LIBRARIES)
 JOBS ?= $(shell nproc)
 
-.PHONY: all libraries grid check test clean
+.PHONY: all libraries devices benches grid check test
 
-all: libraries
+all: libraries devices
 
 libraries:
 	bin/betherm characterise -libraries $(LIBRARIES) -jobs $(JOBS)
 	bin/betherm liberty -libraries $(LIBRARIES)
+
+devices:
+	bin/betherm devices -jobs $(JOBS)
+	bin/betherm fit
+
+# Regenerates benches/device_*.sp from templates/device.sp; the result is committed
+benches:
+	bin/betherm bench
 
 # Regenerates lib/betherm/grids.tcl; the result is committed
 grid:
@@ -18,5 +26,5 @@ grid:
 check:
 	tclsh tests/all.tcl
 
-test: libraries
+test: all
 	tests/signoff_and_suites

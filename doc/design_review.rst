@@ -68,8 +68,10 @@ and the grid generator. A cover marked "not built yet" waits for a later part.
      - high
      - Ioff as floor + exp(quadratic in T). ln(beta) linear in 1/T, with T in
        kelvin.
-     - Not built yet. The playback rows of signoff/devices.toml are later
-       work.
+     - The playback rows of signoff/devices.toml at -20, 60 and 105 C. On our
+       sweep the Ioff form still misses 5% at 20 of 60 device, section and
+       supply groups, mostly at -20 C (see below), so those fits are left out
+       and listed. The ln(beta) form is not built yet.
    * - R5
      - Taken with signed values, the SS point of a PMOS lies above threshold.
        sg13_lv_pmos at ss 1.08 V 25 C gives 82 mV/dec at the intended point
@@ -78,8 +80,9 @@ and the grid generator. A cover marked "not built yet" waits for a later part.
      - medium
      - Magnitudes throughout. An independent SS from two points a decade
        apart on the raw curve.
-     - Not built yet. The check on one NMOS and one PMOS comes with the
-       device sweeps.
+     - tests/devices.test takes Vth and SS of sg13_lv_nmos and sg13_lv_pmos
+       at tt, 1.20 V and 25 C from the raw curves, with no use of the deck's
+       ``meas`` lines, and holds SS to 5% and Vth to 1 mV of the sweep.
    * - R6
      - tstep taken from the input ramp alone came to about 209 ps for a Q
        edge of about 20 ps, with sg13g2_dfrbp_1 at a 2.5 ns clock slew.
@@ -123,8 +126,10 @@ and the grid generator. A cover marked "not built yet" waits for a later part.
        the clean fits.csv, so no check fails.
      - medium
      - The fault's ``build`` reruns ``betherm fit``.
-     - Not built yet. The fit step, the patch and signoff/devices.toml are
-       later work.
+     - tests/faults/vth_tc_sign.patch is a [[fault]] of signoff/devices.toml
+       whose build reruns ``bin/betherm fit``. The fit step's own playback
+       then leaves every Vth fit out, and the row lv_nmos_vth_sat_1p20 fails
+       for want of a fit, which the faults check counts as caught.
    * - R11
      - A library without sg13g2_inv_1, sg13g2_nand2_1 or sg13g2_dfrbp_1 makes
        Yosys mapping and the timed path stop with errors instead of standing
@@ -186,3 +191,13 @@ Found while building
 - A one-element vector made by ``compose`` is a scalar in ngspice and can't be
   indexed, so a one-slew deck failed. Each list in the timing template carries
   one unused trailing zero.
+- The plan's Ioff form, floor + exp(quadratic in T), fitted on -40, 0, 25, 85
+  and 125 C, misses 5% at 20 of the 60 groups of our sweep, at -20 C in all
+  but one: hv_pmos by up to -12.2%, hv_nmos +7.4%, lv_nmos -6.2%. It holds
+  lv_pmos to 3.0%. We kept the plan's form, since none of the forms we tried
+  met 5% in every group (see the closing note of that work), and the missed
+  fits stay out of fits.csv and stand on the pending list.
+- ``compose`` reads ``-40 -20`` as one difference, so the device template's
+  temperature list puts each value in parentheses. ``meas ... deriv ... at``
+  failed on a derived vector in a DC sweep, so SS takes ``deriv()`` into a
+  vector and reads it with ``find ... at``.

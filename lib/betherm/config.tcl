@@ -21,6 +21,25 @@ namespace eval betherm::config {
     variable grid_most_points 10
     variable midpoint_limit 0.02
 
+    # DEVICES
+    # name, kit device, model library, width and length in um, polarity, supplies
+    variable devices {
+        lv_nmos {device sg13_lv_nmos library cornerMOSlv.lib width 1.0 length 0.13 sign 1 supplies {1.08 1.20 1.32}}
+        lv_pmos {device sg13_lv_pmos library cornerMOSlv.lib width 1.0 length 0.13 sign -1 supplies {1.08 1.20 1.32}}
+        hv_nmos {device sg13_hv_nmos library cornerMOShv.lib width 1.0 length 0.45 sign 1 supplies {3.0 3.3 3.6}}
+        hv_pmos {device sg13_hv_pmos library cornerMOShv.lib width 1.0 length 0.40 sign -1 supplies {3.0 3.3 3.6}}
+    }
+    variable device_sections {tt ss ff sf fs}
+    variable device_training {-40 0 25 85 125}
+    variable device_held_out {-20 60 105}
+    variable sweep_step 0.005
+    variable linear_drain 0.05
+    variable threshold_current 100e-9
+    variable ss_offset 0.1
+    variable ion_agreement 0.005
+    variable playback_limit 5.0
+    variable newton_steps 40
+
     # CI sample
     variable sample_cells {sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_2}
     variable sample_libraries {betherm_typ_1p20V_m40C betherm_typ_1p20V_25C betherm_typ_1p20V_125C}

@@ -15,6 +15,19 @@ proc betherm::pending::corner {library} {
 
 # Replace the build's rows for these cells of one library; other rows stay as they are
 proc betherm::pending::record {library cells failures {target {}}} {
+    set keys {}
+    foreach cell $cells {
+        lappend keys "betherm:liberty:$cell/[corner $library]/present"
+    }
+    set rows {}
+    dict for {cell reason} $failures {
+        dict set rows "betherm:liberty:$cell/[corner $library]/present" "left out of $library, $reason"
+    }
+    replace $keys $rows $target
+}
+
+# The build's own block of rows: those whose key matches a pattern are replaced by rows
+proc betherm::pending::replace {patterns rows {target {}}} {
     variable begin
     variable end
     if {$target eq ""} {
@@ -38,8 +51,8 @@ proc betherm::pending::record {library cells failures {target {}}} {
         }
         set key [lindex [split [string trim $line]] 0]
         set ours 0
-        foreach cell $cells {
-            if {$key eq "betherm:liberty:$cell/[corner $library]/present"} {
+        foreach pattern $patterns {
+            if {[string match $pattern $key]} {
                 set ours 1
             }
         }
@@ -47,9 +60,8 @@ proc betherm::pending::record {library cells failures {target {}}} {
             lappend built $line
         }
     }
-    dict for {cell reason} $failures {
-        set reason [string map {\n " "} $reason]
-        lappend built "betherm:liberty:$cell/[corner $library]/present  left out of $library, $reason"
+    dict for {key reason} $rows {
+        lappend built "$key  [string map {\n " "} $reason]"
     }
     if {[llength $built]} {
         lappend kept $begin {*}$built $end

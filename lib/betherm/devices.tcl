@@ -1,0 +1,200 @@
+namespace eval betherm::devices {
+    variable columns {
+        device section supply_V temperature_C set vth_lin_V vth_sat_V ion_A ion_vd_A ioff_A ss_mV_per_dec
+    }
+    variable printed {vth_lin vth_sat ion_vg ion_vd ioff ss}
+}
+
+proc betherm::devices::describe {name} {
+    if {![dict exists $betherm::config::devices $name]} {
+        error "device $name is not one of [join [dict keys $betherm::config::devices] {, }]"
+    }
+    dict get $betherm::config::devices $name
+}
+
+proc betherm::devices::temperatures {} {
+    lsort -real [concat $betherm::config::device_training $betherm::config::device_held_out]
+}
+
+# One deck per device and section. The sweep loops over temperatures and sets each
+# after reset; the signoff bench leaves models and temperature to signoff.
+proc betherm::devices::deck {name section mode {curves {}}} {
+    set device [describe $name]
+    if {$section ni $betherm::config::device_sections} {
+        error "section $section is not one of [join $betherm::config::device_sections {, }]"
+    }
+    set current [expr {$betherm::config::threshold_current * [dict get $device width] / [dict get $device length]}]
+    set values [dict create TITLE "$name at mos_$section" DEVICE [dict get $device device] \
+        WIDTH [dict get $device width]u LENGTH [dict get $device length]u SIGN [dict get $device sign] \
+        CURRENT [format %.6g $current] SUPPLIES [dict get $device supplies] \
+        STEP $betherm::config::sweep_step LINEAR $betherm::config::linear_drain \
+        SS_OFFSET $betherm::config::ss_offset OPTIONS $betherm::characterise::options]
+    switch -- $mode {
+        sweep {
+            set models [betherm::kit::path libs.tech ngspice models [dict get $device library]]
+            dict set values MODELS ".lib $models mos_$section"
+            dict set values TEMPERATURE_CARD ".temp 25"
+            # compose reads "-40 -20" as one difference, so each value stands in parentheses
+            dict set values TEMPERATURES [join [lmap temperature [temperatures] {string cat ( $temperature )}]]
+            dict set values SET_TEMPERATURE {option temp = $&tnow}
+            dict set values ECHO_TEMPERATURE {echo "temperature_{$&k} = $&tnow"}
+            dict set values CURVES $curves
+        }
+        bench {
+            dict set values TITLE "$name playback bench, written by bin/betherm bench from templates/device.sp"
+            dict set values MODELS ""
+            dict set values TEMPERATURE_CARD ""
+            dict set values TEMPERATURES 25
+            dict set values SET_TEMPERATURE ""
+            dict set values ECHO_TEMPERATURE ""
+            dict set values CURVES $name
+        }
+        default {
+            error "deck mode $mode is neither sweep nor bench"
+        }
+    }
+    betherm::ngspice::fill device $values
+}
+
+# Rows of one deck's output; conditions whose two Ion readings disagree are an error
+proc betherm::devices::rows {name section values} {
+    variable printed
+    if {![dict exists $values conditions]} {
+        error "$name $section: the sweep printed no condition count"
+    }
+    set rows {}
+    for {set k 0} {$k < int([dict get $values conditions])} {incr k} {
+        foreach key [concat temperature supply $printed] {
+            if {![dict exists $values ${key}_$k]} {
+                error "$name $section: condition $k printed no $key"
+            }
+        }
+        set temperature [format %g [dict get $values temperature_$k]]
+        set supply [dict get $values supply_$k]
+        agreement $name $section $temperature $supply [dict get $values ion_vg_$k] [dict get $values ion_vd_$k]
+        set set [expr {$temperature in $betherm::config::device_held_out ? "held_out" : "training"}]
+        lappend rows [dict create device $name section $section supply_V [format %.2f $supply] \
+            temperature_C $temperature set $set \
+            vth_lin_V [dict get $values vth_lin_$k] vth_sat_V [dict get $values vth_sat_$k] \
+            ion_A [dict get $values ion_vg_$k] ion_vd_A [dict get $values ion_vd_$k] \
+            ioff_A [dict get $values ioff_$k] ss_mV_per_dec [dict get $values ss_$k]]
+    }
+    return $rows
+}
+
+proc betherm::devices::agreement {name section temperature supply from_vg from_vd} {
+    set apart [expr {abs($from_vg - $from_vd) / abs($from_vd)}]
+    if {$apart > $betherm::config::ion_agreement} {
+        error "$name $section at $temperature C $supply V: Ion from Id-Vg and Id-Vd differ by [format %.3f $apart]%"
+    }
+}
+
+# LOOK-UP TABLE FILE
+
+proc betherm::devices::write_lut {file rows} {
+    variable columns
+    set stream [open $file.part w]
+    puts $stream [join $columns ,]
+    foreach row $rows {
+        set fields {}
+        foreach column $columns {
+            lappend fields [dict get $row $column]
+        }
+        puts $stream [join $fields ,]
+    }
+    close $stream
+    file rename -force $file.part $file
+}
+
+proc betherm::devices::read_lut {file} {
+    variable columns
+    if {![file readable $file]} {
+        error "look-up table missing: $file"
+    }
+    set stream [open $file]
+    set lines [split [string trim [read $stream]] \n]
+    close $stream
+    if {![llength $lines] || [lindex $lines 0] ne [join $columns ,]} {
+        error "look-up table $file has no header line of [join $columns ,]"
+    }
+    if {[llength $lines] < 2} {
+        error "look-up table $file holds no rows"
+    }
+    set rows {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [split $line ,]
+        if {[llength $fields] != [llength $columns]} {
+            error "look-up table $file line $number has [llength $fields] fields, not [llength $columns]"
+        }
+        set row {}
+        foreach column $columns field $fields {
+            if {$column ni {device section set} && ![string is double -strict $field]} {
+                error "look-up table $file line $number: $column is '$field'"
+            }
+            dict set row $column $field
+        }
+        if {[dict get $row set] ni {training held_out}} {
+            error "look-up table $file line $number: set is '[dict get $row set]'"
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# STEP
+
+proc betherm::devices::run {names sections args} {
+    set options [dict merge [dict create -jobs [betherm::pool::cores]] $args]
+    set folder [betherm::config::build devices]
+    set curves [file join $folder curves]
+    file mkdir $curves
+    set jobs {}
+    foreach name $names {
+        foreach section $sections {
+            lappend jobs [dict create name devices/$name/$section expect conditions \
+                deck [deck $name $section sweep [file join $curves ${name}_$section]]]
+        }
+    }
+    set results [betherm::pool::run $jobs -jobs [dict get $options -jobs]]
+    set rows {}
+    set failures {}
+    foreach name $names {
+        foreach section $sections {
+            set result [dict get $results devices/$name/$section]
+            if {[dict get $result state] ne "done"} {
+                dict set failures "spec:devices/$name/$section" "sweep failed, [dict get $result reason]"
+                continue
+            }
+            if {[catch {rows $name $section [dict get $result values]} found]} {
+                dict set failures "spec:devices/$name/$section" $found
+                continue
+            }
+            lappend rows {*}$found
+        }
+    }
+    betherm::pending::replace {spec:devices/*/*} $failures
+    if {![llength $rows]} {
+        error "no device sweep succeeded"
+    }
+    write_lut [file join $folder lut.csv] $rows
+    return $failures
+}
+
+# Playback benches for signoff, one per device, from the sweep's own template
+proc betherm::devices::write_benches {{folder {}}} {
+    if {$folder eq ""} {
+        set folder [file join $betherm::root benches]
+    }
+    file mkdir $folder
+    set written {}
+    foreach name [dict keys $betherm::config::devices] {
+        set file [file join $folder device_$name.sp]
+        set stream [open $file w]
+        puts -nonewline $stream [deck $name tt bench]
+        close $stream
+        lappend written $file
+    }
+    return $written
+}
