@@ -13,9 +13,10 @@ libraries:
 
 devices:
 	bin/betherm devices -jobs $(JOBS)
+	bin/betherm hbt -jobs $(JOBS)
 	bin/betherm fit
 
-# Regenerates benches/device_*.sp from templates/device.sp; the result is committed
+# Regenerates the playback benches in benches/ from the device templates; the result is committed
 benches:
 	bin/betherm bench
 

@@ -4,7 +4,7 @@ lappend auto_path [file join $root lib]
 package require betherm
 
 set device [lindex $argv 0]
-foreach name {SIGNOFF_DIR SIGNOFF_PROCESS SIGNOFF_TEMP} {
+foreach name {SIGNOFF_DIR SIGNOFF_PROCESS SIGNOFF_HBT SIGNOFF_TEMP} {
     if {![info exists env($name)]} {
         puts stderr "playback: $name is not set"
         exit 1
@@ -18,10 +18,17 @@ if {![file readable $log]} {
 set stream [open $log]
 set values [betherm::ngspice::values [read $stream]]
 close $stream
-set section $env(SIGNOFF_PROCESS)
 set temperature $env(SIGNOFF_TEMP)
-set fits [betherm::fit::read_fits [file join $root build devices fits.csv]]
-set columns {vth_lin vth_lin_V vth_sat vth_sat_V ion_vg ion_A ioff ioff_A ss ss_mV_per_dec}
+# The HBT follows the corner's hbt section, the MOS devices its process
+if {$device eq [betherm::hbt::setting device]} {
+    set section $env(SIGNOFF_HBT)
+    set fits [betherm::fit::read_fits [file join $root build devices hbt_fits.csv]]
+    set columns {vbe vbe_V beta beta}
+} else {
+    set section $env(SIGNOFF_PROCESS)
+    set fits [betherm::fit::read_fits [file join $root build devices fits.csv]]
+    set columns {vth_lin vth_lin_V vth_sat vth_sat_V ion_vg ion_A ioff ioff_A ss ss_mV_per_dec}
+}
 
 if {![dict exists $values conditions]} {
     puts stderr "playback: the bench printed no condition count"

@@ -40,6 +40,12 @@ namespace eval betherm::config {
     variable playback_limit 5.0
     variable newton_steps 40
 
+    # HBT
+    # The Gummel sweep starts at 0 V: its first operating point at Vbe = 0.3 V found no
+    # solution at 60 C in hbt_typ.
+    variable hbt {device npn13G2 library cornerHBT.lib sections {typ bcs wcs} vce 1.0
+                  current 10e-6 high_current 100e-6 low 0.0 high 1.1 step 0.001}
+
     # CI sample
     variable sample_cells {sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_2}
     variable sample_libraries {betherm_typ_1p20V_m40C betherm_typ_1p20V_25C betherm_typ_1p20V_125C}

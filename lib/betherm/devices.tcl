@@ -93,21 +93,26 @@ proc betherm::devices::agreement {name section temperature supply from_vg from_v
 
 proc betherm::devices::write_lut {file rows} {
     variable columns
+    write_table $file $columns $rows
+}
+
+proc betherm::devices::read_lut {file} {
+    variable columns
+    read_table $file $columns
+}
+
+proc betherm::devices::write_table {file columns rows} {
     set stream [open $file.part w]
     puts $stream [join $columns ,]
     foreach row $rows {
-        set fields {}
-        foreach column $columns {
-            lappend fields [dict get $row $column]
-        }
-        puts $stream [join $fields ,]
+        puts $stream [join [lmap column $columns {dict get $row $column}] ,]
     }
     close $stream
     file rename -force $file.part $file
 }
 
-proc betherm::devices::read_lut {file} {
-    variable columns
+# A look-up table with its header; every column but the names must hold numbers
+proc betherm::devices::read_table {file columns} {
     if {![file readable $file]} {
         error "look-up table missing: $file"
     }
@@ -196,5 +201,10 @@ proc betherm::devices::write_benches {{folder {}}} {
         close $stream
         lappend written $file
     }
+    set file [file join $folder hbt_[betherm::hbt::setting device].sp]
+    set stream [open $file w]
+    puts -nonewline $stream [betherm::hbt::deck typ bench]
+    close $stream
+    lappend written $file
     return $written
 }

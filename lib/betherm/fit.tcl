@@ -9,6 +9,11 @@ namespace eval betherm::fit {
         ioff_A floor_exp A
         ss_mV_per_dec linear mV/dec
     }
+    # ln(beta) is linear in 1000 / T with T in kelvin
+    variable hbt_figures {
+        vbe_V linear V
+        beta inverse_kelvin 1
+    }
     variable columns {
         device section supply_V figure form unit c0 c1 c2 c3 coefficient_units training_residual_pct
     }
@@ -16,10 +21,13 @@ namespace eval betherm::fit {
     variable exponent_scale 100.0
 }
 
-proc betherm::fit::forms {} {
+proc betherm::fit::forms {{table {}}} {
     variable figures
+    if {$table eq ""} {
+        set table $figures
+    }
     set found {}
-    foreach {figure form unit} $figures {
+    foreach {figure form unit} $table {
         dict set found $figure $form
     }
     return $found
@@ -27,7 +35,8 @@ proc betherm::fit::forms {} {
 
 proc betherm::fit::unit_of {figure} {
     variable figures
-    foreach {name form unit} $figures {
+    variable hbt_figures
+    foreach {name form unit} [concat $figures $hbt_figures] {
         if {$name eq $figure} {
             return $unit
         }
@@ -134,12 +143,30 @@ proc betherm::fit::floor_exp {points} {
     return $coefficients
 }
 
+proc betherm::fit::inverse_kelvin {points} {
+    set matrix {}
+    set values {}
+    foreach point $points {
+        lassign $point temperature value
+        if {$value <= 0} {
+            error "a value of $value at $temperature C can't enter a logarithm"
+        }
+        lappend matrix [list 1.0 [expr {1000.0 / ($temperature + 273.15)}]]
+        lappend values [expr {log($value)}]
+    }
+    if {[llength $points] < 2} {
+        error "[llength $points] points can't fix ln(y) linear in 1/T"
+    }
+    math::linearalgebra::leastSquaresSVD $matrix $values
+}
+
 proc betherm::fit::solve {form points} {
     check_points $points
     switch -- $form {
         quadratic { set found [polynomial $points 2] }
         linear { set found [polynomial $points 1] }
         floor_exp { set found [floor_exp $points] }
+        inverse_kelvin { set found [inverse_kelvin $points] }
         default { error "unknown fit form $form" }
     }
     while {[llength $found] < 4} {
@@ -155,6 +182,7 @@ proc betherm::fit::evaluate {form coefficients temperature} {
         quadratic { expr {$c0 + $c1 * $t + $c2 * $t * $t} }
         linear { expr {$c0 + $c1 * $t} }
         floor_exp { floor_exp_value $coefficients $temperature }
+        inverse_kelvin { expr {exp($c0 + $c1 * 1000.0 / ($temperature + 273.15))} }
         default { error "unknown fit form $form" }
     }
 }
@@ -181,6 +209,7 @@ proc betherm::fit::coefficient_units {form unit} {
         quadratic { return "$unit;$unit/K;$unit/K2;-" }
         linear { return "$unit;$unit/K;-;-" }
         floor_exp { return "$unit;1;1 per 100 K;1 per (100 K)2" }
+        inverse_kelvin { return "ln;1000 K;-;-" }
     }
 }
 
@@ -236,10 +265,8 @@ proc betherm::fit::find {fits device section supply figure} {
 # STEP
 
 # Fit every device, section, supply and figure on training rows, then play the fit back
-# on the held-out rows. A figure that misses the limit there stays out of fits.csv.
-proc betherm::fit::run {} {
-    set folder [betherm::config::build devices]
-    set rows [betherm::devices::read_lut [file join $folder lut.csv]]
+# on the held-out rows. A figure that misses the limit there stays out of the fits.
+proc betherm::fit::fit_rows {rows table} {
     set groups {}
     foreach row $rows {
         dict lappend groups [list [dict get $row device] [dict get $row section] [dict get $row supply_V]] $row
@@ -251,7 +278,7 @@ proc betherm::fit::run {} {
         lassign $group device section supply
         set trained [training $members]
         set held [lmap row $members {expr {[dict get $row set] eq "held_out" ? $row : [continue]}}]
-        dict for {figure form} [forms] {
+        dict for {figure form} [forms $table] {
             set points [lmap row $trained {list [dict get $row temperature_C] [dict get $row $figure]}]
             set coefficients [solve $form $points]
             lassign [worst $form $coefficients $points] - residual
@@ -261,7 +288,7 @@ proc betherm::fit::run {} {
                 temperature_C $at error_pct $error]
             if {abs($error) > $betherm::config::playback_limit} {
                 dict set failures "spec:fits/$device/$section/$supply/$figure" \
-                    "left out of fits.csv, the $form form misses $at C by [format %+.2f $error]%"
+                    "left out of the fits, the $form form misses $at C by [format %+.2f $error]%"
                 continue
             }
             lappend fits [dict create device $device section $section supply_V $supply figure $figure \
@@ -272,12 +299,26 @@ proc betherm::fit::run {} {
                 training_residual_pct [format %.4f $residual]]
         }
     }
-    betherm::pending::replace {spec:fits/*} $failures
-    write_fits [file join $folder fits.csv] $fits
-    set stream [open [file join $folder summary.md] w]
-    puts -nonewline $stream [summary $fits $playback $rows]
-    close $stream
     dict create fits $fits playback $playback failures $failures
+}
+
+proc betherm::fit::run {} {
+    variable hbt_figures
+    set folder [betherm::config::build devices]
+    set rows [betherm::devices::read_lut [file join $folder lut.csv]]
+    set hbt_rows [betherm::hbt::read_lut [file join $folder hbt_lut.csv]]
+    set mos [fit_rows $rows {}]
+    set hbt [fit_rows $hbt_rows $hbt_figures]
+    set failures [dict merge [dict get $mos failures] [dict get $hbt failures]]
+    betherm::pending::replace {spec:fits/*} $failures
+    write_fits [file join $folder fits.csv] [dict get $mos fits]
+    write_fits [file join $folder hbt_fits.csv] [dict get $hbt fits]
+    set stream [open [file join $folder summary.md] w]
+    puts -nonewline $stream [summary [dict get $mos fits] [dict get $mos playback] $rows \
+        [dict get $hbt fits] [dict get $hbt playback] $hbt_rows]
+    close $stream
+    dict create fits [concat [dict get $mos fits] [dict get $hbt fits]] \
+        playback [concat [dict get $mos playback] [dict get $hbt playback]] failures $failures
 }
 
 # SUMMARY
@@ -292,7 +333,7 @@ proc betherm::fit::lut_value {rows device section supply temperature figure} {
     error "no $figure of $device $section at $supply V $temperature C in lut.csv"
 }
 
-proc betherm::fit::summary {fits playback rows} {
+proc betherm::fit::summary {fits playback rows hbt_fits hbt_playback hbt_rows} {
     set nominal {lv_nmos 1.20 lv_pmos 1.20 hv_nmos 3.30 hv_pmos 3.30}
     set lines [list "# Device temperature figures" "" \
         "Generated by bin/betherm fit from build/devices/lut.csv, which bin/betherm devices swept with ngspice; copied here from build/devices/summary.md." \
@@ -352,5 +393,60 @@ proc betherm::fit::summary {fits playback rows} {
                 [dict get $worst supply_V] | [dict get $worst temperature_C] | $out |"
         }
     }
+    lappend lines {*}[hbt_summary $hbt_fits $hbt_playback $hbt_rows]
     return "[join $lines \n]\n"
+}
+
+proc betherm::fit::hbt_summary {fits playback rows} {
+    set device [betherm::hbt::setting device]
+    set supply [format %.2f [betherm::hbt::setting vce]]
+    set lines [list "" "## $device" "" \
+        "Nx = 1 at Vce = [betherm::hbt::setting vce] V and Ic = 10 uA. dVbe/dT is the fitted slope. beta is the fitted value." "" \
+        "| Section | dVbe/dT (mV/K) | beta -40 C | beta 25 C | beta 125 C | Worst held-out error, Vbe (%) | Worst held-out error, beta (%) |" \
+        "|---|---|---|---|---|---|---|"]
+    foreach section [betherm::hbt::setting sections] {
+        set cells [list $section]
+        if {[catch {find $fits $device $section $supply vbe_V} fit]} {
+            lappend cells "left out"
+        } else {
+            lappend cells [format %.3f [expr {1000.0 * [dict get $fit c1]}]]
+        }
+        if {[catch {find $fits $device $section $supply beta} fit]} {
+            lappend cells "left out" "left out" "left out"
+        } else {
+            set coefficients [lmap key {c0 c1 c2 c3} {dict get $fit $key}]
+            foreach temperature {-40 25 125} {
+                lappend cells [format %.0f [evaluate inverse_kelvin $coefficients $temperature]]
+            }
+        }
+        foreach figure {vbe_V beta} {
+            foreach entry $playback {
+                if {[dict get $entry section] eq $section && [dict get $entry figure] eq $figure} {
+                    lappend cells "[format %+.2f [dict get $entry error_pct]] at [dict get $entry temperature_C] C"
+                }
+            }
+        }
+        lappend lines "| [join $cells { | }] |"
+    }
+    set heating {}
+    set high {}
+    foreach row $rows {
+        lappend heating [dict get $row heating_K]
+        lappend high [dict get $row heating_high_K]
+    }
+    set slope 0.0
+    foreach fit $fits {
+        if {[dict get $fit figure] eq "vbe_V"} {
+            set slope [expr {max($slope, abs([dict get $fit c1]))}]
+        }
+    }
+    set rise [tcl::mathfunc::max {*}$heating]
+    set rise_high [tcl::mathfunc::max {*}$high]
+    lappend lines "" "Self-heating (selft = 1): the model's thermal node rises by [format %.3f $rise] K at most at 10 uA\
+        and by [format %.3f $rise_high] K at most at 100 uA, over every section and temperature of the sweep.\
+        At the steepest fitted dVbe/dT that moves Vbe by [format %.2f [expr {1000.0 * $rise * $slope}]] mV at 10 uA\
+        and [format %.2f [expr {1000.0 * $rise_high * $slope}]] mV at 100 uA, which at 10 uA is\
+        [expr {$rise * $slope < [betherm::hbt::setting step] ? "below" : "above"}] the sweep's\
+        [format %g [expr {1000.0 * [betherm::hbt::setting step]}]] mV step."
+    return $lines
 }

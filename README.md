@@ -1,15 +1,15 @@
 # Betherm
 
-Betherm turns ngspice runs of the IHP SG13G2 kit into temperature models: Liberty for standard cells at each temperature, device look-up tables and temperature fits of the LV and HV MOS, and later predicted libraries and each arc's temperature-inversion supply. The plan and its open parts are in doc/ and signoff/pending.
+Betherm turns ngspice runs of the IHP SG13G2 kit into temperature models: Liberty for standard cells at each temperature, device look-up tables and temperature fits of the LV and HV MOS and of npn13G2, and later predicted libraries and each arc's temperature-inversion supply. The plan and its open parts are in doc/ and signoff/pending.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make` | the main job on its default: characterises the CI sample (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_2) at typ 1.20 V and -40, 25 and 125 C into build/lib/betherm_typ_1p20V_{m40C,25C,125C}.lib, and sweeps and fits the four MOS devices into build/devices/lut.csv and fits.csv |
+| `make` | the main job on its default: characterises the CI sample (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_2) at typ 1.20 V and -40, 25 and 125 C into build/lib/betherm_typ_1p20V_{m40C,25C,125C}.lib, and sweeps and fits the four MOS devices and npn13G2 into build/devices/ (lut.csv, hbt_lut.csv, fits.csv, hbt_fits.csv) |
 | `make test` | builds the same, runs the tcltest suites in tests/, runs `signoff run` on signoff/betherm.toml and signoff/devices.toml, prints signoff/pending and ends with "N passed, N failed" |
 
-`make grid` regenerates lib/betherm/grids.tcl, the frozen load index of each cell, and refines it by the midpoint rule over the three anchor libraries. `make benches` regenerates the device playback benches in benches/ from templates/device.sp. Both outputs are committed. Each step is also a subcommand of bin/betherm (`grid`, `characterise`, `liberty`, `devices`, `fit`, `bench`), and `bin/betherm STEP -help` lists its options.
+`make grid` regenerates lib/betherm/grids.tcl, the frozen load index of each cell, and refines it by the midpoint rule over the three anchor libraries. `make benches` regenerates the device playback benches in benches/ from templates/device.sp. Both outputs are committed. Each step is also a subcommand of bin/betherm (`grid`, `characterise`, `liberty`, `devices`, `hbt`, `fit`, `bench`), and `bin/betherm STEP -help` lists its options.
 
 ## Tools
 
@@ -29,7 +29,7 @@ Betherm turns ngspice runs of the IHP SG13G2 kit into temperature models: Libert
 - Arcs, senses and side states follow from each cell's `function` in lib/betherm/cells.tcl.
 - One ngspice session runs each arc and side state over its whole table from templates/timing.sp. The input is a rail-to-rail ramp whose 20 to 80% time is the table's slew, the load is an ideal capacitor, and each entry sizes its time step and window from the entry before it.
 - Leakage is an operating point at every input state. max_capacitance is a bounded secant search on the load at which the slowest output slew, at the smallest input slew, reaches default_max_transition.
-- Devices: one deck per device and model section sweeps Id-Vg at |Vds| = 50 mV and VDD and Id-Vd at four gate voltages, over eight temperatures and three supplies, and extracts Vth, Ion, Ioff and SS in the same ngspice session. The fit step fits the training temperatures only and plays the fits back on the held-out rows. The playback benches of signoff/devices.toml run the same template under signoff's own models and temperature.
+- Devices: one deck per device and model section sweeps Id-Vg at |Vds| = 50 mV and VDD and Id-Vd at four gate voltages, over eight temperatures and three supplies, and extracts Vth, Ion, Ioff and SS in the same ngspice session. The fit step fits the training temperatures only and plays the fits back on the held-out rows. The playback benches of signoff/devices.toml run the same template under signoff's own models and temperature. npn13G2 gets a Gummel sweep at Vce = 1.0 V per HBT section, with Vbe and beta at Ic = 10 uA.
 - A failed run never becomes a number. Its cell is left out of the Liberty, and a row naming the cell, the corner and the failure goes into signoff/pending.
 
 ## Results
@@ -41,7 +41,7 @@ Betherm turns ngspice runs of the IHP SG13G2 kit into temperature models: Libert
 | CI duration | 345 s on 2 cores | `bash .ci/run` on a fresh clone under `taskset -c 0,1`, empty HOME |
 | Core-seconds of one library, three cells on the refined grid | 164 (-40 C), 179 (25 C), 181 (125 C) | the sum of job times that the same CI run printed |
 
-| signoff verdict, devices | SIGNOFF OPEN: 52 of 60 playback rows pass, the 8 Ioff rows whose fit is left out at some section are pending, and the Vth fault is caught | `signoff run signoff/devices.toml` after `make` |
+| signoff verdict, devices | SIGNOFF OPEN: 54 of 62 playback rows pass (both npn13G2 rows among them), the 8 Ioff rows whose fit is left out at some section are pending, and the Vth fault is caught | `signoff run signoff/devices.toml` after `make` |
 | Device temperature coefficients and worst held-out errors | results/devices.md | `bin/betherm fit` after `bin/betherm devices`, as written there |
 
 results/lib/ holds the three libraries of that build, which signoff's `rebuilt` check compares with each fresh build.

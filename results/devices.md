@@ -39,3 +39,15 @@ The largest error of each figure at -20, 60 and 105 C over the five sections and
 | hv_pmos | ion_A | +0.09 | ff | 3.60 | 60 | 0 |
 | hv_pmos | ioff_A | -12.21 | tt | 3.00 | -20 | 11 |
 | hv_pmos | ss_mV_per_dec | +0.56 | ff | 3.60 | 60 | 0 |
+
+## npn13G2
+
+Nx = 1 at Vce = 1.0 V and Ic = 10 uA. dVbe/dT is the fitted slope. beta is the fitted value.
+
+| Section | dVbe/dT (mV/K) | beta -40 C | beta 25 C | beta 125 C | Worst held-out error, Vbe (%) | Worst held-out error, beta (%) |
+|---|---|---|---|---|---|---|
+| typ | -1.211 | 1373 | 776 | 464 | -0.25 at 60 C | +0.97 at 60 C |
+| bcs | -1.232 | 2545 | 1447 | 870 | -0.26 at 60 C | +1.13 at 60 C |
+| wcs | -1.183 | 777 | 437 | 260 | -0.25 at 60 C | +0.87 at 60 C |
+
+Self-heating (selft = 1): the model's thermal node rises by 0.114 K at most at 10 uA and by 1.138 K at most at 100 uA, over every section and temperature of the sweep. At the steepest fitted dVbe/dT that moves Vbe by 0.14 mV at 10 uA and 1.40 mV at 100 uA, which at 10 uA is below the sweep's 1 mV step.
