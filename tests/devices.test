@@ -164,6 +164,7 @@ test fit-held-out-2 {the fit step hands no held-out row to a fit} -setup {
     set folder [scratch fit_step]
     file mkdir [betherm::config::build devices]
     file copy [file join $cases lut_small.csv] [betherm::config::build devices lut.csv]
+    file copy [file join $cases hbt_lut_small.csv] [betherm::config::build devices hbt_lut.csv]
     rename betherm::fit::solve betherm::fit::solve_checked
     set seen {}
     proc betherm::fit::solve {form points} {
