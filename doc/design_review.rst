@@ -195,9 +195,9 @@ Found while building
 - The plan's Ioff form, floor + exp(quadratic in T), fitted on -40, 0, 25, 85
   and 125 C, misses 5% at 20 of the 60 groups of our sweep, at -20 C in all
   but one: hv_pmos by up to -12.2%, hv_nmos +7.4%, lv_nmos -6.2%. It holds
-  lv_pmos to 3.0%. We kept the plan's form, since none of the forms we tried
-  met 5% in every group (see the closing note of that work), and the missed
-  fits stay out of fits.csv and stand on the pending list.
+  lv_pmos to 3.0%. We kept the plan's form, and the missed fits stay out of
+  fits.csv and stand on the pending list until a form meets 5% at every
+  held-out temperature.
 - ``compose`` reads ``-40 -20`` as one difference, so the device template's
   temperature list puts each value in parentheses. ``meas ... deriv ... at``
   failed on a derived vector in a DC sweep, so SS takes ``deriv()`` into a

@@ -16,8 +16,7 @@ proc betherm::devices::temperatures {} {
     lsort -real [concat $betherm::config::device_training $betherm::config::device_held_out]
 }
 
-# One deck per device and section. The sweep loops over temperatures and sets each
-# after reset; the signoff bench leaves models and temperature to signoff.
+# One deck per device and section
 proc betherm::devices::deck {name section mode {curves {}}} {
     set device [describe $name]
     if {$section ni $betherm::config::device_sections} {
@@ -29,55 +28,64 @@ proc betherm::devices::deck {name section mode {curves {}}} {
         CURRENT [format %.6g $current] SUPPLIES [dict get $device supplies] \
         STEP $betherm::config::sweep_step LINEAR $betherm::config::linear_drain \
         SS_OFFSET $betherm::config::ss_offset OPTIONS $betherm::characterise::options]
+    set library [betherm::kit::path libs.tech ngspice models [dict get $device library]]
+    set values [dict merge $values [mode_values $mode ".lib $library mos_$section" $name $curves device]]
+    betherm::ngspice::fill device $values
+}
+
+# The values of each condition a sweep printed; a missing one is an error
+proc betherm::devices::conditions {label values names} {
+    if {![dict exists $values conditions]} {
+        error "$label: the sweep printed no condition count"
+    }
+    set found {}
+    for {set k 0} {$k < int([dict get $values conditions])} {incr k} {
+        set condition {}
+        foreach key $names {
+            if {![dict exists $values ${key}_$k]} {
+                error "$label: condition $k printed no $key"
+            }
+            dict set condition $key [dict get $values ${key}_$k]
+        }
+        dict set condition temperature [format %g [dict get $condition temperature]]
+        dict set condition set [expr {[dict get $condition temperature] in $betherm::config::device_held_out ? "held_out" : "training"}]
+        lappend found $condition
+    }
+    return $found
+}
+
+# Tokens that differ between the sweep, which loops over temperatures and sets each
+# after reset, and the signoff bench, which leaves models and temperature to signoff
+proc betherm::devices::mode_values {mode models name curves template} {
     switch -- $mode {
         sweep {
-            set models [betherm::kit::path libs.tech ngspice models [dict get $device library]]
-            dict set values MODELS ".lib $models mos_$section"
-            dict set values TEMPERATURE_CARD ".temp 25"
             # compose reads "-40 -20" as one difference, so each value stands in parentheses
-            dict set values TEMPERATURES [join [lmap temperature [temperatures] {string cat ( $temperature )}]]
-            dict set values SET_TEMPERATURE {option temp = $&tnow}
-            dict set values ECHO_TEMPERATURE {echo "temperature_{$&k} = $&tnow"}
-            dict set values CURVES $curves
+            dict create MODELS $models TEMPERATURE_CARD ".temp 25" \
+                TEMPERATURES [join [lmap temperature [temperatures] {string cat ( $temperature )}]] \
+                SET_TEMPERATURE {option temp = $&tnow} ECHO_TEMPERATURE {echo "temperature_{$&k} = $&tnow"} \
+                CURVES $curves
         }
         bench {
-            dict set values TITLE "$name playback bench, written by bin/betherm bench from templates/device.sp"
-            dict set values MODELS ""
-            dict set values TEMPERATURE_CARD ""
-            dict set values TEMPERATURES 25
-            dict set values SET_TEMPERATURE ""
-            dict set values ECHO_TEMPERATURE ""
-            dict set values CURVES $name
+            dict create TITLE "$name playback bench, written by bin/betherm bench from templates/$template.sp" \
+                MODELS "" TEMPERATURE_CARD "" TEMPERATURES 25 SET_TEMPERATURE "" ECHO_TEMPERATURE "" CURVES $name
         }
         default {
             error "deck mode $mode is neither sweep nor bench"
         }
     }
-    betherm::ngspice::fill device $values
 }
 
 # Rows of one deck's output; conditions whose two Ion readings disagree are an error
 proc betherm::devices::rows {name section values} {
     variable printed
-    if {![dict exists $values conditions]} {
-        error "$name $section: the sweep printed no condition count"
-    }
     set rows {}
-    for {set k 0} {$k < int([dict get $values conditions])} {incr k} {
-        foreach key [concat temperature supply $printed] {
-            if {![dict exists $values ${key}_$k]} {
-                error "$name $section: condition $k printed no $key"
-            }
+    foreach condition [conditions "$name $section" $values [concat temperature supply $printed]] {
+        dict with condition {
+            agreement $name $section $temperature $supply $ion_vg $ion_vd
+            lappend rows [dict create device $name section $section supply_V [format %.2f $supply] \
+                temperature_C $temperature set $set vth_lin_V $vth_lin vth_sat_V $vth_sat \
+                ion_A $ion_vg ion_vd_A $ion_vd ioff_A $ioff ss_mV_per_dec $ss]
         }
-        set temperature [format %g [dict get $values temperature_$k]]
-        set supply [dict get $values supply_$k]
-        agreement $name $section $temperature $supply [dict get $values ion_vg_$k] [dict get $values ion_vd_$k]
-        set set [expr {$temperature in $betherm::config::device_held_out ? "held_out" : "training"}]
-        lappend rows [dict create device $name section $section supply_V [format %.2f $supply] \
-            temperature_C $temperature set $set \
-            vth_lin_V [dict get $values vth_lin_$k] vth_sat_V [dict get $values vth_sat_$k] \
-            ion_A [dict get $values ion_vg_$k] ion_vd_A [dict get $values ion_vd_$k] \
-            ioff_A [dict get $values ioff_$k] ss_mV_per_dec [dict get $values ss_$k]]
     }
     return $rows
 }

@@ -217,13 +217,7 @@ proc betherm::fit::coefficient_units {form unit} {
 
 proc betherm::fit::write_fits {file fits} {
     variable columns
-    set stream [open $file.part w]
-    puts $stream [join $columns ,]
-    foreach fit $fits {
-        puts $stream [join [lmap column $columns {dict get $fit $column}] ,]
-    }
-    close $stream
-    file rename -force $file.part $file
+    betherm::devices::write_table $file $columns $fits
 }
 
 proc betherm::fit::read_fits {file} {

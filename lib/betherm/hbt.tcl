@@ -9,7 +9,7 @@ proc betherm::hbt::setting {key} {
     dict get $betherm::config::hbt $key
 }
 
-# One deck per section; the bench leaves models and temperature to signoff
+# One deck per section
 proc betherm::hbt::deck {section mode {curves {}}} {
     if {$section ni [setting sections]} {
         error "HBT section $section is not one of [join [setting sections] {, }]"
@@ -17,50 +17,21 @@ proc betherm::hbt::deck {section mode {curves {}}} {
     set values [dict create TITLE "[setting device] at hbt_$section" DEVICE [setting device] \
         VCE [setting vce] CURRENT [setting current] HIGH_CURRENT [setting high_current] \
         VLOW [setting low] VHIGH [setting high] STEP [setting step] OPTIONS $betherm::characterise::options]
-    switch -- $mode {
-        sweep {
-            set models [betherm::kit::path libs.tech ngspice models [setting library]]
-            dict set values MODELS ".lib $models hbt_$section"
-            dict set values TEMPERATURE_CARD ".temp 25"
-            dict set values TEMPERATURES [join [lmap temperature [betherm::devices::temperatures] {string cat ( $temperature )}]]
-            dict set values SET_TEMPERATURE {option temp = $&tnow}
-            dict set values ECHO_TEMPERATURE {echo "temperature_{$&k} = $&tnow"}
-            dict set values CURVES $curves
-        }
-        bench {
-            dict set values TITLE "[setting device] playback bench, written by bin/betherm bench from templates/hbt.sp"
-            dict set values MODELS ""
-            dict set values TEMPERATURE_CARD ""
-            dict set values TEMPERATURES 25
-            dict set values SET_TEMPERATURE ""
-            dict set values ECHO_TEMPERATURE ""
-            dict set values CURVES [setting device]
-        }
-        default {
-            error "deck mode $mode is neither sweep nor bench"
-        }
-    }
+    set library [betherm::kit::path libs.tech ngspice models [setting library]]
+    set values [dict merge $values [betherm::devices::mode_values $mode ".lib $library hbt_$section" \
+        [setting device] $curves hbt]]
     betherm::ngspice::fill hbt $values
 }
 
 proc betherm::hbt::rows {section values} {
     variable printed
-    if {![dict exists $values conditions]} {
-        error "[setting device] $section: the sweep printed no condition count"
-    }
     set rows {}
-    for {set k 0} {$k < int([dict get $values conditions])} {incr k} {
-        foreach key [concat temperature supply $printed] {
-            if {![dict exists $values ${key}_$k]} {
-                error "[setting device] $section: condition $k printed no $key"
-            }
+    foreach condition [betherm::devices::conditions "[setting device] $section" $values [concat temperature supply $printed]] {
+        dict with condition {
+            lappend rows [dict create device [setting device] section $section supply_V [format %.2f $supply] \
+                temperature_C $temperature set $set vbe_V $vbe beta $beta heating_K $heating \
+                vbe_high_V $vbe_high heating_high_K $heating_high]
         }
-        set temperature [format %g [dict get $values temperature_$k]]
-        set set [expr {$temperature in $betherm::config::device_held_out ? "held_out" : "training"}]
-        lappend rows [dict create device [setting device] section $section \
-            supply_V [format %.2f [dict get $values supply_$k]] temperature_C $temperature set $set \
-            vbe_V [dict get $values vbe_$k] beta [dict get $values beta_$k] heating_K [dict get $values heating_$k] \
-            vbe_high_V [dict get $values vbe_high_$k] heating_high_K [dict get $values heating_high_$k]]
     }
     return $rows
 }
