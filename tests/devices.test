@@ -179,6 +179,16 @@ test fit-held-out-2 {the fit step hands no held-out row to a fit} -setup {
     rename betherm::fit::solve_checked betherm::fit::solve
 } -result {-40 0 25 85 125}
 
+test fit-held-out-3 {a group without one of its held-out rows fails instead of playing back on fewer} -body {
+    set rows [lmap row [betherm::devices::read_lut [file join $cases lut_small.csv]] {
+        expr {[dict get $row temperature_C] == 60 ? [continue] : $row}}]
+    betherm::fit::fit_rows $rows {}
+} -returnCodes error -result {lv_nmos tt at 1.20 V has no held-out row at 60 C to play its fits back on}
+
+test devices-ion-4 {the disagreement is printed in percent} -body {
+    betherm::devices::agreement lv_nmos tt 25 1.20 1.0060e-4 1.0e-4
+} -returnCodes error -result {lv_nmos tt at 25 C 1.20 V: Ion from Id-Vg and Id-Vd differ by 0.600%}
+
 test fit-worst-1 {the larger error is the worst, in either order} -body {
     set coefficients {1.0 0.0 0.0 0.0}
     list [betherm::fit::worst quadratic $coefficients {{-20 1.02} {60 0.95}}] \

@@ -93,7 +93,7 @@ proc betherm::devices::rows {name section values} {
 proc betherm::devices::agreement {name section temperature supply from_vg from_vd} {
     set apart [expr {abs($from_vg - $from_vd) / abs($from_vd)}]
     if {$apart > $betherm::config::ion_agreement} {
-        error "$name $section at $temperature C $supply V: Ion from Id-Vg and Id-Vd differ by [format %.3f $apart]%"
+        error "$name $section at $temperature C $supply V: Ion from Id-Vg and Id-Vd differ by [format %.3f [expr {100.0 * $apart}]]%"
     }
 }
 

@@ -272,6 +272,12 @@ proc betherm::fit::fit_rows {rows table} {
         lassign $group device section supply
         set trained [training $members]
         set held [lmap row $members {expr {[dict get $row set] eq "held_out" ? $row : [continue]}}]
+        set present [lmap row $held {dict get $row temperature_C}]
+        foreach temperature $betherm::config::device_held_out {
+            if {[lsearch -real $present $temperature] < 0} {
+                error "$device $section at $supply V has no held-out row at $temperature C to play its fits back on"
+            }
+        }
         dict for {figure form} [forms $table] {
             set points [lmap row $trained {list [dict get $row temperature_C] [dict get $row $figure]}]
             set coefficients [solve $form $points]
