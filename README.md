@@ -41,8 +41,7 @@ Betherm turns ngspice runs of the IHP SG13G2 kit into temperature models: Libert
 | CI duration, libraries and devices | 414 s on 2 cores, 151 s on 8 | `bash .ci/run` on a fresh clone, empty HOME, under `taskset -c 0,1` and on all cores |
 | Core-seconds of one library, three cells on the refined grid | 164 (-40 C), 179 (25 C), 181 (125 C) | the sum of job times printed by a 2-core CI run of the libraries alone |
 | Core-seconds of the 20 MOS device decks | 71 | the sum of job times printed by a 2-core CI run |
-
 | signoff verdict, devices | SIGNOFF OPEN: 54 of 62 playback rows pass (both npn13G2 rows among them), the 8 Ioff rows whose fit is left out at some section are pending, and the Vth fault is caught | `signoff run signoff/devices.toml` after `make` |
 | Device temperature coefficients and worst held-out errors | results/devices.md | `bin/betherm fit` after `bin/betherm devices`, as written there |
 
-results/lib/ holds the three libraries of that build, which signoff's `rebuilt` check compares with each fresh build.
+results/lib/ holds the three libraries of the `make` build in the first row, which signoff's `rebuilt` check compares with each fresh build.
