@@ -1,5 +1,7 @@
 package require tcltest
 namespace import -force tcltest::*
+# Passed cases are printed too, since a tool: row of signoff/pending names its stand-in case
+configure -verbose {body error pass}
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join [file dirname $here] lib]
 package require betherm

@@ -89,3 +89,108 @@ proc betherm::pending::listed {{target {}}} {
     close $stream
     return $keys
 }
+
+# JUDGING THE LIST
+# CI accepts a row only where it stands for a part not built yet, a part left out, or a
+# fault of signoff itself with a stand-in check of ours that passed in the same run.
+
+# Rows as {key reason line} triples. A missing or empty list, or a row without a key or a
+# reason, is an error. A list with nothing open holds a comment saying so.
+proc betherm::pending::rows {target} {
+    if {![::file exists $target]} {
+        error "pending list missing: $target"
+    }
+    set stream [open $target]
+    set text [read $stream]
+    close $stream
+    if {[string trim $text] eq ""} {
+        error "pending list $target is empty, and an empty file can't be told from a lost one"
+    }
+    set rows {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {![regexp {^(\S+)\s+(\S.*)$} $line -> key reason]} {
+            error "pending list $target line $number has no reason: $line"
+        }
+        if {![regexp {^[A-Za-z0-9_.*-]+(:[^:\s]+){1,2}$} $key]} {
+            error "pending list $target line $number has no key of the form NAME:CHECK or NAME:CHECK:ITEM: $line"
+        }
+        lappend rows [list $key $reason $number]
+    }
+    return $rows
+}
+
+# not_built, left_out, accuracy, tool or other. Keys under spec: are the project's own;
+# the others are signoff's, NAME:CHECK:ITEM.
+proc betherm::pending::kind {key reason} {
+    if {[string match "tool:*" $reason]} {
+        return tool
+    }
+    lassign [split $key :] name check item
+    if {$name eq "spec"} {
+        if {[string match "not built yet*" $reason]} {
+            return not_built
+        }
+        if {[string match "left out*" $reason]} {
+            return left_out
+        }
+        return other
+    }
+    if {$check eq "liberty" && [string match */present $item]} {
+        return left_out
+    }
+    if {$check in {arcs reference spec}} {
+        return accuracy
+    }
+    return other
+}
+
+# The tcltest cases that a run printed as passed
+proc betherm::pending::passed_tests {file} {
+    if {![::file readable $file]} {
+        error "test output missing: $file"
+    }
+    set stream [open $file]
+    set passed {}
+    foreach line [split [read $stream] \n] {
+        if {[regexp {^\+\+\+\+ (\S+) PASSED} $line -> name]} {
+            lappend passed $name
+        }
+    }
+    close $stream
+    return $passed
+}
+
+# Accepted rows as {key kind} and refused rows as {key why}
+proc betherm::pending::judge {target passed} {
+    set accepted {}
+    set refused {}
+    foreach row [rows $target] {
+        lassign $row key reason
+        set kind [kind $key $reason]
+        switch -- $kind {
+            not_built - left_out {
+                lappend accepted $key $kind
+            }
+            tool {
+                if {![regexp {stand-in:?\s+([^\s,;]+)} $reason -> test]} {
+                    lappend refused $key "a tool: row names no stand-in check"
+                } elseif {$test ni $passed} {
+                    lappend refused $key "its stand-in check $test did not pass in this run"
+                } else {
+                    lappend accepted $key tool
+                }
+            }
+            accuracy {
+                lappend refused $key "an accuracy check stands on the pending list"
+            }
+            default {
+                lappend refused $key "neither a part not built yet nor a part left out"
+            }
+        }
+    }
+    dict create accepted $accepted refused $refused
+}
