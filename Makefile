@@ -16,7 +16,7 @@ devices:
 	bin/betherm hbt -jobs $(JOBS)
 	bin/betherm fit
 
-# Regenerates the playback benches in benches/ from the device templates; the result is committed
+# Regenerates the playback benches in benches/ and signoff/devices.toml from the device templates; both are committed
 benches:
 	bin/betherm bench
 

@@ -1,7 +1,7 @@
 * lv_nmos playback bench, written by bin/betherm bench from templates/device.sp
 
 
-.option reltol=1e-4
+.option reltol=1e-4 abstol=1e-16
 
 vd d 0 0
 vg g 0 0

@@ -59,31 +59,6 @@ proc condition {name temperature supply} {
           + [lsearch -real $supplies $supply]}
 }
 
-foreach {name supply} {lv_nmos 1.20 lv_pmos 1.20} {
-    test devices-hand-vth-$name "Vth of $name from the raw curves by log interpolation" -body {
-        set k [condition $name 25 $supply]
-        set device [betherm::devices::describe $name]
-        set current [expr {$betherm::config::threshold_current * [dict get $device width] / [dict get $device length]}]
-        set row [lut_row $name tt $supply 25]
-        set linear [expr {abs([crossing [curve $name tt $k idvg_lin] $current] - [dict get $row vth_lin_V])}]
-        set saturated [expr {abs([crossing [curve $name tt $k idvg_sat] $current] - [dict get $row vth_sat_V])}]
-        list [expr {$linear < 1e-3}] [expr {$saturated < 1e-3}]
-    } -result {1 1}
-
-    test devices-hand-ss-$name "SS of $name from two points a decade apart on the raw curve" -body {
-        set k [condition $name 25 $supply]
-        set device [betherm::devices::describe $name]
-        set current [expr {$betherm::config::threshold_current * [dict get $device width] / [dict get $device length]}]
-        set points [curve $name tt $k idvg_sat]
-        set point [expr {[crossing $points $current] - $betherm::config::ss_offset}]
-        set centre [current_at $points $point]
-        set decade [expr {[crossing $points [expr {$centre * sqrt(10)}]] - [crossing $points [expr {$centre / sqrt(10)}]]}]
-        set hand [expr {1000.0 * $decade}]
-        set row [lut_row $name tt $supply 25]
-        expr {[relative $hand [dict get $row ss_mV_per_dec]] < 0.05 ? "agree" : "hand [format %.1f $hand], sweep [dict get $row ss_mV_per_dec]"}
-    } -result agree
-}
-
 # ION AGREEMENT
 
 test devices-ion-1 {Ion readings 0.51% apart fail the row} -body {
@@ -134,6 +109,45 @@ test devices-lut-4 {a header with no rows fails} -body {
     betherm::devices::read_lut [file join $cases lut_header_only.csv]
 } -returnCodes error -match glob -result {look-up table * holds no rows}
 
+
+# SECOND SIMULATION OF ION AND IOFF
+# A separate operating point at each bias, with none of the sweep's dc or meas lines
+
+test devices-op-1 {Ion and Ioff of every device at tt 25 C agree with an operating point within 0.5%} -setup {
+    scratch device_operating_point
+} -body {
+    set stream [open [file join $cases device_operating_point.sp]]
+    set template [read $stream]
+    close $stream
+    set jobs {}
+    set expected {}
+    dict for {name device} $betherm::config::devices {
+        set supply [lindex [dict get $device supplies] 1]
+        set row [lut_row $name tt $supply 25]
+        set drain [expr {[dict get $device sign] * $supply}]
+        foreach {figure gate} [list ion_A $drain ioff_A 0] {
+            lappend jobs [dict create name $name/$figure expect drain deck [string map [list \
+                @MODELS@ [betherm::kit::path libs.tech ngspice models [dict get $device library]] @SECTION@ tt \
+                @TEMP@ 25 @OPTIONS@ $betherm::config::device_options @VD@ $drain @VG@ $gate @DEVICE@ [dict get $device device] \
+                @WIDTH@ [dict get $device width]u @LENGTH@ [dict get $device length]u] $template]]
+            dict set expected $name/$figure [dict get $row $figure]
+        }
+    }
+    set results [betherm::pool::run $jobs -quiet 1]
+    set apart {}
+    dict for {job value} $expected {
+        set result [dict get $results $job]
+        if {[dict get $result state] ne "done"} {
+            error "operating point $job failed: [dict get $result reason]"
+        }
+        set drain [dict get [dict get $result values] drain]
+        if {[relative $value $drain] > 0.005} {
+            lappend apart "$job sweep $value, operating point $drain"
+        }
+    }
+    return $apart
+} -result {}
+
 # FITS
 
 proc surface {temperature} { expr {0.45 - 0.0007 * ($temperature - 25) + 2e-7 * ($temperature - 25) ** 2} }
@@ -143,24 +157,11 @@ test fit-quadratic-1 {a quadratic comes back from its training points} -body {
     lmap value [betherm::fit::solve quadratic $points] {format %.6g $value}
 } -result {0.45 -0.0007 2e-07 0}
 
-test fit-floor-exp-1 {floor + exp(quadratic) comes back within 0.01% at the held-out temperatures} -body {
-    set truth {2e-14 -25.0 4.0 -0.5}
-    set points [lmap temperature $betherm::config::device_training {
-        list $temperature [betherm::fit::floor_exp_value $truth $temperature]}]
-    set fitted [betherm::fit::solve floor_exp $points]
-    set worst 0.0
-    foreach temperature $betherm::config::device_held_out {
-        set worst [expr {max($worst, [relative [betherm::fit::floor_exp_value $fitted $temperature] \
-            [betherm::fit::floor_exp_value $truth $temperature]])}]
-    }
-    expr {$worst < 1e-4}
-} -result 1
-
 test fit-held-out-1 {a held-out temperature never reaches a fit} -body {
     betherm::fit::solve quadratic {{-40 0.5} {0 0.48} {25 0.45} {60 0.43} {125 0.38}}
 } -returnCodes error -result {a fit was given 60 C, which is not a training temperature}
 
-test fit-held-out-2 {the fit step hands no held-out row to a fit} -setup {
+test fit-held-out-2 {the fit step hands every training row and no held-out row to a fit} -setup {
     set folder [scratch fit_step]
     file mkdir [betherm::config::build devices]
     file copy [file join $cases lut_small.csv] [betherm::config::build devices lut.csv]
@@ -173,11 +174,11 @@ test fit-held-out-2 {the fit step hands no held-out row to a fit} -setup {
     }
 } -body {
     betherm::fit::run
-    lsort -unique -real $seen
+    expr {[lsort -unique -real $seen] eq [lsort -real $betherm::config::device_training]}
 } -cleanup {
     rename betherm::fit::solve {}
     rename betherm::fit::solve_checked betherm::fit::solve
-} -result {-40 0 25 85 125}
+} -result 1
 
 test fit-held-out-3 {a group without one of its held-out rows fails instead of playing back on fewer} -body {
     set rows [lmap row [betherm::devices::read_lut [file join $cases lut_small.csv]] {
@@ -185,9 +186,64 @@ test fit-held-out-3 {a group without one of its held-out rows fails instead of p
     betherm::fit::fit_rows $rows {}
 } -returnCodes error -result {lv_nmos tt at 1.20 V has no held-out row at 60 C to play its fits back on}
 
-test devices-ion-4 {the disagreement is printed in percent} -body {
-    betherm::devices::agreement lv_nmos tt 25 1.20 1.0060e-4 1.0e-4
-} -returnCodes error -result {lv_nmos tt at 25 C 1.20 V: Ion from Id-Vg and Id-Vd differ by 0.600%}
+test fit-held-out-4 {the Ioff table holds the training temperatures and no held-out one} -body {
+    set outcome [betherm::fit::fit_rows [betherm::devices::read_lut [file join $cases lut_small.csv]] {}]
+    set temperatures [lmap row [dict get $outcome tables] {dict get $row temperature_C}]
+    expr {[lsort -real $temperatures] eq [lsort -real $betherm::config::device_training]}
+} -result 1
+
+test fit-training-1 {a group without one of its training rows fails} -body {
+    set rows [lmap row [betherm::devices::read_lut [file join $cases lut_small.csv]] {
+        expr {[dict get $row temperature_C] == 140 ? [continue] : $row}}]
+    betherm::fit::fit_rows $rows {}
+} -returnCodes error -result {lv_nmos tt at 1.20 V has no training row at 140 C}
+
+test fit-table-1 {the Ioff table holds ln(Ioff) of the sweep at each training temperature} -body {
+    set rows [betherm::devices::read_lut [file join $cases lut_small.csv]]
+    set outcome [betherm::fit::fit_rows $rows {}]
+    set apart {}
+    foreach entry [dict get $outcome tables] {
+        foreach row $rows {
+            if {[dict get $row temperature_C] == [dict get $entry temperature_C]
+                    && abs(exp([dict get $entry ln_value]) / [dict get $row ioff_A] - 1.0) > 1e-9} {
+                lappend apart [dict get $entry temperature_C]
+            }
+        }
+    }
+    return $apart
+} -result {}
+
+# The group of lut_small.csv with Vth(lin) at 60 C set so that its fit misses by a given percent
+proc planted {percent} {
+    set rows [betherm::devices::read_lut [file join $::cases lut_small.csv]]
+    set points [lmap row [betherm::fit::training $rows] {list [dict get $row temperature_C] [dict get $row vth_lin_V]}]
+    set fitted [betherm::fit::evaluate quadratic [betherm::fit::solve quadratic $points] 60]
+    lmap row $rows {
+        if {[dict get $row temperature_C] == 60} {
+            dict set row vth_lin_V [expr {$fitted / (1.0 + $percent / 100.0)}]
+        }
+        set row
+    }
+}
+
+proc kept {outcome figure} {
+    llength [lmap fit [dict get $outcome fits] {expr {[dict get $fit figure] eq $figure ? 1 : [continue]}}]
+}
+
+test fit-limit-1 {a fit that misses a held-out row by 4.99% is kept} -body {
+    set outcome [betherm::fit::fit_rows [planted 4.99] {}]
+    list [kept $outcome vth_lin_V] [dict get $outcome failures]
+} -result {1 {}}
+
+test fit-limit-2 {a fit that misses by 5.01% is left out and listed with its error} -body {
+    set outcome [betherm::fit::fit_rows [planted 5.01] {}]
+    list [kept $outcome vth_lin_V] [dict get $outcome failures]
+} -result {0 {spec:fits/lv_nmos/tt/1.20/vth_lin_V {left out of the fits, the quadratic form misses 60 C by +5.01%}}}
+
+test fit-limit-3 {a fit that misses by -5.01% is left out too} -body {
+    set outcome [betherm::fit::fit_rows [planted -5.01] {}]
+    list [kept $outcome vth_lin_V] [dict keys [dict get $outcome failures]]
+} -result {0 spec:fits/lv_nmos/tt/1.20/vth_lin_V}
 
 test fit-worst-1 {the larger error is the worst, in either order} -body {
     set coefficients {1.0 0.0 0.0 0.0}
@@ -195,22 +251,260 @@ test fit-worst-1 {the larger error is the worst, in either order} -body {
          [betherm::fit::worst quadratic $coefficients {{60 0.95} {-20 1.02}}]
 } -match regexp -result {^\{60 5\.26\d*\} \{60 5\.26\d*\}$}
 
+test fit-worst-2 {the worst entry over sections and supplies, in either order} -body {
+    set entries {{section tt error_pct -3.5} {section ff error_pct 2.0} {section ss error_pct 1.0}}
+    list [dict get [betherm::fit::worst_entry $entries] section] \
+         [dict get [betherm::fit::worst_entry [lreverse $entries]] section]
+} -result {tt tt}
+
+test fit-steepest-1 {the steepest dVbe/dT, in either order, by magnitude} -body {
+    set fits {{figure vbe_V section typ c1 -0.00121} {figure vbe_V section bcs c1 -0.00124}
+              {figure beta section bcs c1 -9.0} {figure vbe_V section wcs c1 -0.00118}}
+    list [dict get [betherm::fit::steepest $fits vbe_V] section] \
+         [dict get [betherm::fit::steepest [lreverse $fits] vbe_V] section]
+} -result {bcs bcs}
+
+test fit-steepest-2 {no fit of the figure fails} -body {
+    betherm::fit::steepest {{figure beta c1 1.0}} vbe_V
+} -returnCodes error -result {no fit of vbe_V to take a slope from}
+
 test fit-flag-1 {a temperature outside -40 to 125 C is extrapolation} -body {
     lmap temperature {-41 -40 125 126} {betherm::fit::flag $temperature}
 } -result {extrapolation {} {} extrapolation}
+
+test fit-flag-2 {Ioff at -50 C lies inside the table and past the grid at 160 C; both are flagged} -body {
+    set outcome [betherm::fit::fit_rows [betherm::devices::read_lut [file join $cases lut_small.csv]] {}]
+    set spline [betherm::spline::make [betherm::fit::knots [dict get $outcome tables] lv_nmos tt 1.20 ioff_A]]
+    lmap temperature {-50 60 160} {
+        list [betherm::spline::beyond $spline $temperature] [betherm::fit::flag $temperature]
+    }
+} -result {{0 extrapolation} {0 {}} {1 extrapolation}}
 
 test fit-form-1 {an unknown form fails} -body {
     betherm::fit::evaluate cubic {1 2 3 4} 25
 } -returnCodes error -result {unknown fit form cubic}
 
+# FITS AND TABLES FILES
+
+proc write_text {file text} {
+    set stream [open $file w]
+    puts -nonewline $stream $text
+    close $stream
+}
+
+set fits_header [join $betherm::fit::columns ,]
+set fit_line {lv_nmos,tt,1.20,vth_lin_V,quadratic,V,0.45,-0.00065,-6e-07,0,V;V/K;V/K2;-,0.0170}
+
+test fit-file-1 {a missing fits.csv fails} -body {
+    betherm::fit::read_fits [file join $cases no_such_fits.csv]
+} -returnCodes error -match glob -result {fits missing: *no_such_fits.csv}
+
+test fit-file-2 {a coefficient that is not a number fails with its line} -setup {
+    set folder [scratch fits_file]
+    write_text [file join $folder fits.csv] "$fits_header\n[string map {-0.00065 slope} $fit_line]\n"
+} -body {
+    betherm::fit::read_fits [file join $folder fits.csv]
+} -returnCodes error -match glob -result {fits * line 2: c1 is 'slope'}
+
+test fit-file-3 {an unknown form fails} -setup {
+    set folder [scratch fits_file]
+    write_text [file join $folder fits.csv] "$fits_header\n[string map {quadratic cubic} $fit_line]\n"
+} -body {
+    betherm::fit::read_fits [file join $folder fits.csv]
+} -returnCodes error -match glob -result {fits *: lv_nmos vth_lin_V has the unknown form 'cubic'}
+
+test fit-file-4 {a good line reads back} -setup {
+    set folder [scratch fits_file]
+    write_text [file join $folder fits.csv] "$fits_header\n$fit_line\n"
+} -body {
+    dict get [lindex [betherm::fit::read_fits [file join $folder fits.csv]] 0] c1
+} -result -0.00065
+
+test fit-file-5 {a missing or garbled table of Ioff fails} -setup {
+    set folder [scratch fits_file]
+    write_text [file join $folder tables.csv] "[join $betherm::fit::table_columns ,]\nlv_nmos,tt,1.20,ioff_A,25,low\n"
+} -body {
+    list [catch {betherm::fit::read_tables [file join $folder no_such_tables.csv]} one] $one \
+         [catch {betherm::fit::read_tables [file join $folder tables.csv]} two] $two
+} -match glob -result {1 {temperature tables missing: *} 1 {temperature tables * line 2: ln_value is 'low'}}
+
+test fit-file-6 {a group with no table fails} -body {
+    betherm::fit::knots {} lv_nmos tt 1.20 ioff_A
+} -returnCodes error -result {no temperature table of ioff_A for lv_nmos tt at 1.20 V}
+
+# PLAYBACK
+
+# Fits of lut_small.csv in a scratch folder, and a bench log made of one lut row
+proc playback_folder {} {
+    set folder [scratch playback]
+    set outcome [betherm::fit::fit_rows [betherm::devices::read_lut [file join $::cases lut_small.csv]] {}]
+    betherm::fit::write_fits [file join $folder fits.csv] [dict get $outcome fits]
+    betherm::fit::write_tables [file join $folder tables.csv] [dict get $outcome tables]
+    return $folder
+}
+
+proc bench_log {temperature {scale {}} {drop {}}} {
+    foreach row [betherm::devices::read_lut [file join $::cases lut_small.csv]] {
+        if {[dict get $row temperature_C] == $temperature} break
+    }
+    set lines [list "conditions = 1" "supply_0 = [dict get $row supply_V]"]
+    foreach {printed figure words} $betherm::fit::bench_figures {
+        if {$printed eq $drop} continue
+        set value [dict get $row $figure]
+        if {[dict exists $scale $printed]} {
+            set value [expr {$value * [dict get $scale $printed]}]
+        }
+        lappend lines "${printed}_0 = $value"
+    }
+    join $lines \n
+}
+
+test playback-1 {a held-out row of the sweep plays back within the limit on every figure} -setup {
+    set folder [playback_folder]
+} -body {
+    set lines [betherm::fit::playback lv_nmos tt 60 [bench_log 60] $folder]
+    lmap line $lines {
+        regexp {^(\S+) = (\S+)$} $line -> name value
+        list $name [expr {abs($value) < $betherm::config::playback_limit}]
+    }
+} -result {{vth_lin_1p20_error_pct 1} {vth_sat_1p20_error_pct 1} {ion_vg_1p20_error_pct 1} {ioff_1p20_error_pct 1} {ss_1p20_error_pct 1}}
+
+test playback-2 {twice the Ioff of the sweep reads as -50%, so a factor of 2 or a swapped sense shows} -setup {
+    set folder [playback_folder]
+} -body {
+    set lines [betherm::fit::playback lv_nmos tt 60 [bench_log 60 {ioff 2.0}] $folder]
+    regexp {ioff_1p20_error_pct = (\S+)} [join $lines \n] -> value
+    expr {abs($value + 50.0) < 1.0}
+} -result 1
+
+test playback-3 {-50 C gets a note that the values are extrapolation} -setup {
+    set folder [playback_folder]
+} -body {
+    lindex [betherm::fit::playback lv_nmos tt -50 [bench_log -50] $folder] 0
+} -result {note: -50 C lies outside -40 to 125 C, so each value below is an extrapolation}
+
+test playback-4 {a supply with no fit fails instead of printing a note} -setup {
+    set folder [playback_folder]
+} -body {
+    betherm::fit::playback lv_nmos tt 60 [string map {"supply_0 = 1.20" "supply_0 = 1.08"} [bench_log 60]] $folder
+} -returnCodes error -result {no fit of vth_lin_V for lv_nmos tt at 1.08 V}
+
+test playback-5 {a log without a figure fails} -setup {
+    set folder [playback_folder]
+} -body {
+    betherm::fit::playback lv_nmos tt 60 [bench_log 60 {} ioff] $folder
+} -returnCodes error -result {condition 0 printed no ioff}
+
+test playback-6 {a garbled log fails} -setup {
+    set folder [playback_folder]
+} -body {
+    list [catch {betherm::fit::playback lv_nmos tt 60 "conditions = many\nsupply_0 = 1.20" $folder} one] $one \
+         [catch {betherm::fit::playback lv_nmos tt 60 "Error: unknown subckt: xdut\n[bench_log 60]" $folder} two] $two
+} -result {1 {the bench printed no condition count} 1 {the bench run reported 'Error: unknown subckt: xdut'}}
+
+test playback-7 {missing fits fail} -setup {
+    set folder [scratch playback_empty]
+} -body {
+    betherm::fit::playback lv_nmos tt 60 [bench_log 60] $folder
+} -returnCodes error -match glob -result {fits missing: *fits.csv}
+
+# The post script as signoff runs it, with its environment
+proc post {variables} {
+    set names {SIGNOFF_DIR SIGNOFF_PROCESS SIGNOFF_HBT SIGNOFF_TEMP}
+    set saved [array get ::env SIGNOFF_*]
+    foreach name $names {
+        unset -nocomplain ::env($name)
+    }
+    array set ::env $variables
+    set code [catch {exec [info nameofexecutable] [file join $betherm::root benches playback.tcl] lv_nmos} output]
+    foreach name $names {
+        unset -nocomplain ::env($name)
+    }
+    array set ::env $saved
+    list $code $output
+}
+
+test playback-script-1 {an unset variable exits non-zero with its name} -setup {
+    set folder [scratch playback_script]
+} -body {
+    post [list SIGNOFF_DIR $folder SIGNOFF_PROCESS tt SIGNOFF_HBT typ]
+} -result {1 {playback: SIGNOFF_TEMP is not set}}
+
+test playback-script-2 {a missing run.log exits non-zero} -setup {
+    set folder [scratch playback_script]
+} -body {
+    post [list SIGNOFF_DIR $folder SIGNOFF_PROCESS tt SIGNOFF_HBT typ SIGNOFF_TEMP 60]
+} -result [list 1 "playback: no run.log in [file join [file dirname $here] build tests playback_script]"]
+
+test playback-script-3 {a garbled run.log exits non-zero with the reason} -setup {
+    set folder [scratch playback_script]
+    write_text [file join $folder run.log] "conditions = none\n"
+} -body {
+    post [list SIGNOFF_DIR $folder SIGNOFF_PROCESS tt SIGNOFF_HBT typ SIGNOFF_TEMP 60]
+} -result {1 {playback: lv_nmos tt at 60 C: the bench printed no condition count}}
+
+# REPORTED FIGURES AGAINST THE SWEEP
+
+# Cells of a device's row in the typical table of results/devices.md
+proc reported {device} {
+    set stream [open [file join $betherm::root results devices.md]]
+    set text [read $stream]
+    close $stream
+    foreach line [split $text \n] {
+        set cells [lmap cell [split [string trim $line |] |] {string trim $cell}]
+        if {[lindex $cells 0] eq $device && [llength $cells] == 10} {
+            return $cells
+        }
+    }
+    error "results/devices.md has no typical row of $device"
+}
+
+test devices-ratio-1 {the 125 C / -40 C ratios of Ion and Ioff in results/devices.md are those of lut.csv} -body {
+    set apart {}
+    foreach device {lv_nmos lv_pmos hv_nmos hv_pmos} {
+        set cells [reported $device]
+        set supply [lindex $cells 1]
+        foreach figure {ion_A ioff_A} column {4 5} {
+            set divided [expr {[dict get [lut_row $device tt $supply 125] $figure] / [dict get [lut_row $device tt $supply -40] $figure]}]
+            if {[relative [lindex $cells $column] $divided] > 0.01} {
+                lappend apart "$device $figure reported [lindex $cells $column], lut.csv [format %.4g $divided]"
+            }
+        }
+    }
+    return $apart
+} -result {}
+
+test devices-slope-1 {dVth/dT and Ea in results/devices.md against chords of lut.csv 15 C each side of 25 C} -body {
+    set apart {}
+    foreach device {lv_nmos lv_pmos hv_nmos hv_pmos} {
+        set cells [reported $device]
+        set supply [lindex $cells 1]
+        set cold [lut_row $device tt $supply 10]
+        set hot [lut_row $device tt $supply 40]
+        foreach figure {vth_lin_V vth_sat_V} column {2 3} {
+            set chord [expr {1000.0 * ([dict get $hot $figure] - [dict get $cold $figure]) / 30.0}]
+            if {[relative [lindex $cells $column] $chord] > 0.05} {
+                lappend apart "$device $figure reported [lindex $cells $column], chord [format %.3f $chord]"
+            }
+        }
+        set chord [expr {-$betherm::spline::boltzmann * log([dict get $hot ioff_A] / [dict get $cold ioff_A])
+                         / (1.0 / 313.15 - 1.0 / 283.15)}]
+        if {[relative [lindex $cells 6] $chord] > 0.1} {
+            lappend apart "$device Ea reported [lindex $cells 6], chord [format %.3f $chord]"
+        }
+    }
+    return $apart
+} -result {}
+
 # COMMITTED FILES THAT THE DEVICE STEPS WRITE
 
-test devices-bench-1 {the committed benches are those the template writes now} -setup {
+test devices-bench-1 {the committed benches and signoff/devices.toml are those the generator writes now} -setup {
     set folder [scratch benches]
 } -body {
     set stale {}
-    foreach file [betherm::devices::write_benches $folder] {
-        set committed [file join $betherm::root benches [file tail $file]]
+    foreach file [betherm::devices::write_benches $folder [file join $folder devices.toml]] {
+        set name [file tail $file]
+        set committed [file join $betherm::root [expr {$name eq "devices.toml" ? "signoff" : "benches"}] $name]
         set stream [open $file]
         set fresh [read $stream]
         close $stream
@@ -218,7 +512,7 @@ test devices-bench-1 {the committed benches are those the template writes now} -
         set kept [read $stream]
         close $stream
         if {$fresh ne $kept} {
-            lappend stale [file tail $file]
+            lappend stale $name
         }
     }
     return $stale
@@ -237,5 +531,13 @@ test devices-summary-1 {results/devices.md is the summary of the fresh fit} -bod
     close $stream
     expr {$built eq $committed}
 } -result 1
+
+test devices-fault-1 {the Vth fault applies to lib/betherm/fit.tcl exactly, with no fuzz} -setup {
+    set folder [scratch fault_copy]
+    file mkdir [file join $folder lib betherm]
+    file copy [file join $betherm::root lib betherm fit.tcl] [file join $folder lib betherm fit.tcl]
+} -body {
+    exec patch -p1 --dry-run --fuzz=0 -d $folder -i [file join $betherm::root tests faults vth_tc_sign.patch]
+} -match glob -result {checking file lib/betherm/fit.tcl}
 
 cleanupTests

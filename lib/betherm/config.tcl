@@ -30,15 +30,19 @@ namespace eval betherm::config {
         hv_pmos {device sg13_hv_pmos library cornerMOShv.lib width 1.0 length 0.40 sign -1 supplies {3.0 3.3 3.6}}
     }
     variable device_sections {tt ss ff sf fs}
-    variable device_training {-40 0 25 85 125}
-    variable device_held_out {-20 60 105}
+    variable device_training {-55 -40 -30 -10 0 10 25 40 50 70 85 95 115 125 140 150}
+    variable device_held_out {-50 -35 -20 60 105 120 145}
     variable sweep_step 0.005
+    # Ioff runs down to 3 fA. A DC sweep stops iterating once a current moves by less than
+    # abstol, so the default 1 pA left Ioff 0.8% off an operating point at 22 pA. At 1e-16 the
+    # two agree within 0.03% down to 3 fA; 1e-18 stalled two lv_pmos decks. The HBT decks keep
+    # the default, as at 1e-16 the bcs and wcs sections ended in "timestep too small".
+    variable device_options "reltol=1e-4 abstol=1e-16"
     variable linear_drain 0.05
     variable threshold_current 100e-9
     variable ss_offset 0.1
     variable ion_agreement 0.005
     variable playback_limit 5.0
-    variable newton_steps 40
 
     # HBT
     # The Gummel sweep starts at 0 V: its first operating point at Vbe = 0.3 V found no

@@ -27,7 +27,7 @@ proc betherm::devices::deck {name section mode {curves {}}} {
         WIDTH [dict get $device width]u LENGTH [dict get $device length]u SIGN [dict get $device sign] \
         CURRENT [format %.6g $current] SUPPLIES [dict get $device supplies] \
         STEP $betherm::config::sweep_step LINEAR $betherm::config::linear_drain \
-        SS_OFFSET $betherm::config::ss_offset OPTIONS $betherm::characterise::options]
+        SS_OFFSET $betherm::config::ss_offset OPTIONS $betherm::config::device_options]
     set library [betherm::kit::path libs.tech ngspice models [dict get $device library]]
     set values [dict merge $values [mode_values $mode ".lib $library mos_$section" $name $curves device]]
     betherm::ngspice::fill device $values
@@ -119,19 +119,20 @@ proc betherm::devices::write_table {file columns rows} {
     file rename -force $file.part $file
 }
 
-# A look-up table with its header; every column but the names must hold numbers
-proc betherm::devices::read_table {file columns} {
+# A table with its header. Every column but the text columns must hold numbers, and a
+# set column holds training or held_out.
+proc betherm::devices::read_table {file columns {text {device section set}} {label "look-up table"}} {
     if {![file readable $file]} {
-        error "look-up table missing: $file"
+        error "$label missing: $file"
     }
     set stream [open $file]
     set lines [split [string trim [read $stream]] \n]
     close $stream
     if {![llength $lines] || [lindex $lines 0] ne [join $columns ,]} {
-        error "look-up table $file has no header line of [join $columns ,]"
+        error "$label $file has no header line of [join $columns ,]"
     }
     if {[llength $lines] < 2} {
-        error "look-up table $file holds no rows"
+        error "$label $file holds no rows"
     }
     set rows {}
     set number 1
@@ -139,17 +140,17 @@ proc betherm::devices::read_table {file columns} {
         incr number
         set fields [split $line ,]
         if {[llength $fields] != [llength $columns]} {
-            error "look-up table $file line $number has [llength $fields] fields, not [llength $columns]"
+            error "$label $file line $number has [llength $fields] fields, not [llength $columns]"
         }
         set row {}
         foreach column $columns field $fields {
-            if {$column ni {device section set} && ![string is double -strict $field]} {
-                error "look-up table $file line $number: $column is '$field'"
+            if {$column ni $text && ![string is double -strict $field]} {
+                error "$label $file line $number: $column is '$field'"
             }
             dict set row $column $field
         }
-        if {[dict get $row set] ni {training held_out}} {
-            error "look-up table $file line $number: set is '[dict get $row set]'"
+        if {[dict exists $row set] && [dict get $row set] ni {training held_out}} {
+            error "$label $file line $number: set is '[dict get $row set]'"
         }
         lappend rows $row
     }
@@ -177,11 +178,11 @@ proc betherm::devices::run {names sections args} {
         foreach section $sections {
             set result [dict get $results devices/$name/$section]
             if {[dict get $result state] ne "done"} {
-                dict set failures "spec:devices/$name/$section" "sweep failed, [dict get $result reason]"
+                dict set failures "spec:devices/$name/$section" "left out of lut.csv, the sweep failed, [dict get $result reason]"
                 continue
             }
             if {[catch {rows $name $section [dict get $result values]} found]} {
-                dict set failures "spec:devices/$name/$section" $found
+                dict set failures "spec:devices/$name/$section" "left out of lut.csv, $found"
                 continue
             }
             lappend rows {*}$found
@@ -195,24 +196,71 @@ proc betherm::devices::run {names sections args} {
     return $failures
 }
 
-# Playback benches for signoff, one per device, from the sweep's own template
-proc betherm::devices::write_benches {{folder {}}} {
+# Playback benches for signoff, one per device, from the sweep's own template, and the
+# configuration that runs them
+proc betherm::devices::write_benches {{folder {}} {configuration {}}} {
     if {$folder eq ""} {
         set folder [file join $betherm::root benches]
     }
-    file mkdir $folder
-    set written {}
-    foreach name [dict keys $betherm::config::devices] {
-        set file [file join $folder device_$name.sp]
-        set stream [open $file w]
-        puts -nonewline $stream [deck $name tt bench]
-        close $stream
-        lappend written $file
+    if {$configuration eq ""} {
+        set configuration [file join $betherm::root signoff devices.toml]
     }
-    set file [file join $folder hbt_[betherm::hbt::setting device].sp]
-    set stream [open $file w]
-    puts -nonewline $stream [betherm::hbt::deck typ bench]
-    close $stream
-    lappend written $file
-    return $written
+    file mkdir $folder
+    set texts {}
+    foreach name [dict keys $betherm::config::devices] {
+        dict set texts [file join $folder device_$name.sp] [deck $name tt bench]
+    }
+    dict set texts [file join $folder hbt_[betherm::hbt::setting device].sp] [betherm::hbt::deck typ bench]
+    dict set texts $configuration [configuration]
+    dict for {file text} $texts {
+        set stream [open $file w]
+        puts -nonewline $stream $text
+        close $stream
+    }
+    dict keys $texts
+}
+
+# signoff/devices.toml, so that its rows follow the devices, supplies and held-out set
+proc betherm::devices::configuration {} {
+    set limit $betherm::config::playback_limit
+    set at "at = {temp = \[[join $betherm::config::device_held_out {, }]\]}"
+    set lines [list \
+        "# Device playback: the fits and tables of build/devices against fresh ngspice runs at the held-out temperatures" \
+        "# Written by bin/betherm bench from lib/betherm/devices.tcl and config.tcl" \
+        {kind = "models"} "kit = \"$betherm::config::kit\"" "" {[models]} \
+        {no_liberty = "the models judged here are temperature fits and tables of device figures, played back by the benches below"}]
+    set mos_corners [join [lmap section $betherm::config::device_sections {string cat \" $section \"}] {, }]
+    set hbt_corners [join [concat {{"tt"}} [lmap section [lrange [betherm::hbt::setting sections] 1 end] {string cat \"hbt_ $section \"}]] {, }]
+    foreach section $betherm::config::device_sections {
+        lappend lines "" {[[corner]]} "name = \"$section\"" "process = \"$section\"" "vdd = 1.2" "temp = 25"
+    }
+    set device [betherm::hbt::setting device]
+    foreach section [lrange [betherm::hbt::setting sections] 1 end] {
+        lappend lines "" {[[corner]]} "name = \"hbt_$section\"" {process = "tt"} "hbt = \"$section\"" "vdd = 1.2" "temp = 25"
+    }
+    set benches {}
+    dict for {name settings} $betherm::config::devices {
+        lappend benches device_$name $name [dict get $settings supplies] $betherm::fit::bench_figures "of $name at %s V" \
+            $mos_corners "the HBT corners differ from tt only in the HBT section, which no MOS device reads"
+    }
+    lappend benches hbt_$device $device [list [betherm::hbt::setting vce]] $betherm::fit::hbt_bench_figures \
+        "of $device at [format %g [expr {1e6 * [betherm::hbt::setting current]}]] uA and Vce = %s V" \
+        $hbt_corners "the MOS corners other than tt hold the typical HBT section, which tt already plays back"
+    foreach {bench name supplies figures words corners reason} $benches {
+        lappend lines "" {[[bench]]} "name = \"$bench\"" "deck = \"benches/$bench.sp\"" \
+            "post = \"tclsh benches/playback.tcl $name\""
+        foreach {printed figure about} $figures {
+            foreach supply $supplies {
+                set tag [string map {. p} [format %.2f $supply]]
+                lappend lines "" {[[spec]]} "name = \"${name}_${printed}_$tag\"" \
+                    "figure = \"$bench.${printed}_${tag}_error_pct\"" "min = -[format %g $limit]" "max = [format %g $limit]" \
+                    {unit = "%"} "about = \"$about [format $words [format %.2f $supply]], fit against ngspice\"" $at \
+                    "corners = \[$corners\]" "reason = \"$reason\""
+            }
+        }
+    }
+    lappend lines "" {[[fault]]} {patch = "tests/faults/vth_tc_sign.patch"} \
+        {build = "patch -p1 -R --dry-run --fuzz=0 --quiet < tests/faults/vth_tc_sign.patch && bin/betherm fit"} \
+        {fails = "spec:lv_nmos_vth_sat_1p20"}
+    return "[join $lines \n]\n"
 }

@@ -6,7 +6,7 @@ namespace eval betherm::fit {
         vth_lin_V quadratic V
         vth_sat_V quadratic V
         ion_A quadratic A
-        ioff_A floor_exp A
+        ioff_A spline A
         ss_mV_per_dec linear mV/dec
     }
     # ln(beta) is linear in 1000 / T with T in kelvin
@@ -17,8 +17,20 @@ namespace eval betherm::fit {
     variable columns {
         device section supply_V figure form unit c0 c1 c2 c3 coefficient_units training_residual_pct
     }
-    # The exponent of the Ioff form takes t / 100, which keeps its Jacobian well scaled
-    variable exponent_scale 100.0
+    variable table_columns {device section supply_V figure temperature_C ln_value}
+    # What a playback bench prints, the figure it is judged against, and the words for it
+    variable bench_figures {
+        vth_lin vth_lin_V "Vth at |Vds| = 50 mV"
+        vth_sat vth_sat_V "Vth at |Vds| = VDD"
+        ion_vg ion_A "Ion"
+        ioff ioff_A "Ioff"
+        ss ss_mV_per_dec "subthreshold swing"
+    }
+    variable hbt_bench_figures {
+        vbe vbe_V "Vbe"
+        beta beta "beta"
+    }
+    variable known_forms {quadratic linear spline inverse_kelvin}
 }
 
 proc betherm::fit::forms {{table {}}} {
@@ -80,69 +92,6 @@ proc betherm::fit::polynomial {points degree} {
     math::linearalgebra::leastSquaresSVD $matrix $values
 }
 
-proc betherm::fit::floor_exp_value {coefficients temperature} {
-    variable exponent_scale
-    lassign $coefficients floor a b c
-    set s [expr {($temperature - 25.0) / $exponent_scale}]
-    expr {$floor + exp($a + $b * $s + $c * $s * $s)}
-}
-
-proc betherm::fit::relative_squares {coefficients points} {
-    set sum 0.0
-    foreach point $points {
-        lassign $point temperature value
-        set sum [expr {$sum + (([floor_exp_value $coefficients $temperature] / $value) - 1.0) ** 2}]
-    }
-    return $sum
-}
-
-# floor + exp(quadratic), in relative error, by a fixed count of Gauss-Newton steps.
-# A step that raises the error is halved, at most ten times.
-proc betherm::fit::floor_exp {points} {
-    variable exponent_scale
-    if {[llength $points] < 4} {
-        error "[llength $points] points can't fix floor + exp(quadratic)"
-    }
-    set logs {}
-    foreach point $points {
-        lassign $point temperature value
-        if {$value <= 0} {
-            error "Ioff of $value at $temperature C can't enter a logarithm"
-        }
-        lappend logs [list $temperature [expr {log($value)}]]
-    }
-    lassign [polynomial $logs 2] a b c
-    set coefficients [list 0.0 $a [expr {$b * $exponent_scale}] [expr {$c * $exponent_scale ** 2}]]
-    set error [relative_squares $coefficients $points]
-    for {set step 0} {$step < $betherm::config::newton_steps} {incr step} {
-        set jacobian {}
-        set residuals {}
-        foreach point $points {
-            lassign $point temperature value
-            set s [expr {($temperature - 25.0) / $exponent_scale}]
-            set exponential [expr {[floor_exp_value $coefficients $temperature] - [lindex $coefficients 0]}]
-            lappend jacobian [list [expr {1.0 / $value}] [expr {$exponential / $value}] \
-                [expr {$exponential * $s / $value}] [expr {$exponential * $s * $s / $value}]]
-            lappend residuals [expr {1.0 - [floor_exp_value $coefficients $temperature] / $value}]
-        }
-        set delta [math::linearalgebra::leastSquaresSVD $jacobian $residuals]
-        set accepted 0
-        for {set halving 0} {$halving < 10} {incr halving} {
-            set trial [lmap value $coefficients change $delta {expr {$value + $change}}]
-            set trial_error [relative_squares $trial $points]
-            if {$trial_error < $error} {
-                set coefficients $trial
-                set error $trial_error
-                set accepted 1
-                break
-            }
-            set delta [lmap change $delta {expr {$change / 2.0}}]
-        }
-        if {!$accepted} break
-    }
-    return $coefficients
-}
-
 proc betherm::fit::inverse_kelvin {points} {
     set matrix {}
     set values {}
@@ -165,8 +114,12 @@ proc betherm::fit::solve {form points} {
     switch -- $form {
         quadratic { set found [polynomial $points 2] }
         linear { set found [polynomial $points 1] }
-        floor_exp { set found [floor_exp $points] }
         inverse_kelvin { set found [inverse_kelvin $points] }
+        spline {
+            # A table's coefficients are its knots
+            betherm::spline::make $points
+            return [lsort -real -index 0 $points]
+        }
         default { error "unknown fit form $form" }
     }
     while {[llength $found] < 4} {
@@ -176,17 +129,20 @@ proc betherm::fit::solve {form points} {
 }
 
 proc betherm::fit::evaluate {form coefficients temperature} {
+    if {$form eq "spline"} {
+        return [betherm::spline::value [betherm::spline::make $coefficients] $temperature]
+    }
     lassign $coefficients c0 c1 c2 c3
     set t [expr {$temperature - 25.0}]
     switch -- $form {
         quadratic { expr {$c0 + $c1 * $t + $c2 * $t * $t} }
         linear { expr {$c0 + $c1 * $t} }
-        floor_exp { floor_exp_value $coefficients $temperature }
         inverse_kelvin { expr {exp($c0 + $c1 * 1000.0 / ($temperature + 273.15))} }
         default { error "unknown fit form $form" }
     }
 }
 
+# Outside the rated range a value is an extrapolation, including every value past a table's ends
 proc betherm::fit::flag {temperature} {
     expr {[betherm::config::extrapolated $temperature] ? "extrapolation" : ""}
 }
@@ -208,12 +164,12 @@ proc betherm::fit::coefficient_units {form unit} {
     switch -- $form {
         quadratic { return "$unit;$unit/K;$unit/K2;-" }
         linear { return "$unit;$unit/K;-;-" }
-        floor_exp { return "$unit;1;1 per 100 K;1 per (100 K)2" }
+        spline { return "$unit at 25 C;eV at 25 C;-;-" }
         inverse_kelvin { return "ln;1000 K;-;-" }
     }
 }
 
-# FITS FILE
+# FITS AND TABLES FILES
 
 proc betherm::fit::write_fits {file fits} {
     variable columns
@@ -222,28 +178,24 @@ proc betherm::fit::write_fits {file fits} {
 
 proc betherm::fit::read_fits {file} {
     variable columns
-    if {![file readable $file]} {
-        error "fits missing: $file"
-    }
-    set stream [open $file]
-    set lines [split [string trim [read $stream]] \n]
-    close $stream
-    if {[lindex $lines 0] ne [join $columns ,]} {
-        error "fits file $file has no header line of [join $columns ,]"
-    }
-    set fits {}
-    foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
-        if {[llength $fields] != [llength $columns]} {
-            error "fits file $file: a line has [llength $fields] fields, not [llength $columns]"
+    variable known_forms
+    set fits [betherm::devices::read_table $file $columns {device section figure form unit coefficient_units} fits]
+    foreach fit $fits {
+        if {[dict get $fit form] ni $known_forms} {
+            error "fits $file: [dict get $fit device] [dict get $fit figure] has the unknown form '[dict get $fit form]'"
         }
-        set fit {}
-        foreach column $columns field $fields {
-            dict set fit $column $field
-        }
-        lappend fits $fit
     }
     return $fits
+}
+
+proc betherm::fit::write_tables {file rows} {
+    variable table_columns
+    betherm::devices::write_table $file $table_columns $rows
+}
+
+proc betherm::fit::read_tables {file} {
+    variable table_columns
+    betherm::devices::read_table $file $table_columns {device section figure} "temperature tables"
 }
 
 proc betherm::fit::find {fits device section supply figure} {
@@ -256,7 +208,42 @@ proc betherm::fit::find {fits device section supply figure} {
     error "no fit of $figure for $device $section at $supply V"
 }
 
+# Knots of one table as {temperature value} pairs
+proc betherm::fit::knots {tables device section supply figure} {
+    set points {}
+    foreach row $tables {
+        if {[dict get $row device] eq $device && [dict get $row section] eq $section
+                && abs([dict get $row supply_V] - $supply) < 1e-6 && [dict get $row figure] eq $figure} {
+            lappend points [list [dict get $row temperature_C] [expr {exp([dict get $row ln_value])}]]
+        }
+    }
+    if {![llength $points]} {
+        error "no temperature table of $figure for $device $section at $supply V"
+    }
+    return $points
+}
+
+# Value of a written fit; a table form reads its knots from the tables
+proc betherm::fit::predict {fit tables temperature} {
+    set form [dict get $fit form]
+    if {$form eq "spline"} {
+        set coefficients [knots $tables [dict get $fit device] [dict get $fit section] \
+            [dict get $fit supply_V] [dict get $fit figure]]
+    } else {
+        set coefficients [lmap key {c0 c1 c2 c3} {dict get $fit $key}]
+    }
+    evaluate $form $coefficients $temperature
+}
+
 # STEP
+
+proc betherm::fit::missing {present wanted before after} {
+    foreach temperature $wanted {
+        if {[lsearch -real $present $temperature] < 0} {
+            error "$before $temperature C$after"
+        }
+    }
+}
 
 # Fit every device, section, supply and figure on training rows, then play the fit back
 # on the held-out rows. A figure that misses the limit there stays out of the fits.
@@ -266,18 +253,17 @@ proc betherm::fit::fit_rows {rows table} {
         dict lappend groups [list [dict get $row device] [dict get $row section] [dict get $row supply_V]] $row
     }
     set fits {}
+    set tables {}
     set playback {}
     set failures {}
     dict for {group members} $groups {
         lassign $group device section supply
         set trained [training $members]
         set held [lmap row $members {expr {[dict get $row set] eq "held_out" ? $row : [continue]}}]
-        set present [lmap row $held {dict get $row temperature_C}]
-        foreach temperature $betherm::config::device_held_out {
-            if {[lsearch -real $present $temperature] < 0} {
-                error "$device $section at $supply V has no held-out row at $temperature C to play its fits back on"
-            }
-        }
+        missing [lmap row $held {dict get $row temperature_C}] $betherm::config::device_held_out \
+            "$device $section at $supply V has no held-out row at" " to play its fits back on"
+        missing [lmap row $trained {dict get $row temperature_C}] $betherm::config::device_training \
+            "$device $section at $supply V has no training row at" ""
         dict for {figure form} [forms $table] {
             set points [lmap row $trained {list [dict get $row temperature_C] [dict get $row $figure]}]
             set coefficients [solve $form $points]
@@ -285,11 +271,20 @@ proc betherm::fit::fit_rows {rows table} {
             set checks [lmap row $held {list [dict get $row temperature_C] [dict get $row $figure]}]
             lassign [worst $form $coefficients $checks] at error
             lappend playback [dict create device $device section $section supply_V $supply figure $figure \
-                temperature_C $at error_pct $error]
+                temperature_C $at error_pct $error flag [flag $at]]
             if {abs($error) > $betherm::config::playback_limit} {
                 dict set failures "spec:fits/$device/$section/$supply/$figure" \
                     "left out of the fits, the $form form misses $at C by [format %+.2f $error]%"
                 continue
+            }
+            if {$form eq "spline"} {
+                foreach point $coefficients {
+                    lassign $point temperature value
+                    lappend tables [dict create device $device section $section supply_V $supply figure $figure \
+                        temperature_C $temperature ln_value [format %.12g [expr {log($value)}]]]
+                }
+                set spline [betherm::spline::make $coefficients]
+                set coefficients [list [betherm::spline::value $spline 25] [betherm::spline::activation $spline 25] 0.0 0.0]
             }
             lappend fits [dict create device $device section $section supply_V $supply figure $figure \
                 form $form unit [unit_of $figure] \
@@ -299,7 +294,7 @@ proc betherm::fit::fit_rows {rows table} {
                 training_residual_pct [format %.4f $residual]]
         }
     }
-    dict create fits $fits playback $playback failures $failures
+    dict create fits $fits tables $tables playback $playback failures $failures
 }
 
 proc betherm::fit::run {} {
@@ -312,35 +307,107 @@ proc betherm::fit::run {} {
     set failures [dict merge [dict get $mos failures] [dict get $hbt failures]]
     betherm::pending::replace {spec:fits/*} $failures
     write_fits [file join $folder fits.csv] [dict get $mos fits]
+    write_tables [file join $folder tables.csv] [dict get $mos tables]
     write_fits [file join $folder hbt_fits.csv] [dict get $hbt fits]
     set stream [open [file join $folder summary.md] w]
-    puts -nonewline $stream [summary [dict get $mos fits] [dict get $mos playback] $rows \
+    puts -nonewline $stream [summary [dict get $mos fits] [dict get $mos tables] [dict get $mos playback] \
         [dict get $hbt fits] [dict get $hbt playback] $hbt_rows]
     close $stream
     dict create fits [concat [dict get $mos fits] [dict get $hbt fits]] \
         playback [concat [dict get $mos playback] [dict get $hbt playback]] failures $failures
 }
 
-# SUMMARY
+# PLAYBACK
 
-proc betherm::fit::lut_value {rows device section supply temperature figure} {
-    foreach row $rows {
-        if {[dict get $row device] eq $device && [dict get $row section] eq $section
-                && abs([dict get $row supply_V] - $supply) < 1e-6 && [dict get $row temperature_C] == $temperature} {
-            return [dict get $row $figure]
+# One bench run against the written fits and tables in a folder, as "NAME_error_pct = VALUE"
+# lines. A figure without its fit is an error, as is a log that lacks a figure.
+proc betherm::fit::playback {device section temperature text folder} {
+    set faults [betherm::ngspice::faults $text]
+    if {[llength $faults]} {
+        error "the bench run reported '[lindex $faults 0]'"
+    }
+    variable bench_figures
+    variable hbt_bench_figures
+    if {$device eq [betherm::hbt::setting device]} {
+        set fits [read_fits [file join $folder hbt_fits.csv]]
+        set tables {}
+        set columns $hbt_bench_figures
+    } else {
+        betherm::devices::describe $device
+        set fits [read_fits [file join $folder fits.csv]]
+        set tables [read_tables [file join $folder tables.csv]]
+        set columns $bench_figures
+    }
+    set values [betherm::ngspice::values $text]
+    if {![dict exists $values conditions] || [dict get $values conditions] < 1} {
+        error "the bench printed no condition count"
+    }
+    set lines {}
+    if {[flag $temperature] ne ""} {
+        lappend lines "note: $temperature C lies outside -40 to 125 C, so each value below is an extrapolation"
+    }
+    for {set k 0} {$k < int([dict get $values conditions])} {incr k} {
+        if {![dict exists $values supply_$k]} {
+            error "condition $k printed no supply"
+        }
+        set supply [dict get $values supply_$k]
+        set tag [string map {. p} [format %.2f $supply]]
+        foreach {printed figure words} $columns {
+            if {![dict exists $values ${printed}_$k]} {
+                error "condition $k printed no $printed"
+            }
+            set measured [dict get $values ${printed}_$k]
+            if {$measured == 0} {
+                error "condition $k printed $printed = 0, which no relative error can take"
+            }
+            set predicted [predict [find $fits $device $section $supply $figure] $tables $temperature]
+            lappend lines "${printed}_${tag}_error_pct = [format %.4f [expr {100.0 * ($predicted / $measured - 1.0)}]]"
         }
     }
-    error "no $figure of $device $section at $supply V $temperature C in lut.csv"
+    return $lines
 }
 
-proc betherm::fit::summary {fits playback rows hbt_fits hbt_playback hbt_rows} {
+# SUMMARY
+
+# The entry of largest error, the first of equals
+proc betherm::fit::worst_entry {entries} {
+    set worst {}
+    foreach entry $entries {
+        if {![llength $worst] || abs([dict get $entry error_pct]) > abs([dict get $worst error_pct])} {
+            set worst $entry
+        }
+    }
+    return $worst
+}
+
+# The fit of a figure with the steepest slope c1, the first of equals
+proc betherm::fit::steepest {fits figure} {
+    set found {}
+    foreach fit $fits {
+        if {[dict get $fit figure] ne $figure} continue
+        if {![llength $found] || abs([dict get $fit c1]) > abs([dict get $found c1])} {
+            set found $fit
+        }
+    }
+    if {![llength $found]} {
+        error "no fit of $figure to take a slope from"
+    }
+    return $found
+}
+
+proc betherm::fit::held_out_words {} {
+    set temperatures $betherm::config::device_held_out
+    return "[join [lrange $temperatures 0 end-1] {, }] and [lindex $temperatures end] C"
+}
+
+proc betherm::fit::summary {fits tables playback hbt_fits hbt_playback hbt_rows} {
     set nominal {lv_nmos 1.20 lv_pmos 1.20 hv_nmos 3.30 hv_pmos 3.30}
     set lines [list "# Device temperature figures" "" \
         "Generated by bin/betherm fit from build/devices/lut.csv, which bin/betherm devices swept with ngspice; copied here from build/devices/summary.md." \
         "" "## Typical section at nominal supply" "" \
-        "dVth/dT is the fitted slope at 25 C. Ion and Ioff changes are the fitted values at 125 C over those at -40 C. SS is the fitted value." "" \
-        "| Device | Supply (V) | dVth(lin)/dT (mV/K) | dVth(sat)/dT (mV/K) | Ion 125 C / -40 C | Ioff 125 C / -40 C | SS -40 C (mV/dec) | SS 25 C | SS 125 C |" \
-        "|---|---|---|---|---|---|---|---|---|"]
+        "dVth/dT is the fitted slope at 25 C. The Ion and Ioff changes are the modelled values at 125 C over those at -40 C, Ion from its quadratic and Ioff from its table. Ea is the activation energy of Ioff at 25 C, -k d ln(Ioff) / d(1/T), from the slope of its table. SS is the fitted value." "" \
+        "| Device | Supply (V) | dVth(lin)/dT (mV/K) | dVth(sat)/dT (mV/K) | Ion 125 C / -40 C | Ioff 125 C / -40 C | Ea of Ioff (eV) | SS -40 C (mV/dec) | SS 25 C | SS 125 C |" \
+        "|---|---|---|---|---|---|---|---|---|---|"]
     set present [lsort -unique [lmap entry $playback {dict get $entry device}]]
     dict for {device supply} $nominal {
         if {$device ni $present} continue
@@ -357,40 +424,36 @@ proc betherm::fit::summary {fits playback rows hbt_fits hbt_playback hbt_rows} {
                 lappend cells "left out"
                 continue
             }
-            set coefficients [lmap key {c0 c1 c2 c3} {dict get $fit $key}]
-            set ratio [expr {[evaluate [dict get $fit form] $coefficients 125] / [evaluate [dict get $fit form] $coefficients -40]}]
-            lappend cells [format %.4g $ratio]
+            lappend cells [format %.4g [expr {[predict $fit $tables 125] / [predict $fit $tables -40]}]]
+        }
+        if {[catch {find $fits $device tt $supply ioff_A} fit]} {
+            lappend cells "left out"
+        } else {
+            lappend cells [format %.3f [dict get $fit c1]]
         }
         if {[catch {find $fits $device tt $supply ss_mV_per_dec} fit]} {
             lappend cells "left out" "left out" "left out"
         } else {
-            set coefficients [lmap key {c0 c1 c2 c3} {dict get $fit $key}]
             foreach temperature {-40 25 125} {
-                lappend cells [format %.1f [evaluate linear $coefficients $temperature]]
+                lappend cells [format %.1f [predict $fit $tables $temperature]]
             }
         }
         lappend lines "| [join $cells { | }] |"
     }
     lappend lines "" "## Worst held-out error" "" \
-        "The largest error of each figure at -20, 60 and 105 C over the five sections and three supplies, fit against the sweep's own held-out rows." "" \
-        "| Device | Figure | Worst error (%) | Section | Supply (V) | Temperature (C) | Fits left out (of 15) |" \
-        "|---|---|---|---|---|---|---|"
+        "The largest error of each figure at [held_out_words] over the five sections and three supplies, fit against the sweep's own held-out rows. A temperature outside -40 to 125 C is marked as extrapolation." "" \
+        "| Device | Figure | Worst error (%) | Section | Supply (V) | Temperature (C) | Flag | Fits left out (of 15) |" \
+        "|---|---|---|---|---|---|---|---|"
     foreach device [dict keys $nominal] {
         if {$device ni $present} continue
         foreach figure [dict keys [forms]] {
-            set worst {}
-            set out 0
-            foreach entry $playback {
-                if {[dict get $entry device] ne $device || [dict get $entry figure] ne $figure} continue
-                if {abs([dict get $entry error_pct]) > $betherm::config::playback_limit} {
-                    incr out
-                }
-                if {![llength $worst] || abs([dict get $entry error_pct]) > abs([dict get $worst error_pct])} {
-                    set worst $entry
-                }
-            }
+            set entries [lmap entry $playback {
+                expr {[dict get $entry device] eq $device && [dict get $entry figure] eq $figure ? $entry : [continue]}}]
+            set out [llength [lmap entry $entries {
+                expr {abs([dict get $entry error_pct]) > $betherm::config::playback_limit ? 1 : [continue]}}]]
+            set worst [worst_entry $entries]
             lappend lines "| $device | $figure | [format %+.2f [dict get $worst error_pct]] | [dict get $worst section] |\
-                [dict get $worst supply_V] | [dict get $worst temperature_C] | $out |"
+                [dict get $worst supply_V] | [dict get $worst temperature_C] | [dict get $worst flag] | $out |"
         }
     }
     lappend lines {*}[hbt_summary $hbt_fits $hbt_playback $hbt_rows]
@@ -401,7 +464,7 @@ proc betherm::fit::hbt_summary {fits playback rows} {
     set device [betherm::hbt::setting device]
     set supply [format %.2f [betherm::hbt::setting vce]]
     set lines [list "" "## $device" "" \
-        "Nx = 1 at Vce = [betherm::hbt::setting vce] V and Ic = 10 uA. dVbe/dT is the fitted slope. beta is the fitted value." "" \
+        "Nx = 1 at Vce = [betherm::hbt::setting vce] V and Ic = 10 uA. dVbe/dT is the fitted slope. beta is the fitted value. The worst held-out error is taken over [held_out_words]." "" \
         "| Section | dVbe/dT (mV/K) | beta -40 C | beta 25 C | beta 125 C | Worst held-out error, Vbe (%) | Worst held-out error, beta (%) |" \
         "|---|---|---|---|---|---|---|"]
     foreach section [betherm::hbt::setting sections] {
@@ -414,32 +477,24 @@ proc betherm::fit::hbt_summary {fits playback rows} {
         if {[catch {find $fits $device $section $supply beta} fit]} {
             lappend cells "left out" "left out" "left out"
         } else {
-            set coefficients [lmap key {c0 c1 c2 c3} {dict get $fit $key}]
             foreach temperature {-40 25 125} {
-                lappend cells [format %.0f [evaluate inverse_kelvin $coefficients $temperature]]
+                lappend cells [format %.0f [predict $fit {} $temperature]]
             }
         }
         foreach figure {vbe_V beta} {
-            foreach entry $playback {
-                if {[dict get $entry section] eq $section && [dict get $entry figure] eq $figure} {
-                    lappend cells "[format %+.2f [dict get $entry error_pct]] at [dict get $entry temperature_C] C"
-                }
+            set worst [worst_entry [lmap entry $playback {
+                expr {[dict get $entry section] eq $section && [dict get $entry figure] eq $figure ? $entry : [continue]}}]]
+            if {![llength $worst]} {
+                lappend cells "not swept"
+                continue
             }
+            lappend cells "[format %+.2f [dict get $worst error_pct]] at [dict get $worst temperature_C] C"
         }
         lappend lines "| [join $cells { | }] |"
     }
-    set heating {}
-    set high {}
-    foreach row $rows {
-        lappend heating [dict get $row heating_K]
-        lappend high [dict get $row heating_high_K]
-    }
-    set slope 0.0
-    foreach fit $fits {
-        if {[dict get $fit figure] eq "vbe_V"} {
-            set slope [expr {max($slope, abs([dict get $fit c1]))}]
-        }
-    }
+    set heating [lmap row $rows {dict get $row heating_K}]
+    set high [lmap row $rows {dict get $row heating_high_K}]
+    set slope [expr {abs([dict get [steepest $fits vbe_V] c1])}]
     set rise [tcl::mathfunc::max {*}$heating]
     set rise_high [tcl::mathfunc::max {*}$high]
     lappend lines "" "Self-heating (selft = 1): the model's thermal node rises by [format %.3f $rise] K at most at 10 uA\

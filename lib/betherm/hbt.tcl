@@ -53,11 +53,11 @@ proc betherm::hbt::run {sections args} {
     foreach section $sections {
         set result [dict get $results hbt/$section]
         if {[dict get $result state] ne "done"} {
-            dict set failures "spec:hbt/$section" "sweep failed, [dict get $result reason]"
+            dict set failures "spec:hbt/$section" "left out of hbt_lut.csv, the sweep failed, [dict get $result reason]"
             continue
         }
         if {[catch {rows $section [dict get $result values]} found]} {
-            dict set failures "spec:hbt/$section" $found
+            dict set failures "spec:hbt/$section" "left out of hbt_lut.csv, $found"
             continue
         }
         lappend rows {*}$found
