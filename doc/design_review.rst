@@ -2,8 +2,9 @@ Design review
 =============
 
 This table keeps the findings of the design review of the first plan, R1 to
-R12, and the two cases of the second review of the plan, S1 and S2. Each row gives the failing case,
-its severity, what the design does about it and what covers it.
+R12, the two cases of the second review of the plan, S1 and S2, and case T4
+of the review of the revised plan. Each row gives the failing case, its
+severity, what the design does about it and what covers it.
 
 The design review changed the plan for every R finding. Its figures for R3
 (inv_1 leakage against its off NMOS) and R12 were repeated with short ngspice
@@ -17,7 +18,9 @@ their cases stand on the pending list.
 So far we have built the characterise and liberty steps for
 sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor3_2 at typ 1.20 V and -40, 25 and
 125 C, with the header reader, the deck templates, the worker pool with resume
-and the grid generator. A cover marked "not built yet" waits for a later part.
+and the grid generator, and the device sweeps, fits, Ioff tables and their
+playback (doc/devices.md). A cover marked "not built yet" waits for a later
+part.
 
 .. list-table::
    :header-rows: 1
@@ -66,13 +69,16 @@ and the grid generator. A cover marked "not built yet" waits for a later part.
      - ln(Ioff) quadratic in T missed sg13_lv_nmos by +11% at -20 C and
        -7.1% at 60 C. ln(beta) linear in T missed npn13G2 by +7.3% at 60 C.
      - high
-     - Ioff as floor + exp(quadratic in T). ln(beta) linear in 1/T, with T in
+     - The review proposed floor + exp(quadratic in T) for Ioff. On our
+       sweep that form missed 5% at 20 of 60 device, section and supply
+       groups (see below), so Ioff became a table along temperature, a
+       natural cubic spline of ln(Ioff) against 1/T through sixteen training
+       temperatures from -55 to 150 C. ln(beta) is linear in 1/T, with T in
        kelvin.
-     - The playback rows of signoff/devices.toml at -20, 60 and 105 C. On our
-       sweep the Ioff form still misses 5% at 20 of 60 device, section and
-       supply groups, mostly at -20 C (see below), so those fits are left out
-       and listed. The ln(beta) form in 1/T holds npn13G2 to 1.2% at every
-       HBT section.
+     - The playback rows of signoff/devices.toml at -50, -35, -20, 60, 105,
+       120 and 145 C, and the same playback in the fit step. The Ioff table
+       holds every group to 2.1%, and the ln(beta) form holds npn13G2 to
+       2.3% at every HBT section.
    * - R5
      - Taken with signed values, the SS point of a PMOS lies above threshold.
        sg13_lv_pmos at ss 1.08 V 25 C gives 82 mV/dec at the intended point
@@ -81,8 +87,8 @@ and the grid generator. A cover marked "not built yet" waits for a later part.
      - medium
      - Magnitudes throughout. An independent SS from two points a decade
        apart on the raw curve.
-     - tests/devices.test takes Vth and SS of sg13_lv_nmos and sg13_lv_pmos
-       at tt, 1.20 V and 25 C from the raw curves, with no use of the deck's
+     - tests/devices.test takes Vth and SS of all four MOS devices at tt,
+       nominal supply and 25 C from the raw curves, with no use of the deck's
        ``meas`` lines, and holds SS to 5% and Vth to 1 mV of the sweep.
    * - R6
      - tstep taken from the input ramp alone came to about 209 ps for a Q
@@ -127,10 +133,13 @@ and the grid generator. A cover marked "not built yet" waits for a later part.
        the clean fits.csv, so no check fails.
      - medium
      - The fault's ``build`` reruns ``betherm fit``.
-     - tests/faults/vth_tc_sign.patch is a [[fault]] of signoff/devices.toml
-       whose build reruns ``bin/betherm fit``. The fit step's own playback
-       then leaves every Vth fit out, and the row lv_nmos_vth_sat_1p20 fails
-       for want of a fit, which the faults check counts as caught.
+     - tests/faults/vth_tc_sign.patch is a [[fault]] of signoff/devices.toml.
+       It flips every Vth slope as fits.csv is written, after the fit step
+       has judged the unflipped fit, so only signoff's playback can see it.
+       Its build checks that the patch sits in the copy with no fuzz, reruns
+       ``bin/betherm fit``, and the row lv_nmos_vth_sat_1p20 must fail.
+       tests/devices.test applies the patch to a copy of fit.tcl with no
+       fuzz.
    * - R11
      - A library without sg13g2_inv_1, sg13g2_nand2_1 or sg13g2_dfrbp_1 makes
        Yosys mapping and the timed path stop with errors instead of standing
@@ -175,6 +184,26 @@ and the grid generator. A cover marked "not built yet" waits for a later part.
      - Not built yet. sg13g2_dfrbp_1 and its leakage are later work. The
        case is on the pending list.
 
+   * - T4
+     - A natural spline of ln(Ioff) continued past its end points. Through
+       the thirteen sweep temperatures from -40 to 125 C of our lut.csv, its
+       end cubics missed Ioff at -55 C by more than 5% in 54 of 60 groups
+       (worst -44.8%, sg13_hv_nmos at ff and 3.0 V) and at 150 C in 27
+       (worst -11.0%, sg13_lv_pmos at ss and 1.32 V), in a numpy check
+       outside the repository. The review also reported cell leakage missing
+       by up to 14% at both ends, which we have not repeated.
+     - high
+     - The training grid spans -55 to 150 C, and the held-out set has a
+       point in the first and in the last interval and one each side of the
+       rated range. Past the grid the table goes on linearly in 1/T with the
+       spline's end slope. A value outside -40 to 125 C is flagged as
+       extrapolation, inside the grid or past it.
+     - The Ioff playback rows of signoff/devices.toml at -50 and 145 C, and
+       at -35 and 120 C inside the end intervals. tests/spline.test checks
+       the straight continuation past both ends against a hand calculation,
+       and tests/devices.test the flag at -50 C inside the grid and at 160 C
+       past it. Cell leakage is not built yet.
+
 Found while building
 --------------------
 
@@ -192,12 +221,19 @@ Found while building
 - A one-element vector made by ``compose`` is a scalar in ngspice and can't be
   indexed, so a one-slew deck failed. Each list in the timing template carries
   one unused trailing zero.
-- The plan's Ioff form, floor + exp(quadratic in T), fitted on -40, 0, 25, 85
-  and 125 C, misses 5% at 20 of the 60 groups of our sweep, at -20 C in all
-  but one: hv_pmos by up to -12.2%, hv_nmos +7.4%, lv_nmos -6.2%. It holds
-  lv_pmos to 3.0%. We kept the plan's form, and the missed fits stay out of
-  fits.csv and stand on the pending list until a form meets 5% at every
-  held-out temperature.
+- The review's Ioff form, floor + exp(quadratic in T), fitted on -40, 0, 25, 85
+  and 125 C, missed 5% at 20 of the 60 groups of our sweep, at -20 C in all
+  but one: hv_pmos by up to -12.2%, hv_nmos +7.4%, lv_nmos -6.2%. The same form
+  over the dense grid of sixteen temperatures still missed 33 groups. Ioff is
+  now a table along temperature (R4, T4).
+- The device sweeps ran with ngspice's default abstol of 1 pA, and Ioff runs
+  down to 3 fA. The operating-point check of tests/devices.test found the
+  sweep's Ioff of sg13_lv_nmos at tt, 1.20 V and 25 C 0.8% below a separate
+  ``.op`` at the same bias, because a DC sweep stops iterating once a current
+  moves by less than abstol. The MOS decks now run with abstol = 1e-16, where
+  the two agree within 0.03% down to 3 fA. At 1e-18 two sg13_lv_pmos decks
+  stalled, and at 1e-16 the HBT decks of bcs and wcs stopped with "timestep
+  too small", so the HBT decks keep the default.
 - ``compose`` reads ``-40 -20`` as one difference, so the device template's
   temperature list puts each value in parentheses. ``meas ... deriv ... at``
   failed on a derived vector in a DC sweep, so SS takes ``deriv()`` into a
