@@ -7,7 +7,7 @@ set boltzmann $betherm::spline::boltzmann
 proc arrhenius {temperature} { expr {exp(-4.0 - 0.45 / ($::boltzmann * ($temperature + 273.15)))} }
 set straight [lmap temperature {-55 -10 40 95 150} {list $temperature [arrhenius $temperature]}]
 
-# Three knots with unequal spacing and a bend, worked out by hand below
+# Three knots with unequal spacing and a bend, against the closed forms of a three-knot natural spline
 set bent {{-40 2e-12} {25 3e-11} {125 9e-10}}
 proc bent_hand {} {
     lassign [lmap point [lsort -real -index 0 -decreasing $::bent] {inverse [lindex $point 0]}] x0 x1 x2
@@ -79,7 +79,7 @@ test spline-activation-1 {the activation energy of an Arrhenius table is its own
     format %.6f [betherm::spline::activation $spline 25]
 } -result 0.450000
 
-test spline-activation-2 {activation energy from two points 1 C apart on the bent table, by hand} -body {
+test spline-activation-2 {activation energy against a chord 1 C wide on the bent table} -body {
     set spline [betherm::spline::make $bent]
     set hand [expr {-$boltzmann * (log([betherm::spline::value $spline 25.5]) - log([betherm::spline::value $spline 24.5]))
                     / ([inverse 25.5] - [inverse 24.5])}]

@@ -75,14 +75,4 @@ tests/faults/vth_tc_sign.patch flips the sign of every Vth slope as fits.csv is 
 
 ## Results
 
-Run: `bin/betherm devices`, `bin/betherm hbt` and `bin/betherm fit` on this tree. results/devices.md is that run's summary, and a test holds it equal to the summary of each fresh build.
-
-| Device | Worst held-out error of any figure | Figure, section, supply, temperature |
-|---|---|---|
-| sg13_lv_nmos | +0.99% | Ioff, fs, 1.08 V, -50 C |
-| sg13_lv_pmos | -1.14% | SS, ff, 1.32 V, -50 C |
-| sg13_hv_nmos | -3.25% | SS, ff, 3.60 V, -50 C |
-| sg13_hv_pmos | -1.41% | SS, ff, 3.60 V, -50 C |
-| npn13G2 | -2.26% | beta, bcs, 145 C |
-
-All 60 MOS groups keep all five figures, and all three HBT sections keep both.
+results/devices.md is the summary that `bin/betherm fit` writes after `bin/betherm devices` and `bin/betherm hbt` on this tree, and a test holds it equal to the summary of each fresh build. It gives the temperature coefficients of the typical section and the worst held-out error of each figure and device. All 60 MOS groups keep all five figures, and all three HBT sections keep both.
