@@ -280,6 +280,15 @@ test fit-flag-2 {Ioff at -50 C lies inside the table and past the grid at 160 C;
     }
 } -result {{0 extrapolation} {0 {}} {1 extrapolation}}
 
+test fit-flag-3 {past a training grid that ends inside the rated range, a value is flagged too} -setup {
+    set kept $betherm::config::device_training
+    set betherm::config::device_training {-30 25 100}
+} -body {
+    lmap temperature {-35 -30 100 110} {betherm::fit::flag $temperature}
+} -cleanup {
+    set betherm::config::device_training $kept
+} -result {extrapolation {} {} extrapolation}
+
 test fit-form-1 {an unknown form fails} -body {
     betherm::fit::evaluate cubic {1 2 3 4} 25
 } -returnCodes error -result {unknown fit form cubic}
@@ -327,6 +336,12 @@ test fit-file-5 {a missing or garbled table of Ioff fails} -setup {
     list [catch {betherm::fit::read_tables [file join $folder no_such_tables.csv]} one] $one \
          [catch {betherm::fit::read_tables [file join $folder tables.csv]} two] $two
 } -match glob -result {1 {temperature tables missing: *} 1 {temperature tables * line 2: ln_value is 'low'}}
+
+test fit-file-7 {a table that lacks one training temperature fails} -body {
+    set outcome [betherm::fit::fit_rows [betherm::devices::read_lut [file join $cases lut_small.csv]] {}]
+    set tables [lmap row [dict get $outcome tables] {expr {[dict get $row temperature_C] == 140 ? [continue] : $row}}]
+    betherm::fit::knots $tables lv_nmos tt 1.20 ioff_A
+} -returnCodes error -result {the temperature table of ioff_A for lv_nmos tt at 1.20 V has no point at 140 C}
 
 test fit-file-6 {a group with no table fails} -body {
     betherm::fit::knots {} lv_nmos tt 1.20 ioff_A

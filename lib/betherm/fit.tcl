@@ -142,9 +142,11 @@ proc betherm::fit::evaluate {form coefficients temperature} {
     }
 }
 
-# Outside the rated range a value is an extrapolation, including every value past a table's ends
+# A value outside the rated range or past the training grid is an extrapolation
 proc betherm::fit::flag {temperature} {
-    expr {[betherm::config::extrapolated $temperature] ? "extrapolation" : ""}
+    set grid [lsort -real $betherm::config::device_training]
+    expr {[betherm::config::extrapolated $temperature] || $temperature < [lindex $grid 0]
+          || $temperature > [lindex $grid end] ? "extrapolation" : ""}
 }
 
 # The point of largest relative error: {temperature percent}, the first of equals
@@ -220,6 +222,8 @@ proc betherm::fit::knots {tables device section supply figure} {
     if {![llength $points]} {
         error "no temperature table of $figure for $device $section at $supply V"
     }
+    missing [lmap point $points {lindex $point 0}] $betherm::config::device_training \
+        "the temperature table of $figure for $device $section at $supply V has no point at" ""
     return $points
 }
 
