@@ -1,13 +1,13 @@
 * @TITLE@
 .lib @MODELS@ @SECTION@
 .include @NETLIST@
-.param vdd=@VDD@ ramp=@RAMP@ cl=1f t1=10p t2=1n
+.param vdd=@VDD@ ramp=@RAMP@ cl=1f t1=10p start=0 finish=@VDD@
 .temp @TEMP@
 .option @OPTIONS@
 
 vdd VDD 0 {vdd}
 vss VSS 0 0
-vin @RELATED@ 0 pwl(0 0 {t1} 0 {t1+ramp} {vdd} {t2} {vdd} {t2+ramp} 0)
+vin @RELATED@ 0 pwl(0 {start} {t1} {start} {t1+ramp} {finish})
 @SIDES@
 xdut @PORTS@ @CELL@
 cload @PIN@ 0 {cl}
@@ -22,6 +22,8 @@ let slew = 0
 let previous_load = 0
 let previous_slew = 0
 let steps = 0
+let slew_rising = 0
+let slew_falling = 0
 let found = 0
 while steps < @STEPS@
   let expect = target * 1.5
@@ -31,20 +33,34 @@ while steps < @STEPS@
   end
   let tstep = shorter / 20
   let edge = ramp + @SETTLE@ * 2 * expect + 20p
-  let t2 = 10p + edge
-  let tstop = t2 + edge + 10 * tstep
+  let tstop = 10p + edge + 10 * tstep
   alterparam cl = $&load
-  alterparam t2 = $&t2
+
+  * RISING INPUT
+  * One edge a transient, each from the DC point of its pre-edge vector
+  alterparam start = 0
+  alterparam finish = @VDD@
   reset
   option temp = @TEMP@
   tran $&tstep $&tstop
   meas tran slew_first trig v(@PIN@) val=@FROM_FIRST@ @FIRST@=1 targ v(@PIN@) val=@TO_FIRST@ @FIRST@=1
-  meas tran slew_second trig v(@PIN@) val=@FROM_SECOND@ @SECOND@=1 targ v(@PIN@) val=@TO_SECOND@ @SECOND@=1
-  let const.slew = slew_first / @DERATE@
-  if slew_second > slew_first
-    let const.slew = slew_second / @DERATE@
-  end
+  let const.slew_rising = slew_first
   destroy $curplot
+
+  * FALLING INPUT
+  alterparam start = @VDD@
+  alterparam finish = 0
+  reset
+  option temp = @TEMP@
+  tran $&tstep $&tstop
+  meas tran slew_second trig v(@PIN@) val=@FROM_SECOND@ @SECOND@=1 targ v(@PIN@) val=@TO_SECOND@ @SECOND@=1
+  let const.slew_falling = slew_second
+  destroy $curplot
+
+  let slew = slew_rising / @DERATE@
+  if slew_falling > slew_rising
+    let slew = slew_falling / @DERATE@
+  end
   let steps = steps + 1
   echo "probe_{$&steps} = $&load"
   echo "probe_slew_{$&steps} = $&slew"

@@ -155,4 +155,72 @@ test characterise-max-capacitance-2 {a search that can't converge within its ste
     set betherm::config::search_steps $saved
 } -result {failed {no result max_capacitance}}
 
+# LEAST MAX_CAPACITANCE OVER ARCS
+
+# Results of a nand2_1 on a one-entry grid, with the max_capacitance of each arc given
+proc nand2_results {a_limit b_limit} {
+    set library betherm_typ_1p20V_25C
+    set results {}
+    foreach name {A_Y_B1 B_Y_A1} limit [list $a_limit $b_limit] {
+        dict set results $library/sg13g2_nand2_1/timing/$name [dict create state done values [inverter_values 0.0 1.2] reason ""]
+        dict set results $library/sg13g2_nand2_1/max_capacitance/$name [search $limit]
+    }
+    set leakage {}
+    foreach index {0 1 2 3} {
+        dict set leakage leakage_$index 1e-11
+        dict set leakage supply_$index 1e-11
+    }
+    dict set results $library/sg13g2_nand2_1/leakage [dict create state done values $leakage reason ""]
+    return $results
+}
+
+test characterise-max-capacitance-3 {the least max_capacitance over the arcs of nand2_1 is written, in either order} -body {
+    set context [betherm::characterise::context betherm_typ_1p20V_25C]
+    set description [betherm::cells::describe sg13g2_nand2_1]
+    lmap limits {{4e-13 3e-13} {3e-13 4e-13}} {
+        dict get [betherm::characterise::cell_table $context $description {0.0186} {0.001} [nand2_results {*}$limits]] max_capacitance
+    }
+} -result {{Y 3e-13} {Y 3e-13}}
+
+# STEP LIMIT AND TOLERANCE OF THE SEARCH
+
+proc search_job {name steps tolerance} {
+    set saved [list $betherm::config::search_steps $betherm::config::search_tolerance]
+    set betherm::config::search_steps $steps
+    set betherm::config::search_tolerance $tolerance
+    set context [betherm::characterise::context betherm_typ_1p20V_25C]
+    set description [betherm::cells::describe sg13g2_inv_1]
+    set arc [lindex [betherm::cells::arcs $description] 0]
+    set deck [betherm::characterise::max_capacitance_deck $context $description $arc {} 0.0186 1e-13]
+    lassign $saved betherm::config::search_steps betherm::config::search_tolerance
+    dict create name $name deck $deck expect max_capacitance
+}
+
+test characterise-max-capacitance-4 {a search that needs k steps passes with k and fails with k - 1} -setup {
+    scratch search_limit
+} -body {
+    set free [dict get [betherm::pool::run [list [search_job free 10 1e-3]] -quiet 1] free]
+    set steps [expr {int([dict get $free values search_steps])}]
+    set results [betherm::pool::run [list [search_job enough $steps 1e-3] [search_job short [expr {$steps - 1}] 1e-3]] -quiet 1]
+    list [expr {$steps > 1}] [dict get $results enough state] [dict get $results short state] \
+        [expr {[dict get $results enough values max_capacitance] == [dict get $free values max_capacitance]}]
+} -result {1 done failed 1}
+
+test characterise-max-capacitance-5 {a probe 1% inside the tolerance ends the search, one 1% outside does not} -setup {
+    scratch search_tolerance
+} -body {
+    set free [dict get [betherm::pool::run [list [search_job free 10 1e-3]] -quiet 1] free]
+    set values [dict get $free values]
+    set steps [expr {int([dict get $values search_steps])}]
+    set header [betherm::kit::header typ 1.20 25]
+    set target [expr {[dict get $header default_max_transition] * [dict get $header unit time]}]
+    # Error of the probe before the last, which the 0.1% tolerance refused
+    set before [expr {$steps - 1}]
+    set error [expr {abs([dict get $values probe_slew_$before] / $target - 1)}]
+    set results [betherm::pool::run [list [search_job inside 10 [format %.6g [expr {$error * 1.01}]]] \
+        [search_job outside 10 [format %.6g [expr {$error * 0.99}]]]] -quiet 1]
+    list [expr {$error > 1e-3}] [expr {int([dict get $results inside values search_steps]) == $before}] \
+        [expr {int([dict get $results outside values search_steps]) == $steps}]
+} -result {1 1 1}
+
 cleanupTests

@@ -1,13 +1,13 @@
 namespace eval betherm::characterise {
-    # Window per edge: ramp plus this many expected delays and slews
+    # Window in expected delays and slews
     variable settle 3
-    # First expected output slew and delay, before any entry is simulated: a long
-    # one sizes the window and a short one the time step, so both err on the safe side
+    # First expectations of a table. The long one sizes the window and the short one
+    # the time step, so both err on the safe side.
     variable guess 100e-12
     variable guess_step 10e-12
-    # An output within this share of the supply of its rail has settled
+    # Settle rule, share of the supply
     variable settled 0.01
-    # Ten times tighter than ngspice's default relative tolerance
+    # Cell deck options
     variable options "reltol=1e-4"
 }
 
@@ -24,7 +24,7 @@ proc betherm::characterise::volts {context key} {
     expr {[dict get $context header $key] / 100.0 * [dict get $context vdd]}
 }
 
-# Output level before the related pin rises, and so the first output edge
+# Output edges of an arc
 proc betherm::characterise::edges {description arc state} {
     set function [dict get $description function [dict get $arc pin]]
     set inputs [dict get $description inputs]
@@ -194,8 +194,7 @@ proc betherm::characterise::state_index {description state} {
     return $index
 }
 
-# Energy of one edge: supply energy less leakage over the window, and on a
-# rising output less the load's C x VDD^2, which the supply delivers there.
+# Energy of one edge
 proc betherm::characterise::energy {vdd charge window leak_before leak_after load edge} {
     set drawn [expr {-$vdd * $charge}]
     set leaked [expr {$vdd * ($leak_before + $leak_after) / 2.0 * $window}]
@@ -203,7 +202,7 @@ proc betherm::characterise::energy {vdd charge window leak_before leak_after loa
     expr {$drawn - $leaked - $stored}
 }
 
-# Entries of one arc and side state, or an error naming what failed
+# Entries of one arc and side state
 proc betherm::characterise::arc_tables {context description arc state values leakage slews loads} {
     set vdd [dict get $context vdd]
     set header [dict get $context header]
@@ -240,7 +239,7 @@ proc betherm::characterise::arc_tables {context description arc state values lea
     return $tables
 }
 
-# The slowest of several side states, entry by entry
+# Slowest side state per entry
 proc betherm::characterise::slowest {candidates} {
     set chosen [lindex $candidates 0]
     foreach other [lrange $candidates 1 end] {
@@ -273,23 +272,63 @@ proc betherm::characterise::mean {values} {
     expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
 }
 
-# Cell tables from the results of its jobs; an error names the first failure
-proc betherm::characterise::cell_table {context description slews loads results} {
-    set cell [dict get $description name]
-    set library [dict get $context name]
-    set unit [dict get $context header unit capacitance]
+proc betherm::characterise::check_results {library cell results} {
     dict for {name result} $results {
         if {[string match $library/$cell/* $name] && [dict get $result state] ne "done"} {
             error "[lindex [split $name /] end-1] [lindex [split $name /] end]: [dict get $result reason]"
         }
     }
+}
+
+# Mean capacitance of each pin
+proc betherm::characterise::pin_capacitance {measured} {
+    set pins {}
+    dict for {pin values} $measured {
+        set rises {}
+        set falls {}
+        foreach {rise fall} $values {
+            lappend rises $rise
+            lappend falls $fall
+        }
+        dict set pins $pin [dict create rise_capacitance [mean $rises] fall_capacitance [mean $falls]]
+    }
+    return $pins
+}
+
+# Least max_capacitance of each output
+proc betherm::characterise::least_capacitance {limits} {
+    set least {}
+    dict for {pin values} $limits {
+        dict set least $pin [tcl::mathfunc::min {*}$values]
+    }
+    return $least
+}
+
+proc betherm::characterise::leakage_states {description leakage} {
+    set states {}
+    set index 0
+    foreach state [betherm::cells::assignments [dict get $description inputs]] {
+        lappend states [dict create when [betherm::cells::condition $state] value [dict get $leakage leakage_$index]]
+        incr index
+    }
+    return $states
+}
+
+# Tables of one cell
+proc betherm::characterise::cell_table {context description slews loads results} {
+    set cell [dict get $description name]
+    set library [dict get $context name]
+    check_results $library $cell $results
     set leakage [dict get $results $library/$cell/leakage values]
     set table [dict create cell $cell library $library area [betherm::kit::area $cell] \
         function [dict get $description function] inputs [dict get $description inputs] \
         outputs [dict get $description outputs] index_1 $slews index_2 $loads]
+
+    # ARCS
     set arcs {}
     set capacitance {}
     set limits {}
+    set left_out [betherm::grid::left_out $library $cell]
     foreach arc [betherm::cells::arcs $description] {
         set candidates {}
         foreach state [dict get $arc states] {
@@ -304,6 +343,8 @@ proc betherm::characterise::cell_table {context description slews loads results}
             dict lappend limits [dict get $arc pin] \
                 [dict get $results $library/$cell/max_capacitance/$name values max_capacitance]
         }
+        # An arc whose grid misses signoff's bound is measured but not written
+        if {[dict exists $left_out [dict get $arc related]-[dict get $arc pin]]} continue
         set chosen [slowest $candidates]
         set entry [dict create pin [dict get $arc pin] related [dict get $arc related] \
             sense [dict get $arc sense] when [dict get $arc when]]
@@ -312,36 +353,18 @@ proc betherm::characterise::cell_table {context description slews loads results}
         }
         lappend arcs $entry
     }
+
+    # PINS AND LEAKAGE
     dict set table arcs $arcs
-    set pins {}
-    dict for {pin values} $capacitance {
-        set rises {}
-        set falls {}
-        foreach {rise fall} $values {
-            lappend rises $rise
-            lappend falls $fall
-        }
-        dict set pins $pin [dict create rise_capacitance [mean $rises] fall_capacitance [mean $falls]]
-    }
-    dict set table pins $pins
-    set least {}
-    dict for {pin values} $limits {
-        dict set least $pin [tcl::mathfunc::min {*}$values]
-    }
-    dict set table max_capacitance $least
-    set states {}
-    set index 0
-    foreach state [betherm::cells::assignments [dict get $description inputs]] {
-        lappend states [dict create when [betherm::cells::condition $state] value [dict get $leakage leakage_$index]]
-        incr index
-    }
-    dict set table leakage $states
+    dict set table pins [pin_capacitance $capacitance]
+    dict set table max_capacitance [least_capacitance $limits]
+    dict set table leakage [leakage_states $description $leakage]
     return $table
 }
 
 # LIBRARIES
 
-# One pool runs the jobs of every library, so short libraries fill the cores
+# One pool for every library
 proc betherm::characterise::libraries {libraries cells args} {
     set options [dict merge [dict create -jobs [betherm::pool::cores]] $args]
     set jobs {}
@@ -370,7 +393,12 @@ proc betherm::characterise::libraries {libraries cells args} {
         set folder [betherm::config::build tables $library]
         file mkdir $folder
         set failures {}
+        set arcs_left_out {}
         dict for {cell entry} $plan {
+            set left_out [betherm::grid::left_out $library $cell]
+            if {[dict size $left_out]} {
+                dict set arcs_left_out $cell $left_out
+            }
             lassign $entry context description slews loads
             set target [file join $folder $cell.tcl]
             file delete $target
@@ -380,12 +408,12 @@ proc betherm::characterise::libraries {libraries cells args} {
             }
             betherm::table::save $target $table
         }
-        betherm::pending::record $library $cells $failures
-        dict set outcome $library $failures
+        betherm::pending::record $library $cells $failures {} $arcs_left_out
+        dict set outcome $library [dict create failures $failures arcs $arcs_left_out]
     }
     return $outcome
 }
 
 proc betherm::characterise::library {library cells args} {
-    dict get [libraries [list $library] $cells {*}$args] $library
+    dict get [libraries [list $library] $cells {*}$args] $library failures
 }
