@@ -1,5 +1,12 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
+proc read_text {file} {
+    set stream [open $file]
+    set text [read $stream]
+    close $stream
+    return $text
+}
+
 proc judged {name {passed {}}} {
     betherm::pending::judge [file join $::cases $name] $passed
 }
@@ -32,6 +39,55 @@ test pending-kind-5 {only liberty rows ending in present are left-out parts} -bo
         betherm::pending::kind $key "left out of the library"
     }
 } -result {left_out left_out other}
+
+test pending-kind-6 {an arc's own liberty row is left out only with a reason that says so} -body {
+    list [betherm::pending::kind liberty:sg13g2_nor3_2/typ_1p20V_25C/A-Y/present \
+             "left out of betherm_typ_1p20V_25C, load axis 0.2 to 0.4 pF, cell_rise misses by 6.00% (3.00 ps)"] \
+         [betherm::pending::kind liberty:sg13g2_nor3_2/typ_1p20V_25C/A-Y/present "misses by 6.00%"] \
+         [betherm::pending::kind liberty:sg13g2_nor3_2/typ_1p20V_25C/present "left out of betherm_typ_1p20V_25C"] \
+         [betherm::pending::kind liberty:sg13g2_nor3_2/typ_1p20V_25C/A-Y/B-Y/present "left out of betherm_typ_1p20V_25C"]
+} -result {left_out other other other}
+
+# ARCS LEFT OUT BY THE BUILD
+
+proc arc_rows {name} {
+    set folder [scratch $name]
+    set target [file join $folder pending]
+    file copy [file join $::cases pending_arcs.txt] $target
+    return $target
+}
+
+test pending-arcs-1 {a rerun replaces the arc rows of its cells in its library and keeps the others} -setup {
+    set target [arc_rows pending_arcs_replace]
+} -body {
+    betherm::pending::record betherm_typ_1p20V_25C sg13g2_nor3_2 {} $target \
+        {sg13g2_nor3_2 {B-Y {slew axis 0.0186 to 0.0576 ns, cell_fall misses by 7.00% (2.50 ps)}}}
+    list [betherm::pending::listed $target] [lindex [betherm::pending::rows $target] end 1] \
+        [dict get [betherm::pending::judge $target {}] refused]
+} -result {{spec:cells/sg13g2_dfrbp_1 liberty:sg13g2_nor3_2/typ_1p20V_125C/C-Y/present liberty:sg13g2_nand2_1/typ_1p20V_25C/B-Y/present liberty:sg13g2_nor3_2/typ_1p20V_25C/B-Y/present} {left out of betherm_typ_1p20V_25C, slew axis 0.0186 to 0.0576 ns, cell_fall misses by 7.00% (2.50 ps)} {}}
+
+test pending-arcs-2 {a rerun with no arc left out takes its cell's arc rows away} -setup {
+    set target [arc_rows pending_arcs_cleared]
+} -body {
+    betherm::pending::record betherm_typ_1p20V_25C {sg13g2_nor3_2 sg13g2_nand2_1} {} $target
+    betherm::pending::listed $target
+} -result {spec:cells/sg13g2_dfrbp_1 liberty:sg13g2_nor3_2/typ_1p20V_125C/C-Y/present}
+
+test pending-arcs-3 {a cell left out whole gets its cell row and no arc rows} -setup {
+    set target [arc_rows pending_arcs_whole]
+} -body {
+    betherm::pending::record betherm_typ_1p20V_25C sg13g2_nor3_2 {sg13g2_nor3_2 {timing failed}} $target \
+        {sg13g2_nor3_2 {B-Y {slew axis 0.0186 to 0.0576 ns, cell_fall misses by 7.00% (2.50 ps)}}}
+    betherm::pending::listed $target
+} -result {spec:cells/sg13g2_dfrbp_1 liberty:sg13g2_nor3_2/typ_1p20V_125C/C-Y/present liberty:sg13g2_nand2_1/typ_1p20V_25C/B-Y/present betherm:liberty:sg13g2_nor3_2/typ_1p20V_25C/present}
+
+test pending-arcs-4 {arcs of a cell that is not recorded fail and leave the list as it was} -setup {
+    set target [arc_rows pending_arcs_stranger]
+} -body {
+    list [catch {betherm::pending::record betherm_typ_1p20V_25C sg13g2_inv_1 {} $target \
+        {sg13g2_nor3_2 {B-Y {slew axis 0.0186 to 0.0576 ns, cell_fall misses by 7.00% (2.50 ps)}}}} message] $message \
+        [string equal [read_text $target] [read_text [file join $cases pending_arcs.txt]]]
+} -result {1 {arcs of sg13g2_nor3_2 are left out of betherm_typ_1p20V_25C, but sg13g2_nor3_2 is not among the cells recorded} 1}
 
 # TOOL ROWS
 

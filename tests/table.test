@@ -37,29 +37,65 @@ test table-bilinear-6 {rows that do not match the index fail} -body {
     betherm::table::bilinear {0 1 2} {0 1} {{1 2} {3 4}} 0.5 0.5
 } -returnCodes error -result {table has 2 rows for 3 index_1 points}
 
-# Midpoint rule: a straight table, with one midpoint simulated just past and one just short of 2%
-test table-midpoint-1 {a miss just past 2% marks its interval, one just short does not} -body {
+# Midpoint errors: a straight table, with one midpoint simulated just past and one just short of 2%
+test table-midpoint-1 {each midpoint of the slew axis gives its interval, share and absolute miss} -body {
     set flat {{10.0 10.0} {10.0 10.0} {10.0 10.0}}
     # axis 1 midpoints: interval 0 at 10 / 1.0201 (2.01% off), interval 1 at 10 / 1.0199
     set simulated [list [list [expr {10 / 1.0201}] 10.0] [list [expr {10 / 1.0199}] 10.0]]
-    set misses [betherm::table::midpoint_misses {0 1 2} {0 1} $flat 1 $simulated 0.02]
-    list [dict keys $misses] [format %.4f [dict get $misses 0]]
-} -result {0 0.0201}
+    lmap point [betherm::table::midpoint_errors {0 1 2} {0 1} $flat 1 $simulated] {
+        lassign $point interval relative absolute
+        list $interval [format %.4f $relative] [format %.4f $absolute]
+    }
+} -result {{0 0.0201 0.1970} {0 0.0000 0.0000} {1 0.0199 0.1951} {1 0.0000 0.0000}}
 
 test table-midpoint-2 {the load axis takes the midpoints of index_2} -body {
     set flat {{10.0 10.0 10.0} {10.0 10.0 10.0}}
     set simulated [list [list 10.0 [expr {10 * 1.03}]] [list 10.0 10.0]]
-    dict keys [betherm::table::midpoint_misses {0 1} {0 1 2} $flat 2 $simulated 0.02]
-} -result 1
+    lmap point [betherm::table::midpoint_errors {0 1} {0 1 2} $flat 2 $simulated] {
+        lassign $point interval relative
+        list $interval [format %.4f $relative]
+    }
+} -result {{0 0.0000} {1 0.0291} {0 0.0000} {1 0.0000}}
 
 test table-midpoint-3 {a midpoint table of the wrong shape fails} -body {
-    betherm::table::midpoint_misses {0 1 2} {0 1} {{1 1} {1 1} {1 1}} 1 {{1 1}} 0.02
+    betherm::table::midpoint_errors {0 1 2} {0 1} {{1 1} {1 1} {1 1}} 1 {{1 1}}
 } -returnCodes error -result {midpoint table is 1 x 2, wanted 2 x 2}
 
-test table-refine-1 {the worst interval gets its point first, up to the most points} -body {
-    list [betherm::grid::refine {1 2 4 8} {0 0.03 2 0.05} 5] [betherm::grid::refine {1 2 4 8} {2 0.05 0 0.03} 5] \
-        [betherm::grid::refine {1 2 4 8} {2 0.05 0 0.03} 10]
-} -result {{1 2 4 6 8} {1 2 4 6 8} {1 1.5 2 4 6 8}}
+test table-midpoint-4 {a midpoint table with a short row fails} -body {
+    betherm::table::midpoint_errors {0 1 2} {0 1} {{1 1} {1 1} {1 1}} 1 {{1 1} {1}}
+} -returnCodes error -result {midpoint table is 2 x 1/2, wanted 2 x 2}
+
+test table-midpoint-5 {a garbled midpoint entry fails} -body {
+    betherm::table::midpoint_errors {0 1 2} {0 1} {{1 1} {1 1} {1 1}} 1 {{1 1} {1 1.0e}}
+} -returnCodes error -result {midpoint entry '1.0e' is not a number}
+
+test table-midpoint-6 {a zero midpoint entry fails, as no miss can be a share of it} -body {
+    betherm::table::midpoint_errors {0 1 2} {0 1} {{1 1} {1 1} {1 1}} 1 {{1 1} {0.0 1}}
+} -returnCodes error -result {midpoint entry is zero, so a miss can't be a share of it}
+
+test table-refine-1 {the worst interval gets its point first, and the intervals left are reported} -body {
+    betherm::grid::refine {1 2 4 8} {0 0.03 1 0.04 2 0.05} 5
+} -result {index {1 2 4 6 8} missed {{1 2 0.03} {2 4 0.04}}}
+
+test table-refine-2 {the same misses in the other order give the same points} -body {
+    list [betherm::grid::refine {1 2 4 8} {2 0.05 1 0.04 0 0.03} 5] [betherm::grid::refine {1 2 4 8} {0 0.05 2 0.03} 5]
+} -result {{index {1 2 4 6 8} missed {{1 2 0.03} {2 4 0.04}}} {index {1 1.5 2 4 8} missed {{4 8 0.03}}}}
+
+test table-refine-3 {with room for every interval nothing is left} -body {
+    betherm::grid::refine {1 2 4 8} {2 0.05 0 0.03} 10
+} -result {index {1 1.5 2 4 6 8} missed {}}
+
+test table-refine-4 {at the most points every missed interval is left} -body {
+    betherm::grid::refine {1 2 4 8} {2 0.05} 4
+} -result {index {1 2 4 8} missed {{4 8 0.05}}}
+
+test table-refine-5 {an interval past the index fails} -body {
+    betherm::grid::refine {1 2 4 8} {3 0.05} 10
+} -returnCodes error -result {interval '3' is not one of the 3 intervals of {1 2 4 8}}
+
+test table-refine-6 {a garbled miss fails} -body {
+    betherm::grid::refine {1 2 4 8} {1 0.05 2} 10
+} -returnCodes error -result {garbled misses '1 0.05 2': not pairs of interval and miss}
 
 test table-geometric-1 {seven loads from 1 fF to the top} -body {
     betherm::grid::geometric 0.001 0.729 7

@@ -20,6 +20,9 @@ namespace eval betherm::config {
     variable grid_first_load 1e-15
     variable grid_most_points 10
     variable midpoint_limit 0.02
+    # A miss left with an axis at grid_most_points keeps its arc unless it exceeds both
+    variable grid_bound 0.05
+    variable grid_bound_seconds 2e-12
 
     # DEVICES
     # name, kit device, model library, width and length in um, polarity, supplies

@@ -13,15 +13,28 @@ proc betherm::pending::corner {library} {
     string range $library [string length betherm_] end
 }
 
-# Replace the build's rows for these cells of one library; other rows stay as they are
-proc betherm::pending::record {library cells failures {target {}}} {
+# Replace the build's rows for these cells of one library, of whole cells and of single
+# arcs; other rows stay as they are. left_out holds arcs left out of cells that stay, as
+# cell -> {arc reason}, the arc named RELATED-PIN.
+proc betherm::pending::record {library cells failures {target {}} {left_out {}}} {
+    set corner [corner $library]
     set keys {}
     foreach cell $cells {
-        lappend keys "betherm:liberty:$cell/[corner $library]/present"
+        lappend keys "betherm:liberty:$cell/$corner/present" "liberty:$cell/$corner/*/present"
     }
     set rows {}
     dict for {cell reason} $failures {
-        dict set rows "betherm:liberty:$cell/[corner $library]/present" "left out of $library, $reason"
+        dict set rows "betherm:liberty:$cell/$corner/present" "left out of $library, $reason"
+    }
+    dict for {cell arcs} $left_out {
+        if {$cell ni $cells} {
+            error "arcs of $cell are left out of $library, but $cell is not among the cells recorded"
+        }
+        # A cell left out whole has its own row
+        if {[dict exists $failures $cell]} continue
+        dict for {arc reason} $arcs {
+            dict set rows "liberty:$cell/$corner/$arc/present" "left out of $library, $reason"
+        }
     }
     replace $keys $rows $target
 }
@@ -123,13 +136,20 @@ proc betherm::pending::rows {target} {
     return $rows
 }
 
-# not_built, left_out, accuracy, tool or other. Keys under spec: are the project's own;
-# the others are signoff's, NAME:CHECK:ITEM.
+# not_built, left_out, accuracy, tool or other. Keys under spec: and an arc's
+# liberty:CELL/CORNER/ARC/present are the project's own; the others are signoff's,
+# NAME:CHECK:ITEM.
 proc betherm::pending::kind {key reason} {
     if {[string match "tool:*" $reason]} {
         return tool
     }
     lassign [split $key :] name check item
+    if {$name eq "liberty" && $item eq "" && [regexp {^[^/]+/[^/]+/[^/]+/present$} $check]} {
+        if {[string match "left out*" $reason]} {
+            return left_out
+        }
+        return other
+    }
     if {$name eq "spec"} {
         if {[string match "not built yet*" $reason]} {
             return not_built

@@ -81,27 +81,38 @@ proc betherm::table::midpoints {index} {
     return $found
 }
 
-# Intervals of an axis whose midpoint misses bilinear interpolation by more than limit.
+# Each midpoint of one axis against bilinear interpolation of the grid, as
+# {interval relative absolute} triples, the relative miss a share of the simulated value.
 # simulated holds the midpoint entries: axis 1 gives (mid_i, index_2 j), axis 2 (index_1 i, mid_j).
-# Returns {interval worst_relative_miss} pairs.
-proc betherm::table::midpoint_misses {index_1 index_2 values axis simulated limit} {
+proc betherm::table::midpoint_errors {index_1 index_2 values axis simulated} {
+    if {$axis ni {1 2}} {
+        error "axis '$axis' is neither 1 nor 2"
+    }
     set rows [expr {$axis == 1 ? [midpoints $index_1] : $index_1}]
     set columns [expr {$axis == 2 ? [midpoints $index_2] : $index_2}]
-    if {[llength $simulated] != [llength $rows] || [llength [lindex $simulated 0]] != [llength $columns]} {
-        error "midpoint table is [llength $simulated] x [llength [lindex $simulated 0]], wanted [llength $rows] x [llength $columns]"
+    set shape [list [llength $rows] [llength $columns]]
+    set widths [lsort -unique [lmap row $simulated {llength $row}]]
+    if {![llength $widths]} {
+        set widths 0
     }
-    set worst {}
+    if {[llength $simulated] != [llength $rows] || $widths ne [llength $columns]} {
+        error "midpoint table is [llength $simulated] x [join $widths /], wanted [join $shape { x }]"
+    }
+    set found {}
     foreach x $rows row $simulated i [iota [llength $rows]] {
         foreach y $columns value $row j [iota [llength $columns]] {
-            set expected [bilinear $index_1 $index_2 $values $x $y]
-            set miss [expr {abs($expected - $value) / abs($value)}]
-            set interval [expr {$axis == 1 ? $i : $j}]
-            if {$miss > $limit && (![dict exists $worst $interval] || $miss > [dict get $worst $interval])} {
-                dict set worst $interval $miss
+            if {![string is double -strict $value]} {
+                error "midpoint entry '$value' is not a number"
             }
+            if {$value == 0} {
+                error "midpoint entry is zero, so a miss can't be a share of it"
+            }
+            set expected [bilinear $index_1 $index_2 $values $x $y]
+            set interval [expr {$axis == 1 ? $i : $j}]
+            lappend found [list $interval [expr {abs($expected - $value) / abs($value)}] [expr {abs($expected - $value)}]]
         }
     }
-    return $worst
+    return $found
 }
 
 proc betherm::table::iota {count} {

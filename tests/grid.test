@@ -1,0 +1,359 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# MADE-UP ARCS
+# A record of sg13g2_inv_1 A to Y as the simulate prefix returns it. Each measured kind is a
+# multiple of the surface, in ps, and the output settles on its rail at both window ends.
+proc arc_record {library cell index surface} {
+    set slews [dict get $index slews]
+    set loads [dict get $index loads]
+    set record [dict create library $library cell $cell arc A-Y state A_Y vdd 1.2 derate 1.0 edges {fall rise}]
+    foreach {table rows columns} [list grid $slews $loads axis1 [betherm::table::midpoints $slews] $loads \
+                                      axis2 $slews [betherm::table::midpoints $loads]] {
+        set values {}
+        foreach x $rows i [betherm::table::iota [llength $rows]] {
+            foreach y $columns j [betherm::table::iota [llength $columns]] {
+                foreach kind {delay_first slew_first delay_second slew_second} factor {1.0 1.5 0.8 1.2} {
+                    dict set values ${kind}_${i}_$j [expr {$factor * [{*}$surface $x $y] * 1e-12}]
+                }
+                dict set values settled_first_${i}_$j 0.0
+                dict set values settled_second_${i}_$j 1.2
+            }
+        }
+        dict set record $table $values
+    }
+    return $record
+}
+
+# Simulate prefix over made-up arcs; each call's load indexes go to ::calls
+proc simulated {libraries surface indexes} {
+    lappend ::calls [dict map {cell index} $indexes {dict get $index loads}]
+    set records {}
+    foreach library $libraries {
+        dict for {cell index} $indexes {
+            lappend records [arc_record $library $cell $index $surface]
+        }
+    }
+    return $records
+}
+
+# Bilinear but for a bend past a load of 1, so the interval 1 to 2 misses, and after its
+# split only the lower half (2.44% at slew 0) still misses 2%; the upper half misses 1.92%.
+# Its corners all differ.
+proc bent {x y} {
+    expr {10.0 + $x + 2 * $y + $x * $y + ($y > 1 ? 5.0 * ($y - 1) ** 2 : 0.0)}
+}
+
+# Bilinear, 80 at the load midpoint (slew 0, load 1.5)
+proc plane {scale x y} {
+    expr {$scale * (20.0 + 10 * $x + 40 * $y + 5 * $x * $y)}
+}
+
+# One arc of betherm_typ_1p20V_25C whose cell_fall midpoint at slew 0, load 1.5 misses by
+# share and by error ps: the plane is scaled so that it interpolates there to
+# error (1 + share) / share, and the simulated entry lies error below that
+proc bumped {share error indexes} {
+    set expected [expr {$error * (1 + $share) / $share}]
+    set record [arc_record betherm_typ_1p20V_25C sg13g2_inv_1 [dict get $indexes sg13g2_inv_1] \
+        [list plane [expr {$expected / 80.0}]]]
+    dict set record axis2 delay_first_0_1 [expr {($expected - $error) * 1e-12}]
+    list $record
+}
+
+set small {sg13g2_inv_1 {slews {0 1} loads {0 1 2}}}
+
+proc judged_bump {share error} {
+    set outcome [betherm::grid::converge $::small [list bumped $share $error] 3]
+    betherm::grid::verdict [dict get $outcome points]
+}
+
+proc point {library arc axis interval miss error} {
+    dict create library $library cell sg13g2_nor3_2 arc $arc kind cell_rise axis $axis points 4 \
+        interval $interval low [lindex {0.1 0.2 0.4} $interval] high [lindex {0.2 0.4 0.8} $interval] \
+        miss $miss error $error
+}
+
+proc read_text {file} {
+    set stream [open $file]
+    set text [read $stream]
+    close $stream
+    return $text
+}
+
+# REFINEMENT LOOP
+
+test grid-loop-1 {a split interval's halves are simulated again, and the half that still misses is split} -setup {
+    set calls {}
+} -body {
+    set outcome [betherm::grid::converge $small [list simulated betherm_typ_1p20V_25C bent] 10]
+    list $calls [dict get $outcome indexes] [dict get $outcome passes] [dict get $outcome points]
+} -result {{{sg13g2_inv_1 {0 1 2}} {sg13g2_inv_1 {0 1 1.5 2}} {sg13g2_inv_1 {0 1 1.25 1.5 2}}} {sg13g2_inv_1 {slews {0 1} loads {0 1 1.25 1.5 2}}} 3 {}}
+
+test grid-loop-2 {a grid already within 2% is simulated once and kept} -setup {
+    set calls {}
+} -body {
+    set outcome [betherm::grid::converge $small [list simulated betherm_typ_1p20V_25C {plane 1.0}] 10]
+    list [llength $calls] [dict get $outcome indexes] [dict get $outcome points]
+} -result {1 {sg13g2_inv_1 {slews {0 1} loads {0 1 2}}} {}}
+
+test grid-loop-3 {at the most points the half that still misses stays, and within the bound it is reported} -setup {
+    set calls {}
+} -body {
+    set outcome [betherm::grid::converge $small [list simulated betherm_typ_1p20V_25C bent] 4]
+    set verdict [betherm::grid::verdict [dict get $outcome points]]
+    list [llength $calls] [dict get $outcome indexes sg13g2_inv_1 loads] [dict get $verdict left_out] \
+        [dict get $verdict lines]
+} -result {2 {0 1 1.5 2} {} {{within bound: betherm_typ_1p20V_25C sg13g2_inv_1 A-Y, load axis 1 to 1.5 pF, fall_transition misses by 2.44% (0.47 ps)}}}
+
+test grid-loop-4 {a miss in one library refines the index that all libraries share} -setup {
+    set calls {}
+} -body {
+    proc mixed {indexes} {
+        set records [simulated betherm_typ_1p20V_m40C {plane 1.0} $indexes]
+        concat $records [simulated betherm_typ_1p20V_125C bent $indexes]
+    }
+    dict get [betherm::grid::converge $small mixed 10] indexes sg13g2_inv_1 loads
+} -cleanup {
+    rename mixed {}
+} -result {0 1 1.25 1.5 2}
+
+test grid-limit-1 {a midpoint just past 2% is a miss, one just short of it is not} -body {
+    set past [betherm::grid::misses $small [bumped 0.0201 1.0 $small]]
+    list [llength $past] [dict get [lindex $past 0] interval] [format %.4f [dict get [lindex $past 0] miss]] \
+        [betherm::grid::misses $small [bumped 0.0199 1.0 $small]]
+} -result {1 1 0.0201 {}}
+
+# WORST OF SEVERAL MISSES
+
+test grid-grow-1 {with room for one point the interval with the worst miss of any library gets it, in both orders} -body {
+    set index {sg13g2_nor3_2 {slews {0 1} loads {0.1 0.2 0.4}}}
+    set points [list [point betherm_typ_1p20V_m40C B-Y 2 0 0.03 1e-12] [point betherm_typ_1p20V_125C B-Y 2 0 0.06 1e-12] \
+                     [point betherm_typ_1p20V_m40C B-Y 2 1 0.04 1e-12]]
+    list [dict get [lindex [betherm::grid::grow $index $points 4] 0] sg13g2_nor3_2 loads] \
+         [dict get [lindex [betherm::grid::grow $index [lreverse $points] 4] 0] sg13g2_nor3_2 loads]
+} -result {{0.1 0.15 0.2 0.4} {0.1 0.15 0.2 0.4}}
+
+test grid-verdict-1 {an interval within the bound is reported by its worst miss, in both orders} -body {
+    set points [list [point betherm_typ_1p20V_25C B-Y 2 1 0.03 1.0e-12] [point betherm_typ_1p20V_25C B-Y 2 1 0.04 0.5e-12]]
+    list [dict get [betherm::grid::verdict $points] lines] [dict get [betherm::grid::verdict [lreverse $points]] lines]
+} -result {{{within bound: betherm_typ_1p20V_25C sg13g2_nor3_2 B-Y, load axis 0.2 to 0.4 pF, cell_rise misses by 4.00% (0.50 ps)}} {{within bound: betherm_typ_1p20V_25C sg13g2_nor3_2 B-Y, load axis 0.2 to 0.4 pF, cell_rise misses by 4.00% (0.50 ps)}}}
+
+test grid-verdict-2 {an arc left out gives its worst miss as the reason, in both orders} -body {
+    set points [list [point betherm_typ_1p20V_25C C-Y 1 0 0.06 3e-12] [point betherm_typ_1p20V_25C C-Y 2 2 0.09 2.5e-12]]
+    list [dict get [betherm::grid::verdict $points] left_out] [dict get [betherm::grid::verdict [lreverse $points]] left_out]
+} -result [lrepeat 2 {betherm_typ_1p20V_25C {sg13g2_nor3_2 {C-Y {load axis 0.4 to 0.8 pF, cell_rise misses by 9.00% (2.50 ps), beyond 5.00% and 2.00 ps with 4 points on the axis}}}}]
+
+test grid-verdict-3 {of equal misses the larger error is the worst, in both orders} -body {
+    set points [list [point betherm_typ_1p20V_25C A-Y 1 0 0.06 3e-12] [point betherm_typ_1p20V_25C A-Y 1 1 0.06 4e-12]]
+    lmap order [list $points [lreverse $points]] {
+        dict get [betherm::grid::verdict $order] left_out betherm_typ_1p20V_25C sg13g2_nor3_2 A-Y
+    }
+} -result [lrepeat 2 {slew axis 0.2 to 0.4 ns, cell_rise misses by 6.00% (4.00 ps), beyond 5.00% and 2.00 ps with 4 points on the axis}]
+
+test grid-verdict-4 {an arc left out has no line within the bound, and other arcs keep theirs} -body {
+    set points [list [point betherm_typ_1p20V_25C A-Y 1 0 0.03 1e-12] [point betherm_typ_1p20V_25C A-Y 2 1 0.07 3e-12] \
+                     [point betherm_typ_1p20V_25C B-Y 1 0 0.03 1e-12]]
+    dict get [betherm::grid::verdict $points] lines
+} -result {{left out: betherm_typ_1p20V_25C sg13g2_nor3_2 A-Y, load axis 0.2 to 0.4 pF, cell_rise misses by 7.00% (3.00 ps), beyond 5.00% and 2.00 ps with 4 points on the axis} {within bound: betherm_typ_1p20V_25C sg13g2_nor3_2 B-Y, slew axis 0.1 to 0.2 ns, cell_rise misses by 3.00% (1.00 ps)}}
+
+# BOUND AT THE MOST POINTS: 5% OR 2 PS, WHICHEVER IS LARGER
+
+test grid-bound-1 {a miss just past 5% and well past 2 ps leaves the arc out} -body {
+    dict get [judged_bump 0.0501 3.0] left_out
+} -result {betherm_typ_1p20V_25C {sg13g2_inv_1 {A-Y {load axis 1 to 2 pF, cell_fall misses by 5.01% (3.00 ps), beyond 5.00% and 2.00 ps with 3 points on the axis}}}}
+
+test grid-bound-2 {a miss just short of 5% is reported and the arc stays} -body {
+    judged_bump 0.0499 3.0
+} -result {left_out {} lines {{within bound: betherm_typ_1p20V_25C sg13g2_inv_1 A-Y, load axis 1 to 2 pF, cell_fall misses by 4.99% (3.00 ps)}}}
+
+test grid-bound-3 {a miss of 8% just past 2 ps leaves the arc out} -body {
+    dict get [judged_bump 0.08 2.01] left_out
+} -result {betherm_typ_1p20V_25C {sg13g2_inv_1 {A-Y {load axis 1 to 2 pF, cell_fall misses by 8.00% (2.01 ps), beyond 5.00% and 2.00 ps with 3 points on the axis}}}}
+
+test grid-bound-4 {a miss of 8% just short of 2 ps is reported and the arc stays} -body {
+    judged_bump 0.08 1.99
+} -result {left_out {} lines {{within bound: betherm_typ_1p20V_25C sg13g2_inv_1 A-Y, load axis 1 to 2 pF, cell_fall misses by 8.00% (1.99 ps)}}}
+
+test grid-bound-5 {an arc left out goes into grids.tcl and a pending row; one within the bound does neither} -setup {
+    set folder [scratch grid_bound]
+    set child [interp create]
+} -body {
+    set out [judged_bump 0.0501 3.0]
+    set kept [judged_bump 0.0499 3.0]
+    betherm::pending::record betherm_typ_1p20V_25C {sg13g2_inv_1} {} {} \
+        [dict get [dict get $out left_out] betherm_typ_1p20V_25C]
+    set file [file join $folder grids.tcl]
+    betherm::grid::write $file $small [dict get $out left_out]
+    $child eval [list lappend auto_path [file join $betherm::root lib]]
+    $child eval {package require betherm}
+    $child eval [list source $file]
+    set rows [betherm::pending::rows [betherm::pending::file]]
+    list [dict get $kept left_out] \
+        [$child eval {betherm::grid::left_out betherm_typ_1p20V_25C sg13g2_inv_1}] \
+        [$child eval {betherm::grid::left_out betherm_typ_1p20V_m40C sg13g2_inv_1}] \
+        [$child eval {dict get $betherm::grids::loads sg13g2_inv_1}] \
+        [lmap row $rows {lrange $row 0 1}] \
+        [dict get [betherm::pending::judge [betherm::pending::file] {}] accepted]
+} -cleanup {
+    interp delete $child
+} -result {{} {A-Y {load axis 1 to 2 pF, cell_fall misses by 5.01% (3.00 ps), beyond 5.00% and 2.00 ps with 3 points on the axis}} {} {0 1 2} {{liberty:sg13g2_inv_1/typ_1p20V_25C/A-Y/present {left out of betherm_typ_1p20V_25C, load axis 1 to 2 pF, cell_fall misses by 5.01% (3.00 ps), beyond 5.00% and 2.00 ps with 3 points on the axis}}} {liberty:sg13g2_inv_1/typ_1p20V_25C/A-Y/present left_out}}
+
+# SETTLED, MISSING AND GARBLED ENTRIES
+
+test grid-settled-1 {an output 1.01% of the supply off its rail at a load midpoint fails, naming the entry} -body {
+    set record [arc_record betherm_typ_1p20V_25C sg13g2_inv_1 [dict get $small sg13g2_inv_1] bent]
+    dict set record axis2 settled_first_0_1 0.01212
+    betherm::grid::misses $small [list $record]
+} -returnCodes error -result {betherm_typ_1p20V_25C sg13g2_inv_1 A_Y load midpoint entry 0 1: output at 0.01212 V, not settled at the end of the first window}
+
+test grid-settled-2 {an output 0.99% of the supply off its rail is settled} -body {
+    set record [arc_record betherm_typ_1p20V_25C sg13g2_inv_1 [dict get $small sg13g2_inv_1] {plane 1.0}]
+    dict set record axis2 settled_first_0_1 0.01188
+    dict set record grid settled_second_1_2 1.18812
+    betherm::grid::misses $small [list $record]
+} -result {}
+
+test grid-settled-3 {an output off its rail at the end of the second window at a grid point fails} -body {
+    set record [arc_record betherm_typ_1p20V_25C sg13g2_inv_1 [dict get $small sg13g2_inv_1] {plane 1.0}]
+    dict set record grid settled_second_1_2 0.6
+    betherm::grid::misses $small [list $record]
+} -returnCodes error -result {betherm_typ_1p20V_25C sg13g2_inv_1 A_Y grid entry 1 2: output at 0.6 V, not settled at the end of the second window}
+
+test grid-settled-4 {an entry with no settled level fails} -body {
+    set record [arc_record betherm_typ_1p20V_25C sg13g2_inv_1 [dict get $small sg13g2_inv_1] {plane 1.0}]
+    dict unset record axis1 settled_second_0_2
+    betherm::grid::misses $small [list $record]
+} -returnCodes error -result {betherm_typ_1p20V_25C sg13g2_inv_1 A_Y slew midpoint entry 0 2: no settled_second}
+
+test grid-garbled-1 {a missing midpoint table fails} -body {
+    set record [arc_record betherm_typ_1p20V_25C sg13g2_inv_1 [dict get $small sg13g2_inv_1] {plane 1.0}]
+    dict unset record axis2
+    betherm::grid::misses $small [list $record]
+} -returnCodes error -match glob -result {grid simulation record has no axis2: *}
+
+test grid-garbled-2 {a midpoint table missing one entry fails} -body {
+    set record [arc_record betherm_typ_1p20V_25C sg13g2_inv_1 [dict get $small sg13g2_inv_1] {plane 1.0}]
+    dict unset record axis2 slew_second_1_0
+    betherm::grid::misses $small [list $record]
+} -returnCodes error -result {betherm_typ_1p20V_25C sg13g2_inv_1 A_Y load midpoint entry 1 0: no slew_second}
+
+test grid-garbled-3 {a garbled midpoint entry fails} -body {
+    set record [arc_record betherm_typ_1p20V_25C sg13g2_inv_1 [dict get $small sg13g2_inv_1] {plane 1.0}]
+    dict set record axis1 delay_first_0_1 1.2e-11s
+    betherm::grid::misses $small [list $record]
+} -returnCodes error -result {betherm_typ_1p20V_25C sg13g2_inv_1 A_Y slew midpoint entry 0 1: delay_first is '1.2e-11s', not a number}
+
+test grid-garbled-4 {a midpoint table that is no dict fails} -body {
+    set record [arc_record betherm_typ_1p20V_25C sg13g2_inv_1 [dict get $small sg13g2_inv_1] {plane 1.0}]
+    dict set record axis2 {delay_first_0_0 1e-11 delay_first_0_1}
+    betherm::grid::misses $small [list $record]
+} -returnCodes error -result {betherm_typ_1p20V_25C sg13g2_inv_1 A_Y load midpoint table is garbled: delay_first_0_0 1e-11 delay_first_0_1}
+
+test grid-garbled-5 {a simulation that returns nothing fails} -body {
+    betherm::grid::converge $small {apply {indexes {}}} 10
+} -returnCodes error -result {the grid simulation returned no arc}
+
+test grid-garbled-6 {a cell with no arc in a library fails} -body {
+    set indexes [dict merge $small {sg13g2_nand2_1 {slews {0 1} loads {0 1 2}}}]
+    set record [arc_record betherm_typ_1p20V_25C sg13g2_inv_1 [dict get $small sg13g2_inv_1] {plane 1.0}]
+    betherm::grid::misses $indexes [list $record]
+} -returnCodes error -result {the grid simulation returned no arc of sg13g2_nand2_1 in betherm_typ_1p20V_25C}
+
+# REPORT AND FROZEN INDEX
+
+test grid-report-1 {the report is written under build/grid and printed line for line} -setup {
+    set folder [scratch grid_report]
+} -body {
+    set script [list lappend auto_path [file join $betherm::root lib]]
+    append script \n {package require betherm} \n [list set betherm::config::build_folder [file join $folder build]] \n \
+        {betherm::grid::report {{left out: one} {within bound: two}} "grid: nothing to report"}
+    set printed [exec [info nameofexecutable] << $script]
+    list $printed [read_text [file join $folder build grid report.txt]]
+} -result {{left out: one
+within bound: two} {left out: one
+within bound: two
+}}
+
+test grid-report-2 {a report with nothing in it says so in one line} -setup {
+    set folder [scratch grid_report_empty]
+} -body {
+    set script [list lappend auto_path [file join $betherm::root lib]]
+    append script \n {package require betherm} \n [list set betherm::config::build_folder [file join $folder build]] \n \
+        {betherm::grid::report {} "grid: nothing to report"}
+    set printed [exec [info nameofexecutable] << $script]
+    list $printed [read_text [file join $folder build grid report.txt]]
+} -result {{grid: nothing to report} {grid: nothing to report
+}}
+
+test grid-generate-1 {the grid step writes the refined index, the arcs left out and its report} -setup {
+    set folder [scratch grid_generate]
+    set saved_library $betherm::library
+    set betherm::library $folder
+    rename betherm::pool::run pool_run
+    rename betherm::grid::refine_all grid_refine_all
+    # Every top load at 0.729 pF, so the loads run 0.001, 0.003, ..., 0.729
+    proc betherm::pool::run {jobs args} {
+        set results {}
+        foreach job $jobs {
+            dict set results [dict get $job name] [dict create state done values {max_capacitance 0.729e-12} reason ""]
+        }
+        return $results
+    }
+    proc betherm::grid::refine_all {indexes libraries jobs_count} {
+        dict set indexes sg13g2_inv_1 loads {0.001 0.003 0.009 0.018 0.027 0.081 0.243 0.729}
+        dict create indexes $indexes left_out {betherm_typ_1p20V_125C {sg13g2_inv_1 {A-Y {a reason}}}} \
+            lines [list "left out: $libraries sg13g2_inv_1 A-Y, a reason"]
+    }
+} -body {
+    set written [betherm::grid::generate sg13g2_inv_1 -refine betherm_typ_1p20V_125C -jobs 2]
+    set child [interp create]
+    $child eval [list lappend auto_path [file join $saved_library ..]]
+    $child eval {package require betherm}
+    $child eval [list source [file join $folder grids.tcl]]
+    set found [list [dict get $written sg13g2_inv_1 loads] [$child eval {dict get $betherm::grids::loads sg13g2_inv_1}] \
+        [$child eval {betherm::grid::left_out betherm_typ_1p20V_125C sg13g2_inv_1}] \
+        [read_text [file join $folder build grid report.txt]]]
+    interp delete $child
+    return $found
+} -cleanup {
+    set betherm::library $saved_library
+    rename betherm::pool::run {}
+    rename pool_run betherm::pool::run
+    rename betherm::grid::refine_all {}
+    rename grid_refine_all betherm::grid::refine_all
+} -result {{0.001 0.003 0.009 0.018 0.027 0.081 0.243 0.729} {0.001 0.003 0.009 0.018 0.027 0.081 0.243 0.729} {A-Y {a reason}} {left out: betherm_typ_1p20V_125C sg13g2_inv_1 A-Y, a reason
+}}
+
+test grid-generate-2 {a grid step that refines nothing writes no arc left out and says so in its report} -setup {
+    set folder [scratch grid_generate_plain]
+    set saved_library $betherm::library
+    set betherm::library $folder
+    rename betherm::pool::run pool_run
+    proc betherm::pool::run {jobs args} {
+        set results {}
+        foreach job $jobs {
+            dict set results [dict get $job name] [dict create state done values {max_capacitance 0.729e-12} reason ""]
+        }
+        return $results
+    }
+} -body {
+    set written [betherm::grid::generate sg13g2_inv_1 -jobs 2]
+    list [dict get $written sg13g2_inv_1 loads] [string match "*variable left_out \{\n    \}*" [read_text [file join $folder grids.tcl]]] \
+        [read_text [file join $folder build grid report.txt]]
+} -cleanup {
+    set betherm::library $saved_library
+    rename betherm::pool::run {}
+    rename pool_run betherm::pool::run
+} -result {{0.001 0.003 0.009 0.027 0.081 0.243 0.729} 1 {grid: nothing to report, as no library refined the grid
+}}
+
+test grid-left-out-1 {a library or cell with no arc left out gives none} -setup {
+    set saved $betherm::grids::left_out
+    set betherm::grids::left_out {betherm_typ_1p20V_25C {sg13g2_nor3_2 {A-Y {a reason} B-Y {another reason}}}}
+} -body {
+    list [betherm::grid::left_out betherm_typ_1p20V_25C sg13g2_nor3_2] [betherm::grid::left_out betherm_typ_1p20V_25C sg13g2_inv_1] \
+        [betherm::grid::left_out betherm_typ_1p20V_125C sg13g2_nor3_2]
+} -cleanup {
+    set betherm::grids::left_out $saved
+} -result {{A-Y {a reason} B-Y {another reason}} {} {}}
+
+cleanupTests
