@@ -2,6 +2,9 @@ package require sha1
 
 namespace eval betherm::pool {
     variable state
+    # Per path: size and mtime when read, with the content hash or the files the text loads
+    variable hashes {}
+    variable loads {}
 }
 
 proc betherm::pool::cores {} {
@@ -11,8 +14,127 @@ proc betherm::pool::cores {} {
     return $count
 }
 
+proc betherm::pool::count {value} {
+    if {![regexp {^[0-9]+$} $value] || [scan $value %d] < 1} {
+        error "-jobs must be a whole number of at least 1, not '$value'"
+    }
+    scan $value %d
+}
+
+# RERUN KEY
+
+# A kept log stands only while the deck, every model file it loads, the OSDI
+# libraries and the ngspice build are all unchanged
 proc betherm::pool::key {deck} {
-    sha1::sha1 -hex $deck
+    set parts [list $deck [version]]
+    # A deck runs in a worker folder, so a relative path in it is read from there
+    foreach file [loaded $deck [betherm::config::build run w01]] {
+        lappend parts "$file [digest $file]"
+    }
+    foreach library [betherm::kit::osdi] {
+        lappend parts "$library [digest $library]"
+    }
+    sha1::sha1 -hex [join $parts \n]
+}
+
+proc betherm::pool::version {} {
+    variable version_text
+    if {![info exists version_text]} {
+        if {[catch {exec ngspice -v 2>@1} text] || ![string match *ngspice* $text]} {
+            error "ngspice -v gave no version: $text"
+        }
+        set version_text $text
+    }
+    return $version_text
+}
+
+proc betherm::pool::signature {file} {
+    file stat $file stat
+    list $stat(size) $stat(mtime)
+}
+
+# Hashing the OSDI libraries in Tcl takes over a second, so sha1sum does it
+proc betherm::pool::digest {file} {
+    variable hashes
+    set signature [signature $file]
+    if {[dict exists $hashes $file] && [lindex [dict get $hashes $file] 0] eq $signature} {
+        return [lindex [dict get $hashes $file] 1]
+    }
+    if {[catch {exec sha1sum $file} line] || ![regexp {^([0-9a-f]{40}) } $line -> hash]} {
+        error "sha1sum of $file failed: $line"
+    }
+    dict set hashes $file [list $signature $hash]
+    return $hash
+}
+
+# Files named by .lib FILE SECTION and .include lines, by the section they stand in
+# ("" outside any). Relative paths are read from the folder given.
+proc betherm::pool::references {text folder} {
+    set found [dict create "" {}]
+    set section ""
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.endl\M} $line]} {
+            set section ""
+            continue
+        }
+        if {![regexp -nocase {^\s*\.(lib|include|inc)(\s.*)?$} $line -> card rest]} {
+            continue
+        }
+        set words [lmap word [regexp -all -inline {"[^"]*"|'[^']*'|[^\s"']+} $rest] {string trim $word {"'}}]
+        set card [string tolower $card]
+        if {$card eq "lib" && [llength $words] == 1} {
+            set section [string tolower [lindex $words 0]]
+            dict lappend found $section
+            continue
+        }
+        if {[llength $words] != ($card eq "lib" ? 2 : 1)} {
+            error "garbled .$card line: [string trim $line]"
+        }
+        set file [file normalize [file join $folder [lindex $words 0]]]
+        dict lappend found $section [list $file [string tolower [lindex $words 1]]]
+    }
+    return $found
+}
+
+proc betherm::pool::file_references {file} {
+    variable loads
+    set signature [signature $file]
+    if {![dict exists $loads $file] || [lindex [dict get $loads $file] 0] ne $signature} {
+        dict set loads $file [list $signature [references [read_file $file] [file dirname $file]]]
+    }
+    lindex [dict get $loads $file] 1
+}
+
+# Every model file a deck loads, and in turn every file those load
+proc betherm::pool::loaded {deck folder} {
+    set queue {}
+    foreach reference [dict get [references $deck $folder] ""] {
+        lappend queue [list {*}$reference "the deck"]
+    }
+    set seen {}
+    set files {}
+    while {[llength $queue]} {
+        set queue [lassign $queue item]
+        lassign $item file section loader
+        if {[dict exists $seen [list $file $section]]} {
+            continue
+        }
+        dict set seen [list $file $section] 1
+        if {![file isfile $file]} {
+            error "$loader loads $file, which is missing"
+        }
+        set sections [file_references $file]
+        if {![dict exists $sections $section]} {
+            error "$loader loads section $section of $file, which has no such section"
+        }
+        foreach reference [dict get $sections $section] {
+            lappend queue [list {*}$reference $file]
+        }
+        if {$file ni $files} {
+            lappend files $file
+        }
+    }
+    return $files
 }
 
 # Run ngspice decks on N workers, one run folder each.
@@ -21,9 +143,9 @@ proc betherm::pool::key {deck} {
 proc betherm::pool::run {jobs args} {
     variable state
     set options [dict merge [dict create -jobs [cores] -quiet 0] $args]
+    set workers [count [dict get $options -jobs]]
     set cache [betherm::config::build jobs]
     set runs [betherm::config::build run]
-    file mkdir $cache $runs
     array unset state
     set state(results) {}
     set state(queue) {}
@@ -32,21 +154,28 @@ proc betherm::pool::run {jobs args} {
     set state(busy) 0
     set state(quiet) [dict get $options -quiet]
     set state(cache) $cache
+    set keyed {}
     foreach job $jobs {
         set name [dict get $job name]
-        if {[dict exists $state(results) $name]} {
+        if {[dict exists $keyed $name]} {
             error "two jobs are named $name"
         }
-        set hash [key [dict get $job deck]]
+        if {[catch {key [dict get $job deck]} hash]} {
+            error "job $name: $hash"
+        }
         dict set job hash $hash
-        set kept [file join $cache $hash.log]
+        dict set keyed $name $job
+    }
+    foreach job [dict values $keyed] {
+        set kept [file join $cache [dict get $job hash].log]
         if {[file exists $kept]} {
             finish $job [read_file $kept] 0 0 0
         } else {
             lappend state(queue) $job
         }
     }
-    set count [expr {min([dict get $options -jobs], max(1, [llength $state(queue)]))}]
+    file mkdir $cache $runs
+    set count [expr {min($workers, max(1, [llength $state(queue)]))}]
     set state(free) {}
     for {set worker 1} {$worker <= $count} {incr worker} {
         set folder [file join $runs [format w%02d $worker]]
@@ -127,12 +256,13 @@ proc betherm::pool::finish {job text ran code seconds} {
     set name [dict get $job name]
     set values [betherm::ngspice::values $text]
     set reason ""
-    if {$code != 0} {
-        set reason "ngspice exit $code"
-    }
     set faults [betherm::ngspice::faults $text]
-    if {$reason eq "" && [llength $faults]} {
+    if {[llength $faults]} {
         set reason "ngspice: [lindex $faults 0]"
+    }
+    # The first error line names the cause, and a later abort often sets the exit code
+    if {$code != 0} {
+        set reason [expr {$reason eq "" ? "ngspice exit $code" : "ngspice exit $code, [lindex $faults 0]"}]
     }
     if {$reason eq "" && [dict exists $job expect]} {
         foreach wanted [dict get $job expect] {

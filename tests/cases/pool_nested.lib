@@ -1,0 +1,2 @@
+* Loaded only through pool_first.lib
+.param nested_width = 2.0
