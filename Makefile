@@ -1,4 +1,3 @@
-# Main job: the CI sample libraries at typ 1.20 V, -40, 25 and 125 C, and the device sweeps and fits
 LIBRARIES = betherm_typ_1p20V_m40C,betherm_typ_1p20V_25C,betherm_typ_1p20V_125C
 ANCHORS = $(LIBRARIES)
 JOBS ?= $(shell nproc)
@@ -16,11 +15,11 @@ devices:
 	bin/betherm hbt -jobs $(JOBS)
 	bin/betherm fit
 
-# Regenerates the playback benches in benches/ and signoff/devices.toml from the device templates; both are committed
+# Committed playback benches
 benches:
 	bin/betherm bench
 
-# Regenerates lib/betherm/grids.tcl; the result is committed
+# Committed load index
 grid:
 	bin/betherm grid -refine $(ANCHORS) -jobs $(JOBS)
 

@@ -1,6 +1,5 @@
 * hv_pmos playback bench, written by bin/betherm bench from templates/device.sp
 
-
 .option reltol=1e-4 abstol=1e-16
 
 vd d 0 0
@@ -55,9 +54,10 @@ while ti < length(temperatures) - 1
     meas dc vth_sat find vgs when id=$&current
     meas dc ion_vg find id at=$&vend
     meas dc ioff find id at=0
-    let vss = sign * (vth_sat - 0.1)
+    * Swing below threshold
+    let vgs_ss = sign * (vth_sat - 0.1)
     let gain = deriv(decades)
-    meas dc slope find gain at=$&vss
+    meas dc slope find gain at=$&vgs_ss
     let ss = 1000 / abs(slope)
     wrdata hv_pmos_{$&k}_idvg_sat id
     echo "vth_sat_{$&k} = $&vth_sat"

@@ -1,6 +1,5 @@
 * npn13G2 playback bench, written by bin/betherm bench from templates/hbt.sp
 
-
 .option reltol=1e-4
 
 vc c 0 1.0
@@ -20,10 +19,11 @@ while k < length(temperatures) - 1
   
   echo "supply_{$&k} = 1.0"
 
-  * Gummel sweep at fixed Vce; the thermal node gives the self-heating rise
+  * Gummel sweep at fixed Vce
   dc vb 0.0 1.1 0.001
   let ic = -i(vc)
   let ib = -i(vb)
+  * The thermal node's voltage is the self-heating rise in kelvin
   let rise = v(xq.t)
   meas dc vbe find v(b) when ic=10e-6
   meas dc base find ib when ic=10e-6

@@ -1,4 +1,3 @@
-# Post script of the device benches: each figure's error against its fit, in percent
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require betherm

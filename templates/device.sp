@@ -1,5 +1,5 @@
 * @TITLE@
-@MODELS@
+.lib @MODELS@ @SECTION@
 @TEMPERATURE_CARD@
 .option @OPTIONS@
 
@@ -55,9 +55,10 @@ while ti < length(temperatures) - 1
     meas dc vth_sat find vgs when id=$&current
     meas dc ion_vg find id at=$&vend
     meas dc ioff find id at=0
-    let vss = sign * (vth_sat - @SS_OFFSET@)
+    * Swing below threshold
+    let vgs_ss = sign * (vth_sat - @SS_OFFSET@)
     let gain = deriv(decades)
-    meas dc slope find gain at=$&vss
+    meas dc slope find gain at=$&vgs_ss
     let ss = 1000 / abs(slope)
     wrdata @CURVES@_{$&k}_idvg_sat id
     echo "vth_sat_{$&k} = $&vth_sat"

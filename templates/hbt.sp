@@ -1,5 +1,5 @@
 * @TITLE@
-@MODELS@
+.lib @MODELS@ @SECTION@
 @TEMPERATURE_CARD@
 .option @OPTIONS@
 
@@ -20,10 +20,11 @@ while k < length(temperatures) - 1
   @ECHO_TEMPERATURE@
   echo "supply_{$&k} = @VCE@"
 
-  * Gummel sweep at fixed Vce; the thermal node gives the self-heating rise
+  * Gummel sweep at fixed Vce
   dc vb @VLOW@ @VHIGH@ @STEP@
   let ic = -i(vc)
   let ib = -i(vb)
+  * The thermal node's voltage is the self-heating rise in kelvin
   let rise = v(xq.t)
   meas dc vbe find v(b) when ic=@CURRENT@
   meas dc base find ib when ic=@CURRENT@

@@ -1,47 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-# HAND CHECKS ON THE RAW CURVES
-# These read build/devices/curves/ from make and use none of the deck's meas lines.
-
-proc curve {name section k kind} {
-    set file [file join $betherm::root build devices curves ${name}_${section}_${k}_$kind]
-    if {![file readable $file]} {
-        error "no raw curve $file: run make first"
-    }
-    set stream [open $file]
-    set points {}
-    foreach line [split [string trim [read $stream]] \n] {
-        lassign $line voltage current
-        lappend points [list [expr {abs($voltage)}] [expr {abs($current)}]]
-    }
-    close $stream
-    lsort -real -index 0 $points
-}
-
-# |Vgs| at which log10 |Id| reaches a current, linear between the two stored points around it
-proc crossing {points current} {
-    set target [expr {log10($current)}]
-    foreach low [lrange $points 0 end-1] high [lrange $points 1 end] {
-        lassign $low v0 i0
-        lassign $high v1 i1
-        if {$i0 > 0 && $i1 > 0 && log10($i0) <= $target && $target <= log10($i1)} {
-            return [expr {$v0 + ($v1 - $v0) * ($target - log10($i0)) / (log10($i1) - log10($i0))}]
-        }
-    }
-    error "the curve never reaches [format %.3g $current] A"
-}
-
-proc current_at {points voltage} {
-    foreach low [lrange $points 0 end-1] high [lrange $points 1 end] {
-        lassign $low v0 i0
-        lassign $high v1 i1
-        if {$v0 <= $voltage && $voltage <= $v1} {
-            return [expr {10 ** (log10($i0) + (log10($i1) - log10($i0)) * ($voltage - $v0) / ($v1 - $v0))}]
-        }
-    }
-    error "the curve does not hold $voltage V"
-}
-
+# Row of build/devices/lut.csv
 proc lut_row {name section supply temperature} {
     foreach row [betherm::devices::read_lut [file join $betherm::root build devices lut.csv]] {
         if {[dict get $row device] eq $name && [dict get $row section] eq $section
@@ -50,13 +9,6 @@ proc lut_row {name section supply temperature} {
         }
     }
     error "no lut row of $name $section $supply V $temperature C"
-}
-
-# Condition index of a temperature and supply, in the deck's loop order
-proc condition {name temperature supply} {
-    set supplies [dict get [betherm::devices::describe $name] supplies]
-    expr {[lsearch -real [betherm::devices::temperatures] $temperature] * [llength $supplies]
-          + [lsearch -real $supplies $supply]}
 }
 
 # ION AGREEMENT
@@ -109,6 +61,31 @@ test devices-lut-4 {a header with no rows fails} -body {
     betherm::devices::read_lut [file join $cases lut_header_only.csv]
 } -returnCodes error -match glob -result {look-up table * holds no rows}
 
+# DECKS
+
+test devices-nominal-1 {the nominal supply is the middle one of each device, and an unknown device fails} -body {
+    list [betherm::devices::nominal lv_pmos] [betherm::devices::nominal hv_nmos] \
+         [catch {betherm::devices::nominal no_such_device} message] $message
+} -result {1.20 3.3 1 {device no_such_device is not one of lv_nmos, lv_pmos, hv_nmos, hv_pmos}}
+
+test devices-deck-1 {a sweep deck loads the kit's model file at the mos_ section} -body {
+    set library [betherm::kit::path libs.tech ngspice models cornerMOSlv.lib]
+    expr {[lindex [split [betherm::devices::deck lv_nmos ss sweep curves] \n] 1] eq ".lib $library mos_ss"}
+} -result 1
+
+test devices-deck-2 {a bench holds no model line, as signoff supplies the models} -body {
+    regexp -line -nocase {^\s*\.lib} [betherm::devices::deck lv_pmos tt bench]
+} -result 0
+
+test devices-deck-3 {a template without its .lib line fails as a bench} -setup {
+    rename betherm::ngspice::template betherm::ngspice::template_kept
+    proc betherm::ngspice::template {name} { return "* @TITLE@\n.end\n" }
+} -body {
+    betherm::devices::deck lv_nmos tt bench
+} -cleanup {
+    rename betherm::ngspice::template {}
+    rename betherm::ngspice::template_kept betherm::ngspice::template
+} -returnCodes error -result {deck template device has no .lib line for a bench to drop}
 
 # SECOND SIMULATION OF ION AND IOFF
 # A separate operating point at each bias, with none of the sweep's dc or meas lines
@@ -122,7 +99,7 @@ test devices-op-1 {Ion and Ioff of every device at tt 25 C agree with an operati
     set jobs {}
     set expected {}
     dict for {name device} $betherm::config::devices {
-        set supply [lindex [dict get $device supplies] 1]
+        set supply [betherm::devices::nominal $name]
         set row [lut_row $name tt $supply 25]
         set drain [expr {[dict get $device sign] * $supply}]
         foreach {figure gate} [list ion_A $drain ioff_A 0] {
@@ -213,7 +190,7 @@ test fit-table-1 {the Ioff table holds ln(Ioff) of the sweep at each training te
     return $apart
 } -result {}
 
-# The group of lut_small.csv with Vth(lin) at 60 C set so that its fit misses by a given percent
+# Held-out miss planted at 60 C
 proc planted {percent} {
     set rows [betherm::devices::read_lut [file join $::cases lut_small.csv]]
     set points [lmap row [betherm::fit::training $rows] {list [dict get $row temperature_C] [dict get $row vth_lin_V]}]
@@ -295,12 +272,6 @@ test fit-form-1 {an unknown form fails} -body {
 
 # FITS AND TABLES FILES
 
-proc write_text {file text} {
-    set stream [open $file w]
-    puts -nonewline $stream $text
-    close $stream
-}
-
 set fits_header [join $betherm::fit::columns ,]
 set fit_line {lv_nmos,tt,1.20,vth_lin_V,quadratic,V,0.45,-0.00065,-6e-07,0,V;V/K;V/K2;-,0.0170}
 
@@ -349,7 +320,7 @@ test fit-file-6 {a group with no table fails} -body {
 
 # PLAYBACK
 
-# Fits of lut_small.csv in a scratch folder, and a bench log made of one lut row
+# Scratch fits and bench log
 proc playback_folder {} {
     set folder [scratch playback]
     set outcome [betherm::fit::fit_rows [betherm::devices::read_lut [file join $::cases lut_small.csv]] {}]
@@ -423,7 +394,7 @@ test playback-7 {missing fits fail} -setup {
     betherm::fit::playback lv_nmos tt 60 [bench_log 60] $folder
 } -returnCodes error -match glob -result {fits missing: *fits.csv}
 
-# The post script as signoff runs it, with its environment
+# Post script under signoff's environment
 proc post {variables} {
     set names {SIGNOFF_DIR SIGNOFF_PROCESS SIGNOFF_HBT SIGNOFF_TEMP}
     set saved [array get ::env SIGNOFF_*]
@@ -460,7 +431,7 @@ test playback-script-3 {a garbled run.log exits non-zero with the reason} -setup
 
 # REPORTED FIGURES AGAINST THE SWEEP
 
-# Cells of a device's row in the typical table of results/devices.md
+# Typical row of results/devices.md
 proc reported {device} {
     set stream [open [file join $betherm::root results devices.md]]
     set text [read $stream]

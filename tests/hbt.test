@@ -41,6 +41,15 @@ test hbt-beta-1 {beta from the sweep and from a separate operating point agree w
          [expr {[relative $beta [dict get $row beta]] < 0.01}]
 } -result {1 1}
 
+test hbt-deck-1 {a sweep deck loads the kit's model file at the hbt_ section} -body {
+    set library [betherm::kit::path libs.tech ngspice models cornerHBT.lib]
+    expr {[lindex [split [betherm::hbt::deck bcs sweep curves] \n] 1] eq ".lib $library hbt_bcs"}
+} -result 1
+
+test hbt-deck-2 {a bench holds no model line, as signoff supplies the models} -body {
+    regexp -line -nocase {^\s*\.lib} [betherm::hbt::deck typ bench]
+} -result 0
+
 test hbt-rows-1 {a sweep that printed no condition count fails} -body {
     betherm::hbt::rows typ {vbe_0 0.73}
 } -returnCodes error -result {npn13G2 typ: the sweep printed no condition count}

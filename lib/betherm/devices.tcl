@@ -12,6 +12,11 @@ proc betherm::devices::describe {name} {
     dict get $betherm::config::devices $name
 }
 
+# Supplies run low, nominal, high
+proc betherm::devices::nominal {name} {
+    lindex [dict get [describe $name] supplies] 1
+}
+
 proc betherm::devices::temperatures {} {
     lsort -real [concat $betherm::config::device_training $betherm::config::device_held_out]
 }
@@ -29,11 +34,11 @@ proc betherm::devices::deck {name section mode {curves {}}} {
         STEP $betherm::config::sweep_step LINEAR $betherm::config::linear_drain \
         SS_OFFSET $betherm::config::ss_offset OPTIONS $betherm::config::device_options]
     set library [betherm::kit::path libs.tech ngspice models [dict get $device library]]
-    set values [dict merge $values [mode_values $mode ".lib $library mos_$section" $name $curves device]]
-    betherm::ngspice::fill device $values
+    set values [dict merge $values [mode_values $mode $library mos_$section $name $curves device]]
+    fill device $mode $values
 }
 
-# The values of each condition a sweep printed; a missing one is an error
+# Values of each condition
 proc betherm::devices::conditions {label values names} {
     if {![dict exists $values conditions]} {
         error "$label: the sweep printed no condition count"
@@ -54,20 +59,20 @@ proc betherm::devices::conditions {label values names} {
     return $found
 }
 
-# Tokens that differ between the sweep, which loops over temperatures and sets each
-# after reset, and the signoff bench, which leaves models and temperature to signoff
-proc betherm::devices::mode_values {mode models name curves template} {
+# Sweep and bench tokens
+proc betherm::devices::mode_values {mode models section name curves template} {
     switch -- $mode {
         sweep {
             # compose reads "-40 -20" as one difference, so each value stands in parentheses
-            dict create MODELS $models TEMPERATURE_CARD ".temp 25" \
+            dict create MODELS $models SECTION $section TEMPERATURE_CARD ".temp 25" \
                 TEMPERATURES [join [lmap temperature [temperatures] {string cat ( $temperature )}]] \
                 SET_TEMPERATURE {option temp = $&tnow} ECHO_TEMPERATURE {echo "temperature_{$&k} = $&tnow"} \
                 CURVES $curves
         }
         bench {
             dict create TITLE "$name playback bench, written by bin/betherm bench from templates/$template.sp" \
-                MODELS "" TEMPERATURE_CARD "" TEMPERATURES 25 SET_TEMPERATURE "" ECHO_TEMPERATURE "" CURVES $name
+                MODELS "" SECTION "" TEMPERATURE_CARD "" TEMPERATURES 25 SET_TEMPERATURE "" ECHO_TEMPERATURE "" \
+                CURVES $name
         }
         default {
             error "deck mode $mode is neither sweep nor bench"
@@ -75,7 +80,17 @@ proc betherm::devices::mode_values {mode models name curves template} {
     }
 }
 
-# Rows of one deck's output; conditions whose two Ion readings disagree are an error
+# A bench drops the template's .lib line. signoff supplies each corner's models, and a kit
+# path in a committed bench would hold only on this machine.
+proc betherm::devices::fill {template mode values} {
+    set deck [betherm::ngspice::fill $template $values]
+    if {$mode eq "bench" && [regsub -line {^\.lib[ \t]*\n} $deck {} deck] != 1} {
+        error "deck template $template has no .lib line for a bench to drop"
+    }
+    return $deck
+}
+
+# Rows of one deck
 proc betherm::devices::rows {name section values} {
     variable printed
     set rows {}
@@ -119,8 +134,7 @@ proc betherm::devices::write_table {file columns rows} {
     file rename -force $file.part $file
 }
 
-# A table with its header. Every column but the text columns must hold numbers, and a
-# set column holds training or held_out.
+# Table with checked fields
 proc betherm::devices::read_table {file columns {text {device section set}} {label "look-up table"}} {
     if {![file readable $file]} {
         error "$label missing: $file"
@@ -196,8 +210,7 @@ proc betherm::devices::run {names sections args} {
     return $failures
 }
 
-# Playback benches for signoff, one per device, from the sweep's own template, and the
-# configuration that runs them
+# Playback benches and configuration
 proc betherm::devices::write_benches {{folder {}} {configuration {}}} {
     if {$folder eq ""} {
         set folder [file join $betherm::root benches]
@@ -220,7 +233,7 @@ proc betherm::devices::write_benches {{folder {}} {configuration {}}} {
     dict keys $texts
 }
 
-# signoff/devices.toml, so that its rows follow the devices, supplies and held-out set
+# Contents of signoff/devices.toml
 proc betherm::devices::configuration {} {
     set limit $betherm::config::playback_limit
     set at "at = {temp = \[[join $betherm::config::device_held_out {, }]\]}"
@@ -244,7 +257,7 @@ proc betherm::devices::configuration {} {
             $mos_corners "the HBT corners differ from tt only in the HBT section, which no MOS device reads"
     }
     lappend benches hbt_$device $device [list [betherm::hbt::setting vce]] $betherm::fit::hbt_bench_figures \
-        "of $device at [format %g [expr {1e6 * [betherm::hbt::setting current]}]] uA and Vce = %s V" \
+        "of $device at [betherm::hbt::microamps current] and Vce = %s V" \
         $hbt_corners "the MOS corners other than tt hold the typical HBT section, which tt already plays back"
     foreach {bench name supplies figures words corners reason} $benches {
         lappend lines "" {[[bench]]} "name = \"$bench\"" "deck = \"benches/$bench.sp\"" \

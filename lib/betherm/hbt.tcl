@@ -9,6 +9,11 @@ proc betherm::hbt::setting {key} {
     dict get $betherm::config::hbt $key
 }
 
+# Setting in microamps
+proc betherm::hbt::microamps {key} {
+    return "[format %g [expr {1e6 * [setting $key]}]] uA"
+}
+
 # One deck per section
 proc betherm::hbt::deck {section mode {curves {}}} {
     if {$section ni [setting sections]} {
@@ -18,9 +23,9 @@ proc betherm::hbt::deck {section mode {curves {}}} {
         VCE [setting vce] CURRENT [setting current] HIGH_CURRENT [setting high_current] \
         VLOW [setting low] VHIGH [setting high] STEP [setting step] OPTIONS $betherm::characterise::options]
     set library [betherm::kit::path libs.tech ngspice models [setting library]]
-    set values [dict merge $values [betherm::devices::mode_values $mode ".lib $library hbt_$section" \
+    set values [dict merge $values [betherm::devices::mode_values $mode $library hbt_$section \
         [setting device] $curves hbt]]
-    betherm::ngspice::fill hbt $values
+    betherm::devices::fill hbt $mode $values
 }
 
 proc betherm::hbt::rows {section values} {

@@ -1,2 +1,0 @@
-cell sg13g2_inv_1
-library {unclosed
