@@ -1,26 +1,25 @@
 Design review
 =============
 
-This table keeps the findings of the design review of the first plan, R1 to
-R12, the two cases of the second review of the plan, S1 and S2, and case T4
-of the review of the revised plan. Each row gives the failing case, its
-severity, what the design does about it and what covers it.
+This table keeps the findings of the design reviews, each with the failing
+case, its severity, what the design does about it and what covers it. R1 to
+R12 come from the review of the first design, S1 and S2 from a second
+reading of it, and T1, T2, T4 and T5 from the review of the revised design.
 
-The design review changed the plan for every R finding. Its figures for R3
-(inv_1 leakage against its off NMOS) and R12 were repeated with short ngspice
-runs on the kit models. The other figures come from the reviewers' own runs or
-from arithmetic on the plan, and were not repeated. S1 and S2 were found by
-reading the plan and the specification. Both follow from the plan as written,
-but neither was simulated, since the parts they touch (the predict step and
-sg13g2_dfrbp_1) are not built yet. Their rules are written in doc/method.md and
-their cases stand on the pending list.
+Every figure in the R rows, R3 and R12 included, comes from the reviewers'
+own runs or from arithmetic and was not repeated here. S1 and S2 were found by
+reading the design, and neither was simulated, since the parts they touch
+(the predict step and sg13g2_dfrbp_1) are not built yet. Their rules are
+written in the method note, section "Rules for parts not built yet", and
+their cases stand on the pending list. The T rows say which of their figures
+we repeated.
 
 So far we have built the characterise and liberty steps for
 sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor3_2 at typ 1.20 V and -40, 25 and
 125 C, with the header reader, the deck templates, the worker pool with resume
 and the grid generator, and the device sweeps, fits, Ioff tables and their
-playback (doc/devices.md). A cover marked "not built yet" waits for a later
-part.
+playback (the note "Device models"). A cover marked "not built yet" waits for
+a later part.
 
 .. list-table::
    :header-rows: 1
@@ -109,22 +108,22 @@ part.
      - signoff/betherm.toml is the CI configuration. The full-build
        configuration is not built yet.
    * - R8
-     - At the plan's tstep rule, with dfrbp_1, midpoint probes and TIV
-       counted, CI came to 56 to 67 minutes on 2 cores against 40 planned
+     - At the first tstep rule, with dfrbp_1, midpoint probes and TIV
+       counted, CI came to 56 to 67 minutes on 2 cores against 40 budgeted
        and 60 allowed.
      - high
      - A CI sample of five cells at typ 1.20 V, a frozen grid, windows sized
        to the entry, bracketed bisection, one TIV arc per sample cell and a
-       reduced peer grid. The first issue times CI on 2 cores.
-     - CI prints its duration on each landing. The sample holds three cells
+       reduced peer grid. CI is timed on 2 cores.
+     - CI prints its duration on each run. The sample holds three cells
        so far. sg13g2_xor2_1, sg13g2_dfrbp_1, TIV and the peer in CI are not
        built yet.
    * - R9
      - The full build of five libraries or more, TIV at three sections and
-       the peer came to 2.65 to 4 hours on 2 cores, more than an issue can
-       hold.
+       the peer came to 2.65 to 4 hours on 2 cores, more than one working
+       session can hold.
      - medium
-     - A job whose deck text is unchanged is skipped, so an issue reruns only
+     - A job whose deck text is unchanged is skipped, so a change reruns only
        what it touches. The peer gets a budget of its own.
      - tests/pool.test kills a build, reruns it and checks that no finished
        job runs again. The peer and its budget are not built yet.
@@ -160,7 +159,7 @@ part.
    * - S1
      - Predicted constraints and energy go untested. The form passes through
        the three anchors exactly, so only a predicted library can test it,
-       and the plan checks delay and slew there through signoff and leakage
+       and the design checks delay and slew there through signoff and leakage
        through its own bench. A hold of 30 ps in ngspice written as 10 ps
        would fail nothing. A constraint is a difference of data and clock
        path delays, so good delays do not vouch for it.
@@ -183,7 +182,45 @@ part.
        read. Q is part of the leakage ``when``.
      - Not built yet. sg13g2_dfrbp_1 and its leakage are later work. The
        case is on the pending list.
-
+   * - T1
+     - Stack history. sg13g2_nor3_2 A to Y rise at -40 C, 57.6 ps and 1 fF
+       was written as 68.29 ps, 10.1% faster than signoff's slowest input
+       history, and the entry between grid points at 485.1 ps and 1.864 fF
+       was 11% fast. Both edges of an entry ran in one transient, and the
+       node below the A PMOS kept charge from the first edge, so the table
+       followed the time between the edges. Toggling B and C does not reach
+       that node, since the off A transistor isolates the stack.
+     - high
+     - Each measured edge is a transient of its own from the DC point of its
+       pre-edge input vector, in the timing and the max_capacitance
+       templates. The same entry now reads 75.97 ps against 75.96 ps from a
+       DC start, and signoff gives 75.96 ps on the grid point and 156.6 ps
+       against our 154.0 ps between points.
+     - tests/history.test: history-nor3-1 holds the written entry within
+       0.5% of a DC-start run of a deck of its own and shows an edge 0.2 ns
+       after the opposite edge reading 67.84 ps, faster, so a return to two
+       edges a transient fails it. history-row-CELL holds every written
+       delay and slew of one slew row of each built cell, every arc, within
+       0.5% of DC-start runs.
+   * - T2
+     - Grid cap rows. nor3_2 is frozen at 10 slews, and the halves of a
+       split interval were never checked again. Its 18.6 to 57.6 ps
+       interval missed the 2% midpoint rule by 7.2% on slew, 1.08 ps, under
+       the 2 ps floor of signoff's bound, in the review's run, which we have
+       not repeated. The old rule dropped such misses with no word, and a
+       pending row for them could never clear.
+     - high
+     - 2% triggers refinement, and each split is simulated again until no
+       interval misses or the axis holds 10 points. A miss left at the cap
+       within 5% or 2 ps is printed in the grid report. Only a miss beyond
+       that bound leaves the arc out of its library, listed under a key of
+       ours, ``liberty:CELL/CORNER/ARC/present``. The refinement reads only
+       settled entries.
+     - tests/grid.test and tests/table.test: the capped case within the
+       bound is reported and not listed, the case beyond it is left out and
+       listed, a split half that still misses gets a point on the next pass,
+       and ``refine {1 2 4 8} {0 0.03 1 0.04 2 0.05} 5`` reports its two
+       unsplit intervals.
    * - T4
      - A natural spline of ln(Ioff) continued past its end points. Through
        the thirteen sweep temperatures from -40 to 125 C of our lut.csv, its
@@ -203,6 +240,18 @@ part.
        the straight continuation past both ends against a hand calculation,
        and tests/devices.test the flag at -50 C inside the grid and at 160 C
        past it. Cell leakage is not built yet.
+   * - T5
+     - The clean-tree rule against the build's own pending rows. The
+       characterise and fit steps rewrite their block of signoff/pending, so
+       a fresh CI build that leaves a part out changes a tracked file, though
+       a listed miss must not fail CI.
+     - medium
+     - CI fails when ``make test`` leaves a changed or untracked file outside
+       build/, except the build's block of signoff/pending, whose rows
+       ``bin/betherm pending`` judges.
+     - tests/tree.test on a scratch repository: a planted untracked file and
+       a changed file fail, a changed row inside the build's block passes and
+       one outside it fails. ``bin/betherm tree`` runs last in CI.
 
 Found while building
 --------------------

@@ -1,15 +1,15 @@
 # Betherm
 
-Betherm turns ngspice runs of the IHP SG13G2 kit into temperature models: Liberty for standard cells at each temperature, device look-up tables and temperature fits of the LV and HV MOS and of npn13G2, and later predicted libraries and each arc's temperature-inversion supply. The plan and its open parts are in doc/ and signoff/pending.
+Betherm turns ngspice runs of the IHP SG13G2 kit into temperature models: Liberty for standard cells at each temperature, device look-up tables and temperature fits of the LV and HV MOS and of npn13G2, and later predicted libraries and each arc's temperature-inversion supply. doc/method.md and doc/devices.md give every rule and number the code follows, doc/design_review.rst the cases that shaped them, and signoff/pending what is still open.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make` | the main job on its default: characterises the CI sample (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_2) at typ 1.20 V and -40, 25 and 125 C into build/lib/betherm_typ_1p20V_{m40C,25C,125C}.lib, and sweeps and models the four MOS devices and npn13G2 into build/devices/ (lut.csv, hbt_lut.csv, fits.csv, tables.csv, hbt_fits.csv) |
-| `make test` | builds the same, runs the tcltest suites in tests/, runs `signoff run` on signoff/betherm.toml and signoff/devices.toml, prints signoff/pending, judges it with `bin/betherm pending` and ends with "N passed, N failed" |
+| `make test` | builds the same, runs the tcltest suites in tests/, runs `signoff run` on signoff/betherm.toml and signoff/devices.toml, prints signoff/pending, judges it with `bin/betherm pending`, checks the tree with `bin/betherm tree` and ends with "N passed, N failed" |
 
-`make grid` regenerates lib/betherm/grids.tcl, the frozen load index of each cell, and refines it by the midpoint rule over the three anchor libraries. `make benches` regenerates the device playback benches in benches/ and signoff/devices.toml from the device templates and settings. Both outputs are committed. Each step is also a subcommand of bin/betherm (`grid`, `characterise`, `liberty`, `devices`, `hbt`, `fit`, `bench`, `pending`), and `bin/betherm STEP -help` lists its options.
+`make grid` regenerates lib/betherm/grids.tcl, the frozen index of each cell, refines it by the midpoint rule over the three anchor libraries and writes its report of what the rule could not fix to build/grid/report.txt. `make benches` regenerates the device playback benches in benches/ and signoff/devices.toml from the device templates and settings. Both outputs are committed. Each step is also a subcommand of bin/betherm (`grid`, `characterise`, `liberty`, `devices`, `hbt`, `fit`, `bench`, `pending`, `tree`), and `bin/betherm STEP -help` lists its options.
 
 ## Tools
 
@@ -21,25 +21,27 @@ Betherm turns ngspice runs of the IHP SG13G2 kit into temperature models: Libert
 | OpenSTA and Yosys | read the written Liberty inside `signoff` |
 | `signoff` | the project's sign-off. Only a last line of SIGNOFF PASS is signed off |
 
-.ci/run installs tcl, tcllib and make from Debian's packages where they are missing, checks that the other tools are on the machine, and calls `make test` on a fresh build.
+.ci/run installs tcl, tcllib, make and gawk from Debian's packages where they are missing, checks that the other tools (git among them) are on the machine, and calls `make test` on a fresh build.
 
 ## What CI accepts
 
-`make test` passes when every tcltest case passes, each signoff configuration ends SIGNOFF PASS or SIGNOFF OPEN, and `bin/betherm pending` accepts every row of signoff/pending. Only SIGNOFF PASS is signed off. CI lets SIGNOFF OPEN through because signoff/pending also holds every part of the specification that is not built yet, and signoff ends OPEN whenever a listed item fails. `bin/betherm pending` accepts three kinds of row.
+`make test` passes when every tcltest case passes, each signoff configuration ends SIGNOFF PASS or SIGNOFF OPEN, `bin/betherm pending` accepts every row of signoff/pending, and `bin/betherm tree` finds no changed or untracked file outside build/. Only SIGNOFF PASS is signed off. CI lets SIGNOFF OPEN through because signoff/pending also holds every part that is not built yet, and signoff ends OPEN whenever a listed item fails. `bin/betherm pending` accepts three kinds of row.
 
 | Row | Key | Reason |
 |---|---|---|
 | a part not built yet | `spec:AREA/ITEM` | starts with "not built yet" |
-| a part the build left out, with its error or failure | `spec:AREA/ITEM`, or signoff's `NAME:liberty:CELL/CORNER/present` and `NAME:liberty:CORNER/present` | starts with "left out" for a `spec:` key |
+| a part the build left out, with its error or failure | `spec:AREA/ITEM`, signoff's `NAME:liberty:CELL/CORNER/present` and `NAME:liberty:CORNER/present`, or our `liberty:CELL/CORNER/ARC/present` for one arc | starts with "left out", except on signoff's keys |
 | a fault of signoff itself | any | starts with "tool:" and names `stand-in: CASE`, a tcltest case that passed in the same run |
 
 Every other row fails CI by name. Above all that holds for an accuracy check, which must pass and can't wait on the list: signoff's `arcs` (delay and slew of each arc against ngspice), `reference` (the kit median) and `spec` (the device playback rows, and later the timed paths and the predicted-library benches). A model that misses its bound is left out of what we write and listed as left out, so the check that judges it still runs. A missing or empty list, or a row without a key or a reason, fails too.
+
+The build writes its own rows, for the cells and arcs it left out, between the lines "# LEFT OUT BY THE BUILD" and "# END OF BUILD ROWS" of signoff/pending. `bin/betherm tree` lets that block differ from the committed file, since a fresh build may leave a part out, and judges every other line of the tree against the commit.
 
 ## How a library is made
 
 - The header reader takes thresholds, units, slew derating and the delay template from the shipped Liberty of the same corner, or of typ_1p20V_25C where the kit ships none. All shipped headers must agree on thresholds.
 - Arcs, senses and side states follow from each cell's `function` in lib/betherm/cells.tcl.
-- One ngspice session runs each arc and side state over its whole table from templates/timing.sp. The input is a rail-to-rail ramp whose 20 to 80% time is the table's slew, the load is an ideal capacitor, and each entry sizes its time step and window from the entry before it.
+- One ngspice session runs each arc and side state over its whole table from templates/timing.sp. Each output edge is a transient of its own, started from the DC point of its input vector, so no stack node carries charge from an edge before. The input is a rail-to-rail ramp whose 20 to 80% time is the table's slew, the load is an ideal capacitor, and each entry sizes its time step and window from the entry before it.
 - Leakage is an operating point at every input state. max_capacitance is a bounded secant search on the load at which the slowest output slew, at the smallest input slew, reaches default_max_transition.
 - Devices: one deck per device and model section sweeps Id-Vg at |Vds| = 50 mV and VDD and Id-Vd at four gate voltages, over sixteen training and seven held-out temperatures from -55 to 150 C and three supplies, and extracts Vth, Ion, Ioff and SS in the same ngspice session. The fit step models Vth and Ion as quadratics, SS as a line and Ioff as a table along temperature, on training rows only, and plays each model back on the held-out rows. The playback benches of signoff/devices.toml run the same template under signoff's own models and temperature. npn13G2 gets a Gummel sweep at Vce = 1.0 V per HBT section, with Vbe and beta at Ic = 10 uA. doc/devices.md has the rules and numbers.
 - A failed run never becomes a number. Its cell is left out of the Liberty, and a row naming the cell, the corner and the failure goes into signoff/pending.

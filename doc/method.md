@@ -1,32 +1,83 @@
 # Method
 
-Betherm characterises each cell directly with ngspice at the anchor temperatures and writes one Liberty library per temperature, following the calibrate-then-characterise flow of "Cryogenic Embedded System to Support Quantum Computing: From 5-nm FinFET to Full Processor", sections III-A and IV-A. Libraries at other temperatures are predicted from the anchor libraries and the device fits.
+Betherm characterises each cell directly with ngspice at the anchor temperatures and writes one Liberty library per temperature, following the calibrate-then-characterise flow of "Cryogenic Embedded System to Support Quantum Computing: From 5-nm FinFET to Full Processor", sections III-A and IV-A. We simulate the kit's plain cell netlist, sg13g2_stdcell.spice, with the kit's model libraries, the same netlist and models that signoff simulates for a library of kind models. This note states every rule and number that the characterise, liberty and grid steps follow. The device sweeps and fits have their own note, "Device models".
 
-## Characterisation
+## Libraries and arcs
 
-The code follows the measurement conventions of the architecture plan as they stand, and this note does not restate their numbers. That covers the rail-to-rail ramp driver, the ideal capacitor load, the tstep and window rule, thresholds and units from the kit's Liberty header, energy from the supply charge, pin capacitance from the input charge, leakage per input state from `.op`, max_capacitance per library, and the grid of one index per cell, frozen in lib/betherm/grids.tcl.
+A library is named in the kit's pattern, betherm_typ_1p20V_25C, with typ, slow and fast for the mos_tt, mos_ss and mos_ff model sections and m40C for -40 C. The anchors are -40, 25 and 125 C. A library outside the kit's rated -40 to 125 C is extrapolation: the characterise and liberty steps print a flag for it, and its Liberty header carries a comment saying so.
+
+Each cell is described once, in lib/betherm/cells.tcl, by its pins and Liberty `function`. Arcs, senses and side states follow from the function.
+
+- An input whose edge moves the output in one sense under every sensitising state gives one arc, `positive_unate` or `negative_unate`, with no `when`. Every sensitising state is simulated and the slowest is written, entry by entry, for delay, slew and energy alike.
+- An input that moves the output in both senses is split by `when` into one arc per sense, each holding its own states.
+
+## Measurement conventions
+
+Thresholds, units, slew derating, default_max_transition and the table templates come from the header of the kit's shipped Liberty of the same corner, or of typ_1p20V_25C where the kit ships none. All shipped headers must agree on thresholds, and a missing or garbled header is an error. The kit's headers give 50% for delay on both edges, 20 and 80% for slew and a slew derating of 1.
+
+| Item | Rule |
+|---|---|
+| Driver | a straight ramp from rail to rail, starting at 10 ps. Its full length is the table's slew times the derating over the share of the swing between the slew thresholds, so slew / 0.6 with the kit's thresholds. This is signoff's default driver |
+| Load | an ideal capacitor on the measured output. Every other output of the cell carries 1 fF |
+| Side inputs | ideal DC sources at the levels of one sensitising state |
+| Edges | each measured edge is a transient of its own, started from the DC operating point of its pre-edge input vector. An entry runs two transients, input rising and input falling |
+| Time step | tstep = min(input ramp, expected output slew) / 20. ngspice caps its internal step at tstep |
+| Window | ramp + 3 x (expected output slew + expected delay) + 20 ps from the start of the edge. The transient runs 10 tsteps past the window's end |
+| Expectations | the expected slew for the step is the slower measured slew of the two edges of the entry before in the same row. The window takes that entry's slew and delay scaled by the ratio of the loads. The first entry of a row takes those of the first entry of the row before, and the first entry of a table takes 10 ps for the step and 100 ps for the window's slew and delay |
+| Settle rule | at the end of the window the output must lie within 1% of the supply from its final rail. Otherwise the entry fails, and with it the cell |
+| Simulator | reltol = 1e-4, ten times tighter than ngspice's default, other options at their defaults. One thread a run (`set num_threads=1`, OMP_NUM_THREADS=1). `reset` drops an interactive `option temp`, so the temperature is set again after every reset |
+| Delay | `meas` from the input crossing its input threshold to the output crossing its output threshold |
+| Slew | `meas` between the slew thresholds of the output edge, divided by the derating |
+| Energy | -VDD x the supply charge over the window, less the leakage power, the mean of the states before and after the edge, times the window, and on a rising output less the load's C x VDD^2, which the supply delivers to the load |
+| Pin capacitance | the input source's charge over the window divided by VDD, at the first entry of the table (smallest slew and load), rise from the rising input and fall from the falling one. It includes the Miller charge of the switching output. A pin's figure is the mean over its arcs and side states |
+| Leakage | `.op` at every input state. The power is VDD times the current drawn from the supply and from every input source held high. Each state gets a `leakage_power` with its `when`, and `cell_leakage_power` is their mean |
+| max_capacitance | the load at which the slower output slew of the two edges, at the smallest slew of the index, reaches default_max_transition. The first probe is at the top of the cell's load index, the second scales it by the ratio of target to measured slew, and the others follow the secant. The search stops within 0.1% of the target, after at most 10 probes, and fails the job otherwise. An output's figure is the least over its arcs and side states, at each library's own corner |
+
+A failed `meas`, an ngspice error line, a non-zero exit or a missing result fails the job. No entry is ever given a default. The cell is then left out of the written library, and signoff/pending lists it as `betherm:liberty:CELL/CORNER/present` with the failure.
+
+### Why each edge starts from DC
+
+A node inside a series stack keeps charge from the edge before, so a second edge in the same transient follows the time between the edges and not the cell. sg13g2_nor3_2 shows it on A to Y rise, where A drives the top of the PMOS stack. At -40 C, 57.6 ps and 1 fF, the DC start gives 75.96 ps, and an edge 0.2 ns after the opposite edge on A gives 67.84 ps (tests/history.test, history-nor3-1, against the written 75.97 ps). Toggling B and C does not reach the slow state, because the off A transistor isolates the stack. The DC point is the slowest history we know of, and it is the one signoff's arcs check takes as the slowest.
+
+## Load and slew index
+
+Every library of a cell uses one index, so entries pair up across temperatures and sections. The index is frozen in lib/betherm/grids.tcl, a file that `bin/betherm grid` writes and that is committed with it. CI simulates only that frozen index.
+
+- The slew index is the header's TIMING_DELAY index_1, seven points from 18.6 to 2507.4 ps in the kit.
+- The load index has seven points spaced geometrically from 1 fF to the load at which the cell's slowest output slew, at the smallest input slew, reaches default_max_transition at typ 1.20 V 25 C.
+- Refinement adds points by the midpoint rule. We simulate every arc and side state on the index and at the midpoint of every interval of each axis, in every library that the grid step is given. Where a midpoint misses bilinear interpolation of its interval by more than 2%, in any library, arc, side state, edge and table kind (delay or slew), the midpoint becomes a point of the index, worst interval first, up to 10 points an axis. The grid is then simulated again, so both halves of a split interval are checked again. The loop ends when no interval misses or the axis is full.
+- A miss that remains at 10 points is judged against signoff's arcs bound, 5% or 2 ps, whichever is larger. A miss within the bound is printed in the grid report, build/grid/report.txt, with library, cell, arc, axis, interval and error. A miss beyond it leaves the arc out of that library. grids.tcl records it, and the characterise step lists it in signoff/pending as `liberty:CELL/CORNER/ARC/present` with its error.
+- The refinement reads only settled entries. An entry that breaks the settle rule fails the grid step.
+
+## Job control
+
+The pool runs decks on N workers, by default the core count, each in a run folder of its own with one ngspice at a time. A job writes its log under a temporary name and renames it when done. A job whose key matches a saved log is kept and not run again, so a killed build resumes. The key covers the deck text, the content of every model file the deck loads by `.lib` or `.include` (and of the files those load), the content of every OSDI library and the ngspice version. A job count below 1 or not a whole number is refused at once.
 
 ## Rules for parts not built yet
 
-A second review of the plan, "Cases from a second review of the plan", adds two rules. The parts they govern are not built yet, and both cases stand on the pending list until they are.
+The constraint search, flip-flop leakage and predicted constraints and energy are not built yet, and their rows stand on the pending list. The rules they will follow are set here.
 
-### Predicted constraints and energy (S1)
+### Constraints
 
-A predicted entry comes from v(T) = a + b x g(T) + c x h(T), whose three coefficients pass exactly through the three anchors, so only a library at a temperature that is not an anchor can test the form. signoff re-simulates delay and slew of a predicted library on and between grid points. It tries each constraint at one grid point only and bounds energy loosely, which says little about the form. A constraint is the difference of a data path and a clock path delay and has no single pull device for g(T) to follow, so good delays do not carry over to it.
+- Setup, hold, recovery and removal are found by bisection on the offset of the data or reset edge to the clock, at most 12 steps, to 1 ps.
+- The bracket of an entry is centred on its neighbouring entry, plus and minus 64 ps, so 7 steps reach 1 ps. Where that bracket does not straddle the boundary, it is widened to the full range once.
+- The stored state is set by a clock edge ahead of the measured edge, never through RESET_B, which would clear a stored 1.
+- Each probe reads the output level after the edge with `meas ... find ... at`, which always returns a value, so a probe that fails to capture is a result and not an error.
+- Setup and recovery pass when the output takes the new value with a clock-to-output delay within 10% of its value at a relaxed offset. Hold and removal pass when the output keeps its stored or reset value with a glitch under 10% of the supply.
+- Minimum pulse width uses the same search on the pulse length.
+- The job fails only when the relaxed reference run fails or the two ends of the bracket do not straddle the boundary.
 
-We therefore add a bench of our own beside the leakage bench.
+### Flip-flop leakage
 
-- At each held-out temperature (60 C in CI, -20 and 105 C in the full build), the bench simulates every constraint kind of each sequential cell (setup, hold, recovery, removal and minimum pulse width) and the energy of every arc directly.
-- It does so at grid points that include the four corners of each table, with the same search and the same energy definition as characterisation.
-- It compares each direct value with the predicted entry and bounds the difference. The bound is set once, in the bench's configuration, when the bench is built.
-
-### Flip-flop leakage (S2)
-
-Combinational cells keep `.op`, since their inputs alone fix every node. A flip-flop does not have that property. In sg13g2_dfrbp_1 with RESET_B high and CLK low, the slave latch is closed and may hold either value, and with CLK high the master is in the same position. `.op` has no history, so it may return either stored value or the balance point of a latch, where both inverters conduct and crowbar current far above leakage flows. The leakage anchors and the leakage bench would share that answer and agree with each other.
-
-For a flip-flop we take leakage after the state is set.
+`.op` has no history. In sg13g2_dfrbp_1 with RESET_B high and CLK low, the slave latch is closed and may hold either value, and with CLK high the master is in the same position. `.op` may return either stored value or the balance point of a latch, where both inverters conduct and crowbar current far above leakage flows.
 
 - For each input state, a short transient clocks in each stored value in turn, both values where RESET_B is high. With RESET_B low the clear sets Q to 0, and only that value is measured.
-- Before the supply current is read, every master and slave latch node must sit within 10% of a rail. A node between the rails fails the job, which then follows the plan's job control and gives no number.
+- Before the supply current is read, every master and slave latch node must sit within 10% of a rail. A node between the rails fails the job.
 - Q is part of the leakage `when`, so each input state and stored value gets its own `leakage_power`, and `cell_leakage_power` is their mean.
-- The leakage anchors and the leakage bench at the held-out temperatures measure the flip-flop the same way.
+
+### Predicted constraints and energy
+
+A predicted entry comes from v(T) = a + b x g(T) + c x h(T), whose three coefficients pass exactly through the three anchors, so only a library at a temperature that is not an anchor can test the form. signoff re-simulates delay and slew of a predicted library on and between grid points, but tries each constraint at one grid point only and bounds energy loosely. A constraint is the difference of a data path and a clock path delay and has no single pull device for g(T) to follow, so good delays do not carry over to it.
+
+- At each held-out temperature, a bench of ours simulates every constraint kind of each sequential cell and the energy of every arc directly, at grid points that include the four corners of each table, with the same search and the same energy definition as characterisation.
+- It compares each direct value with the predicted entry and bounds the difference. The bound is set once, in the bench's configuration, when the bench is built.
