@@ -4,7 +4,7 @@ namespace eval betherm::grids {
     variable left_out {}
 }
 namespace eval betherm::grid {
-    # Measured tables and axes by name, index and unit
+    # Table and axis names
     variable tables {grid grid axis1 {slew midpoint} axis2 {load midpoint}}
     variable axes {1 {slews slew ns} 2 {loads load pF}}
 }
@@ -20,7 +20,7 @@ proc betherm::grid::index {cell header} {
     list $slews [dict get $betherm::grids::loads $cell]
 }
 
-# Geometric load index from the first load to the top, in library units
+# Geometric load index
 proc betherm::grid::geometric {first top count} {
     if {$top <= $first} {
         error "top load [format %.4g $top] is not above the first load [format %.4g $first]"
@@ -32,7 +32,7 @@ proc betherm::grid::geometric {first top count} {
     return $found
 }
 
-# The least of the loads at which each arc's slowest output slew reaches the limit
+# Least top load of the arcs
 proc betherm::grid::top_load {results prefix} {
     set found {}
     dict for {name result} $results {
@@ -48,9 +48,7 @@ proc betherm::grid::top_load {results prefix} {
     tcl::mathfunc::min {*}$found
 }
 
-# Add the midpoint of each missed interval, worst first, up to the most points an axis.
-# misses holds {interval miss} pairs. Returns the new index and, as {low high miss}
-# in axis order, the missed intervals that got no point.
+# Midpoints of missed intervals, worst first
 proc betherm::grid::refine {index misses most} {
     if {[llength $misses] % 2} {
         error "garbled misses '$misses': not pairs of interval and miss"
@@ -109,7 +107,7 @@ proc betherm::grid::write {file indexes left_out} {
     file rename -force $file.part $file
 }
 
-# Arcs left out of one cell of one library, as {ARC reason}
+# Arcs left out of a cell
 proc betherm::grid::left_out {library cell} {
     if {[dict exists $betherm::grids::left_out $library $cell]} {
         return [dict create {*}[dict get $betherm::grids::left_out $library $cell]]
@@ -166,13 +164,10 @@ proc betherm::grid::generate {cells args} {
 }
 
 # REFINEMENT LOOP
-# The rule below needs no ngspice: a command prefix, called with the indexes, returns one
-# record for each library, arc and side state, with the ngspice values of its grid (grid)
-# and of the midpoints of the slew (axis1) and load (axis2) axes.
+# The simulation is a command prefix, so the rule runs in tests without ngspice.
 
-# Simulate, add the midpoint of each missed interval, and simulate the new grid again,
-# until no interval misses or no point can be added. Each pass but the last adds a point
-# and an axis takes at most MOST, so the passes are bounded by the points still to add.
+# Refine until no interval misses
+# Each pass but the last adds a point, so the points left to add bound the passes.
 proc betherm::grid::converge {indexes simulate most} {
     set passes 0
     while 1 {
@@ -184,8 +179,7 @@ proc betherm::grid::converge {indexes simulate most} {
     dict create indexes $indexes passes $passes points $points
 }
 
-# Midpoint entries that miss the grid by more than midpoint_limit, each as a dict:
-# library cell arc kind axis points interval low high miss error (error in seconds)
+# Midpoints past the limit
 proc betherm::grid::misses {indexes records} {
     if {![llength $records]} {
         error "the grid simulation returned no arc"
@@ -244,7 +238,7 @@ proc betherm::grid::misses {indexes records} {
     return $found
 }
 
-# Settle rule of characterise
+# Settle rule
 proc betherm::grid::settled {record table rows columns} {
     variable tables
     set vdd [dict get $record vdd]
@@ -267,7 +261,7 @@ proc betherm::grid::where {record} {
     join [list [dict get $record library] [dict get $record cell] [dict get $record state]]
 }
 
-# One measured table as rows of numbers
+# One measured table
 proc betherm::grid::entries {record table kind rows columns} {
     variable tables
     set values [dict get $record $table]
@@ -293,7 +287,7 @@ proc betherm::grid::entries {record table kind rows columns} {
     return $found
 }
 
-# New indexes and the count of points added
+# Indexes after one pass
 proc betherm::grid::grow {indexes points most} {
     variable axes
     set worst {}
@@ -318,15 +312,13 @@ proc betherm::grid::grow {indexes points most} {
 }
 
 # BOUND AT THE MOST POINTS
-# A miss that no point can fix is beyond the bound only where it exceeds both grid_bound
-# of the simulated value and grid_bound_seconds.
 
 proc betherm::grid::beyond {point} {
     expr {[dict get $point miss] > $betherm::config::grid_bound
           && [dict get $point error] > $betherm::config::grid_bound_seconds}
 }
 
-# The larger miss, and on equal misses the larger error
+# Worse of two misses
 proc betherm::grid::worse {point other} {
     set miss [dict get $point miss]
     set than [dict get $other miss]
@@ -344,9 +336,7 @@ proc betherm::grid::describe {point} {
         $unit [dict get $point kind] [percent [dict get $point miss]] [expr {[dict get $point error] * 1e12}]
 }
 
-# Arcs left out as library -> cell -> {arc reason}, and the lines of the grid report:
-# each arc left out with its worst miss, then the worst miss of each interval within the
-# bound on the arcs that stay
+# Arcs left out and report lines
 proc betherm::grid::verdict {points} {
     set beyond {}
     set within {}
@@ -385,7 +375,7 @@ proc betherm::grid::verdict {points} {
     dict create left_out $left_out lines $lines
 }
 
-# Report file and printout
+# Grid report
 proc betherm::grid::report {lines empty} {
     if {![llength $lines]} {
         set lines [list $empty]
@@ -404,7 +394,7 @@ proc betherm::grid::report {lines empty} {
 
 # SIMULATION
 
-# Timing decks on the grid and both sets of midpoints
+# Grid and midpoint decks
 proc betherm::grid::simulate {libraries jobs_count indexes} {
     set jobs {}
     set records {}
@@ -447,7 +437,7 @@ proc betherm::grid::simulate {libraries jobs_count indexes} {
     return $found
 }
 
-# Refine the indexes over these libraries and judge what stays missed at the most points
+# Refinement over libraries
 proc betherm::grid::refine_all {indexes libraries jobs_count} {
     set outcome [converge $indexes [list betherm::grid::simulate $libraries $jobs_count] \
         $betherm::config::grid_most_points]

@@ -13,9 +13,7 @@ proc betherm::pending::corner {library} {
     string range $library [string length betherm_] end
 }
 
-# Replace the build's rows for these cells of one library, of whole cells and of single
-# arcs; other rows stay as they are. left_out holds arcs left out of cells that stay, as
-# cell -> {arc reason}, the arc named RELATED-PIN.
+# Build rows of one library
 proc betherm::pending::record {library cells failures {target {}} {left_out {}}} {
     set corner [corner $library]
     set keys {}
@@ -39,7 +37,7 @@ proc betherm::pending::record {library cells failures {target {}} {left_out {}}}
     replace $keys $rows $target
 }
 
-# The build's own block of rows: those whose key matches a pattern are replaced by rows
+# Build block update
 proc betherm::pending::replace {patterns rows {target {}}} {
     variable begin
     variable end
@@ -107,8 +105,8 @@ proc betherm::pending::listed {{target {}}} {
 # CI accepts a row only where it stands for a part not built yet, a part left out, or a
 # fault of signoff itself with a stand-in check of ours that passed in the same run.
 
-# Rows as {key reason line} triples. A missing or empty list, or a row without a key or a
-# reason, is an error. A list with nothing open holds a comment saying so.
+# Rows of the list
+# An empty list can't be told from a lost one, so a list with nothing open holds a comment.
 proc betherm::pending::rows {target} {
     if {![::file exists $target]} {
         error "pending list missing: $target"
@@ -136,9 +134,7 @@ proc betherm::pending::rows {target} {
     return $rows
 }
 
-# not_built, left_out, accuracy, tool or other. Keys under spec: and an arc's
-# liberty:CELL/CORNER/ARC/present are the project's own; the others are signoff's,
-# NAME:CHECK:ITEM.
+# Kind of a row
 proc betherm::pending::kind {key reason} {
     if {[string match "tool:*" $reason]} {
         return tool
@@ -168,7 +164,7 @@ proc betherm::pending::kind {key reason} {
     return other
 }
 
-# The tcltest cases that a run printed as passed
+# Passed tcltest cases
 proc betherm::pending::passed_tests {file} {
     if {![::file readable $file]} {
         error "test output missing: $file"
@@ -184,7 +180,7 @@ proc betherm::pending::passed_tests {file} {
     return $passed
 }
 
-# Accepted rows as {key kind} and refused rows as {key why}
+# Accepted and refused rows
 proc betherm::pending::judge {target passed} {
     set accepted {}
     set refused {}

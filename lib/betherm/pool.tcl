@@ -2,7 +2,7 @@ package require sha1
 
 namespace eval betherm::pool {
     variable state
-    # Per path: size and mtime when read, with the content hash or the files the text loads
+    # Memo by path, size and mtime
     variable hashes {}
     variable loads {}
 }
@@ -23,8 +23,7 @@ proc betherm::pool::count {value} {
 
 # RERUN KEY
 
-# A kept log stands only while the deck, every model file it loads, the OSDI
-# libraries and the ngspice build are all unchanged
+# Deck, model files, OSDI libraries and ngspice version
 proc betherm::pool::key {deck} {
     set parts [list $deck [version]]
     # A deck runs in a worker folder, so a relative path in it is read from there
@@ -67,8 +66,7 @@ proc betherm::pool::digest {file} {
     return $hash
 }
 
-# Files named by .lib FILE SECTION and .include lines, by the section they stand in
-# ("" outside any). Relative paths are read from the folder given.
+# Files loaded, by section
 proc betherm::pool::references {text folder} {
     set found [dict create "" {}]
     set section ""
@@ -105,7 +103,7 @@ proc betherm::pool::file_references {file} {
     lindex [dict get $loads $file] 1
 }
 
-# Every model file a deck loads, and in turn every file those load
+# Files a deck loads, nested
 proc betherm::pool::loaded {deck folder} {
     set queue {}
     foreach reference [dict get [references $deck $folder] ""] {
@@ -137,9 +135,8 @@ proc betherm::pool::loaded {deck folder} {
     return $files
 }
 
-# Run ngspice decks on N workers, one run folder each.
-# A job is a dict: name, deck, and optionally expect (names the log must print).
-# Returns {name {state done|failed values DICT reason TEXT ran 0|1 log FILE}}.
+# Run jobs on N workers
+# A job is a dict of name, deck and optionally expect, the names its log must print.
 proc betherm::pool::run {jobs args} {
     variable state
     set options [dict merge [dict create -jobs [cores] -quiet 0] $args]

@@ -35,7 +35,8 @@ proc betherm::table::load {file} {
 
 # INTERPOLATION
 
-# Interval of an index holding x; the end intervals extend beyond the index
+# Interval holding x
+# The end intervals extend past the index.
 proc betherm::table::interval {index x} {
     set count [llength $index]
     if {$count < 2} {
@@ -81,9 +82,7 @@ proc betherm::table::midpoints {index} {
     return $found
 }
 
-# Each midpoint of one axis against bilinear interpolation of the grid, as
-# {interval relative absolute} triples, the relative miss a share of the simulated value.
-# simulated holds the midpoint entries: axis 1 gives (mid_i, index_2 j), axis 2 (index_1 i, mid_j).
+# Midpoint errors of one axis
 proc betherm::table::midpoint_errors {index_1 index_2 values axis simulated} {
     if {$axis ni {1 2}} {
         error "axis '$axis' is neither 1 nor 2"

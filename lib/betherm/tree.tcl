@@ -1,7 +1,6 @@
 namespace eval betherm::tree {}
 
-# git runs with --no-optional-locks, so that status never rewrites the index while someone
-# commits
+# git runs with --no-optional-locks, so status never rewrites the index during a commit
 proc betherm::tree::git {folder args} {
     if {[catch {exec git --no-optional-locks -C $folder {*}$args} output options]} {
         if {[lrange [dict get $options -errorcode] 0 1] eq {POSIX ENOENT}} {
