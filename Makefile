@@ -2,7 +2,7 @@ LIBRARIES = betherm_typ_1p20V_m40C,betherm_typ_1p20V_25C,betherm_typ_1p20V_125C
 ANCHORS = $(LIBRARIES)
 JOBS ?= $(shell nproc)
 
-.PHONY: all libraries devices benches grid check test
+.PHONY: all libraries devices benches grid grid-check check test
 
 all: libraries devices
 
@@ -18,6 +18,10 @@ devices:
 # Committed playback benches
 benches:
 	bin/betherm bench
+
+# Frozen index check
+grid-check:
+	bin/betherm grid -check $(ANCHORS) -jobs $(JOBS)
 
 # Committed load index
 grid:

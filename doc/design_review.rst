@@ -206,9 +206,12 @@ a later part.
      - Grid cap rows. nor3_2 is frozen at 10 slews, and the halves of a
        split interval were never checked again. Its 18.6 to 57.6 ps
        interval missed the 2% midpoint rule by 7.2% on slew, 1.08 ps, under
-       the 2 ps floor of signoff's bound, in the review's run, which we have
-       not repeated. The old rule dropped such misses with no word, and a
-       pending row for them could never clear.
+       the 2 ps floor of signoff's bound, in the review's run. The old rule
+       dropped such misses with no word, and a pending row for them could
+       never clear. Our check of the frozen index from DC-start runs,
+       results/grid_check.txt, finds that interval missing on the fall slew
+       of all three nor3_2 arcs in all three anchors, 5.72 to 7.94% and 0.83
+       to 1.24 ps.
      - high
      - 2% triggers refinement, and each split is simulated again until no
        interval misses or the axis holds 10 points. A miss left at the cap
@@ -220,7 +223,8 @@ a later part.
        bound is reported and not listed, the case beyond it is left out and
        listed, a split half that still misses gets a point on the next pass,
        and ``refine {1 2 4 8} {0 0.03 1 0.04 2 0.05} 5`` reports its two
-       unsplit intervals.
+       unsplit intervals. ``make grid-check`` judges the frozen index by the
+       same rule without changing it.
    * - T4
      - A natural spline of ln(Ioff) continued past its end points. Through
        the thirteen sweep temperatures from -40 to 125 C of our lut.csv, its

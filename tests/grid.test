@@ -356,4 +356,37 @@ test grid-left-out-1 {a library or cell with no arc left out gives none} -setup 
     set betherm::grids::left_out $saved
 } -result {{A-Y {a reason} B-Y {another reason}} {} {}}
 
+# FROZEN INDEX CHECK
+
+proc frozen_check {most} {
+    set saved [list $betherm::grids::slews $betherm::grids::loads $betherm::config::grid_most_points]
+    dict set betherm::grids::slews sg13g2_inv_1 {0 1}
+    dict set betherm::grids::loads sg13g2_inv_1 {0 1 2}
+    set betherm::config::grid_most_points $most
+    set ::calls {}
+    set failed [catch {betherm::grid::check sg13g2_inv_1 betherm_typ_1p20V_25C 1 [list simulated betherm_typ_1p20V_25C bent]} outcome]
+    set kept [list [dict get $betherm::grids::slews sg13g2_inv_1] [dict get $betherm::grids::loads sg13g2_inv_1]]
+    lassign $saved betherm::grids::slews betherm::grids::loads betherm::config::grid_most_points
+    if {$failed} {
+        error $outcome
+    }
+    list [llength $::calls] $kept [lrange [dict get $outcome lines] 1 end]
+}
+
+test grid-check-1 {a miss on a full axis of the frozen index is reported within the bound, and the index stays} -setup {
+    scratch grid_check
+} -body {
+    frozen_check 3
+} -result {1 {{0 1} {0 1 2}} {{within bound: betherm_typ_1p20V_25C sg13g2_inv_1 A-Y, load axis 1 to 2 pF, rise_transition misses by 8.77% (1.50 ps)}}}
+
+test grid-check-2 {a miss on an axis with room is listed as room for a point} -setup {
+    scratch grid_check
+} -body {
+    frozen_check 10
+} -result {1 {{0 1} {0 1 2}} {{room for a point: betherm_typ_1p20V_25C sg13g2_inv_1 A-Y, load axis 1 to 2 pF, rise_transition misses by 8.77% (1.50 ps), 3 points on the axis}}}
+
+test grid-check-3 {a cell with no frozen index fails} -body {
+    betherm::grid::check sg13g2_nokit_1 betherm_typ_1p20V_25C 1 [list simulated betherm_typ_1p20V_25C bent]
+} -returnCodes error -result {cell sg13g2_nokit_1 has no frozen index in lib/betherm/grids.tcl}
+
 cleanupTests

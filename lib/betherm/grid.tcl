@@ -443,3 +443,45 @@ proc betherm::grid::refine_all {indexes libraries jobs_count} {
         $betherm::config::grid_most_points]
     dict merge $outcome [verdict [dict get $outcome points]]
 }
+
+# FROZEN INDEX CHECK
+
+# The rule on the frozen index, one pass, with no point added. A miss on an axis with room
+# for a point is what the grid step would fix, so it is listed apart.
+proc betherm::grid::check {cells libraries jobs_count {simulate {}}} {
+    if {$simulate eq ""} {
+        set simulate [list betherm::grid::simulate $libraries $jobs_count]
+    }
+    set indexes {}
+    foreach cell $cells {
+        if {![dict exists $betherm::grids::loads $cell] || ![dict exists $betherm::grids::slews $cell]} {
+            error "cell $cell has no frozen index in lib/betherm/grids.tcl"
+        }
+        dict set indexes $cell [dict create slews [dict get $betherm::grids::slews $cell] \
+            loads [dict get $betherm::grids::loads $cell]]
+    }
+    set full {}
+    set room {}
+    foreach point [misses $indexes [{*}$simulate $indexes]] {
+        if {[dict get $point points] < $betherm::config::grid_most_points} {
+            set key [lmap name {library cell arc axis interval} {dict get $point $name}]
+            if {![dict exists $room $key] || [worse $point [dict get $room $key]]} {
+                dict set room $key $point
+            }
+        } else {
+            lappend full $point
+        }
+    }
+    set outcome [verdict $full]
+    set lines [list "grid check of the frozen index over [join $libraries {, }], written by bin/betherm grid -check"]
+    lappend lines {*}[dict get $outcome lines]
+    dict for {key point} $room {
+        lassign $key library cell arc
+        lappend lines "room for a point: $library $cell $arc, [describe $point], [dict get $point points] points on the axis"
+    }
+    if {[llength $lines] == 1} {
+        lappend lines "every midpoint within [percent $betherm::config::midpoint_limit] of the grid"
+    }
+    report $lines ""
+    dict create left_out [dict get $outcome left_out] lines $lines
+}

@@ -9,7 +9,7 @@ Betherm turns ngspice runs of the IHP SG13G2 kit into temperature models: Libert
 | `make` | the main job on its default: characterises the CI sample (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_2) at typ 1.20 V and -40, 25 and 125 C into build/lib/betherm_typ_1p20V_{m40C,25C,125C}.lib, and sweeps and models the four MOS devices and npn13G2 into build/devices/ (lut.csv, hbt_lut.csv, fits.csv, tables.csv, hbt_fits.csv) |
 | `make test` | builds the same, runs the tcltest suites in tests/, runs `signoff run` on signoff/betherm.toml and signoff/devices.toml, prints signoff/pending, judges it with `bin/betherm pending`, checks the tree with `bin/betherm tree` and ends with "N passed, N failed" |
 
-`make grid` regenerates lib/betherm/grids.tcl, the frozen index of each cell, refines it by the midpoint rule over the three anchor libraries and writes its report of what the rule could not fix to build/grid/report.txt. `make benches` regenerates the device playback benches in benches/ and signoff/devices.toml from the device templates and settings. Both outputs are committed. Each step is also a subcommand of bin/betherm (`grid`, `characterise`, `liberty`, `devices`, `hbt`, `fit`, `bench`, `pending`, `tree`), and `bin/betherm STEP -help` lists its options.
+`make grid` regenerates lib/betherm/grids.tcl, the frozen index of each cell, refines it by the midpoint rule over the three anchor libraries and writes its report of what the rule could not fix to build/grid/report.txt. `make grid-check` runs the same rule once on the frozen index over the anchors and changes nothing. `make benches` regenerates the device playback benches in benches/ and signoff/devices.toml from the device templates and settings. Both outputs are committed. Each step is also a subcommand of bin/betherm (`grid`, `characterise`, `liberty`, `devices`, `hbt`, `fit`, `bench`, `pending`, `tree`), and `bin/betherm STEP -help` lists its options.
 
 ## Tools
 
@@ -57,6 +57,7 @@ The build writes its own rows, for the cells and arcs it left out, between the l
 | Core-seconds of one library, three cells on the frozen grid | 192 (-40 C), 200 (25 C), 195 (125 C) | the sum of job times printed by the same run |
 | Core-seconds of the 20 MOS device decks at 23 temperatures | 179 | the same run |
 | signoff verdict, devices | SIGNOFF PASS: 62 of 62 playback rows at -50, -35, -20, 60, 105, 120 and 145 C, and the Vth fault caught (lv_nmos_vth_sat_1p20 reads +95.1% at ff and 145 C) | `signoff run signoff/devices.toml` in the same run |
+| Frozen index against the 2% midpoint rule, three anchors | no arc beyond 5% or 2 ps, 35 intervals within it, worst 7.94% (1.04 ps), one slew interval of sg13g2_inv_1 with room for a point; results/grid_check.txt | `make grid-check` on this tree |
 | Device temperature coefficients and worst held-out errors | results/devices.md | `bin/betherm fit` after `bin/betherm devices`, as written there |
 
 results/lib/ holds the three libraries of the `make` build in the first row, which signoff's `rebuilt` check compares with each fresh build.

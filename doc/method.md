@@ -48,6 +48,7 @@ Every library of a cell uses one index, so entries pair up across temperatures a
 - Refinement adds points by the midpoint rule. We simulate every arc and side state on the index and at the midpoint of every interval of each axis, in every library that the grid step is given. Where a midpoint misses bilinear interpolation of its interval by more than 2%, in any library, arc, side state, edge and table kind (delay or slew), the midpoint becomes a point of the index, worst interval first, up to 10 points an axis. The grid is then simulated again, so both halves of a split interval are checked again. The loop ends when no interval misses or the axis is full.
 - A miss that remains at 10 points is judged against signoff's arcs bound, 5% or 2 ps, whichever is larger. A miss within the bound is printed in the grid report, build/grid/report.txt, with library, cell, arc, axis, interval and error. A miss beyond it leaves the arc out of that library. grids.tcl records it, and the characterise step lists it in signoff/pending as `liberty:CELL/CORNER/ARC/present` with its error.
 - The refinement reads only settled entries. An entry that breaks the settle rule fails the grid step.
+- `bin/betherm grid -check LIBRARIES` (`make grid-check` over the anchors) runs one pass of the same rule on the frozen index and changes nothing. It reports misses within and beyond the bound on full axes as above, and lists a miss on an axis that still has room as room for a point, which the next `make grid` would take. results/grid_check.txt is its report over the three typ 1.20 V anchors on the current index: no arc beyond the bound, 35 intervals within it, worst 7.94% (1.04 ps) on the 18.6 to 57.6 ps slew interval of sg13g2_nor3_2 B to Y fall slew at -40 C, and room for a point on the same interval of sg13g2_inv_1, whose slew axis holds 9 points.
 
 ## Job control
 
