@@ -104,7 +104,7 @@ test devices-op-1 {Ion and Ioff of every device at tt 25 C agree with an operati
         set drain [expr {[dict get $device sign] * $supply}]
         foreach {figure gate} [list ion_A $drain ioff_A 0] {
             lappend jobs [dict create name $name/$figure expect drain deck [string map [list \
-                @MODELS@ [betherm::kit::path libs.tech ngspice models [dict get $device library]] @SECTION@ tt \
+                @MODELS@ [betherm::kit::path libs.tech ngspice models [dict get $device library]] @SECTION@ mos_tt \
                 @TEMP@ 25 @OPTIONS@ $betherm::config::device_options @VD@ $drain @VG@ $gate @DEVICE@ [dict get $device device] \
                 @WIDTH@ [dict get $device width]u @LENGTH@ [dict get $device length]u] $template]]
             dict set expected $name/$figure [dict get $row $figure]

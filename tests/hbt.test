@@ -28,7 +28,7 @@ test hbt-beta-1 {beta from the sweep and from a separate operating point agree w
     set stream [open [file join $cases hbt_operating_point.sp]]
     set deck [read $stream]
     close $stream
-    set deck [string map [list @MODELS@ [betherm::kit::path libs.tech ngspice models cornerHBT.lib] @SECTION@ typ \
+    set deck [string map [list @MODELS@ [betherm::kit::path libs.tech ngspice models cornerHBT.lib] @SECTION@ hbt_typ \
         @TEMP@ 25 @VCE@ [betherm::hbt::setting vce] @VBE@ [dict get $row vbe_V]] $deck]
     set result [dict get [betherm::pool::run [list [dict create name op deck $deck expect {collector base}]] \
         -jobs 1 -quiet 1] op]

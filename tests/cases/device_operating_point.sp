@@ -1,5 +1,5 @@
 * One MOS device at one bias, for the Ion and Ioff checks of tests/devices.test
-.lib @MODELS@ mos_@SECTION@
+.lib @MODELS@ @SECTION@
 .temp @TEMP@
 .option @OPTIONS@
 

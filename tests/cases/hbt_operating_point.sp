@@ -1,5 +1,5 @@
 * npn13G2 at one base voltage, for the beta check of tests/hbt.test
-.lib @MODELS@ hbt_@SECTION@
+.lib @MODELS@ @SECTION@
 .temp @TEMP@
 
 vc c 0 @VCE@

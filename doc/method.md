@@ -50,6 +50,10 @@ Every library of a cell uses one index, so entries pair up across temperatures a
 - The refinement reads only settled entries. An entry that breaks the settle rule fails the grid step.
 - `bin/betherm grid -check LIBRARIES` (`make grid-check` over the anchors) runs one pass of the same rule on the frozen index and changes nothing. It reports misses within and beyond the bound on full axes as above, and lists a miss on an axis that still has room as room for a point, which the next `make grid` would take. results/grid_check.txt is its report over the three typ 1.20 V anchors on the current index: no arc beyond the bound, 35 intervals within it, worst 7.94% (1.04 ps) on the 18.6 to 57.6 ps slew interval of sg13g2_nor3_2 B to Y fall slew at -40 C, and room for a point on the same interval of sg13g2_inv_1, whose slew axis holds 9 points.
 
+## Device extraction
+
+The device figures come from one deck per device and model section, templates/device.sp for the MOS devices and templates/hbt.sp for npn13G2, and are extracted with `meas` in the same ngspice session that sweeps them. The signoff playback benches are written from the same templates, so each figure has one definition. The note "Device models" gives the devices, sweeps, figure definitions, simulator options and temperature sets in its section "Devices and sweeps", and the fit forms and the playback bound in "Models" and "Playback".
+
 ## Job control
 
 The pool runs decks on N workers, by default the core count, each in a run folder of its own with one ngspice at a time. A job writes its log under a temporary name and renames it when done. A job whose key matches a saved log is kept and not run again, so a killed build resumes. The key covers the deck text, the content of every model file the deck loads by `.lib` or `.include` (and of the files those load), the content of every OSDI library and the ngspice version. A job count below 1 or not a whole number is refused at once.
