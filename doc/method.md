@@ -52,7 +52,7 @@ Every library of a cell uses one index, so entries pair up across temperatures a
 
 ## Device extraction
 
-The device figures come from one deck per device and model section, templates/device.sp for the MOS devices and templates/hbt.sp for npn13G2, and are extracted with `meas` in the same ngspice session that sweeps them. The signoff playback benches are written from the same templates, so each figure has one definition. The note "Device models" gives the devices, sweeps, figure definitions, simulator options and temperature sets in its section "Devices and sweeps", and the fit forms and the playback bound in "Models" and "Playback".
+The device figures come from one deck per device and model section, templates/device.sp for the MOS devices and templates/hbt.sp for npn13G2, and are extracted with `meas` in the same ngspice session that sweeps them. The signoff playback benches are written from the same templates, so each figure has one definition. The note "Device models" gives the devices, sweeps, figure definitions and simulator options in its section "Devices and sweeps", the temperature sets in "Temperatures", and the fit forms and the playback bound in "Models" and "Playback".
 
 ## Job control
 
