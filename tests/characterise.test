@@ -182,6 +182,18 @@ test characterise-max-capacitance-3 {the least max_capacitance over the arcs of 
     }
 } -result {{Y 3e-13} {Y 3e-13}}
 
+test characterise-left-out-1 {an arc that the grid left out is not written, and the other arcs are} -setup {
+    set saved $betherm::grids::left_out
+    set betherm::grids::left_out {betherm_typ_1p20V_25C {sg13g2_nand2_1 {A-Y {a reason}}}}
+} -body {
+    set context [betherm::characterise::context betherm_typ_1p20V_25C]
+    set description [betherm::cells::describe sg13g2_nand2_1]
+    set table [betherm::characterise::cell_table $context $description {0.0186} {0.001} [nand2_results 4e-13 3e-13]]
+    list [lmap arc [dict get $table arcs] {dict get $arc related}] [dict get $table max_capacitance]
+} -cleanup {
+    set betherm::grids::left_out $saved
+} -result {B {Y 3e-13}}
+
 # STEP LIMIT AND TOLERANCE OF THE SEARCH
 
 proc search_job {name steps tolerance} {
