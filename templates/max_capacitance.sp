@@ -33,7 +33,8 @@ while steps < @STEPS@
   end
   let tstep = shorter / 20
   let edge = ramp + @SETTLE@ * 2 * expect + 20p
-  let tstop = 10p + edge + 10 * tstep
+  * The stop lies on the step grid: a stop between steps ended runs in "timestep too small"
+  let tstop = ceil((10p + edge) / tstep + 10) * tstep
   alterparam cl = $&load
 
   * RISING INPUT

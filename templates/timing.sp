@@ -52,7 +52,8 @@ while i < length(ramps) - 1
     let edge = ramp + @SETTLE@ * (expect_slew + expect_delay) + 20p
     let t1 = 10p
     let t2 = t1 + edge
-    let tfinal = t2 + 10 * tstep
+    * The stop lies on the step grid: a stop between steps ended runs in "timestep too small"
+    let tfinal = ceil(t2 / tstep + 10) * tstep
     alterparam ramp = $&ramp
     alterparam cl = $&cl
 

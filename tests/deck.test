@@ -44,4 +44,19 @@ foreach cell $betherm::config::sample_cells {
     } -result within
 }
 
+# nand2_1 A to Y at 25 C, 57.6 ps, up to 0.4609 pF. With the stop 10 steps past the window
+# and off the step grid, both transients of the last entry ended in "timestep too small".
+test deck-stop-1 {a row whose stop once fell between steps runs to its end} -setup {
+    scratch stop
+} -body {
+    set context [betherm::characterise::context betherm_typ_1p20V_25C]
+    set description [betherm::cells::describe sg13g2_nand2_1]
+    set arc [lindex [betherm::cells::arcs $description] 0]
+    set loads {0.001 0.002779 0.007724 0.02147 0.05966 0.1658 0.4609}
+    set deck [betherm::characterise::timing_deck $context $description $arc {B 1} {0.0576} $loads]
+    set result [dict get [betherm::pool::run [list [dict create name stop deck $deck \
+        expect [betherm::characterise::timing_expect {0.0576} $loads]]] -jobs 1 -quiet 1] stop]
+    list [dict get $result state] [dict get $result reason]
+} -result {done {}}
+
 cleanupTests
