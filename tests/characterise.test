@@ -19,6 +19,30 @@ test cells-arcs-4 {an undescribed cell fails} -body {
     betherm::cells::describe sg13g2_nokit_1
 } -returnCodes error -result {cell sg13g2_nokit_1 is not described in cells.tcl}
 
+test cells-connect-1 {a described pin that the kit subcircuit lacks fails, naming the pin} -body {
+    set description [dict create name sg13g2_nand2_1 inputs {A NOKIT} outputs {Y} function {Y "!(A&NOKIT)"}]
+    set context [betherm::characterise::context betherm_typ_1p20V_25C]
+    betherm::characterise::jobs $context $description {0.0186} {0.001}
+} -returnCodes error -match glob -result {cell sg13g2_nand2_1: pin NOKIT of cells.tcl is no port of the kit subcircuit (Y A B VDD VSS)}
+
+test cells-connect-2 {a kit port left out of the description fails} -body {
+    betherm::cells::connect [dict create name sg13g2_nand2_1 inputs {A} outputs {Y} function {Y "!A"}] [betherm::kit::netlist]
+} -returnCodes error -result {cell sg13g2_nand2_1: port B of the kit subcircuit is not described in cells.tcl}
+
+test cells-connect-3 {every described cell matches its kit subcircuit} -body {
+    lmap cell [betherm::cells::names] { llength [betherm::cells::connect [betherm::cells::describe $cell] [betherm::kit::netlist]] }
+} -result {4 5 6 6 6 5 4}
+
+test cells-arcs-5 {a21oi_1 B1 holds three side states in one arc, xor2_1 splits both inputs} -body {
+    set found {}
+    foreach cell {sg13g2_a21oi_1 sg13g2_xor2_1} {
+        foreach arc [betherm::cells::arcs [betherm::cells::describe $cell]] {
+            lappend found [list [betherm::cells::arc_key $arc] [dict get $arc sense] [llength [dict get $arc states]]]
+        }
+    }
+    return $found
+} -result {{A1-Y negative_unate 1} {A2-Y negative_unate 1} {B1-Y negative_unate 3} {A-X@!B positive_unate 1} {A-X@B negative_unate 1} {B-X@!A positive_unate 1} {B-X@A negative_unate 1}}
+
 # SLOWEST SIDE STATE AND LEAST LOAD
 
 proc candidate {delay} {
@@ -103,40 +127,51 @@ test characterise-settle-2 {an output 0.9% of the supply from its rail is settle
 
 # MAX_CAPACITANCE AGAINST A DIRECT TRANSIENT
 
-test characterise-max-capacitance-1 {the written max_capacitance gives default_max_transition within 2%} -setup {
-    scratch max_capacitance
-} -body {
-    set library [file join $betherm::root build lib betherm_typ_1p20V_25C.lib]
-    if {![file exists $library]} {
-        error "no written library $library: run make first"
-    }
-    set stream [open $library]
-    set text [read $stream]
-    close $stream
-    if {![regexp {cell \(sg13g2_inv_1\).*?max_capacitance : ([0-9.e+-]+);} $text -> written]} {
-        error "sg13g2_inv_1 has no max_capacitance in $library"
-    }
-    set context [betherm::characterise::context betherm_typ_1p20V_25C]
-    set header [dict get $context header]
-    set description [betherm::cells::describe sg13g2_inv_1]
-    set arc [lindex [betherm::cells::arcs $description] 0]
-    set slew [lindex [dict get $header template TIMING_DELAY index_1] 0]
-    # The written load, and 3% either side, which must fall on either side of the limit.
-    # Lighter loads lead up to them, since each entry's window follows from the one before.
-    set loads [list 0.001 0.01 0.1 [expr {$written * 0.97}] $written [expr {$written * 1.03}]]
-    set deck [betherm::characterise::timing_deck $context $description $arc {} [list $slew] $loads]
-    set result [dict get [betherm::pool::run [list [dict create name direct deck $deck]] -jobs 1 -quiet 1] direct]
-    if {[dict get $result state] ne "done"} {
-        error "direct transient failed: [dict get $result reason]"
-    }
-    set limit [expr {[dict get $header default_max_transition] * [dict get $header unit time]}]
-    set found {}
-    foreach j {3 4 5} {
-        set slowest [tcl::mathfunc::max [dict get $result values slew_first_0_$j] [dict get $result values slew_second_0_$j]]
-        lappend found [expr {$slowest / $limit}]
-    }
-    list [expr {[lindex $found 0] < 1.0}] [expr {abs([lindex $found 1] - 1.0) < 0.02}] [expr {[lindex $found 2] > 1.0}]
-} -result {1 1 1}
+# inv_1 and the strong driver buf_8, whose limit lies near 5 pF
+foreach cell {sg13g2_inv_1 sg13g2_buf_8} {
+    test characterise-max-capacitance-1-$cell "the written max_capacitance of $cell gives default_max_transition within 2%" -setup {
+        scratch max_capacitance
+    } -body {
+        set library [file join $betherm::root build lib betherm_typ_1p20V_25C.lib]
+        if {![file exists $library]} {
+            error "no written library $library: run make first"
+        }
+        set stream [open $library]
+        set text [read $stream]
+        close $stream
+        if {![regexp "cell \\($cell\\).*?max_capacitance : (\[0-9.e+-\]+);" $text -> written]} {
+            error "$cell has no max_capacitance in $library"
+        }
+        set context [betherm::characterise::context betherm_typ_1p20V_25C]
+        set header [dict get $context header]
+        set description [betherm::cells::describe $cell]
+        set arc [lindex [betherm::cells::arcs $description] 0]
+        set slew [lindex [dict get $header template TIMING_DELAY index_1] 0]
+        # The written load, and 3% either side, which must fall on either side of the limit.
+        # Lighter loads a decade apart lead up to them, since each entry's window follows
+        # from the one before.
+        set loads {}
+        foreach lighter {0.001 0.01 0.1 1.0} {
+            if {$lighter < $written / 3.0} {
+                lappend loads $lighter
+            }
+        }
+        set first [llength $loads]
+        lappend loads [expr {$written * 0.97}] $written [expr {$written * 1.03}]
+        set deck [betherm::characterise::timing_deck $context $description $arc {} [list $slew] $loads]
+        set result [dict get [betherm::pool::run [list [dict create name direct deck $deck]] -jobs 1 -quiet 1] direct]
+        if {[dict get $result state] ne "done"} {
+            error "direct transient failed: [dict get $result reason]"
+        }
+        set limit [expr {[dict get $header default_max_transition] * [dict get $header unit time]}]
+        set found {}
+        foreach j [list $first [expr {$first + 1}] [expr {$first + 2}]] {
+            set slowest [tcl::mathfunc::max [dict get $result values slew_first_0_$j] [dict get $result values slew_second_0_$j]]
+            lappend found [expr {$slowest / $limit}]
+        }
+        list [expr {[lindex $found 0] < 1.0}] [expr {abs([lindex $found 1] - 1.0) < 0.02}] [expr {[lindex $found 2] > 1.0}]
+    } -result {1 1 1}
+}
 
 test characterise-max-capacitance-2 {a search that can't converge within its steps gives no result and fails} -setup {
     scratch search_steps
@@ -193,6 +228,86 @@ test characterise-left-out-1 {an arc that the grid left out is not written, and 
 } -cleanup {
     set betherm::grids::left_out $saved
 } -result {B {Y 3e-13}}
+
+# Results of any described cell on a one-entry grid. Each side state's delays are those of
+# inverter_values times the scale given for its job, 1 where none is given.
+proc cell_results {cell scales} {
+    set library betherm_typ_1p20V_25C
+    set description [betherm::cells::describe $cell]
+    set results {}
+    foreach arc [betherm::cells::arcs $description] {
+        foreach state [dict get $arc states] {
+            set name [betherm::characterise::arc_name $arc $state]
+            lassign [betherm::characterise::edges $description $arc $state] first
+            set levels [expr {$first eq "rise" ? {1.2 0.0} : {0.0 1.2}}]
+            set values [inverter_values {*}$levels]
+            set scale [expr {[dict exists $scales $name] ? [dict get $scales $name] : 1.0}]
+            foreach kind {delay_first slew_first delay_second slew_second} {
+                dict set values ${kind}_0_0 [expr {[dict get $values ${kind}_0_0] * $scale}]
+            }
+            dict set results $library/$cell/timing/$name [dict create state done values $values reason ""]
+            dict set results $library/$cell/max_capacitance/$name [search 3e-13]
+        }
+    }
+    set leakage {}
+    set count [llength [betherm::cells::assignments [dict get $description inputs]]]
+    for {set index 0} {$index < $count} {incr index} {
+        dict set leakage leakage_$index 1e-11
+        dict set leakage supply_$index 1e-11
+    }
+    dict set results $library/$cell/leakage [dict create state done values $leakage reason ""]
+    return $results
+}
+
+proc cell_tables {cell results} {
+    set context [betherm::characterise::context betherm_typ_1p20V_25C]
+    betherm::characterise::cell_table $context [betherm::cells::describe $cell] {0.0186} {0.001} $results
+}
+
+test characterise-slowest-3 {a21oi_1 B1 is written with its slowest side state, whichever of the three it is} -body {
+    set states {B1_Y_A10_A20 B1_Y_A10_A21 B1_Y_A11_A20}
+    set found {}
+    foreach scales {{1.0 2.0 3.0} {3.0 2.0 1.0} {2.0 3.0 1.0}} {
+        set table [cell_tables sg13g2_a21oi_1 [cell_results sg13g2_a21oi_1 [concat {*}[lmap state $states scale $scales {list $state $scale}]]]]
+        foreach arc [dict get $table arcs] {
+            if {[dict get $arc related] eq "B1"} {
+                lappend found [format %.3g [lindex [dict get $arc cell_rise] 0 0]] [format %.3g [lindex [dict get $arc cell_fall] 0 0]]
+            }
+        }
+    }
+    return $found
+} -result {7.5e-11 6e-11 7.5e-11 6e-11 7.5e-11 6e-11}
+
+test characterise-left-out-2 {a when part that the grid left out is not written, nor its default, and its twin is} -setup {
+    set saved $betherm::grids::left_out
+    set betherm::grids::left_out {betherm_typ_1p20V_25C {sg13g2_xor2_1 {A-X@B {a reason}}}}
+} -body {
+    set table [cell_tables sg13g2_xor2_1 [cell_results sg13g2_xor2_1 {}]]
+    lmap arc [dict get $table arcs] {betherm::cells::arc_key $arc}
+} -cleanup {
+    set betherm::grids::left_out $saved
+} -result {A-X@!B B-X@!A B-X@A B-X}
+
+test characterise-when-1 {each when part keeps the tables of its own side state} -body {
+    set table [cell_tables sg13g2_xor2_1 [cell_results sg13g2_xor2_1 {A_X_B0 1.0 A_X_B1 2.0}]]
+    lmap arc [lrange [dict get $table arcs] 0 1] {list [dict get $arc when] [dict get $arc sense] [format %.3g [lindex [dict get $arc cell_rise] 0 0]]}
+} -result {{!B positive_unate 2e-11} {B negative_unate 5e-11}}
+
+# With B = 0 the first edge is a rise (20 ps at scale 1), with B = 1 a fall, so cell_rise
+# comes from the second edge (25 ps) and cell_fall from the first (20 ps)
+test characterise-when-2 {the default arc holds the slower part entry by entry, in either order} -body {
+    set found {}
+    foreach scales {{A_X_B0 1.0 A_X_B1 2.0} {A_X_B0 2.0 A_X_B1 1.0}} {
+        set table [cell_tables sg13g2_xor2_1 [cell_results sg13g2_xor2_1 $scales]]
+        foreach arc [dict get $table arcs] {
+            if {[betherm::cells::arc_key $arc] eq "A-X"} {
+                lappend found [list [dict get $arc sense] [format %.3g [lindex [dict get $arc cell_rise] 0 0]] \
+                    [format %.3g [lindex [dict get $arc cell_fall] 0 0]]]
+            }
+        }
+    }
+    return $found
+} -result {{non_unate 5e-11 4e-11} {non_unate 4e-11 5e-11}}
 
 # STEP LIMIT AND TOLERANCE OF THE SEARCH
 

@@ -1,4 +1,6 @@
 namespace eval betherm::cells {
+    # Supply ports of every kit subcircuit
+    variable supplies {VDD VSS}
     # Cells in Liberty's own terms. Arcs, senses and side states follow from function.
     variable cells {
         sg13g2_inv_1 {
@@ -9,6 +11,18 @@ namespace eval betherm::cells {
         }
         sg13g2_nor3_2 {
             inputs {A B C} outputs {Y} function {Y "!(A|B|C)"}
+        }
+        sg13g2_a21oi_1 {
+            inputs {A1 A2 B1} outputs {Y} function {Y "!((A1&A2)|B1)"}
+        }
+        sg13g2_mux2_1 {
+            inputs {A0 A1 S} outputs {X} function {X "(A0&!S)|(A1&S)"}
+        }
+        sg13g2_xor2_1 {
+            inputs {A B} outputs {X} function {X "A^B"}
+        }
+        sg13g2_buf_8 {
+            inputs {A} outputs {X} function {X "A"}
         }
     }
 }
@@ -105,6 +119,15 @@ proc betherm::cells::arcs {description} {
     return $found
 }
 
+# Arc name as signoff gives it: A-Y, or A-X@!B for a part split by when
+proc betherm::cells::arc_key {arc} {
+    set key [dict get $arc related]-[dict get $arc pin]
+    if {[dict get $arc when] ne ""} {
+        append key @[dict get $arc when]
+    }
+    return $key
+}
+
 # Port order of the kit's subcircuit
 proc betherm::cells::ports {cell {netlist {}}} {
     if {$netlist eq ""} {
@@ -117,4 +140,22 @@ proc betherm::cells::ports {cell {netlist {}}} {
         error "cell $cell is not in $netlist"
     }
     string trim $ports
+}
+
+# Ports of a described cell, each signal pin checked against the kit's subcircuit
+proc betherm::cells::connect {description netlist} {
+    set cell [dict get $description name]
+    set ports [ports $cell $netlist]
+    set pins [concat [dict get $description inputs] [dict get $description outputs]]
+    foreach pin $pins {
+        if {$pin ni $ports} {
+            error "cell $cell: pin $pin of cells.tcl is no port of the kit subcircuit ($ports)"
+        }
+    }
+    foreach port $ports {
+        if {$port ni $pins && $port ni $betherm::cells::supplies} {
+            error "cell $cell: port $port of the kit subcircuit is not described in cells.tcl"
+        }
+    }
+    return $ports
 }

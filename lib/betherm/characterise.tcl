@@ -51,7 +51,7 @@ proc betherm::characterise::fixture {context description arc state} {
         NETLIST [dict get $context netlist] VDD [dict get $context vdd] TEMP [dict get $context temp] \
         OPTIONS $betherm::characterise::options \
         RELATED [dict get $arc related] PIN [dict get $arc pin] SIDES [join $sides \n] \
-        PORTS [betherm::cells::ports $cell [dict get $context netlist]] CELL $cell \
+        PORTS [betherm::cells::connect $description [dict get $context netlist]] CELL $cell \
         OTHER_LOADS [join $others \n] FIRST $first SECOND $second \
         IN_RISE [volts $context input_threshold_pct_rise] IN_FALL [volts $context input_threshold_pct_fall] \
         OUT_FIRST [volts $context output_threshold_pct_$first] \
@@ -128,7 +128,7 @@ proc betherm::characterise::leakage_deck {context description} {
         TITLE "$cell leakage at [dict get $context name]" MODELS [dict get $context models] \
         SECTION mos_[dict get $context section] NETLIST [dict get $context netlist] \
         VDD $vdd TEMP [dict get $context temp] OPTIONS $betherm::characterise::options \
-        INPUTS [join $inputs \n] PORTS [betherm::cells::ports $cell [dict get $context netlist]] \
+        INPUTS [join $inputs \n] PORTS [betherm::cells::connect $description [dict get $context netlist]] \
         CELL $cell STATES [join $lines \n]]
 }
 
@@ -256,6 +256,15 @@ proc betherm::characterise::slowest {candidates} {
     return $chosen
 }
 
+proc betherm::characterise::arc_entry {arc chosen} {
+    set entry [dict create pin [dict get $arc pin] related [dict get $arc related] \
+        sense [dict get $arc sense] when [dict get $arc when]]
+    foreach kind {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+        dict set entry $kind [matrix [dict get $chosen $kind]]
+    }
+    return $entry
+}
+
 proc betherm::characterise::matrix {rows} {
     set found {}
     foreach i [lsort -integer [dict keys $rows]] {
@@ -328,6 +337,8 @@ proc betherm::characterise::cell_table {context description slews loads results}
     set arcs {}
     set capacitance {}
     set limits {}
+    set split {}
+    set split_left_out {}
     set left_out [betherm::grid::left_out $library $cell]
     foreach arc [betherm::cells::arcs $description] {
         set candidates {}
@@ -343,15 +354,27 @@ proc betherm::characterise::cell_table {context description slews loads results}
             dict lappend limits [dict get $arc pin] \
                 [dict get $results $library/$cell/max_capacitance/$name values max_capacitance]
         }
-        # An arc whose grid misses signoff's bound is measured but not written
-        if {[dict exists $left_out [dict get $arc related]-[dict get $arc pin]]} continue
-        set chosen [slowest $candidates]
-        set entry [dict create pin [dict get $arc pin] related [dict get $arc related] \
-            sense [dict get $arc sense] when [dict get $arc when]]
-        foreach kind {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
-            dict set entry $kind [matrix [dict get $chosen $kind]]
+        set omitted [dict exists $left_out [betherm::cells::arc_key $arc]]
+        if {[dict get $arc when] ne ""} {
+            set key [list [dict get $arc related] [dict get $arc pin]]
+            dict lappend split $key $candidates
+            if {$omitted} {
+                dict set split_left_out $key 1
+            }
         }
-        lappend arcs $entry
+        # An arc whose grid misses signoff's bound is measured but not written
+        if {$omitted} continue
+        lappend arcs [arc_entry $arc [slowest $candidates]]
+    }
+
+    # Default arc of each split arc, the slowest of its parts, for readers that take no when.
+    # A part left out takes its default with it.
+    dict for {key parts} $split {
+        lassign $key related pin
+        set default [dict create related $related pin $pin sense non_unate when ""]
+        if {[dict exists $split_left_out $key]} continue
+        if {[dict exists $left_out [betherm::cells::arc_key $default]]} continue
+        lappend arcs [arc_entry $default [slowest [concat {*}$parts]]]
     }
 
     # PINS AND LEAKAGE

@@ -415,7 +415,7 @@ proc betherm::grid::simulate {libraries jobs_count indexes} {
                             expect [betherm::characterise::timing_expect $rows $columns]]
                     }
                     dict set records $library/$cell/$name [dict create library $library cell $cell \
-                        arc [dict get $arc related]-[dict get $arc pin] state $name vdd [dict get $context vdd] \
+                        arc [betherm::cells::arc_key $arc] state $name vdd [dict get $context vdd] \
                         derate $derate edges [betherm::characterise::edges $description $arc $state]]
                 }
             }
