@@ -1,0 +1,139 @@
+namespace eval betherm::accuracy {
+    variable columns {cell arc timing_type table index own_ps kit_ps}
+}
+
+# Relative error of each entry against the kit, per cell
+proc betherm::accuracy::kit_errors {file} {
+    variable columns
+    if {![file exists $file]} {
+        error "no kit comparison $file: run signoff first"
+    }
+    set stream [open $file]
+    set lines [split [string trimright [read $stream] \n] \n]
+    close $stream
+    if {[lindex $lines 0] ne [join $columns ,]} {
+        error "$file: header is '[lindex $lines 0]', not '[join $columns ,]'"
+    }
+    set errors {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [split $line ,]
+        if {[llength $fields] != [llength $columns]} {
+            error "$file line $number: [llength $fields] fields, not [llength $columns]"
+        }
+        lassign $fields cell arc type table index own kit
+        if {![string is double -strict $own] || ![string is double -strict $kit] || $kit <= 0} {
+            error "$file line $number: own '$own' and kit '$kit' are not a time and a positive time"
+        }
+        dict lappend errors $cell [expr {abs($own - $kit) / double($kit)}]
+    }
+    if {![dict size $errors]} {
+        error "$file holds no entry"
+    }
+    return $errors
+}
+
+proc betherm::accuracy::median {values} {
+    if {![llength $values]} {
+        error "median of no values"
+    }
+    set sorted [lsort -real $values]
+    set count [llength $sorted]
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        return [lindex $sorted $middle]
+    }
+    expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}
+}
+
+# Delay and slew items of signoff's arcs check, per cell. The error is taken against the
+# slowest side state that ngspice gave, which is what the table must hold.
+proc betherm::accuracy::arc_errors {file} {
+    package require json
+    if {![file exists $file]} {
+        error "no signoff report $file: run signoff first"
+    }
+    set stream [open $file]
+    set text [read $stream]
+    close $stream
+    if {[catch {json::json2dict $text} report]} {
+        error "$file is no JSON report: $report"
+    }
+    if {![dict exists $report checks arcs items]} {
+        error "$file has no arcs check"
+    }
+    set errors {}
+    foreach item [dict get $report checks arcs items] {
+        if {![dict exists $item table_ps]} continue
+        set name [dict get $item name]
+        if {![dict exists $item ngspice_ps] || ![llength [dict get $item ngspice_ps]]} {
+            error "$file: item $name has a table value and no ngspice value"
+        }
+        set table [dict get $item table_ps]
+        set simulated [tcl::mathfunc::max {*}[dict get $item ngspice_ps]]
+        if {![string is double -strict $table] || ![string is double -strict $simulated] || $simulated <= 0} {
+            error "$file: item $name has table '$table' and ngspice '$simulated'"
+        }
+        dict lappend errors [lindex [split $name /] 0] [list $name [expr {abs($table - $simulated) / double($simulated)}] \
+            [expr {$table - $simulated}] [dict get $item status]]
+    }
+    if {![dict size $errors]} {
+        error "$file: the arcs check has no delay or slew item"
+    }
+    return $errors
+}
+
+# Greatest relative error, ties broken by the larger difference
+proc betherm::accuracy::worst {items} {
+    set chosen [lindex $items 0]
+    foreach item [lrange $items 1 end] {
+        lassign $item name relative difference
+        lassign $chosen - most widest
+        if {$relative > $most || ($relative == $most && abs($difference) > abs($widest))} {
+            set chosen $item
+        }
+    }
+    return $chosen
+}
+
+# Per-cell table from one signoff run
+proc betherm::accuracy::report {configuration corner} {
+    set folder [betherm::config::build signoff $configuration]
+    set kit [kit_errors [file join $folder models reference.$corner.csv]]
+    set arcs [arc_errors [file join $folder report.json]]
+    set lines [list "# Accuracy per cell" "" \
+        "Written by bin/betherm accuracy from build/signoff/$configuration after \`signoff run signoff/$configuration.toml\`." \
+        "The kit median is over the entries that signoff compared with the kit's tables at $corner. The worst arc error is" \
+        "over every delay and slew item of signoff's arcs check at all corners, against the slowest side state." "" \
+        "| Cell | Kit entries | Kit median error | Arc items | Worst arc error | Item |" \
+        "|---|---|---|---|---|---|"]
+    set all {}
+    foreach cell [lsort [dict keys [dict merge $kit $arcs]]] {
+        if {![dict exists $kit $cell]} {
+            error "signoff compared no entry of $cell with the kit at $corner"
+        }
+        if {![dict exists $arcs $cell]} {
+            error "signoff's arcs check has no delay or slew item of $cell"
+        }
+        set errors [dict get $kit $cell]
+        lappend all {*}$errors
+        lassign [worst [dict get $arcs $cell]] name relative difference
+        lappend lines [format "| %s | %d | %.2f%% | %d | %.2f%% (%+.2f ps) | %s |" $cell [llength $errors] \
+            [expr {100 * [median $errors]}] [llength [dict get $arcs $cell]] [expr {100 * $relative}] $difference \
+            [string range $name [string length $cell/] end]]
+    }
+    lappend lines [format "| all | %d | %.2f%% | | | |" [llength $all] [expr {100 * [median $all]}]]
+    join $lines \n
+}
+
+proc betherm::accuracy::write {configuration corner} {
+    set text [report $configuration $corner]
+    set target [betherm::config::build accuracy.md]
+    file mkdir [file dirname $target]
+    set stream [open $target.part w]
+    puts $stream $text
+    close $stream
+    file rename -force $target.part $target
+    return $target
+}

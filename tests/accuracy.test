@@ -1,0 +1,81 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# KIT MEDIAN PER CELL
+
+test accuracy-kit-1 {medians per cell against a hand calculation, odd and even counts} -body {
+    # inv_1: 10, 20 and 40% give 20%. nand2_1: 1, 2, 3 and 4% give 2.5%.
+    set errors [betherm::accuracy::kit_errors [file join $cases reference_small.csv]]
+    lmap cell {sg13g2_inv_1 sg13g2_nand2_1} {format %.4f [expr {100 * [betherm::accuracy::median [dict get $errors $cell]]}]}
+} -result {20.0000 2.5000}
+
+test accuracy-kit-2 {an entry that is no number fails, naming its line} -body {
+    betherm::accuracy::kit_errors [file join $cases reference_garbled.csv]
+} -returnCodes error -match glob -result {*reference_garbled.csv line 3: own 'eighty' and kit '100' are not a time and a positive time}
+
+test accuracy-kit-3 {a file with no header fails} -body {
+    betherm::accuracy::kit_errors [file join $cases reference_no_header.csv]
+} -returnCodes error -match glob -result {*header is 'sg13g2_inv_1,A-Y,*}
+
+test accuracy-kit-4 {a missing file fails} -body {
+    betherm::accuracy::kit_errors [file join $cases reference_nokit.csv]
+} -returnCodes error -match glob -result {no kit comparison *: run signoff first}
+
+test accuracy-median-1 {the median of nothing fails} -body {
+    betherm::accuracy::median {}
+} -returnCodes error -result {median of no values}
+
+# WORST ARC ERROR
+
+test accuracy-worst-1 {the greater error is chosen in either order} -body {
+    set small {one 0.01 1.0 pass}
+    set large {two 0.03 -0.5 pass}
+    list [lindex [betherm::accuracy::worst [list $small $large]] 0] [lindex [betherm::accuracy::worst [list $large $small]] 0]
+} -result {two two}
+
+test accuracy-worst-2 {equal errors go to the larger difference in either order} -body {
+    set narrow {one 0.02 1.0 pass}
+    set wide {two 0.02 -3.0 pass}
+    list [lindex [betherm::accuracy::worst [list $narrow $wide]] 0] [lindex [betherm::accuracy::worst [list $wide $narrow]] 0]
+} -result {two two}
+
+test accuracy-arcs-1 {errors are taken against the slowest side state, items without tables are passed over} -body {
+    set errors [betherm::accuracy::arc_errors [file join $cases signoff_report_small.json]]
+    list [dict size $errors] [lmap item [dict get $errors sg13g2_inv_1] {format %.3f [lindex $item 1]}] \
+        [format %.3f [lindex [dict get $errors sg13g2_nand2_1] 0 1]]
+} -result {2 {0.030 0.040} 0.020}
+
+test accuracy-arcs-2 {a report with no arcs check fails} -body {
+    betherm::accuracy::arc_errors [file join $cases signoff_report_no_arcs.json]
+} -returnCodes error -match glob -result {*signoff_report_no_arcs.json has no arcs check}
+
+test accuracy-arcs-3 {a truncated report fails} -body {
+    betherm::accuracy::arc_errors [file join $cases signoff_report_garbled.json]
+} -returnCodes error -match glob -result {*signoff_report_garbled.json is no JSON report*}
+
+# REPORT
+
+# All seven entries: 1, 2, 3, 4, 10, 20 and 40% give 4%
+test accuracy-report-1 {one row per cell and one for all, from a scratch signoff folder} -setup {
+    set folder [scratch accuracy]
+    set run [file join $folder build signoff betherm]
+    file mkdir [file join $run models]
+    file copy [file join $cases reference_small.csv] [file join $run models reference.typ_1p20V_25C.csv]
+    file copy [file join $cases signoff_report_small.json] [file join $run report.json]
+} -body {
+    set lines [split [betherm::accuracy::report betherm typ_1p20V_25C] \n]
+    lrange $lines end-2 end
+} -result {{| sg13g2_inv_1 | 3 | 20.00% | 2 | 4.00% (-2.00 ps) | typ_1p20V_25C/slew/A-Y/rise |} {| sg13g2_nand2_1 | 4 | 2.50% | 1 | 2.00% (+4.00 ps) | typ_1p20V_25C/delay/A-Y/rise |} {| all | 7 | 4.00% | | | |}}
+
+test accuracy-report-2 {a cell in the kit comparison with no arc item fails} -setup {
+    set folder [scratch accuracy_missing]
+    set run [file join $folder build signoff betherm]
+    file mkdir [file join $run models]
+    file copy [file join $cases reference_small.csv] [file join $run models reference.typ_1p20V_25C.csv]
+    set stream [open [file join $run report.json] w]
+    puts $stream {{"checks": {"arcs": {"items": [{"name": "sg13g2_inv_1/typ_1p20V_25C/delay/A-Y/fall", "status": "pass", "table_ps": 100.0, "ngspice_ps": [100.0]}]}}}}
+    close $stream
+} -body {
+    betherm::accuracy::report betherm typ_1p20V_25C
+} -returnCodes error -result {signoff's arcs check has no delay or slew item of sg13g2_nand2_1}
+
+cleanupTests
