@@ -54,7 +54,7 @@ namespace eval betherm::config {
                   current 10e-6 high_current 100e-6 low 0.0 high 1.1 step 0.001}
 
     # CI sample
-    variable sample_cells {sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_2}
+    variable sample_cells {sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_2 sg13g2_a21oi_1 sg13g2_mux2_1 sg13g2_xor2_1 sg13g2_buf_8}
     variable sample_libraries {betherm_typ_1p20V_m40C betherm_typ_1p20V_25C betherm_typ_1p20V_125C}
 
     # Bounded searches

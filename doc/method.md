@@ -6,10 +6,21 @@ Betherm characterises each cell directly with ngspice at the anchor temperatures
 
 A library is named in the kit's pattern, betherm_typ_1p20V_25C, with typ, slow and fast for the mos_tt, mos_ss and mos_ff model sections and m40C for -40 C. The anchors are -40, 25 and 125 C. A library outside the kit's rated -40 to 125 C is extrapolation: the characterise and liberty steps print a flag for it, and its Liberty header carries a comment saying so.
 
-Each cell is described once, in lib/betherm/cells.tcl, by its pins and Liberty `function`. Arcs, senses and side states follow from the function.
+Each cell is described once, in lib/betherm/cells.tcl, by its pins and Liberty `function`. Arcs, senses and side states follow from the function. Every deck checks the description against the kit's subcircuit first: a described pin that the subcircuit lacks, or a signal port of the subcircuit that the description leaves out, stops the cell with an error naming the pin.
 
-- An input whose edge moves the output in one sense under every sensitising state gives one arc, `positive_unate` or `negative_unate`, with no `when`. Every sensitising state is simulated and the slowest is written, entry by entry, for delay, slew and energy alike.
-- An input that moves the output in both senses is split by `when` into one arc per sense, each holding its own states.
+| Cell | Function | Arcs |
+|---|---|---|
+| sg13g2_inv_1 | Y = !A | A to Y, negative unate |
+| sg13g2_nand2_1 | Y = !(A & B) | A, B to Y, negative unate |
+| sg13g2_nor3_2 | Y = !(A \| B \| C) | A, B, C to Y, negative unate |
+| sg13g2_a21oi_1 | Y = !((A1 & A2) \| B1) | A1, A2, B1 to Y, negative unate. B1 has three sensitising states |
+| sg13g2_mux2_1 | X = (A0 & !S) \| (A1 & S) | A0, A1 to X, positive unate, two states each. S to X split by `when` |
+| sg13g2_xor2_1 | X = A ^ B | A to X and B to X, each split by `when` on the other input |
+| sg13g2_buf_8 | X = A | A to X, positive unate |
+
+- An input whose edge moves the output in one sense under every sensitising state gives one arc, `positive_unate` or `negative_unate`, with no `when`. Every sensitising state is simulated and the slowest is written, entry by entry, for delay, slew and energy alike. This is the state that signoff's arcs check takes for an arc that no `when` narrows.
+- An input that moves the output in both senses is split by `when` into one arc per sensitising state, each with the `timing_sense` of its state and an `sdf_cond` in SDF's form (`B == 1'b0` for `!B`). The `internal_power` groups follow the same split, each with the part's `when`. Beside the parts, a default arc with no `when` and `timing_sense : non_unate` holds the slower part entry by entry, with a default `internal_power` likewise, for a reader that takes no `when`. The kit's own libraries carry the same default arc.
+- An arc is named as signoff names it, RELATED-PIN for a whole arc (A1-Y) and RELATED-PIN@WHEN for a part of a split one (A-X@!B). The grid report, grids.tcl and signoff/pending use these names, so one part of a split arc can be left out while its twin is written. The default arc (A-X) goes with a part that is left out.
 
 ## Measurement conventions
 
@@ -22,7 +33,7 @@ Thresholds, units, slew derating, default_max_transition and the table templates
 | Side inputs | ideal DC sources at the levels of one sensitising state |
 | Edges | each measured edge is a transient of its own, started from the DC operating point of its pre-edge input vector. An entry runs two transients, input rising and input falling |
 | Time step | tstep = min(input ramp, expected output slew) / 20. ngspice caps its internal step at tstep |
-| Window | ramp + 3 x (expected output slew + expected delay) + 20 ps from the start of the edge. The transient runs 10 tsteps past the window's end |
+| Window | ramp + 3 x (expected output slew + expected delay) + 20 ps from the start of the edge. The transient stops at the first whole multiple of tstep at least 10 tsteps past the window's end. A stop between two steps ended some runs in "timestep too small" on their last step |
 | Expectations | the expected slew for the step is the slower measured slew of the two edges of the entry before in the same row. The window takes that entry's slew and delay scaled by the ratio of the loads. The first entry of a row takes those of the first entry of the row before, and the first entry of a table takes 10 ps for the step and 100 ps for the window's slew and delay |
 | Settle rule | at the end of the window the output must lie within 1% of the supply from its final rail. Otherwise the entry fails, and with it the cell |
 | Simulator | reltol = 1e-4, ten times tighter than ngspice's default, other options at their defaults. One thread a run (`set num_threads=1`, OMP_NUM_THREADS=1). `reset` drops an interactive `option temp`, so the temperature is set again after every reset |
@@ -44,11 +55,11 @@ A node inside a series stack keeps charge from the edge before, so a second edge
 Every library of a cell uses one index, so entries pair up across temperatures and sections. The index is frozen in lib/betherm/grids.tcl, a file that `bin/betherm grid` writes and that is committed with it. CI simulates only that frozen index.
 
 - The slew index is the header's TIMING_DELAY index_1, seven points from 18.6 to 2507.4 ps in the kit.
-- The load index has seven points spaced geometrically from 1 fF to the load at which the cell's slowest output slew, at the smallest input slew, reaches default_max_transition at typ 1.20 V 25 C.
+- The load index has seven points spaced geometrically from 1 fF to the load at which the cell's slowest output slew, at the smallest input slew, reaches default_max_transition at typ 1.20 V 25 C. For sg13g2_buf_8 that load is 5.0 pF, so its first index runs in steps of 4.1 times.
 - Refinement adds points by the midpoint rule. We simulate every arc and side state on the index and at the midpoint of every interval of each axis, in every library that the grid step is given. Where a midpoint misses bilinear interpolation of its interval by more than 2%, in any library, arc, side state, edge and table kind (delay or slew), the midpoint becomes a point of the index, worst interval first, up to 10 points an axis. The grid is then simulated again, so both halves of a split interval are checked again. The loop ends when no interval misses or the axis is full.
 - A miss that remains at 10 points is judged against signoff's arcs bound, 5% or 2 ps, whichever is larger. A miss within the bound is printed in the grid report, build/grid/report.txt, with library, cell, arc, axis, interval and error. A miss beyond it leaves the arc out of that library. grids.tcl records it, and the characterise step lists it in signoff/pending as `liberty:CELL/CORNER/ARC/present` with its error.
 - The refinement reads only settled entries. An entry that breaks the settle rule fails the grid step.
-- `bin/betherm grid -check LIBRARIES` (`make grid-check` over the anchors) runs one pass of the same rule on the frozen index and changes nothing. It reports misses within and beyond the bound on full axes as above, and lists a miss on an axis that still has room as room for a point, which the next `make grid` would take. results/grid_check.txt is its report over the three typ 1.20 V anchors on the current index: no arc beyond the bound, 35 intervals within it, worst 7.94% (1.04 ps) on the 18.6 to 57.6 ps slew interval of sg13g2_nor3_2 B to Y fall slew at -40 C, and room for a point on the same interval of sg13g2_inv_1, whose slew axis holds 9 points.
+- `bin/betherm grid -check LIBRARIES` (`make grid-check` over the anchors) runs one pass of the same rule on the frozen index and changes nothing. It reports misses within and beyond the bound on full axes as above, and lists a miss on an axis that still has room as room for a point, which the next `make grid` would take. results/grid_check.txt is its report over the three typ 1.20 V anchors on the index that `make grid` wrote for the seven cells: no arc beyond the bound, 53 intervals within it, worst 9.03% (1.31 ps) on the 18.6 to 57.6 ps slew interval of sg13g2_a21oi_1 B1 to Y fall slew at -40 C, and no miss on an axis with room for a point.
 
 ## Device extraction
 
