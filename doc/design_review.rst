@@ -115,8 +115,11 @@ a later part.
      - A CI sample of five cells at typ 1.20 V, a frozen grid, windows sized
        to the entry, bracketed bisection, one TIV arc per sample cell and a
        reduced peer grid. CI is timed on 2 cores.
-     - CI prints its duration on each run. The sample holds three cells
-       so far. sg13g2_xor2_1, sg13g2_dfrbp_1, TIV and the peer in CI are not
+     - CI prints its duration on each run. The sample holds seven cells,
+       sg13g2_xor2_1 among them, and CI took 2,265 s on 2 cores (README,
+       Results). From its job counts we estimate sg13g2_dfrbp_1 at 560 to
+       950 core-seconds a library, which would bring CI to 53 to 65 minutes,
+       past the 40 budgeted. sg13g2_dfrbp_1, TIV and the peer in CI are not
        built yet.
    * - R9
      - The full build of five libraries or more, TIV at three sections and
