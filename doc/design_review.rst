@@ -117,10 +117,7 @@ a later part.
        reduced peer grid. CI is timed on 2 cores.
      - CI prints its duration on each run. The sample holds seven cells,
        sg13g2_xor2_1 among them, and CI took 2,265 s on 2 cores (README,
-       Results). From its job counts we estimate sg13g2_dfrbp_1 at 560 to
-       950 core-seconds a library, which would bring CI to 53 to 65 minutes,
-       past the 40 budgeted. sg13g2_dfrbp_1, TIV and the peer in CI are not
-       built yet.
+       Results). sg13g2_dfrbp_1, TIV and the peer in CI are not built yet.
    * - R9
      - The full build of five libraries or more, TIV at three sections and
        the peer came to 2.65 to 4 hours on 2 cores, more than one working
