@@ -10,11 +10,15 @@ test accuracy-kit-1 {medians per cell against a hand calculation, odd and even c
 
 test accuracy-kit-2 {an entry that is no number fails, naming its line} -body {
     betherm::accuracy::kit_errors [file join $cases reference_garbled.csv]
-} -returnCodes error -match glob -result {*reference_garbled.csv line 3: own 'eighty' and kit '100' are not a time and a positive time}
+} -returnCodes error -match glob -result {kit comparison *reference_garbled.csv line 3: own_ps is 'eighty'}
 
 test accuracy-kit-3 {a file with no header fails} -body {
     betherm::accuracy::kit_errors [file join $cases reference_no_header.csv]
-} -returnCodes error -match glob -result {*header is 'sg13g2_inv_1,A-Y,*}
+} -returnCodes error -match glob -result {kit comparison *reference_no_header.csv has no header line of cell,arc,timing_type,table,index,own_ps,kit_ps}
+
+test accuracy-kit-5 {a kit time of zero fails, as the error would divide by it} -body {
+    betherm::accuracy::kit_errors [file join $cases reference_zero_kit.csv]
+} -returnCodes error -match glob -result {kit comparison *reference_zero_kit.csv: kit time 0 of sg13g2_inv_1 A-Y is not positive}
 
 test accuracy-kit-4 {a missing file fails} -body {
     betherm::accuracy::kit_errors [file join $cases reference_nokit.csv]

@@ -8,28 +8,13 @@ proc betherm::accuracy::kit_errors {file} {
     if {![file exists $file]} {
         error "no kit comparison $file: run signoff first"
     }
-    set stream [open $file]
-    set lines [split [string trimright [read $stream] \n] \n]
-    close $stream
-    if {[lindex $lines 0] ne [join $columns ,]} {
-        error "$file: header is '[lindex $lines 0]', not '[join $columns ,]'"
-    }
     set errors {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [split $line ,]
-        if {[llength $fields] != [llength $columns]} {
-            error "$file line $number: [llength $fields] fields, not [llength $columns]"
+    foreach row [betherm::devices::read_table $file $columns {cell arc timing_type table index} "kit comparison"] {
+        set kit [dict get $row kit_ps]
+        if {$kit <= 0} {
+            error "kit comparison $file: kit time $kit of [dict get $row cell] [dict get $row arc] is not positive"
         }
-        lassign $fields cell arc type table index own kit
-        if {![string is double -strict $own] || ![string is double -strict $kit] || $kit <= 0} {
-            error "$file line $number: own '$own' and kit '$kit' are not a time and a positive time"
-        }
-        dict lappend errors $cell [expr {abs($own - $kit) / double($kit)}]
-    }
-    if {![dict size $errors]} {
-        error "$file holds no entry"
+        dict lappend errors [dict get $row cell] [expr {abs([dict get $row own_ps] - $kit) / double($kit)}]
     }
     return $errors
 }
@@ -89,7 +74,7 @@ proc betherm::accuracy::worst {items} {
     set chosen [lindex $items 0]
     foreach item [lrange $items 1 end] {
         lassign $item name relative difference
-        lassign $chosen - most widest
+        lassign [lrange $chosen 1 2] most widest
         if {$relative > $most || ($relative == $most && abs($difference) > abs($widest))} {
             set chosen $item
         }

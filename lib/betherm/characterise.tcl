@@ -357,7 +357,7 @@ proc betherm::characterise::cell_table {context description slews loads results}
         set omitted [dict exists $left_out [betherm::cells::arc_key $arc]]
         if {[dict get $arc when] ne ""} {
             set key [list [dict get $arc related] [dict get $arc pin]]
-            dict lappend split $key $candidates
+            dict lappend split $key {*}$candidates
             if {$omitted} {
                 dict set split_left_out $key 1
             }
@@ -369,12 +369,10 @@ proc betherm::characterise::cell_table {context description slews loads results}
 
     # Default arc of each split arc, the slowest of its parts, for readers that take no when.
     # A part left out takes its default with it.
-    dict for {key parts} $split {
-        lassign $key related pin
-        set default [dict create related $related pin $pin sense non_unate when ""]
+    dict for {key candidates} $split {
         if {[dict exists $split_left_out $key]} continue
-        if {[dict exists $left_out [betherm::cells::arc_key $default]]} continue
-        lappend arcs [arc_entry $default [slowest [concat {*}$parts]]]
+        lassign $key related pin
+        lappend arcs [arc_entry [dict create related $related pin $pin sense non_unate when ""] [slowest $candidates]]
     }
 
     # PINS AND LEAKAGE
