@@ -149,6 +149,10 @@ test when-xor2-2 {the same check fails on a copy with the two when conditions sw
     list $count [expr {[llength $misses] > 0}]
 } -result {12 1}
 
+test when-bound-1 {a part 2.01% off its direct run misses, one 1.99% off does not} -body {
+    list [llength [when_miss cell_rise B 102.01e-12 100e-12]] [llength [when_miss cell_rise B 101.99e-12 100e-12]]
+} -result {1 0}
+
 test when-state-1 {a when that is no product of pins fails} -body {
     when_state "A|B"
 } -returnCodes error -result {when 'A|B' is not a product of pins}
