@@ -385,6 +385,21 @@ proc betherm::characterise::cell_table {context description slews loads results}
 
 # LIBRARIES
 
+# Seconds of the jobs run for each cell of a library, kept jobs counting none
+proc betherm::characterise::job_seconds {results library cells} {
+    set seconds {}
+    foreach cell $cells {
+        dict set seconds $cell 0.0
+    }
+    dict for {name result} $results {
+        lassign [split $name /] owner cell
+        if {$owner eq $library && [dict exists $seconds $cell]} {
+            dict set seconds $cell [expr {[dict get $seconds $cell] + [dict get $result seconds]}]
+        }
+    }
+    return $seconds
+}
+
 # One pool for every library
 proc betherm::characterise::libraries {libraries cells args} {
     set options [dict merge [dict create -jobs [betherm::pool::cores]] $args]
@@ -430,7 +445,8 @@ proc betherm::characterise::libraries {libraries cells args} {
             betherm::table::save $target $table
         }
         betherm::pending::record $library $cells $failures {} $arcs_left_out
-        dict set outcome $library [dict create failures $failures arcs $arcs_left_out]
+        dict set outcome $library [dict create failures $failures arcs $arcs_left_out \
+            seconds [job_seconds $results $library $cells]]
     }
     return $outcome
 }

@@ -282,7 +282,7 @@ proc betherm::pool::finish {job text ran code seconds} {
     }
     set outcome [expr {$reason eq "" ? "done" : "failed"}]
     dict set state(results) $name [dict create state $outcome values $values reason $reason ran $ran \
-        log $log]
+        log $log seconds $seconds]
     incr state(done)
     if {!$state(quiet)} {
         set word [expr {$ran ? ($reason eq "" ? "ok" : "FAILED $reason") : ($reason eq "" ? "kept" : "FAILED (kept) $reason")}]
