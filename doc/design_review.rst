@@ -4,7 +4,8 @@ Design review
 This table keeps the findings of the design reviews, each with the failing
 case, its severity, what the design does about it and what covers it. R1 to
 R12 come from the review of the first design, S1 and S2 from a second
-reading of it, and T1, T2, T4 and T5 from the review of the revised design.
+reading of it, T1, T2, T4 and T5 from the review of the revised design, and
+U1, U3 and U4 from the review of the time step and the budgets.
 
 Every figure in the R rows, R3 and R12 included, comes from the reviewers'
 own runs or from arithmetic and was not repeated here. S1 and S2 were found by
@@ -14,12 +15,14 @@ written in the method note, section "Rules for parts not built yet", and
 their cases stand on the pending list. The T rows say which of their figures
 we repeated.
 
-So far we have built the characterise and liberty steps for
-sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor3_2 at typ 1.20 V and -40, 25 and
-125 C, with the header reader, the deck templates, the worker pool with resume
-and the grid generator, and the device sweeps, fits, Ioff tables and their
-playback (the note "Device models"). A cover marked "not built yet" waits for
-a later part.
+So far we have built the characterise and liberty steps for seven
+combinational cells, sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_2,
+sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_buf_8, at typ 1.20 V
+and -40, 25 and 125 C, with the header reader, the deck templates, the worker
+pool with resume, the grid generator with its midpoint refinement and the
+accuracy report, and the device sweeps, fits, Ioff tables and their playback
+(the note "Device models"). A cover marked "not built yet" waits for a later
+part.
 
 .. list-table::
    :header-rows: 1
@@ -93,9 +96,9 @@ a later part.
      - tstep taken from the input ramp alone came to about 209 ps for a Q
        edge of about 20 ps, with sg13g2_dfrbp_1 at a 2.5 ns clock slew.
      - medium
-     - tstep is the shorter of the input ramp and the expected output
-       transition, divided by 20, and the window is sized to the expected
-       output. Both expectations come from the neighbouring entry.
+     - tstep follows the expected output transition, divided by 20, and the
+       window is sized to the expected output. Both expectations come from
+       the neighbouring entry. U1 later took the input ramp out of the step.
      - tests/deck.test halves tstep on one row of each built cell and expects
        every entry within 0.5%. The sg13g2_dfrbp_1 row is not built yet.
    * - R7
@@ -257,9 +260,67 @@ a later part.
        a changed file fail, a changed row inside the build's block passes and
        one outside it fails. ``bin/betherm tree`` runs last in CI.
 
+   * - U1
+     - Fine points forced by a train of PWL breakpoints. The review ran
+       sg13g2_mux2_1 A0 to X rise at -40 C, 18.6 ps and 0.625 pF with a fine
+       region up to the 90% point: 2,961 knots took 13,144 points and
+       2.38 s, against 8,273 points and 1.34 s with one 1.55 ps cap, since
+       ngspice restarts at first order after each breakpoint, about 4.4
+       points a knot. We did not repeat the knot train. The earlier rule ran
+       8,279 points a transient at that entry in our run.
+     - high
+     - No region rule. tstep is the expected output transition of the edge
+       divided by 20, over the whole window, and the ramp's corners are
+       breakpoints. Our runs added two parts, each edge stepping by its own
+       slew and the ramp in ten straight segments (see below). The entry
+       above now runs 389 and 481 points with delay and slew within 0.01%.
+     - The A/B run of the method note ("Why the step follows each output
+       edge"): every delay within 0.3% of the earlier rule, every delay and
+       slew within 0.14% of a run at a quarter of the earlier step, and 1.43
+       times fewer job-seconds. tests/deck.test halves the new tstep on one
+       row of each cell within 0.5% (deck-tstep-CELL), and deck-edge-step-1
+       holds the nor3_2 case below.
+   * - U3
+     - Budgets. Constraint bisection needs the reference, both bracket ends
+       and 7 steps, 10 probes, and 15 for the first entry of each of 8
+       tables, so 1,080 probes a library, about 860 core-seconds at 0.8 s.
+       With everything counted the review found CI at 46 to 51 minutes on
+       2 cores. These are the review's figures and were not repeated here.
+     - high
+     - One relaxed reference per clock slew and regula falsi inside the
+       bracket, under 500 probes a library. sg13g2_a21oi_1 and
+       sg13g2_mux2_1 leave the CI sample when sg13g2_dfrbp_1 joins, unless
+       CI stays within 40 minutes with them. TIV in CI at the middle entry
+       only. Budget lines for TIV and CharLib.
+     - CI prints its duration and each test file's time and core-seconds,
+       and the characterise step the job-seconds of each library and cell.
+       The README gives the measured run. sg13g2_dfrbp_1, its constraint
+       search, TIV and CharLib are not built yet.
+   * - U4
+     - A crossing check on probes whose output never switches. A passing
+       removal probe keeps Q at its reset value and has no 10% or 90%
+       crossing, so a region rule that checks crossings would rerun about
+       360 of 1,080 probes a library with the fine cap.
+     - medium
+     - Gone with U1, as there is no fine region to check. Constraint probes
+       read a level after the edge.
+     - Not built yet. The constraint tests come with sg13g2_dfrbp_1.
+
 Found while building
 --------------------
 
+- The step rule of U1, taken from the slower of the two edges as the window
+  is, left 1,296 entries of the seven cells beyond the bounds of a change of
+  method against the earlier rule, and sg13g2_nor3_2 A to Y fall at -40 C,
+  135.3 ps and 0.412 pF -1.10% off a run at a quarter of the earlier step.
+  The rise through the PMOS stack is about four times slower than the fall,
+  so the fall took about seven steps across its slew instead of twenty.
+  Each edge now takes its own step. With that, the fall at
+  18.6 ps and 0.151 pF was still -0.26% off, because the ramp was crossed
+  in two or three steps. The ramp now runs in ten straight segments, and
+  the entry lies -0.004% off. A window sized to each edge alone would have
+  moved the fall energy of nor3_2 by up to 0.1 fJ, so both edges keep one
+  window.
 - A first tstep rule took the time step from the expected slew that also sized
   the window, scaled up by the load ratio, and from a 100 ps guess on the first
   entry of a row. Halving tstep on the third slew row then moved the fall slew

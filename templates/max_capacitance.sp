@@ -7,7 +7,7 @@
 
 vdd VDD 0 {vdd}
 vss VSS 0 0
-vin @RELATED@ 0 pwl(0 {start} {t1} {start} {t1+ramp} {finish})
+vin @RELATED@ 0 pwl(0 {start} {t1} {start} @KNOTS@)
 @SIDES@
 xdut @PORTS@ @CELL@
 cload @PIN@ 0 {cl}
@@ -26,12 +26,9 @@ let slew_rising = 0
 let slew_falling = 0
 let found = 0
 while steps < @STEPS@
+  * The search ends at the target, so the target sets the step and the window
   let expect = target * 1.5
-  let shorter = expect
-  if ramp < expect
-    let shorter = ramp
-  end
-  let tstep = shorter / 20
+  let tstep = target * @DERATE@ / 20
   let edge = ramp + @SETTLE@ * 2 * expect + 20p
   * The stop lies on the step grid: a stop between steps ended runs in "timestep too small"
   let tstop = ceil((10p + edge) / tstep + 10) * tstep

@@ -7,7 +7,7 @@
 
 vdd VDD 0 {vdd}
 vss VSS 0 0
-vin @RELATED@ 0 pwl(0 {start} {t1} {start} {t1+ramp} {finish})
+vin @RELATED@ 0 pwl(0 {start} {t1} {start} @KNOTS@)
 @SIDES@
 xdut @PORTS@ @CELL@
 cload @PIN@ 0 {cl}
@@ -19,11 +19,13 @@ set num_threads=1
 * carries one unused trailing zero
 compose ramps values @RAMPS@ 0
 compose loads values @LOADS@ 0
-let row_slew = @GUESS_STEP@
-let row_window_slew = @GUESS@
+* Each edge takes its step from its own neighbour, so a slow rise never sets the step of a
+* fast fall. Both edges share one window, sized to the slower, as the energy of an edge
+* follows the window through the slow tails of stack nodes.
+let row_step_rising = @GUESS_STEP@
+let row_step_falling = @GUESS_STEP@
+let row_slew = @GUESS@
 let row_delay = @GUESS@
-let last_slew = @GUESS@
-let last_delay = @GUESS@
 let slew_rising = 0
 let delay_rising = 0
 let slew_falling = 0
@@ -34,32 +36,31 @@ while i < length(ramps) - 1
   while j < length(loads) - 1
     let ramp = ramps[i]
     let cl = loads[j]
-    * The step follows the neighbour's slew as measured, the window its scaled-up copy
+    * The step follows the neighbour's slew as measured, the window its copy scaled by the loads
     if j = 0
-      let step_slew = row_slew
-      let expect_slew = row_window_slew
+      let step_rising = row_step_rising
+      let step_falling = row_step_falling
+      let expect_slew = row_slew
       let expect_delay = row_delay
     else
-      let step_slew = last_slew
-      let expect_slew = last_slew * loads[j] / loads[j - 1]
-      let expect_delay = last_delay * loads[j] / loads[j - 1]
+      let step_rising = slew_rising
+      let step_falling = slew_falling
+      let expect_slew = max(slew_rising, slew_falling) * loads[j] / loads[j - 1]
+      let expect_delay = max(delay_rising, delay_falling) * loads[j] / loads[j - 1]
     end
-    let shorter = step_slew
-    if ramp < step_slew
-      let shorter = ramp
-    end
-    let tstep = @STEP_SCALE@ * shorter / 20
     let edge = ramp + @SETTLE@ * (expect_slew + expect_delay) + 20p
     let t1 = 10p
     let t2 = t1 + edge
-    * The stop lies on the step grid: a stop between steps ended runs in "timestep too small"
-    let tfinal = ceil(t2 / tstep + 10) * tstep
     alterparam ramp = $&ramp
     alterparam cl = $&cl
 
     * RISING INPUT
     * Each edge is a transient of its own, so it starts from the DC point of its
-    * pre-edge vector and no stack node carries charge from an edge before
+    * pre-edge vector and no stack node carries charge from an edge before.
+    * The ramp's knots are breakpoints, so only the output edge sets the step.
+    let tstep = @STEP_SCALE@ * step_rising / 20
+    * The stop lies on the step grid: a stop between steps ended runs in "timestep too small"
+    let tfinal = ceil(t2 / tstep + 10) * tstep
     alterparam start = 0
     alterparam finish = @VDD@
     reset
@@ -75,11 +76,14 @@ while i < length(ramps) - 1
     echo "supply_first_{$&i}_{$&j} = $&supply_first"
     echo "input_first_{$&i}_{$&j} = $&input_first"
     echo "settled_first_{$&i}_{$&j} = $&settled_first"
+    echo "tstep_first_{$&i}_{$&j} = $&tstep"
     let const.slew_rising = slew_first
     let const.delay_rising = abs(delay_first)
     destroy $curplot
 
     * FALLING INPUT
+    let tstep = @STEP_SCALE@ * step_falling / 20
+    let tfinal = ceil(t2 / tstep + 10) * tstep
     alterparam start = @VDD@
     alterparam finish = 0
     reset
@@ -96,24 +100,17 @@ while i < length(ramps) - 1
     echo "input_second_{$&i}_{$&j} = $&input_second"
     echo "settled_second_{$&i}_{$&j} = $&settled_second"
     echo "window_first_{$&i}_{$&j} = $&edge"
-    echo "tstep_{$&i}_{$&j} = $&tstep"
+    echo "tstep_second_{$&i}_{$&j} = $&tstep"
     let const.slew_falling = slew_second
     let const.delay_falling = abs(delay_second)
     destroy $curplot
 
-    * NEXT ENTRY'S EXPECTATION
-    let last_slew = slew_rising
-    if slew_falling > slew_rising
-      let last_slew = slew_falling
-    end
-    let last_delay = delay_rising
-    if delay_falling > delay_rising
-      let last_delay = delay_falling
-    end
+    * NEXT ROW'S EXPECTATION
     if j = 0
-      let row_slew = last_slew
-      let row_window_slew = last_slew
-      let row_delay = last_delay
+      let row_step_rising = slew_rising
+      let row_step_falling = slew_falling
+      let row_slew = max(slew_rising, slew_falling)
+      let row_delay = max(delay_rising, delay_falling)
     end
     let j = j + 1
   end

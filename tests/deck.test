@@ -44,6 +44,39 @@ foreach cell $betherm::config::sample_cells {
     } -result within
 }
 
+# STEP OF EACH EDGE
+
+# nor3_2 A to Y at -40 C and 18.6 ps. The rise through the PMOS stack is about four times
+# slower than the fall, so a step taken from the slower edge moved the fall delay at
+# 0.151 pF by -0.50%, and a ramp crossed in two or three steps by -0.26%.
+test deck-edge-step-1 {each edge steps by its own neighbour's slew, and the fall at 0.151 pF lies within 0.1% of a quarter step} -setup {
+    scratch edge_step
+} -body {
+    set loads {0.001 0.002728 0.00744 0.0203 0.03783 0.05536 0.10318 0.151}
+    set jobs [list [timing_job betherm_typ_1p20V_m40C sg13g2_nor3_2 {0.0186} $loads 1] \
+                   [timing_job betherm_typ_1p20V_m40C sg13g2_nor3_2 {0.0186} $loads 0.25]]
+    set results [betherm::pool::run $jobs -jobs 2 -quiet 1]
+    set coarse [dict get $results betherm_typ_1p20V_m40C/sg13g2_nor3_2/1 values]
+    set fine [dict get $results betherm_typ_1p20V_m40C/sg13g2_nor3_2/0.25 values]
+    set steps {}
+    foreach order {first second} {
+        lappend steps [expr {abs([dict get $coarse tstep_${order}_0_7] / ([dict get $coarse slew_${order}_0_6] / 20) - 1) < 1e-4}]
+    }
+    set miss [relative [dict get $coarse delay_first_0_7] [dict get $fine delay_first_0_7]]
+    list {*}$steps [expr {[dict get $coarse tstep_second_0_7] > 3 * [dict get $coarse tstep_first_0_7]}] \
+        [expr {$miss < 0.001 ? "within" : "off by [format %.3f%% [expr {100 * $miss}]]"}]
+} -result {1 1 1 within}
+
+test deck-knots-1 {the input ramp runs in ten straight segments between eleven knots} -body {
+    set context [betherm::characterise::context betherm_typ_1p20V_25C]
+    set description [betherm::cells::describe sg13g2_inv_1]
+    set arc [lindex [betherm::cells::arcs $description] 0]
+    set deck [betherm::characterise::timing_deck $context $description $arc {} {0.0186} {0.001}]
+    regexp -line {^vin A 0 pwl\((.*)\)$} $deck -> pairs
+    set times [lmap {time level} [lrange $pairs 2 end] {set time}]
+    list [llength $times] [lindex $times 0] [lindex $times 5] [lindex $times end]
+} -result {11 t1 t1+ramp*0.5 t1+ramp}
+
 # nand2_1 A to Y at 25 C, 57.6 ps, up to 0.4609 pF. With the stop 10 steps past the window
 # and off the step grid, both transients of the last entry ended in "timestep too small".
 test deck-stop-1 {a row whose stop once fell between steps runs to its end} -setup {

@@ -9,6 +9,8 @@ namespace eval betherm::characterise {
     variable settled 0.01
     # Cell deck options
     variable options "reltol=1e-4"
+    # Straight segments of the input ramp
+    variable knots 10
 }
 
 proc betherm::characterise::context {library} {
@@ -56,7 +58,7 @@ proc betherm::characterise::fixture {context description arc state} {
         IN_RISE [volts $context input_threshold_pct_rise] IN_FALL [volts $context input_threshold_pct_fall] \
         OUT_FIRST [volts $context output_threshold_pct_$first] \
         OUT_SECOND [volts $context output_threshold_pct_$second] \
-        SETTLE $betherm::characterise::settle]
+        SETTLE $betherm::characterise::settle KNOTS [knots]]
     foreach {edge key} [list $first FIRST $second SECOND] {
         set lower [volts $context slew_lower_threshold_pct_$edge]
         set upper [volts $context slew_upper_threshold_pct_$edge]
@@ -64,6 +66,19 @@ proc betherm::characterise::fixture {context description arc state} {
         dict set values TO_$key [expr {$edge eq "rise" ? $upper : $lower}]
     }
     return $values
+}
+
+# Knots of the input ramp as pwl pairs, after its start at t1
+# Each knot is a breakpoint, so the step within the ramp is at most a tenth of it.
+proc betherm::characterise::knots {} {
+    set count $betherm::characterise::knots
+    set pairs {}
+    for {set k 1} {$k < $count} {incr k} {
+        set share [format %g [expr {double($k) / $count}]]
+        lappend pairs "{t1+ramp*$share}" "{start+(finish-start)*$share}"
+    }
+    lappend pairs "{t1+ramp}" "{finish}"
+    join $pairs " "
 }
 
 proc betherm::characterise::ramps {context slews} {

@@ -28,13 +28,13 @@ Thresholds, units, slew derating, default_max_transition and the table templates
 
 | Item | Rule |
 |---|---|
-| Driver | a straight ramp from rail to rail, starting at 10 ps. Its full length is the table's slew times the derating over the share of the swing between the slew thresholds, so slew / 0.6 with the kit's thresholds. This is signoff's default driver |
+| Driver | a straight ramp from rail to rail, starting at 10 ps, in ten equal straight segments. Its full length is the table's slew times the derating over the share of the swing between the slew thresholds, so slew / 0.6 with the kit's thresholds. This is signoff's default driver. Each of the eleven knots is a breakpoint that ngspice lands on, so no step within the ramp is longer than a tenth of it |
 | Load | an ideal capacitor on the measured output. Every other output of the cell carries 1 fF |
 | Side inputs | ideal DC sources at the levels of one sensitising state |
 | Edges | each measured edge is a transient of its own, started from the DC operating point of its pre-edge input vector. An entry runs two transients, input rising and input falling |
-| Time step | tstep = min(input ramp, expected output slew) / 20. ngspice caps its internal step at tstep |
-| Window | ramp + 3 x (expected output slew + expected delay) + 20 ps from the start of the edge. The transient stops at the first whole multiple of tstep at least 10 tsteps past the window's end. A stop between two steps ended some runs in "timestep too small" on their last step |
-| Expectations | the expected slew for the step is the slower measured slew of the two edges of the entry before in the same row. The window takes that entry's slew and delay scaled by the ratio of the loads. The first entry of a row takes those of the first entry of the row before, and the first entry of a table takes 10 ps for the step and 100 ps for the window's slew and delay |
+| Time step | tstep = expected output slew of the edge / 20, over the whole window. ngspice caps its internal step at tstep. The rising and the falling input of an entry each take their own tstep |
+| Window | ramp + 3 x (expected output slew + expected delay) + 20 ps from the start of the edge, one window for both edges of an entry. The transient stops at the first whole multiple of tstep at least 10 tsteps past the window's end. A stop between two steps ended some runs in "timestep too small" on their last step |
+| Expectations | the expected slew for an edge's step is the slew that the same edge measured at the entry before in the same row. The window takes the slower slew and the longer delay of the two edges of that entry, scaled by the ratio of the loads. The first entry of a row takes those of the first entry of the row before, and the first entry of a table takes 10 ps for the step and 100 ps for the window's slew and delay |
 | Settle rule | at the end of the window the output must lie within 1% of the supply from its final rail. Otherwise the entry fails, and with it the cell |
 | Simulator | reltol = 1e-4, ten times tighter than ngspice's default, other options at their defaults. One thread a run (`set num_threads=1`, OMP_NUM_THREADS=1). `reset` drops an interactive `option temp`, so the temperature is set again after every reset |
 | Delay | `meas` from the input crossing its input threshold to the output crossing its output threshold |
@@ -42,13 +42,53 @@ Thresholds, units, slew derating, default_max_transition and the table templates
 | Energy | -VDD x the supply charge over the window, less the leakage power, the mean of the states before and after the edge, times the window, and on a rising output less the load's C x VDD^2, which the supply delivers to the load |
 | Pin capacitance | the input source's charge over the window divided by VDD, at the first entry of the table (smallest slew and load), rise from the rising input and fall from the falling one. It includes the Miller charge of the switching output. A pin's figure is the mean over its arcs and side states |
 | Leakage | `.op` at every input state. The power is VDD times the current drawn from the supply and from every input source held high. Each state gets a `leakage_power` with its `when`, and `cell_leakage_power` is their mean |
-| max_capacitance | the load at which the slower output slew of the two edges, at the smallest slew of the index, reaches default_max_transition. The first probe is at the top of the cell's load index, the second scales it by the ratio of target to measured slew, and the others follow the secant. The search stops within 0.1% of the target, after at most 10 probes, and fails the job otherwise. An output's figure is the least over its arcs and side states, at each library's own corner |
+| max_capacitance | the load at which the slower output slew of the two edges, at the smallest slew of the index, reaches default_max_transition. The first probe is at the top of the cell's load index, the second scales it by the ratio of target to measured slew, and the others follow the secant. Each probe steps by default_max_transition / 20, the slew that the search aims at, on the same ten-segment ramp. The search stops within 0.1% of the target, after at most 10 probes, and fails the job otherwise. An output's figure is the least over its arcs and side states, at each library's own corner |
 
 A failed `meas`, an ngspice error line, a non-zero exit or a missing result fails the job. No entry is ever given a default. The cell is then left out of the written library, and signoff/pending lists it as `betherm:liberty:CELL/CORNER/present` with the failure.
 
 ### Why each edge starts from DC
 
 A node inside a series stack keeps charge from the edge before, so a second edge in the same transient follows the time between the edges and not the cell. sg13g2_nor3_2 shows it on A to Y rise, where A drives the top of the PMOS stack. At -40 C, 57.6 ps and 1 fF, the DC start gives 75.96 ps, and an edge 0.2 ns after the opposite edge on A gives 67.84 ps (tests/history.test, history-nor3-1, against the written 75.97 ps). Toggling B and C does not reach the slow state, because the off A transistor isolates the stack. The DC point is the slowest history we know of, and it is the one signoff's arcs check takes as the slowest.
+
+### Why the step follows each output edge
+
+ngspice needs no step cap for the input ramp, since the ramp's knots are breakpoints that it lands on, and its truncation-error control follows the nodes in between. The output edge sets the step, as the `meas` crossings and the supply charge are read off its time points. An earlier rule took tstep = min(input ramp, expected output slew) / 20 and spent most of its steps on short ramps into large loads. sg13g2_mux2_1 A0 to X at -40 C, 18.6 ps and 0.625 pF ran 8,279 points a transient at 1.55 ps for an output edge of about 2 ns. The rule above runs 389 and 481 points there, with delay and slew within 0.01% of the earlier rule.
+
+Three parts of the rule came from runs against a reference at a quarter of the earlier rule's step, on sg13g2_nor3_2 A to Y at -40 C, where the rise through the PMOS stack is about four times slower than the fall.
+
+- Each edge takes its own step. A step from the slower edge of the two moved the fall delay by -0.50% at 18.6 ps and 0.151 pF, and by -1.10% at 135.3 ps and 0.412 pF.
+- The ramp runs in ten segments. Crossed in two or three steps of the fall's own slew, it left the fall delay at 18.6 ps and 0.151 pF -0.26% off, and ten segments bring that to -0.004%. Each knot costs about four points, as ngspice restarts at first order after a breakpoint. tests/deck.test keeps the case (deck-edge-step-1).
+- Both edges keep one window. A window sized to the fall alone moved the fall energy of the same row by up to 0.1 fJ, +80% and more of entries near zero, because the energy of an edge follows the window through the slow tails of the stack nodes.
+
+We measured the rule on the seven cells at the three anchors in three builds, compared entry by entry with `bin/betherm compare`: the earlier rule, this rule, and the earlier rule at a quarter of its step as the reference. The earlier rule and this rule ran at the same time on four cores each of this machine, and the reference ran afterwards.
+
+| Figure | Entries | This rule against the earlier rule | This rule against the reference | Earlier rule against the reference |
+|---|---|---|---|---|
+| Delay | 11,286 | worst -0.251%, none beyond 0.3% or 0.1 ps | worst +0.128% | worst +0.285% |
+| Slew | 11,286 | worst -0.640%, 73 beyond 0.3% or 0.1 ps | worst +0.139% | worst +0.656%, 94 beyond |
+| Energy | 11,286 | 477 beyond 1% or 1 aJ | 364 beyond, 13 entries over 1 fJ beyond 2% | 364 beyond, 63 entries over 1 fJ beyond 2% |
+| Pin capacitance | 90 | worst -0.005% | worst -0.016% | worst -0.011% |
+| max_capacitance | 21 | worst -0.069% | worst -0.069% | equal |
+
+- Every slew beyond the bound against the earlier rule is a fall of sg13g2_nor3_2 or sg13g2_a21oi_1, where the earlier rule sits up to 0.66% off the reference and this rule within 0.14%.
+- Every energy beyond the bound, in every pair of builds, is an entry under 8% of the load's C x VDD^2 or within 0.5 fJ of zero, and no difference exceeds 0.13% of C x VDD^2 plus the entry. The load's charge passes through the supply on a rising output and through the output stage on a falling one, and the simulator's charge error at reltol = 1e-4 is of that scale. The earlier rule misses its own quarter-step run on as many energy entries, 364, as this rule does.
+
+The rule ran 2,098 job-seconds for the three libraries against 2,994 for the earlier rule in the same run, 1.43 times fewer. The max_capacitance searches went from 528 to 33 job-seconds, and the timing decks from 2,458 to 2,060. Long ramps into small loads are now the costly entries. There the faster edge steps by its own slew, finer than the earlier rule, which took the slower edge's slew for both.
+
+| Library or cell | Earlier rule (job-seconds) | This rule (job-seconds) |
+|---|---|---|
+| betherm_typ_1p20V_m40C | 1,067 | 753 |
+| betherm_typ_1p20V_25C | 941 | 725 |
+| betherm_typ_1p20V_125C | 986 | 620 |
+| sg13g2_mux2_1, three libraries | 1,212 | 899 |
+| sg13g2_xor2_1 | 728 | 446 |
+| sg13g2_a21oi_1 | 478 | 321 |
+| sg13g2_nor3_2 | 287 | 222 |
+| sg13g2_nand2_1 | 147 | 98 |
+| sg13g2_buf_8 | 92 | 83 |
+| sg13g2_inv_1 | 50 | 30 |
+
+We tried one cut for the long ramps and did not adopt it. The edge started from the DC point at the input level where the output had moved by 0.1% of the supply, after a coarse transient of the ramp up to that level, whose charges were added. On sg13g2_inv_1 A to Y at -40 C, 4.18 ns ramp and 1 fF it held delay, slew and charge within 0.11% and saved 6% of the points. On sg13g2_mux2_1 A0 to X at the same ramp and load it moved the delay from 422.1 to 320.1 ps: the first stage has switched by the time X has moved 0.1%, so the cell is not quasi-static there.
 
 ## Load and slew index
 
@@ -68,6 +108,18 @@ The device figures come from one deck per device and model section, templates/de
 ## Job control
 
 The pool runs decks on N workers, by default the core count, each in a run folder of its own with one ngspice at a time. A job writes its log under a temporary name and renames it when done. A job whose key matches a saved log is kept and not run again, so a killed build resumes. The key covers the deck text, the content of every model file the deck loads by `.lib` or `.include` (and of the files those load), the content of every OSDI library and the ngspice version. A job count below 1 or not a whole number is refused at once.
+
+## Checking a change of method
+
+A change to a deck template or to a measurement is judged by building the tables before and after the change and comparing them entry by entry with `bin/betherm compare -reference BEFORE -tables AFTER`.
+
+| Figure | Bound |
+|---|---|
+| Delay, slew | 0.3% or 0.1 ps, whichever is larger |
+| Energy | 1% or 1 aJ, whichever is larger |
+| Pin capacitance, max_capacitance | 0.5% |
+
+The report gives, for each figure, the count beyond its bound and the entry furthest past or nearest to it, and the step fails when any entry is beyond. The two builds must share their indexes and arcs. A third build at a fraction of the step tells which of the two moved, as in "Why the step follows each output edge".
 
 ## Rules for parts not built yet
 

@@ -6,11 +6,11 @@ over every delay and slew item of signoff's arcs check at all corners, against t
 
 | Cell | Kit entries | Kit median error | Arc items | Worst arc error | Item |
 |---|---|---|---|---|---|
-| sg13g2_a21oi_1 | 1080 | 3.44% | 72 | 2.24% (-9.09 ps) | typ_1p20V_25C/slew/A1-Y/fall/between |
+| sg13g2_a21oi_1 | 1080 | 3.45% | 72 | 2.25% (-9.11 ps) | typ_1p20V_25C/slew/A1-Y/fall/between |
 | sg13g2_buf_8 | 288 | 8.65% | 24 | 1.60% (-2.07 ps) | typ_1p20V_25C/delay/A-X/rise/between |
 | sg13g2_inv_1 | 320 | 5.18% | 24 | 3.01% (-8.80 ps) | typ_1p20V_125C/delay/A-Y/rise/between |
-| sg13g2_mux2_1 | 1280 | 1.86% | 120 | 2.95% (-3.00 ps) | typ_1p20V_m40C/slew/A1-X/rise/between |
-| sg13g2_nand2_1 | 640 | 4.93% | 48 | 2.25% (-2.02 ps) | typ_1p20V_25C/delay/A-Y/fall/between |
-| sg13g2_nor3_2 | 1200 | 4.45% | 72 | 3.51% (-4.42 ps) | typ_1p20V_125C/delay/C-Y/fall/between |
-| sg13g2_xor2_1 | 1944 | 1.58% | 144 | 3.14% (+2.30 ps) | typ_1p20V_125C/slew/B-X/rise/between |
+| sg13g2_mux2_1 | 1280 | 1.86% | 120 | 2.94% (-2.99 ps) | typ_1p20V_m40C/slew/A1-X/rise/between |
+| sg13g2_nand2_1 | 640 | 4.94% | 48 | 2.25% (-2.02 ps) | typ_1p20V_25C/delay/A-Y/fall/between |
+| sg13g2_nor3_2 | 1200 | 4.42% | 72 | 3.50% (-4.41 ps) | typ_1p20V_125C/delay/C-Y/fall/between |
+| sg13g2_xor2_1 | 1944 | 1.59% | 144 | 3.14% (+2.29 ps) | typ_1p20V_125C/slew/B-X/rise/between |
 | all | 6752 | 2.76% | | | |
