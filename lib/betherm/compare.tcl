@@ -14,18 +14,10 @@ namespace eval betherm::compare {
     }
 }
 
-proc betherm::compare::arc_label {arc} {
-    set label "[dict get $arc related]-[dict get $arc pin]"
-    if {[dict get $arc when] ne ""} {
-        append label @[dict get $arc when]
-    }
-    return $label
-}
-
 proc betherm::compare::arcs_by_label {table file} {
     set found {}
     foreach arc [dict get $table arcs] {
-        set label [arc_label $arc]
+        set label [betherm::cells::arc_key $arc]
         if {[dict exists $found $label]} {
             error "$file holds arc $label twice"
         }
