@@ -119,7 +119,7 @@ part.
        to the entry, bracketed bisection, one TIV arc per sample cell and a
        reduced peer grid. CI is timed on 2 cores.
      - CI prints its duration on each run. The sample holds seven cells,
-       sg13g2_xor2_1 among them, and CI took 2,265 s on 2 cores (README,
+       sg13g2_xor2_1 among them, and CI took 1,476 s on 2 cores (README,
        Results). sg13g2_dfrbp_1, TIV and the peer in CI are not built yet.
    * - R9
      - The full build of five libraries or more, TIV at three sections and
@@ -213,8 +213,8 @@ part.
        dropped such misses with no word, and a pending row for them could
        never clear. Our check of the frozen index from DC-start runs,
        results/grid_check.txt, finds that interval missing on the fall slew
-       of all three nor3_2 arcs in all three anchors, 5.72 to 7.94% and 0.83
-       to 1.24 ps.
+       of all three nor3_2 arcs in all three anchors, 5.89 to 7.70% and 0.84
+       to 1.25 ps.
      - high
      - 2% triggers refinement, and each split is simulated again until no
        interval misses or the axis holds 10 points. A miss left at the cap
@@ -317,9 +317,9 @@ Found while building
   so the fall took about seven steps across its slew instead of twenty.
   Each edge now takes its own step. With that, the fall at
   18.6 ps and 0.151 pF was still -0.26% off, because the ramp was crossed
-  in two or three steps. The ramp now runs in ten straight segments, and
-  the entry lies -0.004% off. A window sized to each edge alone would have
-  moved the fall energy of nor3_2 by up to 0.1 fJ, so both edges keep one
+  in about four steps. The ramp now runs in ten straight segments, and
+  the entry lies -0.004% off. A window sized to each edge alone moved the
+  energy of the same nor3_2 rows by up to 0.15 fJ, so both edges keep one
   window.
 - A first tstep rule took the time step from the expected slew that also sized
   the window, scaled up by the load ratio, and from a 100 ps guess on the first

@@ -48,7 +48,7 @@ foreach cell $betherm::config::sample_cells {
 
 # nor3_2 A to Y at -40 C and 18.6 ps. The rise through the PMOS stack is about four times
 # slower than the fall, so a step taken from the slower edge moved the fall delay at
-# 0.151 pF by -0.50%, and a ramp crossed in two or three steps by -0.26%.
+# 0.151 pF by -0.50%, and a ramp crossed in about four steps by -0.26%.
 test deck-edge-step-1 {each edge steps by its own neighbour's slew, and the fall at 0.151 pF lies within 0.1% of a quarter step} -setup {
     scratch edge_step
 } -body {

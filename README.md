@@ -53,11 +53,11 @@ The build writes its own rows, for the cells and arcs it left out, between the l
 | Kit median error of delays and slews, typ_1p20V_25C, seven cells | 2.76% over 6,752 entries (bound 25%), sg13g2_buf_8 furthest at 8.65%. Per cell, with the worst arc error, in results/accuracy.md | `signoff run signoff/betherm.toml` in `bash .ci/run` on a fresh clone of main with the seven-cell sample, empty HOME, under `taskset -c 0,1`, figure kit_median_error_typ_1p20V_25C_plain_pct |
 | signoff verdict, CI sample | SIGNOFF PASS, 642 of 642 arc items, over 21 timing arcs a library: 12 whole arcs, 4 `when` parts and 2 default arcs of sg13g2_xor2_1, 2 parts and 1 default arc of sg13g2_mux2_1 | the same run |
 | sg13g2_nor3_2 A to Y rise, -40 C, 57.6 ps, 1 fF | 75.97 ps written, 75.96 ps from a DC start, 67.84 ps 0.2 ns after the opposite edge | tests/history.test, history-nor3-1, in the same run |
-| CI duration, libraries and devices | 2,265 s on 2 cores, 289 passed, 0 failed | the same run |
-| Core-seconds of one library, seven cells on the frozen grid | 1,109 (-40 C), 1,071 (25 C), 1,154 (125 C). Per library on average: sg13g2_mux2_1 434, sg13g2_xor2_1 263, sg13g2_a21oi_1 194, sg13g2_nor3_2 114, sg13g2_nand2_1 55, sg13g2_buf_8 34, sg13g2_inv_1 17 | the sum of job times printed by the same run |
-| Core-seconds of the 20 MOS device decks at 23 temperatures | 183 | the same run |
+| CI duration, libraries and devices | 1,476 s on 2 cores, 307 passed, 0 failed. The slowest test files were tests/history.test (171 s, 326 core-seconds) and tests/deck.test (42 s, 69 core-seconds), as CI prints them | the same run, with `make grid-check` on the machine's other six cores for its first 15 minutes |
+| Job-seconds of one library, seven cells on the frozen grid | 659 (-40 C), 690 (25 C), 616 (125 C). Per library on average: sg13g2_mux2_1 301, sg13g2_xor2_1 124, sg13g2_a21oi_1 104, sg13g2_nor3_2 67, sg13g2_nand2_1 28, sg13g2_buf_8 21, sg13g2_inv_1 10 | the lines `characterise: LIBRARY ran N job-seconds` of the same run |
+| Job-seconds of the 20 MOS device decks at 23 temperatures | 172 | the job times printed by the same run |
 | signoff verdict, devices | SIGNOFF PASS: 62 of 62 playback rows at -50, -35, -20, 60, 105, 120 and 145 C, and the Vth fault caught | `signoff run signoff/devices.toml` in the same run |
-| Frozen index against the 2% midpoint rule, three anchors, seven cells | no arc beyond 5% or 2 ps, 53 intervals within it on full axes, worst 9.03% (1.31 ps), no miss with room for a point; results/grid_check.txt | `make grid` (26 minutes on 8 cores, three passes), then `make grid-check` on this tree |
+| Frozen index against the 2% midpoint rule, three anchors, seven cells | no arc beyond 5% or 2 ps, 52 intervals within it on full axes, worst 8.82% (1.28 ps), no miss with room for a point; results/grid_check.txt | `make grid` (26 minutes on 8 cores, three passes, with the earlier step rule), then `make grid-check` on this tree (15 minutes on 6 cores) |
 | Device temperature coefficients and worst held-out errors | results/devices.md | `bin/betherm fit` after `bin/betherm devices`, as written there |
 
-results/lib/ holds the three libraries of the `make` build in the first row, which signoff's `rebuilt` check compares with each fresh build. results/accuracy.md is build/accuracy.md of the same run.
+The step rule's A/B run against the earlier rule, with its speed-up per library and cell, is in doc/method.md, "Why the step follows each output edge". results/lib/ holds the three libraries of the `make` build in the first row, which signoff's `rebuilt` check compares with each fresh build. results/accuracy.md is build/accuracy.md of the same run.

@@ -57,8 +57,8 @@ ngspice needs no step cap for the input ramp, since the ramp's knots are breakpo
 Three parts of the rule came from runs against a reference at a quarter of the earlier rule's step, on sg13g2_nor3_2 A to Y at -40 C, where the rise through the PMOS stack is about four times slower than the fall.
 
 - Each edge takes its own step. A step from the slower edge of the two moved the fall delay by -0.50% at 18.6 ps and 0.151 pF, and by -1.10% at 135.3 ps and 0.412 pF.
-- The ramp runs in ten segments. Crossed in two or three steps of the fall's own slew, it left the fall delay at 18.6 ps and 0.151 pF -0.26% off, and ten segments bring that to -0.004%. Each knot costs about four points, as ngspice restarts at first order after a breakpoint. tests/deck.test keeps the case (deck-edge-step-1).
-- Both edges keep one window. A window sized to the fall alone moved the fall energy of the same row by up to 0.1 fJ, +80% and more of entries near zero, because the energy of an edge follows the window through the slow tails of the stack nodes.
+- The ramp runs in ten segments. Crossed in about four steps of the fall's own slew, it left the fall delay at 18.6 ps and 0.151 pF -0.26% off, and ten segments bring that to -0.004%. Each knot costs about four points, as ngspice restarts at first order after a breakpoint. tests/deck.test keeps the case (deck-edge-step-1).
+- Both edges keep one window. A window sized to each edge alone moved the energy of the same two rows by up to 0.15 fJ, +80% and more of fall entries near zero, because the energy of an edge follows the window through the slow tails of the stack nodes.
 
 We measured the rule on the seven cells at the three anchors in three builds, compared entry by entry with `bin/betherm compare`: the earlier rule, this rule, and the earlier rule at a quarter of its step as the reference. The earlier rule and this rule ran at the same time on four cores each of this machine, and the reference ran afterwards.
 
@@ -75,12 +75,12 @@ We measured the rule on the seven cells at the three anchors in three builds, co
 
 The rule ran 2,098 job-seconds for the three libraries against 2,994 for the earlier rule in the same run, 1.43 times fewer. The max_capacitance searches went from 528 to 33 job-seconds, and the timing decks from 2,458 to 2,060. Long ramps into small loads are now the costly entries. There the faster edge steps by its own slew, finer than the earlier rule, which took the slower edge's slew for both.
 
-| Library or cell | Earlier rule (job-seconds) | This rule (job-seconds) |
+| Library, or cell over the three libraries | Earlier rule (job-seconds) | This rule (job-seconds) |
 |---|---|---|
 | betherm_typ_1p20V_m40C | 1,067 | 753 |
 | betherm_typ_1p20V_25C | 941 | 725 |
 | betherm_typ_1p20V_125C | 986 | 620 |
-| sg13g2_mux2_1, three libraries | 1,212 | 899 |
+| sg13g2_mux2_1 | 1,212 | 899 |
 | sg13g2_xor2_1 | 728 | 446 |
 | sg13g2_a21oi_1 | 478 | 321 |
 | sg13g2_nor3_2 | 287 | 222 |
@@ -99,7 +99,7 @@ Every library of a cell uses one index, so entries pair up across temperatures a
 - Refinement adds points by the midpoint rule. We simulate every arc and side state on the index and at the midpoint of every interval of each axis, in every library that the grid step is given. Where a midpoint misses bilinear interpolation of its interval by more than 2%, in any library, arc, side state, edge and table kind (delay or slew), the midpoint becomes a point of the index, worst interval first, up to 10 points an axis. The grid is then simulated again, so both halves of a split interval are checked again. The loop ends when no interval misses or the axis is full.
 - A miss that remains at 10 points is judged against signoff's arcs bound, 5% or 2 ps, whichever is larger. A miss within the bound is printed in the grid report, build/grid/report.txt, with library, cell, arc, axis, interval and error. A miss beyond it leaves the arc out of that library. grids.tcl records it, and the characterise step lists it in signoff/pending as `liberty:CELL/CORNER/ARC/present` with its error.
 - The refinement reads only settled entries. An entry that breaks the settle rule fails the grid step.
-- `bin/betherm grid -check LIBRARIES` (`make grid-check` over the anchors) runs one pass of the same rule on the frozen index and changes nothing. It reports misses within and beyond the bound on full axes as above, and lists a miss on an axis that still has room as room for a point, which the next `make grid` would take. results/grid_check.txt is its report over the three typ 1.20 V anchors on the index that `make grid` wrote for the seven cells: no arc beyond the bound, 53 intervals within it, worst 9.03% (1.31 ps) on the 18.6 to 57.6 ps slew interval of sg13g2_a21oi_1 B1 to Y fall slew at -40 C, and no miss on an axis with room for a point.
+- `bin/betherm grid -check LIBRARIES` (`make grid-check` over the anchors) runs one pass of the same rule on the frozen index and changes nothing. It reports misses within and beyond the bound on full axes as above, and lists a miss on an axis that still has room as room for a point, which the next `make grid` would take. results/grid_check.txt is its report over the three typ 1.20 V anchors on the index that `make grid` wrote for the seven cells: no arc beyond the bound, 52 intervals within it, worst 8.82% (1.28 ps) on the 18.6 to 57.6 ps slew interval of sg13g2_a21oi_1 B1 to Y fall slew at -40 C, and no miss on an axis with room for a point. `make grid` chose that index with the earlier step rule of "Why the step follows each output edge", and the report was run again with the current rule.
 
 ## Device extraction
 
