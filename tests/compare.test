@@ -101,7 +101,13 @@ test compare-input-3 {an arc missing from the build fails} -body {
 
 test compare-input-4 {a pin capacitance missing from the build fails} -body {
     betherm::compare::items $compare_reference [moved pins {}]
-} -returnCodes error -result {betherm_typ_1p20V_25C/sg13g2_inv_1 A rise_capacitance is missing}
+} -returnCodes error -result {betherm_typ_1p20V_25C/sg13g2_inv_1: the build has no pins where the reference has A}
+
+test compare-input-5 {a pin or an output that only the build holds fails} -body {
+    set extra [dict get $compare_reference pins A]
+    list [catch {betherm::compare::items $compare_reference [moved {pins B} $extra]} message] $message \
+        [catch {betherm::compare::items $compare_reference [moved {max_capacitance Z} 1e-13]} message] $message
+} -result {1 {betherm_typ_1p20V_25C/sg13g2_inv_1: the build has pins A, B where the reference has A} 1 {betherm_typ_1p20V_25C/sg13g2_inv_1: the build has max_capacitance Y, Z where the reference has Y}}
 
 test compare-run-1 {an equal build passes and a missing reference table fails} -setup {
     scratch compare

@@ -69,6 +69,14 @@ proc betherm::compare::items {reference candidate} {
     }
 
     # PINS
+    foreach key {pins max_capacitance} {
+        set have [lsort [dict keys [dict get $candidate $key]]]
+        set want [lsort [dict keys [dict get $reference $key]]]
+        if {$have ne $want} {
+            set listed [expr {[llength $have] ? "$key [join $have {, }]" : "no $key"}]
+            error "$file: the build has $listed where the reference has [join $want {, }]"
+        }
+    }
     dict for {pin values} [dict get $reference pins] {
         foreach kind {rise_capacitance fall_capacitance} {
             set where "$file $pin $kind"
