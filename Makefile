@@ -1,8 +1,9 @@
 LIBRARIES = betherm_typ_1p20V_m40C,betherm_typ_1p20V_25C,betherm_typ_1p20V_125C
 ANCHORS = $(LIBRARIES)
+FULL_CELLS = sg13g2_inv_1,sg13g2_nand2_1,sg13g2_nor3_2,sg13g2_a21oi_1,sg13g2_mux2_1,sg13g2_xor2_1,sg13g2_buf_8,sg13g2_dfrbp_1
 JOBS ?= $(shell nproc)
 
-.PHONY: all libraries devices benches grid grid-check check test
+.PHONY: all libraries devices benches grid grid-check check test full
 
 all: libraries devices
 
@@ -32,3 +33,9 @@ check:
 
 test: all
 	tests/signoff_and_suites
+
+# Every built cell, judged by signoff/betherm-full.toml
+full:
+	bin/betherm characterise -libraries $(LIBRARIES) -cells $(FULL_CELLS) -jobs $(JOBS)
+	bin/betherm liberty -libraries $(LIBRARIES) -cells $(FULL_CELLS)
+	signoff run signoff/betherm-full.toml

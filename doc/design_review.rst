@@ -4,25 +4,24 @@ Design review
 This table keeps the findings of the design reviews, each with the failing
 case, its severity, what the design does about it and what covers it. R1 to
 R12 come from the review of the first design, S1 and S2 from a second
-reading of it, T1, T2, T4 and T5 from the review of the revised design, and
+reading of it, T1 to T5 from the review of the revised design, and
 U1, U3 and U4 from the review of the time step and the budgets.
 
 Every figure in the R rows, R3 and R12 included, comes from the reviewers'
 own runs or from arithmetic and was not repeated here. S1 and S2 were found by
-reading the design, and neither was simulated, since the parts they touch
-(the predict step and sg13g2_dfrbp_1) are not built yet. Their rules are
-written in the method note, section "Rules for parts not built yet", and
-their cases stand on the pending list. The T rows say which of their figures
-we repeated.
+reading the design. S2 is built with sg13g2_dfrbp_1, and S1 waits for the
+predict step, with its rule in the method note, section "Rules for parts not
+built yet", and its case on the pending list. The T rows say which of their
+figures we repeated.
 
-So far we have built the characterise and liberty steps for seven
-combinational cells, sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_2,
-sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_buf_8, at typ 1.20 V
-and -40, 25 and 125 C, with the header reader, the deck templates, the worker
-pool with resume, the grid generator with its midpoint refinement and the
-accuracy report, and the device sweeps, fits, Ioff tables and their playback
-(the note "Device models"). A cover marked "not built yet" waits for a later
-part.
+So far we have built the characterise and liberty steps for the eight cells,
+sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_2, sg13g2_a21oi_1, sg13g2_mux2_1,
+sg13g2_xor2_1, sg13g2_buf_8 and the flip-flop sg13g2_dfrbp_1 with its
+constraint search, at typ 1.20 V and -40, 25 and 125 C, with the header
+reader, the deck templates, the worker pool with resume, the grid generator
+with its midpoint refinement and the accuracy report, and the device sweeps,
+fits, Ioff tables and their playback (the note "Device models"). A cover
+marked "not built yet" waits for a later part.
 
 .. list-table::
    :header-rows: 1
@@ -45,7 +44,12 @@ part.
        the stored or reset value stays, with a glitch under 10% of the supply.
        A job fails only when its relaxed reference fails or the bracket does
        not straddle the boundary.
-     - Not built yet. sg13g2_dfrbp_1 and its constraint search are later work.
+     - tests/sequential.test: a bracket that does not straddle fails the
+       job, the thirteenth step fails it, a pushout of 9.9% passes and 10.1%
+       fails, a glitch of 9.9% of the supply passes and 10.1% fails, and a
+       direct run 2 ps above and below each written constraint of the 25 C
+       library passes and fails. signoff's arcs check simulates each
+       constraint again at one grid point.
    * - R2
      - Each library sized its own load index. For nor3_2 the rule gave 0.41,
        0.265 and 0.64 pF at typ, slow and fast, so most load columns did not
@@ -183,8 +187,10 @@ part.
      - For each input state both stored values are clocked in, and the latch
        nodes must sit within 10% of a rail before the supply current is
        read. Q is part of the leakage ``when``.
-     - Not built yet. sg13g2_dfrbp_1 and its leakage are later work. The
-       case is on the pending list.
+     - tests/sequential.test, sequential-rail-1: a latch node at 15% of the
+       supply fails the job and one at 5% passes. The leakage deck clocks
+       each value in and reads the supply current at an operating point
+       seeded with the latch levels that the clock left.
    * - T1
      - Stack history. sg13g2_nor3_2 A to Y rise at -40 C, 57.6 ps and 1 fF
        was written as 68.29 ps, 10.1% faster than signoff's slowest input
@@ -228,6 +234,19 @@ part.
        and ``refine {1 2 4 8} {0 0.03 1 0.04 2 0.05} 5`` reports its two
        unsplit intervals. ``make grid-check`` judges the frozen index by the
        same rule without changing it.
+   * - T3
+     - CI budget with eight cells. The review estimated about 1,500
+       core-seconds a library with the neighbour-centred bracket, and three
+       anchors at about 56 minutes on 2 cores before signoff.
+     - high
+     - Brackets centred on the neighbouring entries, one relaxed reference
+       per related slew, each preamble run once a case, and no ``reset``
+       but where the seeds of the operating point change. sg13g2_a21oi_1
+       and sg13g2_mux2_1 left the CI sample for ``make full``, since CI
+       passed 40 minutes with them in the estimate of our own job-seconds.
+       sg13g2_buf_8 stays for mapping.
+     - The README gives the CI run on 2 cores, the job-seconds of
+       sg13g2_dfrbp_1 in each library and each test file's time.
    * - T4
      - A natural spline of ln(Ioff) continued past its end points. Through
        the thirteen sweep temperatures from -40 to 125 C of our lut.csv, its
@@ -304,10 +323,29 @@ part.
      - medium
      - Gone with U1, as there is no fine region to check. Constraint probes
        read a level after the edge.
-     - Not built yet. The constraint tests come with sg13g2_dfrbp_1.
+     - Constraint probes read a level or a glitch with ``meas ... find ...
+       at``, ``max`` and ``min``, which always return a value
+       (tests/sequential.test, sequential-pushout-1 and sequential-glitch-1).
 
 Found while building
 --------------------
+
+- The first hold search of sg13g2_dfrbp_1 stored the old value of D ahead
+  of the measured clock edge, so that edge moved nothing and the slave kept
+  even a weak master value. signoff's arcs check, which starts from the
+  other stored value, found the cell failing at six hold entries over the
+  three anchors, at 95% of the written value. Each hold table now holds the
+  larger of both stored values, and the six items pass.
+- With the stored value clocked in by a preamble at the start of every
+  transient, 41% of the time points of sg13g2_dfrbp_1 CLK to Q at 25 C fell
+  before the measured edge, at the step of the output edge. Each case now
+  runs its preamble once, and every edge starts from the DC point of its
+  pre-edge vector with the latch nodes seeded at the clocked-in levels. No
+  entry moved by more than 1.5%, and the library took a third less time.
+- A ``reset`` parses the model files again, about 0.1 s on the flip-flop's
+  deck. The flip-flop decks set their sources and loads by ``alter``
+  instead, which took the search of one setup entry at 2.5 ns slews, 18
+  transients, from 12.0 to 4.8 s with the same result.
 
 - The step rule of U1, taken from the slower of the two edges as the window
   is, left 1,296 entries of the seven cells beyond the bounds of a change of

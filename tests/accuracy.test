@@ -24,6 +24,16 @@ test accuracy-kit-4 {a missing file fails} -body {
     betherm::accuracy::kit_errors [file join $cases reference_nokit.csv]
 } -returnCodes error -match glob -result {no kit comparison *: run signoff first}
 
+test accuracy-kit-6 {delay and slew rows of sequential arcs count, constraint rows, which cross zero, do not} -body {
+    # dfrbp_1: 5% and 15% give 10%
+    set errors [betherm::accuracy::kit_errors [file join $cases reference_constraints.csv]]
+    list [llength [dict get $errors sg13g2_dfrbp_1]] [format %.4f [expr {100 * [betherm::accuracy::median [dict get $errors sg13g2_dfrbp_1]]}]]
+} -result {2 10.0000}
+
+test accuracy-kit-7 {a timing type we do not read fails} -body {
+    betherm::accuracy::kit_errors [file join $cases reference_unknown_type.csv]
+} -returnCodes error -match glob -result {kit comparison *reference_unknown_type.csv: timing type 'nokit_edge' of sg13g2_dfrbp_1 CLK-Q is none we read}
+
 test accuracy-median-1 {the median of nothing fails} -body {
     betherm::accuracy::median {}
 } -returnCodes error -result {median of no values}

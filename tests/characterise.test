@@ -31,7 +31,7 @@ test cells-connect-2 {a kit port left out of the description fails} -body {
 
 test cells-connect-3 {every described cell matches its kit subcircuit} -body {
     lmap cell [betherm::cells::names] { llength [betherm::cells::connect [betherm::cells::describe $cell] [betherm::kit::netlist]] }
-} -result {4 5 6 6 6 5 4}
+} -result {4 5 6 6 6 5 4 7}
 
 test cells-arcs-5 {a21oi_1 B1 holds three side states in one arc, xor2_1 splits both inputs} -body {
     set found {}

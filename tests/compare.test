@@ -119,4 +119,24 @@ test compare-run-1 {an equal build passes and a missing reference table fails} -
         [catch {betherm::compare::run $compare_cases [list $compare_library] sg13g2_nand2_1} message] $message
 } -match glob -result {0 8 1 {table missing: *compare/betherm_typ_1p20V_25C/sg13g2_nand2_1.tcl}}
 
+# ONE-EDGE ARCS
+
+# The reference with its arc cut to the falling output, as a clear arc is
+proc falling_only {table} {
+    set arc [lindex [dict get $table arcs] 0]
+    dict set table arcs [list [dict remove $arc cell_rise rise_transition rise_power]]
+    return $table
+}
+
+test compare-one-edge-1 {an arc with one output edge in both builds is compared on that edge} -body {
+    set reference [falling_only $::compare_reference]
+    set moved [falling_only [moved {arc cell_fall 0 0} 1e-9]]
+    set verdict [betherm::compare::judge [betherm::compare::items $reference $moved]]
+    lmap miss [dict get $verdict misses] {lrange $miss 0 1}
+} -result {{delay {betherm_typ_1p20V_25C/sg13g2_inv_1 A-Y cell_fall 0 0}}}
+
+test compare-one-edge-2 {an edge that one build lacks fails} -body {
+    betherm::compare::items $::compare_reference [falling_only $::compare_reference]
+} -returnCodes error -result {betherm_typ_1p20V_25C/sg13g2_inv_1 A-Y: cell_rise is in one build only}
+
 cleanupTests

@@ -4,6 +4,12 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 proc timing_job {library cell slews loads {scale 1}} {
     set context [betherm::characterise::context $library]
     set description [betherm::cells::describe $cell]
+    if {[betherm::cells::sequential $description]} {
+        set arc [lindex [betherm::sequential::arcs $description] 0]
+        set unit [lindex [dict get $arc units] 0]
+        return [dict create name $library/$cell/$scale \
+            deck [betherm::sequential::timing_deck $context $description $arc $unit $slews $loads $scale]]
+    }
     set arc [lindex [betherm::cells::arcs $description] 0]
     set state [lindex [dict get $arc states] 0]
     dict create name $library/$cell/$scale \

@@ -53,7 +53,9 @@ test history-nor3-1 {nor3_2 A to Y rise lies within 0.5% of a DC-start run, and 
 
 # Every arc, both output edges, delay and slew, at every load of one slew row.
 # An arc whose side states differ is held to the slowest of them.
+# A flip-flop's edges start from a value clocked in ahead of them, not from a DC point
 foreach cell $betherm::config::sample_cells {
+    if {[betherm::cells::sequential [betherm::cells::describe $cell]]} continue
     test history-row-$cell "one row of $cell within 0.5% of DC-start runs" -setup {
         scratch history_row
     } -body {

@@ -1,15 +1,26 @@
 namespace eval betherm::accuracy {
     variable columns {cell arc timing_type table index own_ps kit_ps}
+    # Delay and slew rows enter the kit median. Constraints, whose definitions vary and
+    # which cross zero, have signoff's own figure.
+    variable timing_types {combinational rising_edge falling_edge clear preset}
+    variable constraint_types {setup_rising hold_rising recovery_rising removal_rising min_pulse_width}
 }
 
-# Relative error of each entry against the kit, per cell
+# Relative error of each delay and slew entry against the kit, per cell
 proc betherm::accuracy::kit_errors {file} {
     variable columns
+    variable timing_types
+    variable constraint_types
     if {![file exists $file]} {
         error "no kit comparison $file: run signoff first"
     }
     set errors {}
     foreach row [betherm::devices::read_table $file $columns {cell arc timing_type table index} "kit comparison"] {
+        set type [dict get $row timing_type]
+        if {$type in $constraint_types} continue
+        if {$type ni $timing_types} {
+            error "kit comparison $file: timing type '$type' of [dict get $row cell] [dict get $row arc] is none we read"
+        }
         set kit [dict get $row kit_ps]
         if {$kit <= 0} {
             error "kit comparison $file: kit time $kit of [dict get $row cell] [dict get $row arc] is not positive"
@@ -109,7 +120,29 @@ proc betherm::accuracy::report {configuration corner} {
             [string range $name [string length $cell/] end]]
     }
     lappend lines [format "| all | %d | %.2f%% | | | |" [llength $all] [expr {100 * [median $all]}]]
+    set figure [constraint_median [file join $folder report.json] $corner]
+    if {$figure ne ""} {
+        lappend lines "" [format "signoff's kit median of constraints at %s, kit_median_error_%s_constraints_pct, is %.2f%%." \
+            $corner $corner $figure]
+    }
     join $lines \n
+}
+
+# signoff's figure for constraints against the kit, or nothing where no cell has them
+proc betherm::accuracy::constraint_median {file corner} {
+    package require json
+    set stream [open $file]
+    set report [json::json2dict [read $stream]]
+    close $stream
+    set key kit_median_error_${corner}_constraints_pct
+    if {![dict exists $report figures $key]} {
+        return ""
+    }
+    set value [dict get $report figures $key]
+    if {![string is double -strict $value]} {
+        error "$file: figure $key is '$value'"
+    }
+    return $value
 }
 
 proc betherm::accuracy::write {configuration corner} {

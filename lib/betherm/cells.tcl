@@ -24,6 +24,11 @@ namespace eval betherm::cells {
         sg13g2_buf_8 {
             inputs {A} outputs {X} function {X "A"}
         }
+        sg13g2_dfrbp_1 {
+            inputs {CLK D RESET_B} outputs {Q Q_N} function {Q "IQ" Q_N "IQN"}
+            ff {state IQ inverse IQN next_state D clocked_on CLK clear !RESET_B}
+            latches {master {net6 net4} slave {net5 net2}}
+        }
     }
 }
 
@@ -40,6 +45,10 @@ proc betherm::cells::describe {cell} {
     set description [dict get $cells $cell]
     dict set description name $cell
     return $description
+}
+
+proc betherm::cells::sequential {description} {
+    dict exists $description ff
 }
 
 # Liberty function to a Tcl expression over the array named by value

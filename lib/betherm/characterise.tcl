@@ -171,6 +171,9 @@ proc betherm::characterise::timing_expect {slews loads} {
 }
 
 proc betherm::characterise::jobs {context description slews loads} {
+    if {[betherm::cells::sequential $description]} {
+        return [betherm::sequential::jobs $context $description $slews $loads]
+    }
     set cell [dict get $description name]
     set library [dict get $context name]
     set jobs {}
@@ -340,6 +343,9 @@ proc betherm::characterise::leakage_states {description leakage} {
 
 # Tables of one cell
 proc betherm::characterise::cell_table {context description slews loads results} {
+    if {[betherm::cells::sequential $description]} {
+        return [betherm::sequential::cell_table $context $description $slews $loads $results]
+    }
     set cell [dict get $description name]
     set library [dict get $context name]
     check_results $library $cell $results
@@ -431,7 +437,7 @@ proc betherm::characterise::libraries {libraries cells args} {
     }
     # Long timing runs go first, so the short ones fill the cores at the end
     set ordered {}
-    foreach kind {timing max_capacitance leakage} {
+    foreach kind {timing constraint max_capacitance input leakage} {
         foreach job $jobs {
             if {[lindex [split [dict get $job name] /] 2] eq $kind} {
                 lappend ordered $job

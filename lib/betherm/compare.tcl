@@ -56,6 +56,11 @@ proc betherm::compare::items {reference candidate} {
     # TABLE ENTRIES
     dict for {label arc} $old {
         foreach {kind figure} $kinds {
+            # A clear or preset arc has one output edge
+            if {![dict exists $arc $kind] && ![dict exists $new $label $kind]} continue
+            if {![dict exists $arc $kind] || ![dict exists $new $label $kind]} {
+                error "$file $label: $kind is in one build only"
+            }
             set before [dict get $arc $kind]
             set after [dict get $new $label $kind]
             for {set i 0} {$i < $rows} {incr i} {

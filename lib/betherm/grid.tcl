@@ -129,6 +129,15 @@ proc betherm::grid::generate {cells args} {
     set jobs {}
     foreach cell $cells {
         set description [betherm::cells::describe $cell]
+        if {[betherm::cells::sequential $description]} {
+            set top [lindex [dict get $header template TIMING_DELAY index_2] end]
+            foreach job [betherm::sequential::jobs $context $description $slews [list $top]] {
+                if {[string match */max_capacitance/* [dict get $job name]]} {
+                    lappend jobs $job
+                }
+            }
+            continue
+        }
         foreach arc [betherm::cells::arcs $description] {
             foreach state [dict get $arc states] {
                 lappend jobs [dict create name $library/$cell/max_capacitance/[betherm::characterise::arc_name $arc $state] \
@@ -138,7 +147,13 @@ proc betherm::grid::generate {cells args} {
         }
     }
     set results [betherm::pool::run $jobs -jobs [dict get $options -jobs]]
+    # Cells not named keep their frozen index
     set indexes {}
+    dict for {cell loads} $betherm::grids::loads {
+        if {$cell ni $cells && [dict exists $betherm::grids::slews $cell]} {
+            dict set indexes $cell [dict create slews [dict get $betherm::grids::slews $cell] loads $loads]
+        }
+    }
     foreach cell $cells {
         set top [expr {[top_load $results $library/$cell] / $unit}]
         dict set indexes $cell [dict create slews $slews \
@@ -150,10 +165,19 @@ proc betherm::grid::generate {cells args} {
     set lines {}
     set empty "grid: nothing to report, as no library refined the grid"
     set refining [dict get $options -refine]
+    set kept [dict filter $indexes script {cell index} {expr {$cell ni $cells}}]
+    foreach library [dict keys $betherm::grids::left_out] {
+        foreach cell [dict keys [dict get $betherm::grids::left_out $library]] {
+            if {$cell ni $cells} {
+                dict set left_out $library $cell [dict get $betherm::grids::left_out $library $cell]
+            }
+        }
+    }
     if {[llength $refining]} {
-        set outcome [refine_all $indexes $refining [dict get $options -jobs]]
-        set indexes [dict get $outcome indexes]
-        set left_out [dict get $outcome left_out]
+        set named [dict filter $indexes script {cell index} {expr {$cell in $cells}}]
+        set outcome [refine_all $named $refining [dict get $options -jobs]]
+        set indexes [dict merge $kept [dict get $outcome indexes]]
+        set left_out [dict merge $left_out [dict get $outcome left_out]]
         set lines [dict get $outcome lines]
         set empty "grid: nothing to report, every midpoint within\
             [percent $betherm::config::midpoint_limit] of the grid in [join $refining {, }]"
@@ -206,10 +230,14 @@ proc betherm::grid::misses {indexes records} {
         dict for {table shape} $shapes {
             settled $record $table {*}$shape
         }
-        lassign $edges first second
-        foreach kind {delay_first slew_first delay_second slew_second} {
-            lassign [split $kind _] measure order
-            set edge [set $order]
+        set kinds {}
+        foreach order {first second} edge $edges {
+            if {$edge eq ""} break
+            lappend kinds [list delay $order $edge] [list slew $order $edge]
+        }
+        foreach item $kinds {
+            lassign $item measure order edge
+            set kind ${measure}_$order
             set liberty [expr {$measure eq "delay" ? "cell_$edge" : "${edge}_transition"}]
             set scale [expr {$measure eq "slew" ? 1.0 / $derate : 1.0}]
             set values [entries $record grid $kind {*}[dict get $shapes grid]]
@@ -244,6 +272,7 @@ proc betherm::grid::settled {record table rows columns} {
     set vdd [dict get $record vdd]
     set rails [dict create rise $vdd fall 0.0]
     foreach order {first second} edge [dict get $record edges] {
+        if {$edge eq ""} break
         set levels [entries $record $table settled_$order $rows $columns]
         for {set i 0} {$i < [llength $rows]} {incr i} {
             for {set j 0} {$j < [llength $columns]} {incr j} {
@@ -405,6 +434,23 @@ proc betherm::grid::simulate {libraries jobs_count indexes} {
             set description [betherm::cells::describe $cell]
             set slews [dict get $index slews]
             set loads [dict get $index loads]
+            if {[betherm::cells::sequential $description]} {
+                foreach arc [betherm::sequential::arcs $description] {
+                    foreach unit [dict get $arc units] {
+                        set name [betherm::sequential::unit_name $arc $unit]
+                        foreach {table rows columns} [list grid $slews $loads axis1 [betherm::table::midpoints $slews] $loads \
+                                                          axis2 $slews [betherm::table::midpoints $loads]] {
+                            lappend jobs [dict create name $library/$cell/$name/$table \
+                                deck [betherm::sequential::timing_deck $context $description $arc $unit $rows $columns] \
+                                expect [betherm::sequential::timing_expect $description $arc $unit $rows $columns]]
+                        }
+                        dict set records $library/$cell/$name [dict create library $library cell $cell \
+                            arc [betherm::cells::arc_key $arc] state $name vdd [dict get $context vdd] \
+                            derate $derate edges [lmap case [dict get $unit cases] {dict get $case edge}]]
+                    }
+                }
+                continue
+            }
             foreach arc [betherm::cells::arcs $description] {
                 foreach state [dict get $arc states] {
                     set name [betherm::characterise::arc_name $arc $state]

@@ -59,11 +59,22 @@ proc betherm::liberty::header {context templates} {
         "    voltage : [number $vdd];" "  \}" "  default_operating_conditions : $name;"
     dict for {template axes} $templates {
         lassign $axes kind index_1 index_2
-        set group [expr {$kind eq "energy" ? "power_lut_template" : "lu_table_template"}]
-        set first [expr {$kind eq "energy" ? "input_transition_time" : "input_net_transition"}]
-        lappend lines "  $group ($template) \{" "    variable_1 : $first;" \
-            "    variable_2 : total_output_net_capacitance;" \
-            "    index_1 (\"[join $index_1 {, }]\");" "    index_2 (\"[join $index_2 {, }]\");" "  \}"
+        switch -- $kind {
+            energy { lassign {power_lut_template input_transition_time total_output_net_capacitance} group first second }
+            timing { lassign {lu_table_template input_net_transition total_output_net_capacitance} group first second }
+            constraint { lassign {lu_table_template constrained_pin_transition related_pin_transition} group first second }
+            pulse { lassign {lu_table_template constrained_pin_transition ""} group first second }
+            passive { lassign {power_lut_template input_transition_time ""} group first second }
+        }
+        lappend lines "  $group ($template) \{" "    variable_1 : $first;"
+        if {$second ne ""} {
+            lappend lines "    variable_2 : $second;"
+        }
+        lappend lines "    index_1 (\"[join $index_1 {, }]\");"
+        if {$second ne ""} {
+            lappend lines "    index_2 (\"[join $index_2 {, }]\");"
+        }
+        lappend lines "  \}"
     }
     join $lines \n
 }
@@ -88,13 +99,20 @@ proc betherm::liberty::cell_group {table header} {
     }
     foreach pin [dict get $table inputs] {
         lappend lines "    pin ($pin) \{" "      direction : input;"
+        if {[dict exists $table ff] && $pin eq [dict get $table ff clocked_on]} {
+            lappend lines "      clock : true;"
+        }
         if {[dict exists $table pins $pin]} {
             set rise [expr {[dict get $table pins $pin rise_capacitance] / [dict get $unit capacitance]}]
             set fall [expr {[dict get $table pins $pin fall_capacitance] / [dict get $unit capacitance]}]
             lappend lines "      capacitance : [number [expr {($rise + $fall) / 2.0}]];" \
                 "      rise_capacitance : [number $rise];" "      fall_capacitance : [number $fall];"
         }
-        lappend lines "      max_transition : [number [dict get $header default_max_transition]];" "    \}"
+        lappend lines "      max_transition : [number [dict get $header default_max_transition]];"
+        if {[dict exists $table ff]} {
+            lappend lines {*}[sequential_input $table $pin $scales]
+        }
+        lappend lines "    \}"
     }
     foreach pin [dict get $table outputs] {
         lappend lines "    pin ($pin) \{" "      direction : output;" \
@@ -102,13 +120,14 @@ proc betherm::liberty::cell_group {table header} {
             "      max_capacitance : [number [expr {[dict get $table max_capacitance $pin] / [dict get $unit capacitance]}]];"
         foreach arc [dict get $table arcs] {
             if {[dict get $arc pin] ne $pin} continue
+            set type [expr {[dict exists $arc type] ? [dict get $arc type] : "combinational"}]
             lappend lines "      timing () \{" "        related_pin : \"[dict get $arc related]\";" \
-                "        timing_sense : [dict get $arc sense];" "        timing_type : combinational;"
+                "        timing_sense : [dict get $arc sense];" "        timing_type : $type;"
             if {[dict get $arc when] ne ""} {
                 lappend lines "        when : \"[dict get $arc when]\";" "        sdf_cond : \"[sdf_condition [dict get $arc when]]\";"
             }
             foreach {kind group scale} $kinds {
-                if {$group ne "timing"} continue
+                if {$group ne "timing" || ![dict exists $arc $kind]} continue
                 lappend lines [table_group $kind timing_$cell $index_1 $index_2 [dict get $arc $kind] \
                     [dict get $scales $scale] 8]
             }
@@ -121,7 +140,7 @@ proc betherm::liberty::cell_group {table header} {
                 lappend lines "        when : \"[dict get $arc when]\";"
             }
             foreach {kind group scale} $kinds {
-                if {$group ne "energy"} continue
+                if {$group ne "energy" || ![dict exists $arc $kind]} continue
                 lappend lines [table_group $kind energy_$cell $index_1 $index_2 [dict get $arc $kind] \
                     [dict get $scales $scale] 8]
             }
@@ -129,8 +148,70 @@ proc betherm::liberty::cell_group {table header} {
         }
         lappend lines "    \}"
     }
+    if {[dict exists $table ff]} {
+        set ff [dict get $table ff]
+        lappend lines "    ff ([dict get $ff state],[dict get $ff inverse]) \{" \
+            "      clocked_on : \"[dict get $ff clocked_on]\";" "      next_state : \"[dict get $ff next_state]\";" \
+            "      clear : \"[dict get $ff clear]\";" "    \}"
+    }
     lappend lines "  \}"
     join $lines \n
+}
+
+# Constraints and input power of a flip-flop's input pin
+proc betherm::liberty::sequential_input {table pin scales} {
+    set cell [dict get $table cell]
+    set lines {}
+    set groups {}
+    foreach constraint [dict get $table constraints] {
+        if {[dict get $constraint pin] ne $pin} continue
+        dict lappend groups [list [dict get $constraint type] [dict get $constraint related]] $constraint
+    }
+    dict for {key constraints} $groups {
+        lassign $key type related
+        lappend lines "      timing () \{" "        related_pin : \"$related\";" "        timing_type : $type;"
+        foreach constraint $constraints {
+            if {$type eq "min_pulse_width"} {
+                lappend lines [vector_group [dict get $constraint group] pulse_$cell [dict get $constraint index_1] \
+                    [lindex [dict get $constraint values] 0] [dict get $scales time] 8]
+            } else {
+                lappend lines [table_group [dict get $constraint group] constraint_$cell [dict get $constraint index_1] \
+                    [dict get $constraint index_2] [dict get $constraint values] [dict get $scales time] 8]
+            }
+        }
+        lappend lines "      \}"
+    }
+    set largest {}
+    foreach entry [dict get $table input_power] {
+        if {[dict get $entry pin] ne $pin} continue
+        lappend lines "      internal_power () \{" "        when : \"[dict get $entry when]\";"
+        foreach kind {rise_power fall_power} {
+            lappend lines [vector_group $kind passive_$cell [dict get $table index_1] [dict get $entry $kind] \
+                [dict get $scales energy] 8]
+            if {![dict exists $largest $kind]} {
+                dict set largest $kind [dict get $entry $kind]
+            } else {
+                dict set largest $kind [lmap a [dict get $largest $kind] b [dict get $entry $kind] {expr {max($a, $b)}}]
+            }
+        }
+        lappend lines "      \}"
+    }
+    # Default group, the largest state entry by entry, for readers that take no when
+    if {[dict size $largest]} {
+        lappend lines "      internal_power () \{"
+        foreach kind {rise_power fall_power} {
+            lappend lines [vector_group $kind passive_$cell [dict get $table index_1] [dict get $largest $kind] \
+                [dict get $scales energy] 8]
+        }
+        lappend lines "      \}"
+    }
+    return $lines
+}
+
+proc betherm::liberty::vector_group {kind template index_1 values scale indent} {
+    set pad [string repeat " " $indent]
+    join [list "$pad$kind ($template) \{" "$pad  index_1 (\"[join $index_1 {, }]\");" \
+        "$pad  values (\"[row $values $scale]\");" "$pad\}"] \n
 }
 
 proc betherm::liberty::sdf_condition {when} {
@@ -168,6 +249,12 @@ proc betherm::liberty::write {library cells} {
         dict set tables $cell $table
         dict set templates timing_$cell [list timing [dict get $table index_1] [dict get $table index_2]]
         dict set templates energy_$cell [list energy [dict get $table index_1] [dict get $table index_2]]
+        if {[dict exists $table ff]} {
+            set constraint [dict get $header template CONSTRAINT]
+            dict set templates constraint_$cell [list constraint [dict get $constraint index_1] [dict get $constraint index_2]]
+            dict set templates pulse_$cell [list pulse [dict get $constraint index_1] {}]
+            dict set templates passive_$cell [list passive [dict get $table index_1] {}]
+        }
     }
     if {![dict size $tables]} {
         error "no cell of $library has a table"

@@ -6,8 +6,10 @@ Betherm turns ngspice runs of the IHP SG13G2 kit into temperature models: Libert
 
 | Command | What it does |
 |---|---|
-| `make` | the main job on its default: characterises the CI sample (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_2, sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_buf_8) at typ 1.20 V and -40, 25 and 125 C into build/lib/betherm_typ_1p20V_{m40C,25C,125C}.lib, and sweeps and models the four MOS devices and npn13G2 into build/devices/ (lut.csv, hbt_lut.csv, fits.csv, tables.csv, hbt_fits.csv) |
+| `make` | the main job on its default: characterises the CI sample (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_2, sg13g2_xor2_1, sg13g2_buf_8 and the flip-flop sg13g2_dfrbp_1) at typ 1.20 V and -40, 25 and 125 C into build/lib/betherm_typ_1p20V_{m40C,25C,125C}.lib, and sweeps and models the four MOS devices and npn13G2 into build/devices/ (lut.csv, hbt_lut.csv, fits.csv, tables.csv, hbt_fits.csv) |
 | `make test` | builds the same, runs the tcltest suites in tests/, runs `signoff run` on signoff/betherm.toml and signoff/devices.toml, writes the accuracy of each cell from signoff's report to build/accuracy.md with `bin/betherm accuracy`, prints signoff/pending, judges it with `bin/betherm pending`, checks the tree with `bin/betherm tree` and ends with "N passed, N failed" |
+
+`make full` characterises all eight built cells, the CI sample with sg13g2_a21oi_1 and sg13g2_mux2_1, at the same three anchors into the same library names and runs `signoff run signoff/betherm-full.toml`. Those two cells left the CI sample when sg13g2_dfrbp_1 joined it, because CI on 2 cores passed 40 minutes with them. sg13g2_buf_8 stays in the sample, since Yosys needs a buffer to map.
 
 `make grid` regenerates lib/betherm/grids.tcl, the frozen index of each cell, refines it by the midpoint rule over the three anchor libraries and writes its report of what the rule could not fix to build/grid/report.txt. `make grid-check` runs the same rule once on the frozen index over the anchors and changes nothing. `make benches` regenerates the device playback benches in benches/ and signoff/devices.toml from the device templates and settings. Both outputs are committed. Each step is also a subcommand of bin/betherm (`grid`, `characterise`, `liberty`, `devices`, `hbt`, `fit`, `bench`, `pending`, `tree`, `accuracy`, `compare`), and `bin/betherm STEP -help` lists its options. `bin/betherm compare -reference FOLDER` holds the tables of build/tables/ against another build's, entry by entry, as doc/method.md sets out for a change of method.
 
@@ -42,6 +44,7 @@ The build writes its own rows, for the cells and arcs it left out, between the l
 - The header reader takes thresholds, units, slew derating and the delay template from the shipped Liberty of the same corner, or of typ_1p20V_25C where the kit ships none. All shipped headers must agree on thresholds.
 - Arcs, senses and side states follow from each cell's `function` in lib/betherm/cells.tcl. An arc with several sensitising states, as sg13g2_a21oi_1 B1, holds the slowest of them. A non-unate arc, as sg13g2_xor2_1 A to X or sg13g2_mux2_1 S to X, is split by `when` into one part per side state, each with its own `timing_sense`, `sdf_cond` and `internal_power`, beside a default `non_unate` arc that holds the slower part.
 - One ngspice session runs each arc and side state over its whole table from templates/timing.sp. Each output edge is a transient of its own, started from the DC point of its input vector, so no stack node carries charge from an edge before. The input is a rail-to-rail ramp in ten straight segments whose 20 to 80% time is the table's slew, and the load is an ideal capacitor. Each edge steps by a twentieth of the slew that the same edge measured at the entry before, and both edges share a window sized from that entry.
+- sg13g2_dfrbp_1 clocks its stored value in with a preamble transient for each case, and each measured edge starts from the DC point of its pre-edge vector with the latch nodes seeded at the clocked-in levels. Setup, hold, recovery, removal and pulse width are found by bisection on the offset or width, at most 12 steps to 1 ps, with brackets centred on the neighbouring entries. Its leakage clocks each stored value in and checks every latch node against the rails. doc/method.md, section "Flip-flop", has the rules.
 - Leakage is an operating point at every input state. max_capacitance is a bounded secant search on the load at which the slowest output slew, at the smallest input slew, reaches default_max_transition.
 - Devices: one deck per device and model section sweeps Id-Vg at |Vds| = 50 mV and VDD and Id-Vd at four gate voltages, over sixteen training and seven held-out temperatures from -55 to 150 C and three supplies, and extracts Vth, Ion, Ioff and SS in the same ngspice session. The fit step models Vth and Ion as quadratics, SS as a line and Ioff as a table along temperature, on training rows only, and plays each model back on the held-out rows. The playback benches of signoff/devices.toml run the same template under signoff's own models and temperature. npn13G2 gets a Gummel sweep at Vce = 1.0 V per HBT section, with Vbe and beta at Ic = 10 uA. doc/devices.md has the rules and numbers.
 - A failed run never becomes a number. Its cell is left out of the Liberty, and a row naming the cell, the corner and the failure goes into signoff/pending.

@@ -17,9 +17,11 @@ Each cell is described once, in lib/betherm/cells.tcl, by its pins and Liberty `
 | sg13g2_mux2_1 | X = (A0 & !S) \| (A1 & S) | A0, A1 to X, positive unate, two states each. S to X split by `when` |
 | sg13g2_xor2_1 | X = A ^ B | A to X and B to X, each split by `when` on the other input |
 | sg13g2_buf_8 | X = A | A to X, positive unate |
+| sg13g2_dfrbp_1 | Q = IQ, Q_N = IQN of `ff (IQ,IQN)`, clocked on CLK rising, next_state D, clear !RESET_B | CLK to Q and Q_N, RESET_B to Q and Q_N, setup and hold of D, recovery and removal of RESET_B, pulse width of CLK and RESET_B |
 
 - An input whose edge moves the output in one sense under every sensitising state gives one arc, `positive_unate` or `negative_unate`, with no `when`. Every sensitising state is simulated and the slowest is written, entry by entry, for delay, slew and energy alike. This is the state that signoff's arcs check takes for an arc that no `when` narrows.
 - An input that moves the output in both senses is split by `when` into one arc per sensitising state, each with the `timing_sense` of its state and an `sdf_cond` in SDF's form (`B == 1'b0` for `!B`). The `internal_power` groups follow the same split, each with the part's `when`. Beside the parts, a default arc with no `when` and `timing_sense : non_unate` holds the slower part entry by entry, with a default `internal_power` likewise, for a reader that takes no `when`. The kit's own libraries carry the same default arc.
+- A flip-flop is described by its `ff` group and its latch nodes, and its arcs follow from those. The section "Flip-flop" gives them.
 - An arc is named as signoff names it, RELATED-PIN for a whole arc (A1-Y) and RELATED-PIN@WHEN for a part of a split one (A-X@!B). The grid report, grids.tcl and signoff/pending use these names, so one part of a split arc can be left out while its twin is written. The default arc (A-X) goes with a part that is left out.
 
 ## Measurement conventions
@@ -95,8 +97,10 @@ We tried one cut for the long ramps and did not adopt it. The edge started from 
 Every library of a cell uses one index, so entries pair up across temperatures and sections. The index is frozen in lib/betherm/grids.tcl, a file that `bin/betherm grid` writes and that is committed with it. CI simulates only that frozen index.
 
 - The slew index is the header's TIMING_DELAY index_1, seven points from 18.6 to 2507.4 ps in the kit.
+- `bin/betherm grid -cells CELLS` regenerates the named cells and keeps the frozen index, and the arcs left out, of every other cell.
 - The load index has seven points spaced geometrically from 1 fF to the load at which the cell's slowest output slew, at the smallest input slew, reaches default_max_transition at typ 1.20 V 25 C. For sg13g2_buf_8 that load is 5.0 pF, so its first index runs in steps of 4.1 times.
 - Refinement adds points by the midpoint rule. We simulate every arc and side state on the index and at the midpoint of every interval of each axis, in every library that the grid step is given. Where a midpoint misses bilinear interpolation of its interval by more than 2%, in any library, arc, side state, edge and table kind (delay or slew), the midpoint becomes a point of the index, worst interval first, up to 10 points an axis. The grid is then simulated again, so both halves of a split interval are checked again. The loop ends when no interval misses or the axis is full.
+- sg13g2_dfrbp_1 keeps the seven-point index of `bin/betherm grid -cells sg13g2_dfrbp_1`, with no refinement. Its timing decks take about half of the CI sample's characterisation, and each point added to an axis adds a seventh of that. signoff's between-point check passes every one of its delay and slew items on this index, and the refinement stands on the pending list.
 - A miss that remains at 10 points is judged against signoff's arcs bound, 5% or 2 ps, whichever is larger. A miss within the bound is printed in the grid report, build/grid/report.txt, with library, cell, arc, axis, interval and error. A miss beyond it leaves the arc out of that library. grids.tcl records it, and the characterise step lists it in signoff/pending as `liberty:CELL/CORNER/ARC/present` with its error.
 - The refinement reads only settled entries. An entry that breaks the settle rule fails the grid step.
 - `bin/betherm grid -check LIBRARIES` (`make grid-check` over the anchors) runs one pass of the same rule on the frozen index and changes nothing. It reports misses within and beyond the bound on full axes as above, and lists a miss on an axis that still has room as room for a point, which the next `make grid` would take. results/grid_check.txt is its report over the three typ 1.20 V anchors on the index that `make grid` wrote for the seven cells: no arc beyond the bound, 52 intervals within it, worst 8.82% (1.28 ps) on the 18.6 to 57.6 ps slew interval of sg13g2_a21oi_1 B1 to Y fall slew at -40 C, and no miss on an axis with room for a point. `make grid` chose that index with the earlier step rule of "Why the step follows each output edge", and the report was run again with the current rule.
@@ -121,27 +125,87 @@ A change to a deck template or to a measurement is judged by building the tables
 
 The report gives, for each figure, the count beyond its bound and the entry furthest past or nearest to it, and the step fails when any entry is beyond. The two builds must share their indexes and arcs. A third build at a fraction of the step tells which of the two moved, as in "Why the step follows each output edge".
 
-## Rules for parts not built yet
+## Flip-flop
 
-The constraint search, flip-flop leakage and predicted constraints and energy are not built yet, and their rows stand on the pending list. The rules they will follow are set here.
+sg13g2_dfrbp_1 stores D on the rising edge of CLK, and RESET_B low clears it. Its master latch holds nodes net6 and net4 of the kit's subcircuit and its slave latch net5 and net2, with Q following net5. lib/betherm/sequential.tcl builds its decks from templates/sequential.sp, sequential_max_capacitance.sp, constraint.sp and sequential_leakage.sp, and the other steps treat it as any cell.
+
+| Pin | Liberty |
+|---|---|
+| CLK | `clock : true`, capacitance, `min_pulse_width` with `rise_constraint` (high pulse) and `fall_constraint` (low pulse), internal power |
+| D | capacitance, `setup_rising` and `hold_rising` to CLK with `rise_constraint` and `fall_constraint`, internal power |
+| RESET_B | capacitance, `recovery_rising` and `removal_rising` to CLK with `rise_constraint`, `min_pulse_width` with `fall_constraint`, internal power |
+| Q | function IQ, `rising_edge` from CLK (`non_unate`, both edges), `clear` from RESET_B (`positive_unate`, fall), max_capacitance, internal power of both arcs |
+| Q_N | function IQN, `rising_edge` from CLK (`non_unate`, both edges), `preset` from RESET_B (`negative_unate`, rise), max_capacitance, internal power of both arcs |
+
+Timing tables use the cell's own index from `make grid` and the conventions of the combinational cells: the ten-segment ramp, the ideal load with 1 fF on the other output, the step and window of each edge, the settle rule and the energy definition. Constraint tables use the header's CONSTRAINT template, constrained pin slew against related pin slew, and a pulse width the same template's first index alone.
+
+### Stored value
+
+A flip-flop's stored value is set by a clock edge ahead of the measured edge, never through RESET_B, which would clear a stored 1. Each case of a deck first runs a preamble transient from the DC point with CLK low, D at the value to store and RESET_B high. A clock pulse rises at 50 ps and falls at 250 ps and stores it, CLK moves to its side level at 300 ps, and D and RESET_B move to theirs at 400 ps, each over 31 ps, the ramp of the smallest slew. Every master and slave latch node must then sit within 10% of a rail, or the job fails.
+
+Each measured edge then starts from the DC point of its pre-edge vector, as for a combinational cell, with the latch nodes seeded by `.nodeset` at the levels that the preamble left. The output must lie within 1% of its stored rail at the start of the edge. The preamble thus costs one short transient a case and not a share of every entry. When it ran at the start of every transient, 41% of the time points of sg13g2_dfrbp_1 CLK to Q at 25 C fell before the measured edge, and the DC start moved its entries by at most 1.5% (RESET_B to Q_N at 18.6 ps and 1 fF, 191.7 to 194.5 ps).
+
+Every source and load is set by `alter`, which changes a pwl source's points without the `reset` that parses the model files again. A `reset` cost about 0.1 s on this deck, so only a change of `.nodeset` takes one.
+
+### Arcs
+
+| Arc | Side states | Edges |
+|---|---|---|
+| CLK to Q, CLK to Q_N | RESET_B high, D at the new value, the other value stored | Q rises with D high, Q falls with D low |
+| RESET_B to Q, RESET_B to Q_N | CLK low and CLK high, D high, 1 stored | Q falls, Q_N rises |
+
+The slower side state is written entry by entry. D stays at the stored value for the clear, since behind a closed or cleared master its level moved no corner entry of either output by more than 0.6 ps in a run of all four states at 25 C, while the clock level moved entries by up to 23%. max_capacitance of each output comes from its CLK arc, both edges, as for a combinational cell. The clear drives the same output inverters from the same slave node.
+
+### Input power and pin capacitance
+
+Each input switches alone, rising and then falling in two transients, over the cell's slew index at 1 fF on both outputs, while the outputs must hold their stored value within 1% of the supply.
+
+| Pin | States, each with its `when` |
+|---|---|
+| CLK | D equal to the stored value with RESET_B high, both values; RESET_B low with either D |
+| D | CLK low and high, each with RESET_B high and low, 0 stored |
+| RESET_B | CLK low and high, each with D low and high, 0 stored |
+
+The energy of an edge is the supply charge times VDD over its window, less leakage, as for an output edge with no load to charge. An input's edge can return charge to the supply through its gate, so a single edge may be negative, while the rise and fall of a state sum above zero. Each state gets an `internal_power` group with its `when`, and a group with no `when` holds the larger state entry by entry. Pin capacitance is the input source's charge over one swing divided by VDD at the smallest slew, the mean over the pin's states.
+
+### Leakage
+
+`.op` has no history. With CLK low the slave latch is closed and may hold either value, and with CLK high the master is, so `.op` may return either stored value or the balance point of a latch, where crowbar current far above leakage flows.
+
+- For each of the eight input states, a transient clocks in each stored value in turn, both where RESET_B is high and only Q = 0 where it is low, twelve states in all.
+- An operating point with every input at its final level follows, seeded by `.nodeset` at the latch levels that the transient left, at abstol = 1e-16 as in the device decks.
+- Every master and slave latch node must sit within 10% of a rail, and each output at its stored value, before the supply current is read. A node between the rails fails the job.
+- Q is part of each `when`, and `cell_leakage_power` is the mean of the twelve states.
 
 ### Constraints
 
-- Setup, hold, recovery and removal are found by bisection on the offset of the data or reset edge to the clock, at most 12 steps, to 1 ps.
-- The bracket of an entry is centred on its neighbouring entry, plus and minus 64 ps, so 7 steps reach 1 ps. Where that bracket does not straddle the boundary, it is widened to the full range once.
-- The stored state is set by a clock edge ahead of the measured edge, never through RESET_B, which would clear a stored 1.
-- Each probe reads the output level after the edge with `meas ... find ... at`, which always returns a value, so a probe that fails to capture is a result and not an error.
-- Setup and recovery pass when the output takes the new value with a clock-to-output delay within 10% of its value at a relaxed offset. Hold and removal pass when the output keeps its stored or reset value with a glitch under 10% of the supply.
-- Minimum pulse width uses the same search on the pulse length.
-- The job fails only when the relaxed reference run fails or the two ends of the bracket do not straddle the boundary.
+Each constraint table is one job, and each entry is found by bisection on the offset x.
 
-### Flip-flop leakage
+| Kind | Constrained edge | x | Passes when |
+|---|---|---|---|
+| setup, D rise and fall | D to the new value, CLK rising, the other value stored | lead of D's 50% point on CLK's | Q takes the new value, crossing 50% within 1.1 times the relaxed clock-to-Q delay, and ends within 10% of its rail |
+| hold, D rise and fall, old value stored | D leaves the value just stored, after CLK rising | lag of D's 50% point behind CLK's | Q keeps the stored value with a glitch under 10% of the supply |
+| hold, D rise and fall, other value stored | D returns to the old value before CLK rising, then leaves it | lag of D's 50% point behind CLK's | as setup, Q taking the old value |
+| recovery | RESET_B rises before CLK rising, D high | lead of RESET_B's 50% point | as setup |
+| removal | RESET_B rises after CLK rising, D high | lag of RESET_B's 50% point | Q keeps the reset value 0 with a glitch under 10% of the supply |
+| pulse width, CLK high | CLK pulse with D high ahead, 0 stored | width between 50% points | as setup, the capture at the rising edge |
+| pulse width, CLK low | CLK low pulse with D high, 0 stored by the edge before | width between 50% points | as setup, the capture at the closing rising edge |
+| pulse width, RESET_B low | RESET_B low pulse, 1 stored, CLK low | width between 50% points | Q falls within 1.1 times the relaxed RESET_B-to-Q delay and stays low |
 
-`.op` has no history. In sg13g2_dfrbp_1 with RESET_B high and CLK low, the slave latch is closed and may hold either value, and with CLK high the master is in the same position. `.op` may return either stored value or the balance point of a latch, where both inverters conduct and crowbar current far above leakage flows.
+- A hold table holds the larger of its two stored values entry by entry. With the old value already stored the clock edge moves nothing, and the slave keeps a weak master value, so that variant alone wrote holds up to 23 ps too early, which signoff's run from the other stored value failed at six entries.
+- Each probe reads Q with `meas ... find ... at` and, for a glitch, `meas ... max` or `min`, which always return a value, so a probe that fails to capture is a result and not an error.
+- The relaxed reference runs once for each related slew, at the smallest constrained slew, since it depends on the related slew only. It captures the new value with the constrained edge 1 ns beyond both ramps, or a pulse 1 ns longer than its ramp, and gives the relaxed delay. Hold and removal run a second relaxed probe, the constrained edge 1 ns after both ramps, which must keep the stored value. A relaxed run that fails fails the job.
+- The bracket of an entry is centred on its neighbours, plus and minus 64 ps, so 7 steps reach 1 ps. Inside the table the three entries before predict the centre (left plus below less their diagonal), on the first row and column the one neighbour does, and the first entry of a table is centred on 0. Where the bracket does not straddle the boundary, it widens to plus and minus 2,048 ps around the same centre, once. A pulse width's bracket is moved up to start at zero width.
+- Bisection halves the bracket until it is 1 ps wide, at most 12 steps, and writes its passing end. A bracket whose low end passes or whose high end fails after the widening, or a 13th step, fails the job.
+- A pulse shorter than its ramp turns at the height where its two ramps meet, so its 50% points stay the searched width apart.
+- Both outputs carry the first load of the cell's index, 1 fF.
+- Every probe steps at the relaxed delay / 20, 8.9 ps for CLK to Q at 25 C and 18.6 ps. The probe reads a level at a time, and no output edge has to be resolved. On setup of D rising at 25 C, steps of 1, 5 and 10 ps gave the same value to 1 ps, 120.7 ps at 18.6 ps slews and 321.7 ps at 2.5 ns slews, and 20 ps moved them by 0.6 ps. tests/sequential.test halves the step on one entry of each kind.
 
-- For each input state, a short transient clocks in each stored value in turn, both values where RESET_B is high. With RESET_B low the clear sets Q to 0, and only that value is measured.
-- Before the supply current is read, every master and slave latch node must sit within 10% of a rail. A node between the rails fails the job.
-- Q is part of the leakage `when`, so each input state and stored value gets its own `leakage_power`, and `cell_leakage_power` is their mean.
+A direct run at the written value plus and minus 2 ps, by the same probe and rule, must pass above and fail below for every constraint table of the 25 C library (tests/sequential.test).
+
+## Rules for parts not built yet
+
+The predicted constraints and energy are not built yet, and their row stands on the pending list. The rules they will follow are set here.
 
 ### Predicted constraints and energy
 
