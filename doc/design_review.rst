@@ -333,9 +333,10 @@ Found while building
 - The first hold search of sg13g2_dfrbp_1 stored the old value of D ahead
   of the measured clock edge, so that edge moved nothing and the slave kept
   even a weak master value. signoff's arcs check, which starts from the
-  other stored value, found the cell failing at six hold entries over the
+  other stored value, found the cell failing at six hold items over the
   three anchors, at 95% of the written value. Each hold table now holds the
-  larger of both stored values, and the six items pass.
+  larger of both stored values. The other stored value is the larger at
+  all 96 entries, by up to 301 ps, and the six items pass.
 - With the stored value clocked in by a preamble at the start of every
   transient, 41% of the time points of sg13g2_dfrbp_1 CLK to Q at 25 C fell
   before the measured edge, at the step of the output edge. Each case now

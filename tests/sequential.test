@@ -65,7 +65,7 @@ test sequential-rail-3 {a leakage state with no node level fails} -body {
 test sequential-slowest-1 {the slower unit is written entry by entry, in either order} -body {
     set one [dict create cell_fall {0 {0 1.0 1 4.0}} fall_transition {0 {0 2.0 1 2.0}}]
     set two [dict create cell_fall {0 {0 3.0 1 1.0}} fall_transition {0 {0 1.0 1 5.0}}]
-    list [betherm::sequential::slowest [list $one $two]] [betherm::sequential::slowest [list $two $one]]
+    list [betherm::characterise::slowest [list $one $two]] [betherm::characterise::slowest [list $two $one]]
 } -result {{cell_fall {0 {0 3.0 1 4.0}} fall_transition {0 {0 2.0 1 5.0}}} {cell_fall {0 {0 3.0 1 4.0}} fall_transition {0 {0 2.0 1 5.0}}}}
 
 test sequential-input-default-1 {the default input power group holds the larger state, in either order} -body {
@@ -79,6 +79,23 @@ test sequential-input-default-1 {the default input power group holds the larger 
     }
     set found
 } -result [lrepeat 2 {{values ("3, 5")} {values ("2, 4")}}]
+
+test sequential-larger-1 {the two stored values of a hold merge into the larger entry, in either order} -body {
+    set one [dict create pin D values {{-1e-10 2e-11} {5e-11 -3e-11}}]
+    set two [dict create pin D values {{-2e-10 4e-11} {1e-11 -1e-11}}]
+    list [dict get [betherm::sequential::larger $one $two] values] [dict get [betherm::sequential::larger $two $one] values]
+} -result {{{-1e-10 4e-11} {5e-11 -1e-11}} {{-1e-10 4e-11} {5e-11 -1e-11}}}
+
+test sequential-constraint-table-1 {a constraint job with an entry missing fails} -body {
+    set constraint [lindex [betherm::sequential::constraints $description] 0]
+    betherm::sequential::constraint_table $constraint {constraint_0_0 1e-10} {0.0186 0.5} {0.0186}
+} -returnCodes error -result {key "constraint_0_1" not known in dictionary}
+
+test sequential-constraint-table-2 {a pulse width table has one row over its own pin's slews} -body {
+    set constraint [lindex [betherm::sequential::constraints $description] end]
+    set entry [betherm::sequential::constraint_table $constraint {constraint_0_0 1e-10 constraint_0_1 3e-10} {0.0186 0.5} {0.0186}]
+    list [dict get $entry index_1] [dict get $entry values] [dict exists $entry index_2]
+} -result {{0.0186 0.5} {{1e-10 3e-10}} 0}
 
 # MISSING RESULTS
 

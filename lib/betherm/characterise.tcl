@@ -257,12 +257,13 @@ proc betherm::characterise::arc_tables {context description arc state values lea
     return $tables
 }
 
-# Slowest side state per entry
+# Slowest side state per entry, over the kinds that the candidates hold
 proc betherm::characterise::slowest {candidates} {
     set chosen [lindex $candidates 0]
     foreach other [lrange $candidates 1 end] {
-        foreach kind {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
-            dict for {i row} [dict get $other $kind] {
+        dict for {kind rows} $other {
+            if {$kind in {rise_capacitance fall_capacitance}} continue
+            dict for {i row} $rows {
                 dict for {j value} $row {
                     if {$value > [dict get $chosen $kind $i $j]} {
                         dict set chosen $kind $i $j $value

@@ -423,6 +423,37 @@ proc betherm::grid::report {lines empty} {
 
 # SIMULATION
 
+# The grid and the midpoints of each axis, as table name, rows and columns
+proc betherm::grid::shapes {slews loads} {
+    list grid $slews $loads axis1 [betherm::table::midpoints $slews] $loads \
+        axis2 $slews [betherm::table::midpoints $loads]
+}
+
+# Timing units of one cell: name, arc, edges and a deck maker that takes rows and columns
+proc betherm::grid::units {context description} {
+    set found {}
+    if {[betherm::cells::sequential $description]} {
+        foreach arc [betherm::sequential::arcs $description] {
+            foreach unit [dict get $arc units] {
+                lappend found [list [betherm::sequential::unit_name $arc $unit] $arc \
+                    [lmap case [dict get $unit cases] {dict get $case edge}] \
+                    [list betherm::sequential::timing_deck $context $description $arc $unit] \
+                    [list betherm::sequential::timing_expect $description $arc $unit]]
+            }
+        }
+        return $found
+    }
+    foreach arc [betherm::cells::arcs $description] {
+        foreach state [dict get $arc states] {
+            lappend found [list [betherm::characterise::arc_name $arc $state] $arc \
+                [betherm::characterise::edges $description $arc $state] \
+                [list betherm::characterise::timing_deck $context $description $arc $state] \
+                [list betherm::characterise::timing_expect]]
+        }
+    }
+    return $found
+}
+
 # Grid and midpoint decks
 proc betherm::grid::simulate {libraries jobs_count indexes} {
     set jobs {}
@@ -434,36 +465,15 @@ proc betherm::grid::simulate {libraries jobs_count indexes} {
             set description [betherm::cells::describe $cell]
             set slews [dict get $index slews]
             set loads [dict get $index loads]
-            if {[betherm::cells::sequential $description]} {
-                foreach arc [betherm::sequential::arcs $description] {
-                    foreach unit [dict get $arc units] {
-                        set name [betherm::sequential::unit_name $arc $unit]
-                        foreach {table rows columns} [list grid $slews $loads axis1 [betherm::table::midpoints $slews] $loads \
-                                                          axis2 $slews [betherm::table::midpoints $loads]] {
-                            lappend jobs [dict create name $library/$cell/$name/$table \
-                                deck [betherm::sequential::timing_deck $context $description $arc $unit $rows $columns] \
-                                expect [betherm::sequential::timing_expect $description $arc $unit $rows $columns]]
-                        }
-                        dict set records $library/$cell/$name [dict create library $library cell $cell \
-                            arc [betherm::cells::arc_key $arc] state $name vdd [dict get $context vdd] \
-                            derate $derate edges [lmap case [dict get $unit cases] {dict get $case edge}]]
-                    }
+            foreach unit [units $context $description] {
+                lassign $unit name arc edges deck expect
+                foreach {table rows columns} [shapes $slews $loads] {
+                    lappend jobs [dict create name $library/$cell/$name/$table \
+                        deck [{*}$deck $rows $columns] expect [{*}$expect $rows $columns]]
                 }
-                continue
-            }
-            foreach arc [betherm::cells::arcs $description] {
-                foreach state [dict get $arc states] {
-                    set name [betherm::characterise::arc_name $arc $state]
-                    foreach {table rows columns} [list grid $slews $loads axis1 [betherm::table::midpoints $slews] $loads \
-                                                      axis2 $slews [betherm::table::midpoints $loads]] {
-                        lappend jobs [dict create name $library/$cell/$name/$table \
-                            deck [betherm::characterise::timing_deck $context $description $arc $state $rows $columns] \
-                            expect [betherm::characterise::timing_expect $rows $columns]]
-                    }
-                    dict set records $library/$cell/$name [dict create library $library cell $cell \
-                        arc [betherm::cells::arc_key $arc] state $name vdd [dict get $context vdd] \
-                        derate $derate edges [betherm::characterise::edges $description $arc $state]]
-                }
+                dict set records $library/$cell/$name [dict create library $library cell $cell \
+                    arc [betherm::cells::arc_key $arc] state $name vdd [dict get $context vdd] \
+                    derate $derate edges $edges]
             }
         }
     }

@@ -60,7 +60,7 @@ proc betherm::sequential::edge {before after} {
 proc betherm::sequential::arcs {description} {
     set pins [pins $description]
     dict with pins {}
-    set found {}
+    set arcs {}
     foreach output [list $state $inverse] {
         # Clock to output, both values
         set cases {}
@@ -71,37 +71,23 @@ proc betherm::sequential::arcs {description} {
                 after [dict create $clock 1 $data $new $reset 1 Q $new] \
                 edge [edge [level $pins $output $stored] [level $pins $output $new]]]
         }
-        lappend found [dict create pin $output related $clock type rising_edge sense non_unate \
-            when "" state {} cases $cases]
+        lappend arcs [dict create pin $output related $clock type rising_edge sense non_unate when "" \
+            states [list {}] units [list [dict create state {} cases $cases]]]
         # Clear from the reset pin at either clock level. The data pin stays at the stored
         # value, since at 25 C its level moved no corner entry by more than 0.6 ps.
         set units {}
         foreach clock_level {0 1} {
             set before [dict create $clock $clock_level $data 1 $reset 1 Q 1]
             set after [dict create $clock $clock_level $data 1 $reset 0 Q 0]
-            lappend units [list [dict create $clock $clock_level] \
-                [list [dict create stored 1 sides [dict create $clock $clock_level $data 1] \
-                    related $reset start 1 finish 0 before $before after $after \
-                    edge [edge [level $pins $output 1] [level $pins $output 0]]]]]
+            set case [dict create stored 1 sides [dict create $clock $clock_level $data 1] \
+                related $reset start 1 finish 0 before $before after $after \
+                edge [edge [level $pins $output 1] [level $pins $output 0]]]
+            lappend units [dict create state [dict create $clock $clock_level] cases [list $case]]
         }
         set type [expr {$output eq $state ? "clear" : "preset"}]
         set sense [expr {$output eq $state ? "positive_unate" : "negative_unate"}]
-        lappend found [dict create pin $output related $reset type $type sense $sense when "" \
-            states [lmap unit $units {lindex $unit 0}] units $units]
-    }
-    # One unit a side state
-    set arcs {}
-    foreach arc $found {
-        if {[dict exists $arc units]} {
-            set units [dict get $arc units]
-            dict unset arc units
-            dict set arc units [lmap unit $units {dict create state [lindex $unit 0] cases [lindex $unit 1]}]
-        } else {
-            dict set arc units [list [dict create state {} cases [dict get $arc cases]]]
-            dict unset arc cases
-            dict set arc states [list {}]
-        }
-        lappend arcs $arc
+        lappend arcs [dict create pin $output related $reset type $type sense $sense when "" \
+            states [lmap unit $units {dict get $unit state}] units $units]
     }
     return $arcs
 }
@@ -175,11 +161,7 @@ proc betherm::sequential::leakage_states {description} {
 }
 
 proc betherm::sequential::condition {state} {
-    set terms {}
-    dict for {pin level} $state {
-        lappend terms [expr {$level ? $pin : "!$pin"}]
-    }
-    join $terms &
+    betherm::cells::condition $state
 }
 
 proc betherm::sequential::state_index {states state} {
@@ -217,14 +199,20 @@ proc betherm::sequential::points {pins pin case edge vdd} {
         lappend found [format %g [expr {$at + $edge}]] [lindex $levels $k]
     }
     if {$pin eq [dict get $case related]} {
-        set start [expr {[dict get $case start] ? $vdd : 0}]
-        set finish [expr {[dict get $case finish] ? $vdd : 0}]
-        lappend found t1 $start
-        set count $betherm::characterise::knots
-        for {set n 1} {$n <= $count} {incr n} {
-            set share [format %g [expr {double($n) / $count}]]
-            lappend found "t1+ramp*$share" [format %g [expr {$start + ($finish - $start) * double($n) / $count}]]
-        }
+        lappend found {*}[ramp_knots $case $vdd]
+    }
+    return $found
+}
+
+# The measured ramp from t1 in straight segments, each knot a breakpoint
+proc betherm::sequential::ramp_knots {case vdd} {
+    set start [expr {[dict get $case start] ? $vdd : 0}]
+    set finish [expr {[dict get $case finish] ? $vdd : 0}]
+    set found [list t1 $start]
+    set count $betherm::characterise::knots
+    for {set n 1} {$n <= $count} {incr n} {
+        set share [format %g [expr {double($n) / $count}]]
+        lappend found "t1+ramp*$share" [format %g [expr {$start + ($finish - $start) * double($n) / $count}]]
     }
     return $found
 }
@@ -235,15 +223,7 @@ proc betherm::sequential::points_dc {pins pin case vdd} {
     if {$pin ne [dict get $case related]} {
         return [list 0 $level 1 $level]
     }
-    set start [expr {[dict get $case start] ? $vdd : 0}]
-    set finish [expr {[dict get $case finish] ? $vdd : 0}]
-    set found [list 0 $start t1 $start]
-    set count $betherm::characterise::knots
-    for {set n 1} {$n <= $count} {incr n} {
-        set share [format %g [expr {double($n) / $count}]]
-        lappend found "t1+ramp*$share" [format %g [expr {$start + ($finish - $start) * double($n) / $count}]]
-    }
-    return $found
+    concat [list 0 [expr {[dict get $case start] ? $vdd : 0}]] [ramp_knots $case $vdd]
 }
 
 # Preamble of one case: the clock pulse stores the value and the inputs move to their
@@ -639,8 +619,8 @@ proc betherm::sequential::pulse_points {time ramp base peak} {
 }
 
 # Sources, capture offset, relaxed offset, output and launch of one constraint kind.
-# x is the searched offset: setup and recovery the lead of the pin's 50% point on the
-# clock's, hold and removal its lag, a pulse its width. Each source is a list of pwl
+# x is the searched offset: for setup and recovery the time from the pin's 50% point to
+# the clock's, for hold and removal from the clock's to the pin's, for a pulse its width. Each source is a list of pwl
 # points, times and levels as expressions of the control script.
 proc betherm::sequential::constraint_setup {context description constraint} {
     variable phases
@@ -704,19 +684,8 @@ proc betherm::sequential::constraint_setup {context description constraint} {
     set alters {}
     foreach pin [dict get $description inputs] {
         set points [dict get $sources $pin]
-        lappend lines "v$pin $pin 0 pwl(0 [lindex $points 1] 1 [lindex $points 1])"
-        set words {}
-        set k 0
-        foreach point $points {
-            if {[string is double -strict $point]} {
-                lappend words $point
-            } else {
-                lappend alters "let point_${pin}_$k = $point"
-                lappend words "\$&point_${pin}_$k"
-            }
-            incr k
-        }
-        lappend alters "alter @v[string tolower $pin]\[pwl\] = \[ [join $words " "] \]"
+        lappend lines [hold_source $pin [lindex $points 1]]
+        lappend alters {*}[alter_source $pin $points]
     }
     dict create sources [join $lines \n] alters $alters output $output start $start
 }
@@ -1066,23 +1035,6 @@ proc betherm::sequential::unit_tables {context description arc unit values leaka
     return $tables
 }
 
-# Slowest unit per entry, over the kinds that the units hold
-proc betherm::sequential::slowest {candidates} {
-    set chosen [lindex $candidates 0]
-    foreach other [lrange $candidates 1 end] {
-        dict for {kind rows} $other {
-            dict for {i row} $rows {
-                dict for {j value} $row {
-                    if {$value > [dict get $chosen $kind $i $j]} {
-                        dict set chosen $kind $i $j $value
-                    }
-                }
-            }
-        }
-    }
-    return $chosen
-}
-
 proc betherm::sequential::arc_entry {arc chosen} {
     set entry [dict create pin [dict get $arc pin] related [dict get $arc related] \
         sense [dict get $arc sense] when "" type [dict get $arc type]]
@@ -1183,7 +1135,7 @@ proc betherm::sequential::cell_table {context description slews loads results} {
             }
         }
         if {[dict exists $left_out [betherm::cells::arc_key $arc]]} continue
-        lappend arcs [arc_entry $arc [slowest $candidates]]
+        lappend arcs [arc_entry $arc [betherm::characterise::slowest $candidates]]
     }
 
     # INPUTS

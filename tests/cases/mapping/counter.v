@@ -1,0 +1,5 @@
+module counter (input clk, input rst_n, input en, output reg [3:0] count);
+  always @(posedge clk or negedge rst_n)
+    if (!rst_n) count <= 4'd0;
+    else if (en) count <= count + 4'd1;
+endmodule

@@ -105,6 +105,16 @@ Every library of a cell uses one index, so entries pair up across temperatures a
 - The refinement reads only settled entries. An entry that breaks the settle rule fails the grid step.
 - `bin/betherm grid -check LIBRARIES` (`make grid-check` over the anchors) runs one pass of the same rule on the frozen index and changes nothing. It reports misses within and beyond the bound on full axes as above, and lists a miss on an axis that still has room as room for a point, which the next `make grid` would take. results/grid_check.txt is its report over the three typ 1.20 V anchors on the index that `make grid` wrote for the seven cells: no arc beyond the bound, 52 intervals within it, worst 8.82% (1.28 ps) on the 18.6 to 57.6 ps slew interval of sg13g2_a21oi_1 B1 to Y fall slew at -40 C, and no miss on an axis with room for a point. `make grid` chose that index with the earlier step rule of "Why the step follows each output edge", and the report was run again with the current rule.
 
+## Mapping
+
+Yosys maps tests/cases/mapping/counter.v, a 4-bit counter with an enable and an active-low asynchronous clear, onto each written library with `synth`, `dfflibmap` and `abc`, and `betherm::mapping::run` judges the result.
+
+- Every cell of the mapped netlist must be a cell of the library. An internal Yosys cell left over, a Yosys error or a log with no statistics fails.
+- The mapped netlist is proved equal to the RTL with `equiv_make`, `equiv_simple` and `equiv_induct`, five cycles deep, where each library cell takes the behaviour of its Liberty `function` and `ff` group. An unproven cell fails.
+- Yosys 0.69's `abc` maps only when the library holds a buffer, so sg13g2_buf_8 stays in every library that is mapped.
+
+tests/mapping.test maps onto each library of the CI sample and fails on a library without the flip-flop and on a proof with the wrong function of one cell.
+
 ## Device extraction
 
 The device figures come from one deck per device and model section, templates/device.sp for the MOS devices and templates/hbt.sp for npn13G2, and are extracted with `meas` in the same ngspice session that sweeps them. The signoff playback benches are written from the same templates, so each figure has one definition. The note "Device models" gives the devices, sweeps, figure definitions and simulator options in its section "Devices and sweeps", the temperature sets in "Temperatures", and the fit forms and the playback bound in "Models" and "Playback".
@@ -192,7 +202,7 @@ Each constraint table is one job, and each entry is found by bisection on the of
 | pulse width, CLK low | CLK low pulse with D high, 0 stored by the edge before | width between 50% points | as setup, the capture at the closing rising edge |
 | pulse width, RESET_B low | RESET_B low pulse, 1 stored, CLK low | width between 50% points | Q falls within 1.1 times the relaxed RESET_B-to-Q delay and stays low |
 
-- A hold table holds the larger of its two stored values entry by entry. With the old value already stored the clock edge moves nothing, and the slave keeps a weak master value, so that variant alone wrote holds up to 23 ps too early, which signoff's run from the other stored value failed at six entries.
+- A hold table holds the larger of its two stored values entry by entry. With the old value already stored the clock edge moves nothing, and the slave keeps even a weak master value. In the anchor libraries of the run that made results/lib, that variant lay below the other at all 96 hold entries, by up to 301 ps (-40 C, D falling at 2.5 ns against CLK at 18.6 ps), so the written holds are those of the other stored value. signoff's arcs check, which starts from the other stored value, failed six hold items of the first variant alone.
 - Each probe reads Q with `meas ... find ... at` and, for a glitch, `meas ... max` or `min`, which always return a value, so a probe that fails to capture is a result and not an error.
 - The relaxed reference runs once for each related slew, at the smallest constrained slew, since it depends on the related slew only. It captures the new value with the constrained edge 1 ns beyond both ramps, or a pulse 1 ns longer than its ramp, and gives the relaxed delay. Hold and removal run a second relaxed probe, the constrained edge 1 ns after both ramps, which must keep the stored value. A relaxed run that fails fails the job.
 - The bracket of an entry is centred on its neighbours, plus and minus 64 ps, so 7 steps reach 1 ps. Inside the table the three entries before predict the centre (left plus below less their diagonal), on the first row and column the one neighbour does, and the first entry of a table is centred on 0. Where the bracket does not straddle the boundary, it widens to plus and minus 2,048 ps around the same centre, once. A pulse width's bracket is moved up to start at zero width.
