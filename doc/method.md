@@ -100,7 +100,7 @@ Every library of a cell uses one index, so entries pair up across temperatures a
 - `bin/betherm grid -cells CELLS` regenerates the named cells and keeps the frozen index, and the arcs left out, of every other cell.
 - The load index has seven points spaced geometrically from 1 fF to the load at which the cell's slowest output slew, at the smallest input slew, reaches default_max_transition at typ 1.20 V 25 C. For sg13g2_buf_8 that load is 5.0 pF, so its first index runs in steps of 4.1 times.
 - Refinement adds points by the midpoint rule. We simulate every arc and side state on the index and at the midpoint of every interval of each axis, in every library that the grid step is given. Where a midpoint misses bilinear interpolation of its interval by more than 2%, in any library, arc, side state, edge and table kind (delay or slew), the midpoint becomes a point of the index, worst interval first, up to 10 points an axis. The grid is then simulated again, so both halves of a split interval are checked again. The loop ends when no interval misses or the axis is full.
-- sg13g2_dfrbp_1 keeps the seven-point index of `bin/betherm grid -cells sg13g2_dfrbp_1`, with no refinement. Its timing decks take about half of the CI sample's characterisation, and each point added to an axis adds a seventh of that. signoff's between-point check passes every one of its delay and slew items on this index, and the refinement stands on the pending list.
+- sg13g2_dfrbp_1's index came from `bin/betherm grid -cells sg13g2_dfrbp_1`, seven slews and seven loads to 0.625 pF. `bin/betherm grid -check` over the three anchors then found every midpoint of its four arcs, both units of each clear arc included, within 2% of the grid (results/grid_check_dfrbp_1.txt), so the refinement adds no point to it.
 - A miss that remains at 10 points is judged against signoff's arcs bound, 5% or 2 ps, whichever is larger. A miss within the bound is printed in the grid report, build/grid/report.txt, with library, cell, arc, axis, interval and error. A miss beyond it leaves the arc out of that library. grids.tcl records it, and the characterise step lists it in signoff/pending as `liberty:CELL/CORNER/ARC/present` with its error.
 - The refinement reads only settled entries. An entry that breaks the settle rule fails the grid step.
 - `bin/betherm grid -check LIBRARIES` (`make grid-check` over the anchors) runs one pass of the same rule on the frozen index and changes nothing. It reports misses within and beyond the bound on full axes as above, and lists a miss on an axis that still has room as room for a point, which the next `make grid` would take. results/grid_check.txt is its report over the three typ 1.20 V anchors on the index that `make grid` wrote for the seven cells: no arc beyond the bound, 52 intervals within it, worst 8.82% (1.28 ps) on the 18.6 to 57.6 ps slew interval of sg13g2_a21oi_1 B1 to Y fall slew at -40 C, and no miss on an axis with room for a point. `make grid` chose that index with the earlier step rule of "Why the step follows each output edge", and the report was run again with the current rule.
