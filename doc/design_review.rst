@@ -242,9 +242,11 @@ marked "not built yet" waits for a later part.
      - Brackets centred on the neighbouring entries, one relaxed reference
        per related slew, each preamble run once a case, and no ``reset``
        but where the seeds of the operating point change. sg13g2_a21oi_1
-       and sg13g2_mux2_1 left the CI sample for ``make full``, since CI
-       passed 40 minutes with them in the estimate of our own job-seconds.
-       sg13g2_buf_8 stays for mapping.
+       and sg13g2_mux2_1 left the CI sample for ``make full``, since the
+       flip-flop alone took 1,277 to 1,581 job-seconds a library, and the
+       two cells about 400 more, at 0a69665. sg13g2_buf_8 stays for mapping.
+       CI on 2 cores then took 3,152 s, past the 40 minutes of the budget,
+       and the budget stands on the pending list.
      - The README gives the CI run on 2 cores, the job-seconds of
        sg13g2_dfrbp_1 in each library and each test file's time.
    * - T4
@@ -334,9 +336,10 @@ Found while building
   of the measured clock edge, so that edge moved nothing and the slave kept
   even a weak master value. signoff's arcs check, which starts from the
   other stored value, found the cell failing at six hold items over the
-  three anchors, at 95% of the written value. Each hold table now holds the
-  larger of both stored values. The other stored value is the larger at
-  all 96 entries, by up to 301 ps, and the six items pass.
+  three anchors, at 95% of the written value. The search from the other
+  stored value gives the larger hold at all 96 entries, by up to 301 ps,
+  and the six items pass, so a hold now starts from the other stored value
+  only.
 - With the stored value clocked in by a preamble at the start of every
   transient, 41% of the time points of sg13g2_dfrbp_1 CLK to Q at 25 C fell
   before the measured edge, at the step of the output edge. Each case now

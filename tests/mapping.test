@@ -70,15 +70,15 @@ proc mapping_log {name} {
 }
 
 test mapping-log-1 {a cell left unmapped fails} -body {
-    betherm::mapping::counts [mapping_log unmapped.log] "counter onto a case"
+    betherm::mapping::counts [mapping_log unmapped.txt] "counter onto a case"
 } -returnCodes error -result {mapping of counter onto a case left 1 $_DFF_PN0_ unmapped}
 
 test mapping-log-2 {an unproven mapping fails} -body {
-    betherm::mapping::counts [mapping_log unproven.log] "counter onto a case"
+    betherm::mapping::counts [mapping_log unproven.txt] "counter onto a case"
 } -returnCodes error -result {mapping of counter onto a case: equivalence not proven}
 
 test mapping-log-3 {a log with no statistics fails} -body {
-    betherm::mapping::counts [mapping_log no_statistics.log] "counter onto a case"
+    betherm::mapping::counts [mapping_log no_statistics.txt] "counter onto a case"
 } -returnCodes error -result {mapping of counter onto a case: yosys printed no statistics with areas}
 
 test mapping-missing-1 {a missing library fails} -body {

@@ -19,7 +19,7 @@ test sequential-leakage-states-1 {each input state with each stored value it all
 
 test sequential-constraints-1 {every constraint kind of the flip-flop, with its Liberty group} -body {
     lmap constraint [betherm::sequential::constraints $description] {betherm::sequential::constraint_name $constraint}
-} -result {setup_rising_D_rise_constraint setup_rising_D_fall_constraint hold_rising_D_rise_constraint hold_rising_D_fall_constraint hold_rising_D_rise_constraint_other hold_rising_D_fall_constraint_other recovery_rising_RESET_B_rise_constraint removal_rising_RESET_B_rise_constraint min_pulse_width_CLK_rise_constraint min_pulse_width_CLK_fall_constraint min_pulse_width_RESET_B_fall_constraint}
+} -result {setup_rising_D_rise_constraint setup_rising_D_fall_constraint hold_rising_D_rise_constraint hold_rising_D_fall_constraint recovery_rising_RESET_B_rise_constraint removal_rising_RESET_B_rise_constraint min_pulse_width_CLK_rise_constraint min_pulse_width_CLK_fall_constraint min_pulse_width_RESET_B_fall_constraint}
 
 test sequential-clear-1 {a clear that is no active-low pin is refused} -body {
     betherm::sequential::pins [dict replace $description ff {state IQ inverse IQN next_state D clocked_on CLK clear RESET_B}]
@@ -176,14 +176,15 @@ test sequential-pushout-1 {a pushout of 9.9% passes and one of 10.1% fails} -set
     list [dict get $results inside values pass] [dict get $results outside values pass]
 } -result {1.0 0.0}
 
-test sequential-glitch-1 {a glitch of 9.9% of the supply passes hold and one of 10.1% fails} -setup {
+# Removal at x = 0 and 100 ps ramps reads Q from 600 ps on
+test sequential-glitch-1 {a glitch of 9.9% of the supply passes removal and one of 10.1% fails} -setup {
     scratch glitch
 } -body {
     set jobs {}
     foreach {name share} {inside 0.099 outside 0.101} {
         set peak [expr {$share * 1.2}]
         set points "0 0 700e-12 0 720e-12 $peak 740e-12 0"
-        lappend jobs [dict create name $name expect pass deck [rule_deck hold rise $points 0 100e-12]]
+        lappend jobs [dict create name $name expect pass deck [rule_deck removal rise $points 0 100e-12]]
     }
     set results [betherm::pool::run $jobs -jobs 2 -quiet 1]
     list [dict get $results inside values pass] [dict get $results outside values pass]
@@ -247,8 +248,8 @@ proc written_constraint {library pin type group i j} {
 }
 
 # At constrained slew 0.516 ns and related slew 1.263 ns, so a swapped index shows.
-# A pulse width has one axis, and its entry is the third slew. A hold is the larger of
-# its two stored values, so every variant must pass above and one must fail below.
+# A pulse width has one axis, and its entry is the third slew. Where tables merge into one
+# group, every one must pass above and one must fail below.
 set groups {}
 foreach constraint [betherm::sequential::constraints $description] {
     dict lappend groups [join [lmap name {type pin group} {dict get $constraint $name}] _] $constraint

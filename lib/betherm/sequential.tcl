@@ -573,8 +573,6 @@ proc betherm::sequential::constraints {description} {
     list \
         [dict create pin $data related $clock type setup_rising group rise_constraint kind setup direction rise] \
         [dict create pin $data related $clock type setup_rising group fall_constraint kind setup direction fall] \
-        [dict create pin $data related $clock type hold_rising group rise_constraint kind hold direction rise] \
-        [dict create pin $data related $clock type hold_rising group fall_constraint kind hold direction fall] \
         [dict create pin $data related $clock type hold_rising group rise_constraint kind hold direction rise stored other] \
         [dict create pin $data related $clock type hold_rising group fall_constraint kind hold direction fall stored other] \
         [dict create pin $reset related $clock type recovery_rising group rise_constraint kind recovery direction rise] \
@@ -585,15 +583,11 @@ proc betherm::sequential::constraints {description} {
 }
 
 proc betherm::sequential::constraint_name {constraint} {
-    set name "[dict get $constraint type]_[dict get $constraint pin]_[dict get $constraint group]"
-    if {[other $constraint]} {
-        append name _other
-    }
-    return $name
+    return "[dict get $constraint type]_[dict get $constraint pin]_[dict get $constraint group]"
 }
 
-# A hold with the other value stored captures the old value with an output edge, and the
-# data edge must not slow it or turn it back
+# A hold starts with the other value stored, so the clock captures the old value with an
+# output edge, and the data edge must not slow it or turn it back
 proc betherm::sequential::other {constraint} {
     expr {[dict exists $constraint stored] && [dict get $constraint stored] eq "other"}
 }
@@ -1152,7 +1146,7 @@ proc betherm::sequential::cell_table {context description slews loads results} {
     }
 
     # CONSTRAINTS
-    # Both stored values of a hold give one table, the larger entry by entry
+    # Tables of one Liberty group merge entry by entry into the larger
     set groups {}
     foreach constraint [constraints $description] {
         lassign [constraint_slews $context $constraint] related constrained

@@ -53,14 +53,19 @@ The build writes its own rows, for the cells and arcs it left out, between the l
 
 | Figure | Value | Run that made it |
 |---|---|---|
-| Kit median error of delays and slews, typ_1p20V_25C, seven cells | 2.76% over 6,752 entries (bound 25%), sg13g2_buf_8 furthest at 8.65%. Per cell, with the worst arc error, in results/accuracy.md | `signoff run signoff/betherm.toml` in `bash .ci/run` on a fresh clone of main with the seven-cell sample, empty HOME, under `taskset -c 0,1`, figure kit_median_error_typ_1p20V_25C_plain_pct |
-| signoff verdict, CI sample | SIGNOFF PASS, 642 of 642 arc items, over 21 timing arcs a library: 12 whole arcs, 4 `when` parts and 2 default arcs of sg13g2_xor2_1, 2 parts and 1 default arc of sg13g2_mux2_1 | the same run |
+| Kit median error of delays and slews, typ_1p20V_25C, CI sample of six cells | 3.12% over 4,896 entries (bound 25%), sg13g2_buf_8 furthest at 8.65%, sg13g2_dfrbp_1 2.47% over 504. Per cell, with the worst arc error, in results/accuracy.md | `signoff run signoff/betherm.toml` in `bash .ci/run` on a fresh clone of main at 0a69665, empty HOME, under `taskset -c 0,1`, while a grid check and step runs of ours used the machine's other cores, figure kit_median_error_typ_1p20V_25C_plain_pct. Later commits dropped the hold search from the old stored value, which set no written entry, and leave every table of that run as it was |
+| Kit median error of constraints, typ_1p20V_25C | 4.95%. signoff compares constraints only roughly, so our own bound is the direct run 2 ps either side of each written constraint (tests/sequential.test) | the same run, figure kit_median_error_typ_1p20V_25C_constraints_pct |
+| signoff verdict, CI sample | SIGNOFF PASS, 539 of 539 arc items, each constraint of sg13g2_dfrbp_1 simulated again at one grid point among them, and 66 of 66 liberty items | the same run |
+| sg13g2_dfrbp_1 at 25 C, first grid point (18.6 ps on every pin) against the kit's typ_1p20V_25C table | setup 121 and 119 ps (kit 112.5 and 114.9) for D rising and falling, hold -41 and -20 ps (kit -56.2 and -31.8), recovery 130 ps (kit 119.8), removal -103 ps (kit -102.7), pulse width of CLK 109 ps high and 134 ps low (kit 111.8 and 131.1), of RESET_B 96 ps low (kit 111.8) | results/lib/betherm_typ_1p20V_25C.lib of the same run, kit values read from the shipped Liberty |
+| sg13g2_dfrbp_1 leakage at 25 C, twelve states | 452.6 to 610.6 pW, cell_leakage_power 527.7 pW. Each stored value clocked in, every latch node within 10% of a rail | the same library |
 | sg13g2_nor3_2 A to Y rise, -40 C, 57.6 ps, 1 fF | 75.97 ps written, 75.96 ps from a DC start, 67.84 ps 0.2 ns after the opposite edge | tests/history.test, history-nor3-1, in the same run |
-| CI duration, libraries and devices | 1,476 s on 2 cores, 307 passed, 0 failed. The slowest test files were tests/history.test (171 s, 326 core-seconds) and tests/deck.test (42 s, 69 core-seconds), as CI prints them | the same run, with `make grid-check` on the machine's other six cores for its first 15 minutes |
-| Job-seconds of one library, seven cells on the frozen grid | 659 (-40 C), 690 (25 C), 616 (125 C). Per library on average: sg13g2_mux2_1 301, sg13g2_xor2_1 124, sg13g2_a21oi_1 104, sg13g2_nor3_2 67, sg13g2_nand2_1 28, sg13g2_buf_8 21, sg13g2_inv_1 10 | the lines `characterise: LIBRARY ran N job-seconds` of the same run |
-| Job-seconds of the 20 MOS device decks at 23 temperatures | 172 | the job times printed by the same run |
+| CI duration, libraries and devices | 3,152 s on 2 cores, 338 passed, 0 failed. Characterisation took 5,314 job-seconds, the tests and both signoff runs about 8 minutes. The slowest test files were tests/history.test (98 s, 183 core-seconds), tests/sequential.test (61 s, 98 core-seconds) and tests/deck.test (52 s, 81 core-seconds) | the same run |
+| Job-seconds of one library, six cells on the frozen grid | 1,957 (-40 C), 1,709 (25 C), 1,648 (125 C), of which sg13g2_dfrbp_1 1,581, 1,351 and 1,277, sg13g2_xor2_1 about 190, sg13g2_nor3_2 about 100, sg13g2_nand2_1 about 45, sg13g2_buf_8 about 30 and sg13g2_inv_1 about 13. In the same run the flip-flop's timing decks took about 900 job-seconds a library and its constraint searches about 800 | the lines `characterise: LIBRARY ran N job-seconds` of the same run |
+| Mapping | Yosys maps the 4-bit counter onto each of the three libraries with 4 sg13g2_dfrbp_1, 4 sg13g2_inv_1, 4 sg13g2_nand2_1, 2 sg13g2_nor3_2 and 3 sg13g2_xor2_1, and proves it equal to the RTL | tests/mapping.test in the same run |
 | signoff verdict, devices | SIGNOFF PASS: 62 of 62 playback rows at -50, -35, -20, 60, 105, 120 and 145 C, and the Vth fault caught | `signoff run signoff/devices.toml` in the same run |
-| Frozen index against the 2% midpoint rule, three anchors, seven cells | no arc beyond 5% or 2 ps, 52 intervals within it on full axes, worst 8.82% (1.28 ps), no miss with room for a point; results/grid_check.txt | `make grid` (26 minutes on 8 cores, three passes, with the earlier step rule), then `make grid-check` on this tree (15 minutes on 6 cores) |
+| signoff verdict, full build of eight cells | SIGNOFF PASS, 777 of 777 arc items, kit median 2.75% for delays and slews and 4.95% for constraints at typ_1p20V_25C | `make full` on the tree of this commit, from the jobs its build kept |
+| Frozen index against the 2% midpoint rule, three anchors, seven combinational cells | no arc beyond 5% or 2 ps, 52 intervals within it on full axes, worst 8.82% (1.28 ps), no miss with room for a point; results/grid_check.txt | `make grid` (26 minutes on 8 cores, three passes, with the earlier step rule), then `make grid-check` on the tree of the seven-cell sample (15 minutes on 6 cores) |
+| The same for sg13g2_dfrbp_1 | every midpoint within 2%; results/grid_check_dfrbp_1.txt | `bin/betherm grid -cells sg13g2_dfrbp_1`, then `bin/betherm grid -check` over the three anchors with the cell's decks of this tree, 4 cores |
 | Device temperature coefficients and worst held-out errors | results/devices.md | `bin/betherm fit` after `bin/betherm devices`, as written there |
 
 The step rule's A/B run against the earlier rule, with its speed-up per library and cell, is in doc/method.md, "Why the step follows each output edge". results/lib/ holds the three libraries of the `make` build in the first row, which signoff's `rebuilt` check compares with each fresh build. results/accuracy.md is build/accuracy.md of the same run.

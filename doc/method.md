@@ -133,7 +133,7 @@ A change to a deck template or to a measurement is judged by building the tables
 | Energy | 1% or 1 aJ, whichever is larger |
 | Pin capacitance, max_capacitance | 0.5% |
 
-The report gives, for each figure, the count beyond its bound and the entry furthest past or nearest to it, and the step fails when any entry is beyond. The two builds must share their indexes and arcs. A third build at a fraction of the step tells which of the two moved, as in "Why the step follows each output edge".
+The report gives, for each figure, the count beyond its bound and the entry furthest past or nearest to it, and the step fails when any entry is beyond. The two builds must share their indexes and arcs. A clear or preset arc is compared on its one output edge. The flip-flop's constraints and input power are not compared yet, and a change that moves them is judged by its own runs. A third build at a fraction of the step tells which of the two moved, as in "Why the step follows each output edge".
 
 ## Flip-flop
 
@@ -147,7 +147,7 @@ sg13g2_dfrbp_1 stores D on the rising edge of CLK, and RESET_B low clears it. It
 | Q | function IQ, `rising_edge` from CLK (`non_unate`, both edges), `clear` from RESET_B (`positive_unate`, fall), max_capacitance, internal power of both arcs |
 | Q_N | function IQN, `rising_edge` from CLK (`non_unate`, both edges), `preset` from RESET_B (`negative_unate`, rise), max_capacitance, internal power of both arcs |
 
-Timing tables use the cell's own index from `make grid` and the conventions of the combinational cells: the ten-segment ramp, the ideal load with 1 fF on the other output, the step and window of each edge, the settle rule and the energy definition. Constraint tables use the header's CONSTRAINT template, constrained pin slew against related pin slew, and a pulse width the same template's first index alone.
+Timing tables use the cell's own index from `make grid` and the conventions of the combinational cells: the ten-segment ramp, the ideal load with 1 fF on the other output, the step and window of each edge, the settle rule and the energy definition. The flip-flop's delay runs through its latches and is up to ten times its output slew at small loads, so the window's tail of three slews and delays holds about 70% of its time points. We tried a tail of 1.5 at 25 C. It left every delay and slew of the four arcs unchanged in the six figures that the deck prints and ran 35% fewer time points, but it cut the slow tail of the supply charge and moved output energies by up to 3.5% (Q_N rising from CLK), past the 1% bound of a change of method, so the window stays as for the other cells. Constraint tables use the header's CONSTRAINT template, constrained pin slew against related pin slew, and a pulse width the same template's first index alone.
 
 ### Stored value
 
@@ -193,18 +193,17 @@ Each constraint table is one job, and each entry is found by bisection on the of
 
 | Kind | Constrained edge | x | Passes when |
 |---|---|---|---|
-| setup, D rise and fall | D to the new value, CLK rising, the other value stored | lead of D's 50% point on CLK's | Q takes the new value, crossing 50% within 1.1 times the relaxed clock-to-Q delay, and ends within 10% of its rail |
-| hold, D rise and fall, old value stored | D leaves the value just stored, after CLK rising | lag of D's 50% point behind CLK's | Q keeps the stored value with a glitch under 10% of the supply |
-| hold, D rise and fall, other value stored | D returns to the old value before CLK rising, then leaves it | lag of D's 50% point behind CLK's | as setup, Q taking the old value |
-| recovery | RESET_B rises before CLK rising, D high | lead of RESET_B's 50% point | as setup |
-| removal | RESET_B rises after CLK rising, D high | lag of RESET_B's 50% point | Q keeps the reset value 0 with a glitch under 10% of the supply |
+| setup, D rise and fall | D to the new value, CLK rising, the other value stored | time from D's 50% point to CLK's | Q takes the new value, crossing 50% within 1.1 times the relaxed clock-to-Q delay, and ends within 10% of its rail |
+| hold, D rise and fall | the other value stored, D at the old value before CLK rising, then leaving it | time from CLK's 50% point to D's | as setup, Q taking the old value |
+| recovery | RESET_B rises before CLK rising, D high | time from RESET_B's 50% point to CLK's | as setup |
+| removal | RESET_B rises after CLK rising, D high | time from CLK's 50% point to RESET_B's | Q keeps the reset value 0 with a glitch under 10% of the supply |
 | pulse width, CLK high | CLK pulse with D high ahead, 0 stored | width between 50% points | as setup, the capture at the rising edge |
 | pulse width, CLK low | CLK low pulse with D high, 0 stored by the edge before | width between 50% points | as setup, the capture at the closing rising edge |
 | pulse width, RESET_B low | RESET_B low pulse, 1 stored, CLK low | width between 50% points | Q falls within 1.1 times the relaxed RESET_B-to-Q delay and stays low |
 
-- A hold table holds the larger of its two stored values entry by entry. With the old value already stored the clock edge moves nothing, and the slave keeps even a weak master value. In the anchor libraries of the run that made results/lib, that variant lay below the other at all 96 hold entries, by up to 301 ps (-40 C, D falling at 2.5 ns against CLK at 18.6 ps), so the written holds are those of the other stored value. signoff's arcs check, which starts from the other stored value, failed six hold items of the first variant alone.
+- A hold starts from the other value stored, so that the clock edge moves the output. With the old value already stored, the edge moves nothing and the slave keeps even a weak master value, and a glitch rule there gave holds below those of the other stored value at all 96 hold entries of the three anchors, by up to 301 ps (-40 C, D falling at 2.5 ns against CLK at 18.6 ps). signoff's arcs check, which starts from the other stored value, failed six hold items of that rule, and we no longer run it. The glitch rule judges removal, where the reset holds the output.
 - Each probe reads Q with `meas ... find ... at` and, for a glitch, `meas ... max` or `min`, which always return a value, so a probe that fails to capture is a result and not an error.
-- The relaxed reference runs once for each related slew, at the smallest constrained slew, since it depends on the related slew only. It captures the new value with the constrained edge 1 ns beyond both ramps, or a pulse 1 ns longer than its ramp, and gives the relaxed delay. Hold and removal run a second relaxed probe, the constrained edge 1 ns after both ramps, which must keep the stored value. A relaxed run that fails fails the job.
+- The relaxed reference runs once for each related slew, at the smallest constrained slew, since it depends on the related slew only. It captures a value with the constrained edge 1 ns clear of both ramps, or with a pulse 1 ns longer than its ramp, and gives the relaxed delay. Removal, judged by a glitch, captures with RESET_B rising 1 ns before the clock's ramp and runs a second relaxed probe with it 1 ns after, which must keep the reset value. A relaxed run that fails fails the job.
 - The bracket of an entry is centred on its neighbours, plus and minus 64 ps, so 7 steps reach 1 ps. Inside the table the three entries before predict the centre (left plus below less their diagonal), on the first row and column the one neighbour does, and the first entry of a table is centred on 0. Where the bracket does not straddle the boundary, it widens to plus and minus 2,048 ps around the same centre, once. A pulse width's bracket is moved up to start at zero width.
 - Bisection halves the bracket until it is 1 ps wide, at most 12 steps, and writes its passing end. A bracket whose low end passes or whose high end fails after the widening, or a 13th step, fails the job.
 - A pulse shorter than its ramp turns at the height where its two ramps meet, so its 50% points stay the searched width apart.
