@@ -734,8 +734,6 @@ proc betherm::sequential::probe_lines {context description constraint setup} {
     lappend lines {*}[dict get $setup alters]
     lappend lines {tran $&tstep $&t_stop} \
         "meas tran q_read find v($q) at=\$&t_read" "meas tran q_end find v($q) at=\$&t_end"
-    set value [expr {[dict get $output value] ? $vdd : 0}]
-    set stored [expr {[dict get $output stored] ? $vdd : 0}]
     # Captured: the output ends within the settle share of the new rail
     set band [expr {$settled * 10 * $vdd}]
     if {[dict get $output value]} {
