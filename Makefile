@@ -1,5 +1,5 @@
 LIBRARIES = betherm_typ_1p20V_m40C,betherm_typ_1p20V_25C,betherm_typ_1p20V_125C
-ANCHORS = $(LIBRARIES)
+FULL_LIBRARIES = betherm_typ_1p20V_m40C,betherm_typ_1p20V_25C,betherm_typ_1p20V_125C,betherm_typ_1p50V_25C,betherm_slow_1p08V_125C,betherm_slow_1p08V_m40C,betherm_slow_1p35V_125C,betherm_slow_1p35V_m40C,betherm_fast_1p32V_m40C,betherm_fast_1p65V_m40C
 FULL_CELLS = sg13g2_inv_1,sg13g2_nand2_1,sg13g2_nor3_2,sg13g2_a21oi_1,sg13g2_mux2_1,sg13g2_xor2_1,sg13g2_buf_8,sg13g2_dfrbp_1
 JOBS ?= $(shell nproc)
 
@@ -20,13 +20,13 @@ devices:
 benches:
 	bin/betherm bench
 
-# Frozen index check
+# Frozen index check over the full build
 grid-check:
-	bin/betherm grid -check $(ANCHORS) -jobs $(JOBS)
+	bin/betherm grid -check $(FULL_LIBRARIES) -cells $(FULL_CELLS) -jobs $(JOBS)
 
-# Committed load index
+# Committed load index, refined from the frozen one over the full build
 grid:
-	bin/betherm grid -refine $(ANCHORS) -jobs $(JOBS)
+	bin/betherm grid -refine $(FULL_LIBRARIES) -cells $(FULL_CELLS) -start frozen -jobs $(JOBS)
 
 check:
 	tclsh tests/all.tcl
@@ -34,8 +34,10 @@ check:
 test: all
 	tests/signoff_and_suites
 
-# Every built cell, judged by signoff/betherm-full.toml
+# Every built cell at every corner, judged by signoff/betherm-full.toml and reported in
+# results/corners.md whatever the verdict
 full:
-	bin/betherm characterise -libraries $(LIBRARIES) -cells $(FULL_CELLS) -jobs $(JOBS)
-	bin/betherm liberty -libraries $(LIBRARIES) -cells $(FULL_CELLS)
-	signoff run signoff/betherm-full.toml
+	bin/betherm characterise -libraries $(FULL_LIBRARIES) -cells $(FULL_CELLS) -jobs $(JOBS)
+	bin/betherm liberty -libraries $(FULL_LIBRARIES) -cells $(FULL_CELLS)
+	signoff run signoff/betherm-full.toml; verdict=$$?; \
+	bin/betherm corners -libraries $(FULL_LIBRARIES) -cells $(FULL_CELLS) -output results/corners.md && exit $$verdict

@@ -17,7 +17,8 @@ figures we repeated.
 So far we have built the characterise and liberty steps for the eight cells,
 sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_2, sg13g2_a21oi_1, sg13g2_mux2_1,
 sg13g2_xor2_1, sg13g2_buf_8 and the flip-flop sg13g2_dfrbp_1 with its
-constraint search, at typ 1.20 V and -40, 25 and 125 C, with the header
+constraint search, at typ 1.20 V and -40, 25 and 125 C and in the full
+build at the kit's six corners and the cold twins of its slow corners, with the header
 reader, the deck templates, the worker pool with resume, the grid generator
 with its midpoint refinement and the accuracy report, and the device sweeps,
 fits, Ioff tables and their playback (the note "Device models"). A cover
@@ -59,7 +60,9 @@ marked "not built yet" waits for a later part.
      - One load index per cell, sized at typ 1.20 V 25 C, frozen and shared
        by every library of the cell. max_capacitance is an attribute of each
        library.
-     - lib/betherm/grids.tcl, written by the grid generator.
+     - lib/betherm/grids.tcl, written by the grid generator and refined
+       over the ten libraries of the full build. tests/corners.test fails on
+       two libraries of a cell whose indexes differ.
        tests/characterise.test covers the max_capacitance limit case and a
        direct transient at the written value. Predict refusing unequal
        indexes is not built yet.
@@ -112,8 +115,9 @@ marked "not built yet" waits for a later part.
      - medium
      - A full-build configuration, signoff/betherm-full.toml, beside the CI
        one.
-     - signoff/betherm.toml is the CI configuration. The full-build
-       configuration is not built yet.
+     - signoff/betherm.toml is the CI configuration, and
+       signoff/betherm-full.toml names the ten libraries of ``make full``,
+       which writes results/corners.md from its run.
    * - R8
      - At the first tstep rule, with dfrbp_1, midpoint probes and TIV
        counted, CI came to 56 to 67 minutes on 2 cores against 40 budgeted
@@ -217,10 +221,12 @@ marked "not built yet" waits for a later part.
        interval missed the 2% midpoint rule by 7.2% on slew, 1.08 ps, under
        the 2 ps floor of signoff's bound, in the review's run. The old rule
        dropped such misses with no word, and a pending row for them could
-       never clear. Our check of the frozen index from DC-start runs,
-       results/grid_check.txt, finds that interval missing on the fall slew
-       of all three nor3_2 arcs in all three anchors, 5.89 to 7.70% and 0.84
-       to 1.25 ps.
+       never clear. Our check of the frozen index from DC-start runs over
+       the three anchors, ``make grid-check`` on the tree of the seven-cell
+       sample, found that interval missing on the fall slew of all three
+       nor3_2 arcs in all three anchors, 5.89 to 7.70% and 0.84 to 1.25 ps.
+       results/grid_report.txt, over the ten libraries of the full build,
+       lists it at every library.
      - high
      - 2% triggers refinement, and each split is simulated again until no
        interval misses or the axis holds 10 points. A miss left at the cap

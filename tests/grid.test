@@ -320,12 +320,15 @@ test grid-generate-1 {the grid step writes the refined index, the arcs left out 
     rename pool_run betherm::pool::run
     rename betherm::grid::refine_all {}
     rename grid_refine_all betherm::grid::refine_all
-} -result {{0.001 0.003 0.009 0.018 0.027 0.081 0.243 0.729} {0.001 0.003 0.009 0.018 0.027 0.081 0.243 0.729} {A-Y {a reason}} {left out: betherm_typ_1p20V_125C sg13g2_inv_1 A-Y, a reason
+} -result {{0.001 0.003 0.009 0.018 0.027 0.081 0.243 0.729} {0.001 0.003 0.009 0.018 0.027 0.081 0.243 0.729} {A-Y {a reason}} {grid refinement over betherm_typ_1p20V_125C from the geometric index, written by bin/betherm grid -refine
+left out: betherm_typ_1p20V_125C sg13g2_inv_1 A-Y, a reason
 }}
 
 test grid-generate-2 {a grid step that refines nothing writes no arc left out and says so in its report} -setup {
     set folder [scratch grid_generate_plain]
     set saved_library $betherm::library
+    set saved_left_out $betherm::grids::left_out
+    set betherm::grids::left_out {}
     set betherm::library $folder
     rename betherm::pool::run pool_run
     proc betherm::pool::run {jobs args} {
@@ -341,10 +344,67 @@ test grid-generate-2 {a grid step that refines nothing writes no arc left out an
         [read_text [file join $folder build grid report.txt]]
 } -cleanup {
     set betherm::library $saved_library
+    set betherm::grids::left_out $saved_left_out
     rename betherm::pool::run {}
     rename pool_run betherm::pool::run
 } -result {{0.001 0.003 0.009 0.027 0.081 0.243 0.729} 1 {grid: nothing to report, as no library refined the grid
 }}
+
+test grid-generate-3 {from the frozen index no top load is searched, refinement starts from the frozen loads, and arcs left out in the same library of a cell not named stay} -setup {
+    set folder [scratch grid_generate_frozen]
+    set saved_library $betherm::library
+    set saved [list $betherm::grids::slews $betherm::grids::loads $betherm::grids::left_out]
+    set betherm::library $folder
+    dict set betherm::grids::slews sg13g2_inv_1 {0.0186 2.5074}
+    dict set betherm::grids::loads sg13g2_inv_1 {0.001 0.01 0.1}
+    set betherm::grids::left_out {betherm_slow_1p08V_125C {sg13g2_nor3_2 {C-Y {an older reason}}}}
+    rename betherm::pool::run pool_run
+    rename betherm::grid::refine_all grid_refine_all
+    proc betherm::pool::run {jobs args} {
+        lappend ::pool_calls [llength $jobs]
+        return {}
+    }
+    proc betherm::grid::refine_all {indexes libraries jobs_count} {
+        set ::started [dict get $indexes sg13g2_inv_1]
+        dict set indexes sg13g2_inv_1 loads {0.001 0.0055 0.01 0.1}
+        dict create indexes $indexes left_out {betherm_slow_1p08V_125C {sg13g2_inv_1 {A-Y {a reason}}}} lines {}
+    }
+    set ::pool_calls {}
+} -body {
+    set written [betherm::grid::generate sg13g2_inv_1 -refine betherm_slow_1p08V_125C -start frozen -jobs 2]
+    set child [interp create]
+    $child eval [list lappend auto_path [file join $saved_library ..]]
+    $child eval {package require betherm}
+    $child eval [list source [file join $folder grids.tcl]]
+    set found [list $::pool_calls $::started [dict get $written sg13g2_inv_1 loads] \
+        [dict get $written sg13g2_nor3_2 loads] \
+        [$child eval {betherm::grid::left_out betherm_slow_1p08V_125C sg13g2_inv_1}] \
+        [$child eval {betherm::grid::left_out betherm_slow_1p08V_125C sg13g2_nor3_2}] \
+        [string match "*# Refined over betherm_slow_1p08V_125C.*" [read_text [file join $folder grids.tcl]]]]
+    interp delete $child
+    return $found
+} -cleanup {
+    set betherm::library $saved_library
+    lassign $saved betherm::grids::slews betherm::grids::loads betherm::grids::left_out
+    rename betherm::pool::run {}
+    rename pool_run betherm::pool::run
+    rename betherm::grid::refine_all {}
+    rename grid_refine_all betherm::grid::refine_all
+} -result [list 0 {slews {0.0186 2.5074} loads {0.001 0.01 0.1}} {0.001 0.0055 0.01 0.1} \
+    [dict get $betherm::grids::loads sg13g2_nor3_2] {A-Y {a reason}} {C-Y {an older reason}} 1]
+
+test grid-generate-4 {refinement from the frozen index of a cell that has none fails} -setup {
+    set saved $betherm::grids::loads
+    dict unset betherm::grids::loads sg13g2_inv_1
+} -body {
+    betherm::grid::generate sg13g2_inv_1 -refine betherm_typ_1p20V_25C -start frozen
+} -cleanup {
+    set betherm::grids::loads $saved
+} -returnCodes error -result {cell sg13g2_inv_1 has no frozen index in lib/betherm/grids.tcl to start from}
+
+test grid-generate-5 {an unknown start fails} -body {
+    betherm::grid::generate sg13g2_inv_1 -start fresh
+} -returnCodes error -result {-start must be geometric or frozen, not 'fresh'}
 
 test grid-left-out-1 {a library or cell with no arc left out gives none} -setup {
     set saved $betherm::grids::left_out

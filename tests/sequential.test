@@ -19,7 +19,7 @@ test sequential-leakage-states-1 {each input state with each stored value it all
 
 test sequential-constraints-1 {every constraint kind of the flip-flop, with its Liberty group} -body {
     lmap constraint [betherm::sequential::constraints $description] {betherm::sequential::constraint_name $constraint}
-} -result {setup_rising_D_rise_constraint setup_rising_D_fall_constraint hold_rising_D_rise_constraint hold_rising_D_fall_constraint recovery_rising_RESET_B_rise_constraint removal_rising_RESET_B_rise_constraint min_pulse_width_CLK_rise_constraint min_pulse_width_CLK_fall_constraint min_pulse_width_RESET_B_fall_constraint}
+} -result {setup_rising_D_rise_constraint setup_rising_D_fall_constraint hold_rising_D_rise_constraint hold_rising_D_fall_constraint recovery_rising_RESET_B_rise_constraint removal_rising_RESET_B_rise_constraint min_pulse_width_CLK_rise_constraint min_pulse_width_CLK_fall_constraint min_pulse_width_RESET_B_fall_constraint_CLK0 min_pulse_width_RESET_B_fall_constraint_CLK1}
 
 test sequential-clear-1 {a clear that is no active-low pin is refused} -body {
     betherm::sequential::pins [dict replace $description ff {state IQ inverse IQN next_state D clocked_on CLK clear RESET_B}]

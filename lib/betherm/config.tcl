@@ -1,8 +1,9 @@
 namespace eval betherm::config {
     variable kit ihp-sg13g2
 
-    # Library corner names and their model sections
+    # Library corner names, their model sections and the kit's supplies of each
     variable sections {typ tt slow ss fast ff}
+    variable supplies {typ {1.20 1.50} slow {1.08 1.35} fast {1.32 1.65}}
 
     # TEMPERATURE SETS
     variable cell_anchors {-40 25 125}
@@ -59,6 +60,16 @@ namespace eval betherm::config {
     variable sample_cells {sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_2 sg13g2_xor2_1 sg13g2_buf_8 sg13g2_dfrbp_1}
     variable full_cells {sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_2 sg13g2_a21oi_1 sg13g2_mux2_1 sg13g2_xor2_1 sg13g2_buf_8 sg13g2_dfrbp_1}
     variable sample_libraries {betherm_typ_1p20V_m40C betherm_typ_1p20V_25C betherm_typ_1p20V_125C}
+    # The kit's six corners, the cold twins of its slow corners and the anchors
+    variable kit_libraries {
+        betherm_typ_1p20V_25C betherm_typ_1p50V_25C betherm_slow_1p08V_125C
+        betherm_slow_1p35V_125C betherm_fast_1p32V_m40C betherm_fast_1p65V_m40C
+    }
+    variable full_libraries {
+        betherm_typ_1p20V_m40C betherm_typ_1p20V_25C betherm_typ_1p20V_125C betherm_typ_1p50V_25C
+        betherm_slow_1p08V_125C betherm_slow_1p08V_m40C betherm_slow_1p35V_125C betherm_slow_1p35V_m40C
+        betherm_fast_1p32V_m40C betherm_fast_1p65V_m40C
+    }
 
     # Bounded searches
     variable search_steps 10
@@ -74,14 +85,30 @@ proc betherm::config::section {corner} {
 }
 
 # Library names follow the kit: betherm_typ_1p20V_m40C
+# A supply must be one of its corner's in the kit. Any temperature is taken, and one outside
+# the rated range is flagged where a library is made.
 proc betherm::config::library_parse {name} {
+    variable supplies
     if {![regexp {^betherm_([a-z]+)_(\d+)p(\d+)V_(m?)(\d+)C$} $name -> corner whole fraction minus degrees]} {
         error "library name '$name' is not of the form betherm_typ_1p20V_25C"
     }
     section $corner
     set temp [expr {($minus eq "m" ? -1 : 1) * [scan $degrees %d]}]
-    dict create name $name corner $corner vdd [expr {double("$whole.$fraction")}] temp $temp \
-        section [section $corner]
+    set vdd [expr {double("$whole.$fraction")}]
+    set kit [dict get $supplies $corner]
+    set known 0
+    foreach supply $kit {
+        if {abs($supply - $vdd) < 1e-6} {
+            set known 1
+        }
+    }
+    if {!$known} {
+        error "library $name: the $corner corner runs at [join $kit { or }] V in the kit, not at $vdd V"
+    }
+    if {[library_name $corner $vdd $temp] ne $name} {
+        error "library name '$name' is not written as the kit writes it: [library_name $corner $vdd $temp]"
+    }
+    dict create name $name corner $corner vdd $vdd temp $temp section [section $corner]
 }
 
 proc betherm::config::library_name {corner vdd temp} {

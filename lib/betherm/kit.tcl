@@ -126,7 +126,8 @@ proc betherm::kit::header_read {file} {
     return $header
 }
 
-# The shipped file of the same corner, or typ_1p20V_25C where the kit ships none.
+# The shipped file of the same corner, else of the same corner and supply at another
+# temperature, else typ_1p20V_25C.
 # Every shipped header must agree on thresholds and slew derating.
 proc betherm::kit::header {corner vdd temp {files {}}} {
     variable thresholds
@@ -150,12 +151,21 @@ proc betherm::kit::header {corner vdd temp {files {}}} {
         }
     }
     set wanted [string map {betherm_ sg13g2_stdcell_} [betherm::config::library_name $corner $vdd $temp]]
+    set supply sg13g2_stdcell_${corner}_[string map {. p} [format %.2f $vdd]]V_
     set fallback [string map {betherm_ sg13g2_stdcell_} [betherm::config::library_name typ 1.20 25]]
-    foreach name [list $wanted $fallback] {
-        foreach header $headers {
-            if {[dict get $header library] eq $name} {
-                return $header
-            }
+    foreach header $headers {
+        if {[dict get $header library] eq $wanted} {
+            return $header
+        }
+    }
+    foreach header $headers {
+        if {[string first $supply [dict get $header library]] == 0} {
+            return $header
+        }
+    }
+    foreach header $headers {
+        if {[dict get $header library] eq $fallback} {
+            return $header
         }
     }
     error "no shipped Liberty of corner $corner at $vdd V $temp C, nor $fallback"

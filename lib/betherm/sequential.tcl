@@ -579,11 +579,16 @@ proc betherm::sequential::constraints {description} {
         [dict create pin $reset related $clock type removal_rising group rise_constraint kind removal direction rise] \
         [dict create pin $clock related $clock type min_pulse_width group rise_constraint kind pulse direction rise] \
         [dict create pin $clock related $clock type min_pulse_width group fall_constraint kind pulse direction fall] \
-        [dict create pin $reset related $reset type min_pulse_width group fall_constraint kind pulse direction fall]
+        [dict create pin $reset related $reset type min_pulse_width group fall_constraint kind pulse direction fall clock_level 0] \
+        [dict create pin $reset related $reset type min_pulse_width group fall_constraint kind pulse direction fall clock_level 1]
 }
 
 proc betherm::sequential::constraint_name {constraint} {
-    return "[dict get $constraint type]_[dict get $constraint pin]_[dict get $constraint group]"
+    set name "[dict get $constraint type]_[dict get $constraint pin]_[dict get $constraint group]"
+    if {[dict exists $constraint clock_level]} {
+        append name _CLK[dict get $constraint clock_level]
+    }
+    return $name
 }
 
 # A hold starts with the other value stored, so the clock captures the old value with an
@@ -663,7 +668,12 @@ proc betherm::sequential::constraint_setup {context description constraint} {
                 dict set sources $reset [list 0 $vdd]
                 set output [dict create rise 1 value 1 stored 0]
             } else {
-                dict set sources $clock $pulse
+                # With CLK high the master is closed, so the pulse must clear it as well as the slave
+                if {[dict get $constraint clock_level]} {
+                    dict set sources $clock [lrange $pulse 0 5]
+                } else {
+                    dict set sources $clock $pulse
+                }
                 dict set sources $data [list 0 $vdd]
                 dict set sources $reset [concat [list 0 $vdd] [pulse_points tc rc $vdd 0]]
                 set output [dict create rise 0 value 0 stored 1]
@@ -1156,7 +1166,7 @@ proc betherm::sequential::cell_table {context description slews loads results} {
         }
         dict set groups $key $entry
     }
-    set constraints [lmap entry [dict values $groups] {dict remove $entry stored}]
+    set constraints [lmap entry [dict values $groups] {dict remove $entry stored clock_level}]
 
     dict set table arcs $arcs
     dict set table input_power $inputs

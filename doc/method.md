@@ -4,7 +4,7 @@ Betherm characterises each cell directly with ngspice at the anchor temperatures
 
 ## Libraries and arcs
 
-A library is named in the kit's pattern, betherm_typ_1p20V_25C, with typ, slow and fast for the mos_tt, mos_ss and mos_ff model sections and m40C for -40 C. The anchors are -40, 25 and 125 C. A library outside the kit's rated -40 to 125 C is extrapolation: the characterise and liberty steps print a flag for it, and its Liberty header carries a comment saying so.
+A library is named in the kit's pattern, betherm_typ_1p20V_25C, with typ, slow and fast for the mos_tt, mos_ss and mos_ff model sections and m40C for -40 C. Its supply must be one that the kit ships for its corner, 1.20 or 1.50 V for typ, 1.08 or 1.35 V for slow and 1.32 or 1.65 V for fast, and the name must be written as the kit writes it (1p20V, not 1p2V). Any other name is refused before a deck is written. The anchors are -40, 25 and 125 C. A library outside the kit's rated -40 to 125 C is extrapolation: the characterise and liberty steps print a flag for it, and its Liberty header carries a comment saying so. The section "Corners and the full build" lists the libraries that the build makes.
 
 Each cell is described once, in lib/betherm/cells.tcl, by its pins and Liberty `function`. Arcs, senses and side states follow from the function. Every deck checks the description against the kit's subcircuit first: a described pin that the subcircuit lacks, or a signal port of the subcircuit that the description leaves out, stops the cell with an error naming the pin.
 
@@ -26,7 +26,7 @@ Each cell is described once, in lib/betherm/cells.tcl, by its pins and Liberty `
 
 ## Measurement conventions
 
-Thresholds, units, slew derating, default_max_transition and the table templates come from the header of the kit's shipped Liberty of the same corner, or of typ_1p20V_25C where the kit ships none. All shipped headers must agree on thresholds, and a missing or garbled header is an error. The kit's headers give 50% for delay on both edges, 20 and 80% for slew and a slew derating of 1.
+Thresholds, units, slew derating, default_max_transition and the table templates come from the header of the kit's shipped Liberty of the same corner. Where the kit ships none, they come from the shipped header of the same corner and supply at another temperature, and failing that from typ_1p20V_25C. All shipped headers must agree on thresholds, and a missing or garbled header is an error. The kit's headers give 50% for delay on both edges, 20 and 80% for slew and a slew derating of 1.
 
 | Item | Rule |
 |---|---|
@@ -99,11 +99,37 @@ Every library of a cell uses one index, so entries pair up across temperatures a
 - The slew index is the header's TIMING_DELAY index_1, seven points from 18.6 to 2507.4 ps in the kit.
 - `bin/betherm grid -cells CELLS` regenerates the named cells and keeps the frozen index, and the arcs left out, of every other cell.
 - The load index has seven points spaced geometrically from 1 fF to the load at which the cell's slowest output slew, at the smallest input slew, reaches default_max_transition at typ 1.20 V 25 C. For sg13g2_buf_8 that load is 5.0 pF, so its first index runs in steps of 4.1 times.
-- Refinement adds points by the midpoint rule. We simulate every arc and side state on the index and at the midpoint of every interval of each axis, in every library that the grid step is given. Where a midpoint misses bilinear interpolation of its interval by more than 2%, in any library, arc, side state, edge and table kind (delay or slew), the midpoint becomes a point of the index, worst interval first, up to 10 points an axis. The grid is then simulated again, so both halves of a split interval are checked again. The loop ends when no interval misses or the axis is full.
-- sg13g2_dfrbp_1's index came from `bin/betherm grid -cells sg13g2_dfrbp_1`, seven slews and seven loads to 0.625 pF. `bin/betherm grid -check` over the three anchors then found every midpoint of its four arcs, both units of each clear arc included, within 2% of the grid (results/grid_check_dfrbp_1.txt), so the refinement adds no point to it.
+- Refinement adds points by the midpoint rule. We simulate every arc and side state on the index and at the midpoint of every interval of each axis, in every library that the grid step is given. `make grid` gives it the ten libraries of the full build and starts from the frozen index (`-start frozen`), so a point is only ever added, and the top load stays the one found at typ 1.20 V 25 C. Where a midpoint misses bilinear interpolation of its interval by more than 2%, in any library, arc, side state, edge and table kind (delay or slew), the midpoint becomes a point of the index, worst interval first, up to 10 points an axis. The grid is then simulated again, so both halves of a split interval are checked again. The loop ends when no interval misses or the axis is full.
+- sg13g2_dfrbp_1's index came from `bin/betherm grid -cells sg13g2_dfrbp_1`, seven slews and seven loads to 0.625 pF, which the three anchors left as it was.
+- `make grid` over the ten libraries, from the index that the three anchors had refined, took two passes. The first added 0.0576 and 0.2517 ns to sg13g2_mux2_1, 1.8852 ns to sg13g2_xor2_1, 0.0381 ns and 0.04392 pF to sg13g2_buf_8 and 0.0576 ns and 0.005737 pF to sg13g2_dfrbp_1, and the second found no interval to split. It ran 902 midpoint and grid jobs, 45,829 job-seconds on 6 and then 8 workers, and kept the grid decks that the full build had run. Its report is results/grid_report.txt.
 - A miss that remains at 10 points is judged against signoff's arcs bound, 5% or 2 ps, whichever is larger. A miss within the bound is printed in the grid report, build/grid/report.txt, with library, cell, arc, axis, interval and error. A miss beyond it leaves the arc out of that library. grids.tcl records it, and the characterise step lists it in signoff/pending as `liberty:CELL/CORNER/ARC/present` with its error.
 - The refinement reads only settled entries. An entry that breaks the settle rule fails the grid step.
-- `bin/betherm grid -check LIBRARIES` (`make grid-check` over the anchors) runs one pass of the same rule on the frozen index and changes nothing. It reports misses within and beyond the bound on full axes as above, and lists a miss on an axis that still has room as room for a point, which the next `make grid` would take. results/grid_check.txt is its report over the three typ 1.20 V anchors on the index that `make grid` wrote for the seven cells: no arc beyond the bound, 52 intervals within it, worst 8.82% (1.28 ps) on the 18.6 to 57.6 ps slew interval of sg13g2_a21oi_1 B1 to Y fall slew at -40 C, and no miss on an axis with room for a point. `make grid` chose that index with the earlier step rule of "Why the step follows each output edge", and the report was run again with the current rule.
+- `bin/betherm grid -check LIBRARIES` (`make grid-check` over the ten libraries) runs one pass of the same rule on the frozen index and changes nothing. It reports misses within and beyond the bound on full axes as above, and lists a miss on an axis that still has room as room for a point, which the next `make grid` would take.
+- On the refined index, 209 intervals miss by more than 2% on full axes and stay within the bound. The largest share is 31.48% (0.48 ps, sg13g2_nand2_1 A to Y rise at fast 1.65 V, first load interval), the largest time 25.80 ps (2.99%, sg13g2_inv_1 A to Y rise at slow 1.08 V -40 C, 8.6 to 25 fF). Three arcs miss beyond it and are left out of one library each: sg13g2_nor3_2 C to Y at typ 1.50 V 25 C (6.66%, 3.93 ps) and at fast 1.65 V -40 C (105.1%, 2.59 ps, on a fall delay near 2.5 ps), both on the 7.4 to 20.3 fF interval, and sg13g2_a21oi_1 B1 to Y at fast 1.65 V -40 C (5.05%, 3.82 ps, 6.8 to 17.6 fF).
+
+## Corners and the full build
+
+CI builds the three typ 1.20 V anchors of its sample. `make full` characterises every built cell at ten libraries: the three anchors, the kit's other five shipped corners, and the cold twins of the two slow corners.
+
+| Library | Section | Supply (V) | Temperature (C) | Header from | Kit tables |
+|---|---|---|---|---|---|
+| betherm_typ_1p20V_m40C | tt | 1.20 | -40 | typ_1p20V_25C | none |
+| betherm_typ_1p20V_25C | tt | 1.20 | 25 | typ_1p20V_25C | yes |
+| betherm_typ_1p20V_125C | tt | 1.20 | 125 | typ_1p20V_25C | none |
+| betherm_typ_1p50V_25C | tt | 1.50 | 25 | typ_1p50V_25C | yes |
+| betherm_slow_1p08V_125C | ss | 1.08 | 125 | slow_1p08V_125C | yes |
+| betherm_slow_1p08V_m40C | ss | 1.08 | -40 | slow_1p08V_125C | none |
+| betherm_slow_1p35V_125C | ss | 1.35 | 125 | slow_1p35V_125C | yes |
+| betherm_slow_1p35V_m40C | ss | 1.35 | -40 | slow_1p35V_125C | none |
+| betherm_fast_1p32V_m40C | ff | 1.32 | -40 | fast_1p32V_m40C | yes |
+| betherm_fast_1p65V_m40C | ff | 1.65 | -40 | fast_1p65V_m40C | yes |
+
+- The kit's slow corners sit at 125 C on the assumption that hot is slow. In SG13G2 a cold cell is slower than a hot one over much of the table at these supplies, so the full build adds the slow corners at -40 C. The kit ships no table there, and signoff judges them by its arcs check alone.
+- Every library of a cell uses the cell's one frozen index, so an entry pairs with the same entry at every corner. max_capacitance is searched in each library on its own.
+- The six shipped headers agree on thresholds, units, default_max_transition (2.5074 ns) and templates, and differ only in their nominal supply and temperature.
+- `make full` runs characterise and liberty over the ten libraries, then `signoff run signoff/betherm-full.toml`, whose corners are the ten libraries, and then `bin/betherm corners`, which writes results/corners.md whatever the verdict. Each job whose key is unchanged is kept (section "Job control"), so a second `make full` runs only what changed.
+- results/corners.md has a row per library with signoff's kit median of delays and slews and of constraints, the arc items passed, the worst delay or slew item against ngspice and the range of max_capacitance. A second table gives the slowest output slew at each cell's largest load, marked where it passes default_max_transition. A third gives, for each cell and arc at slow 1.08 V, slow 1.35 V and typ 1.20 V, the share of delay entries that are slower at -40 C than at 125 C and the greatest (cold - hot) / hot with its entry.
+- tests/corners.test counts those shares by hand on a two by two table whose entries all differ, with the tables in both orders.
 
 ## Mapping
 
@@ -199,9 +225,10 @@ Each constraint table is one job, and each entry is found by bisection on the of
 | removal | RESET_B rises after CLK rising, D high | time from CLK's 50% point to RESET_B's | Q keeps the reset value 0 with a glitch under 10% of the supply |
 | pulse width, CLK high | CLK pulse with D high ahead, 0 stored | width between 50% points | as setup, the capture at the rising edge |
 | pulse width, CLK low | CLK low pulse with D high, 0 stored by the edge before | width between 50% points | as setup, the capture at the closing rising edge |
-| pulse width, RESET_B low | RESET_B low pulse, 1 stored, CLK low | width between 50% points | Q falls within 1.1 times the relaxed RESET_B-to-Q delay and stays low |
+| pulse width, RESET_B low | RESET_B low pulse, D high and 1 stored, once with CLK low and once with CLK high, the larger written entry by entry | width between 50% points | Q falls within 1.1 times the relaxed RESET_B-to-Q delay and stays low |
 
 - A hold starts from the other value stored, so that the clock edge moves the output. With the old value already stored, the edge moves nothing and the slave keeps even a weak master value, and a glitch rule there gave holds below those of the other stored value at all 96 hold entries of the three anchors, by up to 301 ps (-40 C, D falling at 2.5 ns against CLK at 18.6 ps). signoff's arcs check, which starts from the other stored value, failed six hold items of that rule, and we no longer run it. The glitch rule judges removal, where the reset holds the output.
+- With CLK high the master latch is closed and holds the stored 1, and a RESET_B pulse must clear it as well as the slave, or the master drives Q back to 1 once RESET_B returns. With CLK low only the slave has to flip. The pulse width with CLK low alone passed signoff at typ 1.20 V, but in the first `make full` over the ten libraries signoff's probe from CLK = 1 still failed at slow 1.08 V, at 145.6 ps against 134 ps written at 125 C and at 127.9 ps against 116 ps at -40 C. At 18.6 ps the CLK high case needs 169 ps at slow 1.08 V 125 C and 112 ps at typ 1.20 V 25 C, where the kit gives 111.8 ps, against 134 and 96 ps with CLK low (the libraries of the full build).
 - Each probe reads Q with `meas ... find ... at` and, for a glitch, `meas ... max` or `min`, which always return a value, so a probe that fails to capture is a result and not an error.
 - The relaxed reference runs once for each related slew, at the smallest constrained slew, since it depends on the related slew only. It captures a value with the constrained edge 1 ns clear of both ramps, or with a pulse 1 ns longer than its ramp, and gives the relaxed delay. Removal, judged by a glitch, captures with RESET_B rising 1 ns before the clock's ramp and runs a second relaxed probe with it 1 ns after, which must keep the reset value. A relaxed run that fails fails the job.
 - The bracket of an entry is centred on its neighbours, plus and minus 64 ps, so 7 steps reach 1 ps. Inside the table the three entries before predict the centre (left plus below less their diagonal), on the first row and column the one neighbour does, and the first entry of a table is centred on 0. Where the bracket does not straddle the boundary, it widens to plus and minus 2,048 ps around the same centre, once. A pulse width's bracket is moved up to start at zero width.
