@@ -43,9 +43,7 @@ proc betherm::accuracy::median {values} {
     expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}
 }
 
-# Delay and slew items of signoff's arcs check, per cell. The error is taken against the
-# slowest side state that ngspice gave, which is what the table must hold.
-proc betherm::accuracy::arc_errors {file} {
+proc betherm::accuracy::signoff_report {file} {
     package require json
     if {![file exists $file]} {
         error "no signoff report $file: run signoff first"
@@ -56,6 +54,13 @@ proc betherm::accuracy::arc_errors {file} {
     if {[catch {json::json2dict $text} report]} {
         error "$file is no JSON report: $report"
     }
+    return $report
+}
+
+# Delay and slew items of signoff's arcs check, per cell. The error is taken against the
+# slowest side state that ngspice gave, which is what the table must hold.
+proc betherm::accuracy::arc_errors {file} {
+    set report [signoff_report $file]
     if {![dict exists $report checks arcs items]} {
         error "$file has no arcs check"
     }
@@ -130,10 +135,7 @@ proc betherm::accuracy::report {configuration corner} {
 
 # signoff's figure for constraints against the kit, or nothing where no cell has them
 proc betherm::accuracy::constraint_median {file corner} {
-    package require json
-    set stream [open $file]
-    set report [json::json2dict [read $stream]]
-    close $stream
+    set report [signoff_report $file]
     set key kit_median_error_${corner}_constraints_pct
     if {![dict exists $report figures $key]} {
         return ""

@@ -60,7 +60,7 @@ namespace eval betherm::config {
     variable sample_cells {sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_2 sg13g2_xor2_1 sg13g2_buf_8 sg13g2_dfrbp_1}
     variable full_cells {sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_2 sg13g2_a21oi_1 sg13g2_mux2_1 sg13g2_xor2_1 sg13g2_buf_8 sg13g2_dfrbp_1}
     variable sample_libraries {betherm_typ_1p20V_m40C betherm_typ_1p20V_25C betherm_typ_1p20V_125C}
-    # The kit's six corners, the cold twins of its slow corners and the anchors
+    # The kit's six shipped corners, and the full build with the anchors and the cold slow corners
     variable kit_libraries {
         betherm_typ_1p20V_25C betherm_typ_1p50V_25C betherm_slow_1p08V_125C
         betherm_slow_1p35V_125C betherm_fast_1p32V_m40C betherm_fast_1p65V_m40C

@@ -126,16 +126,7 @@ proc betherm::corners::cold_against_hot {cold hot} {
 # SIGNOFF REPORT
 
 proc betherm::corners::signoff_report {file} {
-    package require json
-    if {![file exists $file]} {
-        error "no signoff report $file: run signoff first"
-    }
-    set stream [open $file]
-    set text [read $stream]
-    close $stream
-    if {[catch {json::json2dict $text} report]} {
-        error "$file is no JSON report: $report"
-    }
+    set report [betherm::accuracy::signoff_report $file]
     foreach key {verdict figures {checks arcs items}} {
         if {![dict exists $report {*}$key]} {
             error "$file has no [join $key { }]"

@@ -129,7 +129,7 @@ CI builds the three typ 1.20 V anchors of its sample. `make full` characterises 
 - The six shipped headers agree on thresholds, units, default_max_transition (2.5074 ns) and templates, and differ only in their nominal supply and temperature.
 - `make full` runs characterise and liberty over the ten libraries, then `signoff run signoff/betherm-full.toml`, whose corners are the ten libraries, and then `bin/betherm corners`, which writes results/corners.md whatever the verdict. Each job whose key is unchanged is kept (section "Job control"), so a second `make full` runs only what changed.
 - results/corners.md has a row per library with signoff's kit median of delays and slews and of constraints, the arc items passed, the worst delay or slew item against ngspice and the range of max_capacitance. A second table gives the slowest output slew at each cell's largest load, marked where it passes default_max_transition. A third gives, for each cell and arc at slow 1.08 V, slow 1.35 V and typ 1.20 V, the share of delay entries that are slower at -40 C than at 125 C and the greatest (cold - hot) / hot with its entry.
-- tests/corners.test counts those shares by hand on a two by two table whose entries all differ, with the tables in both orders.
+- tests/corners.test holds those shares against the expected count of a two by two table whose entries all differ, with the tables in both orders.
 
 ## Mapping
 
