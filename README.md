@@ -61,7 +61,7 @@ The build writes its own rows, for the cells and arcs it left out, between the l
 | sg13g2_nor3_2 A to Y rise, -40 C, 57.6 ps, 1 fF | 75.97 ps written, 75.96 ps from a DC start, 67.84 ps 0.2 ns after the opposite edge | tests/history.test, history-nor3-1, in the same run |
 | Mapping | Yosys maps the 4-bit counter onto each of the three libraries with 4 sg13g2_dfrbp_1, 4 sg13g2_inv_1, 4 sg13g2_nand2_1, 2 sg13g2_nor3_2 and 3 sg13g2_xor2_1, and proves it equal to the RTL | tests/mapping.test in the same run, counts from `betherm::mapping::run` on the same libraries |
 | signoff verdict, devices | SIGNOFF PASS: 62 of 62 playback rows at -50, -35, -20, 60, 105, 120 and 145 C, and the Vth fault caught | `signoff run signoff/devices.toml` in the same run |
-| CI duration, libraries and devices | 2,415 s on 2 cores, 350 passed, 0 failed, on the seven-by-seven index of sg13g2_dfrbp_1 and the RESET_B pulse width with CLK low only. Characterisation took 1,242, 1,297 and 1,236 job-seconds at -40, 25 and 125 C | `bash .ci/run` on a fresh clone of main at c8eddd1, empty HOME, under `taskset -c 0,1`, nothing else running |
+| CI duration, libraries and devices | 2,436 s on 2 cores, 376 passed, 0 failed. Characterisation took 1,494, 1,260 and 1,229 job-seconds at -40, 25 and 125 C, of which sg13g2_dfrbp_1 1,187, 1,011 and 990. The slowest test files were tests/history.test (67 s, 127 core-seconds), tests/deck.test (52 s, 79 core-seconds) and tests/sequential.test (51 s, 78 core-seconds). At c8eddd1, before the grid refinement over ten libraries and the RESET_B pulse width with CLK high, CI took 2,415 s and characterisation 3,775 job-seconds | `bash .ci/run` on a fresh clone of main at cecb8c3, empty HOME, under `taskset -c 0,1`, nothing else running |
 | Job-seconds of one library, six cells on the frozen grid | 1,957 (-40 C), 1,709 (25 C), 1,648 (125 C), of which sg13g2_dfrbp_1 1,581, 1,351 and 1,277, sg13g2_xor2_1 about 190, sg13g2_nor3_2 about 100, sg13g2_nand2_1 about 45, sg13g2_buf_8 about 30 and sg13g2_inv_1 about 13 | the lines `characterise: LIBRARY ran N job-seconds` of `bash .ci/run` at 0a69665, with the earlier index and while other runs of ours shared the machine |
 | signoff verdict, full build of eight cells at ten libraries | SIGNOFF PASS, 2,562 of 2,562 arc items and 280 of 280 liberty items. The grid rule leaves three arcs out, each listed in signoff/pending with its miss: sg13g2_nor3_2 C to Y at typ 1.50 V 25 C and fast 1.65 V -40 C, and sg13g2_a21oi_1 B1 to Y at fast 1.65 V -40 C. Per library in results/corners.md | `make full` on the tree of this commit, from the jobs its build kept |
 | Kit median error over the kit's six corners | delays and slews 2.28% (slow 1.35 V 125 C) to 2.92% (fast 1.32 V -40 C), constraints 4.87% (typ 1.20 V 25 C) to 9.17% (slow 1.35 V 125 C) | the same run, figures kit_median_error_CORNER_plain_pct and kit_median_error_CORNER_constraints_pct |

@@ -124,7 +124,7 @@ CI builds the three typ 1.20 V anchors of its sample. `make full` characterises 
 | betherm_fast_1p32V_m40C | ff | 1.32 | -40 | fast_1p32V_m40C | yes |
 | betherm_fast_1p65V_m40C | ff | 1.65 | -40 | fast_1p65V_m40C | yes |
 
-- The kit's slow corners sit at 125 C on the assumption that hot is slow. In SG13G2 a cold cell is slower than a hot one over much of the table at these supplies, so the full build adds the slow corners at -40 C. The kit ships no table there, and signoff judges them by its arcs check alone.
+- The kit's slow corners sit at 125 C on the assumption that hot is slow. In SG13G2 a cold cell is slower than a hot one over much of the table at these supplies, 3,109 of 4,484 delay entries at slow 1.08 V and 1,596 at slow 1.35 V in the `make full` run of results/corners.md, so the full build adds the slow corners at -40 C. The kit ships no table there, and signoff judges them by its arcs check alone.
 - Every library of a cell uses the cell's one frozen index, so an entry pairs with the same entry at every corner. max_capacitance is searched in each library on its own.
 - The six shipped headers agree on thresholds, units, default_max_transition (2.5074 ns) and templates, and differ only in their nominal supply and temperature.
 - `make full` runs characterise and liberty over the ten libraries, then `signoff run signoff/betherm-full.toml`, whose corners are the ten libraries, and then `bin/betherm corners`, which writes results/corners.md whatever the verdict. Each job whose key is unchanged is kept (section "Job control"), so a second `make full` runs only what changed.
