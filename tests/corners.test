@@ -121,6 +121,19 @@ test corners-report-4 {a kit corner without signoff's kit median fails} -setup {
     betherm::corners::report {betherm_slow_1p08V_125C betherm_slow_1p08V_m40C} sg13g2_inv_1 betherm-full
 } -returnCodes error -match glob -result {*report.json: no kit median at slow_1p08V_125C, a corner the kit ships}
 
+test corners-report-6 {a kit median that is no number fails, naming the figure} -setup {
+    set folder [scratch corners_garbled_median]
+    corner_build $folder ""
+    set stream [open [file join $corner_cases report.json]]
+    set text [string map {"_plain_pct\": 4.25" "_plain_pct\": \"n/a\""} [read $stream]]
+    close $stream
+    set stream [open [betherm::config::build signoff betherm-full report.json] w]
+    puts $stream $text
+    close $stream
+} -body {
+    betherm::corners::report {betherm_slow_1p08V_125C betherm_slow_1p08V_m40C} sg13g2_inv_1 betherm-full
+} -returnCodes error -result {figure kit_median_error_slow_1p08V_125C_plain_pct is 'n/a'}
+
 test corners-report-5 {a library whose table is missing fails} -setup {
     set folder [scratch corners_no_table]
     corner_build $folder

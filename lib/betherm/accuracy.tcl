@@ -133,16 +133,23 @@ proc betherm::accuracy::report {configuration corner} {
     join $lines \n
 }
 
-# signoff's figure for constraints against the kit, or nothing where no cell has them
-proc betherm::accuracy::constraint_median {file corner} {
-    set report [signoff_report $file]
-    set key kit_median_error_${corner}_constraints_pct
+# A figure of signoff's report, or nothing where the report has none
+proc betherm::accuracy::figure {report key} {
     if {![dict exists $report figures $key]} {
         return ""
     }
     set value [dict get $report figures $key]
     if {![string is double -strict $value]} {
-        error "$file: figure $key is '$value'"
+        error "figure $key is '$value'"
+    }
+    return $value
+}
+
+# signoff's figure for constraints against the kit, or nothing where no cell has them
+proc betherm::accuracy::constraint_median {file corner} {
+    set report [signoff_report $file]
+    if {[catch {figure $report kit_median_error_${corner}_constraints_pct} value]} {
+        error "$file: $value"
     }
     return $value
 }

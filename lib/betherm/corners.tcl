@@ -165,17 +165,6 @@ proc betherm::corners::worst_arc {file corner} {
     betherm::accuracy::worst $items
 }
 
-proc betherm::corners::figure {report key} {
-    if {![dict exists $report figures $key]} {
-        return ""
-    }
-    set value [dict get $report figures $key]
-    if {![string is double -strict $value]} {
-        error "figure $key is '$value'"
-    }
-    return $value
-}
-
 # REPORT
 
 proc betherm::corners::report {libraries cells configuration} {
@@ -198,8 +187,8 @@ proc betherm::corners::report {libraries cells configuration} {
     foreach library $libraries {
         set corner [corner $library]
         set kit [expr {$library in $betherm::config::kit_libraries}]
-        set plain [figure $report kit_median_error_${corner}_plain_pct]
-        set constraints [figure $report kit_median_error_${corner}_constraints_pct]
+        set plain [betherm::accuracy::figure $report kit_median_error_${corner}_plain_pct]
+        set constraints [betherm::accuracy::figure $report kit_median_error_${corner}_constraints_pct]
         if {$kit && $plain eq ""} {
             error "$file: no kit median at $corner, a corner the kit ships"
         }
