@@ -13,12 +13,12 @@ test sequential-arcs-1 {the flip-flop has clock and clear arcs to each output, i
 } -result {{CLK-Q rising_edge non_unate 1 {rise fall}} {RESET_B-Q clear positive_unate 2 fall} {CLK-Q_N rising_edge non_unate 1 {fall rise}} {RESET_B-Q_N preset negative_unate 2 rise}}
 
 test sequential-leakage-states-1 {each input state with each stored value it allows, only Q = 0 under reset} -body {
-    set states [betherm::sequential::leakage_states $description]
+    set states [betherm::retention::states $description]
     list [llength $states] [lmap state [lrange $states 0 2] {betherm::sequential::condition $state}]
 } -result {12 {!CLK&!D&!RESET_B&!Q !CLK&!D&RESET_B&!Q !CLK&!D&RESET_B&Q}}
 
 test sequential-constraints-1 {every constraint kind of the flip-flop, with its Liberty group} -body {
-    lmap constraint [betherm::sequential::constraints $description] {betherm::sequential::constraint_name $constraint}
+    lmap constraint [betherm::constraint::constraints $description] {betherm::constraint::name $constraint}
 } -result {setup_rising_D_rise_constraint setup_rising_D_fall_constraint hold_rising_D_rise_constraint hold_rising_D_fall_constraint recovery_rising_RESET_B_rise_constraint removal_rising_RESET_B_rise_constraint min_pulse_width_CLK_rise_constraint min_pulse_width_CLK_fall_constraint min_pulse_width_RESET_B_fall_constraint_CLK0 min_pulse_width_RESET_B_fall_constraint_CLK1}
 
 test sequential-clear-1 {a clear that is no active-low pin is refused} -body {
@@ -32,7 +32,7 @@ proc rail_values {vdd} {
     global description
     set values {}
     set index 0
-    foreach state [betherm::sequential::leakage_states $description] {
+    foreach state [betherm::retention::states $description] {
         set q [dict get $state Q]
         foreach {node level} [list net5 $q net2 [expr {!$q}] net6 [expr {!$q}] net4 $q Q $q Q_N [expr {!$q}]] {
             dict set values node_${index}_$node [expr {$level ? $vdd : 0.0}]
@@ -48,16 +48,16 @@ test sequential-rail-1 {a latch node at 15% of the supply fails the job, one at 
     set values [rail_values 1.2]
     set near [dict replace $values node_3_net5 [expr {0.05 * 1.2}]]
     set between [dict replace $values node_3_net5 [expr {0.15 * 1.2}]]
-    list [betherm::sequential::rail_check $description $near 1.2] \
-        [catch {betherm::sequential::rail_check $description $between 1.2} message] $message
+    list [betherm::retention::rail_check $description $near 1.2] \
+        [catch {betherm::retention::rail_check $description $between 1.2} message] $message
 } -result {{} 1 {leakage state !CLK&D&!RESET_B&!Q: latch node net5 at 0.18 V, between the rails}}
 
 test sequential-rail-2 {an output that is not the stored value fails the job} -body {
-    betherm::sequential::rail_check $description [dict replace [rail_values 1.2] node_2_Q 0.0] 1.2
+    betherm::retention::rail_check $description [dict replace [rail_values 1.2] node_2_Q 0.0] 1.2
 } -returnCodes error -result {leakage state !CLK&!D&RESET_B&Q: Q at 0 V, not the stored value}
 
 test sequential-rail-3 {a leakage state with no node level fails} -body {
-    betherm::sequential::rail_check $description [dict remove [rail_values 1.2] node_5_net2] 1.2
+    betherm::retention::rail_check $description [dict remove [rail_values 1.2] node_5_net2] 1.2
 } -returnCodes error -match glob -result {key "node_5_net2" not known in dictionary}
 
 # SLOWEST UNIT
@@ -83,17 +83,17 @@ test sequential-input-default-1 {the default input power group holds the larger 
 test sequential-larger-1 {the two stored values of a hold merge into the larger entry, in either order} -body {
     set one [dict create pin D values {{-1e-10 2e-11} {5e-11 -3e-11}}]
     set two [dict create pin D values {{-2e-10 4e-11} {1e-11 -1e-11}}]
-    list [dict get [betherm::sequential::larger $one $two] values] [dict get [betherm::sequential::larger $two $one] values]
+    list [dict get [betherm::constraint::larger $one $two] values] [dict get [betherm::constraint::larger $two $one] values]
 } -result {{{-1e-10 4e-11} {5e-11 -1e-11}} {{-1e-10 4e-11} {5e-11 -1e-11}}}
 
 test sequential-constraint-table-1 {a constraint job with an entry missing fails} -body {
-    set constraint [lindex [betherm::sequential::constraints $description] 0]
-    betherm::sequential::constraint_table $constraint {constraint_0_0 1e-10} {0.0186 0.5} {0.0186}
+    set constraint [lindex [betherm::constraint::constraints $description] 0]
+    betherm::constraint::table $constraint {constraint_0_0 1e-10} {0.0186 0.5} {0.0186}
 } -returnCodes error -result {key "constraint_0_1" not known in dictionary}
 
 test sequential-constraint-table-2 {a pulse width table has one row over its own pin's slews} -body {
-    set constraint [lindex [betherm::sequential::constraints $description] end]
-    set entry [betherm::sequential::constraint_table $constraint {constraint_0_0 1e-10 constraint_0_1 3e-10} {0.0186 0.5} {0.0186}]
+    set constraint [lindex [betherm::constraint::constraints $description] end]
+    set entry [betherm::constraint::table $constraint {constraint_0_0 1e-10 constraint_0_1 3e-10} {0.0186 0.5} {0.0186}]
     list [dict get $entry index_1] [dict get $entry values] [dict exists $entry index_2]
 } -result {{0.0186 0.5} {{1e-10 3e-10}} 0}
 
@@ -103,7 +103,7 @@ test sequential-missing-1 {a timing unit with no stored level fails} -body {
     set context [betherm::characterise::context betherm_typ_1p20V_25C]
     set arc [lindex [betherm::sequential::arcs $description] 0]
     set unit [lindex [dict get $arc units] 0]
-    set leakage [betherm::sequential::leakage_table $description [rail_values 1.2]]
+    set leakage [betherm::retention::table $description [rail_values 1.2]]
     betherm::sequential::unit_tables $context $description $arc $unit {window_first_0_0 1e-9} $leakage {0.0186} {0.001}
 } -returnCodes error -result {key "preamble_first_net6" not known in dictionary}
 
@@ -118,9 +118,9 @@ test sequential-preamble-1 {a latch node left between the rails by the preamble 
 proc search_job {name args} {
     global description
     set context [betherm::characterise::context betherm_typ_1p20V_25C]
-    set constraint [lindex [betherm::sequential::constraints $description] 0]
+    set constraint [lindex [betherm::constraint::constraints $description] 0]
     dict create name $name expect {constraint_0_0 steps_0_0} \
-        deck [betherm::sequential::constraint_deck $context $description $constraint {0.0186} {0.0186} {0.001} {*}$args]
+        deck [betherm::constraint::deck $context $description $constraint {0.0186} {0.0186} {0.001} {*}$args]
 }
 
 test sequential-bracket-1 {a bracket that does not straddle the boundary fails the job, after one widening} -setup {
@@ -147,12 +147,12 @@ test sequential-steps-1 {a full range of 4,096 ps takes 12 steps, one of 4,102 p
 proc rule_deck {kind direction output_points x dref} {
     global description
     set context [betherm::characterise::context betherm_typ_1p20V_25C]
-    foreach constraint [betherm::sequential::constraints $description] {
+    foreach constraint [betherm::constraint::constraints $description] {
         if {[dict get $constraint kind] eq $kind && [dict get $constraint direction] eq $direction} break
     }
-    set setup [betherm::sequential::constraint_setup $context $description $constraint]
-    set probe [betherm::sequential::probe_lines $context $description $constraint $setup]
-    set lines [list "* pass rule of $kind" [dict get $setup sources] "vq Q 0 pwl($output_points)" ".control" \
+    set stimulus [betherm::constraint::stimulus $context $description $constraint]
+    set probe [betherm::constraint::probe_lines $context $description $constraint $stimulus]
+    set lines [list "* pass rule of $kind" [dict get $stimulus sources] "vq Q 0 pwl($output_points)" ".control" \
         "let vdd = 1.2" "let edge = 31p" "let rc = 100p" "let rd = 100p" "let x = $x" "let dref = $dref" \
         "let tstep = 1p" "let reference = 0"]
     foreach name {tc td w pass captured probes t_launch t_read t_end t_stop t_from} {
@@ -199,7 +199,7 @@ foreach kind {setup hold recovery removal pulse} {
         scratch probe_step
     } -body {
         set context [betherm::characterise::context betherm_typ_1p20V_25C]
-        foreach constraint [betherm::sequential::constraints $description] {
+        foreach constraint [betherm::constraint::constraints $description] {
             if {[dict get $constraint kind] eq $kind} break
         }
         set slews [dict get $context header template CONSTRAINT index_1]
@@ -213,7 +213,7 @@ foreach kind {setup hold recovery removal pulse} {
         set jobs {}
         foreach scale {1 0.5} {
             lappend jobs [dict create name $scale expect {constraint_0_0} \
-                deck [betherm::sequential::constraint_deck $context $description $constraint $related $constrained {0.001} -scale $scale]]
+                deck [betherm::constraint::deck $context $description $constraint $related $constrained {0.001} -scale $scale]]
         }
         set results [betherm::pool::run $jobs -jobs 2 -quiet 1]
         set moved [expr {abs([dict get $results 1 values constraint_0_0] - [dict get $results 0.5 values constraint_0_0])}]
@@ -251,7 +251,7 @@ proc written_constraint {library pin type group i j} {
 # A pulse width has one axis, and its entry is the third slew. Where tables merge into one
 # group, every one must pass above and one must fail below.
 set groups {}
-foreach constraint [betherm::sequential::constraints $description] {
+foreach constraint [betherm::constraint::constraints $description] {
     dict lappend groups [join [lmap name {type pin group} {dict get $constraint $name}] _] $constraint
 }
 dict for {name variants} $groups {
@@ -274,8 +274,8 @@ dict for {name variants} $groups {
         set loads [lindex [betherm::grid::index $flop [dict get $context header]] 1]
         set jobs {}
         foreach constraint $variants {
-            lappend jobs [dict create name [betherm::sequential::constraint_name $constraint] expect {low_pass_0_0 high_pass_0_0} \
-                deck [betherm::sequential::constraint_deck $context $description $constraint $related $constrained $loads \
+            lappend jobs [dict create name [betherm::constraint::name $constraint] expect {low_pass_0_0 high_pass_0_0} \
+                deck [betherm::constraint::deck $context $description $constraint $related $constrained $loads \
                     -centre $value -half 2e-12 -full 2e-12 -resolution 4e-12]]
         }
         set results [betherm::pool::run $jobs -jobs 2 -quiet 1]

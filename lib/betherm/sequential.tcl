@@ -6,17 +6,7 @@ namespace eval betherm::sequential {
     # Earliest measured edge, which leaves the data pin's last move a relaxed setup
     variable preamble 650e-12
 
-    # CONSTRAINT SEARCH
-    variable half 64e-12
-    variable full 2048e-12
-    variable resolution 1e-12
-    variable steps 12
-    # Pass rule: clock-to-output within 10% of its relaxed value, glitch under 10% of the supply
-    variable pushout 0.10
-    variable glitch 0.10
-    # Relaxed offset past both ramps, and the first guess of a relaxed delay
-    variable relaxed 1e-9
-    variable guess_delay 1e-9
+    # CHECKS
     # Latch nodes within 10% of a rail before leakage is read
     variable rail 0.10
     # Settle of the output, share of the supply
@@ -146,30 +136,8 @@ proc betherm::sequential::input_name {unit} {
     return $name
 }
 
-# Leakage states: each input state, with each stored value that it allows
-proc betherm::sequential::leakage_states {description} {
-    set pins [pins $description]
-    set inputs [dict get $description inputs]
-    set states {}
-    foreach assignment [betherm::cells::assignments $inputs] {
-        set values [expr {[dict get $assignment [dict get $pins reset]] ? {0 1} : {0}}]
-        foreach stored $values {
-            lappend states [dict merge $assignment [dict create Q $stored]]
-        }
-    }
-    return $states
-}
-
 proc betherm::sequential::condition {state} {
     betherm::cells::condition $state
-}
-
-proc betherm::sequential::state_index {states state} {
-    set index [lsearch -exact $states $state]
-    if {$index < 0} {
-        error "no leakage state [condition $state]"
-    }
-    return $index
 }
 
 # SOURCES
@@ -267,41 +235,6 @@ proc betherm::sequential::alter_source {pin points} {
     }
     lappend lines "alter @v[string tolower $pin]\[pwl\] = \[ [join $words " "] \]"
     return $lines
-}
-
-# Source with its levels as parameters lv_PIN_K, for decks that reset between runs
-proc betherm::sequential::parameter_source {pin} {
-    variable phases
-    set points [list 0 "{lv_${pin}_0}"]
-    set k 0
-    foreach at $phases {
-        set level "{lv_${pin}_$k}"
-        incr k
-        lappend points [format %g $at] $level "{[format %g $at]+edge}" "{lv_${pin}_$k}"
-    }
-    return "v$pin $pin 0 pwl([join $points " "])"
-}
-
-proc betherm::sequential::alter_levels {pins inputs stored sides vdd} {
-    set lines {}
-    foreach pin $inputs {
-        set k 0
-        foreach level [levels $pins $pin $stored $sides] {
-            lappend lines "alterparam lv_${pin}_$k = [expr {$level ? $vdd : 0}]"
-            incr k
-        }
-    }
-    return $lines
-}
-
-proc betherm::sequential::level_parameters {inputs} {
-    set names {}
-    foreach pin $inputs {
-        for {set k 0} {$k <= 4} {incr k} {
-            lappend names lv_${pin}_$k=0
-        }
-    }
-    join $names " "
 }
 
 proc betherm::sequential::hold_source {pin level} {
@@ -508,335 +441,6 @@ proc betherm::sequential::input_deck {context description unit slews loads} {
     betherm::ngspice::fill sequential $values
 }
 
-proc betherm::sequential::leakage_deck {context description} {
-    variable phases
-    set pins [pins $description]
-    set vdd [dict get $context vdd]
-    set inputs [dict get $description inputs]
-    set nodes [concat {*}[dict values [dict get $description latches]]]
-    set lines {}
-    set index 0
-    set end [expr {[lindex $phases end] + 2e-9}]
-    foreach state [leakage_states $description] {
-        set stored [dict get $state Q]
-        set sides [dict remove $state Q]
-        lappend lines "* [condition $state]"
-        lappend lines {*}[alter_levels $pins $inputs $stored $sides $vdd]
-        lappend lines reset "option temp = [dict get $context temp]" "tran 10p [format %g $end]"
-        foreach node $nodes {
-            lappend lines "meas tran clocked_$node find v(xdut.$node) at=[format %g [expr {$end - 1e-12}]]"
-        }
-        foreach node $nodes {
-            lappend lines "alterparam ns_$node = \$&clocked_$node"
-        }
-        lappend lines {destroy $curplot}
-        # The operating point holds every input at its final level
-        foreach pin $inputs {
-            set level [expr {[lindex [levels $pins $pin $stored $sides] end] ? $vdd : 0}]
-            for {set k 0} {$k <= 4} {incr k} {
-                lappend lines "alterparam lv_${pin}_$k = $level"
-            }
-        }
-        lappend lines reset "option temp = [dict get $context temp]" op
-        set power "$vdd * i(vdd)"
-        foreach pin $inputs {
-            if {[dict get $sides $pin]} {
-                append power " + $vdd * i(v$pin)"
-            }
-        }
-        lappend lines "let power = -($power)" "let supply = -i(vdd)" \
-            "echo \"leakage_$index = \$&power\"" "echo \"supply_$index = \$&supply\""
-        foreach node [concat $nodes [dict get $description outputs]] {
-            set probe [expr {$node in [dict get $description outputs] ? "v($node)" : "v(xdut.$node)"}]
-            lappend lines "let level = $probe" "echo \"node_${index}_$node = \$&level\""
-        }
-        lappend lines {destroy $curplot}
-        incr index
-    }
-    set values [common $context $description leakage]
-    dict set values LEVELS [level_parameters $inputs]
-    dict set values OPTIONS "$betherm::characterise::options abstol=1e-16"
-    dict set values SOURCES [join [lmap pin $inputs {parameter_source $pin}] \n]
-    dict set values LOADS [join [lmap output [dict get $description outputs] {string cat "cload_$output $output 0 1f"}] \n]
-    dict set values NODESETS [join [lmap node $nodes {string cat "ns_$node=0"}] " "]
-    dict set values NODESET_LINE [join [lmap node $nodes {string cat "v(xdut.$node)=\{ns_$node\}"}] " "]
-    dict set values STATES [join $lines \n]
-    betherm::ngspice::fill sequential_leakage $values
-}
-
-# CONSTRAINTS
-
-# Constraint tables of a flip-flop, in Liberty's terms
-proc betherm::sequential::constraints {description} {
-    set pins [pins $description]
-    dict with pins {}
-    list \
-        [dict create pin $data related $clock type setup_rising group rise_constraint kind setup direction rise] \
-        [dict create pin $data related $clock type setup_rising group fall_constraint kind setup direction fall] \
-        [dict create pin $data related $clock type hold_rising group rise_constraint kind hold direction rise stored other] \
-        [dict create pin $data related $clock type hold_rising group fall_constraint kind hold direction fall stored other] \
-        [dict create pin $reset related $clock type recovery_rising group rise_constraint kind recovery direction rise] \
-        [dict create pin $reset related $clock type removal_rising group rise_constraint kind removal direction rise] \
-        [dict create pin $clock related $clock type min_pulse_width group rise_constraint kind pulse direction rise] \
-        [dict create pin $clock related $clock type min_pulse_width group fall_constraint kind pulse direction fall] \
-        [dict create pin $reset related $reset type min_pulse_width group fall_constraint kind pulse direction fall clock_level 0] \
-        [dict create pin $reset related $reset type min_pulse_width group fall_constraint kind pulse direction fall clock_level 1]
-}
-
-proc betherm::sequential::constraint_name {constraint} {
-    set name "[dict get $constraint type]_[dict get $constraint pin]_[dict get $constraint group]"
-    if {[dict exists $constraint clock_level]} {
-        append name _CLK[dict get $constraint clock_level]
-    }
-    return $name
-}
-
-# A hold starts with the other value stored, so the clock captures the old value with an
-# output edge, and the data edge must not slow it or turn it back
-proc betherm::sequential::other {constraint} {
-    expr {[dict exists $constraint stored] && [dict get $constraint stored] eq "other"}
-}
-
-# Pass rule of a constraint: the new value captured in time, or the value kept
-proc betherm::sequential::rule {constraint} {
-    if {[dict get $constraint kind] in {hold removal} && ![other $constraint]} {
-        return glitch
-    }
-    return pushout
-}
-
-# Straight ramp from a level to another, starting at a time of the control script
-proc betherm::sequential::ramp_points {time ramp from to} {
-    list $time $from "$time+$ramp" $to
-}
-
-# A pulse of width w between its 50% points on ramps of length rc. A pulse shorter than
-# its ramp turns at the height where the two ramps meet, so the 50% points stay w apart.
-proc betherm::sequential::pulse_points {time ramp base peak} {
-    set top "$base+($peak-$base)*min(1,($ramp+w)/(2*$ramp))"
-    list $time $base "$time+min($ramp,($ramp+w)/2)" $top "$time+max(w,($ramp+w)/2)" $top "$time+w+$ramp" $base
-}
-
-# Sources, capture offset, relaxed offset, output and launch of one constraint kind.
-# x is the searched offset: for setup and recovery the time from the pin's 50% point to
-# the clock's, for hold and removal from the clock's to the pin's, for a pulse its width. Each source is a list of pwl
-# points, times and levels as expressions of the control script.
-proc betherm::sequential::constraint_setup {context description constraint} {
-    variable phases
-    set pins [pins $description]
-    set vdd [dict get $context vdd]
-    set clock [dict get $pins clock]
-    set data [dict get $pins data]
-    set reset [dict get $pins reset]
-    set kind [dict get $constraint kind]
-    set direction [dict get $constraint direction]
-    lassign [lmap at $phases {format %g $at}] capture release late later
-    set pulse [list 0 0 $capture 0 "$capture+edge" $vdd $release $vdd "$release+edge" 0]
-    set start [expr {[lindex $phases 3] + 200e-12}]
-    set new [expr {$direction eq "rise" ? 1 : 0}]
-    set old [expr {!$new}]
-    set sources {}
-    switch -- $kind {
-        setup - hold {
-            dict set sources $clock [concat $pulse [ramp_points tc rc 0 $vdd]]
-            dict set sources $reset [list 0 $vdd]
-            if {[other $constraint]} {
-                # The preamble stores the new value, and D returns to the old one before the clock
-                dict set sources $data [concat [list 0 [expr {$new * $vdd}] $late [expr {$new * $vdd}] \
-                    "$late+edge" [expr {$old * $vdd}]] [ramp_points td rd [expr {$old * $vdd}] [expr {$new * $vdd}]]]
-                set output [dict create rise $old value $old stored $new]
-            } else {
-                dict set sources $data [concat [list 0 [expr {$old * $vdd}]] [ramp_points td rd [expr {$old * $vdd}] [expr {$new * $vdd}]]]
-                set output [dict create rise $new value $new stored $old]
-            }
-        }
-        recovery - removal {
-            dict set sources $clock [concat $pulse [ramp_points tc rc 0 $vdd]]
-            dict set sources $data [list 0 $vdd]
-            dict set sources $reset [concat [list 0 0] [ramp_points td rd 0 $vdd]]
-            set output [dict create rise 1 value 1 stored 0]
-        }
-        pulse {
-            if {[dict get $constraint pin] eq $clock && $direction eq "rise"} {
-                dict set sources $clock [concat $pulse [pulse_points tc rc 0 $vdd]]
-                dict set sources $data [list 0 0 $late 0 "$late+edge" $vdd]
-                dict set sources $reset [list 0 $vdd]
-                set output [dict create rise 1 value 1 stored 0]
-            } elseif {[dict get $constraint pin] eq $clock} {
-                dict set sources $clock [concat $pulse [list $late 0 "$late+edge" $vdd] [pulse_points tc rc $vdd 0]]
-                dict set sources $data [list 0 0 $later 0 "$later+edge" $vdd]
-                dict set sources $reset [list 0 $vdd]
-                set output [dict create rise 1 value 1 stored 0]
-            } else {
-                # With CLK high the master is closed, so the pulse must clear it as well as the slave
-                if {[dict get $constraint clock_level]} {
-                    dict set sources $clock [lrange $pulse 0 5]
-                } else {
-                    dict set sources $clock $pulse
-                }
-                dict set sources $data [list 0 $vdd]
-                dict set sources $reset [concat [list 0 $vdd] [pulse_points tc rc $vdd 0]]
-                set output [dict create rise 0 value 0 stored 1]
-            }
-        }
-        default {
-            error "unknown constraint kind $kind"
-        }
-    }
-    # The netlist holds each source at its first level, and every probe sets its points
-    set lines {}
-    set alters {}
-    foreach pin [dict get $description inputs] {
-        set points [dict get $sources $pin]
-        lappend lines [hold_source $pin [lindex $points 1]]
-        lappend alters {*}[alter_source $pin $points]
-    }
-    dict create sources [join $lines \n] alters $alters output $output start $start
-}
-
-# Probe lines: times from x, transient, the levels read and the pass rule
-proc betherm::sequential::probe_lines {context description constraint setup} {
-    variable pushout
-    variable glitch
-    variable settled
-    set vdd [dict get $context vdd]
-    set pins [pins $description]
-    set q [dict get $pins state]
-    set kind [dict get $constraint kind]
-    set start [format %g [dict get $setup start]]
-    set output [dict get $setup output]
-    set rising [dict get $output rise]
-    set edge [expr {$rising ? "rise" : "fall"}]
-    set threshold [betherm::characterise::volts $context output_threshold_pct_$edge]
-    set lines {}
-    switch -- $kind {
-        setup - recovery {
-            lappend lines "let t_launch = $start + max(rc / 2, x + rd / 2)" \
-                "let tc = t_launch - rc / 2" "let td = t_launch - x - rd / 2" \
-                "let t_from = min(tc, td)" "let t_end = t_launch + 3 * dref"
-            set trigger "v([dict get $constraint related]) val=[betherm::characterise::volts $context input_threshold_pct_rise] td=\$&tc rise=1"
-        }
-        hold - removal {
-            lappend lines "let t_launch = $start + max(rc / 2, rd / 2 - x)" \
-                "let tc = t_launch - rc / 2" "let td = t_launch + x - rd / 2" \
-                "let t_from = min(tc, td)" "let t_end = max(t_launch + rc / 2, td + rd) + 3 * dref"
-            set trigger "v([dict get $constraint related]) val=[betherm::characterise::volts $context input_threshold_pct_rise] td=\$&tc rise=1"
-        }
-        pulse {
-            set pin [dict get $constraint pin]
-            set clock [dict get $pins clock]
-            if {$pin eq $clock && [dict get $constraint direction] eq "fall"} {
-                lappend lines "let tc = $start" "let t_launch = tc + rc / 2 + x"
-                set trigger "v($pin) val=[betherm::characterise::volts $context input_threshold_pct_rise] td=\$&tc rise=1"
-            } elseif {$pin eq $clock} {
-                lappend lines "let tc = $start" "let t_launch = tc + rc / 2"
-                set trigger "v($pin) val=[betherm::characterise::volts $context input_threshold_pct_rise] td=\$&tc rise=1"
-            } else {
-                lappend lines "let tc = $start" "let t_launch = tc + rc / 2"
-                set trigger "v($pin) val=[betherm::characterise::volts $context input_threshold_pct_fall] td=\$&tc fall=1"
-            }
-            lappend lines "let td = tc" "let t_from = tc" "let t_end = max(tc + x + rc, t_launch) + 3 * dref" \
-                "let w = x"
-        }
-    }
-    lappend lines "let t_read = t_launch + [expr {1 + $pushout}] * dref" \
-        "let t_stop = ceil(t_end / tstep + 2) * tstep"
-    lappend lines {*}[dict get $setup alters]
-    lappend lines {tran $&tstep $&t_stop} \
-        "meas tran q_read find v($q) at=\$&t_read" "meas tran q_end find v($q) at=\$&t_end"
-    # Captured: the output ends within the settle share of the new rail
-    set band [expr {$settled * 10 * $vdd}]
-    if {[dict get $output value]} {
-        lappend lines "let const.captured = q_end gt [expr {$vdd - $band}]"
-        set early "q_read gt $threshold"
-    } else {
-        lappend lines "let const.captured = q_end lt $band"
-        set early "q_read lt $threshold"
-    }
-    switch -- [rule $constraint] {
-        pushout {
-            lappend lines "let const.pass = captured and ($early)"
-        }
-        glitch {
-            set limit [expr {$glitch * $vdd}]
-            if {[dict get $output stored]} {
-                lappend lines "meas tran q_far min v($q) from=\$&t_from to=\$&t_end" \
-                    "let const.pass = q_far gt [expr {$vdd - $limit}]"
-            } else {
-                lappend lines "meas tran q_far max v($q) from=\$&t_from to=\$&t_end" \
-                    "let const.pass = q_far lt $limit"
-            }
-        }
-    }
-    lappend lines "if reference = 1" \
-        "  meas tran d_probe trig $trigger targ v($q) val=$threshold td=\$&tc $edge=1" \
-        "  let const.dref = d_probe" "end" "let const.probes = probes + 1" {destroy $curplot}
-    join [lmap line $lines {string cat "      " $line}] \n
-}
-
-# Options set the first centre, the half widths and the resolution, so that a direct run
-# at a written value is the same deck with a bracket of plus and minus 2 ps and no step
-proc betherm::sequential::constraint_deck {context description constraint related_slews constrained_slews loads args} {
-    variable relaxed
-    variable half
-    variable full
-    variable resolution
-    variable steps
-    variable guess_delay
-    set options [dict merge [dict create -centre 0 -half $half -full $full -resolution $resolution -scale 1] $args]
-    set step_scale [dict get $options -scale]
-    set setup [constraint_setup $context $description $constraint]
-    set kind [dict get $constraint kind]
-    set far "((rc + rd) / 2 + [format %g $relaxed])"
-    switch -- $kind {
-        setup - recovery { set capture $far ; set pass $far ; set floor -1 }
-        hold - removal {
-            set capture [expr {[other $constraint] ? $far : "-$far"}]
-            set pass $far
-            set floor -1
-        }
-        pulse { set capture "(rc + [format %g $relaxed])" ; set pass $capture ; set floor 0 }
-    }
-    set load [lindex [farads $context $loads] 0]
-    set values [common $context $description "[constraint_name $constraint]"]
-    dict unset values SETTLE
-    dict unset values PREAMBLE
-    dict set values SOURCES [dict get $setup sources]
-    dict set values LOADS [join [lmap output [dict get $description outputs] {string cat "cload_$output $output 0 $load"}] \n]
-    dict set values RELATED_RAMPS [betherm::characterise::ramps $context $related_slews]
-    dict set values CONSTRAINED_RAMPS [betherm::characterise::ramps $context $constrained_slews]
-    dict set values GUESS_STEP $betherm::characterise::guess_step
-    dict set values GUESS_DELAY [format %g $guess_delay]
-    dict set values CAPTURE $capture
-    # Hold and removal pass far on the other side of the clock from their capture
-    set relaxed_run {}
-    if {[rule $constraint] eq "glitch"} {
-        set relaxed_run [join [list "  let x = $pass" [probe_lines $context $description $constraint $setup] \
-            "  if pass = 0" {    echo "Error: relaxed probe at related slew $&j fails"} "    quit" "  end"] \n]
-    }
-    dict set values RELAXED_RUN $relaxed_run
-    dict set values FIRST_CENTRE [format %g [dict get $options -centre]]
-    dict set values FLOOR $floor
-    dict set values HALF [format %g [dict get $options -half]]
-    dict set values FULL [format %g [dict get $options -full]]
-    dict set values RESOLUTION [format %g [dict get $options -resolution]]
-    dict set values STEPS $steps
-    dict set values STEP_SCALE $step_scale
-    dict set values PROBE [probe_lines $context $description $constraint $setup]
-    betherm::ngspice::fill constraint $values
-}
-
-proc betherm::sequential::constraint_expect {related_slews constrained_slews} {
-    set names {}
-    for {set j 0} {$j < [llength $related_slews]} {incr j} {
-        lappend names reference_$j
-        for {set i 0} {$i < [llength $constrained_slews]} {incr i} {
-            lappend names constraint_${i}_$j steps_${i}_$j
-        }
-    }
-    return $names
-}
-
 # JOBS OF ONE FLIP-FLOP
 
 proc betherm::sequential::timing_expect {description arc unit slews loads} {
@@ -877,17 +481,6 @@ proc betherm::sequential::input_expect {description slews} {
     return $names
 }
 
-proc betherm::sequential::constraint_slews {context constraint} {
-    set template [dict get $context header template CONSTRAINT]
-    set related [dict get $template index_2]
-    set constrained [dict get $template index_1]
-    # A pulse has one axis, its own pin's slew
-    if {[dict get $constraint kind] eq "pulse"} {
-        return [list [dict get $template index_1] [lrange $constrained 0 0]]
-    }
-    list $related $constrained
-}
-
 proc betherm::sequential::jobs {context description slews loads} {
     set cell [dict get $description name]
     set library [dict get $context name]
@@ -906,64 +499,23 @@ proc betherm::sequential::jobs {context description slews loads} {
             }
         }
     }
-    foreach constraint [constraints $description] {
-        lassign [constraint_slews $context $constraint] related constrained
-        lappend jobs [dict create name $library/$cell/constraint/[constraint_name $constraint] \
-            deck [constraint_deck $context $description $constraint $related $constrained $loads] \
-            expect [constraint_expect $related $constrained]]
+    foreach constraint [betherm::constraint::constraints $description] {
+        lassign [betherm::constraint::slews $context $constraint] related constrained
+        lappend jobs [dict create name $library/$cell/constraint/[betherm::constraint::name $constraint] \
+            deck [betherm::constraint::deck $context $description $constraint $related $constrained $loads] \
+            expect [betherm::constraint::expect $related $constrained]]
     }
     foreach unit [input_units $description] {
         lappend jobs [dict create name $library/$cell/input/[input_name $unit] \
             deck [input_deck $context $description $unit $slews $loads] \
             expect [input_expect $description $slews]]
     }
-    set expect {}
-    set count [llength [leakage_states $description]]
-    set nodes [concat {*}[dict values [dict get $description latches]] [dict get $description outputs]]
-    for {set index 0} {$index < $count} {incr index} {
-        lappend expect leakage_$index supply_$index
-        foreach node $nodes {
-            lappend expect node_${index}_$node
-        }
-    }
-    lappend jobs [dict create name $library/$cell/leakage deck [leakage_deck $context $description] expect $expect]
+    lappend jobs [dict create name $library/$cell/leakage deck [betherm::retention::deck $context $description] \
+        expect [betherm::retention::expect $description]]
     return $jobs
 }
 
 # TABLES OF ONE FLIP-FLOP
-
-# A state as a leakage state names it: inputs in the cell's order, then Q
-proc betherm::sequential::normal {description state} {
-    set found {}
-    foreach pin [concat [dict get $description inputs] Q] {
-        dict set found $pin [dict get $state $pin]
-    }
-    return $found
-}
-
-# Rail check of every latch node and output in every leakage state
-proc betherm::sequential::rail_check {description values vdd} {
-    variable rail
-    set pins [pins $description]
-    set nodes [concat {*}[dict values [dict get $description latches]]]
-    set index 0
-    foreach state [leakage_states $description] {
-        foreach node $nodes {
-            set level [dict get $values node_${index}_$node]
-            if {$level > $rail * $vdd && $level < (1 - $rail) * $vdd} {
-                error "leakage state [condition $state]: latch node $node at [format %.3g $level] V, between the rails"
-            }
-        }
-        foreach output [dict get $description outputs] {
-            set want [expr {[level $pins $output [dict get $state Q]] ? $vdd : 0.0}]
-            set level [dict get $values node_${index}_$output]
-            if {abs($level - $want) > $rail * $vdd} {
-                error "leakage state [condition $state]: $output at [format %.3g $level] V, not the stored value"
-            }
-        }
-        incr index
-    }
-}
 
 # The latch levels that a preamble clocked in must each sit within 10% of a rail
 proc betherm::sequential::preamble_check {description values order vdd} {
@@ -974,27 +526,6 @@ proc betherm::sequential::preamble_check {description values order vdd} {
             error "$order case: latch node $node at [format %.3g $level] V after the preamble, between the rails"
         }
     }
-}
-
-proc betherm::sequential::leakage_table {description values} {
-    set states {}
-    set index 0
-    foreach state [leakage_states $description] {
-        lappend states [dict create when [condition $state] value [dict get $values leakage_$index] \
-            supply [dict get $values supply_$index] state $state]
-        incr index
-    }
-    return $states
-}
-
-proc betherm::sequential::leak {description leakage state} {
-    set state [normal $description $state]
-    foreach entry $leakage {
-        if {[dict get $entry state] eq $state} {
-            return [dict get $entry supply]
-        }
-    }
-    error "no leakage state [condition $state]"
 }
 
 # Entries of one timing unit
@@ -1013,7 +544,8 @@ proc betherm::sequential::unit_tables {context description arc unit values leaka
         set edge [dict get $case edge]
         set before [expr {[level $pins $pin [dict get $case stored]] ? $vdd : 0.0}]
         set after [expr {$edge eq "rise" ? $vdd : 0.0}]
-        set leaks [list [leak $description $leakage [dict get $case before]] [leak $description $leakage [dict get $case after]]]
+        set leaks [list [betherm::retention::leak $description $leakage [dict get $case before]] \
+            [betherm::retention::leak $description $leakage [dict get $case after]]]
         for {set i 0} {$i < [llength $slews]} {incr i} {
             for {set j 0} {$j < [llength $loads]} {incr j} {
                 set at ${i}_$j
@@ -1054,7 +586,8 @@ proc betherm::sequential::input_tables {context description unit values leakage 
     set found [dict create pin [dict get $unit pin] when [dict get $unit when]]
     foreach case [dict get $unit cases] order {first second} kind {rise_power fall_power} {
         preamble_check $description $values $order $vdd
-        set leaks [list [leak $description $leakage [dict get $case before]] [leak $description $leakage [dict get $case after]]]
+        set leaks [list [betherm::retention::leak $description $leakage [dict get $case before]] \
+            [betherm::retention::leak $description $leakage [dict get $case after]]]
         set row {}
         for {set i 0} {$i < [llength $slews]} {incr i} {
             foreach output [dict get $description outputs] {
@@ -1076,43 +609,14 @@ proc betherm::sequential::input_tables {context description unit values leakage 
     return $found
 }
 
-proc betherm::sequential::constraint_table {constraint values related constrained} {
-    set rows {}
-    for {set i 0} {$i < [llength $constrained]} {incr i} {
-        set row {}
-        for {set j 0} {$j < [llength $related]} {incr j} {
-            lappend row [dict get $values constraint_${i}_$j]
-        }
-        lappend rows $row
-    }
-    set entry [dict merge $constraint [dict create values $rows]]
-    if {[dict get $constraint kind] eq "pulse"} {
-        dict set entry index_1 $related
-        dict set entry values [list [lindex $rows 0]]
-    } else {
-        dict set entry index_1 $constrained
-        dict set entry index_2 $related
-    }
-    return $entry
-}
-
-# Entry by entry the larger of two tables of one constraint
-proc betherm::sequential::larger {one two} {
-    set rows {}
-    foreach a [dict get $one values] b [dict get $two values] {
-        lappend rows [lmap x $a y $b {expr {max($x, $y)}}]
-    }
-    dict replace $one values $rows
-}
-
 proc betherm::sequential::cell_table {context description slews loads results} {
     set cell [dict get $description name]
     set library [dict get $context name]
     set vdd [dict get $context vdd]
     betherm::characterise::check_results $library $cell $results
     set values [dict get $results $library/$cell/leakage values]
-    rail_check $description $values $vdd
-    set leakage [leakage_table $description $values]
+    betherm::retention::rail_check $description $values $vdd
+    set leakage [betherm::retention::table $description $values]
     set table [dict create cell $cell library $library area [betherm::kit::area $cell] \
         function [dict get $description function] inputs [dict get $description inputs] \
         outputs [dict get $description outputs] index_1 $slews index_2 $loads \
@@ -1156,13 +660,13 @@ proc betherm::sequential::cell_table {context description slews loads results} {
     # CONSTRAINTS
     # Tables of one Liberty group merge entry by entry into the larger
     set groups {}
-    foreach constraint [constraints $description] {
-        lassign [constraint_slews $context $constraint] related constrained
-        set entry [constraint_table $constraint \
-            [dict get $results $library/$cell/constraint/[constraint_name $constraint] values] $related $constrained]
+    foreach constraint [betherm::constraint::constraints $description] {
+        lassign [betherm::constraint::slews $context $constraint] related constrained
+        set entry [betherm::constraint::table $constraint \
+            [dict get $results $library/$cell/constraint/[betherm::constraint::name $constraint] values] $related $constrained]
         set key [lmap name {pin type group} {dict get $constraint $name}]
         if {[dict exists $groups $key]} {
-            set entry [larger [dict get $groups $key] $entry]
+            set entry [betherm::constraint::larger [dict get $groups $key] $entry]
         }
         dict set groups $key $entry
     }
