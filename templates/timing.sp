@@ -1,17 +1,17 @@
 * @TITLE@
 .lib @MODELS@ @SECTION@
 .include @NETLIST@
-.param vdd=@VDD@ ramp=100p cl=1f t1=10p start=0 finish=@VDD@
 .temp @TEMP@
 .option @OPTIONS@
 
-vdd VDD 0 {vdd}
+vdd VDD 0 @VDD@
 vss VSS 0 0
-vin @RELATED@ 0 pwl(0 {start} {t1} {start} @KNOTS@)
+vin @RELATED@ 0 pwl(0 0 1 0)
 @SIDES@
 xdut @PORTS@ @CELL@
-cload @PIN@ 0 {cl}
+cload @PIN@ 0 1f
 @OTHER_LOADS@
+@BREAKPOINTS@
 
 .control
 set num_threads=1
@@ -30,6 +30,17 @@ let slew_rising = 0
 let delay_rising = 0
 let slew_falling = 0
 let delay_falling = 0
+* Ramp as pwl pairs, each knot a breakpoint
+let rising_points = vector(2 * @SEGMENTS@ + 4)
+let falling_points = vector(2 * @SEGMENTS@ + 4)
+let rising_points[1] = 0
+let falling_points[1] = @VDD@
+let k = 0
+while k <= @SEGMENTS@
+  let rising_points[2 * k + 3] = @VDD@ * k / @SEGMENTS@
+  let falling_points[2 * k + 3] = @VDD@ - @VDD@ * k / @SEGMENTS@
+  let k = k + 1
+end
 let i = 0
 while i < length(ramps) - 1
   let j = 0
@@ -51,21 +62,28 @@ while i < length(ramps) - 1
     let edge = ramp + @SETTLE@ * (expect_slew + expect_delay) + 20p
     let t1 = 10p
     let t2 = t1 + edge
-    alterparam ramp = $&ramp
-    alterparam cl = $&cl
+
+@EXPECT_FIRST@
+@EXPECT_SECOND@
+
+    * RAMP AND LOAD
+    * Set by alter, as a reset would parse the model files again
+    alter cload = $&cl
+    let k = 0
+    while k <= @SEGMENTS@
+      let rising_points[2 * k + 2] = t1 + ramp * k / @SEGMENTS@
+      let falling_points[2 * k + 2] = rising_points[2 * k + 2]
+      let k = k + 1
+    end
 
     * RISING INPUT
     * Each edge is a transient of its own, so it starts from the DC point of its
     * pre-edge vector and no stack node carries charge from an edge before.
-    * The ramp's knots are breakpoints, so only the output edge sets the step.
-    let tstep = @STEP_SCALE@ * step_rising / 20
-    * The stop lies on the step grid: a stop between steps ended runs in "timestep too small"
-    let tfinal = ceil(t2 / tstep + 10) * tstep
-    alterparam start = 0
-    alterparam finish = @VDD@
-    reset
-    option temp = @TEMP@
-    tran $&tstep $&tfinal
+    alter @vin[pwl] = [ $&rising_points ]
+    let fine = @STEP_SCALE@ * step_rising / 20
+    let expect_at = t1 + ramp * @IN_SHARE_RISE@ + expect_delay_first
+    let expect_transition = expect_slew_first
+@RUN_FIRST@
     meas tran delay_first trig v(@RELATED@) val=@IN_RISE@ rise=1 targ v(@PIN@) val=@OUT_FIRST@ @FIRST@=1
     meas tran slew_first trig v(@PIN@) val=@FROM_FIRST@ @FIRST@=1 targ v(@PIN@) val=@TO_FIRST@ @FIRST@=1
     meas tran supply_first integ i(vdd) from=$&t1 to=$&t2
@@ -79,16 +97,17 @@ while i < length(ramps) - 1
     echo "tstep_first_{$&i}_{$&j} = $&tstep"
     let const.slew_rising = slew_first
     let const.delay_rising = abs(delay_first)
+    let const.measured_delay = delay_first
     destroy $curplot
+    let delays_first[j] = measured_delay
+    let slews_first[j] = slew_rising
 
     * FALLING INPUT
-    let tstep = @STEP_SCALE@ * step_falling / 20
-    let tfinal = ceil(t2 / tstep + 10) * tstep
-    alterparam start = @VDD@
-    alterparam finish = 0
-    reset
-    option temp = @TEMP@
-    tran $&tstep $&tfinal
+    alter @vin[pwl] = [ $&falling_points ]
+    let fine = @STEP_SCALE@ * step_falling / 20
+    let expect_at = t1 + ramp * @IN_SHARE_FALL@ + expect_delay_second
+    let expect_transition = expect_slew_second
+@RUN_SECOND@
     meas tran delay_second trig v(@RELATED@) val=@IN_FALL@ fall=1 targ v(@PIN@) val=@OUT_SECOND@ @SECOND@=1
     meas tran slew_second trig v(@PIN@) val=@FROM_SECOND@ @SECOND@=1 targ v(@PIN@) val=@TO_SECOND@ @SECOND@=1
     meas tran supply_second integ i(vdd) from=$&t1 to=$&t2
@@ -103,7 +122,10 @@ while i < length(ramps) - 1
     echo "tstep_second_{$&i}_{$&j} = $&tstep"
     let const.slew_falling = slew_second
     let const.delay_falling = abs(delay_second)
+    let const.measured_delay = delay_second
     destroy $curplot
+    let delays_second[j] = measured_delay
+    let slews_second[j] = slew_falling
 
     * NEXT ROW'S EXPECTATION
     if j = 0

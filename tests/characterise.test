@@ -97,12 +97,18 @@ test characterise-energy-2 {a falling output keeps the load's energy out} -body 
     format %.4g [expr {[betherm::characterise::energy 1.2 -2e-15 1e-9 10e-9 30e-9 10e-15 fall] * 1e15}]
 } -result 2.376
 
+# Each edge ran on the fine step, with no train
 proc inverter_values {first_level second_level} {
     set values {}
     foreach {kind value} [list delay_first 20e-12 slew_first 15e-12 delay_second 25e-12 slew_second 20e-12 \
             supply_first -1e-16 supply_second -1.5e-14 input_first -3.7e-15 input_second 3.6e-15 \
             settled_first $first_level settled_second $second_level window_first 2e-10] {
         dict set values ${kind}_0_0 $value
+    }
+    foreach order {first second} {
+        foreach {kind value} {train 0.0 rerun 0.0 train_from 1e-11 train_to 1e-11 early 3e-11 late 5e-11} {
+            dict set values ${kind}_${order}_0_0 $value
+        }
     }
     return $values
 }

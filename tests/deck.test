@@ -27,23 +27,27 @@ test deck-temperature-1 {one deck at -40 and 125 C gives different delays} -setu
     expr {[relative $hot $cold] > 0.01}
 } -result 1
 
-# Halving tstep on the third slew row of each cell moves no entry by more than 0.5%
+# Halving every step of the rule, the fine and the coarse step and the train's spacing, on
+# the third and the last slew row of each cell moves no entry by more than 0.5%. The last
+# row of the flip-flop runs its small loads on trains.
 foreach cell $betherm::config::sample_cells {
-    test deck-tstep-$cell "halving tstep on one row of $cell" -setup {
+    test deck-tstep-$cell "halving the steps on two rows of $cell" -setup {
         scratch tstep
     } -body {
         set header [betherm::kit::header typ 1.20 25]
         lassign [betherm::grid::index $cell $header] slews loads
-        set row [list [lindex $slews 2]]
-        set jobs [list [timing_job betherm_typ_1p20V_25C $cell $row $loads 1] \
-                       [timing_job betherm_typ_1p20V_25C $cell $row $loads 0.5]]
+        set rows [list [lindex $slews 2] [lindex $slews end]]
+        set jobs [list [timing_job betherm_typ_1p20V_25C $cell $rows $loads 1] \
+                       [timing_job betherm_typ_1p20V_25C $cell $rows $loads 0.5]]
         set results [betherm::pool::run $jobs -jobs 2 -quiet 1]
         set coarse [dict get $results betherm_typ_1p20V_25C/$cell/1 values]
         set fine [dict get $results betherm_typ_1p20V_25C/$cell/0.5 values]
         set worst 0.0
-        for {set j 0} {$j < [llength $loads]} {incr j} {
-            foreach kind {delay_first slew_first delay_second slew_second} {
-                set worst [expr {max($worst, [relative [dict get $coarse ${kind}_0_$j] [dict get $fine ${kind}_0_$j]])}]
+        for {set i 0} {$i < 2} {incr i} {
+            for {set j 0} {$j < [llength $loads]} {incr j} {
+                foreach kind {delay_first slew_first delay_second slew_second} {
+                    set worst [expr {max($worst, [relative [dict get $coarse ${kind}_${i}_$j] [dict get $fine ${kind}_${i}_$j]])}]
+                }
             }
         }
         expr {$worst < 0.005 ? "within" : "moved [format %.3f%% [expr {100 * $worst}]]"}
@@ -73,15 +77,28 @@ test deck-edge-step-1 {each edge steps by its own neighbour's slew, and the fall
         [expr {$miss < 0.001 ? "within" : "off by [format %.3f%% [expr {100 * $miss}]]"}]
 } -result {1 1 1 within}
 
-test deck-knots-1 {the input ramp runs in ten straight segments between eleven knots} -body {
+test deck-knots-1 {the input ramp runs in ten straight segments between eleven knots, both ways} -setup {
+    scratch knots
+} -body {
     set context [betherm::characterise::context betherm_typ_1p20V_25C]
     set description [betherm::cells::describe sg13g2_inv_1]
     set arc [lindex [betherm::cells::arcs $description] 0]
     set deck [betherm::characterise::timing_deck $context $description $arc {} {0.0186} {0.001}]
-    regexp -line {^vin A 0 pwl\((.*)\)$} $deck -> pairs
-    set times [lmap {time level} [lrange $pairs 2 end] {set time}]
-    list [llength $times] [lindex $times 0] [lindex $times 5] [lindex $times end]
-} -result {11 t1 t1+ramp*0.5 t1+ramp}
+    foreach way {rising falling} {
+        set line "    alter @vin\[pwl\] = \[ \$&${way}_points \]"
+        set deck [string map [list $line "$line\n    echo \"${way}_knots \$&${way}_points\""] $deck]
+    }
+    set result [dict get [betherm::pool::run [list [dict create name knots deck $deck]] -jobs 1 -quiet 1] knots]
+    set found {}
+    foreach way {rising falling} {
+        regexp -line "^\"?${way}_knots (\[^\"\]*)" [betherm::pool::read_file [dict get $result log]] -> points
+        set times [lmap {time level} $points {set time}]
+        set levels [lmap {time level} $points {set level}]
+        lappend found [llength $times] [format %.4g [lindex $times 1]] [format %.4g [lindex $times 6]] \
+            [format %.4g [lindex $times end]] [format %.3g [lindex $levels 6]] [format %.3g [lindex $levels end]]
+    }
+    return $found
+} -result {12 1e-11 2.55e-11 4.1e-11 0.6 1.2 12 1e-11 2.55e-11 4.1e-11 0.6 0}
 
 # nand2_1 A to Y at 25 C, 57.6 ps, up to 0.4609 pF. With the stop 10 steps past the window
 # and off the step grid, both transients of the last entry ended in "timestep too small".

@@ -78,13 +78,13 @@ test pool-failure-2 {a failed meas leaves its entry empty and drops the cell fro
     scratch meas_failure
     small_grid {sg13g2_inv_1 sg13g2_nand2_1}
     set saved_cells $betherm::cells::cells
-    # A wrong function: with B low the output never falls, so the delay meas fails
+    # A wrong function: with B low the output never falls, so the first meas of its edge fails
     dict set betherm::cells::cells sg13g2_nand2_1 {inputs {A B} outputs {Y} function {Y "!A"}}
 } -body {
     set failures [betherm::characterise::library betherm_typ_1p20V_25C {sg13g2_inv_1 sg13g2_nand2_1} -jobs 2]
     set written [betherm::liberty::write betherm_typ_1p20V_25C {sg13g2_inv_1 sg13g2_nand2_1}]
     set text [read_text [dict get $written file]]
-    list [dict keys $failures] [string match {*timing A_Y_B0*measure*delay_first*} [dict get $failures sg13g2_nand2_1]] \
+    list [dict keys $failures] [string match {*timing A_Y_B0*measure*early_first*} [dict get $failures sg13g2_nand2_1]] \
         [dict get $written cells] [string match {*cell (sg13g2_nand2_1)*} $text] [betherm::pending::listed]
 } -cleanup {
     set betherm::cells::cells $saved_cells

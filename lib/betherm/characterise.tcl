@@ -11,6 +11,21 @@ namespace eval betherm::characterise {
     variable options "reltol=1e-4"
     # Straight segments of the input ramp
     variable knots 10
+
+    # BREAKPOINT TRAIN
+    # Coarse step outside the train, measured at review against a quarter-step run
+    variable coarse 10e-12
+    # Knots at a tenth of the expected transition, two transitions of margin each side
+    variable knot_share 10
+    variable margin 2
+    # Points that ngspice spends on each knot, restarting at first order after it
+    variable knot_points 4.4
+    # Output crossings that must lie inside the train, shares of the supply
+    variable crossings {0.1 0.9}
+    # Step of the fine rule, as a share, and trains on or off. A reference build of a
+    # change of method runs a fraction of the step with no train.
+    variable step_scale 1
+    variable train 1
 }
 
 proc betherm::characterise::context {library} {
@@ -58,6 +73,9 @@ proc betherm::characterise::fixture {context description arc state} {
         IN_RISE [volts $context input_threshold_pct_rise] IN_FALL [volts $context input_threshold_pct_fall] \
         OUT_FIRST [volts $context output_threshold_pct_$first] \
         OUT_SECOND [volts $context output_threshold_pct_$second] \
+        IN_SHARE_RISE [expr {[dict get $context header input_threshold_pct_rise] / 100.0}] \
+        IN_SHARE_FALL [expr {1 - [dict get $context header input_threshold_pct_fall] / 100.0}] \
+        SEGMENTS $betherm::characterise::knots \
         SETTLE $betherm::characterise::settle KNOTS [knots]]
     foreach {edge key} [list $first FIRST $second SECOND] {
         set lower [volts $context slew_lower_threshold_pct_$edge]
@@ -91,8 +109,53 @@ proc betherm::characterise::ramps {context slews} {
     return $ramps
 }
 
-proc betherm::characterise::timing_deck {context description arc state slews loads {step_scale 1}} {
+# Step choice, train, transient and crossing check of one measured output edge
+proc betherm::characterise::output_edge {context order pin edge step_scale train indent} {
+    set header [dict get $context header]
+    set vdd [dict get $context vdd]
+    lassign $betherm::characterise::crossings low high
+    set middle [dict get $header output_threshold_pct_$edge]
+    set span [expr {[dict get $header slew_upper_threshold_pct_$edge] - [dict get $header slew_lower_threshold_pct_$edge]}]
+    set below [expr {($middle - 100 * $low) / $span}]
+    set above [expr {(100 * $high - $middle) / $span}]
+    set rising [expr {$edge eq "rise"}]
+    set text [betherm::ngspice::fill output_edge [dict create ORDER $order PIN $pin EDGE $edge \
+        EARLY [format %.6g [expr {$rising ? $below : $above}]] LATE [format %.6g [expr {$rising ? $above : $below}]] \
+        EARLY_LEVEL [format %.6g [expr {($rising ? $low : $high) * $vdd}]] \
+        LATE_LEVEL [format %.6g [expr {($rising ? $high : $low) * $vdd}]] \
+        MARGIN $betherm::characterise::margin KNOT_SHARE $betherm::characterise::knot_share \
+        KNOT_POINTS $betherm::characterise::knot_points COARSE $betherm::characterise::coarse \
+        SCALE $step_scale TRAIN [expr {$train ? 1 : 0}]]]
+    indent $text $indent
+}
+
+# Expected output edge of one order, extrapolated from the entries before
+proc betherm::characterise::expected_edge {order indent} {
+    indent [betherm::ngspice::fill expected_edge [dict create ORDER $order]] $indent
+}
+
+proc betherm::characterise::indent {text indent} {
+    set pad [string repeat " " $indent]
+    join [lmap line [split [string trimright $text \n] \n] {string cat $pad $line}] \n
+}
+
+# Timing deck of one arc and side state. The step scale and the train default to the
+# namespace's settings.
+proc betherm::characterise::timing_deck {context description arc state slews loads {step_scale ""} {train ""}} {
+    if {$step_scale eq ""} {
+        set step_scale $betherm::characterise::step_scale
+    }
+    if {$train eq ""} {
+        set train $betherm::characterise::train
+    }
     set values [fixture $context $description $arc $state]
+    lassign [edges $description $arc $state] first second
+    set pin [dict get $arc pin]
+    dict set values RUN_FIRST [output_edge $context first $pin $first $step_scale $train 4]
+    dict set values RUN_SECOND [output_edge $context second $pin $second $step_scale $train 4]
+    dict set values EXPECT_FIRST [expected_edge first 4]
+    dict set values BREAKPOINTS [string trimright [betherm::ngspice::template breakpoints] \n]
+    dict set values EXPECT_SECOND [expected_edge second 4]
     set unit [dict get $context header unit capacitance]
     set farads {}
     foreach load $loads {
@@ -165,9 +228,69 @@ proc betherm::characterise::timing_expect {slews loads} {
                           input_first input_second settled_first settled_second window_first} {
                 lappend names ${kind}_${i}_$j
             }
+            foreach order {first second} {
+                lappend names {*}[train_expect $order ${i}_$j]
+            }
         }
     }
     return $names
+}
+
+# Names that the step rule of one edge prints
+proc betherm::characterise::train_expect {order at} {
+    lmap kind {train rerun train_from train_to early late} {string cat ${kind}_${order}_$at}
+}
+
+# An edge that kept its train must have crossed inside it
+proc betherm::characterise::train_check {values order at} {
+    foreach name [train_expect $order $at] {
+        if {![dict exists $values $name]} {
+            error "no $name, so the $order edge's step rule can't be checked"
+        }
+        set $name [dict get $values $name]
+    }
+    set train [set train_${order}_$at]
+    set rerun [set rerun_${order}_$at]
+    foreach flag [list $train $rerun] {
+        if {$flag != 0 && $flag != 1} {
+            error "train $train and rerun $rerun of the $order edge at $at are not flags"
+        }
+    }
+    if {$train && !$rerun} {
+        set early [set early_${order}_$at]
+        set late [set late_${order}_$at]
+        set from [set train_from_${order}_$at]
+        set to [set train_to_${order}_$at]
+        if {$early < $from || $late > $to} {
+            error "the $order edge at $at crossed at [format %.4g $early] and [format %.4g $late] s,\
+                outside its train from [format %.4g $from] to [format %.4g $to] s, and did not run again"
+        }
+    }
+    list [expr {$train == 1}] [expr {$rerun == 1}]
+}
+
+# Edges of a library's timing jobs that ran on a train, and that ran again, with the
+# jobs that ran any edge again
+proc betherm::characterise::train_counts {results library} {
+    set counts [dict create edges 0 trains 0 reruns 0 jobs {}]
+    dict for {name result} $results {
+        lassign [split $name /] owner cell kind
+        if {$owner ne $library || $kind ne "timing"} continue
+        set again 0
+        dict for {key value} [dict get $result values] {
+            if {[regexp {^train_(first|second)_\d+_\d+$} $key]} {
+                dict incr counts edges
+                dict incr counts trains [expr {$value == 1}]
+            } elseif {[regexp {^rerun_(first|second)_\d+_\d+$} $key] && $value == 1} {
+                incr again
+            }
+        }
+        dict incr counts reruns $again
+        if {$again} {
+            dict set counts jobs $name $again
+        }
+    }
+    return $counts
 }
 
 proc betherm::characterise::jobs {context description slews loads} {
@@ -239,6 +362,7 @@ proc betherm::characterise::arc_tables {context description arc state values lea
             set at ${i}_$j
             set load [expr {[lindex $loads $j] * $unit}]
             foreach order {first second} edge [list $first $second] {
+                train_check $values $order $at
                 set level [dict get $values settled_${order}_$at]
                 if {abs($level - [dict get $rails $edge]) > $betherm::characterise::settled * $vdd} {
                     error "output at [format %.4g $level] V, not settled at the end of the $order window, entry $i $j"
@@ -468,7 +592,7 @@ proc betherm::characterise::libraries {libraries cells args} {
         }
         betherm::pending::record $library $cells $failures {} $arcs_left_out
         dict set outcome $library [dict create failures $failures arcs $arcs_left_out \
-            seconds [job_seconds $results $library $cells]]
+            seconds [job_seconds $results $library $cells] edges [train_counts $results $library]]
     }
     return $outcome
 }

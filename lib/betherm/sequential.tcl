@@ -260,17 +260,19 @@ proc betherm::sequential::common {context description title} {
 # CASE BLOCKS
 
 # Lines of one case: levels, step, transient and the measures of its output edge
-proc betherm::sequential::case_lines {context description case order pin indent {measure_edge 1} {from_dc 1}} {
+# A timing case, with an output edge from the DC point, runs the step rule of
+# templates/output_edge.sp. The others step at a twentieth of their ramp or their
+# output's slew over the whole window.
+proc betherm::sequential::case_lines {context description case order pin indent {measure_edge 1} {from_dc 1} {step_scale 1} {train 1}} {
     set pins [pins $description]
     set vdd [dict get $context vdd]
     set related [dict get $case related]
+    set timing [expr {$measure_edge && $from_dc}]
     set lines [list "* [string toupper $order] CASE"]
-    if {$measure_edge} {
-        lappend lines "let tstep = @STEP_SCALE@ * step_$order / 20"
-    } else {
-        lappend lines "let tstep = @STEP_SCALE@ * ramp / 20"
+    if {!$timing} {
+        set basis [expr {$measure_edge ? "step_$order" : "ramp"}]
+        lappend lines "let tstep = @STEP_SCALE@ * $basis / 20" "let tfinal = ceil(t2 / tstep + 10) * tstep"
     }
-    lappend lines "let tfinal = ceil(t2 / tstep + 10) * tstep"
     if {$from_dc} {
         # The stored value of this case seeds the operating point, which takes a reset
         foreach node [latch_nodes $description] {
@@ -286,9 +288,21 @@ proc betherm::sequential::case_lines {context description case order pin indent 
             lappend lines {*}[alter_source $input [points $pins $input $case $edge_ramp $vdd]]
         }
     }
-    lappend lines {tran $&tstep $&tfinal}
     set direction [expr {[dict get $case finish] ? "rise" : "fall"}]
     set threshold [betherm::characterise::volts $context input_threshold_pct_$direction]
+    if {$timing} {
+        set header [dict get $context header]
+        set share [expr {[dict get $header input_threshold_pct_$direction] / 100.0}]
+        if {$direction eq "fall"} {
+            set share [expr {1 - $share}]
+        }
+        lappend lines "let fine = $step_scale * step_$order / 20" \
+            "let expect_at = t1 + ramp * $share + expect_delay_$order" \
+            "let expect_transition = expect_slew_$order" \
+            {*}[split [betherm::characterise::output_edge $context $order $pin [dict get $case edge] $step_scale $train 0] \n]
+    } else {
+        lappend lines {tran $&tstep $&tfinal}
+    }
     if {$measure_edge} {
         set edge [dict get $case edge]
         set out [betherm::characterise::volts $context output_threshold_pct_$edge]
@@ -328,7 +342,12 @@ proc betherm::sequential::case_lines {context description case order pin indent 
         set guess $betherm::characterise::guess
         lappend lines "let const.slew_${order}_last = $guess" "let const.delay_${order}_last = $guess"
     }
-    lappend lines {destroy $curplot}
+    if {$timing} {
+        lappend lines "let const.measured_delay = delay_$order" {destroy $curplot} \
+            "let delays_${order}\[j\] = measured_delay" "let slews_${order}\[j\] = slew_${order}_last"
+    } else {
+        lappend lines {destroy $curplot}
+    }
     set pad [string repeat " " $indent]
     join [lmap line $lines {string cat $pad $line}] \n
 }
@@ -371,17 +390,29 @@ proc betherm::sequential::seeds {context description cases values} {
     return $values
 }
 
-proc betherm::sequential::timing_deck {context description arc unit slews loads {step_scale 1}} {
+# The step scale and the train default to those of the combinational timing deck
+proc betherm::sequential::timing_deck {context description arc unit slews loads {step_scale ""} {train ""}} {
+    if {$step_scale eq ""} {
+        set step_scale $betherm::characterise::step_scale
+    }
+    if {$train eq ""} {
+        set train $betherm::characterise::train
+    }
     set pin [dict get $arc pin]
     set cases {}
     foreach case [dict get $unit cases] order {first second} {
         if {$case eq ""} break
-        lappend cases [case_lines $context $description $case $order $pin 4]
+        lappend cases [betherm::characterise::expected_edge $order 4]
+    }
+    foreach case [dict get $unit cases] order {first second} {
+        if {$case eq ""} break
+        lappend cases [case_lines $context $description $case $order $pin 4 1 1 $step_scale $train]
     }
     set values [common $context $description "[dict get $arc related] to $pin"]
     set values [seeds $context $description [dict get $unit cases] $values]
     dict set values PIN $pin
-    dict set values OTHER_LOADS [other_loads $description $pin]
+    dict set values OTHER_LOADS [join [list [other_loads $description $pin] \
+        [string trimright [betherm::ngspice::template breakpoints] \n]] \n]
     dict set values SOURCES [sources $description]
     dict set values RAMPS [betherm::characterise::ramps $context $slews]
     dict set values LOADS [farads $context $loads]
@@ -457,6 +488,7 @@ proc betherm::sequential::timing_expect {description arc unit slews loads} {
                 foreach kind {delay slew supply input stored settled window} {
                     lappend names ${kind}_${order}_${i}_$j
                 }
+                lappend names {*}[betherm::characterise::train_expect $order ${i}_$j]
             }
         }
     }
@@ -549,6 +581,7 @@ proc betherm::sequential::unit_tables {context description arc unit values leaka
         for {set i 0} {$i < [llength $slews]} {incr i} {
             for {set j 0} {$j < [llength $loads]} {incr j} {
                 set at ${i}_$j
+                betherm::characterise::train_check $values $order $at
                 set stored [dict get $values stored_${order}_$at]
                 if {abs($stored - $before) > $band} {
                     error "$pin at [format %.4g $stored] V before the $order edge, not the stored value, entry $i $j"
