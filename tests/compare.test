@@ -139,4 +139,121 @@ test compare-one-edge-2 {an edge that one build lacks fails} -body {
     betherm::compare::items $::compare_reference [falling_only $::compare_reference]
 } -returnCodes error -result {betherm_typ_1p20V_25C/sg13g2_inv_1 A-Y: cell_rise is in one build only}
 
+# FLIP-FLOP
+
+set compare_flop [betherm::table::load [file join $compare_cases $compare_library sg13g2_dfrbp_1.tcl]]
+
+# The flip-flop with one entry moved. A constraint table is named by pin, type and group,
+# an input power table by pin and when.
+proc flop_moved {name path value} {
+    set table $::compare_flop
+    set key [expr {[llength $name] == 3 ? "constraints" : "input_power"}]
+    set fields [expr {$key eq "constraints" ? {pin type group} : {pin when}}]
+    set entries [dict get $table $key]
+    set k [lsearch -exact [lmap entry $entries {lmap field $fields {dict get $entry $field}}] $name]
+    set entry [lindex $entries $k]
+    if {[lindex $path 0] in {rise_power fall_power}} {
+        lassign $path kind i
+        set row [dict get $entry $kind]
+        lset row $i $value
+        dict set entry $kind $row
+    } elseif {[llength $path] == 2} {
+        set rows [dict get $entry values]
+        lset rows {*}$path $value
+        dict set entry values $rows
+    } else {
+        dict set entry {*}$path $value
+    }
+    lset entries $k $entry
+    dict set table $key $entries
+    return $table
+}
+
+proc flop_misses {table} {
+    set verdict [betherm::compare::judge [betherm::compare::items $::compare_flop $table]]
+    lmap miss [dict get $verdict misses] {lrange $miss 0 1}
+}
+
+test compare-flop-bound-1 {a constraint 0.99 ps off passes and 1.01 ps off misses, later and earlier} -body {
+    # 120 ps entry, bound by the 1 ps floor alone
+    set setup {D setup_rising rise_constraint}
+    list [flop_misses [flop_moved $setup {0 0} 120.99e-12]] [flop_misses [flop_moved $setup {0 0} 121.01e-12]] \
+        [flop_misses [flop_moved $setup {0 0} 119.01e-12]] [flop_misses [flop_moved $setup {0 0} 118.99e-12]]
+} -result {{} {{constraint {betherm_typ_1p20V_25C/sg13g2_dfrbp_1 D setup_rising rise_constraint 0 0}}} {} {{constraint {betherm_typ_1p20V_25C/sg13g2_dfrbp_1 D setup_rising rise_constraint 0 0}}}}
+
+test compare-flop-bound-2 {a negative hold and a one-row min_pulse_width take the same 1 ps} -body {
+    set hold {D hold_rising fall_constraint}
+    set pulse {CLK min_pulse_width rise_constraint}
+    list [flop_misses [flop_moved $hold {1 0} -160.99e-12]] [flop_misses [flop_moved $hold {1 0} -158.99e-12]] \
+        [flop_misses [flop_moved $pulse {0 1} 299.01e-12]] [flop_misses [flop_moved $pulse {0 1} 301.01e-12]]
+} -result {{} {{constraint {betherm_typ_1p20V_25C/sg13g2_dfrbp_1 D hold_rising fall_constraint 1 0}}} {} {{constraint {betherm_typ_1p20V_25C/sg13g2_dfrbp_1 CLK min_pulse_width rise_constraint 0 1}}}}
+
+test compare-flop-bound-3 {input power 0.99% and 1.01% off 5 fJ, and the 1 aJ floor on 50 aJ} -body {
+    set clock {CLK D&RESET_B&Q}
+    set data {D !CLK&!RESET_B&!Q}
+    list [flop_misses [flop_moved $clock {rise_power 0} 5.0495e-15]] [flop_misses [flop_moved $clock {rise_power 0} 4.9495e-15]] \
+        [flop_misses [flop_moved $data {fall_power 0} 50.99e-18]] [flop_misses [flop_moved $data {fall_power 0} 51.01e-18]]
+} -result {{} {{energy {betherm_typ_1p20V_25C/sg13g2_dfrbp_1 CLK@D&RESET_B&Q rise_power 0}}} {} {{energy {betherm_typ_1p20V_25C/sg13g2_dfrbp_1 D@!CLK&!RESET_B&!Q fall_power 0}}}}
+
+test compare-flop-worst-1 {the worst of two missed constraints is found in either order} -body {
+    # 3 ps and 2 ps later, both past the floor
+    set found {}
+    foreach larger {{0 0} {1 1}} smaller {{1 1} {0 0}} {
+        set constraints [dict get $compare_flop constraints]
+        set entry [lindex $constraints 0]
+        set rows [dict get $entry values]
+        lset rows {*}$larger [expr {[lindex $rows {*}$larger] + 3e-12}]
+        lset rows {*}$smaller [expr {[lindex $rows {*}$smaller] + 2e-12}]
+        dict set entry values $rows
+        lset constraints 0 $entry
+        set table $compare_flop
+        dict set table constraints $constraints
+        set verdict [betherm::compare::judge [betherm::compare::items $compare_flop $table]]
+        lappend found [llength [dict get $verdict misses]] [lrange [dict get $verdict worst constraint where] end-1 end]
+    }
+    set found
+} -result {2 {0 0} 2 {1 1}}
+
+test compare-flop-report-1 {the constraint figure is reported among the others} -body {
+    set verdict [betherm::compare::judge [betherm::compare::items $compare_flop \
+        [flop_moved {D setup_rising rise_constraint} {0 1} 51.5e-12]]]
+    set lines [split [betherm::compare::report $verdict] \n]
+    list [regexp {^constraint +10 entries, +1 beyond 0.00% or 1e-12, worst \+3.0000% at betherm_typ_1p20V_25C/sg13g2_dfrbp_1 D setup_rising rise_constraint 0 1 } [lsearch -inline $lines constraint*]] \
+        [regexp {^energy +16 entries, +0 beyond} [lsearch -inline $lines energy*]] [lindex $lines end]
+} -result {1 1 {miss: constraint betherm_typ_1p20V_25C/sg13g2_dfrbp_1 D setup_rising rise_constraint 0 1, 5.15e-11 against 5e-11 (3.0000%)}}
+
+test compare-flop-input-1 {a constraint or input power table missing from the build fails, naming it} -body {
+    set constraints [lrange [dict get $compare_flop constraints] 0 0]
+    set inputs [lrange [dict get $compare_flop input_power] 1 1]
+    list [catch {betherm::compare::items $compare_flop [dict replace $compare_flop constraints $constraints]} message] $message \
+        [catch {betherm::compare::items $compare_flop [dict replace $compare_flop input_power $inputs]} message] $message
+} -result {1 {betherm_typ_1p20V_25C/sg13g2_dfrbp_1: the reference alone has the constraint tables CLK min_pulse_width rise_constraint, D hold_rising fall_constraint} 1 {betherm_typ_1p20V_25C/sg13g2_dfrbp_1: the reference alone has the input power table CLK@D&RESET_B&Q}}
+
+test compare-flop-input-2 {a constraint table only the build holds fails, naming it} -body {
+    set recovery [dict replace [lindex [dict get $compare_flop constraints] 0] pin RESET_B type recovery_rising kind recovery]
+    set table [dict replace $compare_flop constraints [concat [dict get $compare_flop constraints] [list $recovery]]]
+    betherm::compare::items $compare_flop $table
+} -returnCodes error -result {betherm_typ_1p20V_25C/sg13g2_dfrbp_1: the build alone has the constraint table RESET_B recovery_rising rise_constraint}
+
+test compare-flop-input-3 {a constraint entry that is no number fails, naming its place} -body {
+    betherm::compare::items $compare_flop [flop_moved {D hold_rising fall_constraint} {0 1} failed]
+} -returnCodes error -result {betherm_typ_1p20V_25C/sg13g2_dfrbp_1 D hold_rising fall_constraint 0 1: 'failed' is not a number}
+
+test compare-flop-input-4 {constraint tables on different indexes fail} -body {
+    list [catch {betherm::compare::items $compare_flop [flop_moved {D setup_rising rise_constraint} index_2 {0.0186 0.6}]} message] $message \
+        [catch {betherm::compare::items $compare_flop [flop_moved {CLK min_pulse_width rise_constraint} index_2 {0.0186 0.51636}]} message] $message
+} -result {1 {betherm_typ_1p20V_25C/sg13g2_dfrbp_1 D setup_rising rise_constraint: index_2 differs, so entries do not pair} 1 {betherm_typ_1p20V_25C/sg13g2_dfrbp_1 CLK min_pulse_width rise_constraint: index_2 differs, so entries do not pair}}
+
+test compare-flop-run-1 {an equal flip-flop passes, and the inverter has no constraint or input power items} -setup {
+    scratch compare
+    file mkdir [betherm::config::build tables $compare_library]
+    betherm::table::save [betherm::config::build tables $compare_library sg13g2_dfrbp_1.tcl] $compare_flop
+    betherm::table::save [betherm::config::build tables $compare_library sg13g2_inv_1.tcl] $compare_reference
+} -body {
+    set flop [betherm::compare::run $compare_cases [list $compare_library] sg13g2_dfrbp_1]
+    set inverter [betherm::compare::run $compare_cases [list $compare_library] sg13g2_inv_1]
+    list [llength [dict get $flop misses]] [dict get $flop counts constraint] [dict get $flop counts energy] \
+        [dict exists $inverter counts constraint] [dict get $inverter counts energy]
+} -result {0 10 16 0 8}
+
 cleanupTests

@@ -1,12 +1,14 @@
 namespace eval betherm::compare {
     # Bound of each figure: share of the reference, and a floor in SI units below which
-    # an absolute difference passes
+    # an absolute difference passes. A constraint has no share, since its search
+    # resolves 1 ps whatever the constraint's size.
     variable bounds {
         delay {share 0.003 floor 0.1e-12}
         slew {share 0.003 floor 0.1e-12}
         energy {share 0.01 floor 1e-18}
         capacitance {share 0.005 floor 0}
         max_capacitance {share 0.005 floor 0}
+        constraint {share 0 floor 1e-12}
     }
     variable kinds {
         cell_rise delay cell_fall delay rise_transition slew fall_transition slew
@@ -24,6 +26,57 @@ proc betherm::compare::arcs_by_label {table file} {
         dict set found $label $arc
     }
     return $found
+}
+
+proc betherm::compare::constraint_label {entry} {
+    join [lmap key {pin type group} {dict get $entry $key}]
+}
+
+proc betherm::compare::input_label {entry} {
+    set label [dict get $entry pin]
+    if {[dict get $entry when] ne ""} {
+        append label @[dict get $entry when]
+    }
+    return $label
+}
+
+# Constraint or input power tables of one build by label
+# A combinational cell holds no such key, which reads as no tables.
+proc betherm::compare::tables_by_label {table key labeller file noun} {
+    set found {}
+    if {![dict exists $table $key]} {
+        return $found
+    }
+    foreach entry [dict get $table $key] {
+        set label [$labeller $entry]
+        if {[dict exists $found $label]} {
+            error "$file holds $noun table $label twice"
+        }
+        dict set found $label $entry
+    }
+    return $found
+}
+
+proc betherm::compare::unpaired {old new file noun} {
+    foreach {one other side} [list $old $new reference $new $old build] {
+        set alone {}
+        foreach label [lsort [dict keys $one]] {
+            if {![dict exists $other $label]} {
+                lappend alone $label
+            }
+        }
+        if {[llength $alone]} {
+            set tables [expr {[llength $alone] > 1 ? "tables" : "table"}]
+            error "$file: the $side alone has the $noun $tables [join $alone {, }]"
+        }
+    }
+}
+
+proc betherm::compare::field {entry key where} {
+    if {![dict exists $entry $key]} {
+        error "$where has no $key"
+    }
+    dict get $entry $key
 }
 
 proc betherm::compare::number {value where} {
@@ -99,6 +152,57 @@ proc betherm::compare::items {reference candidate} {
         }
         lappend found [list max_capacitance $where [number $value "reference $where"] \
             [number [dict get $candidate max_capacitance $pin] $where]]
+    }
+
+    # CONSTRAINTS
+    set old [tables_by_label $reference constraints constraint_label "reference $file" constraint]
+    set new [tables_by_label $candidate constraints constraint_label $file constraint]
+    unpaired $old $new $file constraint
+    dict for {label before} $old {
+        set after [dict get $new $label]
+        foreach key {index_1 index_2} {
+            set want [expr {[dict exists $before $key] ? [dict get $before $key] : ""}]
+            set have [expr {[dict exists $after $key] ? [dict get $after $key] : ""}]
+            if {$want ne $have} {
+                error "$file $label: $key differs, so entries do not pair"
+            }
+        }
+        # A min_pulse_width table is one row over its index_1
+        set index_1 [field $before index_1 "reference $file $label"]
+        if {[dict exists $before index_2]} {
+            set rows [llength $index_1]
+            set columns [llength [dict get $before index_2]]
+        } else {
+            set rows 1
+            set columns [llength $index_1]
+        }
+        set old_values [field $before values "reference $file $label"]
+        set new_values [field $after values "$file $label"]
+        for {set i 0} {$i < $rows} {incr i} {
+            for {set j 0} {$j < $columns} {incr j} {
+                set where "$file $label $i $j"
+                lappend found [list constraint $where [number [lindex $old_values $i $j] "reference $where"] \
+                    [number [lindex $new_values $i $j] $where]]
+            }
+        }
+    }
+
+    # INPUT POWER
+    set old [tables_by_label $reference input_power input_label "reference $file" "input power"]
+    set new [tables_by_label $candidate input_power input_label $file "input power"]
+    unpaired $old $new $file "input power"
+    set slews [llength [dict get $reference index_1]]
+    dict for {label before} $old {
+        set after [dict get $new $label]
+        foreach kind {rise_power fall_power} {
+            set old_values [field $before $kind "reference $file $label"]
+            set new_values [field $after $kind "$file $label"]
+            for {set i 0} {$i < $slews} {incr i} {
+                set where "$file $label $kind $i"
+                lappend found [list energy $where [number [lindex $old_values $i] "reference $where"] \
+                    [number [lindex $new_values $i] $where]]
+            }
+        }
     }
     return $found
 }
