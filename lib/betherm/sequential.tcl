@@ -90,52 +90,6 @@ proc betherm::sequential::unit_name {arc unit} {
     return $name
 }
 
-# Passive cases of each input: the pin rises, then falls, while the outputs hold
-proc betherm::sequential::input_units {description} {
-    set pins [pins $description]
-    dict with pins {}
-    set units {}
-    # Clock with data equal to the stored value, and under reset
-    foreach {stored data_level reset_level} {0 0 1 1 1 1 0 0 0 0 1 0} {
-        lappend units [input_unit $clock $stored [dict create $data $data_level $reset $reset_level] $pins]
-    }
-    # Data with the clock at either level, under reset and not
-    foreach clock_level {0 1} {
-        foreach reset_level {1 0} {
-            lappend units [input_unit $data 0 [dict create $clock $clock_level $reset $reset_level] $pins]
-        }
-    }
-    # Reset with the stored value already cleared
-    foreach clock_level {0 1} {
-        foreach data_level {0 1} {
-            lappend units [input_unit $reset 0 [dict create $clock $clock_level $data $data_level] $pins]
-        }
-    }
-    return $units
-}
-
-proc betherm::sequential::input_unit {pin stored sides pins} {
-    set cases {}
-    foreach {start finish} {0 1 1 0} {
-        set before [dict merge $sides [dict create $pin $start]]
-        set after [dict merge $sides [dict create $pin $finish]]
-        dict set before Q $stored
-        dict set after Q $stored
-        lappend cases [dict create stored $stored sides [dict merge $sides [dict create $pin $start]] \
-            related $pin start $start finish $finish before $before after $after edge none]
-    }
-    set state [dict merge $sides [dict create Q $stored]]
-    dict create pin $pin state $state cases $cases when [condition $state]
-}
-
-proc betherm::sequential::input_name {unit} {
-    set name input_[dict get $unit pin]
-    dict for {pin level} [dict get $unit state] {
-        append name _$pin$level
-    }
-    return $name
-}
-
 proc betherm::sequential::condition {state} {
     betherm::cells::condition $state
 }
@@ -259,10 +213,9 @@ proc betherm::sequential::common {context description title} {
 
 # CASE BLOCKS
 
-# Lines of one case: levels, step, transient and the measures of its output edge
-# A timing case, with an output edge from the DC point, runs the step rule of
-# templates/output_edge.sp. The others step at a twentieth of their ramp or their
-# output's slew over the whole window.
+# Lines of one case: levels, step, transient and the measures of its output edge. A timing
+# case, an output edge from the DC point, runs the step rule of templates/output_edge.sp,
+# and the others step at a twentieth of their ramp or output slew over the whole window.
 proc betherm::sequential::case_lines {context description case order pin indent {measure_edge 1} {from_dc 1} {step_scale 1} {train 1}} {
     set pins [pins $description]
     set vdd [dict get $context vdd]
@@ -451,29 +404,6 @@ proc betherm::sequential::max_capacitance_deck {context description arc unit sle
     betherm::ngspice::fill sequential_max_capacitance $values
 }
 
-# Input power and pin capacitance, over the slews at the first load
-proc betherm::sequential::input_deck {context description unit slews loads} {
-    set pin [dict get $unit pin]
-    set cases {}
-    foreach case [dict get $unit cases] order {first second} {
-        lappend cases [case_lines $context $description $case $order $pin 4 0]
-    }
-    set values [common $context $description "$pin input power"]
-    set values [seeds $context $description [dict get $unit cases] $values]
-    set outputs [dict get $description outputs]
-    dict set values PIN [lindex $outputs 0]
-    dict set values OTHER_LOADS [other_loads $description [lindex $outputs 0]]
-    dict set values SOURCES [sources $description]
-    dict set values RAMPS [betherm::characterise::ramps $context $slews]
-    dict set values LOADS [farads $context [lrange $loads 0 0]]
-    dict set values GUESS $betherm::characterise::guess
-    dict set values GUESS_STEP $betherm::characterise::guess_step
-    dict set values CASES [string map {@STEP_SCALE@ 1} [join $cases \n]]
-    betherm::ngspice::fill sequential $values
-}
-
-# JOBS OF ONE FLIP-FLOP
-
 proc betherm::sequential::timing_expect {description arc unit slews loads} {
     set orders [lrange {first second} 0 [llength [dict get $unit cases]]-1]
     set names {}
@@ -489,24 +419,6 @@ proc betherm::sequential::timing_expect {description arc unit slews loads} {
                     lappend names ${kind}_${order}_${i}_$j
                 }
                 lappend names {*}[betherm::characterise::train_expect $order ${i}_$j]
-            }
-        }
-    }
-    return $names
-}
-
-proc betherm::sequential::input_expect {description slews} {
-    set names {}
-    foreach order {first second} {
-        foreach node [latch_nodes $description] {
-            lappend names preamble_${order}_$node
-        }
-    }
-    for {set i 0} {$i < [llength $slews]} {incr i} {
-        foreach order {first second} {
-            lappend names supply_${order}_${i}_0 input_${order}_${i}_0 window_${order}_${i}_0
-            foreach output [dict get $description outputs] {
-                lappend names stored_${order}_${output}_${i}_0 settled_${order}_${output}_${i}_0
             }
         }
     }
@@ -537,10 +449,10 @@ proc betherm::sequential::jobs {context description slews loads} {
             deck [betherm::constraint::deck $context $description $constraint $related $constrained $loads] \
             expect [betherm::constraint::expect $related $constrained]]
     }
-    foreach unit [input_units $description] {
-        lappend jobs [dict create name $library/$cell/input/[input_name $unit] \
-            deck [input_deck $context $description $unit $slews $loads] \
-            expect [input_expect $description $slews]]
+    foreach unit [betherm::input_power::units $description] {
+        lappend jobs [dict create name $library/$cell/input/[betherm::input_power::name $unit] \
+            deck [betherm::input_power::deck $context $description $unit $slews $loads] \
+            expect [betherm::input_power::expect $description $slews]]
     }
     lappend jobs [dict create name $library/$cell/leakage deck [betherm::retention::deck $context $description] \
         expect [betherm::retention::expect $description]]
@@ -611,37 +523,6 @@ proc betherm::sequential::arc_entry {arc chosen} {
     return $entry
 }
 
-# Input power and pin capacitance of one passive unit
-proc betherm::sequential::input_tables {context description unit values leakage slews} {
-    set vdd [dict get $context vdd]
-    set pins [pins $description]
-    set band [expr {$betherm::sequential::settled * $vdd}]
-    set found [dict create pin [dict get $unit pin] when [dict get $unit when]]
-    foreach case [dict get $unit cases] order {first second} kind {rise_power fall_power} {
-        preamble_check $description $values $order $vdd
-        set leaks [list [betherm::retention::leak $description $leakage [dict get $case before]] \
-            [betherm::retention::leak $description $leakage [dict get $case after]]]
-        set row {}
-        for {set i 0} {$i < [llength $slews]} {incr i} {
-            foreach output [dict get $description outputs] {
-                set want [expr {[level $pins $output [dict get $case stored]] ? $vdd : 0.0}]
-                foreach name {stored settled} {
-                    set level [dict get $values ${name}_${order}_${output}_${i}_0]
-                    if {abs($level - $want) > $band} {
-                        error "input [dict get $unit pin]: $output at [format %.4g $level] V, not held at its stored value, slew $i"
-                    }
-                }
-            }
-            set window [dict get $values window_${order}_${i}_0]
-            lappend row [betherm::characterise::energy $vdd [dict get $values supply_${order}_${i}_0] $window {*}$leaks 0 fall]
-        }
-        dict set found $kind $row
-    }
-    dict set found rise_capacitance [expr {abs([dict get $values input_first_0_0]) / $vdd}]
-    dict set found fall_capacitance [expr {abs([dict get $values input_second_0_0]) / $vdd}]
-    return $found
-}
-
 proc betherm::sequential::cell_table {context description slews loads results} {
     set cell [dict get $description name]
     set library [dict get $context name]
@@ -680,9 +561,9 @@ proc betherm::sequential::cell_table {context description slews loads results} {
     # INPUTS
     set inputs {}
     set capacitance {}
-    foreach unit [input_units $description] {
-        set name [input_name $unit]
-        if {[catch {input_tables $context $description $unit \
+    foreach unit [betherm::input_power::units $description] {
+        set name [betherm::input_power::name $unit]
+        if {[catch {betherm::input_power::tables $context $description $unit \
                 [dict get $results $library/$cell/input/$name values] $leakage $slews} entry]} {
             error "input $name: $entry"
         }
