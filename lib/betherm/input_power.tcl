@@ -71,8 +71,6 @@ proc betherm::input_power::deck {context description unit slews loads} {
     betherm::ngspice::fill sequential $values
 }
 
-# JOBS OF ONE FLIP-FLOP
-
 proc betherm::input_power::expect {description slews} {
     set names {}
     foreach order {first second} {

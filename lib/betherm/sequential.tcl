@@ -404,6 +404,8 @@ proc betherm::sequential::max_capacitance_deck {context description arc unit sle
     betherm::ngspice::fill sequential_max_capacitance $values
 }
 
+# JOBS OF ONE FLIP-FLOP
+
 proc betherm::sequential::timing_expect {description arc unit slews loads} {
     set orders [lrange {first second} 0 [llength [dict get $unit cases]]-1]
     set names {}
