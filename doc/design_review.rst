@@ -4,8 +4,9 @@ Design review
 This table keeps the findings of the design reviews, each with the failing
 case, its severity, what the design does about it and what covers it. R1 to
 R12 come from the review of the first design, S1 and S2 from a second
-reading of it, T1 to T5 from the review of the revised design, and
-U1, U3 and U4 from the review of the time step and the budgets.
+reading of it, T1 to T5 from the review of the revised design,
+U1, U3 and U4 from the review of the time step and the budgets, and V1 to V5
+from the review of the breakpoint train.
 
 Every figure in the R rows, R3 and R12 included, comes from the reviewers'
 own runs or from arithmetic and was not repeated here. S1 and S2 were found by
@@ -301,6 +302,8 @@ marked "not built yet" waits for a later part.
        breakpoints. Our runs added two parts, each edge stepping by its own
        slew and the ramp in ten straight segments (see below). The entry
        above now runs 389 and 481 points with delay and slew within 0.01%.
+       The breakpoint train of V1 to V5 later came back for long ramps only,
+       with a coarse step outside it and a choice that counts the knots.
      - The A/B run of the method note ("Why the step follows each output
        edge"): every delay within 0.3% of the earlier rule, every delay and
        slew within 0.14% of a run at a quarter of the earlier step, and 1.43
@@ -330,10 +333,76 @@ marked "not built yet" waits for a later part.
        360 of 1,080 probes a library with the fine cap.
      - medium
      - Gone with U1, as there is no fine region to check. Constraint probes
-       read a level after the edge.
+       read a level after the edge. The breakpoint train of V1 to V5 came
+       later and leaves constraint probes at the fine step (V1).
      - Constraint probes read a level or a glitch with ``meas ... find ...
        at``, ``max`` and ``min``, which always return a value
        (tests/sequential.test, sequential-pushout-1 and sequential-glitch-1).
+
+   * - V1
+     - A constraint probe whose output must not move. The review ran
+       sg13g2_dfrbp_1 with a 4.18 ns clock ramp and D at the stored value,
+       and Q peaked at 32 uV, with no 10% or 90% crossing. A crossing check
+       would fail such a probe or run about half of every search again at
+       the fine step, and a probe that reads a level would become an error.
+     - high
+     - Constraint probes keep the fine step over the whole window and read
+       a level, as before. The train runs only in the timing decks, where
+       every edge moves its output.
+     - The constraint decks are unchanged, so their jobs keep their keys, and
+       the A/B run of the method note found every constraint equal.
+       tests/sequential.test keeps its probes that do not switch
+       (sequential-glitch-1).
+   * - V2
+     - The first entry of a long-ramp row, and the step from 8.55 to 25 fF.
+       A train placed from the unscaled neighbour missed the measured
+       crossing of sg13g2_dfrbp_1 CLK to Q at 25 C, on both edges, at the
+       first entry of the 4.18 ns row and at its 25 fF entry, so those
+       entries would run twice.
+     - medium
+     - The expected edge is extrapolated linearly in load from the two
+       entries before it in the row, and the second entry takes the change
+       that the row before measured over the same two loads. The first
+       entry of a row runs at the fine step. Each job prints the edges that
+       ran again, and the characterise step each library's count.
+     - tests/train.test, train-placement-1: on that deck the unscaled
+       neighbour's train misses both edges at both entries, the first entry
+       runs without a train, and the 25 fF entry keeps its extrapolated
+       train. The A/B run of the method note counts the edges that ran
+       again.
+   * - V3
+     - A TIV search on sg13g2_dfrbp_1 at -40 C, largest slew and 1 fF. The
+       review found the delay at 4.567 ns at 0.60 V, 3.327 ns at 0.65 V and
+       2.627 ns at 0.70 V, so a 50 mV step moves the edge by 1.24 ns, far
+       past any margin of a train. We did not repeat these figures.
+     - medium
+     - TIV searches will keep the fine step over the whole window.
+     - Not built yet. The TIV step stands on the pending list.
+   * - V4
+     - The choice of a train left out the coarse step's own points.
+       sg13g2_nor3_2 rise at 2.507 ns slew and 1 fF, a 163 ps transition
+       over a 5.2 ns window, takes 638 points at the fine step against about
+       520 at the coarse step and 240 on the knots. sg13g2_dfrbp_1 at 0.65 V
+       and -40 C has a fine step of 10.6 ps, already above the coarse step.
+       These are the review's figures.
+     - medium
+     - A train is used only where window / coarse step + 4.4 x knots is
+       under half of window / fine step, and never where the fine step is
+       at least the coarse step.
+     - tests/train.test on a made-up output edge: train-choice-1 and
+       train-choice-2 keep the fine step in both cases, and train-choice-3
+       and train-choice-4 put a window of 1,037 and 1,038 ps either side of
+       the limit of 1,037.14 ps.
+   * - V5
+     - The savings were quoted against a run at 0.5 ps, half the rule's own
+       step. At the rule's 0.98 ps the review's entry takes 5,322 points, not
+       10,392, so the best case is 7.5 times fewer and about 2.2 times over
+       the flip-flop's CLK to Q table.
+     - medium
+     - Savings are measured against the rule as it ran before, side by side
+       in one run on the same cores.
+     - The A/B run of the method note, with job-seconds per library and per
+       cell for both rules.
 
 Found while building
 --------------------

@@ -81,6 +81,28 @@ foreach step {characterise grid devices hbt} {
     }
 }
 
+# STEP AND TRAIN OF A REFERENCE BUILD
+
+foreach {option value name} {-step 0 step-zero -step 1.01 step-past-one -step abc step-word -train 2 train-two -train {} train-empty} {
+    test command-$name "characterise $option '$value' fails at once, and runs no ngspice" -setup {
+        set folder [scratch command_$name]
+        driver $folder
+    } -body {
+        lassign [run_betherm $folder 300 [stand_in_path $folder] characterise \
+            -libraries betherm_typ_1p20V_25C -cells sg13g2_inv_1 $option $value] code output
+        list $code $output [file exists [file join $folder called]]
+    } -result [list 2 "betherm characterise: -step must be a share above 0 and at most 1, and -train 0 or 1" 0]
+}
+
+test command-step-one {-step 1 and -train 0, at the ends of their ranges, pass the check and the step runs its jobs} -setup {
+    set folder [scratch command_step_one]
+    driver $folder
+} -body {
+    lassign [run_betherm $folder 300 [stand_in_path $folder] characterise \
+        -libraries betherm_typ_1p20V_25C -cells sg13g2_inv_1 -step 1 -train 0] code output
+    list $code [file exists [file join $folder called]]
+} -result {0 1}
+
 test command-jobs-one {-jobs 1 passes the check and the step runs its jobs} -setup {
     set folder [scratch command_jobs_one]
     driver $folder

@@ -13,7 +13,8 @@ namespace eval betherm::characterise {
     variable knots 10
 
     # BREAKPOINT TRAIN
-    # Coarse step outside the train, measured at review against a quarter-step run
+    # Coarse step outside the train. Against a quarter-step run, 40 ps moved the flip-flop's
+    # slews by 0.64% and 10 ps by 0.12%.
     variable coarse 10e-12
     # Knots at a tenth of the expected transition, two transitions of margin each side
     variable knot_share 10

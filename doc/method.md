@@ -34,11 +34,11 @@ Thresholds, units, slew derating, default_max_transition and the table templates
 | Load | an ideal capacitor on the measured output. Every other output of the cell carries 1 fF |
 | Side inputs | ideal DC sources at the levels of one sensitising state |
 | Edges | each measured edge is a transient of its own, started from the DC operating point of its pre-edge input vector. An entry runs two transients, input rising and input falling |
-| Time step | tstep = expected output slew of the edge / 20, over the whole window. ngspice caps its internal step at tstep. The rising and the falling input of an entry each take their own tstep |
-| Window | ramp + 3 x (expected output slew + expected delay) + 20 ps from the start of the edge, one window for both edges of an entry. The transient stops at the first whole multiple of tstep at least 10 tsteps past the window's end. A stop between two steps ended some runs in "timestep too small" on their last step |
+| Time step | the fine step is the expected output slew of the edge / 20, and ngspice caps its internal step at tstep. The rising and the falling input of an entry each take their own. An edge runs at the fine step over the whole window, or, where the input ramp is long against the output edge, at a coarse step of 10 ps with a breakpoint train over its expected output edge (section "Breakpoint train on long ramps") |
+| Window | ramp + 3 x (expected output slew + expected delay) + 20 ps from the start of the edge, one window for both edges of an entry. The transient stops at the first whole multiple of its tstep at least 10 tsteps past the window's end. A stop between two steps ended some runs in "timestep too small" on their last step |
 | Expectations | the expected slew for an edge's step is the slew that the same edge measured at the entry before in the same row. The window takes the slower slew and the longer delay of the two edges of that entry, scaled by the ratio of the loads. The first entry of a row takes those of the first entry of the row before, and the first entry of a table takes 10 ps for the step and 100 ps for the window's slew and delay |
 | Settle rule | at the end of the window the output must lie within 1% of the supply from its final rail. Otherwise the entry fails, and with it the cell |
-| Simulator | reltol = 1e-4, ten times tighter than ngspice's default, other options at their defaults. One thread a run (`set num_threads=1`, OMP_NUM_THREADS=1). `reset` drops an interactive `option temp`, so the temperature is set again after every reset |
+| Simulator | reltol = 1e-4, ten times tighter than ngspice's default, other options at their defaults. One thread a run (`set num_threads=1`, OMP_NUM_THREADS=1). The timing deck sets the ramp's knots and the load by `alter`, since a `reset` parses the model files again. Three slew rows of sg13g2_inv_1 at 25 C, 30 transients, took 1.54 s of CPU with a reset before each and 1.19 s without. A deck that does reset sets the temperature again after it, since `reset` drops an interactive `option temp` |
 | Delay | `meas` from the input crossing its input threshold to the output crossing its output threshold |
 | Slew | `meas` between the slew thresholds of the output edge, divided by the derating |
 | Energy | -VDD x the supply charge over the window, less the leakage power, the mean of the states before and after the edge, times the window, and on a rising output less the load's C x VDD^2, which the supply delivers to the load |
@@ -91,6 +91,58 @@ The rule ran 2,098 job-seconds for the three libraries against 2,994 for the ear
 | sg13g2_inv_1 | 50 | 30 |
 
 We tried one cut for the long ramps and did not adopt it. The edge started from the DC point at the input level where the output had moved by 0.1% of the supply, after a coarse transient of the ramp up to that level, whose charges were added. On sg13g2_inv_1 A to Y at -40 C, 4.18 ns ramp and 1 fF it held delay, slew and charge within 0.11% and saved 6% of the points. On sg13g2_mux2_1 A0 to X at the same ramp and load it moved the delay from 422.1 to 320.1 ps: the first stage has switched by the time X has moved 0.1%, so the cell is not quasi-static there.
+
+### Breakpoint train on long ramps
+
+On a long input ramp the output edge of a buffering cell, or of the flip-flop's clock to output, takes a small part of the window, while the fine step runs across all of it. There the edge runs at a coarse step with a train of breakpoints over its expected output edge. ngspice lands on each breakpoint and restarts at first order after it, so the step inside the train stays below a tenth of the expected transition, and the step outside it is the coarse one.
+
+| Item | Rule |
+|---|---|
+| Expected edge | the delay and slew of the same edge, extrapolated linearly in load from the two entries before it in the row. The second entry of a row takes the first entry's plus the change that the row before measured over the same two loads. The first entry of a row has no expected edge and runs at the fine step |
+| Train | breakpoints at a tenth of the expected slew, from the expected early crossing less two expected slews to the expected late crossing plus two, held inside the window. The early crossing is the 10% point of a rising output and the 90% point of a falling one. The crossings are placed from the input's threshold point plus the expected delay, and from there by the expected slew times the share of the swing between them and the delay threshold over the share between the slew thresholds, 2/3 with the kit's headers. The train is a pwl source into its own 1 kohm resistor, on a node that the cell never sees |
+| Coarse step | 10 ps |
+| Choice | the train is used where window / coarse step + 4.4 x knots is under half of window / fine step, and never where the fine step is at least the coarse step. The window is the time from 0 to the window's end. ngspice spends about 4.4 points on each knot |
+| Check | after the run, the output's 10 and 90% crossings must lie inside the train. Otherwise the edge runs again at the fine step over the whole window. A crossing that can't be measured fails the job |
+| Report | the deck prints, for each edge of each entry, whether it ran on a train, whether it ran again, the train's ends and the measured crossings. The characterise step checks the crossings of every edge that kept its train, prints each job that ran an edge again with the count, and each library's count of edges on a train and edges run again |
+
+Constraint probes, max_capacitance searches and the flip-flop's input power keep the fine step over the whole window. A constraint probe whose output must not move has no crossing to check, and a max_capacitance search steps at the target slew, which is long.
+
+The first entry of a row and an extrapolation in load both come from sg13g2_dfrbp_1 CLK to Q at 25 C on the 2.1 and 4.18 ns ramps (tests/train.test, train-placement-1). A train placed from the unscaled neighbour, the first entry of the row before for the first entry of the 4.18 ns row and the 8.55 fF entry for the 25 fF entry, misses the measured crossing of both edges at both entries. The extrapolated train of the 25 fF entry holds it.
+
+We measured the coarse step on sg13g2_dfrbp_1 CLK to Q at 25 C, the 2.9 and 5.7 fF entries of the 4.18 ns row, against a run at a quarter of the fine step over the whole window. At 10 ps every delay stayed within 0.013%, every slew within 0.12% and every supply charge within 0.061%. At 20 ps the slews moved by up to 0.19%, and at 40 ps by up to 0.64% with the supply charge 0.33% off, so the coarse step stays at 10 ps.
+
+We chose the extrapolation from the runs at a quarter of the fine step below, predicting each entry's edge from the entries before it and counting the edges whose crossings, estimated from delay and slew, left the train: linear in load left none of 12,708, linear in the log of the load 246, and the unscaled neighbour 3,278. Delay and slew grow nearly linearly with load, and the log form falls short where the load steps by three times or more.
+
+We measured the rule on the eight cells at the three anchors in three builds, compared entry by entry with `bin/betherm compare`: the rule as it ran before, with the fine step over every window and a `reset` before every transient (at 4d96a42), this rule (at 60bc9ea), and the earlier rule at a quarter of its step as the reference. The two rules ran at the same time on four workers each of this machine's eight cores. The reference ran apart from them.
+
+| Figure | Entries | This rule against the reference | Earlier rule against the reference | This rule against the earlier rule |
+|---|---|---|---|---|
+| Delay | 13,452 | worst +0.222% (sg13g2_mux2_1 S to X fall at -40 C, 18.6 ps, 8.6 fF), none beyond 0.3% or 0.1 ps | worst +0.134% | worst +0.223%, none beyond |
+| Slew | 13,452 | worst +0.138% | worst +0.138% | worst +0.096%, none beyond |
+| Energy | 14,028 | 412 beyond 1% or 1 aJ | 378 beyond | 90 beyond |
+| Pin capacitance | 108 | worst -0.016% | worst -0.016% | equal |
+| max_capacitance | 27 | equal | equal | equal |
+| Constraint | 324 | equal | equal | equal |
+
+- The constraint, max_capacitance and input power decks did not change, so their jobs kept their keys and their entries are equal.
+- No edge ran again. Of 4,792 output edges a library, 684, 619 and 565 ran on a train at -40, 25 and 125 C.
+- 99 energy entries of this rule lie beyond 1% or 1 aJ of the reference and further from it than the earlier rule. 98 of them are entries under 8% of the load's C x VDD^2 or within 0.5 fJ of zero, 55 on the shortest ramp, where no edge runs on a train. Those entries follow the last bits of the ramp's knot times. Setting the same knots by `alter` from a vector or from printed values, with or without a `reset`, moved sg13g2_xor2_1 A to X at 25 C and 18.6 ps by up to 0.5% on the falling output's supply charge at 0.309 pF, while every delay and slew stayed equal to the last digit. The one larger entry is sg13g2_nor3_2 A to Y fall at -40 C, 96.6 ps and 2.7 fF, -0.611 fJ against -0.619 fJ, 0.21% of the load's C x VDD^2.
+
+| Library, or cell over the three libraries | Earlier rule (job-seconds) | This rule (job-seconds) |
+|---|---|---|
+| betherm_typ_1p20V_m40C | 1,031 | 779 |
+| betherm_typ_1p20V_25C | 999 | 756 |
+| betherm_typ_1p20V_125C | 911 | 708 |
+| sg13g2_dfrbp_1 | 1,776 | 1,393 |
+| sg13g2_mux2_1 | 540 | 372 |
+| sg13g2_xor2_1 | 237 | 188 |
+| sg13g2_a21oi_1 | 175 | 123 |
+| sg13g2_nor3_2 | 123 | 88 |
+| sg13g2_nand2_1 | 43 | 39 |
+| sg13g2_buf_8 | 36 | 27 |
+| sg13g2_inv_1 | 13 | 10 |
+
+The rule ran 1.31 times fewer job-seconds over the three libraries. sg13g2_dfrbp_1's timing jobs went from 1,078 to 654 job-seconds, 1.65 times fewer, and its constraint searches, which keep the fine step, now take about as long as its timing (595 and 634 job-seconds in the two builds). The first entry of each long-ramp row, which runs at the fine step, is the costliest entry left in the flip-flop's tables.
 
 ## Load and slew index
 
@@ -156,10 +208,11 @@ A change to a deck template or to a measurement is judged by building the tables
 | Figure | Bound |
 |---|---|
 | Delay, slew | 0.3% or 0.1 ps, whichever is larger |
-| Energy | 1% or 1 aJ, whichever is larger |
+| Energy, input power | 1% or 1 aJ, whichever is larger |
 | Pin capacitance, max_capacitance | 0.5% |
+| Constraint | 1 ps |
 
-The report gives, for each figure, the count beyond its bound and the entry furthest past or nearest to it, and the step fails when any entry is beyond. The two builds must share their indexes and arcs. A clear or preset arc is compared on its one output edge. The flip-flop's constraints and input power are not compared yet, and a change that moves them is judged by its own runs. A third build at a fraction of the step tells which of the two moved, as in "Why the step follows each output edge".
+The report gives, for each figure, the count beyond its bound and the entry furthest past or nearest to it, and the step fails when any entry is beyond. The two builds must share their indexes, arcs and constraint tables. A clear or preset arc is compared on its one output edge. The flip-flop's constraints are compared within 1 ps, the resolution of their search, and its input power within the bound of energy. A third build at a fraction of the step tells which of the two moved, as in "Why the step follows each output edge". `bin/betherm characterise -step 0.25 -train 0` makes it: every timing edge runs at a quarter of the fine step over its whole window, with no train.
 
 ## Flip-flop
 
