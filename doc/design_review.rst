@@ -252,8 +252,8 @@ marked "not built yet" waits for a later part.
        and sg13g2_mux2_1 left the CI sample for ``make full``, since the
        flip-flop alone took 1,277 to 1,581 job-seconds a library, and the
        two cells about 400 more, at 0a69665. sg13g2_buf_8 stays for mapping.
-       CI on 2 cores then took 3,152 s, past the 40 minutes of the budget,
-       and the budget stands on the pending list.
+       CI on 2 cores then took 3,152 s, past the 40 minutes of the budget.
+       With the breakpoint train of V1 to V5 it took 1,172 s at fee666d.
      - The README gives the CI run on 2 cores, the job-seconds of
        sg13g2_dfrbp_1 in each library and each test file's time.
    * - T4

@@ -6,12 +6,12 @@ over every delay and slew item of signoff's arcs check at all corners, against t
 
 | Cell | Kit entries | Kit median error | Arc items | Worst arc error | Item |
 |---|---|---|---|---|---|
-| sg13g2_buf_8 | 360 | 9.03% | 24 | 0.89% (-1.04 ps) | typ_1p20V_25C/delay/A-X/rise/between |
-| sg13g2_dfrbp_1 | 672 | 2.74% | 72 | 3.63% (+10.02 ps) | typ_1p20V_m40C/delay/RESET_B-Q/fall/between |
+| sg13g2_buf_8 | 360 | 9.04% | 24 | 0.91% (-1.06 ps) | typ_1p20V_25C/delay/A-X/rise/between |
+| sg13g2_dfrbp_1 | 672 | 2.73% | 72 | 3.69% (+10.18 ps) | typ_1p20V_m40C/delay/RESET_B-Q/fall/between |
 | sg13g2_inv_1 | 320 | 5.18% | 24 | 3.01% (-8.80 ps) | typ_1p20V_125C/delay/A-Y/rise/between |
 | sg13g2_nand2_1 | 640 | 4.94% | 48 | 2.25% (-2.02 ps) | typ_1p20V_25C/delay/A-Y/fall/between |
 | sg13g2_nor3_2 | 1200 | 4.42% | 72 | 3.50% (-4.41 ps) | typ_1p20V_125C/delay/C-Y/fall/between |
-| sg13g2_xor2_1 | 2160 | 1.80% | 144 | 3.14% (+2.29 ps) | typ_1p20V_125C/slew/B-X/rise/between |
-| all | 5352 | 3.18% | | | |
+| sg13g2_xor2_1 | 2160 | 1.79% | 144 | 3.14% (+2.29 ps) | typ_1p20V_125C/slew/B-X/rise/between |
+| all | 5352 | 3.17% | | | |
 
 signoff's kit median of constraints at typ_1p20V_25C, kit_median_error_typ_1p20V_25C_constraints_pct, is 4.87%.
