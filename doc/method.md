@@ -105,9 +105,9 @@ On a long input ramp the output edge of a buffering cell, or of the flip-flop's 
 | Check | after the run, the output's 10 and 90% crossings must lie inside the train. Otherwise the edge runs again at the fine step over the whole window. A crossing that can't be measured fails the job |
 | Report | the deck prints, for each edge of each entry, whether it ran on a train, whether it ran again, the train's ends and the measured crossings. The characterise step checks the crossings of every edge that kept its train, prints each job that ran an edge again with the count, and each library's count of edges on a train and edges run again |
 
-Constraint probes, max_capacitance searches and the flip-flop's input power keep the fine step over the whole window. A constraint probe whose output must not move has no crossing to check, and a max_capacitance search steps at the target slew, which is long.
+Constraint probes, max_capacitance searches and the flip-flop's input power keep their plain step over the whole window. A constraint probe whose output must not move has no crossing to check, a max_capacitance search already steps at a twentieth of default_max_transition, and an input power edge moves no output.
 
-The first entry of a row and an extrapolation in load both come from sg13g2_dfrbp_1 CLK to Q at 25 C on the 2.1 and 4.18 ns ramps (tests/train.test, train-placement-1). A train placed from the unscaled neighbour, the first entry of the row before for the first entry of the 4.18 ns row and the 8.55 fF entry for the 25 fF entry, misses the measured crossing of both edges at both entries. The extrapolated train of the 25 fF entry holds it.
+The plain first entry and the extrapolation both answer a case of sg13g2_dfrbp_1 CLK to Q at 25 C on the 2.1 and 4.18 ns ramps (tests/train.test, train-placement-1). A train placed from the unscaled neighbour, the first entry of the row before for the first entry of the 4.18 ns row and the 8.55 fF entry for the 25 fF entry, misses the measured crossing of both edges at both entries. The extrapolated train of the 25 fF entry holds it.
 
 We measured the coarse step on sg13g2_dfrbp_1 CLK to Q at 25 C, the 2.9 and 5.7 fF entries of the 4.18 ns row, against a run at a quarter of the fine step over the whole window. At 10 ps every delay stayed within 0.013%, every slew within 0.12% and every supply charge within 0.061%. At 20 ps the slews moved by up to 0.19%, and at 40 ps by up to 0.64% with the supply charge 0.33% off, so the coarse step stays at 10 ps.
 
