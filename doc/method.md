@@ -126,7 +126,7 @@ We measured the rule on the eight cells at the three anchors in three builds, co
 
 - The constraint, max_capacitance and input power decks did not change, so their jobs kept their keys and their entries are equal.
 - No edge ran again. Of 4,792 output edges a library, 684, 619 and 565 ran on a train at -40, 25 and 125 C.
-- 99 energy entries of this rule lie beyond 1% or 1 aJ of the reference and further from it than the earlier rule. 98 of them are entries under 8% of the load's C x VDD^2 or within 0.5 fJ of zero, 55 on the shortest ramp, where no edge runs on a train. Those entries follow the last bits of the ramp's knot times. Setting the same knots by `alter` from a vector or from printed values, with or without a `reset`, moved sg13g2_xor2_1 A to X at 25 C and 18.6 ps by up to 0.5% on the falling output's supply charge at 0.309 pF, while every delay and slew stayed equal to the last digit. The one larger entry is sg13g2_nor3_2 A to Y fall at -40 C, 96.6 ps and 2.7 fF, -0.611 fJ against -0.619 fJ, 0.21% of the load's C x VDD^2.
+- 99 energy entries of this rule lie beyond 1% or 1 aJ of the reference and further from it than the earlier rule, so the rule misses the energy check of a change of method there. 98 of them are entries under 8% of the load's C x VDD^2 or within 0.5 fJ of zero, 55 on the shortest ramp, and the one larger entry is sg13g2_nor3_2 A to Y fall at -40 C, 96.6 ps and 2.7 fF, -0.611 fJ against -0.619 fJ, 0.21% of the load's C x VDD^2. Over all 14,028 entries this rule lies further from the reference than the earlier rule at 2,991 and closer at 1,392. We split the two causes on one arc each of sg13g2_xor2_1, sg13g2_nor3_2, sg13g2_nand2_1 and sg13g2_mux2_1 at 25 C, over the whole table, against quarter-step runs of both decks, which agree within 0.06 fC in sum. The supply charges summed 3.70 fC of difference with the earlier rule, 3.77 fC with this deck and no train, and 3.97 fC with the train. The knots set by `alter` thus account for a little, and the train for most. We take the cause to be the stages ahead of the output, which switch before the train starts and so run at the coarse step, but we did not look at the internal nodes. A margin of four transitions, or a 5 ps coarse step, brought the sum to 3.83 and 3.84 fC with a third of the trains. We kept the rule as set, with its margin of two and a 10 ps step, since delay and slew hold their bound, and the energy miss stands.
 
 | Library, or cell over the three libraries | Earlier rule (job-seconds) | This rule (job-seconds) |
 |---|---|---|
