@@ -1,8 +1,11 @@
 * @ORDER@ EDGE
-* The caller sets fine, expect_at, expect_transition and extrapolated, and t1 and t2 of
-* the window. Where the input ramp is long against the output edge, a coarse step runs
-* the window and a train of breakpoints covers the expected output edge, from its early to
-* its late crossing with a margin of transitions each side, at a tenth of the transition.
+* The caller sets @STEP@, the expected edge of templates/expected_edge.sp, ramp, and t1
+* and t2 of the window. Where the input ramp is long against the output edge, a coarse step
+* runs the window and a train of breakpoints covers the expected output edge, from its early
+* to its late crossing with a margin of transitions each side, at a tenth of the transition.
+let fine = @SCALE@ * @STEP@ / 20
+let expect_at = t1 + ramp * @IN_SHARE@ + expect_delay_@ORDER@
+let expect_transition = expect_slew_@ORDER@
 * No output moves before the ramp starts or after the window ends
 let train_from = max(expect_at - (@EARLY@ + @MARGIN@) * expect_transition, t1)
 let train_to = min(expect_at + (@LATE@ + @MARGIN@) * expect_transition, t2)

@@ -80,9 +80,6 @@ while i < length(ramps) - 1
     * Each edge is a transient of its own, so it starts from the DC point of its
     * pre-edge vector and no stack node carries charge from an edge before.
     alter @vin[pwl] = [ $&rising_points ]
-    let fine = @STEP_SCALE@ * step_rising / 20
-    let expect_at = t1 + ramp * @IN_SHARE_RISE@ + expect_delay_first
-    let expect_transition = expect_slew_first
 @RUN_FIRST@
     meas tran delay_first trig v(@RELATED@) val=@IN_RISE@ rise=1 targ v(@PIN@) val=@OUT_FIRST@ @FIRST@=1
     meas tran slew_first trig v(@PIN@) val=@FROM_FIRST@ @FIRST@=1 targ v(@PIN@) val=@TO_FIRST@ @FIRST@=1
@@ -104,9 +101,6 @@ while i < length(ramps) - 1
 
     * FALLING INPUT
     alter @vin[pwl] = [ $&falling_points ]
-    let fine = @STEP_SCALE@ * step_falling / 20
-    let expect_at = t1 + ramp * @IN_SHARE_FALL@ + expect_delay_second
-    let expect_transition = expect_slew_second
 @RUN_SECOND@
     meas tran delay_second trig v(@RELATED@) val=@IN_FALL@ fall=1 targ v(@PIN@) val=@OUT_SECOND@ @SECOND@=1
     meas tran slew_second trig v(@PIN@) val=@FROM_SECOND@ @SECOND@=1 targ v(@PIN@) val=@TO_SECOND@ @SECOND@=1

@@ -9,7 +9,7 @@ proc edge_case {name t2 fine at transition rise_start rise_end {top 1.2}} {
     set values [dict create OUTPUT [join [list 0 0 $rise_start 0 $rise_end $top 1 $top] " "] \
         BREAKPOINTS [string trimright [betherm::ngspice::template breakpoints] \n] \
         T2 $t2 FINE $fine AT $at TRANSITION $transition \
-        RUN [betherm::characterise::output_edge $context first out rise 1 1 0]]
+        RUN [betherm::characterise::output_edge $context first out rise rise step 1 1 0]]
     set stream [open [file join $::cases output_edge_case.sp]]
     set deck [string map [concat {*}[lmap {key value} $values {list @$key@ $value}]] [read $stream]]
     close $stream

@@ -74,8 +74,6 @@ proc betherm::characterise::fixture {context description arc state} {
         IN_RISE [volts $context input_threshold_pct_rise] IN_FALL [volts $context input_threshold_pct_fall] \
         OUT_FIRST [volts $context output_threshold_pct_$first] \
         OUT_SECOND [volts $context output_threshold_pct_$second] \
-        IN_SHARE_RISE [expr {[dict get $context header input_threshold_pct_rise] / 100.0}] \
-        IN_SHARE_FALL [expr {1 - [dict get $context header input_threshold_pct_fall] / 100.0}] \
         SEGMENTS $betherm::characterise::knots \
         SETTLE $betherm::characterise::settle KNOTS [knots]]
     foreach {edge key} [list $first FIRST $second SECOND] {
@@ -110,9 +108,15 @@ proc betherm::characterise::ramps {context slews} {
     return $ramps
 }
 
-# Step choice, train, transient and crossing check of one measured output edge
-proc betherm::characterise::output_edge {context order pin edge step_scale train indent} {
+# Step choice, train, transient and crossing check of one measured output edge. The
+# input's edge (rise or fall) places its threshold point on the ramp, and step names the
+# deck's vector of the neighbour's slew.
+proc betherm::characterise::output_edge {context order pin edge input step step_scale train indent} {
     set header [dict get $context header]
+    set share [expr {[dict get $header input_threshold_pct_$input] / 100.0}]
+    if {$input eq "fall"} {
+        set share [expr {1 - $share}]
+    }
     set vdd [dict get $context vdd]
     lassign $betherm::characterise::crossings low high
     set middle [dict get $header output_threshold_pct_$edge]
@@ -121,6 +125,7 @@ proc betherm::characterise::output_edge {context order pin edge step_scale train
     set above [expr {(100 * $high - $middle) / $span}]
     set rising [expr {$edge eq "rise"}]
     set text [betherm::ngspice::fill output_edge [dict create ORDER $order PIN $pin EDGE $edge \
+        STEP $step IN_SHARE $share \
         EARLY [format %.6g [expr {$rising ? $below : $above}]] LATE [format %.6g [expr {$rising ? $above : $below}]] \
         EARLY_LEVEL [format %.6g [expr {($rising ? $low : $high) * $vdd}]] \
         LATE_LEVEL [format %.6g [expr {($rising ? $high : $low) * $vdd}]] \
@@ -152,11 +157,11 @@ proc betherm::characterise::timing_deck {context description arc state slews loa
     set values [fixture $context $description $arc $state]
     lassign [edges $description $arc $state] first second
     set pin [dict get $arc pin]
-    dict set values RUN_FIRST [output_edge $context first $pin $first $step_scale $train 4]
-    dict set values RUN_SECOND [output_edge $context second $pin $second $step_scale $train 4]
     dict set values EXPECT_FIRST [expected_edge first 4]
-    dict set values BREAKPOINTS [string trimright [betherm::ngspice::template breakpoints] \n]
     dict set values EXPECT_SECOND [expected_edge second 4]
+    dict set values RUN_FIRST [output_edge $context first $pin $first rise step_rising $step_scale $train 4]
+    dict set values RUN_SECOND [output_edge $context second $pin $second fall step_falling $step_scale $train 4]
+    dict set values BREAKPOINTS [string trimright [betherm::ngspice::template breakpoints] \n]
     set unit [dict get $context header unit capacitance]
     set farads {}
     foreach load $loads {
@@ -166,7 +171,6 @@ proc betherm::characterise::timing_deck {context description arc state slews loa
     dict set values LOADS $farads
     dict set values GUESS $betherm::characterise::guess
     dict set values GUESS_STEP $betherm::characterise::guess_step
-    dict set values STEP_SCALE $step_scale
     betherm::ngspice::fill timing $values
 }
 

@@ -244,15 +244,8 @@ proc betherm::sequential::case_lines {context description case order pin indent 
     set direction [expr {[dict get $case finish] ? "rise" : "fall"}]
     set threshold [betherm::characterise::volts $context input_threshold_pct_$direction]
     if {$timing} {
-        set header [dict get $context header]
-        set share [expr {[dict get $header input_threshold_pct_$direction] / 100.0}]
-        if {$direction eq "fall"} {
-            set share [expr {1 - $share}]
-        }
-        lappend lines "let fine = $step_scale * step_$order / 20" \
-            "let expect_at = t1 + ramp * $share + expect_delay_$order" \
-            "let expect_transition = expect_slew_$order" \
-            {*}[split [betherm::characterise::output_edge $context $order $pin [dict get $case edge] $step_scale $train 0] \n]
+        lappend lines {*}[split [betherm::characterise::output_edge $context $order $pin [dict get $case edge] \
+            $direction step_$order $step_scale $train 0] \n]
     } else {
         lappend lines {tran $&tstep $&tfinal}
     }

@@ -9,9 +9,10 @@ let i = 0
 let j = 0
 let t1 = 10p
 let t2 = @T2@
-let fine = @FINE@
-let expect_at = @AT@
-let expect_transition = @TRANSITION@
+let ramp = 0
+let step = 20 * @FINE@
+let expect_delay_first = @AT@ - t1
+let expect_slew_first = @TRANSITION@
 let extrapolated = 1
 let rerun = 0
 let crossing_early = 0
