@@ -61,7 +61,7 @@ The build writes its own rows, for the cells and arcs it left out, between the l
 | sg13g2_nor3_2 A to Y rise, -40 C, 57.6 ps, 1 fF | 75.97 ps written, 75.96 ps from a DC start, 67.84 ps 0.2 ns after the opposite edge | tests/history.test, history-nor3-1, in the same run |
 | Mapping | Yosys maps the 4-bit counter onto each of the three libraries with 4 sg13g2_dfrbp_1, 4 sg13g2_inv_1, 4 sg13g2_nand2_1, 2 sg13g2_nor3_2 and 3 sg13g2_xor2_1, and proves it equal to the RTL | tests/mapping.test in the same run, counts from `betherm::mapping::run` on the same libraries |
 | signoff verdict, devices | SIGNOFF PASS: 62 of 62 playback rows at -50, -35, -20, 60, 105, 120 and 145 C, and the Vth fault caught | `signoff run signoff/devices.toml` in the same run |
-| CI duration, libraries and devices | 1,172 s on 2 cores, 407 passed, 0 failed. Characterisation took 562, 534 and 626 job-seconds at -40, 25 and 125 C, of which sg13g2_dfrbp_1 463, 434 and 525. 1,133 of 8,136 output edges ran on a breakpoint train and none ran again. The slowest test files were tests/deck.test (60 s, 95 core-seconds), tests/history.test (37 s, 70 core-seconds), tests/sequential.test (34 s, 52 core-seconds) and tests/train.test (25 s, 25 core-seconds). At cecb8c3, before the breakpoint train, CI took 2,436 s on a host about 1.5 times slower | `bash .ci/run` on a fresh clone of main at fee666d, empty HOME, under `taskset -c 0,1`, nothing else running |
+| CI duration, libraries and devices | 1,172 s on 2 cores, 407 passed, 0 failed. Characterisation took 562, 534 and 626 job-seconds at -40, 25 and 125 C, of which sg13g2_dfrbp_1 463, 434 and 525. 1,133 of 8,136 output edges ran on a breakpoint train and none ran again. The slowest test files were tests/deck.test (60 s, 95 core-seconds), tests/history.test (37 s, 70 core-seconds), tests/sequential.test (34 s, 52 core-seconds) and tests/train.test (25 s, 25 core-seconds). At cecb8c3, before the breakpoint train and on another host, CI took 2,436 s | `bash .ci/run` on a fresh clone of main at fee666d, empty HOME, under `taskset -c 0,1`, nothing else running |
 | Job-seconds of one library, six cells on the frozen grid | 562 (-40 C), 534 (25 C), 626 (125 C), of which sg13g2_dfrbp_1 463, 434 and 525, sg13g2_xor2_1 about 53, sg13g2_nor3_2 about 25, sg13g2_nand2_1 about 10, sg13g2_buf_8 about 8 and sg13g2_inv_1 about 3 | the lines `characterise: LIBRARY ran N job-seconds` of the same CI run |
 | signoff verdict, full build of eight cells at ten libraries | SIGNOFF PASS, 2,562 of 2,562 arc items and 280 of 280 liberty items. The grid rule leaves three arcs out, each listed in signoff/pending with its miss: sg13g2_nor3_2 C to Y at typ 1.50 V 25 C and fast 1.65 V -40 C, and sg13g2_a21oi_1 B1 to Y at fast 1.65 V -40 C. Per library in results/corners.md | `make full` on a clone of main at 05bd892, whose decks the later commits keep, from the jobs of the A/B run of the method note |
 | Kit median error over the kit's six corners | delays and slews 2.28% (slow 1.35 V 125 C) to 2.91% (fast 1.32 V -40 C), constraints 4.87% (typ 1.20 V 25 C) to 9.17% (slow 1.35 V 125 C) | the same run, figures kit_median_error_CORNER_plain_pct and kit_median_error_CORNER_constraints_pct |
