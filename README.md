@@ -69,6 +69,6 @@ The build writes its own rows, for the cells and arcs it left out, between the l
 | Cost of the full build | with the jobs of the three anchors kept, `make full` ran the seven other libraries in 4,840 job-seconds and took 11 minutes 17 seconds on 8 workers, signoff and the report included. A second `make full` kept every job and took 1 minute 10 seconds | the lines `characterise: LIBRARY ran N job-seconds` of those runs, on a clone of main at 05bd892, whose decks the later commits keep, on this machine's 8 cores |
 | Load index refined over the ten libraries | two passes from the index that the anchors had refined: points added to sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_buf_8 and sg13g2_dfrbp_1, 209 intervals within 5% or 2 ps on full axes, three arcs beyond it; results/grid_report.txt | `make grid` at 0080fca, 45,829 job-seconds on 6 and then 8 workers |
 | Frozen index checked on the breakpoint train | `make grid-check` over the ten libraries finds the same 209 intervals within 5% or 2 ps on full axes as the refinement's report, the largest share 31.48% (0.48 ps, sg13g2_nand2_1 A to Y rise at fast 1.65 V, first load interval) and the largest time 25.80 ps (2.99%, sg13g2_inv_1 A to Y rise at slow 1.08 V -40 C), the same three arcs beyond it, and no interval with room for a point | `make grid-check` on a clone of main at 05bd892, 20 minutes 21 seconds on 8 workers |
-| Device temperature coefficients and worst held-out errors | results/devices.md | `bin/betherm fit` after `bin/betherm devices`, as written there |
+| Device temperature coefficients and worst held-out errors | results/devices.md | `bin/betherm fit` after `bin/betherm devices`, as written there; equal to build/devices/summary.md of `bash .ci/run` on a fresh clone of main at d83b4d2 |
 
 The A/B runs of the step rule, the fine step of each output edge and then the breakpoint train on long ramps, with their speed-up per library and cell, are in doc/method.md, "Why the step follows each output edge" and "Breakpoint train on long ramps". results/lib/ holds the three libraries of the `make` build in the first row, which signoff's `rebuilt` check compares with each fresh build, and betherm_fast_1p65V_m40C.lib of the full build, which signoff/betherm-full.toml compares in the same way. results/accuracy.md is build/accuracy.md of the first row's run, and results/corners.md the report of the full build.
