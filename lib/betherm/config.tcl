@@ -55,9 +55,7 @@ namespace eval betherm::config {
                   current 10e-6 high_current 100e-6 low 0.0 high 1.1 step 0.001}
 
     # CI sample and full build
-    # sg13g2_a21oi_1 and sg13g2_mux2_1 left the CI sample when sg13g2_dfrbp_1 joined, as CI on
-    # 2 cores passed 40 minutes. sg13g2_buf_8 stays, since Yosys needs a buffer to map.
-    variable sample_cells {sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_2 sg13g2_xor2_1 sg13g2_buf_8 sg13g2_dfrbp_1}
+    variable sample_cells {sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_2 sg13g2_a21oi_1 sg13g2_mux2_1 sg13g2_xor2_1 sg13g2_buf_8 sg13g2_dfrbp_1}
     variable full_cells {sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_2 sg13g2_a21oi_1 sg13g2_mux2_1 sg13g2_xor2_1 sg13g2_buf_8 sg13g2_dfrbp_1}
     variable sample_libraries {betherm_typ_1p20V_m40C betherm_typ_1p20V_25C betherm_typ_1p20V_125C}
     # The kit's six shipped corners, and the full build with the anchors and the cold slow corners
