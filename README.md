@@ -6,10 +6,10 @@ Betherm turns ngspice runs of the IHP SG13G2 kit into temperature models: Libert
 
 | Command | What it does |
 |---|---|
-| `make` | the main job on its default: characterises the CI sample (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_2, sg13g2_xor2_1, sg13g2_buf_8 and the flip-flop sg13g2_dfrbp_1) at typ 1.20 V and -40, 25 and 125 C into build/lib/betherm_typ_1p20V_{m40C,25C,125C}.lib, and sweeps and models the four MOS devices and npn13G2 into build/devices/ (lut.csv, hbt_lut.csv, fits.csv, tables.csv, hbt_fits.csv) |
+| `make` | the main job on its default: characterises the CI sample, all eight built cells (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_2, sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_buf_8 and the flip-flop sg13g2_dfrbp_1), at typ 1.20 V and -40, 25 and 125 C into build/lib/betherm_typ_1p20V_{m40C,25C,125C}.lib, and sweeps and models the four MOS devices and npn13G2 into build/devices/ (lut.csv, hbt_lut.csv, fits.csv, tables.csv, hbt_fits.csv) |
 | `make test` | builds the same, runs the tcltest suites in tests/, runs `signoff run` on signoff/betherm.toml and signoff/devices.toml, writes the accuracy of each cell from signoff's report to build/accuracy.md with `bin/betherm accuracy`, prints signoff/pending, judges it with `bin/betherm pending`, checks the tree with `bin/betherm tree` and ends with "N passed, N failed" |
 
-`make full` characterises all eight built cells, the CI sample with sg13g2_a21oi_1 and sg13g2_mux2_1, at ten libraries: the three anchors, the kit's other five corners (typ 1.50 V 25 C, slow 1.08 and 1.35 V 125 C, fast 1.32 and 1.65 V -40 C) and the slow corners at -40 C. It runs `signoff run signoff/betherm-full.toml` on them and writes results/corners.md with `bin/betherm corners`. Jobs whose key is unchanged are kept, so a second `make full` runs only what changed. sg13g2_a21oi_1 and sg13g2_mux2_1 left the CI sample when sg13g2_dfrbp_1 joined it, because CI on 2 cores passed 40 minutes with them. sg13g2_buf_8 stays in the sample, since Yosys needs a buffer to map.
+`make full` characterises the same eight cells at ten libraries: the three anchors, the kit's other five corners (typ 1.50 V 25 C, slow 1.08 and 1.35 V 125 C, fast 1.32 and 1.65 V -40 C) and the slow corners at -40 C. It runs `signoff run signoff/betherm-full.toml` on them and writes results/corners.md with `bin/betherm corners`. Jobs whose key is unchanged are kept, so a second `make full` runs only what changed.
 
 `make grid` refines lib/betherm/grids.tcl, the frozen index of each cell, by the midpoint rule over the ten libraries of the full build, starting from the frozen index, and writes its report of what the rule could not fix to build/grid/report.txt. `bin/betherm grid -start geometric` builds a new index from the top load instead. `make grid-check` runs the same rule once on the frozen index over the ten libraries and changes nothing. `make benches` regenerates the device playback benches in benches/ and signoff/devices.toml from the device templates and settings. Both outputs are committed. Each step is also a subcommand of bin/betherm (`grid`, `characterise`, `liberty`, `devices`, `hbt`, `fit`, `bench`, `pending`, `tree`, `accuracy`, `corners`, `compare`), and `bin/betherm STEP -help` lists its options. `bin/betherm compare -reference FOLDER` holds the tables of build/tables/ against another build's, entry by entry, as doc/method.md sets out for a change of method.
 
