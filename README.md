@@ -53,16 +53,16 @@ The build writes its own rows, for the cells and arcs it left out, between the l
 
 | Figure | Value | Run that made it |
 |---|---|---|
-| Kit median error of delays and slews, typ_1p20V_25C, CI sample of six cells | 3.17% over 5,352 entries (bound 25%), sg13g2_buf_8 furthest at 9.04%, sg13g2_dfrbp_1 2.73% over 672. Per cell, with the worst arc error, in results/accuracy.md | `signoff run signoff/betherm.toml` in `bash .ci/run` on a fresh clone of main at fee666d, figure kit_median_error_typ_1p20V_25C_plain_pct |
+| Kit median error of delays and slews, typ_1p20V_25C, CI sample of eight cells | 2.73% over 8,032 entries (bound 25%), sg13g2_buf_8 furthest at 9.04%, sg13g2_dfrbp_1 2.73% over 672. Per cell, with the worst arc error, in results/accuracy.md | `signoff run signoff/betherm.toml` in `bash .ci/run` on a fresh clone of main at e472182, figure kit_median_error_typ_1p20V_25C_plain_pct |
 | Kit median error of constraints, typ_1p20V_25C | 4.87%. signoff compares constraints only roughly, so our own bound is the direct run 2 ps either side of each written constraint (tests/sequential.test) | the same run, figure kit_median_error_typ_1p20V_25C_constraints_pct |
-| signoff verdict, CI sample | SIGNOFF PASS, 539 of 539 arc items, each constraint of sg13g2_dfrbp_1 simulated again at one grid point among them, and 66 of 66 liberty items | the same run |
+| signoff verdict, CI sample | SIGNOFF PASS, 777 of 777 arc items, each constraint of sg13g2_dfrbp_1 simulated again at one grid point among them, and 84 of 84 liberty items | the same run |
 | sg13g2_dfrbp_1 at 25 C, first grid point (18.6 ps on every pin) against the kit's typ_1p20V_25C table | setup 121 and 119 ps (kit 112.5 and 114.9) for D rising and falling, hold -41 and -20 ps (kit -56.2 and -31.8), recovery 130 ps (kit 119.8), removal -103 ps (kit -102.7), pulse width of CLK 109 ps high and 134 ps low (kit 111.8 and 131.1), of RESET_B 112 ps low (kit 111.8), the larger of 96 ps with CLK low and 112 ps with CLK high | results/lib/betherm_typ_1p20V_25C.lib of the same run, kit values read from the shipped Liberty |
 | sg13g2_dfrbp_1 leakage at 25 C, twelve states | 452.6 to 610.6 pW, cell_leakage_power 527.7 pW. Each stored value clocked in, every latch node within 10% of a rail | the same library |
 | sg13g2_nor3_2 A to Y rise, -40 C, 57.6 ps, 1 fF | 75.97 ps written, 75.96 ps from a DC start, 67.84 ps 0.2 ns after the opposite edge | tests/history.test, history-nor3-1, in the same run |
-| Mapping | Yosys maps the 4-bit counter onto each of the three libraries with 4 sg13g2_dfrbp_1, 4 sg13g2_inv_1, 4 sg13g2_nand2_1, 2 sg13g2_nor3_2 and 3 sg13g2_xor2_1, and proves it equal to the RTL | tests/mapping.test in the same run, counts from `betherm::mapping::run` on the same libraries |
+| Mapping | Yosys maps the 4-bit counter onto each of the three libraries with 4 sg13g2_dfrbp_1, 4 sg13g2_inv_1, 3 sg13g2_xor2_1, 2 sg13g2_nor3_2, 1 sg13g2_nand2_1 and 1 sg13g2_mux2_1, and proves it equal to the RTL | tests/mapping.test in the same run, counts from `betherm::mapping::run` on the same libraries |
 | signoff verdict, devices | SIGNOFF PASS: 62 of 62 playback rows at -50, -35, -20, 60, 105, 120 and 145 C, and the Vth fault caught | `signoff run signoff/devices.toml` in the same run |
-| CI duration, libraries and devices | 1,172 s on 2 cores, 407 passed, 0 failed. Characterisation took 562, 534 and 626 job-seconds at -40, 25 and 125 C, of which sg13g2_dfrbp_1 463, 434 and 525. 1,133 of 8,136 output edges ran on a breakpoint train and none ran again. The slowest test files were tests/deck.test (60 s, 95 core-seconds), tests/history.test (37 s, 70 core-seconds), tests/sequential.test (34 s, 52 core-seconds) and tests/train.test (25 s, 25 core-seconds). At cecb8c3, before the breakpoint train and on another host, CI took 2,436 s | `bash .ci/run` on a fresh clone of main at fee666d, empty HOME, under `taskset -c 0,1`, nothing else running |
-| Job-seconds of one library, six cells on the frozen grid | 562 (-40 C), 534 (25 C), 626 (125 C), of which sg13g2_dfrbp_1 463, 434 and 525, sg13g2_xor2_1 about 53, sg13g2_nor3_2 about 25, sg13g2_nand2_1 about 10, sg13g2_buf_8 about 8 and sg13g2_inv_1 about 3 | the lines `characterise: LIBRARY ran N job-seconds` of the same CI run |
+| CI duration, libraries and devices | 1,735 s on 2 cores, 411 passed, 0 failed. Characterisation took 891, 853 and 822 job-seconds at -40, 25 and 125 C, of which sg13g2_dfrbp_1 576, 528 and 494. 1,868 of 14,376 output edges ran on a breakpoint train and none ran again. The slowest test files were tests/deck.test (106 s, 162 core-seconds), tests/history.test (85 s, 162 core-seconds), tests/sequential.test (30 s, 46 core-seconds) and tests/train.test (22 s, 22 core-seconds). At fee666d, with six cells in the sample, CI took 1,172 s | `bash .ci/run` on a fresh clone of main at e472182, empty HOME, under `taskset -c 0,1`, nothing else on those two cores |
+| Job-seconds of one library, eight cells on the frozen grid | 891 (-40 C), 853 (25 C), 822 (125 C), of which sg13g2_dfrbp_1 576, 528 and 494, sg13g2_mux2_1 131 to 142, sg13g2_xor2_1 65 to 71, sg13g2_a21oi_1 49 to 57, sg13g2_nor3_2 32 to 38, sg13g2_nand2_1 15 to 17, sg13g2_buf_8 9 to 11 and sg13g2_inv_1 5 to 7 | the lines `characterise: LIBRARY ran N job-seconds` of the same CI run |
 | signoff verdict, full build of eight cells at ten libraries | SIGNOFF PASS, 2,562 of 2,562 arc items and 280 of 280 liberty items. The grid rule leaves three arcs out, each listed in signoff/pending with its miss: sg13g2_nor3_2 C to Y at typ 1.50 V 25 C and fast 1.65 V -40 C, and sg13g2_a21oi_1 B1 to Y at fast 1.65 V -40 C. Per library in results/corners.md | `make full` on a clone of main at 05bd892, whose decks the later commits keep, from the jobs of the A/B run of the method note |
 | Kit median error over the kit's six corners | delays and slews 2.28% (slow 1.35 V 125 C) to 2.91% (fast 1.32 V -40 C), constraints 4.87% (typ 1.20 V 25 C) to 9.17% (slow 1.35 V 125 C) | the same run, figures kit_median_error_CORNER_plain_pct and kit_median_error_CORNER_constraints_pct |
 | Which temperature is slow | delay entries slower at -40 C than at 125 C: 3,109 of 4,484 at slow 1.08 V, 2,329 of 4,484 at typ 1.20 V and 1,594 of 4,484 at slow 1.35 V. The greatest at 1.08 V is sg13g2_nor3_2 A to Y rise at 2.5 ns and 1 fF, +116.6% (343.9 ps) | results/corners.md of the same run |
