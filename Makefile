@@ -1,11 +1,12 @@
 LIBRARIES = betherm_typ_1p20V_m40C,betherm_typ_1p20V_25C,betherm_typ_1p20V_125C
+PREDICTED = betherm_typ_1p20V_60C
 FULL_LIBRARIES = betherm_typ_1p20V_m40C,betherm_typ_1p20V_25C,betherm_typ_1p20V_125C,betherm_typ_1p50V_25C,betherm_slow_1p08V_125C,betherm_slow_1p08V_m40C,betherm_slow_1p35V_125C,betherm_slow_1p35V_m40C,betherm_fast_1p32V_m40C,betherm_fast_1p65V_m40C
 FULL_CELLS = sg13g2_inv_1,sg13g2_nand2_1,sg13g2_nor3_2,sg13g2_a21oi_1,sg13g2_mux2_1,sg13g2_xor2_1,sg13g2_buf_8,sg13g2_dfrbp_1
 JOBS ?= $(shell nproc)
 
-.PHONY: all libraries devices benches grid grid-check check test full
+.PHONY: all libraries devices predicted benches grid grid-check check test full
 
-all: libraries devices
+all: libraries devices predicted
 
 libraries:
 	bin/betherm characterise -libraries $(LIBRARIES) -jobs $(JOBS)
@@ -15,6 +16,11 @@ devices:
 	bin/betherm devices -jobs $(JOBS)
 	bin/betherm hbt -jobs $(JOBS)
 	bin/betherm fit
+
+# Libraries at temperatures with no cell run, from the anchors and the device fits
+predicted: libraries devices
+	bin/betherm predict -libraries $(PREDICTED) -jobs $(JOBS)
+	bin/betherm liberty -libraries $(PREDICTED)
 
 # Committed playback benches
 benches:

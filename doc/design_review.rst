@@ -5,14 +5,15 @@ This table keeps the findings of the design reviews, each with the failing
 case, its severity, what the design does about it and what covers it. R1 to
 R12 come from the review of the first design, S1 and S2 from a second
 reading of it, T1 to T5 from the review of the revised design,
-U1, U3 and U4 from the review of the time step and the budgets, and V1 to V5
-from the review of the breakpoint train.
+U1 to U5 from the review of the time step, prediction and the budgets, and V1
+to V5 from the review of the breakpoint train.
 
 Every figure in the R rows, R3 and R12 included, comes from the reviewers'
 own runs or from arithmetic and was not repeated here. S1 and S2 were found by
-reading the design. S2 is built with sg13g2_dfrbp_1, and S1 waits for the
-predict step, with its rule in the method note, section "Rules for parts not
-built yet", and its case on the pending list. The T rows say which of their
+reading the design. S2 is built with sg13g2_dfrbp_1. The predict step is
+built, but S1 waits for the bench that holds predicted constraints and energy
+against direct runs, with its rule in the method note, section "Rules for
+parts not built yet", and its case on the pending list. The T rows say which of their
 figures we repeated.
 
 So far we have built the characterise and liberty steps for the eight cells,
@@ -21,9 +22,10 @@ sg13g2_xor2_1, sg13g2_buf_8 and the flip-flop sg13g2_dfrbp_1 with its
 constraint search, at typ 1.20 V and -40, 25 and 125 C and in the full
 build at the kit's six corners and the cold twins of its slow corners, with the header
 reader, the deck templates, the worker pool with resume, the grid generator
-with its midpoint refinement and the accuracy report, and the device sweeps,
-fits, Ioff tables and their playback (the note "Device models"). A cover
-marked "not built yet" waits for a later part.
+with its midpoint refinement and the accuracy report, the device sweeps,
+fits, Ioff tables and their playback (the note "Device models"), and the
+predict step with the library at 60 C and its leakage and max_capacitance
+benches. A cover marked "not built yet" waits for a later part.
 
 .. list-table::
    :header-rows: 1
@@ -253,7 +255,10 @@ marked "not built yet" waits for a later part.
        flip-flop alone took 1,277 to 1,581 job-seconds a library, and the
        two cells about 400 more, at 0a69665. sg13g2_buf_8 stays for mapping.
        CI on 2 cores then took 3,152 s, past the 40 minutes of the budget.
-       With the breakpoint train of V1 to V5 it took 1,172 s at fee666d.
+       With the breakpoint train of V1 to V5 it took 1,172 s at fee666d, so
+       sg13g2_a21oi_1 and sg13g2_mux2_1 came back into the sample. With all
+       eight cells CI took 1,735 s at e472182, the flip-flop 494 to 576
+       job-seconds a library and the two returning cells 180 to 199.
      - The README gives the CI run on 2 cores, the job-seconds of
        sg13g2_dfrbp_1 in each library and each test file's time.
    * - T4
@@ -310,6 +315,22 @@ marked "not built yet" waits for a later part.
        times fewer job-seconds. tests/deck.test halves the new tstep on one
        row of each cell within 0.5% (deck-tstep-CELL), and deck-edge-step-1
        holds the nor3_2 case below.
+   * - U2
+     - Flip-flop leakage from a bare ``.op``. The review ran sg13g2_dfrbp_1
+       at tt 125 C with CLK, D and RESET_B at 1.2 V. The slave node sat at
+       0.59 V and Q_N at 0.83 V, drawing 80.7 uA, while the two stored
+       values drew 17.5 and 19.1 nA. At CLK = D = 0, ``.op`` returned Q = 0
+       at -40 C and Q = 1 at 25 C, so one leakage label would join two
+       states along temperature. These are the review's figures.
+     - high
+     - Leakage at every temperature, the anchors and the training runs of
+       the leakage spline included, comes from a stored value clocked in
+       ahead of the operating point, with every latch node checked against
+       the rails at each temperature. Q is in every ``when``.
+     - The rail check with a node at 15% of the supply
+       (tests/leakage.test), and the leakage bench of ``bin/betherm
+       reference`` at 60 C in CI, every state of every cell within 5% of a
+       direct run.
    * - U3
      - Budgets. Constraint bisection needs the reference, both bracket ends
        and 7 steps, 10 probes, and 15 for the first entry of each of 8
@@ -338,6 +359,21 @@ marked "not built yet" waits for a later part.
      - Constraint probes read a level or a glitch with ``meas ... find ...
        at``, ``max`` and ``min``, which always return a value
        (tests/sequential.test, sequential-pushout-1 and sequential-glitch-1).
+   * - U5
+     - max_capacitance of a cold predicted library. The review read
+       sg13g2_inv_1 at -55 and -20 C at 2.317 and 2.412 ns at its top load,
+       0.6258 pF, below default_max_transition (2.5074 ns), and so for
+       nand2_1, nor3_2 and xor2_1, so the load that reaches the limit lies
+       beyond the table.
+     - low
+     - max_capacitance of a predicted library is read from its predicted
+       slew tables at the smallest input slew. Past the last load the last
+       interval is extended as a line, and the value is flagged in the
+       predict step's output and in the Liberty.
+     - tests/predict.test, predict-load-3 and predict-least-2, and the
+       max_capacitance bench of ``bin/betherm reference`` at 60 C in CI.
+       The check at -20 C waits for the full build's predicted libraries,
+       which are not built yet.
 
    * - V1
      - A constraint probe whose output must not move. The review ran

@@ -52,6 +52,29 @@ test accuracy-worst-2 {equal errors go to the larger difference in either order}
     list [lindex [betherm::accuracy::worst [list $narrow $wide]] 0] [lindex [betherm::accuracy::worst [list $wide $narrow]] 0]
 } -result {two two}
 
+test accuracy-corner-1 {the worst item of each corner, with the larger error first and last} -body {
+    set arcs [dict create sg13g2_inv_1 [list \
+        {sg13g2_inv_1/c25/delay/A-Y/fall 0.02 1.0 pass} {sg13g2_inv_1/c25/slew/A-Y/rise 0.03 -2.0 pass} \
+        {sg13g2_inv_1/c60/delay/A-Y/rise 0.05 3.0 pass} {sg13g2_inv_1/c60/slew/A-Y/fall 0.01 -0.5 pass}]]
+    set reversed [dict create sg13g2_inv_1 [lreverse [dict get $arcs sg13g2_inv_1]]]
+    set found {}
+    foreach case [list $arcs $reversed] {
+        set worst [betherm::accuracy::by_corner $case]
+        lappend found [lindex [dict get $worst sg13g2_inv_1 c25] 0] [lindex [dict get $worst sg13g2_inv_1 c60] 0]
+    }
+    return $found
+} -result {sg13g2_inv_1/c25/slew/A-Y/rise sg13g2_inv_1/c60/delay/A-Y/rise sg13g2_inv_1/c25/slew/A-Y/rise sg13g2_inv_1/c60/delay/A-Y/rise}
+
+test accuracy-corner-2 {an item that names no corner fails} -body {
+    betherm::accuracy::by_corner [dict create sg13g2_inv_1 [list {sg13g2_inv_1 0.02 1.0 pass}]]
+} -returnCodes error -result {arc item sg13g2_inv_1 names no corner}
+
+test accuracy-corner-3 {a cell with no item at a corner that another cell has fails} -body {
+    betherm::accuracy::corner_table [dict create \
+        sg13g2_inv_1 [list {sg13g2_inv_1/c25/delay/A-Y/fall 0.02 1.0 pass} {sg13g2_inv_1/c60/delay/A-Y/fall 0.02 1.0 pass}] \
+        sg13g2_nand2_1 [list {sg13g2_nand2_1/c25/delay/A-Y/fall 0.02 1.0 pass}]]
+} -returnCodes error -result {signoff's arcs check has no delay or slew item of sg13g2_nand2_1 at c60}
+
 test accuracy-arcs-1 {errors are taken against the slowest side state, items without tables are passed over} -body {
     set errors [betherm::accuracy::arc_errors [file join $cases signoff_report_small.json]]
     list [dict size $errors] [lmap item [dict get $errors sg13g2_inv_1] {format %.3f [lindex $item 1]}] \
@@ -77,8 +100,9 @@ test accuracy-report-1 {one row per cell and one for all, from a scratch signoff
     file copy [file join $cases signoff_report_small.json] [file join $run report.json]
 } -body {
     set lines [split [betherm::accuracy::report betherm typ_1p20V_25C] \n]
-    lrange $lines end-2 end
-} -result {{| sg13g2_inv_1 | 3 | 20.00% | 2 | 4.00% (-2.00 ps) | typ_1p20V_25C/slew/A-Y/rise |} {| sg13g2_nand2_1 | 4 | 2.50% | 1 | 2.00% (+4.00 ps) | typ_1p20V_25C/delay/A-Y/rise |} {| all | 7 | 4.00% | | | |}}
+    set end [lsearch -exact $lines "| all | 7 | 4.00% | | | |"]
+    concat [lrange $lines $end-2 $end] [lrange $lines end-3 end]
+} -result {{| sg13g2_inv_1 | 3 | 20.00% | 2 | 4.00% (-2.00 ps) | typ_1p20V_25C/slew/A-Y/rise |} {| sg13g2_nand2_1 | 4 | 2.50% | 1 | 2.00% (+4.00 ps) | typ_1p20V_25C/delay/A-Y/rise |} {| all | 7 | 4.00% | | | |} {| Cell | typ_1p20V_25C |} |---|---| {| sg13g2_inv_1 | 4.00% (-2.00 ps) |} {| sg13g2_nand2_1 | 2.00% (+4.00 ps) |}}
 
 test accuracy-report-2 {a cell in the kit comparison with no arc item fails} -setup {
     set folder [scratch accuracy_missing]

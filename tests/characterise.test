@@ -198,6 +198,22 @@ test characterise-max-capacitance-2 {a search that can't converge within its ste
 
 # LEAST MAX_CAPACITANCE OVER ARCS
 
+# Shared leakage run of a combinational cell, 10 pA in every state at every training temperature
+proc leakage_result {cell} {
+    set count [llength [betherm::cells::assignments [dict get [betherm::cells::describe $cell] inputs]]]
+    set values {}
+    set k 0
+    foreach temperature $betherm::config::leakage_anchors {
+        dict set values temperature_$k $temperature
+        for {set index 0} {$index < $count} {incr index} {
+            dict set values leakage_${index}_$k 1e-11
+            dict set values supply_${index}_$k 1e-11
+        }
+        incr k
+    }
+    dict create state done values $values reason ""
+}
+
 # Results of a nand2_1 on a one-entry grid, with the max_capacitance of each arc given
 proc nand2_results {a_limit b_limit} {
     set library betherm_typ_1p20V_25C
@@ -206,12 +222,7 @@ proc nand2_results {a_limit b_limit} {
         dict set results $library/sg13g2_nand2_1/timing/$name [dict create state done values [inverter_values 0.0 1.2] reason ""]
         dict set results $library/sg13g2_nand2_1/max_capacitance/$name [search $limit]
     }
-    set leakage {}
-    foreach index {0 1 2 3} {
-        dict set leakage leakage_$index 1e-11
-        dict set leakage supply_$index 1e-11
-    }
-    dict set results $library/sg13g2_nand2_1/leakage [dict create state done values $leakage reason ""]
+    dict set results betherm_typ_1p20V/sg13g2_nand2_1/leakage [leakage_result sg13g2_nand2_1]
     return $results
 }
 
@@ -255,13 +266,7 @@ proc cell_results {cell scales} {
             dict set results $library/$cell/max_capacitance/$name [search 3e-13]
         }
     }
-    set leakage {}
-    set count [llength [betherm::cells::assignments [dict get $description inputs]]]
-    for {set index 0} {$index < $count} {incr index} {
-        dict set leakage leakage_$index 1e-11
-        dict set leakage supply_$index 1e-11
-    }
-    dict set results $library/$cell/leakage [dict create state done values $leakage reason ""]
+    dict set results betherm_typ_1p20V/$cell/leakage [leakage_result $cell]
     return $results
 }
 

@@ -48,16 +48,16 @@ test sequential-rail-1 {a latch node at 15% of the supply fails the job, one at 
     set values [rail_values 1.2]
     set near [dict replace $values node_3_net5 [expr {0.05 * 1.2}]]
     set between [dict replace $values node_3_net5 [expr {0.15 * 1.2}]]
-    list [betherm::retention::rail_check $description $near 1.2] \
-        [catch {betherm::retention::rail_check $description $between 1.2} message] $message
-} -result {{} 1 {leakage state !CLK&D&!RESET_B&!Q: latch node net5 at 0.18 V, between the rails}}
+    list [betherm::retention::rail_check $description $near 1.2 25] \
+        [catch {betherm::retention::rail_check $description $between 1.2 25} message] $message
+} -result {{} 1 {leakage state !CLK&D&!RESET_B&!Q at 25 C: latch node net5 at 0.18 V, between the rails}}
 
 test sequential-rail-2 {an output that is not the stored value fails the job} -body {
-    betherm::retention::rail_check $description [dict replace [rail_values 1.2] node_2_Q 0.0] 1.2
-} -returnCodes error -result {leakage state !CLK&!D&RESET_B&Q: Q at 0 V, not the stored value}
+    betherm::retention::rail_check $description [dict replace [rail_values 1.2] node_2_Q 0.0] 1.2 25
+} -returnCodes error -result {leakage state !CLK&!D&RESET_B&Q at 25 C: Q at 0 V, not the stored value}
 
 test sequential-rail-3 {a leakage state with no node level fails} -body {
-    betherm::retention::rail_check $description [dict remove [rail_values 1.2] node_5_net2] 1.2
+    betherm::retention::rail_check $description [dict remove [rail_values 1.2] node_5_net2] 1.2 25
 } -returnCodes error -match glob -result {key "node_5_net2" not known in dictionary}
 
 # SLOWEST UNIT

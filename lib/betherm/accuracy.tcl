@@ -125,12 +125,58 @@ proc betherm::accuracy::report {configuration corner} {
             [string range $name [string length $cell/] end]]
     }
     lappend lines [format "| all | %d | %.2f%% | | | |" [llength $all] [expr {100 * [median $all]}]]
+    lappend lines {*}[corner_table $arcs]
     set figure [constraint_median [file join $folder report.json] $corner]
     if {$figure ne ""} {
         lappend lines "" [format "signoff's kit median of constraints at %s, kit_median_error_%s_constraints_pct, is %.2f%%." \
             $corner $corner $figure]
     }
     join $lines \n
+}
+
+# Worst item of each cell at each corner
+proc betherm::accuracy::by_corner {arcs} {
+    set found {}
+    dict for {cell items} $arcs {
+        set corners {}
+        foreach item $items {
+            set parts [split [lindex $item 0] /]
+            if {[llength $parts] < 3 || [lindex $parts 1] eq ""} {
+                error "arc item [lindex $item 0] names no corner"
+            }
+            dict lappend corners [lindex $parts 1] $item
+        }
+        dict for {corner listed} $corners {
+            dict set found $cell $corner [worst $listed]
+        }
+    }
+    return $found
+}
+
+proc betherm::accuracy::corner_table {arcs} {
+    set found [by_corner $arcs]
+    set corners {}
+    dict for {cell worst} $found {
+        foreach corner [dict keys $worst] {
+            if {$corner ni $corners} {
+                lappend corners $corner
+            }
+        }
+    }
+    set lines [list "" "The worst delay or slew item of each cell at each corner, against ngspice:" "" \
+        "| Cell | [join $corners { | }] |" "|---|[string repeat ---| [llength $corners]]"]
+    foreach cell [lsort [dict keys $found]] {
+        set row {}
+        foreach corner $corners {
+            if {![dict exists $found $cell $corner]} {
+                error "signoff's arcs check has no delay or slew item of $cell at $corner"
+            }
+            lassign [dict get $found $cell $corner] name relative difference
+            lappend row [format "%.2f%% (%+.2f ps)" [expr {100 * $relative}] $difference]
+        }
+        lappend lines "| $cell | [join $row { | }] |"
+    }
+    return $lines
 }
 
 # A figure of signoff's report, or nothing where the report has none

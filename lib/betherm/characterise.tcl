@@ -186,35 +186,6 @@ proc betherm::characterise::max_capacitance_deck {context description arc state 
     betherm::ngspice::fill max_capacitance $values
 }
 
-proc betherm::characterise::leakage_deck {context description} {
-    set cell [dict get $description name]
-    set vdd [dict get $context vdd]
-    set inputs {}
-    foreach pin [dict get $description inputs] {
-        lappend inputs "v$pin $pin 0 dc 0"
-    }
-    set lines {}
-    set index 0
-    foreach state [betherm::cells::assignments [dict get $description inputs]] {
-        set power "$vdd * i(vdd)"
-        dict for {pin level} $state {
-            lappend lines "alter v$pin dc = [expr {$level ? $vdd : 0}]"
-            if {$level} {
-                append power " + $vdd * i(v$pin)"
-            }
-        }
-        lappend lines op "let power = -($power)" "let supply = -i(vdd)" \
-            "echo \"leakage_$index = \$&power\"" "echo \"supply_$index = \$&supply\"" {destroy $curplot}
-        incr index
-    }
-    betherm::ngspice::fill leakage [dict create \
-        TITLE "$cell leakage at [dict get $context name]" MODELS [dict get $context models] \
-        SECTION mos_[dict get $context section] NETLIST [dict get $context netlist] \
-        VDD $vdd TEMP [dict get $context temp] OPTIONS $betherm::characterise::options \
-        INPUTS [join $inputs \n] PORTS [betherm::cells::connect $description [dict get $context netlist]] \
-        CELL $cell STATES [join $lines \n]]
-}
-
 # JOBS OF ONE CELL
 
 proc betherm::characterise::arc_name {arc state} {
@@ -317,12 +288,6 @@ proc betherm::characterise::jobs {context description slews loads} {
                 expect max_capacitance]
         }
     }
-    set count [llength [betherm::cells::assignments [dict get $description inputs]]]
-    set expect {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend expect leakage_$index supply_$index
-    }
-    lappend jobs [dict create name $library/$cell/leakage deck [leakage_deck $context $description] expect $expect]
     return $jobs
 }
 
@@ -461,6 +426,21 @@ proc betherm::characterise::least_capacitance {limits} {
     return $least
 }
 
+# Leakage and supply of every state at the library's own temperature, from the shared run of
+# its corner and supply
+proc betherm::characterise::leakage_at {context description results} {
+    set name [betherm::leakage::group [dict get $context name]]/[dict get $description name]/leakage
+    if {![dict exists $results $name]} {
+        error "leakage: no job $name"
+    }
+    set result [dict get $results $name]
+    if {[dict get $result state] ne "done"} {
+        error "leakage: [dict get $result reason]"
+    }
+    betherm::leakage::values $description [dict get $result values] $betherm::config::leakage_anchors \
+        [dict get $context temp] [dict get $context vdd]
+}
+
 proc betherm::characterise::leakage_states {description leakage} {
     set states {}
     set index 0
@@ -479,7 +459,7 @@ proc betherm::characterise::cell_table {context description slews loads results}
     set cell [dict get $description name]
     set library [dict get $context name]
     check_results $library $cell $results
-    set leakage [dict get $results $library/$cell/leakage values]
+    set leakage [leakage_at $context $description $results]
     set table [dict create cell $cell library $library area [betherm::kit::area $cell] \
         function [dict get $description function] inputs [dict get $description inputs] \
         outputs [dict get $description outputs] index_1 $slews index_2 $loads]
@@ -536,45 +516,67 @@ proc betherm::characterise::cell_table {context description slews loads results}
 
 # LIBRARIES
 
-# Seconds of the jobs run for each cell of a library, kept jobs counting none
-proc betherm::characterise::job_seconds {results library cells} {
+# Seconds of the jobs run for each cell of a library, or of the leakage group that its
+# libraries share, kept jobs counting none
+proc betherm::characterise::job_seconds {results owner cells} {
     set seconds {}
     foreach cell $cells {
         dict set seconds $cell 0.0
     }
     dict for {name result} $results {
-        lassign [split $name /] owner cell
-        if {$owner eq $library && [dict exists $seconds $cell]} {
+        lassign [split $name /] found cell
+        if {$found eq $owner && [dict exists $seconds $cell]} {
             dict set seconds $cell [expr {[dict get $seconds $cell] + [dict get $result seconds]}]
         }
     }
     return $seconds
 }
 
-# One pool for every library
-proc betherm::characterise::libraries {libraries cells args} {
-    set options [dict merge [dict create -jobs [betherm::pool::cores]] $args]
+# Jobs and plans of the libraries. Leakage runs once for each cell at each corner and supply,
+# however many libraries share them.
+proc betherm::characterise::plan {libraries cells} {
     set jobs {}
     set plans {}
+    set groups {}
     foreach library $libraries {
         set context [context $library]
+        set group [betherm::leakage::group $library]
         foreach cell $cells {
             set description [betherm::cells::describe $cell]
             lassign [betherm::grid::index $cell [dict get $context header]] slews loads
             dict set plans $library $cell [list $context $description $slews $loads]
             lappend jobs {*}[jobs $context $description $slews $loads]
+            if {![dict exists $groups $group $cell]} {
+                dict set groups $group $cell 1
+                lappend jobs [betherm::leakage::job $context $description $betherm::config::leakage_anchors \
+                    $group/$cell/leakage]
+            }
         }
     }
-    # Long timing runs go first, so the short ones fill the cores at the end
+    dict create jobs $jobs plans $plans groups [dict keys $groups]
+}
+
+# One pool for every library
+proc betherm::characterise::libraries {libraries cells args} {
+    set options [dict merge [dict create -jobs [betherm::pool::cores]] $args]
+    set planned [plan $libraries $cells]
+    set plans [dict get $planned plans]
+    # Long runs go first, so the short ones fill the cores at the end. The flip-flop's
+    # leakage over the training temperatures is one of the long ones.
     set ordered {}
-    foreach kind {timing constraint max_capacitance input leakage} {
-        foreach job $jobs {
+    foreach kind {timing leakage constraint max_capacitance input} {
+        foreach job [dict get $planned jobs] {
             if {[lindex [split [dict get $job name] /] 2] eq $kind} {
                 lappend ordered $job
             }
         }
     }
     set results [betherm::pool::run $ordered -jobs [dict get $options -jobs]]
+    foreach group [dict get $planned groups] {
+        set seconds [job_seconds $results $group $cells]
+        puts [format "characterise: %s leakage ran %.0f job-seconds (%s)" $group \
+            [tcl::mathop::+ 0 {*}[dict values $seconds]] [join [lmap {cell time} $seconds {format "%s %.0f" $cell $time}] {, }]]
+    }
     set outcome {}
     dict for {library plan} $plans {
         set folder [betherm::config::build tables $library]

@@ -7,11 +7,11 @@ namespace eval betherm::config {
 
     # TEMPERATURE SETS
     variable cell_anchors {-40 25 125}
-    variable leakage_anchors {-40 0 25 85 125}
     variable held_out_ci {60}
     variable held_out_full {-20 105}
     variable extrapolation {-55 150}
     variable rated {-40 125}
+    variable prediction_bound 0.05
 
     # Grid reference corner
     variable grid_corner typ
@@ -36,6 +36,8 @@ namespace eval betherm::config {
     variable device_sections {tt ss ff sf fs}
     variable device_training {-55 -40 -30 -10 0 10 25 40 50 70 85 95 115 125 140 150}
     variable device_held_out {-50 -35 -20 60 105 120 145}
+    # Leakage anchors, the device training set
+    variable leakage_anchors $device_training
     variable sweep_step 0.005
     # Ioff runs down to 3 fA. A DC sweep stops iterating once a current moves by less than
     # abstol, so the default 1 pA left Ioff 0.8% off an operating point at 22 pA. At 1e-16 the
@@ -58,6 +60,7 @@ namespace eval betherm::config {
     variable sample_cells {sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_2 sg13g2_a21oi_1 sg13g2_mux2_1 sg13g2_xor2_1 sg13g2_buf_8 sg13g2_dfrbp_1}
     variable full_cells {sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_2 sg13g2_a21oi_1 sg13g2_mux2_1 sg13g2_xor2_1 sg13g2_buf_8 sg13g2_dfrbp_1}
     variable sample_libraries {betherm_typ_1p20V_m40C betherm_typ_1p20V_25C betherm_typ_1p20V_125C}
+    variable predicted_libraries {betherm_typ_1p20V_60C}
     # The kit's six shipped corners, and the full build with the anchors and the cold slow corners
     variable kit_libraries {
         betherm_typ_1p20V_25C betherm_typ_1p50V_25C betherm_slow_1p08V_125C

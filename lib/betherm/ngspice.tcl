@@ -39,8 +39,9 @@ proc betherm::ngspice::environment {} {
 proc betherm::ngspice::values {text} {
     set found {}
     foreach line [split $text \n] {
+        # A nan or inf is no value, so the job fails on it as on a missing one
         if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]
-            && [string is double -strict $value]} {
+            && [string is double -strict $value] && $value == $value && abs($value) < 1e300} {
             dict set found $name [expr {double($value)}]
         }
     }

@@ -214,7 +214,9 @@ proc betherm::pool::start {job folder} {
     dict for {name value} [betherm::ngspice::environment] {
         lappend command $name=$value
     }
-    lappend command ngspice -b deck.sp 2>@1
+    # Line-buffered, so that a note ngspice writes to stderr never lands inside a value line.
+    # Fully buffered, a note of gmin stepping cut a line of the leakage run of sg13g2_mux2_1.
+    lappend command stdbuf -oL ngspice -b deck.sp 2>@1
     set here [pwd]
     cd $folder
     set pipe [open |$command r]

@@ -449,8 +449,6 @@ proc betherm::sequential::jobs {context description slews loads} {
             deck [betherm::input_power::deck $context $description $unit $slews $loads] \
             expect [betherm::input_power::expect $description $slews]]
     }
-    lappend jobs [dict create name $library/$cell/leakage deck [betherm::retention::deck $context $description] \
-        expect [betherm::retention::expect $description]]
     return $jobs
 }
 
@@ -521,11 +519,8 @@ proc betherm::sequential::arc_entry {arc chosen} {
 proc betherm::sequential::cell_table {context description slews loads results} {
     set cell [dict get $description name]
     set library [dict get $context name]
-    set vdd [dict get $context vdd]
     betherm::characterise::check_results $library $cell $results
-    set values [dict get $results $library/$cell/leakage values]
-    betherm::retention::rail_check $description $values $vdd
-    set leakage [betherm::retention::table $description $values]
+    set leakage [betherm::retention::table $description [betherm::characterise::leakage_at $context $description $results]]
     set table [dict create cell $cell library $library area [betherm::kit::area $cell] \
         function [dict get $description function] inputs [dict get $description inputs] \
         outputs [dict get $description outputs] index_1 $slews index_2 $loads \

@@ -1,8 +1,8 @@
 namespace eval betherm::table {}
 
-proc betherm::table::save {file table} {
+proc betherm::table::save {file table {comment "Written by bin/betherm characterise from ngspice runs; values in SI units, indexes in the library's."}} {
     set stream [open $file.part w]
-    puts $stream "# Written by bin/betherm characterise from ngspice runs; values in SI units, indexes in the library's."
+    puts $stream "# $comment"
     dict for {key value} $table {
         puts $stream [list $key $value]
     }

@@ -1,0 +1,313 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set reference_cases [file join $cases reference]
+set reference_library betherm_typ_1p20V_60C
+
+proc states {args} {
+    lmap {when value} $args {dict create when $when value $value}
+}
+
+# Misses of one predicted value a share off its direct value
+proc leakage_misses {share} {
+    set items [betherm::reference::leakage_items sg13g2_inv_1 [states A [expr {100e-12 * (1 + $share)}]] [states A 100e-12]]
+    llength [betherm::reference::misses $items]
+}
+
+proc capacitance_misses {share} {
+    set items [betherm::reference::capacitance_items sg13g2_inv_1 [dict create Y [expr {600e-15 * (1 + $share)}]] \
+        [dict create Y 600e-15]]
+    llength [betherm::reference::misses $items]
+}
+
+proc done {values} {
+    dict create state done values $values reason "" ran 1 seconds 1.0
+}
+
+# BOUND
+
+test reference-bound-1 {a leakage 4.99% off passes and 5.01% off misses, in both signs} -body {
+    lmap share {0.0499 -0.0499 0.0501 -0.0501} {leakage_misses $share}
+} -result {0 0 1 1}
+
+test reference-bound-2 {a max_capacitance 4.99% off passes and 5.01% off misses, in both signs} -body {
+    lmap share {0.0499 -0.0499 0.0501 -0.0501} {capacitance_misses $share}
+} -result {0 0 1 1}
+
+test reference-bound-3 {the error is signed, predicted less direct over direct} -body {
+    set items [betherm::reference::leakage_items sg13g2_inv_1 [states A 96e-12 !A 103e-12] [states !A 100e-12 A 100e-12]]
+    lmap item $items {betherm::reference::percent $item}
+} -result {-4.00% +3.00%}
+
+# WORST STATE
+
+test reference-worst-1 {the state of greater error in size is the worst, in both orders} -body {
+    set direct [states !A 100e-12 A 200e-12]
+    set found {}
+    foreach predicted [list [states !A 103e-12 A 192e-12] [states A 192e-12 !A 103e-12]] {
+        set chosen [betherm::reference::worst [betherm::reference::leakage_items sg13g2_inv_1 $predicted $direct]]
+        lappend found [list [dict get $chosen place] [betherm::reference::percent $chosen]]
+    }
+    return $found
+} -result {{A -4.00%} {A -4.00%}}
+
+test reference-worst-2 {each cell keeps its own worst state} -body {
+    set items [concat \
+        [betherm::reference::leakage_items sg13g2_inv_1 [states !A 101e-12 A 102e-12] [states !A 100e-12 A 100e-12]] \
+        [betherm::reference::leakage_items sg13g2_buf_8 [states !A 97e-12 A 99e-12] [states !A 100e-12 A 100e-12]]]
+    dict map {cell item} [betherm::reference::cell_worst $items] {dict get $item place}
+} -result {sg13g2_inv_1 A sg13g2_buf_8 !A}
+
+# FAILURES
+
+test reference-state-1 {a state of the direct run missing from the predicted table fails, naming it} -body {
+    betherm::reference::leakage_items sg13g2_inv_1 [states A 100e-12] [states !A 100e-12 A 100e-12]
+} -returnCodes error -result {leakage state '!A' is in the direct run only}
+
+test reference-state-2 {a state of the predicted table missing from the direct run fails, naming it} -body {
+    betherm::reference::leakage_items sg13g2_inv_1 [states !A 100e-12 A 100e-12] [states !A 100e-12]
+} -returnCodes error -result {leakage state 'A' is in the predicted table only}
+
+test reference-state-3 {a pin on one side only fails, naming it} -body {
+    betherm::reference::capacitance_items sg13g2_dfrbp_1 [dict create Q 500e-15] [dict create Q 500e-15 Q_N 480e-15]
+} -returnCodes error -result {max_capacitance pin 'Q_N' is in the direct run only}
+
+test reference-state-4 {a state held twice fails, as one of the two would go unjudged} -body {
+    betherm::reference::leakage_items sg13g2_inv_1 [states A 100e-12 A 90e-12] [states A 100e-12]
+} -returnCodes error -result {predicted leakage holds when 'A' twice}
+
+test reference-value-1 {a garbled predicted value fails, naming the state} -body {
+    betherm::reference::leakage_items sg13g2_inv_1 [states A fifty] [states A 100e-12]
+} -returnCodes error -result {predicted leakage of A is 'fifty', not a positive number}
+
+test reference-value-2 {a direct value of zero fails and is never taken as a number} -body {
+    betherm::reference::capacitance_items sg13g2_inv_1 [dict create Y 600e-15] [dict create Y 0.0]
+} -returnCodes error -result {direct max_capacitance of Y is '0.0', not a positive number}
+
+test reference-value-3 {a negative predicted leakage fails} -body {
+    betherm::reference::leakage_items sg13g2_inv_1 [states A -1e-12] [states A 100e-12]
+} -returnCodes error -result {predicted leakage of A is '-1e-12', not a positive number}
+
+test reference-value-4 {a direct value that is no finite number fails} -body {
+    lmap value {NaN Inf} {
+        catch {betherm::reference::leakage_items sg13g2_inv_1 [states A 100e-12] [states A $value]} message
+        set message
+    }
+} -result {{direct leakage of A is 'NaN', not a positive number} {direct leakage of A is 'Inf', not a positive number}}
+
+test reference-table-1 {a missing table fails, naming the file} -body {
+    betherm::reference::predicted_table [file join $reference_cases predicted] $reference_library sg13g2_nand2_1
+} -returnCodes error -match glob -result {table missing: */predicted/betherm_typ_1p20V_60C/sg13g2_nand2_1.tcl}
+
+test reference-table-2 {a table without the key predicted fails, so a characterised table can't stand in} -body {
+    betherm::reference::predicted_table [file join $reference_cases incomplete] $reference_library sg13g2_inv_1
+} -returnCodes error -match glob -result {*/incomplete/betherm_typ_1p20V_60C/sg13g2_inv_1.tcl has no key predicted, so it is no predicted table}
+
+test reference-table-3 {a predicted table without max_capacitance fails, naming the key} -body {
+    betherm::reference::predicted_table [file join $reference_cases incomplete] $reference_library sg13g2_buf_8
+} -returnCodes error -match glob -result {*/incomplete/betherm_typ_1p20V_60C/sg13g2_buf_8.tcl has no max_capacitance}
+
+test reference-table-4 {a pin flagged beyond the table that has no max_capacitance fails} -body {
+    betherm::reference::capacitance_items sg13g2_inv_1 [dict create Y 600e-15] [dict create Y 600e-15] {Z}
+} -returnCodes error -result {pin 'Z' read beyond the table has no predicted max_capacitance}
+
+test reference-job-1 {a failed search fails the cell's max_capacitance, naming the job} -body {
+    set jobs [list [dict create name reference/$reference_library/sg13g2_inv_1/max_capacitance/A_Y pin Y]]
+    set results [dict create reference/$reference_library/sg13g2_inv_1/max_capacitance/A_Y \
+        [dict create state failed values {} reason "no result max_capacitance" ran 1 seconds 0.4]]
+    betherm::reference::direct_capacitance $jobs $results
+} -returnCodes error -result {job reference/betherm_typ_1p20V_60C/sg13g2_inv_1/max_capacitance/A_Y failed: no result max_capacitance}
+
+test reference-job-2 {a failed leakage run fails the cell's leakage, naming the job} -body {
+    set context [betherm::characterise::context $reference_library]
+    set results [dict create reference/$reference_library/sg13g2_inv_1/leakage \
+        [dict create state failed values {} reason "ngspice exit 1" ran 1 seconds 0.2]]
+    betherm::reference::direct_leakage $context [betherm::cells::describe sg13g2_inv_1] $results
+} -returnCodes error -result {job reference/betherm_typ_1p20V_60C/sg13g2_inv_1/leakage failed: ngspice exit 1}
+
+test reference-job-3 {a search missing from the results fails} -body {
+    betherm::reference::direct_capacitance [list [dict create name reference/x/c/max_capacitance/A_Y pin Y]] {}
+} -returnCodes error -result {job reference/x/c/max_capacitance/A_Y did not run}
+
+test reference-job-4 {the least search of each pin is the direct max_capacitance, in either order} -body {
+    set jobs [list [dict create name one pin Y] [dict create name two pin Y]]
+    lmap pair {{4e-13 3e-13} {3e-13 4e-13}} {
+        lassign $pair first second
+        dict get [betherm::reference::direct_capacitance $jobs \
+            [dict create one [done [dict create max_capacitance $first]] two [done [dict create max_capacitance $second]]]] Y
+    }
+} -result {3e-13 3e-13}
+
+# LIBRARY AND REPORT
+
+# One library of sg13g2_inv_1 from the case table, its search at 0.59 pF and its leakage
+# run failed, and sg13g2_nand2_1 with no table and a failed leakage run
+proc case_outcome {} {
+    set context [betherm::characterise::context $::reference_library]
+    set prefix reference/$::reference_library
+    set plans {}
+    foreach cell {sg13g2_inv_1 sg13g2_nand2_1} {
+        dict set plans $cell [dict create context $context description [betherm::cells::describe $cell] \
+            searches [list [dict create name $prefix/$cell/max_capacitance/A_Y pin Y]] failures {}]
+    }
+    set results [dict create \
+        $prefix/sg13g2_inv_1/max_capacitance/A_Y [done {max_capacitance 5.9e-13}] \
+        $prefix/sg13g2_inv_1/leakage [dict create state failed values {} reason "ngspice exit 1" ran 1 seconds 0.5] \
+        $prefix/sg13g2_nand2_1/max_capacitance/A_Y [done {max_capacitance 4.0e-13}] \
+        $prefix/sg13g2_nand2_1/leakage [dict create state failed values {} reason "no result leakage_0" ran 1 seconds 0.5]]
+    betherm::reference::library $::reference_library $plans $results [file join $::reference_cases predicted]
+}
+
+test reference-library-1 {a failed job and a missing table fail the library, and the other figure is still judged} -body {
+    set outcome [case_outcome]
+    list [betherm::reference::passed $outcome] [lmap failure [dict get $outcome failures] {lrange $failure 0 1}] \
+        [llength [dict get $outcome items max_capacitance]] [dict get $outcome jobs] [dict get $outcome seconds]
+} -result {0 {{sg13g2_inv_1 leakage} {sg13g2_nand2_1 table} {sg13g2_nand2_1 leakage}} 1 4 3.0}
+
+test reference-report-1 {the line gives the worst of each figure with the flag beyond the table, and the failures} -body {
+    betherm::reference::summary $reference_library [case_outcome]
+} -result {reference: betherm_typ_1p20V_60C leakage worst none, max_capacitance worst +1.69% (sg13g2_inv_1 Y, read beyond the table), 1 pin read beyond the table, 0 misses, 3 failures}
+
+test reference-report-2 {the note holds a row per cell, the worst of all, the flag, and what was not compared, and no table where nothing was} -body {
+    set lines [split [betherm::reference::note $reference_library [case_outcome]] \n]
+    join [concat [lsearch -all -inline -glob $lines {| *}] [lsearch -all -inline -glob $lines {- *}]] \n
+} -match glob -result {| Cell | Worst pin | Predicted (pF) | Direct (pF) | Error |
+| sg13g2_inv_1 | Y, read beyond the table | 0.6 | 0.59 | +1.69% |
+| all, sg13g2_inv_1 | Y, read beyond the table | 0.6 | 0.59 | +1.69% |
+- Cells: sg13g2_inv_1, sg13g2_nand2_1.
+- Jobs: 4, of which 4 ran for 3 job-seconds and 0 were kept from an earlier reference run.
+- sg13g2_inv_1 leakage, job reference/betherm_typ_1p20V_60C/sg13g2_inv_1/leakage failed: ngspice exit 1.
+- sg13g2_nand2_1 both figures, table missing: */predicted/betherm_typ_1p20V_60C/sg13g2_nand2_1.tcl.
+- sg13g2_nand2_1 leakage, job reference/betherm_typ_1p20V_60C/sg13g2_nand2_1/leakage failed: no result leakage_0.}
+
+test reference-report-3 {a miss is counted in the line and listed in the note} -body {
+    set items [betherm::reference::leakage_items sg13g2_inv_1 [states !A 100e-12 A 110e-12] [states !A 100e-12 A 100e-12]]
+    set outcome [dict create cells sg13g2_inv_1 items [dict create leakage $items max_capacitance {}] failures {} \
+        jobs 2 ran 0 seconds 0.0]
+    list [betherm::reference::summary $reference_library $outcome] [betherm::reference::passed $outcome] \
+        [lsearch -inline -glob [split [betherm::reference::note $reference_library $outcome] \n] {- sg13g2_inv_1*}]
+} -result {{reference: betherm_typ_1p20V_60C leakage worst +10.00% (sg13g2_inv_1 A), max_capacitance worst none, 1 miss} 0 {- sg13g2_inv_1 leakage of A: 110 pW predicted against 100 pW direct, +10.00%.}}
+
+# HAND CHECK
+
+# The search's load against the load that two direct transients, 3% either side of it,
+# give by linear interpolation of the slower output slew to default_max_transition. Lighter
+# loads a decade apart lead up to them, since each entry's window follows from the one before.
+test reference-hand-1 {the direct search of sg13g2_inv_1 at 60 C meets the load that two transients either side give} -setup {
+    scratch reference_hand
+} -body {
+    set context [betherm::characterise::context $reference_library]
+    set header [dict get $context header]
+    set unit [dict get $header unit capacitance]
+    set description [betherm::cells::describe sg13g2_inv_1]
+    lassign [betherm::grid::index sg13g2_inv_1 $header] slews loads
+    set jobs [betherm::reference::capacitance_jobs $context $description $slews $loads]
+    set results [betherm::reference::pool $jobs 1 1]
+    set searched [dict get [betherm::reference::direct_capacitance $jobs $results] Y]
+
+    set written [expr {$searched / $unit}]
+    set probes {}
+    foreach lighter {0.001 0.01 0.1} {
+        if {$lighter < $written / 3.0} {
+            lappend probes $lighter
+        }
+    }
+    set first [llength $probes]
+    lappend probes [expr {$written * 0.97}] [expr {$written * 1.03}]
+    set arc [lindex [betherm::cells::arcs $description] 0]
+    set deck [betherm::characterise::timing_deck $context $description $arc {} [lrange $slews 0 0] $probes]
+    set result [dict get [betherm::pool::run [list [dict create name hand deck $deck]] -jobs 1 -quiet 1] hand]
+    if {[dict get $result state] ne "done"} {
+        error "direct transient failed: [dict get $result reason]"
+    }
+    set limit [expr {[dict get $header default_max_transition] * [dict get $header unit time]}]
+    set slow {}
+    foreach j [list $first [expr {$first + 1}]] {
+        lappend slow [expr {max([dict get $result values slew_first_0_$j], [dict get $result values slew_second_0_$j])
+            / [dict get $header slew_derate_from_library]}]
+    }
+    lassign $slow below above
+    lassign [lrange $probes $first end] light heavy
+    set hand [expr {($light + ($limit - $below) * ($heavy - $light) / ($above - $below)) * $unit}]
+    list [expr {$below < $limit && $limit < $above}] [expr {[relative $searched $hand] < 0.005}]
+} -result {1 1}
+
+# WHOLE STEP
+
+# The first pass holds the case table, whose figures are made up, and gives the direct
+# values. The second holds a table 2 and 3% above the direct leakage and 3% below the
+# direct max_capacitance, and keeps every job.
+test reference-run-1 {the step runs the search and the leakage of sg13g2_inv_1 at 60 C under build/reference and judges a table built from them} -setup {
+    set folder [scratch reference_run]
+    set tables [file join $folder tables]
+    file mkdir [file join $tables $reference_library]
+    set file [file join $tables $reference_library sg13g2_inv_1.tcl]
+    file copy [file join $reference_cases predicted $reference_library sg13g2_inv_1.tcl] $file
+} -body {
+    set first [dict get [betherm::reference::run [list $reference_library] sg13g2_inv_1 -jobs 2 -quiet 1 -tables $tables] \
+        $reference_library]
+    set table [betherm::table::load $file]
+    set direct {}
+    foreach item [concat [dict get $first items leakage] [dict get $first items max_capacitance]] {
+        dict set direct [dict get $item place] [dict get $item direct]
+    }
+    dict set table leakage [states !A [expr {1.02 * [dict get $direct !A]}] A [expr {1.03 * [dict get $direct A]}]]
+    dict set table max_capacitance [dict create Y [expr {0.97 * [dict get $direct Y]}]]
+    dict unset table beyond
+    betherm::table::save $file $table
+    set second [dict get [betherm::reference::run [list $reference_library] sg13g2_inv_1 -jobs 2 -quiet 1 -tables $tables] \
+        $reference_library]
+    list [dict get $first failures] [dict get $first jobs] [dict get $first ran] [dict get $second ran] \
+        [betherm::reference::summary $reference_library $second] [betherm::reference::passed $second] \
+        [file isdirectory [betherm::config::build reference jobs]] [file exists [betherm::config::build jobs]]
+} -result {{} 2 2 0 {reference: betherm_typ_1p20V_60C leakage worst +3.00% (sg13g2_inv_1 A), max_capacitance worst -3.00% (sg13g2_inv_1 Y), 0 misses} 1 1 0}
+
+# bin/betherm reference on the scratch build, with its exit code and output
+proc reference_command {folder args} {
+    set driver [file join $folder driver.tcl]
+    set stream [open $driver w]
+    puts $stream [list lappend auto_path [file join $betherm::root lib]]
+    puts $stream "package require betherm"
+    puts $stream [list set betherm::config::build_folder [betherm::config::build]]
+    puts $stream [list source [file join $betherm::root bin betherm]]
+    close $stream
+    set code 0
+    if {[catch {exec [info nameofexecutable] $driver reference {*}$args 2>@1} output options]} {
+        set status [dict get $options -errorcode]
+        set code [expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : "error"}]
+    }
+    list $code [lindex [lsearch -all -inline -glob [split $output \n] {reference: *}] end]
+}
+
+# A predicted table of sg13g2_inv_1 in the scratch build whose entries are the direct values
+# of an earlier outcome times a factor
+proc scaled_table {outcome factor} {
+    set file [betherm::config::build tables $::reference_library sg13g2_inv_1.tcl]
+    set table [betherm::table::load [file join $::reference_cases predicted $::reference_library sg13g2_inv_1.tcl]]
+    set leakage {}
+    foreach item [dict get $outcome items leakage] {
+        lappend leakage [dict create when [dict get $item place] value [expr {$factor * [dict get $item direct]}]]
+    }
+    set item [lindex [dict get $outcome items max_capacitance] 0]
+    dict set table leakage $leakage
+    dict set table max_capacitance [dict create Y [expr {$factor * [dict get $item direct]}]]
+    betherm::table::save $file $table
+}
+
+test reference-command-1 {bin/betherm reference exits 0 within the bound and 1 on a miss or a missing table} -setup {
+    set folder [scratch reference_command]
+    file mkdir [betherm::config::build tables $reference_library]
+    file copy [file join $reference_cases predicted $reference_library sg13g2_inv_1.tcl] \
+        [betherm::config::build tables $reference_library sg13g2_inv_1.tcl]
+} -body {
+    set outcome [dict get [betherm::reference::run [list $reference_library] sg13g2_inv_1 -jobs 2 -quiet 1] $reference_library]
+    set found {}
+    foreach factor {1.04 1.06} {
+        scaled_table $outcome $factor
+        lappend found [reference_command $folder -libraries $reference_library -cells sg13g2_inv_1 -jobs 1]
+    }
+    file delete [betherm::config::build tables $reference_library sg13g2_inv_1.tcl]
+    lappend found [reference_command $folder -libraries $reference_library -cells sg13g2_inv_1 -jobs 1]
+    lappend found [file exists [betherm::config::build reference $reference_library.md]]
+} -result {{0 {reference: betherm_typ_1p20V_60C leakage worst +4.00% (sg13g2_inv_1 !A), max_capacitance worst +4.00% (sg13g2_inv_1 Y, read beyond the table), 1 pin read beyond the table, 0 misses}} {1 {reference: betherm_typ_1p20V_60C leakage worst +6.00% (sg13g2_inv_1 !A), max_capacitance worst +6.00% (sg13g2_inv_1 Y, read beyond the table), 1 pin read beyond the table, 3 misses}} {1 {reference: betherm_typ_1p20V_60C leakage worst none, max_capacitance worst none, 0 misses, 1 failure}} 1}
+
+cleanupTests

@@ -1,17 +1,17 @@
 # Betherm
 
-Betherm turns ngspice runs of the IHP SG13G2 kit into temperature models: Liberty for standard cells at each temperature, device look-up tables and temperature fits of the LV and HV MOS and of npn13G2, and later predicted libraries and each arc's temperature-inversion supply. doc/method.md and doc/devices.md give every rule and number the code follows, doc/design_review.rst the cases that shaped them, and signoff/pending what is still open.
+Betherm turns ngspice runs of the IHP SG13G2 kit into temperature models: Liberty for standard cells at each characterised temperature, device look-up tables and temperature fits of the LV and HV MOS and of npn13G2, Liberty predicted at temperatures that no cell run visits, and later each arc's temperature-inversion supply. doc/method.md and doc/devices.md give every rule and number the code follows, doc/design_review.rst the cases that shaped them, and signoff/pending what is still open.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make` | the main job on its default: characterises the CI sample, all eight built cells (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_2, sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_buf_8 and the flip-flop sg13g2_dfrbp_1), at typ 1.20 V and -40, 25 and 125 C into build/lib/betherm_typ_1p20V_{m40C,25C,125C}.lib, and sweeps and models the four MOS devices and npn13G2 into build/devices/ (lut.csv, hbt_lut.csv, fits.csv, tables.csv, hbt_fits.csv) |
-| `make test` | builds the same, runs the tcltest suites in tests/, runs `signoff run` on signoff/betherm.toml and signoff/devices.toml, writes the accuracy of each cell from signoff's report to build/accuracy.md with `bin/betherm accuracy`, prints signoff/pending, judges it with `bin/betherm pending`, checks the tree with `bin/betherm tree` and ends with "N passed, N failed" |
+| `make` | the main job on its default: characterises the CI sample, all eight built cells (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_2, sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_buf_8 and the flip-flop sg13g2_dfrbp_1), at typ 1.20 V and -40, 25 and 125 C into build/lib/betherm_typ_1p20V_{m40C,25C,125C}.lib, sweeps and models the four MOS devices and npn13G2 into build/devices/ (lut.csv, hbt_lut.csv, fits.csv, tables.csv, hbt_fits.csv), and predicts build/lib/betherm_typ_1p20V_60C.lib from the three anchors and the device fits |
+| `make test` | builds the same, runs the tcltest suites in tests/, runs `signoff run` on signoff/betherm.toml and signoff/devices.toml, writes the accuracy of each cell from signoff's report to build/accuracy.md with `bin/betherm accuracy`, holds the leakage and max_capacitance of the 60 C library against direct runs with `bin/betherm reference`, prints signoff/pending, judges it with `bin/betherm pending`, checks the tree with `bin/betherm tree` and ends with "N passed, N failed" |
 
 `make full` characterises the same eight cells at ten libraries: the three anchors, the kit's other five corners (typ 1.50 V 25 C, slow 1.08 and 1.35 V 125 C, fast 1.32 and 1.65 V -40 C) and the slow corners at -40 C. It runs `signoff run signoff/betherm-full.toml` on them and writes results/corners.md with `bin/betherm corners`. Jobs whose key is unchanged are kept, so a second `make full` runs only what changed.
 
-`make grid` refines lib/betherm/grids.tcl, the frozen index of each cell, by the midpoint rule over the ten libraries of the full build, starting from the frozen index, and writes its report of what the rule could not fix to build/grid/report.txt. `bin/betherm grid -start geometric` builds a new index from the top load instead. `make grid-check` runs the same rule once on the frozen index over the ten libraries and changes nothing. `make benches` regenerates the device playback benches in benches/ and signoff/devices.toml from the device templates and settings. Both outputs are committed. Each step is also a subcommand of bin/betherm (`grid`, `characterise`, `liberty`, `devices`, `hbt`, `fit`, `bench`, `pending`, `tree`, `accuracy`, `corners`, `compare`), and `bin/betherm STEP -help` lists its options. `bin/betherm compare -reference FOLDER` holds the tables of build/tables/ against another build's, entry by entry, as doc/method.md sets out for a change of method.
+`make grid` refines lib/betherm/grids.tcl, the frozen index of each cell, by the midpoint rule over the ten libraries of the full build, starting from the frozen index, and writes its report of what the rule could not fix to build/grid/report.txt. `bin/betherm grid -start geometric` builds a new index from the top load instead. `make grid-check` runs the same rule once on the frozen index over the ten libraries and changes nothing. `make benches` regenerates the device playback benches in benches/ and signoff/devices.toml from the device templates and settings. Both outputs are committed. Each step is also a subcommand of bin/betherm (`grid`, `characterise`, `predict`, `liberty`, `reference`, `devices`, `hbt`, `fit`, `bench`, `pending`, `tree`, `accuracy`, `corners`, `compare`), and `bin/betherm STEP -help` lists its options. `bin/betherm compare -reference FOLDER` holds the tables of build/tables/ against another build's, entry by entry, as doc/method.md sets out for a change of method.
 
 ## Tools
 
@@ -35,7 +35,7 @@ Betherm turns ngspice runs of the IHP SG13G2 kit into temperature models: Libert
 | a part the build left out, with its error or failure | `spec:AREA/ITEM`, signoff's `NAME:liberty:CELL/CORNER/present` and `NAME:liberty:CORNER/present`, or our `liberty:CELL/CORNER/ARC/present` for one arc | starts with "left out", except on signoff's keys |
 | a fault of signoff itself | any | starts with "tool:" and names `stand-in: CASE`, a tcltest case that passed in the same run |
 
-Every other row fails CI by name. Above all that holds for an accuracy check, which must pass and can't wait on the list: signoff's `arcs` (delay and slew of each arc against ngspice), `reference` (the kit median) and `spec` (the device playback rows, and later the timed paths and the predicted-library benches). A model that misses its bound is left out of what we write and listed as left out, so the check that judges it still runs. A missing or empty list, or a row without a key or a reason, fails too.
+Every other row fails CI by name. Above all that holds for an accuracy check, which must pass and can't wait on the list: signoff's `arcs` (delay and slew of each arc against ngspice), `reference` (the kit median) and `spec` (the device playback rows, and later the timed paths), and our `bin/betherm reference` (leakage of every state and max_capacitance of every output of a predicted library within 5% of direct runs at its temperature). A model that misses its bound is left out of what we write and listed as left out, so the check that judges it still runs. A missing or empty list, or a row without a key or a reason, fails too.
 
 The build writes its own rows, for the cells and arcs it left out, between the lines "# LEFT OUT BY THE BUILD" and "# END OF BUILD ROWS" of signoff/pending. `bin/betherm tree` lets that block differ from the committed file, since a fresh build may leave a part out, and judges every other line of the tree against the commit.
 
@@ -45,8 +45,9 @@ The build writes its own rows, for the cells and arcs it left out, between the l
 - Arcs, senses and side states follow from each cell's `function` in lib/betherm/cells.tcl. An arc with several sensitising states, as sg13g2_a21oi_1 B1, holds the slowest of them. A non-unate arc, as sg13g2_xor2_1 A to X or sg13g2_mux2_1 S to X, is split by `when` into one part per side state, each with its own `timing_sense`, `sdf_cond` and `internal_power`, beside a default `non_unate` arc that holds the slower part.
 - One ngspice session runs each arc and side state over its whole table from templates/timing.sp. Each output edge is a transient of its own, started from the DC point of its input vector, so no stack node carries charge from an edge before. The input is a rail-to-rail ramp in ten straight segments whose 20 to 80% time is the table's slew, and the load is an ideal capacitor. Each edge steps by a twentieth of the slew that the same edge measured at the entry before, and both edges share a window sized from that entry. Where the ramp is long against the output edge, the edge runs at a 10 ps step with a train of breakpoints over its expected output edge, extrapolated from the entries before, and runs again at the fine step if its crossings leave the train.
 - sg13g2_dfrbp_1 clocks its stored value in with a preamble transient for each case, and each measured edge starts from the DC point of its pre-edge vector with the latch nodes seeded at the clocked-in levels. Setup, hold, recovery, removal and pulse width are found by bisection on the offset or width, at most 12 steps to 1 ps, with brackets centred on the neighbouring entries. Its leakage clocks each stored value in and checks every latch node against the rails. doc/method.md, section "Flip-flop", has the rules.
-- Leakage is an operating point at every input state. max_capacitance is a bounded secant search on the load at which the slowest output slew, at the smallest input slew, reaches default_max_transition.
+- Leakage of every state comes from operating points at the sixteen device training temperatures, one run a cell for each section and supply, interpolated as ln(leakage) against 1/T by a natural spline, so an anchor takes its own run's value and a predicted library reads the same table. max_capacitance is a bounded secant search on the load at which the slowest output slew, at the smallest input slew, reaches default_max_transition.
 - Devices: one deck per device and model section sweeps Id-Vg at |Vds| = 50 mV and VDD and Id-Vd at four gate voltages, over sixteen training and seven held-out temperatures from -55 to 150 C and three supplies, and extracts Vth, Ion, Ioff and SS in the same ngspice session. The fit step models Vth and Ion as quadratics, SS as a line and Ioff as a table along temperature, on training rows only, and plays each model back on the held-out rows. The playback benches of signoff/devices.toml run the same template under signoff's own models and temperature. npn13G2 gets a Gummel sweep at Vce = 1.0 V per HBT section, with Vbe and beta at Ic = 10 uA. doc/devices.md has the rules and numbers.
+- A predicted library runs no cell transient. Each entry of its tables is a + b x g(T) + c x h(T), solved through the same entry of the three anchors, with g the ratio of the pull device's fitted Ion at 25 C to that at T and h the change of the input device's fitted saturation threshold from 25 C. Its max_capacitance is read from its predicted slew tables. signoff re-simulates its delays and slews, and `bin/betherm reference` its leakage and max_capacitance. doc/method.md, section "Prediction", has the rules.
 - A failed run never becomes a number. Its cell is left out of the Liberty, and a row naming the cell, the corner and the failure goes into signoff/pending.
 
 ## Results

@@ -38,12 +38,12 @@ Thresholds, units, slew derating, default_max_transition and the table templates
 | Window | ramp + 3 x (expected output slew + expected delay) + 20 ps from the start of the edge, one window for both edges of an entry. The transient stops at the first whole multiple of its tstep at least 10 tsteps past the window's end. A stop between two steps ended some runs in "timestep too small" on their last step |
 | Expectations | the expected slew for an edge's step is the slew that the same edge measured at the entry before in the same row. The window takes the slower slew and the longer delay of the two edges of that entry, scaled by the ratio of the loads. The first entry of a row takes those of the first entry of the row before, and the first entry of a table takes 10 ps for the step and 100 ps for the window's slew and delay |
 | Settle rule | at the end of the window the output must lie within 1% of the supply from its final rail. Otherwise the entry fails, and with it the cell |
-| Simulator | reltol = 1e-4, ten times tighter than ngspice's default, other options at their defaults. One thread a run (`set num_threads=1`, OMP_NUM_THREADS=1). The timing deck sets the ramp's knots and the load by `alter`, since a `reset` parses the model files again. Three slew rows of sg13g2_inv_1 at 25 C, 30 transients, took 1.54 s of CPU with a reset before each and 1.19 s without. A deck that does reset sets the temperature again after it, since `reset` drops an interactive `option temp` |
+| Simulator | reltol = 1e-4, ten times tighter than ngspice's default, other options at their defaults except in the leakage runs (section "Leakage along temperature"). One thread a run (`set num_threads=1`, OMP_NUM_THREADS=1). The timing deck sets the ramp's knots and the load by `alter`, since a `reset` parses the model files again. Three slew rows of sg13g2_inv_1 at 25 C, 30 transients, took 1.54 s of CPU with a reset before each and 1.19 s without. A deck that does reset sets the temperature again after it, since `reset` drops an interactive `option temp` |
 | Delay | `meas` from the input crossing its input threshold to the output crossing its output threshold |
 | Slew | `meas` between the slew thresholds of the output edge, divided by the derating |
 | Energy | -VDD x the supply charge over the window, less the leakage power, the mean of the states before and after the edge, times the window, and on a rising output less the load's C x VDD^2, which the supply delivers to the load |
 | Pin capacitance | the input source's charge over the window divided by VDD, at the first entry of the table (smallest slew and load), rise from the rising input and fall from the falling one. It includes the Miller charge of the switching output. A pin's figure is the mean over its arcs and side states |
-| Leakage | `.op` at every input state. The power is VDD times the current drawn from the supply and from every input source held high. Each state gets a `leakage_power` with its `when`, and `cell_leakage_power` is their mean |
+| Leakage | `.op` of every state at the device training temperatures, read at the library's temperature (section "Leakage along temperature") |
 | max_capacitance | the load at which the slower output slew of the two edges, at the smallest slew of the index, reaches default_max_transition. The first probe is at the top of the cell's load index, the second scales it by the ratio of target to measured slew, and the others follow the secant. Each probe steps by default_max_transition / 20, the slew that the search aims at, on the same ten-segment ramp. The search stops within 0.1% of the target, after at most 10 probes, and fails the job otherwise. An output's figure is the least over its arcs and side states, at each library's own corner |
 
 A failed `meas`, an ngspice error line, a non-zero exit or a missing result fails the job. No entry is ever given a default. The cell is then left out of the written library, and signoff/pending lists it as `betherm:liberty:CELL/CORNER/present` with the failure.
@@ -144,6 +144,23 @@ We measured the rule on the eight cells at the three anchors in three builds, co
 
 The rule ran 1.31 times fewer job-seconds over the three libraries. sg13g2_dfrbp_1's timing jobs went from 1,078 to 654 job-seconds, 1.65 times fewer, and its constraint searches, which keep the fine step, now take about as long as its timing (595 and 634 job-seconds in the two builds). The first entry of each long-ramp row, which runs at the fine step, is the costliest entry left in the flip-flop's tables.
 
+## Leakage along temperature
+
+Leakage runs once for each cell at each corner and supply, and every library of that corner and supply reads it from the same run. The job is named for the library without its temperature, betherm_typ_1p20V/sg13g2_inv_1/leakage, and lib/betherm/leakage.tcl builds and reads it for characterisation and for the predict step alike.
+
+- One ngspice session runs an operating point of every state at each of the sixteen device training temperatures, -55 to 150 C, and at none of the held-out ones (note "Device models", section "Temperatures"). A state of a combinational cell is an input vector. The flip-flop's states are set by a clock edge (section "Flip-flop").
+- The options are those of the device decks, reltol = 1e-4 and abstol = 1e-16, since at -55 C the supply current of some states lies below ngspice's default abstol of 1 pA (0.38 pA for sg13g2_inv_1 with A high at typ 1.20 V). gmin is 1e-15, and source stepping and the transient operating point are off, so an operating point that plain Newton and gmin stepping can't find fails the run.
+- In ngspice 45 with the kit's OSDI models, an `option temp` takes effect on the next `op` without a `reset`. Operating points of sg13g2_inv_1 at -55, 25 and 150 C gave the same currents to six digits with and without a `reset` before each, and every state of the seven combinational cells at typ 1.20 V gave the same currents over the sixteen temperatures in one session as in a session of its own for each temperature.
+- The power of a state is VDD times the current drawn from the supply and from every input source held high. The supply current alone is kept as well, for the energy of an edge.
+- A library takes the power and the supply current of each state at its own temperature from a natural cubic spline of ln(value) against 1/T through the sixteen points (lib/betherm/spline.tcl). At a training temperature, which every anchor is, it takes the run's own value. Past -55 or 150 C the spline runs on along its end slope, and the caller gets a flag.
+- A value at or below zero at any training temperature fails the cell, naming the state and the temperature, since the spline takes its logarithm. A missing or garbled value fails it too.
+- Each state gets a `leakage_power` with its `when`, and `cell_leakage_power` is their mean.
+- The shared jobs do not count towards a library's job-seconds. The characterise step prints them apart, `characterise: betherm_typ_1p20V leakage ran N job-seconds`, and the README gives the figure of the CI run. Nearly all of it is the 192 clocked-in states of sg13g2_dfrbp_1.
+
+We held the spline once against runs of the same deck, each at one of the seven held-out temperatures of the device sweeps, for the eight cells at typ 1.20 V, on a build of this rule on this machine. CI repeats the check at 60 C only, in `bin/betherm reference` (section "Prediction"). Every state's power came within 0.15% (sg13g2_nor3_2 at 145 C), and at 60 C within 0.021%. The supply current came within 0.93%, the furthest being sg13g2_nor3_2 with every input high at -50 C, where it is 0.16 pA.
+
+At the default gmin of 1e-12, plain Newton and gmin stepping found no operating point for sg13g2_nand2_1 with A high and B low at -10 C. ngspice went on to source stepping and a transient operating point, which gave 25.1 pW against 19.96 pW from plain Newton at abstol = 1e-15, and left a shunt conductance in the circuit that added about 1 pA to every later operating point of the session, 3 to 14% on the states of sg13g2_nand2_1 at 25 C. At gmin = 1e-15 gmin stepping finds the plain Newton value.
+
 ## Load and slew index
 
 Every library of a cell uses one index, so entries pair up across temperatures and sections. The index is frozen in lib/betherm/grids.tcl, a file that `bin/betherm grid` writes and that is committed with it. CI simulates only that frozen index.
@@ -199,7 +216,7 @@ The device figures come from one deck per device and model section, templates/de
 
 ## Job control
 
-The pool runs decks on N workers, by default the core count, each in a run folder of its own with one ngspice at a time. A job writes its log under a temporary name and renames it when done. A job whose key matches a saved log is kept and not run again, so a killed build resumes. The key covers the deck text, the content of every model file the deck loads by `.lib` or `.include` (and of the files those load), the content of every OSDI library and the ngspice version. A job count below 1 or not a whole number is refused at once.
+The pool runs decks on N workers, by default the core count, each in a run folder of its own with one ngspice at a time. ngspice's stdout is line-buffered (`stdbuf -oL`), since its notes go to stderr in the same log and cut a value line in two where stdout was flushed mid-line. A job writes its log under a temporary name and renames it when done. A job whose key matches a saved log is kept and not run again, so a killed build resumes. The key covers the deck text, the content of every model file the deck loads by `.lib` or `.include` (and of the files those load), the content of every OSDI library and the ngspice version. A job count below 1 or not a whole number is refused at once.
 
 ## Checking a change of method
 
@@ -259,11 +276,11 @@ The energy of an edge is the supply charge times VDD over its window, less leaka
 
 ### Leakage
 
-`.op` has no history. With CLK low the slave latch is closed and may hold either value, and with CLK high the master is, so `.op` may return either stored value or the balance point of a latch, where crowbar current far above leakage flows.
+`.op` has no history. With CLK low the slave latch is closed and may hold either value, and with CLK high the master is, so `.op` may return either stored value or the balance point of a latch, where crowbar current far above leakage flows. Every operating point of the flip-flop's leakage run (section "Leakage along temperature") therefore follows a clock edge, at each training temperature.
 
-- For each of the eight input states, a transient clocks in each stored value in turn, both where RESET_B is high and only Q = 0 where it is low, twelve states in all.
-- An operating point with every input at its final level follows, seeded by `.nodeset` at the latch levels that the transient left, at abstol = 1e-16 as in the device decks.
-- Every master and slave latch node must sit within 10% of a rail, and each output at its stored value, before the supply current is read. A node between the rails fails the job.
+- For each of the eight input states, a transient clocks in each stored value in turn, both where RESET_B is high and only Q = 0 where it is low, twelve states in all. Its sources are the preamble of the timing decks.
+- An operating point with every input at its final level follows at the same temperature, seeded by `.nodeset` at the latch levels that the transient left. The seeds take a `reset`, and the temperature is set again after it.
+- At every temperature, every master and slave latch node must sit within 10% of a rail, and each output at its stored value. A node between the rails fails the cell, naming the temperature, the state and the node, whatever temperature the library reads.
 - Q is part of each `when`, and `cell_leakage_power` is the mean of the twelve states.
 
 ### Constraints
@@ -292,9 +309,58 @@ Each constraint table is one job, and each entry is found by bisection on the of
 
 A direct run at the written value plus and minus 2 ps, by the same probe and rule, must pass above and fail below for every constraint table of the 25 C library (tests/sequential.test).
 
+## Prediction
+
+A predicted library is one at a temperature that no cell run visits. `bin/betherm predict -libraries LIB` writes build/tables/LIB/CELL.tcl from the three anchor tables of the same section and supply and from the device fits in build/devices/fits.csv, and `bin/betherm liberty` writes its Liberty as for a characterised library. `make` predicts betherm_typ_1p20V_60C after the anchors.
+
+### The form
+
+Every entry v of a delay, slew, energy, pin capacitance, input power or constraint table is
+
+v(T) = a + b x g(T) + c x h(T), with g(T) = Ion(25 C) / Ion(T) and h(T) = |Vth_sat(T)| - |Vth_sat(25 C)|
+
+and its three coefficients pass exactly through the same entry of the anchors at -40, 25 and 125 C. Ion is the fit `ion_A` and Vth_sat the fit `vth_sat_V` of the library's own section and supply, tt at 1.20 V for typ 1.20 V. The anchors only fix the coefficients, so the libraries at other temperatures are the only test of the form.
+
+| Table | Ion of | Vth of |
+|---|---|---|
+| cell_rise, rise_transition, rise_power | lv_pmos, which pulls the output up | the device that the input edge turns on: lv_nmos for a rising input, lv_pmos for a falling one |
+| cell_fall, fall_transition, fall_power | lv_nmos, which pulls the output down | as above |
+| rise_capacitance, rise input power, rise_constraint | lv_nmos | lv_nmos |
+| fall_capacitance, fall input power, fall_constraint | lv_pmos | lv_pmos |
+
+- The input edge of an output edge follows the arc's `timing_sense`, the same edge for `positive_unate` and the other for `negative_unate`. A `rising_edge` arc is driven by the rising clock whatever its sense, and a clear or preset arc follows its sense.
+- A figure with no output edge of its own, pin capacitance, the flip-flop's input power and its constraint tables, takes both devices from its constrained or measured input edge, as if the pin drove an inverting stage.
+- Each split part is predicted like a whole arc. The default arc of a split pair holds the slower predicted part entry by entry, the rule by which characterisation writes it.
+- The coefficients depend on the entry, but the weights of the three anchor values depend only on the two devices. The step solves them once a library for each pair, by Cramer's rule on the transposed 3 x 3 system, and a determinant under 1e-9 of the cube of its largest term refuses the anchors.
+
+### Leakage and max_capacitance
+
+- Leakage of every state comes from the leakage runs at the device training temperatures (section "Leakage along temperature"), at the library's temperature. The predict step runs no cell transient. It reads those runs from the kept jobs of characterisation, or runs them where they are missing.
+- max_capacitance of each output is read from the predicted slew tables. At the smallest input slew, the load at which each rise and fall transition of the pin's arcs reaches default_max_transition is found by linear interpolation along the load axis, and the least over the arcs is written. Where a cold library stays below default_max_transition at the last load, the last load interval is extended as a line, the value is flagged as beyond the table, the predict step prints the flag, and the Liberty carries the comment `/* beyond the table: the last load interval extended */` beside the attribute. A slew row that already reaches the limit at its first load, or falls over its last interval, fails.
+
+### What the step refuses
+
+The step checks every target before it writes anything, and a refusal names its cause and writes no table.
+
+- A target that is an anchor.
+- A section or supply with no `ion_A` or `vth_sat_V` fit of lv_nmos and lv_pmos, such as typ 1.50 V, whose supply the device sweeps do not visit.
+- A missing, garbled or partial anchor table: a missing file, a line that does not parse, a row shorter than its twin in another anchor, an entry that is not a finite number, or a table that is itself predicted.
+- Anchors whose slew or load indexes, pins, arcs or constraint indexes differ.
+- A device training set or anchor set that holds a held-out temperature (the device held-out set and the cell held-out temperatures of CI and the full build). The step reads the three anchor tables, fits.csv and the leakage runs at the training temperatures, and no held-out temperature. tests/predict.test asserts it by recording every table file and every simulated temperature that a prediction reads.
+
+### Liberty of a predicted library
+
+The header comment says that the library is predicted from the anchors and the device fits with no cell run at its temperature, and that its leakage comes from operating points at the device training temperatures. Outside -40 to 125 C it carries the extrapolation flag, as a characterised library does.
+
+### How a prediction is checked
+
+- signoff re-simulates the predicted library's delays and slews on and between grid points at its own temperature, as for any corner of signoff/betherm.toml. That is the accuracy gate for delay and slew. The kit ships no table at 60 C, so signoff's reference check is not applicable there.
+- `bin/betherm reference` runs direct references at the predicted library's temperature into build/reference/, which the predict step never reads: the leakage of every state with the same state setting as characterisation, and the max_capacitance search of every arc and side state. Each predicted figure must lie within 5% of its direct value. The step writes build/reference/LIB.md and fails CI on a miss.
+- tests/predict.test solves one sg13g2_nor3_2 entry by hand with Cramer's rule from the anchors and the fits and expects the written entry, and swaps the pull device of the falling edge to show that entry move.
+
 ## Rules for parts not built yet
 
-The predicted constraints and energy are not built yet, and their row stands on the pending list. The rules they will follow are set here.
+The predict step writes constraint and energy tables, but no bench of ours holds them against direct runs yet, and that row stands on the pending list. The rules the bench will follow are set here.
 
 ### Predicted constraints and energy
 
