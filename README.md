@@ -54,16 +54,20 @@ The build writes its own rows, for the cells and arcs it left out, between the l
 
 | Figure | Value | Run that made it |
 |---|---|---|
-| Kit median error of delays and slews, typ_1p20V_25C, CI sample of eight cells | 2.73% over 8,032 entries (bound 25%), sg13g2_buf_8 furthest at 9.04%, sg13g2_dfrbp_1 2.73% over 672. Per cell, with the worst arc error, in results/accuracy.md | `signoff run signoff/betherm.toml` in `bash .ci/run` on a fresh clone of main at e472182, figure kit_median_error_typ_1p20V_25C_plain_pct |
+| Kit median error of delays and slews, typ_1p20V_25C, CI sample of eight cells | 2.73% over 8,032 entries (bound 25%), sg13g2_buf_8 furthest at 9.04%, sg13g2_dfrbp_1 2.73% over 672. Per cell, with the worst arc error at each corner, in results/accuracy.md | `signoff run signoff/betherm.toml` in `bash .ci/run` on a fresh clone of main at 8c33177, figure kit_median_error_typ_1p20V_25C_plain_pct |
 | Kit median error of constraints, typ_1p20V_25C | 4.87%. signoff compares constraints only roughly, so our own bound is the direct run 2 ps either side of each written constraint (tests/sequential.test) | the same run, figure kit_median_error_typ_1p20V_25C_constraints_pct |
-| signoff verdict, CI sample | SIGNOFF PASS, 777 of 777 arc items, each constraint of sg13g2_dfrbp_1 simulated again at one grid point among them, and 84 of 84 liberty items | the same run |
+| signoff verdict, CI sample | SIGNOFF PASS, 1,035 of 1,035 arc items over the three anchors and the predicted 60 C library, each constraint of sg13g2_dfrbp_1 simulated again at one grid point among them, 112 of 112 liberty items and 4 of 4 rebuilt libraries | the same run |
+| Predicted typ 1.20 V 60 C library, delay and slew against ngspice | worst arc item per cell at 60 C: sg13g2_mux2_1 2.59% (-1.90 ps), sg13g2_a21oi_1 2.55%, sg13g2_nor3_2 2.16%, sg13g2_dfrbp_1 1.99%, sg13g2_buf_8 1.88%, sg13g2_inv_1 1.53%, sg13g2_xor2_1 1.16%, sg13g2_nand2_1 1.05%, all within signoff's 5% or 2 ps. The kit ships no 60 C table, so signoff's reference check does not apply there | signoff's arcs check in the same run, per corner in results/accuracy.md |
+| Predicted 60 C library, leakage and max_capacitance against direct runs | leakage of all 48 states within 0.02% (worst sg13g2_a21oi_1 !A1&!A2&!B1, 200.4 pW), max_capacitance of all 9 outputs within 0.43% (worst sg13g2_nand2_1 Y, 0.4475 pF predicted against 0.4456 pF), bound 5%. No value read beyond the table. The 32 reference jobs took 15 job-seconds | build/reference/betherm_typ_1p20V_60C.md of `bin/betherm reference` in the same run |
+| Cost of a predicted library | `bin/betherm predict` of the 60 C library took under 1 s of CPU with the leakage runs kept from characterisation, against 777 to 896 job-seconds to characterise one anchor | the same run |
+| The planted Vth fault and the predicted library | with fits.csv written by the fit step patched with tests/faults/vth_tc_sign.patch, which flips the linear temperature coefficient of every Vth fit, the 60 C library moves by at most 0.77% in delay (21 of 4,484 entries beyond 0.3%, sg13g2_nor3_2 C to Y fall at the longest slews), 0.14% in slew, 0.22% (1.2 ps) in constraints and 0.03% in max_capacitance, and 29 of 4,676 energy entries move beyond 1% or 1 aJ. signoff's device playback still catches the fault | `bin/betherm compare` of the patched prediction against the unpatched one, from the tables and lut.csv of a build of 62e3183 on this machine |
 | sg13g2_dfrbp_1 at 25 C, first grid point (18.6 ps on every pin) against the kit's typ_1p20V_25C table | setup 121 and 119 ps (kit 112.5 and 114.9) for D rising and falling, hold -41 and -20 ps (kit -56.2 and -31.8), recovery 130 ps (kit 119.8), removal -103 ps (kit -102.7), pulse width of CLK 109 ps high and 134 ps low (kit 111.8 and 131.1), of RESET_B 112 ps low (kit 111.8), the larger of 96 ps with CLK low and 112 ps with CLK high | results/lib/betherm_typ_1p20V_25C.lib of the same run, kit values read from the shipped Liberty |
 | sg13g2_dfrbp_1 leakage at 25 C, twelve states | 452.6 to 610.6 pW, cell_leakage_power 527.7 pW. Each stored value clocked in, every latch node within 10% of a rail | the same library |
 | sg13g2_nor3_2 A to Y rise, -40 C, 57.6 ps, 1 fF | 75.97 ps written, 75.96 ps from a DC start, 67.84 ps 0.2 ns after the opposite edge | tests/history.test, history-nor3-1, in the same run |
-| Mapping | Yosys maps the 4-bit counter onto each of the three libraries with 4 sg13g2_dfrbp_1, 4 sg13g2_inv_1, 3 sg13g2_xor2_1, 2 sg13g2_nor3_2, 1 sg13g2_nand2_1 and 1 sg13g2_mux2_1, and proves it equal to the RTL | tests/mapping.test in the same run, counts from `betherm::mapping::run` on the same libraries |
+| Mapping | Yosys maps the 4-bit counter onto each of the three anchors with 4 sg13g2_dfrbp_1, 4 sg13g2_inv_1, 3 sg13g2_xor2_1, 2 sg13g2_nor3_2, 1 sg13g2_nand2_1 and 1 sg13g2_mux2_1, and proves it equal to the RTL | tests/mapping.test in the same run, counts from `betherm::mapping::run` on the libraries of the run at e472182, whose functions and cells are the same |
 | signoff verdict, devices | SIGNOFF PASS: 62 of 62 playback rows at -50, -35, -20, 60, 105, 120 and 145 C, and the Vth fault caught | `signoff run signoff/devices.toml` in the same run |
-| CI duration, libraries and devices | 1,735 s on 2 cores, 411 passed, 0 failed. Characterisation took 891, 853 and 822 job-seconds at -40, 25 and 125 C, of which sg13g2_dfrbp_1 576, 528 and 494. 1,868 of 14,376 output edges ran on a breakpoint train and none ran again. The slowest test files were tests/deck.test (106 s, 162 core-seconds), tests/history.test (85 s, 162 core-seconds), tests/sequential.test (30 s, 46 core-seconds) and tests/train.test (22 s, 22 core-seconds). At fee666d, with six cells in the sample, CI took 1,172 s | `bash .ci/run` on a fresh clone of main at e472182, empty HOME, under `taskset -c 0,1`, nothing else on those two cores |
-| Job-seconds of one library, eight cells on the frozen grid | 891 (-40 C), 853 (25 C), 822 (125 C), of which sg13g2_dfrbp_1 576, 528 and 494, sg13g2_mux2_1 131 to 142, sg13g2_xor2_1 65 to 71, sg13g2_a21oi_1 49 to 57, sg13g2_nor3_2 32 to 38, sg13g2_nand2_1 15 to 17, sg13g2_buf_8 9 to 11 and sg13g2_inv_1 5 to 7 | the lines `characterise: LIBRARY ran N job-seconds` of the same CI run |
+| CI duration, libraries and devices | 1,773 s on 2 cores, 488 passed, 0 failed. Characterisation took 777, 896 and 809 job-seconds at -40, 25 and 125 C, of which sg13g2_dfrbp_1 472, 560 and 540, and the leakage runs that the libraries share 39. 1,868 of 14,376 output edges ran on a breakpoint train and none ran again. The slowest test files were tests/history.test (109 s, 207 core-seconds), tests/deck.test (88 s, 144 core-seconds), tests/sequential.test (36 s, 56 core-seconds) and tests/train.test (24 s, 24 core-seconds). At e472182, before the predict step, CI took 1,735 s, and at fee666d, with six cells in the sample, 1,172 s | `bash .ci/run` on a fresh clone of main at 8c33177, empty HOME, under `taskset -c 0,1`, nothing else on those two cores |
+| Job-seconds of one library, eight cells on the frozen grid | 777 (-40 C), 896 (25 C), 809 (125 C), of which sg13g2_dfrbp_1 472 to 560, sg13g2_mux2_1 114 to 160, sg13g2_xor2_1 60 to 77, sg13g2_a21oi_1 40 to 44, sg13g2_nor3_2 28 to 29, sg13g2_nand2_1 11 to 13, sg13g2_buf_8 9 to 12 and sg13g2_inv_1 4. The leakage of every state at the sixteen training temperatures, shared by the three, took 39, of which sg13g2_dfrbp_1 37 | the lines `characterise: LIBRARY ran N job-seconds` of the same CI run |
 | signoff verdict, full build of eight cells at ten libraries | SIGNOFF PASS, 2,562 of 2,562 arc items and 280 of 280 liberty items. The grid rule leaves three arcs out, each listed in signoff/pending with its miss: sg13g2_nor3_2 C to Y at typ 1.50 V 25 C and fast 1.65 V -40 C, and sg13g2_a21oi_1 B1 to Y at fast 1.65 V -40 C. Per library in results/corners.md | `make full` on a clone of main at 05bd892, whose decks the later commits keep, from the jobs of the A/B run of the method note |
 | Kit median error over the kit's six corners | delays and slews 2.28% (slow 1.35 V 125 C) to 2.91% (fast 1.32 V -40 C), constraints 4.87% (typ 1.20 V 25 C) to 9.17% (slow 1.35 V 125 C) | the same run, figures kit_median_error_CORNER_plain_pct and kit_median_error_CORNER_constraints_pct |
 | Which temperature is slow | delay entries slower at -40 C than at 125 C: 3,109 of 4,484 at slow 1.08 V, 2,329 of 4,484 at typ 1.20 V and 1,594 of 4,484 at slow 1.35 V. The greatest at 1.08 V is sg13g2_nor3_2 A to Y rise at 2.5 ns and 1 fF, +116.6% (343.9 ps) | results/corners.md of the same run |
