@@ -4,7 +4,7 @@ FULL_LIBRARIES = betherm_typ_1p20V_m40C,betherm_typ_1p20V_25C,betherm_typ_1p20V_
 FULL_CELLS = sg13g2_inv_1,sg13g2_nand2_1,sg13g2_nor3_2,sg13g2_a21oi_1,sg13g2_mux2_1,sg13g2_xor2_1,sg13g2_buf_8,sg13g2_dfrbp_1
 JOBS ?= $(shell nproc)
 
-.PHONY: all libraries devices predicted benches grid grid-check check test full
+.PHONY: all libraries devices predicted benches grid grid-check check test full tiv
 
 all: libraries devices predicted
 
@@ -40,9 +40,14 @@ check:
 test: all
 	tests/signoff_and_suites
 
+# Inversion supply of every arc at typ, slow and fast, reported in results/tiv.md
+tiv:
+	bin/betherm tiv -jobs $(JOBS)
+	bin/betherm tiv-report -input build/tiv/tiv.csv -output results/tiv.md -svg results/tiv.svg
+
 # Every built cell at every corner, judged by signoff/betherm-full.toml and reported in
-# results/corners.md whatever the verdict
-full:
+# results/corners.md whatever the verdict, and the inversion supply of every arc
+full: tiv
 	bin/betherm characterise -libraries $(FULL_LIBRARIES) -cells $(FULL_CELLS) -jobs $(JOBS)
 	bin/betherm liberty -libraries $(FULL_LIBRARIES) -cells $(FULL_CELLS)
 	signoff run signoff/betherm-full.toml; verdict=$$?; \

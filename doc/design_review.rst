@@ -412,8 +412,10 @@ benches. A cover marked "not built yet" waits for a later part.
        2.627 ns at 0.70 V, so a 50 mV step moves the edge by 1.24 ns, far
        past any margin of a train. We did not repeat these figures.
      - medium
-     - TIV searches will keep the fine step over the whole window.
-     - Not built yet. The TIV step stands on the pending list.
+     - TIV searches keep the fine step over the whole window.
+     - ``bin/betherm tiv`` runs every edge at the plain fine step (method
+       note, "Temperature-inversion supply"). The flip-flop's search is not
+       built yet and stands on the pending list.
    * - V4
      - The choice of a train left out the coarse step's own points.
        sg13g2_nor3_2 rise at 2.507 ns slew and 1 fF, a 163 ps transition

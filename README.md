@@ -23,7 +23,7 @@ Betherm turns ngspice runs of the IHP SG13G2 kit into temperature models: Libert
 | OpenSTA and Yosys | read the written Liberty inside `signoff`. Yosys also maps a counter onto each written library in tests/mapping.test |
 | `signoff` | the project's sign-off. Only a last line of SIGNOFF PASS is signed off |
 
-.ci/run installs tcl, tcllib, make and gawk from Debian's packages where they are missing, checks that the other tools (yosys and git among them) are on the machine, and calls `make test` on a fresh build.
+.ci/run installs tcl, tcllib, make, gawk and gnuplot-nox from Debian's packages where they are missing, checks that the other tools (yosys, git and stdbuf among them) are on the machine, and calls `make test` on a fresh build.
 
 ## What CI accepts
 

@@ -358,6 +358,79 @@ The header comment says that the library is predicted from the anchors and the d
 - `bin/betherm reference` runs direct references at the predicted library's temperature into build/reference/, which the predict step never reads: the leakage of every state with the same state setting as characterisation, and the max_capacitance search of every arc and side state. Each predicted figure must lie within 5% of its direct value. The step writes build/reference/LIB.md and fails CI on a miss.
 - tests/predict.test solves one sg13g2_nor3_2 entry by hand with Cramer's rule from the anchors and the fits and expects the written entry, and swaps the pull device of the falling edge to show that entry move.
 
+## Temperature-inversion supply
+
+Below a certain supply a cold cell is slower than a hot one, and above it the hot cell is slower. `bin/betherm tiv` finds that supply, the one at which an arc's delay at -40 C equals its delay at 125 C, for each arc, output edge and chosen entry of the combinational cells at typ, slow and fast, the tt, ss and ff model sections of the libraries betherm_typ_*, betherm_slow_* and betherm_fast_*. lib/betherm/tiv.tcl builds its decks from templates/tiv.sp and writes build/tiv/tiv.csv. Like characterisation, it takes every number from our own ngspice runs.
+
+### The search
+
+- Each arc comes from `betherm::cells::arcs`, and each part of a split arc is searched on its own, with its one side state. An arc with several sensitising states, as sg13g2_a21oi_1 B1 and sg13g2_mux2_1 A0 and A1, takes as its delay the largest over its states at each supply and temperature, the slowest state that the library writes. Both output edges are searched.
+- The entries are the four corners of the cell's frozen index and its middle, index floor(n/2) on each axis: first_first, first_last, last_first, last_last and middle, with the slew first. `-entries middle` takes the middle alone.
+- The coarse scan runs from 0.6 to 1.8 V in steps of 50 mV, and at the section's two kit supplies where they lie off that grid, 1.08 V for slow and 1.32 V for fast, at -40 and 125 C. Every sign change of d(-40 C) - d(125 C) between neighbouring scan points is a crossing, and an entry reports every crossing it has.
+- Bisection on the supply halves each crossing's bracket until it is at most 1 mV wide and reports its midpoint to the mV. A bracket still wider after 12 halvings fails the entry. A 50 mV bracket takes 6.
+- An entry with no sign change is out of range. Since the cold cell is the slower below the inversion supply, a hot cell slower at both ends of the scan puts the supply below 0.6 V, and a cold cell slower at both ends puts it above 1.8 V.
+- The scan limits and step, the resolution, the halving limit and the window's doubling limit are the `tiv` setting of lib/betherm/config.tcl.
+
+### Runs
+
+Each run follows the timing deck's conventions at its own supply V.
+
+- The input is the ten-segment rail-to-rail ramp, now from 0 to V, whose length follows the entry's slew as in the timing deck. The load is the entry's, and the cell's other outputs carry 1 fF.
+- Thresholds are the header's shares of the supply times V, 50% for delay and 20 and 80% for slew with the kit's headers.
+- Each output edge is a transient of its own from the DC point at its supply. The supply, the side inputs held high and the ramp's knots are set by `alter` before each run, so no `reset` is needed.
+- One job covers one state of an arc, one entry, one temperature and one round, and runs both edges at each supply the round asks for, one thread a run. Its temperature is set by `.temp` and again by `option temp`. Jobs are named tiv/SECTION/CELL/ARC_STATE/ENTRY/TEMP/ROUND, as tiv/typ/sg13g2_inv_1/A_Y/middle/m40C/scan.
+- The step runs in rounds through the pool: one round for every coarse scan, one round for each bisection step across all open crossings, and one round of checks.
+
+### Window and step
+
+Delay at 0.6 V is many times that at 1.2 V, so no fixed window serves the whole scan, and each run is sized from a run before it. In the full run below it reached 30 times the delay at 1.2 V at typ, 19 times at fast and 48 times at slow, where sg13g2_nand2_1 A to Y fall at -40 C, 18.6 ps and 0.461 pF took 107.6 ns against 2.23 ns.
+
+- The window is ramp + 3 x (expected slew + expected delay) + 20 ps, and the step is the expected slew / 20, as in the timing deck. Each edge takes its own window, since no energy is read.
+- The scan runs from 1.8 V down, and each supply expects the slew and delay that the same edge measured at the supply before. The first supply takes the timing deck's first guesses, 10 ps for the step and 100 ps for the window's slew and delay.
+- A bisection run takes the expectations of the slower end of its bracket, the end with the longer delay at its temperature. A check run takes the slower of the scan points either side of it, or the end of the scan where it lies beyond.
+- If the output lies more than 1% of V from its final rail at the end of the window, the window doubles and the edge runs again, at most 4 times. An edge that has still not settled fails the entry.
+- No edge runs on a breakpoint train. A train is placed from the entry before, and near 0.6 V a 50 mV step moves an edge far past any margin of a train (design review, V3).
+
+### Checks
+
+At each supply V that an entry reports, direct runs at V - 50 mV and V + 50 mV must show the slower temperature on each side that the crossing's sign change showed, the cold cell slower below and the hot cell slower above for the usual sense, and the reverse for a crossing of the other sense. A side that disagrees fails the entry, so a pair of crossings less than 50 mV apart fails.
+
+A failed run, an edge that did not settle, a missing or garbled value, a bracket past its halving limit or a failed check fails the entry. It is written with `failed` and its reason and never as a supply, and the step prints `tiv: N entries failed` and exits 1.
+
+### The table
+
+build/tiv/tiv.csv has a header line and one row for each section, cell, arc, output edge and entry. A field that holds a comma is quoted.
+
+| Column | Content |
+|---|---|
+| section | typ, slow or fast |
+| cell | the cell |
+| arc | signoff's name, A-Y for an arc and A-X@!B for a part of a split one |
+| edge | rise or fall of the output |
+| entry | first_first, first_last, last_first, last_last or middle |
+| index | i_j, the entry's slew and load position on the cell's index, from 0 |
+| slew_ns, load_pf | the entry's slew in ns and load in pF |
+| inversion_V | the inversion supplies in V to 3 decimals, joined by `;` in rising order, or `below 0.6 V`, `above 1.8 V` or `failed` |
+| slower_at_0p6V, slower_at_1p8V | the slower temperature at the ends of the scan, cold or hot. Empty where the scan failed |
+| check | pass, none for an entry out of range, or failed |
+| reason | why the entry failed, else empty |
+| kit_supply_1_V, delay_m40C_1_ps, delay_125C_1_ps | the section's lower kit supply and the delays there at -40 and 125 C in ps to 2 decimals, from the scan. The delays are empty where the scan failed |
+| kit_supply_2_V, delay_m40C_2_ps, delay_125C_2_ps | the same at the higher kit supply |
+
+The step prints one line a section with its entries, crossings, entries out of range and job-seconds. `betherm::tiv::span` gives the least and greatest inversion supply over a list of inversion_V fields, for the report.
+
+### Tests and cost
+
+- tests/tiv.test runs the search on made-up delays: a crossing just inside and just outside 0.6 V, a bracket that needs exactly 12 halvings and one that needs 13, two crossings in one entry, the out-of-range words in both senses, a check that disagrees, and a garbled, missing or failed run value. It also holds `betherm::tiv::span` over entries in both orders, and runs `bin/betherm tiv` with a stand-in ngspice that fails every deck, which must write every entry as failed and exit 1.
+- It runs sg13g2_inv_1 A to Y at typ at 18.6 ps and 1 fF, 96.6 ps and 8.55 fF, and 329 ps and 25 fF, and holds each edge within 30 mV of the review figures that the issue gives from a coarse scan: 1.20 V, 1.42 V for the rise and 1.48 V for the fall, and 1.58 V. Ours are 1.203 and 1.202 V, 1.427 and 1.474 V, and 1.496 and 1.568 V for the rise and fall. The rise at 329 ps misses by 84 mV. Its case stays in as a listed miss, which expects that result and fails if the value moves. The review gave one figure for both edges of that entry. A deck of its own, with one straight ramp and a 0.2 ps step, puts that crossing between 1.48 and 1.50 V, as ours.
+- The same test reads the check runs of the 18.6 ps rise, and expects the cold cell slower 50 mV below and the hot cell slower 50 mV above, which a swapped sense would turn round.
+- CI's call, `bin/betherm tiv -sections typ -entries middle -arcs first` on the seven combinational cells, ran 14 entries, each with one crossing. Five runs on 2 cores of this machine, beside other work on the others, took 59 to 86 job-seconds, 61 to 89 core-seconds and 31 to 46 s, against a budget of 150 core-seconds.
+- The whole step, three sections, every arc and five entries, ran 540 entries in 1,635, 1,780 and 1,924 job-seconds at typ, slow and fast, 23 minutes on 4 workers of this machine. It found 488 crossings, 53 entries out of range, all above 1.8 V at the longest slew and 1 fF, and no failed entry. sg13g2_inv_1 A to Y rise at fast, at the longest slew and 1 fF, is the one entry with two crossings, 1.425 and 1.736 V. 480 of its 43,330 runs doubled the window and 19 doubled it 4 times, all at slow, 125 C and 1.8 V on the first_last entry, whose first supply takes the first guesses.
+
+### Not built
+
+sg13g2_dfrbp_1 is left out. Its edges start from a value clocked in by the preamble of section "Flip-flop", which the TIV decks do not run, and the step refuses the cell with an error that says so.
+
 ## Rules for parts not built yet
 
 The predict step writes constraint and energy tables, but no bench of ours holds them against direct runs yet, and that row stands on the pending list. The rules the bench will follow are set here.
