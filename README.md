@@ -1,17 +1,17 @@
 # Betherm
 
-Betherm turns ngspice runs of the IHP SG13G2 kit into temperature models: Liberty for standard cells at each characterised temperature, device look-up tables and temperature fits of the LV and HV MOS and of npn13G2, Liberty predicted at temperatures that no cell run visits, and later each arc's temperature-inversion supply. doc/method.md and doc/devices.md give every rule and number the code follows, doc/design_review.rst the cases that shaped them, and signoff/pending what is still open.
+Betherm turns ngspice runs of the IHP SG13G2 kit into temperature models: Liberty for standard cells at each characterised temperature, device look-up tables and temperature fits of the LV and HV MOS and of npn13G2, Liberty predicted at temperatures that no cell run visits, and each arc's temperature-inversion supply. doc/method.md and doc/devices.md give every rule and number the code follows, doc/design_review.rst the cases that shaped them, and signoff/pending what is still open.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make` | the main job on its default: characterises the CI sample, all eight built cells (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_2, sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_buf_8 and the flip-flop sg13g2_dfrbp_1), at typ 1.20 V and -40, 25 and 125 C into build/lib/betherm_typ_1p20V_{m40C,25C,125C}.lib, sweeps and models the four MOS devices and npn13G2 into build/devices/ (lut.csv, hbt_lut.csv, fits.csv, tables.csv, hbt_fits.csv), and predicts build/lib/betherm_typ_1p20V_60C.lib from the three anchors and the device fits |
-| `make test` | builds the same, runs the tcltest suites in tests/, runs `signoff run` on signoff/betherm.toml and signoff/devices.toml, writes the accuracy of each cell from signoff's report to build/accuracy.md with `bin/betherm accuracy`, holds the leakage and max_capacitance of the 60 C library against direct runs with `bin/betherm reference`, prints signoff/pending, judges it with `bin/betherm pending`, checks the tree with `bin/betherm tree` and ends with "N passed, N failed" |
+| `make test` | builds the same, runs the tcltest suites in tests/, runs `signoff run` on signoff/betherm.toml and signoff/devices.toml, writes the accuracy of each cell from signoff's report to build/accuracy.md with `bin/betherm accuracy`, holds the leakage and max_capacitance of the 60 C library against direct runs with `bin/betherm reference`, runs the CI share of the inversion-supply search (`bin/betherm tiv -sections typ -entries middle -arcs first`, the middle entry of the first arc of each combinational cell) and its report into build/tiv/, prints signoff/pending, judges it with `bin/betherm pending`, checks the tree with `bin/betherm tree` and ends with "N passed, N failed" |
 
 `make full` characterises the same eight cells at ten libraries: the three anchors, the kit's other five corners (typ 1.50 V 25 C, slow 1.08 and 1.35 V 125 C, fast 1.32 and 1.65 V -40 C) and the slow corners at -40 C. It runs `signoff run signoff/betherm-full.toml` on them and writes results/corners.md with `bin/betherm corners`. Jobs whose key is unchanged are kept, so a second `make full` runs only what changed.
 
-`make grid` refines lib/betherm/grids.tcl, the frozen index of each cell, by the midpoint rule over the ten libraries of the full build, starting from the frozen index, and writes its report of what the rule could not fix to build/grid/report.txt. `bin/betherm grid -start geometric` builds a new index from the top load instead. `make grid-check` runs the same rule once on the frozen index over the ten libraries and changes nothing. `make benches` regenerates the device playback benches in benches/ and signoff/devices.toml from the device templates and settings. Both outputs are committed. Each step is also a subcommand of bin/betherm (`grid`, `characterise`, `predict`, `liberty`, `reference`, `devices`, `hbt`, `fit`, `bench`, `pending`, `tree`, `accuracy`, `corners`, `compare`), and `bin/betherm STEP -help` lists its options. `bin/betherm compare -reference FOLDER` holds the tables of build/tables/ against another build's, entry by entry, as doc/method.md sets out for a change of method.
+`make tiv` searches the temperature-inversion supply of every arc, output edge and five entries (the four corners of the table and its middle) of the seven combinational cells at typ, slow and fast, and writes results/tiv.md and results/tiv.svg with `bin/betherm tiv-report`. `make full` runs it first. `make grid` refines lib/betherm/grids.tcl, the frozen index of each cell, by the midpoint rule over the ten libraries of the full build, starting from the frozen index, and writes its report of what the rule could not fix to build/grid/report.txt. `bin/betherm grid -start geometric` builds a new index from the top load instead. `make grid-check` runs the same rule once on the frozen index over the ten libraries and changes nothing. `make benches` regenerates the device playback benches in benches/ and signoff/devices.toml from the device templates and settings. Both outputs are committed. Each step is also a subcommand of bin/betherm (`grid`, `characterise`, `predict`, `liberty`, `reference`, `tiv`, `tiv-report`, `devices`, `hbt`, `fit`, `bench`, `pending`, `tree`, `accuracy`, `corners`, `compare`), and `bin/betherm STEP -help` lists its options. `bin/betherm compare -reference FOLDER` holds the tables of build/tables/ against another build's, entry by entry, as doc/method.md sets out for a change of method.
 
 ## Tools
 
@@ -21,6 +21,7 @@ Betherm turns ngspice runs of the IHP SG13G2 kit into temperature models: Libert
 | IHP SG13G2 kit at $PDK_ROOT/ihp-sg13g2 | device models, cell netlists, the shipped Liberty headers and LEF sizes |
 | tclsh 8.6 and tcllib | the flow and its tests |
 | OpenSTA and Yosys | read the written Liberty inside `signoff`. Yosys also maps a counter onto each written library in tests/mapping.test |
+| gnuplot | draws the inversion-supply plot, results/tiv.svg, from the TIV table |
 | `signoff` | the project's sign-off. Only a last line of SIGNOFF PASS is signed off |
 
 .ci/run installs tcl, tcllib, make, gawk and gnuplot-nox from Debian's packages where they are missing, checks that the other tools (yosys, git and stdbuf among them) are on the machine, and calls `make test` on a fresh build.
@@ -48,6 +49,7 @@ The build writes its own rows, for the cells and arcs it left out, between the l
 - Leakage of every state comes from operating points at the sixteen device training temperatures, one run a cell for each section and supply, interpolated as ln(leakage) against 1/T by a natural spline, so an anchor takes its own run's value and a predicted library reads the same table. max_capacitance is a bounded secant search on the load at which the slowest output slew, at the smallest input slew, reaches default_max_transition.
 - Devices: one deck per device and model section sweeps Id-Vg at |Vds| = 50 mV and VDD and Id-Vd at four gate voltages, over sixteen training and seven held-out temperatures from -55 to 150 C and three supplies, and extracts Vth, Ion, Ioff and SS in the same ngspice session. The fit step models Vth and Ion as quadratics, SS as a line and Ioff as a table along temperature, on training rows only, and plays each model back on the held-out rows. The playback benches of signoff/devices.toml run the same template under signoff's own models and temperature. npn13G2 gets a Gummel sweep at Vce = 1.0 V per HBT section, with Vbe and beta at Ic = 10 uA. doc/devices.md has the rules and numbers.
 - A predicted library runs no cell transient. Each entry of its tables is a + b x g(T) + c x h(T), solved through the same entry of the three anchors, with g the ratio of the pull device's fitted Ion at 25 C to that at T and h the change of the input device's fitted saturation threshold from 25 C. Its max_capacitance is read from its predicted slew tables. signoff re-simulates its delays and slews, and `bin/betherm reference` its leakage and max_capacitance. doc/method.md, section "Prediction", has the rules.
+- The inversion supply of an arc is where its delay at -40 C equals its delay at 125 C. A coarse scan from 0.6 to 1.8 V in 50 mV steps finds every sign change of the difference, bisection refines each to 1 mV, and runs 50 mV either side check its sense. Each supply's window and step are sized from the run at the supply before. doc/method.md, section "Temperature-inversion supply", has the rules. sg13g2_dfrbp_1 has no search yet.
 - A failed run never becomes a number. Its cell is left out of the Liberty, and a row naming the cell, the corner and the failure goes into signoff/pending.
 
 ## Results
@@ -71,6 +73,8 @@ The build writes its own rows, for the cells and arcs it left out, between the l
 | signoff verdict, full build of eight cells at ten libraries | SIGNOFF PASS, 2,562 of 2,562 arc items and 280 of 280 liberty items. The grid rule leaves three arcs out, each listed in signoff/pending with its miss: sg13g2_nor3_2 C to Y at typ 1.50 V 25 C and fast 1.65 V -40 C, and sg13g2_a21oi_1 B1 to Y at fast 1.65 V -40 C. Per library in results/corners.md | `make full` on a clone of main at 05bd892, whose decks the later commits keep, from the jobs of the A/B run of the method note |
 | Kit median error over the kit's six corners | delays and slews 2.28% (slow 1.35 V 125 C) to 2.91% (fast 1.32 V -40 C), constraints 4.87% (typ 1.20 V 25 C) to 9.17% (slow 1.35 V 125 C) | the same run, figures kit_median_error_CORNER_plain_pct and kit_median_error_CORNER_constraints_pct |
 | Which temperature is slow | delay entries slower at -40 C than at 125 C: 3,109 of 4,484 at slow 1.08 V, 2,329 of 4,484 at typ 1.20 V and 1,594 of 4,484 at slow 1.35 V. The greatest at 1.08 V is sg13g2_nor3_2 A to Y rise at 2.5 ns and 1 fF, +116.6% (343.9 ps) | results/corners.md of the same run |
+| Temperature-inversion supply, full search | 540 entries of the seven combinational cells at typ, slow and fast, 488 crossings, 53 entries above 1.8 V (all at the longest slew and 1 fF), none failed. Ranges over each section's arcs: 1.002 to 1.734 V at typ, 1.008 to 1.791 V at slow, 0.948 to 1.741 V at fast. Entries slower at -40 C: 47.2% at typ 1.20 V, 16.1% at 1.50 V, 71.7% at slow 1.08 V, 23.3% at 1.35 V, 29.4% at fast 1.32 V, 12.2% at 1.65 V. Per arc in results/tiv.md and plotted in results/tiv.svg. It took 1,635, 1,780 and 1,924 job-seconds at typ, slow and fast, 23 minutes on 4 workers | `bin/betherm tiv` on this machine from the decks of eab3fd1, whose kept jobs `make tiv` at eab3fd1 read again to write results/tiv.md |
+| Known answers of the search | sg13g2_inv_1 A to Y at typ: 1.203 and 1.202 V (rise and fall) at 18.6 ps and 1 fF, 1.427 and 1.474 V at 96.6 ps and 8.55 fF, 1.496 and 1.568 V at 329 ps and 25 fF, against review figures from a coarse scan of 1.20, 1.42 and 1.48, and 1.58 V. The 329 ps rise misses the 30 mV bound by 54 mV and stands in tests/tiv.test as a listed miss | tests/tiv.test, tiv-known-*, in the CI run below |
 | Cost of the full build | with the jobs of the three anchors kept, `make full` ran the seven other libraries in 4,840 job-seconds and took 11 minutes 17 seconds on 8 workers, signoff and the report included. A second `make full` kept every job and took 1 minute 10 seconds | the lines `characterise: LIBRARY ran N job-seconds` of those runs, on a clone of main at 05bd892, whose decks the later commits keep, on this machine's 8 cores |
 | Load index refined over the ten libraries | two passes from the index that the anchors had refined: points added to sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_buf_8 and sg13g2_dfrbp_1, 209 intervals within 5% or 2 ps on full axes, three arcs beyond it; results/grid_report.txt | `make grid` at 0080fca, 45,829 job-seconds on 6 and then 8 workers |
 | Frozen index checked on the breakpoint train | `make grid-check` over the ten libraries finds the same 209 intervals within 5% or 2 ps on full axes as the refinement's report, the largest share 31.48% (0.48 ps, sg13g2_nand2_1 A to Y rise at fast 1.65 V, first load interval) and the largest time 25.80 ps (2.99%, sg13g2_inv_1 A to Y rise at slow 1.08 V -40 C), the same three arcs beyond it, and no interval with room for a point | `make grid-check` on a clone of main at 05bd892, 20 minutes 21 seconds on 8 workers |
