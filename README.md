@@ -74,7 +74,7 @@ The build writes its own rows, for the cells and arcs it left out, between the l
 | Kit median error over the kit's six corners | delays and slews 2.28% (slow 1.35 V 125 C) to 2.91% (fast 1.32 V -40 C), constraints 4.87% (typ 1.20 V 25 C) to 9.17% (slow 1.35 V 125 C) | the same run, figures kit_median_error_CORNER_plain_pct and kit_median_error_CORNER_constraints_pct |
 | Which temperature is slow | delay entries slower at -40 C than at 125 C: 3,109 of 4,484 at slow 1.08 V, 2,329 of 4,484 at typ 1.20 V and 1,594 of 4,484 at slow 1.35 V. The greatest at 1.08 V is sg13g2_nor3_2 A to Y rise at 2.5 ns and 1 fF, +116.6% (343.9 ps) | results/corners.md of the same run |
 | Temperature-inversion supply, full search | 540 entries of the seven combinational cells at typ, slow and fast, 488 crossings, 53 entries above 1.8 V (all at the longest slew and 1 fF), none failed. Ranges over each section's arcs: 1.002 to 1.734 V at typ, 1.008 to 1.791 V at slow, 0.948 to 1.741 V at fast. Entries slower at -40 C: 47.2% at typ 1.20 V, 16.1% at 1.50 V, 71.7% at slow 1.08 V, 23.3% at 1.35 V, 29.4% at fast 1.32 V, 12.2% at 1.65 V. Per arc in results/tiv.md and plotted in results/tiv.svg. It took 1,635, 1,780 and 1,924 job-seconds at typ, slow and fast, 23 minutes on 4 workers | `bin/betherm tiv` on this machine from the decks of eab3fd1, whose kept jobs `make tiv` at eab3fd1 read again to write results/tiv.md |
-| Known answers of the search | sg13g2_inv_1 A to Y at typ: 1.203 and 1.202 V (rise and fall) at 18.6 ps and 1 fF, 1.427 and 1.474 V at 96.6 ps and 8.55 fF, 1.496 and 1.568 V at 329 ps and 25 fF, against review figures from a coarse scan of 1.20, 1.42 and 1.48, and 1.58 V. The 329 ps rise misses the 30 mV bound by 54 mV and stands in tests/tiv.test as a listed miss | tests/tiv.test, tiv-known-*, in the CI run below |
+| Known answers of the search | sg13g2_inv_1 A to Y at typ: 1.203 and 1.202 V (rise and fall) at 18.6 ps and 1 fF, 1.427 and 1.474 V at 96.6 ps and 8.55 fF, 1.496 and 1.568 V at 329 ps and 25 fF, against review figures from a coarse scan of 1.20, 1.42 and 1.48, and 1.58 V. The 329 ps rise is 84 mV off, beyond the 30 mV bound, and stands in tests/tiv.test as a listed miss | tests/tiv.test, tiv-known-*, in the CI run at 71d0687 |
 | Cost of the full build | with the jobs of the three anchors kept, `make full` ran the seven other libraries in 4,840 job-seconds and took 11 minutes 17 seconds on 8 workers, signoff and the report included. A second `make full` kept every job and took 1 minute 10 seconds | the lines `characterise: LIBRARY ran N job-seconds` of those runs, on a clone of main at 05bd892, whose decks the later commits keep, on this machine's 8 cores |
 | Load index refined over the ten libraries | two passes from the index that the anchors had refined: points added to sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_buf_8 and sg13g2_dfrbp_1, 209 intervals within 5% or 2 ps on full axes, three arcs beyond it; results/grid_report.txt | `make grid` at 0080fca, 45,829 job-seconds on 6 and then 8 workers |
 | Frozen index checked on the breakpoint train | `make grid-check` over the ten libraries finds the same 209 intervals within 5% or 2 ps on full axes as the refinement's report, the largest share 31.48% (0.48 ps, sg13g2_nand2_1 A to Y rise at fast 1.65 V, first load interval) and the largest time 25.80 ps (2.99%, sg13g2_inv_1 A to Y rise at slow 1.08 V -40 C), the same three arcs beyond it, and no interval with room for a point | `make grid-check` on a clone of main at 05bd892, 20 minutes 21 seconds on 8 workers |
