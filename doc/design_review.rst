@@ -129,9 +129,10 @@ benches. A cover marked "not built yet" waits for a later part.
      - A CI sample of five cells at typ 1.20 V, a frozen grid, windows sized
        to the entry, bracketed bisection, one TIV arc per sample cell and a
        reduced peer grid. CI is timed on 2 cores.
-     - CI prints its duration on each run. The sample holds seven cells,
-       sg13g2_xor2_1 among them, and CI took 1,476 s on 2 cores (README,
-       Results). sg13g2_dfrbp_1, TIV and the peer in CI are not built yet.
+     - CI prints its duration on each run. The sample holds all eight
+       cells, with the predicted 60 C library and the TIV share, and CI took
+       2,145 s on 2 cores at 71d0687 (README, Results). The peer in CI is
+       not built yet.
    * - R9
      - The full build of five libraries or more, TIV at three sections and
        the peer came to 2.65 to 4 hours on 2 cores, more than one working
@@ -345,8 +346,8 @@ benches. A cover marked "not built yet" waits for a later part.
        only. Budget lines for TIV and CharLib.
      - CI prints its duration and each test file's time and core-seconds,
        and the characterise step the job-seconds of each library and cell.
-       The README gives the measured run. sg13g2_dfrbp_1, its constraint
-       search, TIV and CharLib are not built yet.
+       The README gives the measured run, with the TIV share of CI at 66
+       job-seconds. CharLib is not built yet.
    * - U4
      - A crossing check on probes whose output never switches. A passing
        removal probe keeps Q at its reset value and has no 10% or 90%

@@ -68,8 +68,8 @@ The build writes its own rows, for the cells and arcs it left out, between the l
 | sg13g2_nor3_2 A to Y rise, -40 C, 57.6 ps, 1 fF | 75.97 ps written, 75.96 ps from a DC start, 67.84 ps 0.2 ns after the opposite edge | tests/history.test, history-nor3-1, in the same run |
 | Mapping | Yosys maps the 4-bit counter onto each of the three anchors with 4 sg13g2_dfrbp_1, 4 sg13g2_inv_1, 3 sg13g2_xor2_1, 2 sg13g2_nor3_2, 1 sg13g2_nand2_1 and 1 sg13g2_mux2_1, and proves it equal to the RTL | tests/mapping.test in the same run, counts from `betherm::mapping::run` on the libraries of the run at e472182, whose functions and cells are the same |
 | signoff verdict, devices | SIGNOFF PASS: 62 of 62 playback rows at -50, -35, -20, 60, 105, 120 and 145 C, and the Vth fault caught | `signoff run signoff/devices.toml` in the same run |
-| CI duration, libraries and devices | 1,773 s on 2 cores, 488 passed, 0 failed. Characterisation took 777, 896 and 809 job-seconds at -40, 25 and 125 C, of which sg13g2_dfrbp_1 472, 560 and 540, and the leakage runs that the libraries share 39. 1,868 of 14,376 output edges ran on a breakpoint train and none ran again. The slowest test files were tests/history.test (109 s, 207 core-seconds), tests/deck.test (88 s, 144 core-seconds), tests/sequential.test (36 s, 56 core-seconds) and tests/train.test (24 s, 24 core-seconds). At e472182, before the predict step, CI took 1,735 s, and at fee666d, with six cells in the sample, 1,172 s | `bash .ci/run` on a fresh clone of main at 8c33177, empty HOME, under `taskset -c 0,1`, nothing else on those two cores |
-| Job-seconds of one library, eight cells on the frozen grid | 777 (-40 C), 896 (25 C), 809 (125 C), of which sg13g2_dfrbp_1 472 to 560, sg13g2_mux2_1 114 to 160, sg13g2_xor2_1 60 to 77, sg13g2_a21oi_1 40 to 44, sg13g2_nor3_2 28 to 29, sg13g2_nand2_1 11 to 13, sg13g2_buf_8 9 to 12 and sg13g2_inv_1 4. The leakage of every state at the sixteen training temperatures, shared by the three, took 39, of which sg13g2_dfrbp_1 37 | the lines `characterise: LIBRARY ran N job-seconds` of the same CI run |
+| CI duration, libraries and devices | 2,145 s on 2 cores, 533 passed, 0 failed. Characterisation took 1,033, 1,072 and 975 job-seconds at -40, 25 and 125 C, of which sg13g2_dfrbp_1 690, 637 and 502, and the shared leakage runs 47. The TIV share took 66 job-seconds for 14 entries. The slowest test files were tests/history.test (121 s, 230 core-seconds), tests/deck.test (105 s, 163 core-seconds), tests/sequential.test (40 s, 61 core-seconds) and tests/train.test (20 s, 21 core-seconds). At 8c33177, with the same characterisation decks and no TIV share, CI took 1,773 s and characterisation 2,482 job-seconds against 3,080 here, so the same jobs ran about a quarter slower in this run | `bash .ci/run` on a fresh clone of main at 71d0687, empty HOME, under `taskset -c 0,1`, nothing else on those two cores |
+| Job-seconds of one library, eight cells on the frozen grid | 777 (-40 C), 896 (25 C), 809 (125 C), of which sg13g2_dfrbp_1 472 to 560, sg13g2_mux2_1 114 to 160, sg13g2_xor2_1 60 to 77, sg13g2_a21oi_1 40 to 44, sg13g2_nor3_2 28 to 29, sg13g2_nand2_1 11 to 13, sg13g2_buf_8 9 to 12 and sg13g2_inv_1 4. The leakage of every state at the sixteen training temperatures, shared by the three, took 39, of which sg13g2_dfrbp_1 37 | the lines `characterise: LIBRARY ran N job-seconds` of the CI run at 8c33177 |
 | signoff verdict, full build of eight cells at ten libraries | SIGNOFF PASS, 2,562 of 2,562 arc items and 280 of 280 liberty items. The grid rule leaves three arcs out, each listed in signoff/pending with its miss: sg13g2_nor3_2 C to Y at typ 1.50 V 25 C and fast 1.65 V -40 C, and sg13g2_a21oi_1 B1 to Y at fast 1.65 V -40 C. Per library in results/corners.md | `make full` on a clone of main at 05bd892, whose decks the later commits keep, from the jobs of the A/B run of the method note |
 | Kit median error over the kit's six corners | delays and slews 2.28% (slow 1.35 V 125 C) to 2.91% (fast 1.32 V -40 C), constraints 4.87% (typ 1.20 V 25 C) to 9.17% (slow 1.35 V 125 C) | the same run, figures kit_median_error_CORNER_plain_pct and kit_median_error_CORNER_constraints_pct |
 | Which temperature is slow | delay entries slower at -40 C than at 125 C: 3,109 of 4,484 at slow 1.08 V, 2,329 of 4,484 at typ 1.20 V and 1,594 of 4,484 at slow 1.35 V. The greatest at 1.08 V is sg13g2_nor3_2 A to Y rise at 2.5 ns and 1 fF, +116.6% (343.9 ps) | results/corners.md of the same run |
