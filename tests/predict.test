@@ -13,7 +13,7 @@ proc built_fits {} {
     betherm::fit::read_fits [file join $::built devices fits.csv]
 }
 
-# Polynomial fit by hand, t = T - 25 C
+# Polynomial fit evaluated apart from the product code, t = T - 25 C
 proc fitted {device figure temperature} {
     foreach fit [built_fits] {
         if {[dict get $fit device] eq $device && [dict get $fit section] eq "tt"

@@ -572,11 +572,6 @@ proc betherm::characterise::libraries {libraries cells args} {
         }
     }
     set results [betherm::pool::run $ordered -jobs [dict get $options -jobs]]
-    foreach group [dict get $planned groups] {
-        set seconds [job_seconds $results $group $cells]
-        puts [format "characterise: %s leakage ran %.0f job-seconds (%s)" $group \
-            [tcl::mathop::+ 0 {*}[dict values $seconds]] [join [lmap {cell time} $seconds {format "%s %.0f" $cell $time}] {, }]]
-    }
     set outcome {}
     dict for {library plan} $plans {
         set folder [betherm::config::build tables $library]
@@ -598,8 +593,10 @@ proc betherm::characterise::libraries {libraries cells args} {
             betherm::table::save $target $table
         }
         betherm::pending::record $library $cells $failures {} $arcs_left_out
+        set group [betherm::leakage::group $library]
         dict set outcome $library [dict create failures $failures arcs $arcs_left_out \
-            seconds [job_seconds $results $library $cells] edges [train_counts $results $library]]
+            seconds [job_seconds $results $library $cells] edges [train_counts $results $library] \
+            leakage [dict create group $group seconds [job_seconds $results $group $cells]]]
     }
     return $outcome
 }

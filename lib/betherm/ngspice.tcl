@@ -1,7 +1,7 @@
 namespace eval betherm::ngspice {}
 
-proc betherm::ngspice::template {name} {
-    set file [file join $betherm::root templates $name.sp]
+proc betherm::ngspice::template {name {extension sp}} {
+    set file [file join $betherm::root templates $name.$extension]
     set stream [open $file]
     set text [read $stream]
     close $stream
@@ -9,14 +9,14 @@ proc betherm::ngspice::template {name} {
 }
 
 # Fill @NAME@ tokens; a token left over is an error, so a deck never runs half filled
-proc betherm::ngspice::fill {name values} {
+proc betherm::ngspice::fill {name values {extension sp}} {
     set map {}
     dict for {key value} $values {
         lappend map @$key@ $value
     }
-    set deck [string map $map [template $name]]
+    set deck [string map $map [template $name $extension]]
     if {[regexp {@[A-Z_]+@} $deck token]} {
-        error "deck template $name: token $token not filled"
+        error "template $name.$extension: token $token not filled"
     }
     return $deck
 }

@@ -370,22 +370,6 @@ proc betherm::tiv_report::quoted {text} {
     return '[string map {' ''} $text]'
 }
 
-proc betherm::tiv_report::fill {values} {
-    set file [file join $betherm::root templates tiv_report.gp]
-    set stream [open $file]
-    set text [read $stream]
-    close $stream
-    set map {}
-    dict for {key value} $values {
-        lappend map @$key@ $value
-    }
-    set script [string map $map $text]
-    if {[regexp {@[A-Z_]+@} $script token]} {
-        error "plot template $file: token $token not filled"
-    }
-    return $script
-}
-
 # Points of one arc per cell at one section: each cell's first arc with a rise row, its
 # rise entries as slew, load, supply and marker, and the entries the plot leaves out
 proc betherm::tiv_report::series {rows section} {
@@ -506,7 +490,7 @@ proc betherm::tiv_report::plot {rows section target source} {
         CAPTION [join $labels \n] ROWS $key_rows KEY [format %.4f [expr {($band - 70) / double($height)}]] LOW $low HIGH $high \
         SLEW_SERIES [join $slew ", \\\n     "] KEY_ENTRIES [join $keys ", \\\n     "] LOAD_SERIES [join $load ", \\\n     "]]
     set stream [open $script w]
-    puts -nonewline $stream [fill $values]
+    puts -nonewline $stream [betherm::ngspice::fill tiv_report $values gp]
     close $stream
     file delete $target.part
     if {[catch {exec gnuplot $script 2>@1} output]} {

@@ -356,7 +356,7 @@ The header comment says that the library is predicted from the anchors and the d
 
 - signoff re-simulates the predicted library's delays and slews on and between grid points at its own temperature, as for any corner of signoff/betherm.toml. That is the accuracy gate for delay and slew. The kit ships no table at 60 C, so signoff's reference check is not applicable there.
 - `bin/betherm reference` runs direct references at the predicted library's temperature into build/reference/, which the predict step never reads: the leakage of every state with the same state setting as characterisation, and the max_capacitance search of every arc and side state. Each predicted figure must lie within 5% of its direct value. The step writes build/reference/LIB.md and fails CI on a miss.
-- tests/predict.test solves one sg13g2_nor3_2 entry by hand with Cramer's rule from the anchors and the fits and expects the written entry, and swaps the pull device of the falling edge to show that entry move.
+- tests/predict.test solves one sg13g2_nor3_2 entry with Cramer's rule in its own code, from the anchor tables and the fits, and expects the written entry, and swaps the pull device of the falling edge to show that entry move.
 
 ## Temperature-inversion supply
 
@@ -422,7 +422,7 @@ The step prints one line a section with its entries, crossings, entries out of r
 ### Tests and cost
 
 - tests/tiv.test runs the search on made-up delays: a crossing just inside and just outside 0.6 V, a bracket that needs exactly 12 halvings and one that needs 13, two crossings in one entry, the out-of-range words in both senses, a check that disagrees, and a garbled, missing or failed run value. It also holds `betherm::tiv::span` over entries in both orders, and runs `bin/betherm tiv` with a stand-in ngspice that fails every deck, which must write every entry as failed and exit 1.
-- It runs sg13g2_inv_1 A to Y at typ at 18.6 ps and 1 fF, 96.6 ps and 8.55 fF, and 329 ps and 25 fF, and holds each edge within 30 mV of the review figures that the issue gives from a coarse scan: 1.20 V, 1.42 V for the rise and 1.48 V for the fall, and 1.58 V. Ours are 1.203 and 1.202 V, 1.427 and 1.474 V, and 1.496 and 1.568 V for the rise and fall. The rise at 329 ps misses by 84 mV. Its case stays in as a listed miss, which expects that result and fails if the value moves. The review gave one figure for both edges of that entry. A deck of its own, with one straight ramp and a 0.2 ps step, puts that crossing between 1.48 and 1.50 V, as ours.
+- It runs sg13g2_inv_1 A to Y at typ at 18.6 ps and 1 fF, 96.6 ps and 8.55 fF, and 329 ps and 25 fF, and holds each edge within 30 mV of the design review's figures from a coarse scan: 1.20 V, 1.42 V for the rise and 1.48 V for the fall, and 1.58 V. Ours are 1.203 and 1.202 V, 1.427 and 1.474 V, and 1.496 and 1.568 V for the rise and fall. The rise at 329 ps misses by 84 mV. Its case stays in as a listed miss, which expects that result and fails if the value moves. The review gave one figure for both edges of that entry. A deck of its own, with one straight ramp and a 0.2 ps step, puts that crossing between 1.48 and 1.50 V, as ours.
 - The same test reads the check runs of the 18.6 ps rise, and expects the cold cell slower 50 mV below and the hot cell slower 50 mV above, which a swapped sense would turn round.
 - CI's call, `bin/betherm tiv -sections typ -entries middle -arcs first` on the seven combinational cells, ran 14 entries, each with one crossing. Five runs on 2 cores of this machine, beside other work on the others, took 59 to 86 job-seconds, 61 to 89 core-seconds and 31 to 46 s, against a budget of 150 core-seconds.
 - The whole step, three sections, every arc and five entries, ran 540 entries in 1,635, 1,780 and 1,924 job-seconds at typ, slow and fast, 23 minutes on 4 workers of this machine. It found 488 crossings, 53 entries out of range, all above 1.8 V at the longest slew and 1 fF, and no failed entry. sg13g2_inv_1 A to Y rise at fast, at the longest slew and 1 fF, is the one entry with two crossings, 1.425 and 1.736 V. 480 of its 43,330 runs doubled the window and 19 doubled it 4 times, all at slow, 125 C and 1.8 V on the first_last entry, whose first supply takes the first guesses.
