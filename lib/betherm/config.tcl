@@ -77,9 +77,10 @@ namespace eval betherm::config {
     variable search_tolerance 1e-3
 
     # TEMPERATURE INVERSION
-    # Supply scan in V from low to high by step, bisection to resolution in at most steps
-    # halvings, and a window doubled at most doublings times until the output settles
-    variable tiv {low 0.6 high 1.8 step 0.05 resolution 0.001 steps 12 doublings 4}
+    # Cold and hot temperature in C, supply scan in V from low to high by step, bisection to
+    # resolution in at most steps halvings, and a window doubled at most doublings times until
+    # the output settles
+    variable tiv {temperatures {-40 125} low 0.6 high 1.8 step 0.05 resolution 0.001 steps 12 doublings 4}
 }
 
 proc betherm::config::section {corner} {

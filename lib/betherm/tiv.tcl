@@ -383,7 +383,7 @@ proc betherm::tiv::measure {round request} {
     dict for {group orders} $wanted {
         set setting [dict get $plan groups $group]
         foreach state [dict get $setting arc states] {
-            foreach temp $betherm::config::rated {
+            foreach temp [dict get $betherm::config::tiv temperatures] {
                 set runs {}
                 foreach order [lsort -integer [dict keys $orders]] {
                     dict for {supply ends} [dict get $orders $order] {
@@ -430,7 +430,7 @@ proc betherm::tiv::measure {round request} {
             set supply [lindex $run 0]
             set delays {}
             set reason ""
-            foreach temp $betherm::config::rated {
+            foreach temp [dict get $betherm::config::tiv temperatures] {
                 set largest {}
                 foreach state [dict get $plan groups $group arc states] {
                     set key [list $group $state $temp $order $supply]
@@ -542,7 +542,7 @@ proc betherm::tiv::columns {} {
     lappend names check reason
     foreach place {1 2} {
         lappend names kit_supply_${place}_V
-        foreach temp $betherm::config::rated {
+        foreach temp [dict get $betherm::config::tiv temperatures] {
             lappend names delay_[temperature_name $temp]_${place}_ps
         }
     }
