@@ -64,22 +64,18 @@ proc betherm::predict::device_fits {fits section vdd} {
     return $found
 }
 
-proc betherm::predict::fit_value {fit temperature} {
-    betherm::fit::evaluate [dict get $fit form] [lmap key {c0 c1 c2 c3} {dict get $fit $key}] $temperature
-}
-
 # g(T) = Ion(25 C) / Ion(T) of the pull device, h(T) = |Vth(T)| - |Vth(25 C)| of the input device
 proc betherm::predict::terms {devices pull input temperature} {
     variable ion_figure
     variable vth_figure
     set ion [dict get $devices $pull $ion_figure]
     set vth [dict get $devices $input $vth_figure]
-    set current [fit_value $ion $temperature]
+    set current [betherm::fit::predict $ion {} $temperature]
     if {$current == 0} {
         error "the $ion_figure fit of $pull is zero at $temperature C"
     }
-    list [expr {[fit_value $ion 25] / $current}] \
-        [expr {abs([fit_value $vth $temperature]) - abs([fit_value $vth 25])}]
+    list [expr {[betherm::fit::predict $ion {} 25] / $current}] \
+        [expr {abs([betherm::fit::predict $vth {} $temperature]) - abs([betherm::fit::predict $vth {} 25])}]
 }
 
 proc betherm::predict::determinant {m} {
