@@ -157,7 +157,7 @@ Leakage runs once for each cell at each corner and supply, and every library of 
 - Each state gets a `leakage_power` with its `when`, and `cell_leakage_power` is their mean.
 - The shared jobs do not count towards a library's job-seconds. The characterise step prints them apart, `characterise: betherm_typ_1p20V leakage ran N job-seconds`, and the README gives the figure of the CI run. Nearly all of it is the 192 clocked-in states of sg13g2_dfrbp_1.
 
-We held the spline once against runs of the same deck, each at one of the seven held-out temperatures of the device sweeps, for the eight cells at typ 1.20 V, on a build of this rule on this machine. CI repeats the check at 60 C only, in `bin/betherm reference` (section "Prediction"). Every state's power came within 0.15% (sg13g2_nor3_2 at 145 C), and at 60 C within 0.021%. The supply current came within 0.93%, the furthest being sg13g2_nor3_2 with every input high at -50 C, where it is 0.16 pA.
+We held the spline once against runs of the same deck, each at one of the seven held-out temperatures of the device sweeps, for the eight cells at typ 1.20 V, on a build of the tree that became 62e3183, on this machine. CI repeats the check at 60 C only, in `bin/betherm reference` (section "Prediction"). Every state's power came within 0.15% (sg13g2_nor3_2 at 145 C), and at 60 C within 0.021%. The supply current came within 0.93%, the furthest being sg13g2_nor3_2 with every input high at -50 C, where it is 0.16 pA.
 
 At the default gmin of 1e-12, plain Newton and gmin stepping found no operating point for sg13g2_nand2_1 with A high and B low at -10 C. ngspice went on to source stepping and a transient operating point, which gave 25.1 pW against 19.96 pW from plain Newton at abstol = 1e-15, and left a shunt conductance in the circuit that added about 1 pA to every later operating point of the session, 3 to 14% on the states of sg13g2_nand2_1 at 25 C. At gmin = 1e-15 gmin stepping finds the plain Newton value.
 
@@ -424,8 +424,8 @@ The step prints one line a section with its entries, crossings, entries out of r
 - tests/tiv.test runs the search on made-up delays: a crossing just inside and just outside 0.6 V, a bracket that needs exactly 12 halvings and one that needs 13, two crossings in one entry, the out-of-range words in both senses, a check that disagrees, and a garbled, missing or failed run value. It also holds `betherm::tiv::span` over entries in both orders, and runs `bin/betherm tiv` with a stand-in ngspice that fails every deck, which must write every entry as failed and exit 1.
 - It runs sg13g2_inv_1 A to Y at typ at 18.6 ps and 1 fF, 96.6 ps and 8.55 fF, and 329 ps and 25 fF, and holds each edge within 30 mV of the design review's figures from a coarse scan: 1.20 V, 1.42 V for the rise and 1.48 V for the fall, and 1.58 V. Ours are 1.203 and 1.202 V, 1.427 and 1.474 V, and 1.496 and 1.568 V for the rise and fall. The rise at 329 ps misses by 84 mV. Its case stays in as a listed miss, which expects that result and fails if the value moves. The review gave one figure for both edges of that entry. A deck of its own, with one straight ramp and a 0.2 ps step, puts that crossing between 1.48 and 1.50 V, as ours.
 - The same test reads the check runs of the 18.6 ps rise, and expects the cold cell slower 50 mV below and the hot cell slower 50 mV above, which a swapped sense would turn round.
-- CI's call, `bin/betherm tiv -sections typ -entries middle -arcs first` on the seven combinational cells, ran 14 entries, each with one crossing. Five runs on 2 cores of this machine, beside other work on the others, took 59 to 86 job-seconds, 61 to 89 core-seconds and 31 to 46 s, against a budget of 150 core-seconds.
-- The whole step, three sections, every arc and five entries, ran 540 entries in 1,635, 1,780 and 1,924 job-seconds at typ, slow and fast, 23 minutes on 4 workers of this machine. It found 488 crossings, 53 entries out of range, all above 1.8 V at the longest slew and 1 fF, and no failed entry. sg13g2_inv_1 A to Y rise at fast, at the longest slew and 1 fF, is the one entry with two crossings, 1.425 and 1.736 V. 480 of its 43,330 runs doubled the window and 19 doubled it 4 times, all at slow, 125 C and 1.8 V on the first_last entry, whose first supply takes the first guesses.
+- CI's call, `bin/betherm tiv -sections typ -entries middle -arcs first` on the seven combinational cells, ran 14 entries, each with one crossing. Five runs on 2 cores of this machine, from the tree that became eab3fd1 and beside other work on the other cores, took 59 to 86 job-seconds, 61 to 89 core-seconds and 31 to 46 s, against a budget of 150 core-seconds.
+- The whole step, three sections, every arc and five entries, ran 540 entries in 1,635, 1,780 and 1,924 job-seconds at typ, slow and fast, 23 minutes on 4 workers of this machine, from the tree that became eab3fd1, whose jobs `make tiv` at eab3fd1 kept whole. It found 488 crossings, 53 entries out of range, all above 1.8 V at the longest slew and 1 fF, and no failed entry. sg13g2_inv_1 A to Y rise at fast, at the longest slew and 1 fF, is the one entry with two crossings, 1.425 and 1.736 V. 480 of its 43,330 runs doubled the window and 19 doubled it 4 times, all at slow, 125 C and 1.8 V on the first_last entry, whose first supply takes the first guesses.
 
 ### Not built
 
