@@ -79,7 +79,7 @@ test devices-deck-2 {a bench holds no model line, as signoff supplies the models
 
 test devices-deck-3 {a template without its .lib line fails as a bench} -setup {
     rename betherm::ngspice::template betherm::ngspice::template_kept
-    proc betherm::ngspice::template {name} { return "* @TITLE@\n.end\n" }
+    proc betherm::ngspice::template {name {extension sp}} { return "* @TITLE@\n.end\n" }
 } -body {
     betherm::devices::deck lv_nmos tt bench
 } -cleanup {
