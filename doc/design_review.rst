@@ -5,16 +5,16 @@ This table keeps the findings of the design reviews, each with the failing
 case, its severity, what the design does about it and what covers it. R1 to
 R12 come from the review of the first design, S1 and S2 from a second
 reading of it, T1 to T5 from the review of the revised design,
-U1 to U5 from the review of the time step, prediction and the budgets, and V1
-to V5 from the review of the breakpoint train.
+U1 to U5 from the review of the time step, prediction and the budgets, V1
+to V5 from the review of the breakpoint train, and W1 and W3 from the review
+of the prediction range, paths and histograms (W2 waits for the timed paths).
 
 Every figure in the R rows, R3 and R12 included, comes from the reviewers'
 own runs or from arithmetic and was not repeated here. S1 and S2 were found by
-reading the design. S2 is built with sg13g2_dfrbp_1. The predict step is
-built, but S1 waits for the bench that holds predicted constraints and energy
-against direct runs, with its rule in the method note, section "Rules for
-parts not built yet", and its case on the pending list. The T rows say which of their
-figures we repeated.
+reading the design. S2 is built with sg13g2_dfrbp_1, and S1 with the bench
+that holds every figure of a predicted library but delay and slew against
+direct runs. The T rows say which of their figures we repeated, and W1 which
+of its figures we ran again on our own tables.
 
 So far we have built the characterise and liberty steps for the eight cells,
 sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_2, sg13g2_a21oi_1, sg13g2_mux2_1,
@@ -23,9 +23,10 @@ constraint search, at typ 1.20 V and -40, 25 and 125 C and in the full
 build at the kit's six corners and the cold twins of its slow corners, with the header
 reader, the deck templates, the worker pool with resume, the grid generator
 with its midpoint refinement and the accuracy report, the device sweeps,
-fits, Ioff tables and their playback (the note "Device models"), and the
-predict step with the library at 60 C and its leakage and max_capacitance
-benches. A cover marked "not built yet" waits for a later part.
+fits, Ioff tables and their playback (the note "Device models"), the
+predict step with the library at 60 C in CI and eight predicted libraries in
+the full build, their bench against direct runs, and the slow 1.08 V 25 C
+anchor. A cover marked "not built yet" waits for a later part.
 
 .. list-table::
    :header-rows: 1
@@ -183,8 +184,12 @@ benches. A cover marked "not built yet" waits for a later part.
        are simulated directly at grid points that include the table corners
        and compared with the predicted entries in a bounded bench of our
        own, as for leakage.
-     - Not built yet. Prediction, sg13g2_dfrbp_1 and the bench are later
-       work. The case is on the pending list.
+     - ``bin/betherm reference`` in ``make full``: every constraint entry
+       and the energy of every arc on three slew rows, with the leakage,
+       pin capacitance and max_capacitance, of the eight predicted libraries
+       (results/prediction.md). tests/reference.test holds each bound on
+       both sides and checks one entry of each kind by hand. CI runs the
+       leakage and max_capacitance of the 60 C library.
    * - S2
      - ``.op`` has no history. In sg13g2_dfrbp_1 with RESET_B high, a closed
        latch may settle at either stored value or at its balance point, where
@@ -371,10 +376,10 @@ benches. A cover marked "not built yet" waits for a later part.
        slew tables at the smallest input slew. Past the last load the last
        interval is extended as a line, and the value is flagged in the
        predict step's output and in the Liberty.
-     - tests/predict.test, predict-load-3 and predict-least-2, and the
-       max_capacitance bench of ``bin/betherm reference`` at 60 C in CI.
-       The check at -20 C waits for the full build's predicted libraries,
-       which are not built yet.
+     - tests/predict.test, predict-load-3 and predict-least-2, the
+       max_capacitance bench of ``bin/betherm reference`` at 60 C in CI,
+       and in ``make full`` at -20 and -55 C, where every output is read
+       beyond the table (results/prediction.md).
 
    * - V1
      - A constraint probe whose output must not move. The review ran
@@ -442,9 +447,56 @@ benches. A cover marked "not built yet" waits for a later part.
        in one run on the same cores.
      - The A/B run of the method note, with job-seconds per library and per
        cell for both rules.
+   * - W1
+     - Energy predicted through -40, 25 and 125 C at slow 1.08 V. At
+       review, 276 of 2,400 energy entries of four cells missed 5% at 60 C,
+       by up to 0.115 fJ, nearly all near zero or at the longest ramps.
+       sg13g2_nor3_2 A fall at 2.5 ns and 7.44 fF has anchors of -0.45,
+       0.54 and 5.31 fJ and was predicted at 1.724 fJ against 1.609 fJ. A
+       plain quadratic did no better. We ran the entry again: our anchors
+       and direct run give the same four figures.
+     - high
+     - Energy takes its own form, a + b h + c s, with h the threshold shift
+       of the input device and s = (m / m(25 C))^3 the short-circuit term,
+       m = VDD - abs(Vtn) - abs(Vtp) from the fitted thresholds. It predicts
+       that entry at 1.560 fJ (-3.06%), where a plain quadratic gives 1.757
+       fJ. The bound is 5% or the energy's own resolution, 1.134 fJ,
+       measured once by ``bin/betherm resolution`` with the step quartered
+       or the window doubled. The bench runs energy on the first, middle
+       and last slew rows of every cell over every load, and a table that
+       misses is left out of the predicted Liberty and listed.
+     - tests/predict.test, predict-hand-3, and tests/reference.test,
+       reference-floor-2 and reference-hand-2. results/prediction.md of
+       ``make full``: every energy entry of the eight predicted libraries
+       within its bound. With a floor of 0.011 fJ in place of 1.134 fJ, the
+       form leaves 47 of 1,446 entries at slow 1.08 V 60 C beyond it, the
+       delay form 114 and a plain quadratic 118 (doc/method.md, section
+       "Prediction").
+   * - W3
+     - Budget of the prediction study. The review put an eight-cell library
+       at 2,329 to 3,206 job-seconds, and the slow 25 C anchor with eight
+       whole reference libraries at about 24,800 job-seconds, before
+       signoff and the benches.
+     - medium
+     - References run only where a bench needs them: leakage of every state,
+       every max_capacitance search, timing on three slew rows, the
+       flip-flop's input power on the same rows and every constraint entry.
+       signoff's own runs judge delay and slew, so no whole reference
+       library is built. The pool records each job's seconds beside its
+       log, so the cost of kept jobs is still known.
+     - The cost table of results/prediction.md, from ``make full``.
 
 Found while building
 --------------------
+
+- The full build left sg13g2_nand2_1 and sg13g2_a21oi_1 out of both slow
+  1.35 V libraries and sg13g2_mux2_1 out of fast 1.65 V -40 C, as their
+  leakage runs found no operating point for one state: sg13g2_nand2_1 with
+  A high and B low at slow 1.35 V and 0 C, with plain Newton and gmin
+  stepping both failing at abstol 1e-16. At abstol 1e-15 every state of
+  the eight cells at the six corners and supplies converged, and the
+  values where both converged agree to the printed digit, so the leakage
+  runs now use 1e-15 (tests/leakage.test, leakage-run-3).
 
 - The first hold search of sg13g2_dfrbp_1 stored the old value of D ahead
   of the measured clock edge, so that edge moved nothing and the slave kept

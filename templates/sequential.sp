@@ -52,7 +52,7 @@ while i < length(ramps) - 1
       let expect_delay = max(delay_first_last, delay_second_last) * loads[j] / loads[j - 1]
     end
     let t1 = 10p
-    let edge_window = ramp + @SETTLE@ * (expect_slew + expect_delay) + 20p
+    let edge_window = @WINDOW@
     let t2 = t1 + edge_window
 @CASES@
     if j = 0

@@ -59,7 +59,7 @@ while i < length(ramps) - 1
       let expect_slew = max(slew_rising, slew_falling) * loads[j] / loads[j - 1]
       let expect_delay = max(delay_rising, delay_falling) * loads[j] / loads[j - 1]
     end
-    let edge = ramp + @SETTLE@ * (expect_slew + expect_delay) + 20p
+    let edge = @WINDOW@
     let t1 = 10p
     let t2 = t1 + edge
 

@@ -87,11 +87,11 @@ test kit-name-6 {a supply written with one decimal is refused} -body {
     betherm::config::library_parse betherm_typ_1p2V_25C
 } -returnCodes error -result {library name 'betherm_typ_1p2V_25C' is not written as the kit writes it: betherm_typ_1p20V_25C}
 
-test kit-name-7 {the ten libraries of the full build parse to their sections} -body {
+test kit-name-7 {the eleven libraries of the full build parse to their sections} -body {
     lmap library $betherm::config::full_libraries {
         set parsed [betherm::config::library_parse $library]
         lmap key {section vdd temp} {dict get $parsed $key}
     }
-} -result {{tt 1.2 -40} {tt 1.2 25} {tt 1.2 125} {tt 1.5 25} {ss 1.08 125} {ss 1.08 -40} {ss 1.35 125} {ss 1.35 -40} {ff 1.32 -40} {ff 1.65 -40}}
+} -result {{tt 1.2 -40} {tt 1.2 25} {tt 1.2 125} {tt 1.5 25} {ss 1.08 125} {ss 1.08 -40} {ss 1.08 25} {ss 1.35 125} {ss 1.35 -40} {ff 1.32 -40} {ff 1.65 -40}}
 
 cleanupTests

@@ -94,7 +94,7 @@ test leakage-job-temperatures-1 {one job a cell for the three anchors, at exactl
             [llength [lmap temperature $temperatures {expr {$temperature in $held ? $temperature : [continue]}}]] $abstol $count
     }
     set checks
-} -result {betherm_typ_1p20V/sg13g2_inv_1/leakage 1 0 abstol=1e-16 16 betherm_typ_1p20V/sg13g2_dfrbp_1/leakage 1 0 abstol=1e-16 16}
+} -result {betherm_typ_1p20V/sg13g2_inv_1/leakage 1 0 abstol=1e-15 16 betherm_typ_1p20V/sg13g2_dfrbp_1/leakage 1 0 abstol=1e-15 16}
 
 test leakage-seconds-1 {the shared leakage job counts for its group and not for a library} -body {
     set results [dict create \
@@ -245,5 +245,22 @@ test leakage-run-2 {an operating point that gmin stepping can't find fails the r
 } -cleanup {
     set betherm::leakage::options $saved
 } -result {done 1.996e-11 failed {ngspice: Error: The operating point could not be simulated successfully.}}
+
+# At abstol 1e-16, plain Newton and gmin stepping find no point for A&!B at slow 1.35 V and 0 C
+test leakage-run-3 {the state that found no point at abstol 1e-16 converges at the set options} -setup {
+    scratch leakage_abstol
+    set saved $betherm::leakage::options
+} -body {
+    set context [betherm::characterise::context betherm_slow_1p35V_125C]
+    set nand [betherm::cells::describe sg13g2_nand2_1]
+    set jobs [list [betherm::leakage::job $context $nand {0} set]]
+    set betherm::leakage::options "reltol=1e-4 abstol=1e-16 gmin=1e-15 srcsteps=0"
+    lappend jobs [betherm::leakage::job $context $nand {0} tighter]
+    set results [betherm::pool::run $jobs -jobs 2 -quiet 1]
+    list [dict get $results set state] [format %.4g [dict get $results set values leakage_2_0]] \
+        [dict get $results tighter state] [dict get $results tighter reason]
+} -cleanup {
+    set betherm::leakage::options $saved
+} -result {done 1.022e-11 failed {ngspice: Error: The operating point could not be simulated successfully.}}
 
 cleanupTests

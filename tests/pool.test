@@ -142,6 +142,28 @@ test pool-resume-1 {a killed and rerun build repeats no finished job} -setup {
 
 # JOB COUNT
 
+# A kept job still reports what it took when it ran, from the record beside its log
+test pool-cost-1 {a job's seconds are recorded beside its log, a kept job reports them, and a garbled record none} -setup {
+    scratch pool_cost
+} -body {
+    set context [betherm::characterise::context betherm_typ_1p20V_25C]
+    set description [betherm::cells::describe sg13g2_inv_1]
+    set arc [lindex [betherm::cells::arcs $description] 0]
+    set jobs [list [dict create name cost deck \
+        [betherm::characterise::timing_deck $context $description $arc {} {0.0186} {0.001}]]]
+    set first [dict get [betherm::pool::run $jobs -jobs 1 -quiet 1] cost]
+    set record [file rootname [dict get $first log]].seconds
+    set second [dict get [betherm::pool::run $jobs -jobs 1 -quiet 1] cost]
+    set recorded [dict get [betherm::pool::recorded $jobs] cost]
+    set stream [open $record w]
+    puts $stream "fast"
+    close $stream
+    set third [dict get [betherm::pool::run $jobs -jobs 1 -quiet 1] cost]
+    list [dict get $first ran] [expr {[dict get $first cost] == [dict get $first seconds] && [dict get $first cost] > 0}] \
+        [dict get $second ran] [dict get $second seconds] [expr {[dict get $second cost] == [dict get $first cost]}] \
+        [expr {$recorded == [dict get $first cost]}] [dict get $third cost] [dict get [betherm::pool::recorded $jobs] cost]
+} -result {1 1 0 0 1 1 {} {}}
+
 test pool-jobs-1 {a job count below 1 or not whole fails naming -jobs, before any run folder is made} -setup {
     scratch jobs_count
 } -body {

@@ -114,6 +114,49 @@ test predict-hand-2 {the pull device of the falling edge swapped to lv_pmos move
     set betherm::predict::pull $saved
 } -result {1 1}
 
+# The energy form's terms from the fits apart from the product code: the threshold shift of
+# lv_nmos, which the rising input turns on, and the short-circuit margin m = VDD - |Vtn| - |Vtp|
+# over its value at 25 C, cubed
+test predict-hand-3 {one sg13g2_nor3_2 energy entry equals a + b h + c s solved through the anchors} -body {
+    set i 4
+    set j 3
+    set terms {}
+    foreach temperature {-40 25 125 60} {
+        set margin [expr {1.2 - abs([fitted lv_nmos vth_sat_V $temperature]) - abs([fitted lv_pmos vth_sat_V $temperature])}]
+        set nominal [expr {1.2 - abs([fitted lv_nmos vth_sat_V 25]) - abs([fitted lv_pmos vth_sat_V 25])}]
+        lappend terms [list [expr {abs([fitted lv_nmos vth_sat_V $temperature]) - abs([fitted lv_nmos vth_sat_V 25])}] \
+            [expr {($margin / $nominal) ** 3}]]
+    }
+    set values {}
+    foreach library $anchors {
+        set arc [lindex [dict get [built_table $library sg13g2_nor3_2] arcs] 0]
+        lappend values [lindex [dict get $arc fall_power] $i $j]
+    }
+    lassign $terms t1 t2 t3 t4
+    lassign $t1 g1 s1
+    lassign $t2 g2 s2
+    lassign $t3 g3 s3
+    lassign $t4 g s
+    lassign $values v1 v2 v3
+    set whole [det3 1 $g1 $s1 1 $g2 $s2 1 $g3 $s3]
+    set a [expr {[det3 $v1 $g1 $s1 $v2 $g2 $s2 $v3 $g3 $s3] / $whole}]
+    set b [expr {[det3 1 $v1 $s1 1 $v2 $s2 1 $v3 $s3] / $whole}]
+    set c [expr {[det3 1 $g1 $v1 1 $g2 $v2 1 $g3 $v3] / $whole}]
+    set hand [expr {$a + $b * $g + $c * $s}]
+    set arc [lindex [dict get [built_table $target sg13g2_nor3_2] arcs] 0]
+    set written [lindex [dict get $arc fall_power] $i $j]
+    # The delay form's weights give another value, so the test tells the two forms apart
+    set devices [betherm::predict::device_fits [built_fits] tt 1.2]
+    set delay [betherm::predict::weights $devices lv_nmos lv_nmos $betherm::config::cell_anchors 60]
+    set other [expr {[lindex $delay 0] * $v1 + [lindex $delay 1] * $v2 + [lindex $delay 2] * $v3}]
+    list [expr {[relative $written $hand] < 1e-9}] [expr {[relative $other $hand] > 1e-6}]
+} -result {1 1}
+
+test predict-energy-1 {an energy form whose margin VDD - |Vtn| - |Vtp| is gone is refused} -body {
+    set devices [betherm::predict::device_fits [built_fits] tt 1.2]
+    betherm::predict::terms $devices lv_nmos lv_nmos 25 energy 0.5
+} -returnCodes error -match glob -result {VDD - |Vtn| - |Vtp| is -* V at 25 C and 0.5 V, so the short-circuit term is gone}
+
 test predict-anchor-1 {predicting at an anchor's temperature gives weights 0, 1, 0} -body {
     set devices [betherm::predict::device_fits [built_fits] tt 1.2]
     lmap weight [betherm::predict::weights $devices lv_nmos lv_pmos {-40 25 125} 25] {
@@ -328,6 +371,31 @@ test predict-reads-1 {the prediction reads the anchors and the training temperat
     rename betherm::pool::real_run betherm::pool::run
 } -result [list [lsort $anchors] [lsort -real $betherm::config::device_training] 0 2]
 
+# The bench's direct runs lie in build/reference beside the anchors. Every file the step
+# opens is recorded, and none may lie there.
+test predict-reads-2 {the prediction opens no file of the reference runs} -setup {
+    scratch_anchors predict-reads-2 {sg13g2_inv_1}
+    set references [betherm::config::build reference]
+    file mkdir [file join $references $target] [file join $references jobs]
+    file copy [betherm::config::build tables [lindex $anchors 1] sg13g2_inv_1.tcl] [file join $references $target sg13g2_inv_1.tcl]
+    set stream [open [file join $references $target.md] w]
+    puts $stream "# Reference runs of $target"
+    close $stream
+    rename ::open real_open
+    set opened {}
+    proc ::open {file args} {
+        lappend ::opened [file normalize $file]
+        real_open $file {*}$args
+    }
+} -body {
+    betherm::predict::run [list $target] {sg13g2_inv_1} -jobs 1
+    set inside [lmap file $opened {expr {[string match [file normalize $references]/* $file] ? $file : [continue]}}]
+    list [expr {[llength $opened] > 0}] $inside [llength [predicted_files]]
+} -cleanup {
+    rename ::open {}
+    rename real_open ::open
+} -result {1 {} 1}
+
 # LIBERTY
 
 test predict-liberty-1 {the predicted library's header says it is predicted, from what, and not extrapolated} -body {
@@ -344,6 +412,24 @@ test predict-liberty-2 {a predicted library outside the rated range carries the 
         header [betherm::kit::header typ 1.2 150]]
     set text [betherm::liberty::header $context {} {anchors {-40 25 125}}]
     list [string match "*with no cell run at 150 C.*" $text] [string match "*(extrapolation outside the rated -40 to 125 C)*" $text]
+} -result {1 1}
+
+test predict-liberty-3 {a table left out by the bench is missing from the Liberty and the rest of its group stays} -body {
+    set table [built_table $target sg13g2_dfrbp_1]
+    set header [dict get [betherm::characterise::context $target] header]
+    set found {}
+    foreach omitted {{} {D.CLK.hold_rising.rise_constraint} {D.CLK.hold_rising.rise_constraint D.CLK.hold_rising.fall_constraint CLK-Q.rise_power}} {
+        dict set table left_out $omitted
+        set text [betherm::liberty::cell_group $table $header]
+        set hold [regexp -all {timing_type : hold_rising;} $text]
+        set rise [regexp -all {rise_constraint \(constraint_} $text]
+        set powers [regexp -all {rise_power \(energy_} $text]
+        lappend found [list $hold $rise $powers]
+    }
+    # The first of each count is the whole cell, the others drop one table each
+    lassign $found whole one two
+    list [expr {[lindex $one 0] == [lindex $whole 0] && [lindex $one 1] == [lindex $whole 1] - 1}] \
+        [expr {[lindex $two 0] == [lindex $whole 0] - 1 && [lindex $two 2] == [lindex $whole 2] - 1}]
 } -result {1 1}
 
 cleanupTests

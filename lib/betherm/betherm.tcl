@@ -3,7 +3,7 @@ namespace eval betherm {
     variable root [file dirname [file dirname $library]]
 }
 
-foreach part {config kit ngspice pool cells table spline grid characterise sequential constraint retention leakage input_power liberty mapping compare pending tree accuracy corners reference devices hbt fit predict tiv tiv_report} {
+foreach part {config kit ngspice pool cells table spline grid characterise sequential constraint retention leakage input_power liberty mapping compare pending tree accuracy corners reference resolution devices hbt fit predict tiv tiv_report} {
     source [file join $betherm::library $part.tcl]
 }
 if {[file exists [file join $betherm::library grids.tcl]]} {

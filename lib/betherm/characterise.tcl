@@ -27,6 +27,8 @@ namespace eval betherm::characterise {
     # change of method runs a fraction of the step with no train.
     variable step_scale 1
     variable train 1
+    # Window of every timing edge as a multiple of the rule's. The resolution step doubles it.
+    variable window_scale 1
 }
 
 proc betherm::characterise::context {library} {
@@ -145,6 +147,21 @@ proc betherm::characterise::indent {text indent} {
     join [lmap line [split [string trimright $text \n] \n] {string cat $pad $line}] \n
 }
 
+# Window of a timing edge as the deck computes it. At a scale of 1 the deck holds the rule
+# alone, the text that it held before the scale existed, so the job keys stay as they were.
+proc betherm::characterise::window {} {
+    variable window_scale
+    variable settle
+    set rule "ramp + $settle * (expect_slew + expect_delay) + 20p"
+    if {![string is double -strict $window_scale] || $window_scale <= 0} {
+        error "window scale '$window_scale' is not a number above 0"
+    }
+    if {$window_scale == 1} {
+        return $rule
+    }
+    return "[format %g $window_scale] * ($rule)"
+}
+
 # Timing deck of one arc and side state. The step scale and the train default to the
 # namespace's settings.
 proc betherm::characterise::timing_deck {context description arc state slews loads {step_scale ""} {train ""}} {
@@ -171,6 +188,7 @@ proc betherm::characterise::timing_deck {context description arc state slews loa
     dict set values LOADS $farads
     dict set values GUESS $betherm::characterise::guess
     dict set values GUESS_STEP $betherm::characterise::guess_step
+    dict set values WINDOW [window]
     betherm::ngspice::fill timing $values
 }
 
@@ -451,15 +469,18 @@ proc betherm::characterise::leakage_states {description leakage} {
     return $states
 }
 
-# Tables of one cell
-proc betherm::characterise::cell_table {context description slews loads results} {
+# Tables of one cell. The leakage of every state at the library's temperature comes from
+# the shared run unless the caller gives it.
+proc betherm::characterise::cell_table {context description slews loads results {leakage ""}} {
     if {[betherm::cells::sequential $description]} {
-        return [betherm::sequential::cell_table $context $description $slews $loads $results]
+        return [betherm::sequential::cell_table $context $description $slews $loads $results $leakage]
     }
     set cell [dict get $description name]
     set library [dict get $context name]
     check_results $library $cell $results
-    set leakage [leakage_at $context $description $results]
+    if {$leakage eq ""} {
+        set leakage [leakage_at $context $description $results]
+    }
     set table [dict create cell $cell library $library area [betherm::kit::area $cell] \
         function [dict get $description function] inputs [dict get $description inputs] \
         outputs [dict get $description outputs] index_1 $slews index_2 $loads]

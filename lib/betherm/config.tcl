@@ -11,7 +11,25 @@ namespace eval betherm::config {
     variable held_out_full {-20 105}
     variable extrapolation {-55 150}
     variable rated {-40 125}
+    # Bench of a predicted library: share of the direct value, and the absolute floor of the
+    # figures that have one. The energy floor is the energy's own measurement resolution
+    # (doc/method.md, section "Resolution of energy").
     variable prediction_bound 0.05
+    variable prediction_floors {constraint 2e-12 energy 1.134e-15}
+    # Tables of predicted libraries that the full build's bench found beyond their bound, left
+    # out of the written Liberty and listed in signoff/pending with their measured error, as
+    # library {{cell part} ...}. The bench fails on a miss not listed here and on a listed
+    # table that now passes.
+    variable prediction_left_out {
+        betherm_typ_1p20V_150C {
+            {sg13g2_dfrbp_1 D.CLK.setup_rising.rise_constraint}
+            {sg13g2_dfrbp_1 D.CLK.setup_rising.fall_constraint}
+            {sg13g2_dfrbp_1 D.CLK.hold_rising.rise_constraint}
+        }
+        betherm_slow_1p08V_105C {
+            {sg13g2_dfrbp_1 D.CLK.hold_rising.rise_constraint}
+        }
+    }
 
     # Grid reference corner
     variable grid_corner typ
@@ -61,6 +79,12 @@ namespace eval betherm::config {
     variable full_cells {sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor3_2 sg13g2_a21oi_1 sg13g2_mux2_1 sg13g2_xor2_1 sg13g2_buf_8 sg13g2_dfrbp_1}
     variable sample_libraries {betherm_typ_1p20V_m40C betherm_typ_1p20V_25C betherm_typ_1p20V_125C}
     variable predicted_libraries {betherm_typ_1p20V_60C}
+    # Predicted libraries of the full build, inside the rated range and beyond it
+    variable predicted_full {
+        betherm_typ_1p20V_m20C betherm_typ_1p20V_60C betherm_typ_1p20V_105C
+        betherm_typ_1p20V_m55C betherm_typ_1p20V_150C
+        betherm_slow_1p08V_m20C betherm_slow_1p08V_60C betherm_slow_1p08V_105C
+    }
     # The kit's six shipped corners, and the full build with the anchors and the cold slow corners
     variable kit_libraries {
         betherm_typ_1p20V_25C betherm_typ_1p50V_25C betherm_slow_1p08V_125C
@@ -68,7 +92,8 @@ namespace eval betherm::config {
     }
     variable full_libraries {
         betherm_typ_1p20V_m40C betherm_typ_1p20V_25C betherm_typ_1p20V_125C betherm_typ_1p50V_25C
-        betherm_slow_1p08V_125C betherm_slow_1p08V_m40C betherm_slow_1p35V_125C betherm_slow_1p35V_m40C
+        betherm_slow_1p08V_125C betherm_slow_1p08V_m40C betherm_slow_1p08V_25C
+        betherm_slow_1p35V_125C betherm_slow_1p35V_m40C
         betherm_fast_1p32V_m40C betherm_fast_1p65V_m40C
     }
 

@@ -1,9 +1,10 @@
 namespace eval betherm::leakage {
-    # Options of the device decks, as some states draw under 1 pA at -55 C. At the default
-    # gmin of 1e-12 gmin stepping failed on sg13g2_nand2_1 A&!B at -10 C, and at 1e-15 it
-    # converges to the value that plain Newton finds at abstol 1e-15. Source stepping left
-    # its shunt conductance in the circuit, about 1 pA more in every later op, so it is off.
-    variable options "reltol=1e-4 abstol=1e-16 gmin=1e-15 srcsteps=0"
+    # Some states draw under 1 pA at -55 C. At the default gmin of 1e-12 gmin stepping failed
+    # on sg13g2_nand2_1 A&!B at -10 C, and at 1e-15 it converges to the value that plain
+    # Newton finds. Source stepping left its shunt conductance in the circuit, about 1 pA more
+    # in every later op, so it is off. At abstol 1e-16 the same state found no point at slow
+    # 1.35 V and 0 C, and 1e-15 gives every value of 1e-16 to the printed digit.
+    variable options "reltol=1e-4 abstol=1e-15 gmin=1e-15 srcsteps=0"
     # Settling after the preamble's last move, before the latch levels are read
     variable settle 2e-9
 }

@@ -141,16 +141,18 @@ proc betherm::liberty::cell_group {table header} {
         }
         foreach arc [dict get $table arcs] {
             if {[dict get $arc pin] ne $pin} continue
+            set groups {}
+            foreach {kind group scale} $kinds {
+                if {$group ne "energy" || ![dict exists $arc $kind] || [omitted $table [betherm::predict::energy_part $arc $kind]]} continue
+                lappend groups [table_group $kind energy_$cell $index_1 $index_2 [dict get $arc $kind] \
+                    [dict get $scales $scale] 8]
+            }
+            if {![llength $groups]} continue
             lappend lines "      internal_power () \{" "        related_pin : \"[dict get $arc related]\";"
             if {[dict get $arc when] ne ""} {
                 lappend lines "        when : \"[dict get $arc when]\";"
             }
-            foreach {kind group scale} $kinds {
-                if {$group ne "energy" || ![dict exists $arc $kind]} continue
-                lappend lines [table_group $kind energy_$cell $index_1 $index_2 [dict get $arc $kind] \
-                    [dict get $scales $scale] 8]
-            }
-            lappend lines "      \}"
+            lappend lines {*}$groups "      \}"
         }
         lappend lines "    \}"
     }
@@ -170,7 +172,7 @@ proc betherm::liberty::sequential_input {table pin scales} {
     set lines {}
     set groups {}
     foreach constraint [dict get $table constraints] {
-        if {[dict get $constraint pin] ne $pin} continue
+        if {[dict get $constraint pin] ne $pin || [omitted $table [betherm::predict::constraint_part $constraint]]} continue
         dict lappend groups [list [dict get $constraint type] [dict get $constraint related]] $constraint
     }
     dict for {key constraints} $groups {
@@ -212,6 +214,11 @@ proc betherm::liberty::sequential_input {table pin scales} {
         lappend lines "      \}"
     }
     return $lines
+}
+
+# A table that a predicted library's bench left out
+proc betherm::liberty::omitted {table part} {
+    expr {[dict exists $table left_out] && $part in [dict get $table left_out]}
 }
 
 # Flag of a max_capacitance read past the last load of a predicted slew table

@@ -135,6 +135,25 @@ proc betherm::pool::loaded {deck folder} {
     return $files
 }
 
+# Recorded cost of each job in seconds, from the cache and without running anything. A job
+# that never ran, or ran before costs were recorded, has none.
+proc betherm::pool::recorded {jobs} {
+    set cache [betherm::config::build jobs]
+    set found {}
+    foreach job $jobs {
+        set record [file join $cache [key [dict get $job deck]].seconds]
+        set cost ""
+        if {[file readable $record]} {
+            set cost [string trim [read_file $record]]
+            if {![string is double -strict $cost] || $cost < 0} {
+                set cost ""
+            }
+        }
+        dict set found [dict get $job name] $cost
+    }
+    return $found
+}
+
 # Run jobs on N workers
 # A job is a dict of name, deck and optionally expect, the names its log must print.
 proc betherm::pool::run {jobs args} {
@@ -275,16 +294,26 @@ proc betherm::pool::finish {job text ran code seconds} {
     if {$reason ne ""} {
         set log [file rootname $log].failed
     }
+    # A kept job's cost is the seconds that it took when it ran, recorded beside its log
+    set record [file rootname $log].seconds
+    set cost ""
     if {$ran} {
-        set target $log
-        set stream [open $target.part w]
-        puts -nonewline $stream $text
-        close $stream
-        file rename -force $target.part $target
+        foreach {target content} [list $log $text $record $seconds] {
+            set stream [open $target.part w]
+            puts -nonewline $stream $content
+            close $stream
+            file rename -force $target.part $target
+        }
+        set cost $seconds
+    } elseif {[file readable $record]} {
+        set cost [string trim [read_file $record]]
+        if {![string is double -strict $cost] || $cost < 0} {
+            set cost ""
+        }
     }
     set outcome [expr {$reason eq "" ? "done" : "failed"}]
     dict set state(results) $name [dict create state $outcome values $values reason $reason ran $ran \
-        log $log seconds $seconds]
+        log $log seconds $seconds cost $cost]
     incr state(done)
     if {!$state(quiet)} {
         set word [expr {$ran ? ($reason eq "" ? "ok" : "FAILED $reason") : ($reason eq "" ? "kept" : "FAILED (kept) $reason")}]

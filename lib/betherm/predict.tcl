@@ -11,6 +11,9 @@ namespace eval betherm::predict {
     }
     # A system whose determinant is this small against its terms does not fix the form
     variable singular 1e-9
+    # Energy tables, with the short-circuit term's power
+    variable energy_kinds {rise_power fall_power}
+    variable short_power 3
 }
 
 # TEMPERATURES
@@ -64,18 +67,42 @@ proc betherm::predict::device_fits {fits section vdd} {
     return $found
 }
 
-# g(T) = Ion(25 C) / Ion(T) of the pull device, h(T) = |Vth(T)| - |Vth(25 C)| of the input device
-proc betherm::predict::terms {devices pull input temperature} {
-    variable ion_figure
+# Fitted |Vth| of a device at a temperature
+proc betherm::predict::threshold {devices device temperature} {
     variable vth_figure
-    set ion [dict get $devices $pull $ion_figure]
-    set vth [dict get $devices $input $vth_figure]
-    set current [betherm::fit::predict $ion {} $temperature]
-    if {$current == 0} {
-        error "the $ion_figure fit of $pull is zero at $temperature C"
+    expr {abs([betherm::fit::predict [dict get $devices $device $vth_figure] {} $temperature])}
+}
+
+# Delay, slew, capacitance and constraints take g(T) = Ion(25 C) / Ion(T) of the pull device
+# and h(T) = |Vth(T)| - |Vth(25 C)| of the input device. Energy takes h(T) and the
+# short-circuit term s(T) = (m(T) / m(25 C))^3, m = VDD - |Vtn| - |Vtp|.
+proc betherm::predict::terms {devices pull input temperature {form delay} {vdd ""}} {
+    variable ion_figure
+    variable short_power
+    set h [expr {[threshold $devices $input $temperature] - [threshold $devices $input 25]}]
+    switch -- $form {
+        delay {
+            set ion [dict get $devices $pull $ion_figure]
+            set current [betherm::fit::predict $ion {} $temperature]
+            if {$current == 0} {
+                error "the $ion_figure fit of $pull is zero at $temperature C"
+            }
+            return [list [expr {[betherm::fit::predict $ion {} 25] / $current}] $h]
+        }
+        energy {
+            set margins {}
+            foreach at [list $temperature 25] {
+                set margin [expr {$vdd - [threshold $devices lv_nmos $at] - [threshold $devices lv_pmos $at]}]
+                if {$margin <= 0} {
+                    error "VDD - |Vtn| - |Vtp| is [format %.4g $margin] V at $at C and $vdd V, so the short-circuit term is gone"
+                }
+                lappend margins $margin
+            }
+            lassign $margins margin nominal
+            return [list $h [expr {($margin / $nominal) ** $short_power}]]
+        }
     }
-    list [expr {[betherm::fit::predict $ion {} 25] / $current}] \
-        [expr {abs([betherm::fit::predict $vth {} $temperature]) - abs([betherm::fit::predict $vth {} 25])}]
+    error "no form '$form': delay or energy"
 }
 
 proc betherm::predict::determinant {m} {
@@ -88,14 +115,14 @@ proc betherm::predict::determinant {m} {
 
 # Weights of the anchor values, v(T) = sum of w_k v_k, solved by Cramer's rule on the
 # transposed system, since [1 g h] M^-1 v = w . v
-proc betherm::predict::weights {devices pull input anchor_temperatures temperature} {
+proc betherm::predict::weights {devices pull input anchor_temperatures temperature {form delay} {vdd ""}} {
     variable singular
     set columns {}
     foreach anchor $anchor_temperatures {
-        lassign [terms $devices $pull $input $anchor] g h
+        lassign [terms $devices $pull $input $anchor $form $vdd] g h
         lappend columns [list 1.0 $g $h]
     }
-    lassign [terms $devices $pull $input $temperature] g h
+    lassign [terms $devices $pull $input $temperature $form $vdd] g h
     set right [list 1.0 $g $h]
     set whole [determinant $columns]
     set scale 1.0
@@ -155,6 +182,45 @@ proc betherm::predict::default_arc {arc arcs} {
 proc betherm::predict::arc_key {arc} {
     set type [expr {[dict exists $arc type] ? [dict get $arc type] : "combinational"}]
     list [dict get $arc related] [dict get $arc pin] [dict get $arc when] $type
+}
+
+# PARTS LEFT OUT
+
+# Arc as signoff names it, A-Y for a whole arc and A-X@!B for a part of a split one, with the
+# timing type of a clear or preset arc
+proc betherm::predict::arc_label {arc} {
+    set label "[dict get $arc related]-[dict get $arc pin]"
+    if {[dict get $arc when] ne ""} {
+        append label @[dict get $arc when]
+    }
+    if {[dict exists $arc type] && [dict get $arc type] ni {combinational rising_edge}} {
+        append label " [dict get $arc type]"
+    }
+    return $label
+}
+
+# Names of a table that a bench can leave out of a predicted library: A-Y.fall_power for an
+# arc's energy and D.CLK.hold_rising.rise_constraint for a constraint table
+proc betherm::predict::energy_part {arc kind} {
+    string map {" " .} "[arc_label $arc] $kind"
+}
+
+proc betherm::predict::constraint_part {constraint} {
+    join [lmap key {pin related type group} {dict get $constraint $key}] .
+}
+
+# Parts of one cell that the full build's bench found beyond their bound, from the setting
+proc betherm::predict::left_out {library cell} {
+    set found {}
+    if {[dict exists $betherm::config::prediction_left_out $library]} {
+        foreach entry [dict get $betherm::config::prediction_left_out $library] {
+            lassign $entry listed part
+            if {$listed eq $cell} {
+                lappend found $part
+            }
+        }
+    }
+    return $found
 }
 
 # TABLES
@@ -228,11 +294,11 @@ proc betherm::predict::find_by {entries keys values what} {
 }
 
 # Weights by pull and input device, solved once a library
-proc betherm::predict::weight_set {devices temperatures temperature} {
+proc betherm::predict::weight_set {devices temperatures temperature {form delay} {vdd ""}} {
     set found {}
     foreach pull {lv_nmos lv_pmos} {
         foreach input {lv_nmos lv_pmos} {
-            dict set found $pull $input [weights $devices $pull $input $temperatures $temperature]
+            dict set found $pull $input [weights $devices $pull $input $temperatures $temperature $form $vdd]
         }
     }
     return $found
@@ -262,9 +328,14 @@ proc betherm::predict::same_index {tables names key} {
     }
 }
 
-# One cell at the target from its three anchor tables
-proc betherm::predict::cell_table {target tables names weights} {
+# One cell at the target from its three anchor tables. Energy takes its own weights, those
+# of the timing tables where none are given.
+proc betherm::predict::cell_table {target tables names weights {energy ""}} {
     variable kinds
+    variable energy_kinds
+    if {$energy eq ""} {
+        set energy $weights
+    }
     set middle [lindex $tables 1]
     set cell [dict get $middle cell]
     foreach key {index_1 index_2 inputs outputs function} {
@@ -298,7 +369,8 @@ proc betherm::predict::cell_table {target tables names weights} {
             if {![dict exists $arc $kind]} continue
             lassign [arc_devices $arc $edge] pull input
             set sources [lmap anchor $tables {dict get [find_arc [dict get $anchor arcs] $key $cell] $kind}]
-            dict set entry $kind [combine [dict get $weights $pull $input] $sources \
+            set set [expr {$kind in $energy_kinds ? $energy : $weights}]
+            dict set entry $kind [combine [dict get $set $pull $input] $sources \
                 "$cell [lindex $key 0] to [lindex $key 1] $kind"]
         }
         lappend arcs $entry
@@ -352,7 +424,7 @@ proc betherm::predict::cell_table {target tables names weights} {
                     list [dict get [find_by [dict get $anchor input_power] {pin when} \
                         [list [dict get $entry pin] [dict get $entry when]] $cell] $kind]
                 }]
-                dict set predicted $kind [lindex [combine [dict get $weights $pull $input] $sources \
+                dict set predicted $kind [lindex [combine [dict get $energy $pull $input] $sources \
                     "$cell [dict get $entry pin] input $kind"] 0]
             }
             lappend entries $predicted
@@ -462,6 +534,7 @@ proc betherm::predict::run {targets cells args} {
         set names [anchors $target]
         set devices [device_fits $fits [dict get $context section] [dict get $context vdd]]
         set weights [weight_set $devices $betherm::config::cell_anchors [dict get $context temp]]
+        set energy [weight_set $devices $betherm::config::cell_anchors [dict get $context temp] energy [dict get $context vdd]]
         set anchor_tables {}
         foreach cell $cells {
             set set {}
@@ -483,7 +556,7 @@ proc betherm::predict::run {targets cells args} {
             lappend jobs [betherm::leakage::job $context $description $betherm::config::leakage_anchors \
                 [betherm::leakage::group $target]/$cell/leakage]
         }
-        dict set plans $target [list $context $names $devices $weights $anchor_tables]
+        dict set plans $target [list $context $names $devices $weights $energy $anchor_tables]
     }
     # Leakage runs are shared with characterisation, so they are normally kept jobs
     set unique {}
@@ -493,12 +566,13 @@ proc betherm::predict::run {targets cells args} {
     set results [betherm::pool::run [dict values $unique] -jobs [dict get $options -jobs] -quiet 1]
     set written {}
     dict for {target plan} $plans {
-        lassign $plan context names devices weights anchor_tables
+        lassign $plan context names devices weights energy anchor_tables
         set header [dict get $context header]
         set temperature [dict get $context temp]
         set predicted {}
         dict for {cell set} $anchor_tables {
-            set table [cell_table $target $set $names $weights]
+            set started [clock microseconds]
+            set table [cell_table $target $set $names $weights $energy]
             lassign [max_capacitance $table $header] least beyond
             dict set table max_capacitance $least
             set description [betherm::cells::describe $cell]
@@ -516,9 +590,14 @@ proc betherm::predict::run {targets cells args} {
             }
             dict set table predicted [dict create anchors $betherm::config::cell_anchors \
                 section [dict get $context section] supply [dict get $context vdd] \
-                extrapolated [betherm::config::extrapolated $temperature]]
+                extrapolated [betherm::config::extrapolated $temperature] \
+                seconds [format %.3f [expr {([clock microseconds] - $started) / 1e6}]]]
             if {[llength $beyond]} {
                 dict set table beyond $beyond
+            }
+            set omitted [left_out $target $cell]
+            if {[llength $omitted]} {
+                dict set table left_out $omitted
             }
             dict set predicted $cell $table
         }

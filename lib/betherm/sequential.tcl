@@ -207,7 +207,8 @@ proc betherm::sequential::common {context description title} {
         OPTIONS $betherm::characterise::options CELL $cell \
         PORTS [betherm::cells::connect $description [dict get $context netlist]] \
         EDGE [edge_ramp $context] \
-        SETTLE $betherm::characterise::settle PREAMBLE [format %g $betherm::sequential::preamble] \
+        SETTLE $betherm::characterise::settle WINDOW [betherm::characterise::window] \
+        PREAMBLE [format %g $betherm::sequential::preamble] \
         CAPTURE [format %g [lindex $betherm::sequential::phases 0]]
 }
 
@@ -516,11 +517,14 @@ proc betherm::sequential::arc_entry {arc chosen} {
     return $entry
 }
 
-proc betherm::sequential::cell_table {context description slews loads results} {
+proc betherm::sequential::cell_table {context description slews loads results {leakage ""}} {
     set cell [dict get $description name]
     set library [dict get $context name]
     betherm::characterise::check_results $library $cell $results
-    set leakage [betherm::retention::table $description [betherm::characterise::leakage_at $context $description $results]]
+    if {$leakage eq ""} {
+        set leakage [betherm::characterise::leakage_at $context $description $results]
+    }
+    set leakage [betherm::retention::table $description $leakage]
     set table [dict create cell $cell library $library area [betherm::kit::area $cell] \
         function [dict get $description function] inputs [dict get $description inputs] \
         outputs [dict get $description outputs] index_1 $slews index_2 $loads \

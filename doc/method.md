@@ -144,12 +144,27 @@ We measured the rule on the eight cells at the three anchors in three builds, co
 
 The rule ran 1.31 times fewer job-seconds over the three libraries. sg13g2_dfrbp_1's timing jobs went from 1,078 to 654 job-seconds, 1.65 times fewer, and its constraint searches, which keep the fine step, now take about as long as its timing (595 and 634 job-seconds in the two builds). The first entry of each long-ramp row, which runs at the fine step, is the costliest entry left in the flip-flop's tables.
 
+### Resolution of energy
+
+An energy entry is the small difference of a supply charge, the leakage over the window and the load's charge, and its last digits follow the step and the window as much as the cell. `bin/betherm resolution` measures how far they reach. We run it once on the anchor libraries, apart from any prediction, and the prediction bench takes its figure as the absolute floor of the energy bound.
+
+- For each library and cell, the step runs the timing jobs of every arc and side state, and the flip-flop's input-power jobs, on three slew rows of the cell's frozen index, the first, the middle (index floor(n/2)) and the last, over every load.
+- Each job runs three times. The base is the deck as characterisation writes it on those rows. The second quarters the step with no breakpoint train, as `bin/betherm characterise -step 0.25 -train 0` does. The third doubles every edge's window, ramp + 3 x (expected slew + expected delay) + 20 ps, so the supply charge and the leakage subtracted from it both run over the doubled window that the deck echoes.
+- The step scale does not reach the input-power decks, which step at a twentieth of the ramp. Their quartered deck is the base's text and would repeat it to the last digit, so it is not run, and input power is held against the doubled window alone.
+- The energy entries come from the same code as characterisation, with the leakage supply currents of the library's temperature from the shared leakage run. Each rise_power and fall_power entry of each arc and side state, and of each input-power state, is compared with the same entry of the base before any slowest state is taken.
+- The floor is the largest absolute change of an entry, over every entry, library, cell and both variants. It is one figure for every energy entry.
+
+The window's factor is the setting `window_scale` of lib/betherm/characterise.tcl. At its default of 1 a deck holds the window's rule alone, the same text as before the setting existed, so the jobs of a warm build keep their keys. tests/resolution.test holds the digests of a default timing deck, flip-flop timing deck and input-power deck. The step runs its jobs in build/resolution/ with a job cache of its own, and a failed job fails it. It writes build/resolution/report.md with the largest change of each library and variant and where it lies, and prints the floor with its place.
+
+The figure, where it lies and the run that measured it are in section "Prediction", subsection "How a prediction is checked".
+
 ## Leakage along temperature
 
 Leakage runs once for each cell at each corner and supply, and every library of that corner and supply reads it from the same run. The job is named for the library without its temperature, betherm_typ_1p20V/sg13g2_inv_1/leakage, and lib/betherm/leakage.tcl builds and reads it for characterisation and for the predict step alike.
 
 - One ngspice session runs an operating point of every state at each of the sixteen device training temperatures, -55 to 150 C, and at none of the held-out ones (note "Device models", section "Temperatures"). A state of a combinational cell is an input vector. The flip-flop's states are set by a clock edge (section "Flip-flop").
-- The options are those of the device decks, reltol = 1e-4 and abstol = 1e-16, since at -55 C the supply current of some states lies below ngspice's default abstol of 1 pA (0.38 pA for sg13g2_inv_1 with A high at typ 1.20 V). gmin is 1e-15, and source stepping and the transient operating point are off, so an operating point that plain Newton and gmin stepping can't find fails the run.
+- The options are reltol = 1e-4 and abstol = 1e-15, since at -55 C the supply current of some states lies below ngspice's default abstol of 1 pA (0.38 pA for sg13g2_inv_1 with A high at typ 1.20 V). gmin is 1e-15, and source stepping and the transient operating point are off, so an operating point that plain Newton and gmin stepping can't find fails the run.
+- The device decks' abstol of 1e-16 found no operating point for sg13g2_nand2_1 and sg13g2_a21oi_1 at slow 1.35 V and 0 C (sg13g2_nand2_1 with A high and B low) and for sg13g2_mux2_1 at fast 1.65 V, so the full build left those cells out of four slow 1.35 V and one fast 1.65 V library. We ran every state of the eight cells at the six corners and supplies at both settings, on this machine from the tree of this issue. At 1e-15 every point converged, and wherever both converged the 9,210 printed values agreed within 1e-5, the printed precision. tests/leakage.test, leakage-run-3, keeps the failing state.
 - In ngspice 45 with the kit's OSDI models, an `option temp` takes effect on the next `op` without a `reset`. Operating points of sg13g2_inv_1 at -55, 25 and 150 C gave the same currents to six digits with and without a `reset` before each, and every state of the seven combinational cells at typ 1.20 V gave the same currents over the sixteen temperatures in one session as in a session of its own for each temperature.
 - The power of a state is VDD times the current drawn from the supply and from every input source held high. The supply current alone is kept as well, for the energy of an edge.
 - A library takes the power and the supply current of each state at its own temperature from a natural cubic spline of ln(value) against 1/T through the sixteen points (lib/betherm/spline.tcl). At a training temperature, which every anchor is, it takes the run's own value. Past -55 or 150 C the spline runs on along its end slope, and the caller gets a flag.
@@ -178,7 +193,7 @@ Every library of a cell uses one index, so entries pair up across temperatures a
 
 ## Corners and the full build
 
-CI builds the three typ 1.20 V anchors of its sample. `make full` characterises every built cell at ten libraries: the three anchors, the kit's other five shipped corners, and the cold twins of the two slow corners.
+CI builds the three typ 1.20 V anchors of its sample. `make full` characterises every built cell at eleven libraries: the three anchors, the kit's other five shipped corners, the cold twins of the two slow corners, and slow 1.08 V at 25 C, the third anchor of that section for the predict step. It then predicts eight libraries (section "Prediction").
 
 | Library | Section | Supply (V) | Temperature (C) | Header from | Kit tables |
 |---|---|---|---|---|---|
@@ -188,6 +203,7 @@ CI builds the three typ 1.20 V anchors of its sample. `make full` characterises 
 | betherm_typ_1p50V_25C | tt | 1.50 | 25 | typ_1p50V_25C | yes |
 | betherm_slow_1p08V_125C | ss | 1.08 | 125 | slow_1p08V_125C | yes |
 | betherm_slow_1p08V_m40C | ss | 1.08 | -40 | slow_1p08V_125C | none |
+| betherm_slow_1p08V_25C | ss | 1.08 | 25 | slow_1p08V_125C | none |
 | betherm_slow_1p35V_125C | ss | 1.35 | 125 | slow_1p35V_125C | yes |
 | betherm_slow_1p35V_m40C | ss | 1.35 | -40 | slow_1p35V_125C | none |
 | betherm_fast_1p32V_m40C | ff | 1.32 | -40 | fast_1p32V_m40C | yes |
@@ -196,7 +212,7 @@ CI builds the three typ 1.20 V anchors of its sample. `make full` characterises 
 - The kit's slow corners sit at 125 C on the assumption that hot is slow. In SG13G2 a cold cell is slower than a hot one over much of the table at these supplies, 3,109 of 4,484 delay entries at slow 1.08 V and 1,596 at slow 1.35 V in the `make full` run of results/corners.md, so the full build adds the slow corners at -40 C. The kit ships no table there, and signoff judges them by its arcs check alone.
 - Every library of a cell uses the cell's one frozen index, so an entry pairs with the same entry at every corner. max_capacitance is searched in each library on its own.
 - The six shipped headers agree on thresholds, units, default_max_transition (2.5074 ns) and templates, and differ only in their nominal supply and temperature.
-- `make full` runs characterise and liberty over the ten libraries, then `signoff run signoff/betherm-full.toml`, whose corners are the ten libraries, and then `bin/betherm corners`, which writes results/corners.md whatever the verdict. Each job whose key is unchanged is kept (section "Job control"), so a second `make full` runs only what changed.
+- `make full` runs characterise and liberty over the eleven libraries, predict and liberty over the eight predicted ones, then `signoff run signoff/betherm-full.toml`, whose corners are all nineteen, then `bin/betherm corners`, which writes results/corners.md whatever the verdict, and last `bin/betherm reference -report results/prediction.md`, the bench of the predicted libraries. It fails when signoff, the report or the bench fails. Each job whose key is unchanged is kept (section "Job control"), so a second `make full` runs only what changed.
 - results/corners.md has a row per library with signoff's kit median of delays and slews and of constraints, the arc items passed, the worst delay or slew item against ngspice and the range of max_capacitance. A second table gives the slowest output slew at each cell's largest load, marked where it passes default_max_transition. A third gives, for each cell and arc at slow 1.08 V, slow 1.35 V and typ 1.20 V, the share of delay entries that are slower at -40 C than at 125 C and the greatest (cold - hot) / hot with its entry.
 - tests/corners.test holds those shares against the expected count of a two by two table whose entries all differ, with the tables in both orders.
 
@@ -311,7 +327,12 @@ A direct run at the written value plus and minus 2 ps, by the same probe and rul
 
 ## Prediction
 
-A predicted library is one at a temperature that no cell run visits. `bin/betherm predict -libraries LIB` writes build/tables/LIB/CELL.tcl from the three anchor tables of the same section and supply and from the device fits in build/devices/fits.csv, and `bin/betherm liberty` writes its Liberty as for a characterised library. `make` predicts betherm_typ_1p20V_60C after the anchors.
+A predicted library is one at a temperature that no cell run visits. `bin/betherm predict -libraries LIB` writes build/tables/LIB/CELL.tcl from the three anchor tables of the same section and supply and from the device fits in build/devices/fits.csv, and `bin/betherm liberty` writes its Liberty as for a characterised library. `make` predicts betherm_typ_1p20V_60C after the anchors. `make full` predicts eight libraries, each from the anchors of its own section and supply.
+
+| Section and supply | Anchors | Predicted inside -40 to 125 C | Predicted outside, flagged as extrapolation |
+|---|---|---|---|
+| typ 1.20 V | -40, 25, 125 C | -20, 60, 105 C | -55, 150 C |
+| slow 1.08 V | -40, 25, 125 C | -20, 60, 105 C | none |
 
 ### The form
 
@@ -327,6 +348,25 @@ and its three coefficients pass exactly through the same entry of the anchors at
 | cell_fall, fall_transition, fall_power | lv_nmos, which pulls the output down | as above |
 | rise_capacitance, rise input power, rise_constraint | lv_nmos | lv_nmos |
 | fall_capacitance, fall input power, fall_constraint | lv_pmos | lv_pmos |
+
+Energy, the rise_power and fall_power of the arcs and the flip-flop's input power, is instead
+
+v(T) = a + b x h(T) + c x s(T), with s(T) = (m(T) / m(25 C))^3 and m(T) = VDD - |Vtn_sat(T)| - |Vtp_sat(T)|
+
+with h(T) of the input device as above and m from the `vth_sat_V` fits of lv_nmos and lv_pmos at the library's section and supply. The charge that flows while both devices conduct grows with the cube of that margin (Veendrick's short-circuit energy), and at slow 1.08 V the margin is small and opens fast with temperature, so the energy of long ramps turns up steeply where delay hardly moves. A margin at or below zero at any of the four temperatures refuses the library.
+
+We chose the form on the bench's direct runs of slow 1.08 V and typ 1.20 V at 60 C, over the 1,446 energy entries of the eight cells on the bench's slew rows, counting entries beyond 5% or 0.011 fJ, the step A/B figure of the design review. The table gives the counts of the forms we tried. The libraries at -20 and 105 C were not used to choose, and results/prediction.md gives their errors.
+
+| Form | slow 1.08 V, 60 C | typ 1.20 V, 60 C |
+|---|---|---|
+| a + b g + c h, the delay form | 114 | 13 |
+| a + b g + c s | 185 | 20 |
+| a + b h + c s | 47 | 11 |
+| a + b (m / m(25 C)) + c s | 51 | 11 |
+| a + b T + c s | 45 | 12 |
+| a + b T + c T^2, a plain quadratic | 118 | 34 |
+
+The forms with the short-circuit term and a threshold or temperature term do about equally well, and we keep the one whose terms both come from the device fits.
 
 - The input edge of an output edge follows the arc's `timing_sense`, the same edge for `positive_unate` and the other for `negative_unate`. A `rising_edge` arc is driven by the rising clock whatever its sense, and a clear or preset arc follows its sense.
 - A figure with no output edge of its own, pin capacitance, the flip-flop's input power and its constraint tables, takes both devices from its constrained or measured input edge, as if the pin drove an inverting stage.
@@ -354,9 +394,37 @@ The header comment says that the library is predicted from the anchors and the d
 
 ### How a prediction is checked
 
-- signoff re-simulates the predicted library's delays and slews on and between grid points at its own temperature, as for any corner of signoff/betherm.toml. That is the accuracy gate for delay and slew. The kit ships no table at 60 C, so signoff's reference check is not applicable there.
-- `bin/betherm reference` runs direct references at the predicted library's temperature into build/reference/, which the predict step never reads: the leakage of every state with the same state setting as characterisation, and the max_capacitance search of every arc and side state. Each predicted figure must lie within 5% of its direct value. The step writes build/reference/LIB.md and fails CI on a miss.
-- tests/predict.test solves one sg13g2_nor3_2 entry with Cramer's rule in its own code, from the anchor tables and the fits, and expects the written entry, and swaps the pull device of the falling edge to show that entry move.
+signoff judges delay and slew, and a bench of ours every other figure that a predicted library holds.
+
+- signoff re-simulates the predicted library's delays and slews on and between grid points at its own temperature, as for any corner. signoff/betherm.toml holds the 60 C library and signoff/betherm-full.toml all eight. That is the accuracy gate for delay and slew. The kit ships no table at these temperatures, so signoff's reference check does not apply there.
+- `bin/betherm reference` runs direct references at the predicted library's temperature into build/reference/, with the decks, searches and measurements of characterisation and a job cache of its own. The predict step never reads that folder, and tests/predict.test, predict-reads-2, records every file the step opens to show it. No whole reference library is built.
+- It compares the predicted tables with the direct values entry by entry. The bounds are the settings `prediction_bound` and `prediction_floors` of lib/betherm/config.tcl.
+
+| Figure | Direct runs | Bound |
+|---|---|---|
+| Leakage of every state, and cell_leakage_power, their mean | operating points of every state at the library's temperature | 5% |
+| max_capacitance of every output | the search of every arc and side state, the least per output | 5% |
+| Pin capacitance, rise and fall of every input | the timing runs of the first slew row, and the flip-flop's input-power runs | 5% |
+| Energy, rise_power and fall_power of every arc and every input-power state | the timing and input-power runs on the first, middle and last slew rows of the index, over every load | 5% or 1.134 fJ, whichever is larger |
+| setup, hold, recovery, removal and min_pulse_width, every entry | the constraint searches over the whole constraint index | 5% or 2 ps, whichever is larger |
+
+- Each split part and each default arc is compared, the direct default arc being the slower part entry by entry as characterisation writes it. The slew rows are indexes 0, floor(n/2) and n - 1 of the cell's index.
+- An entry misses where the predicted value lies further from the direct value than the bound allows. The worst entry of a figure is the one furthest past its bound as a share of what the bound allows, so a small energy under the floor does not outrank a large one.
+- A failed direct run, a missing or garbled predicted or direct table, or an entry on one side only fails its figure for that cell, and is listed as not compared. Nothing is skipped.
+- A table with an entry beyond its bound is left out of the written Liberty and listed. The setting `prediction_left_out` of lib/betherm/config.tcl names it by library, cell and table, as D.CLK.hold_rising.rise_constraint for a constraint table or A-Y.fall_power for an arc's energy. The predicted table still holds it, so the bench goes on comparing it, and a run of every figure writes its row in signoff/pending with its worst entry. The bench fails on an entry beyond its bound in a table not listed, and on a listed table whose entries all lie within the bound again. The Liberty writer drops a listed table, and a timing or internal_power group left with no table.
+- The step writes build/reference/LIB.md for each library and, with `-report`, results/prediction.md over all of them. It exits 1 on a miss or a failure. CI runs leakage and max_capacitance of the 60 C library (`-figures leakage,max_capacitance`). `make full` runs every figure of the eight predicted libraries and writes results/prediction.md, and a miss fails `make full` by name.
+- The report gives, for each library and figure, the worst error with its cell, arc and entry, the count beyond the bound, and the same for a plain quadratic in T through the same entry of the three anchors. It also gives signoff's worst delay or slew item at each predicted corner and the cost.
+
+The energy floor is the energy's own measurement resolution, the largest change of any entry when the step is quartered or the window doubled (section "Resolution of energy"). `bin/betherm resolution -libraries betherm_slow_1p08V_25C` on all eight cells measured it at 1.134 fJ, at sg13g2_buf_8 A to X rise, 2.507 ns and 5.0 pF, with the step quartered, 0.019% of that load's C x VDD^2 (2,399 job-seconds on this machine, from the tree of this issue before its first commit). We measured it on that one anchor only, the section where energy is predicted worst. The largest change elsewhere was 0.45 fJ (sg13g2_dfrbp_1), and under 0.19 fJ for every combinational cell but sg13g2_buf_8, so the floor is set by the largest load of the index.
+
+### Cost
+
+The predict step's cost is its CPU seconds, recorded in each predicted table. The cost of an anchor is the job-seconds of its characterisation jobs, which the pool records beside each kept log (build/jobs/KEY.seconds), so a kept job still counts what it took when it ran. A job that ran before costs were recorded has none, and the report says so instead of counting it as zero.
+
+### Tests
+
+- tests/predict.test solves one sg13g2_nor3_2 delay entry and one energy entry with Cramer's rule in its own code, from the anchor tables and the fits, and expects the written entries, and swaps the pull device of the falling edge to show that entry move.
+- tests/reference.test holds each bound just inside and just past on both sides, with the floor deciding and with 5% deciding, picks the worst entry in both orders, fails a missing or garbled direct table, and checks one entry of each figure kind by hand. reference-hand-2 runs sg13g2_inv_1 at 60 C and rebuilds one fall energy from the raw supply charge, window and leakage currents of the direct runs, and the pin capacitance from the input charge.
 
 ## Temperature-inversion supply
 
@@ -430,14 +498,3 @@ The step prints one line a section with its entries, crossings, entries out of r
 ### Not built
 
 sg13g2_dfrbp_1 is left out. Its edges start from a value clocked in by the preamble of section "Flip-flop", which the TIV decks do not run, and the step refuses the cell with an error that says so.
-
-## Rules for parts not built yet
-
-The predict step writes constraint and energy tables, but no bench of ours holds them against direct runs yet, and that row stands on the pending list. The rules the bench will follow are set here.
-
-### Predicted constraints and energy
-
-A predicted entry comes from v(T) = a + b x g(T) + c x h(T), whose three coefficients pass exactly through the three anchors, so only a library at a temperature that is not an anchor can test the form. signoff re-simulates delay and slew of a predicted library on and between grid points, but tries each constraint at one grid point only and bounds energy loosely. A constraint is the difference of a data path and a clock path delay and has no single pull device for g(T) to follow, so good delays do not carry over to it.
-
-- At each held-out temperature, a bench of ours simulates every constraint kind of each sequential cell and the energy of every arc directly, at grid points that include the four corners of each table, with the same search and the same energy definition as characterisation.
-- It compares each direct value with the predicted entry and bounds the difference. The bound is set once, in the bench's configuration, when the bench is built.

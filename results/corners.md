@@ -14,6 +14,7 @@ The kit medians are signoff's figures against the kit's tables of the same corne
 | betherm_typ_1p50V_25C | 2.60% | 8.06% | 251 of 251 | 3.37% (-3.77 ps) | sg13g2_inv_1/typ_1p50V_25C/delay/A-Y/rise/between | 0.4323 to 6.854 |
 | betherm_slow_1p08V_125C | 2.42% | 5.59% | 258 of 258 | 2.74% (+10.33 ps) | sg13g2_dfrbp_1/slow_1p08V_125C/delay/CLK-Q/rise | 0.1976 to 3.231 |
 | betherm_slow_1p08V_m40C | no kit table | no kit table | 260 of 260 | 4.05% (+18.19 ps) | sg13g2_dfrbp_1/slow_1p08V_m40C/delay/RESET_B-Q/fall/between | 0.205 to 3.43 |
+| betherm_slow_1p08V_25C | no kit table | no kit table | 259 of 259 | 2.37% (-12.61 ps) | sg13g2_nand2_1/slow_1p08V_25C/delay/A-Y/fall/between | 0.1974 to 3.272 |
 | betherm_slow_1p35V_125C | 2.28% | 9.17% | 256 of 256 | 2.64% (+6.46 ps) | sg13g2_dfrbp_1/slow_1p35V_125C/delay/CLK-Q/rise | 0.2917 to 4.653 |
 | betherm_slow_1p35V_m40C | no kit table | no kit table | 259 of 259 | 2.78% (-4.51 ps) | sg13g2_nor3_2/slow_1p35V_m40C/delay/B-Y/fall/between | 0.3372 to 5.463 |
 | betherm_fast_1p32V_m40C | 2.91% | 6.12% | 257 of 257 | 2.89% (-8.53 ps) | sg13g2_inv_1/fast_1p32V_m40C/delay/A-Y/fall/between | 0.4869 to 7.811 |
@@ -31,6 +32,7 @@ The greatest output transition in ns at each cell's last load, over its arcs, ed
 | betherm_typ_1p50V_25C | 1.995 | 1.868 | 1.919 | 1.975 | 1.835 | 1.933 | 1.834 | 1.832 |
 | betherm_slow_1p08V_125C | 3.877 past | 4.136 past | 3.898 past | 3.891 past | 3.878 past | 3.891 past | 3.876 past | 3.880 past |
 | betherm_slow_1p08V_m40C | 3.652 past | 3.900 past | 3.796 past | 3.753 past | 3.652 past | 3.754 past | 3.652 past | 3.656 past |
+| betherm_slow_1p08V_25C | 3.828 past | 3.881 past | 3.922 past | 3.896 past | 3.828 past | 3.896 past | 3.827 past | 3.831 past |
 | betherm_slow_1p35V_125C | 2.746 past | 2.708 past | 2.715 past | 2.721 past | 2.698 past | 2.713 past | 2.697 past | 2.698 past |
 | betherm_slow_1p35V_m40C | 2.346 | 2.228 | 2.375 | 2.362 | 2.297 | 2.349 | 2.296 | 2.297 |
 | betherm_fast_1p32V_m40C | 1.788 | 1.891 | 1.796 | 1.797 | 1.612 | 1.748 | 1.611 | 1.609 |
