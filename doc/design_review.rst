@@ -484,7 +484,12 @@ anchor. A cover marked "not built yet" waits for a later part.
        signoff's own runs judge delay and slew, so no whole reference
        library is built. The pool records each job's seconds beside its
        log, so the cost of kept jobs is still known.
-     - The cost table of results/prediction.md, from ``make full``.
+     - The cost table of results/prediction.md, from ``make full`` at
+       814baa7: the references took 543 to 704 job-seconds a library, and
+       1,710 for the 60 C library, which ran beside other jobs on the same
+       cores, 5,892 for the eight, against the review's 24,800 for whole
+       libraries. The slow 1.08 V 25 C anchor took 1,010 job-seconds, the
+       anchors of the two sections 884 to 1,172 each.
 
 Found while building
 --------------------

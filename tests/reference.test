@@ -535,6 +535,7 @@ test reference-report-4 {the prediction report gives each figure's worst entry, 
     betherm::table::save [betherm::config::build tables $reference_library sg13g2_inv_1.tcl] $table
 } -body {
     set outcome [dict merge [left_outcome {{sg13g2_dfrbp_1 D.CLK.setup_rising.rise_constraint}}] {cost 12.0 unrecorded 0}]
+    dict set outcome quadratic_failures {{sg13g2_dfrbp_1 constraint {a made-up failure}}}
     set outcomes [dict create $reference_library $outcome]
     set missing [catch {betherm::reference::prediction_report $outcomes sg13g2_inv_1} message]
     dict set table predicted seconds 0.25
@@ -543,6 +544,6 @@ test reference-report-4 {the prediction report gives each figure's worst entry, 
     list $missing $message [lsearch -inline -glob $lines "| $reference_library | +7.32%*"] \
         [lsearch -inline -glob $lines "| $reference_library | 0.25 |*"] \
         [lsearch -inline -glob $lines "- $reference_library, sg13g2_dfrbp_1 constraint*"]
-} -result {1 {the predicted table of sg13g2_inv_1 in betherm_typ_1p20V_60C records no seconds} {| betherm_typ_1p20V_60C | +7.32% (+3 ps) | sg13g2_dfrbp_1 D CLK setup_rising rise_constraint [0,0] | 1 of 4, 1 left out | none | 0 of 0 |} {| betherm_typ_1p20V_60C | 0.25 | betherm_typ_1p20V_m40C 2 of 2 jobs unrecorded, betherm_typ_1p20V_25C 2 of 2 jobs unrecorded, betherm_typ_1p20V_125C 2 of 2 jobs unrecorded | n/a | unrecorded | 12 |} {- betherm_typ_1p20V_60C, sg13g2_dfrbp_1 constraint of D CLK setup_rising rise_constraint [0,0]: -38 predicted against -41 direct, +7.32% (+3 ps).}}
+} -result {1 {the predicted table of sg13g2_inv_1 in betherm_typ_1p20V_60C records no seconds} {| betherm_typ_1p20V_60C | +7.32% (+3 ps) | sg13g2_dfrbp_1 D CLK setup_rising rise_constraint [0,0] | 1 of 4, 1 left out | none | 0 of 0, 1 cell with no usable value |} {| betherm_typ_1p20V_60C | 0.25 | betherm_typ_1p20V_m40C 2 of 2 jobs unrecorded, betherm_typ_1p20V_25C 2 of 2 jobs unrecorded, betherm_typ_1p20V_125C 2 of 2 jobs unrecorded | n/a | unrecorded | 12 |} {- betherm_typ_1p20V_60C, sg13g2_dfrbp_1 constraint of D CLK setup_rising rise_constraint [0,0]: -38 predicted against -41 direct, +7.32% (+3 ps).}}
 
 cleanupTests

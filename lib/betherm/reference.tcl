@@ -1019,7 +1019,8 @@ proc betherm::reference::prediction_report {outcomes cells {configuration ""}} {
     }
     lappend lines "" "A library marked extrapolated lies outside the rated -40 to 125 C.\
         The quadratic columns give the same comparison for a plain quadratic in T through the same entry of the three\
-        anchors, with the leakage and max_capacitance read the same way from it."
+        anchors, with the leakage and max_capacitance read the same way from it. A cell whose quadratic gives a\
+        leakage or capacitance at or below zero, or no max_capacitance, has no usable value and is counted apart."
     foreach figure $figures {
         set rows {}
         dict for {library outcome} $outcomes {
@@ -1033,6 +1034,15 @@ proc betherm::reference::prediction_report {outcomes cells {configuration ""}} {
             set plain {none none "0 of 0"}
             if {[dict exists $outcome quadratic $figure]} {
                 set plain [worst_words $figure [dict get $outcome quadratic $figure]]
+            }
+            set unjudged 0
+            if {[dict exists $outcome quadratic_failures]} {
+                foreach failure [dict get $outcome quadratic_failures] {
+                    incr unjudged [expr {[lindex $failure 1] in [list $figure table]}]
+                }
+            }
+            if {$unjudged} {
+                lset plain 2 "[lindex $plain 2], [expr {$unjudged == 1 ? "1 cell" : "$unjudged cells"}] with no usable value"
             }
             lappend rows "| $library[flag $outcome] | $error | $where | $count | [lindex $plain 0] | [lindex $plain 2] |"
         }

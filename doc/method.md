@@ -164,7 +164,7 @@ Leakage runs once for each cell at each corner and supply, and every library of 
 
 - One ngspice session runs an operating point of every state at each of the sixteen device training temperatures, -55 to 150 C, and at none of the held-out ones (note "Device models", section "Temperatures"). A state of a combinational cell is an input vector. The flip-flop's states are set by a clock edge (section "Flip-flop").
 - The options are reltol = 1e-4 and abstol = 1e-15, since at -55 C the supply current of some states lies below ngspice's default abstol of 1 pA (0.38 pA for sg13g2_inv_1 with A high at typ 1.20 V). gmin is 1e-15, and source stepping and the transient operating point are off, so an operating point that plain Newton and gmin stepping can't find fails the run.
-- The device decks' abstol of 1e-16 found no operating point for sg13g2_nand2_1 and sg13g2_a21oi_1 at slow 1.35 V and 0 C (sg13g2_nand2_1 with A high and B low) and for sg13g2_mux2_1 at fast 1.65 V, so the full build left those cells out of four slow 1.35 V and one fast 1.65 V library. We ran every state of the eight cells at the six corners and supplies at both settings, on this machine from the tree of this issue. At 1e-15 every point converged, and wherever both converged the 9,210 printed values agreed within 1e-5, the printed precision. tests/leakage.test, leakage-run-3, keeps the failing state.
+- The device decks' abstol of 1e-16 found no operating point for sg13g2_nand2_1 and sg13g2_a21oi_1 at slow 1.35 V and 0 C (sg13g2_nand2_1 with A high and B low) and for sg13g2_mux2_1 at fast 1.65 V, so the full build left those cells out of four slow 1.35 V and one fast 1.65 V library. We ran every state of the eight cells at the six corners and supplies at both settings, on this machine from the tree that became 814baa7. At 1e-15 every point converged, and wherever both converged the 9,210 printed values agreed within 1e-5, the printed precision. tests/leakage.test, leakage-run-3, keeps the failing state.
 - In ngspice 45 with the kit's OSDI models, an `option temp` takes effect on the next `op` without a `reset`. Operating points of sg13g2_inv_1 at -55, 25 and 150 C gave the same currents to six digits with and without a `reset` before each, and every state of the seven combinational cells at typ 1.20 V gave the same currents over the sixteen temperatures in one session as in a session of its own for each temperature.
 - The power of a state is VDD times the current drawn from the supply and from every input source held high. The supply current alone is kept as well, for the energy of an edge.
 - A library takes the power and the supply current of each state at its own temperature from a natural cubic spline of ln(value) against 1/T through the sixteen points (lib/betherm/spline.tcl). At a training temperature, which every anchor is, it takes the run's own value. Past -55 or 150 C the spline runs on along its end slope, and the caller gets a flag.
@@ -415,7 +415,7 @@ signoff judges delay and slew, and a bench of ours every other figure that a pre
 - The step writes build/reference/LIB.md for each library and, with `-report`, results/prediction.md over all of them. It exits 1 on a miss or a failure. CI runs leakage and max_capacitance of the 60 C library (`-figures leakage,max_capacitance`). `make full` runs every figure of the eight predicted libraries and writes results/prediction.md, and a miss fails `make full` by name.
 - The report gives, for each library and figure, the worst error with its cell, arc and entry, the count beyond the bound, and the same for a plain quadratic in T through the same entry of the three anchors. It also gives signoff's worst delay or slew item at each predicted corner and the cost.
 
-The energy floor is the energy's own measurement resolution, the largest change of any entry when the step is quartered or the window doubled (section "Resolution of energy"). `bin/betherm resolution -libraries betherm_slow_1p08V_25C` on all eight cells measured it at 1.134 fJ, at sg13g2_buf_8 A to X rise, 2.507 ns and 5.0 pF, with the step quartered, 0.019% of that load's C x VDD^2 (2,399 job-seconds on this machine, from the tree of this issue before its first commit). We measured it on that one anchor only, the section where energy is predicted worst. The largest change elsewhere was 0.45 fJ (sg13g2_dfrbp_1), and under 0.19 fJ for every combinational cell but sg13g2_buf_8, so the floor is set by the largest load of the index.
+The energy floor is the energy's own measurement resolution, the largest change of any entry when the step is quartered or the window doubled (section "Resolution of energy"). `bin/betherm resolution -libraries betherm_slow_1p08V_25C` on all eight cells measured it at 1.134 fJ, at sg13g2_buf_8 A to X rise, 2.507 ns and 5.0 pF, with the step quartered, 0.019% of that load's C x VDD^2 (2,399 job-seconds on this machine, from the tree that became 814baa7). We measured it on that one anchor only, the section where energy is predicted worst. The largest change elsewhere was 0.45 fJ (sg13g2_dfrbp_1), and under 0.19 fJ for every combinational cell but sg13g2_buf_8, so the floor is set by the largest load of the index.
 
 ### Cost
 

@@ -10,18 +10,18 @@ Written by `bin/betherm reference -report` at the end of `make full`, from the d
 | Internal energy | 5% of the direct value or 1.134 fJ, whichever is larger |
 | Constraints | 5% of the direct value or 2 ps, whichever is larger |
 
-A library marked extrapolated lies outside the rated -40 to 125 C. The quadratic columns give the same comparison for a plain quadratic in T through the same entry of the three anchors, with the leakage and max_capacitance read the same way from it.
+A library marked extrapolated lies outside the rated -40 to 125 C. The quadratic columns give the same comparison for a plain quadratic in T through the same entry of the three anchors, with the leakage and max_capacitance read the same way from it. A cell whose quadratic gives a leakage or capacitance at or below zero, or no max_capacitance, has no usable value and is counted apart.
 
 ## Leakage
 
 | Library | Worst error | Cell and entry | Beyond the bound | Quadratic worst | Quadratic beyond |
 |---|---|---|---|---|---|
-| betherm_typ_1p20V_m20C | -0.04% | sg13g2_nor3_2 !A&!B&!C | 0 of 56 | none | 0 of 0 |
+| betherm_typ_1p20V_m20C | -0.04% | sg13g2_nor3_2 !A&!B&!C | 0 of 56 | none | 0 of 0, 8 cells with no usable value |
 | betherm_typ_1p20V_60C | +0.02% | sg13g2_a21oi_1 !A1&!A2&!B1 | 0 of 56 | +212.78% | 56 of 56 |
 | betherm_typ_1p20V_105C | -0.01% | sg13g2_nor3_2 !A&B&!C | 0 of 56 | +66.15% | 56 of 56 |
 | betherm_typ_1p20V_m55C (extrapolated) | +0.00% | sg13g2_inv_1 !A | 0 of 56 | +1604.54% | 56 of 56 |
 | betherm_typ_1p20V_150C (extrapolated) | +0.00% | sg13g2_inv_1 !A | 0 of 56 | -53.24% | 56 of 56 |
-| betherm_slow_1p08V_m20C | -0.07% | sg13g2_nand2_1 A&B | 0 of 56 | none | 0 of 0 |
+| betherm_slow_1p08V_m20C | -0.07% | sg13g2_nand2_1 A&B | 0 of 56 | none | 0 of 0, 8 cells with no usable value |
 | betherm_slow_1p08V_60C | +0.10% | sg13g2_nor3_2 A&B&!C | 0 of 56 | +723.69% | 56 of 56 |
 | betherm_slow_1p08V_105C | +0.02% | sg13g2_nand2_1 !A&!B | 0 of 56 | +134.04% | 56 of 56 |
 
