@@ -460,15 +460,16 @@ anchor. A cover marked "not built yet" waits for a later part.
        of the input device and s = (m / m(25 C))^3 the short-circuit term,
        m = VDD - abs(Vtn) - abs(Vtp) from the fitted thresholds. It predicts
        that entry at 1.560 fJ (-3.06%), where a plain quadratic gives 1.757
-       fJ. The bound is 5% or the energy's own resolution, 1.134 fJ,
-       measured once by ``bin/betherm resolution`` with the step quartered
-       or the window doubled. The bench runs energy on the first, middle
+       fJ. The bound is 5% or the energy's own resolution, 1.134 fJ, the
+       largest change of an entry with the step quartered or the window
+       doubled, which ``bin/betherm resolution`` measured on the slow 1.08 V
+       and typ 1.20 V 25 C anchors. The bench runs energy on the first, middle
        and last slew rows of every cell over every load, and a table that
        misses is left out of the predicted Liberty and listed.
      - tests/predict.test, predict-hand-3, and tests/reference.test,
        reference-floor-2 and reference-hand-2. results/prediction.md of
        ``make full``: every energy entry of the eight predicted libraries
-       within its bound. With a floor of 0.011 fJ in place of 1.134 fJ, the
+       within its bound, 18 to 82 of 1,446 a library beyond 5% alone. With a floor of 0.011 fJ in place of 1.134 fJ, the
        form leaves 47 of 1,446 entries at slow 1.08 V 60 C beyond it, the
        delay form 114 and a plain quadratic 118 (doc/method.md, section
        "Prediction").

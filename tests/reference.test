@@ -352,6 +352,15 @@ test reference-floor-2 {an energy passes within 5% or the floor, whichever is la
         [lmap guess {0.99e-17 1.01e-17 -0.99e-17 -1.01e-17} {floor_misses energy $guess 0.0}]
 } -result {{0 1 0 1} {0 1 0 1} {0 1 0 1}}
 
+test reference-floor-4 {the count beyond 5% alone takes entries that the floor lets pass, and not those within 5%} -body {
+    set saved $betherm::config::prediction_floors
+    set betherm::config::prediction_floors {constraint 2e-12 energy 1e-15}
+    set items [betherm::reference::items sg13g2_inv_1 energy entry \
+        [dict create a 1.0499e-16 b 1.0501e-16 c -0.9501e-16] [dict create a 1e-16 b 1e-16 c -1e-16]]
+    set betherm::config::prediction_floors $saved
+    list [llength [betherm::reference::misses $items]] [betherm::reference::share_count $items]
+} -result {0 1}
+
 test reference-floor-3 {a pin capacitance 4.99% off passes and 5.01% off misses, in both signs, and zero fails} -body {
     list [lmap share {0.0499 -0.0499 0.0501 -0.0501} {
         llength [betherm::reference::misses [betherm::reference::items sg13g2_inv_1 pin_capacitance pin \
@@ -439,9 +448,10 @@ test reference-pin-1 {a hand-checked pin capacitance: the error of each pin and 
     lmap item $items {list [dict get $item place] [betherm::reference::percent $item]}
 } -result {{{A rise_capacitance} +3.33%} {{A fall_capacitance} -3.33%}}
 
-test reference-rows-1 {the bench rows are the first, middle and last of the slew index, and an index of two points fails} -body {
-    list [betherm::reference::bench_rows 7] [betherm::reference::bench_rows 10] [catch {betherm::reference::bench_rows 2} message] $message
-} -result {{0 3 6} {0 5 9} 1 {a slew index of 2 points has no middle row apart from its ends}}
+test reference-rows-1 {the bench rows are the first, middle and last of the slew index, each once, and an empty index fails} -body {
+    list [betherm::reference::bench_rows 7] [betherm::reference::bench_rows 10] [betherm::reference::bench_rows 2] \
+        [catch {betherm::reference::bench_rows 0} message] $message
+} -result {{0 3 6} {0 5 9} {0 1} 1 {empty slew index}}
 
 test reference-quadratic-1 {the plain quadratic's weights pass through each anchor and sum to one off it} -body {
     list [betherm::reference::quadratic_weights {-40 25 125} 25] \
@@ -544,6 +554,6 @@ test reference-report-4 {the prediction report gives each figure's worst entry, 
     list $missing $message [lsearch -inline -glob $lines "| $reference_library | +7.32%*"] \
         [lsearch -inline -glob $lines "| $reference_library | 0.25 |*"] \
         [lsearch -inline -glob $lines "- $reference_library, sg13g2_dfrbp_1 constraint*"]
-} -result {1 {the predicted table of sg13g2_inv_1 in betherm_typ_1p20V_60C records no seconds} {| betherm_typ_1p20V_60C | +7.32% (+3 ps) | sg13g2_dfrbp_1 D CLK setup_rising rise_constraint [0,0] | 1 of 4, 1 left out | none | 0 of 0, 1 cell with no usable value |} {| betherm_typ_1p20V_60C | 0.25 | betherm_typ_1p20V_m40C 2 of 2 jobs unrecorded, betherm_typ_1p20V_25C 2 of 2 jobs unrecorded, betherm_typ_1p20V_125C 2 of 2 jobs unrecorded | n/a | unrecorded | 12 |} {- betherm_typ_1p20V_60C, sg13g2_dfrbp_1 constraint of D CLK setup_rising rise_constraint [0,0]: -38 predicted against -41 direct, +7.32% (+3 ps).}}
+} -result {1 {the predicted table of sg13g2_inv_1 in betherm_typ_1p20V_60C records no seconds} {| betherm_typ_1p20V_60C | +7.32% (+3 ps) | sg13g2_dfrbp_1 D CLK setup_rising rise_constraint [0,0] | 1 of 4, 1 left out | none | 0 of 0, 1 cell with no usable value | 1 |} {| betherm_typ_1p20V_60C | 0.25 | betherm_typ_1p20V_m40C 2 of 2 jobs unrecorded, betherm_typ_1p20V_25C 2 of 2 jobs unrecorded, betherm_typ_1p20V_125C 2 of 2 jobs unrecorded | n/a | unrecorded | 12 |} {- betherm_typ_1p20V_60C, sg13g2_dfrbp_1 constraint of D CLK setup_rising rise_constraint [0,0]: -38 predicted against -41 direct, +7.32% (+3 ps).}}
 
 cleanupTests

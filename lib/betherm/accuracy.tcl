@@ -201,12 +201,5 @@ proc betherm::accuracy::constraint_median {file corner} {
 }
 
 proc betherm::accuracy::write {configuration corner} {
-    set text [report $configuration $corner]
-    set target [betherm::config::build accuracy.md]
-    file mkdir [file dirname $target]
-    set stream [open $target.part w]
-    puts $stream $text
-    close $stream
-    file rename -force $target.part $target
-    return $target
+    betherm::table::write_text [betherm::config::build accuracy.md] [report $configuration $corner]
 }

@@ -275,11 +275,5 @@ proc betherm::corners::report {libraries cells configuration} {
 }
 
 proc betherm::corners::write {libraries cells configuration target} {
-    set text [report $libraries $cells $configuration]
-    file mkdir [file dirname $target]
-    set stream [open $target.part w]
-    puts $stream $text
-    close $stream
-    file rename -force $target.part $target
-    return $target
+    betherm::table::write_text $target [report $libraries $cells $configuration]
 }

@@ -154,6 +154,18 @@ proc betherm::pool::recorded {jobs} {
     return $found
 }
 
+# Jobs of a step of their own, with the cache and run folders under build/FOLDER, so that no
+# job of another step is kept for them
+proc betherm::pool::run_apart {folder jobs args} {
+    set base [betherm::config::build]
+    set betherm::config::build_folder [file join $base $folder]
+    try {
+        run $jobs {*}$args
+    } finally {
+        set betherm::config::build_folder $base
+    }
+}
+
 # Run jobs on N workers
 # A job is a dict of name, deck and optionally expect, the names its log must print.
 proc betherm::pool::run {jobs args} {

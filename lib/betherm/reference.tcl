@@ -16,12 +16,13 @@ namespace eval betherm::reference {
     variable table_figures {pin_capacitance energy constraint}
 }
 
-# Slew rows of the energy bench, the first, the middle and the last of the index
+# Slew rows of the energy bench and of the resolution step, the first, the middle and the
+# last of the index, each once
 proc betherm::reference::bench_rows {count} {
-    if {$count < 3} {
-        error "a slew index of $count points has no middle row apart from its ends"
+    if {$count < 1} {
+        error "empty slew index"
     }
-    list 0 [expr {$count / 2}] [expr {$count - 1}]
+    lsort -integer -unique [list 0 [expr {$count / 2}] [expr {$count - 1}]]
 }
 
 proc betherm::reference::floor {figure} {
@@ -68,16 +69,8 @@ proc betherm::reference::leakage_job {context description} {
     betherm::leakage::job $context $description [list [dict get $context temp]] [prefix $context $description]/leakage
 }
 
-# The pool's cache and run folders move under build/reference, so that no log of another
-# step is kept for a reference job
 proc betherm::reference::pool {jobs count quiet} {
-    set base [betherm::config::build]
-    set betherm::config::build_folder [file join $base reference]
-    try {
-        betherm::pool::run $jobs -jobs $count -quiet $quiet
-    } finally {
-        set betherm::config::build_folder $base
-    }
+    betherm::pool::run_apart reference $jobs -jobs $count -quiet $quiet
 }
 
 # DIRECT VALUES
@@ -950,13 +943,7 @@ proc betherm::reference::note {library outcome} {
 }
 
 proc betherm::reference::write {library outcome} {
-    set target [betherm::config::build reference $library.md]
-    file mkdir [file dirname $target]
-    set stream [open $target.part w]
-    puts $stream [note $library $outcome]
-    close $stream
-    file rename -force $target.part $target
-    return $target
+    betherm::table::write_text [betherm::config::build reference $library.md] [note $library $outcome]
 }
 
 # PREDICTION REPORT
@@ -1017,7 +1004,8 @@ proc betherm::reference::prediction_report {outcomes cells {configuration ""}} {
     foreach figure $figures {
         lappend lines "| [dict get $headings $figure] | [bound_words $figure] |"
     }
-    lappend lines "" "A library marked extrapolated lies outside the rated -40 to 125 C.\
+    lappend lines "" "A library marked extrapolated lies outside the rated -40 to 125 C. For a figure with a floor, the last\
+        column counts the entries that 5% of the direct value alone would not allow.\
         The quadratic columns give the same comparison for a plain quadratic in T through the same entry of the three\
         anchors, with the leakage and max_capacitance read the same way from it. A cell whose quadratic gives a\
         leakage or capacitance at or below zero, or no max_capacitance, has no usable value and is counted apart."
@@ -1044,12 +1032,20 @@ proc betherm::reference::prediction_report {outcomes cells {configuration ""}} {
             if {$unjudged} {
                 lset plain 2 "[lindex $plain 2], [expr {$unjudged == 1 ? "1 cell" : "$unjudged cells"}] with no usable value"
             }
-            lappend rows "| $library[flag $outcome] | $error | $where | $count | [lindex $plain 0] | [lindex $plain 2] |"
+            set row "| $library[flag $outcome] | $error | $where | $count | [lindex $plain 0] | [lindex $plain 2] |"
+            if {[floor $figure] > 0} {
+                append row " [share_count $items] |"
+            }
+            lappend rows $row
         }
         if {![llength $rows]} continue
-        lappend lines "" "## [dict get $headings $figure]" "" \
-            "| Library | Worst error | Cell and entry | Beyond the bound | Quadratic worst | Quadratic beyond |" \
-            "|---|---|---|---|---|---|" {*}$rows
+        set heading "| Library | Worst error | Cell and entry | Beyond the bound | Quadratic worst | Quadratic beyond |"
+        set rule "|---|---|---|---|---|---|"
+        if {[floor $figure] > 0} {
+            append heading " Beyond [format %g [expr {100 * $betherm::config::prediction_bound}]]% alone |"
+            append rule "---|"
+        }
+        lappend lines "" "## [dict get $headings $figure]" "" $heading $rule {*}$rows
     }
 
     # DELAY AND SLEW
@@ -1139,6 +1135,17 @@ proc betherm::reference::prediction_report {outcomes cells {configuration ""}} {
     join $lines \n
 }
 
+# Entries further from the direct value than its share alone allows, the floor aside
+proc betherm::reference::share_count {items} {
+    set count 0
+    foreach item $items {
+        if {abs([dict get $item difference]) > $betherm::config::prediction_bound * abs([dict get $item direct])} {
+            incr count
+        }
+    }
+    return $count
+}
+
 # Job-seconds of the shared leakage runs of a library's section and supply, as recorded
 proc betherm::reference::leakage_cost {library cells} {
     set context [betherm::characterise::context $library]
@@ -1157,11 +1164,5 @@ proc betherm::reference::leakage_cost {library cells} {
 }
 
 proc betherm::reference::write_report {target outcomes cells {configuration ""}} {
-    set text [prediction_report $outcomes $cells $configuration]
-    file mkdir [file dirname $target]
-    set stream [open $target.part w]
-    puts $stream $text
-    close $stream
-    file rename -force $target.part $target
-    return $target
+    betherm::table::write_text $target [prediction_report $outcomes $cells $configuration]
 }

@@ -14,11 +14,7 @@ namespace eval betherm::resolution {
 
 # The first, middle and last slew rows of an index, as positions in it
 proc betherm::resolution::rows {slews} {
-    set count [llength $slews]
-    if {$count < 1} {
-        error "empty slew index"
-    }
-    lsort -integer -unique [list 0 [expr {$count / 2}] [expr {$count - 1}]]
+    betherm::reference::bench_rows [llength $slews]
 }
 
 # Timing units of every arc and side state, and the flip-flop's input-power units. Each is
@@ -297,16 +293,8 @@ proc betherm::resolution::seconds {results prefix} {
     dict create jobs $count ran $ran seconds $total
 }
 
-# The pool's cache and run folders move under build/resolution, so that no job of
-# characterisation is kept for a variant
 proc betherm::resolution::pool {jobs count quiet} {
-    set base [betherm::config::build]
-    set betherm::config::build_folder [file join $base resolution]
-    try {
-        betherm::pool::run $jobs -jobs $count -quiet $quiet
-    } finally {
-        set betherm::config::build_folder $base
-    }
+    betherm::pool::run_apart resolution $jobs -jobs $count -quiet $quiet
 }
 
 # Runs every library and cell in one pool and gathers the change of every entry
@@ -482,11 +470,5 @@ proc betherm::resolution::note {outcome} {
 }
 
 proc betherm::resolution::write {outcome} {
-    set target [betherm::config::build resolution report.md]
-    file mkdir [file dirname $target]
-    set stream [open $target.part w]
-    puts $stream [note $outcome]
-    close $stream
-    file rename -force $target.part $target
-    return $target
+    betherm::table::write_text [betherm::config::build resolution report.md] [note $outcome]
 }

@@ -10,6 +10,16 @@ proc betherm::table::save {file table {comment "Written by bin/betherm character
     file rename -force $file.part $file
 }
 
+# A text file written whole or not at all, through a part file renamed over it
+proc betherm::table::write_text {target text} {
+    file mkdir [file dirname $target]
+    set stream [open $target.part w]
+    puts $stream $text
+    close $stream
+    file rename -force $target.part $target
+    return $target
+}
+
 proc betherm::table::load {file} {
     if {![file readable $file]} {
         error "table missing: $file"

@@ -62,15 +62,15 @@ The build writes its own rows, for the cells and arcs it left out, between the l
 | Predicted typ 1.20 V 60 C library, delay and slew against ngspice | worst arc item per cell at 60 C: sg13g2_mux2_1 2.59% (-1.90 ps), sg13g2_a21oi_1 2.55%, sg13g2_nor3_2 2.16%, sg13g2_dfrbp_1 1.99%, sg13g2_buf_8 1.88%, sg13g2_inv_1 1.53%, sg13g2_xor2_1 1.16%, sg13g2_nand2_1 1.05%, all within signoff's 5% or 2 ps. The kit ships no 60 C table, so signoff's reference check does not apply there | signoff's arcs check in the same run, per corner in results/accuracy.md |
 | Predicted 60 C library, leakage and max_capacitance against direct runs | leakage of all 48 states within 0.02% (worst sg13g2_a21oi_1 !A1&!A2&!B1, 200.4 pW), max_capacitance of all 9 outputs within 0.43% (worst sg13g2_nand2_1 Y, 0.4475 pF predicted against 0.4456 pF), bound 5%. No value read beyond the table. The 32 reference jobs took 15 job-seconds | build/reference/betherm_typ_1p20V_60C.md of `bin/betherm reference` in the same run |
 | Cost of a predicted library | `bin/betherm predict` took 0.07 to 0.15 s of CPU a library with the leakage runs kept from characterisation, against 884 to 1,172 job-seconds to characterise one anchor of the same section and supply, a ratio of 6.4e-5 to 1.3e-4 | the cost table of results/prediction.md, `make full` on this machine from the tree of 814baa7 |
-| Prediction across the range, full build | eight predicted libraries against direct runs at their own temperature. Worst over the eight, bound in brackets: leakage 0.10% (5%, slow 1.08 V 60 C), max_capacitance 0.99% (5%, typ 150 C), pin capacitance 0.65% (5%, slow -20 C), energy +4.33% or +0.56 fJ (5% or 1.134 fJ, typ 150 C), with no energy entry beyond its bound. Of 864 constraint entries, 5 in four tables of sg13g2_dfrbp_1 lie beyond 5% or 2 ps, three at typ 150 C (extrapolated) and two at slow 1.08 V 105 C, the largest 11.3 ps (+5.11%, hold of D rising at slow 105 C). Those four tables are left out of their Liberty and listed in signoff/pending. Delay and slew, signoff's worst arc item per predicted corner: 2.59% to 4.47% inside the rated range and 2.87% (-55 C) and 6.36% (+1.19 ps, 150 C) outside it, every item within 5% or 2 ps. A plain quadratic through the anchors puts every leakage state beyond 5%, worst 53% to 1,605% per library, and goes below zero at -20 C | results/prediction.md of `make full` on this machine from the tree of 814baa7 |
-| Energy resolution, the floor of the energy bound | 1.134 fJ, at sg13g2_buf_8 A to X rise, 2.507 ns and 5.0 pF, with the step quartered, 0.019% of that load's C x VDD^2. Every combinational cell but sg13g2_buf_8 moved by under 0.19 fJ and sg13g2_dfrbp_1 by 0.45 fJ | `bin/betherm resolution -libraries betherm_slow_1p08V_25C` on this machine, 2,399 job-seconds, from the tree that became 814baa7 |
+| Prediction across the range, full build | eight predicted libraries against direct runs at their own temperature. Worst over the eight, bound in brackets: leakage 0.10% (5%, slow 1.08 V 60 C), max_capacitance 0.99% (5%, typ 150 C), pin capacitance 0.65% (5%, slow -20 C), energy +4.33% or +0.56 fJ (5% or 1.134 fJ, typ 150 C), with no energy entry beyond its bound, though 18 to 82 of the 1,446 a library lie beyond 5% alone, within the floor. At slow 1.08 V 60 C, 72 of those 82 are under 0.5 fJ in size and none is more than 0.103 fJ off. Of 864 constraint entries, 5 in four tables of sg13g2_dfrbp_1 lie beyond 5% or 2 ps, three at typ 150 C (extrapolated) and two at slow 1.08 V 105 C, the largest 11.3 ps (+5.11%, hold of D rising at slow 105 C). Those four tables are left out of their Liberty and listed in signoff/pending. Delay and slew, signoff's worst arc item per predicted corner: 2.59% to 4.47% inside the rated range and 2.87% (-55 C) and 6.36% (+1.19 ps, 150 C) outside it, every item within 5% or 2 ps. A plain quadratic through the anchors puts every leakage state beyond 5%, worst 53% to 1,605% per library, and goes below zero at -20 C | results/prediction.md of `make full` on this machine from the tree of 814baa7 |
+| Energy resolution, the floor of the energy bound | 1.134 fJ, the larger of two anchors: at slow 1.08 V 25 C, sg13g2_buf_8 A to X rise, 2.507 ns and 5.0 pF, with the step quartered, 0.019% of that load's C x VDD^2, and 0.607 fJ at typ 1.20 V 25 C. Every combinational cell but sg13g2_buf_8 moved by under 0.19 fJ at slow 1.08 V and sg13g2_dfrbp_1 by 0.45 fJ | `bin/betherm resolution` on this machine, 2,399 job-seconds at slow 1.08 V from the tree that became 814baa7 and 2,034 at typ 1.20 V from 719c3b4 |
 | The planted Vth fault and the predicted library | with fits.csv written by the fit step patched with tests/faults/vth_tc_sign.patch, which flips the linear temperature coefficient of every Vth fit, the 60 C library moves by at most 0.77% in delay (21 of 4,484 entries beyond 0.3%, sg13g2_nor3_2 C to Y fall at the longest slews), 0.14% in slew, 0.22% (1.2 ps) in constraints and 0.03% in max_capacitance, and 29 of 4,676 energy entries move beyond 1% or 1 aJ. signoff's device playback still catches the fault | `bin/betherm compare` of the patched prediction against the unpatched one, from the tables and lut.csv of a build of 62e3183 on this machine |
 | sg13g2_dfrbp_1 at 25 C, first grid point (18.6 ps on every pin) against the kit's typ_1p20V_25C table | setup 121 and 119 ps (kit 112.5 and 114.9) for D rising and falling, hold -41 and -20 ps (kit -56.2 and -31.8), recovery 130 ps (kit 119.8), removal -103 ps (kit -102.7), pulse width of CLK 109 ps high and 134 ps low (kit 111.8 and 131.1), of RESET_B 112 ps low (kit 111.8), the larger of 96 ps with CLK low and 112 ps with CLK high | results/lib/betherm_typ_1p20V_25C.lib of the same run, kit values read from the shipped Liberty |
 | sg13g2_dfrbp_1 leakage at 25 C, twelve states | 452.6 to 610.6 pW, cell_leakage_power 527.7 pW. Each stored value clocked in, every latch node within 10% of a rail | the same library |
 | sg13g2_nor3_2 A to Y rise, -40 C, 57.6 ps, 1 fF | 75.97 ps written, 75.96 ps from a DC start, 67.84 ps 0.2 ns after the opposite edge | tests/history.test, history-nor3-1, in the same run |
 | Mapping | Yosys maps the 4-bit counter onto each of the three anchors with 4 sg13g2_dfrbp_1, 4 sg13g2_inv_1, 3 sg13g2_xor2_1, 2 sg13g2_nor3_2, 1 sg13g2_nand2_1 and 1 sg13g2_mux2_1, and proves it equal to the RTL | tests/mapping.test in the same run, counts from `betherm::mapping::run` on the libraries of the run at e472182, whose functions and cells are the same |
 | signoff verdict, devices | SIGNOFF PASS: 62 of 62 playback rows at -50, -35, -20, 60, 105, 120 and 145 C, and the Vth fault caught | `signoff run signoff/devices.toml` in the same run |
-| CI duration, libraries and devices | 2,145 s on 2 cores, 533 passed, 0 failed. Characterisation took 1,033, 1,072 and 975 job-seconds at -40, 25 and 125 C, of which sg13g2_dfrbp_1 690, 637 and 502, and the shared leakage runs 47. The TIV share took 66 job-seconds for 14 entries. The slowest test files were tests/history.test (121 s, 230 core-seconds), tests/deck.test (105 s, 163 core-seconds), tests/sequential.test (40 s, 61 core-seconds) and tests/train.test (20 s, 21 core-seconds). At 8c33177, with the same characterisation decks and no TIV share, CI took 1,773 s and characterisation 2,482 job-seconds against 3,080 here, so the same jobs ran about a quarter slower in this run | `bash .ci/run` on a fresh clone of main at 71d0687, empty HOME, under `taskset -c 0,1`, nothing else on those two cores |
+| CI duration, libraries and devices | 2,269 s on 2 cores, 578 passed, 0 failed. Characterisation took 1,039, 1,052 and 1,069 job-seconds at -40, 25 and 125 C, of which sg13g2_dfrbp_1 648, 647 and 696, and the shared leakage runs 53. The TIV share took 84 job-seconds for 14 entries. The slowest test files were tests/deck.test (134 s, 202 core-seconds), tests/history.test (123 s, 232 core-seconds), tests/sequential.test (38 s, 59 core-seconds) and tests/train.test (27 s, 27 core-seconds). CI time varies by about a quarter from run to run on this machine: 1,773 s at 8c33177 and 2,145 s at 71d0687 with the same characterisation decks | `bash .ci/run` on a fresh clone of main at 719c3b4, empty HOME, under `taskset -c 0,1`, with other work on the other cores |
 | Job-seconds of one library, eight cells on the frozen grid | 777 (-40 C), 896 (25 C), 809 (125 C), of which sg13g2_dfrbp_1 472 to 560, sg13g2_mux2_1 114 to 160, sg13g2_xor2_1 60 to 77, sg13g2_a21oi_1 40 to 44, sg13g2_nor3_2 28 to 29, sg13g2_nand2_1 11 to 13, sg13g2_buf_8 9 to 12 and sg13g2_inv_1 4. The leakage of every state at the sixteen training temperatures, shared by the three, took 39, of which sg13g2_dfrbp_1 37 | the lines `characterise: LIBRARY ran N job-seconds` of the CI run at 8c33177 |
 | signoff verdict, full build of eight cells at eleven characterised and eight predicted libraries | SIGNOFF PASS, 4,892 of 4,892 arc items and 532 of 532 liberty items. The grid rule leaves three arcs out, each listed in signoff/pending with its miss: sg13g2_nor3_2 C to Y at typ 1.50 V 25 C and fast 1.65 V -40 C, and sg13g2_a21oi_1 B1 to Y at fast 1.65 V -40 C. Per library in results/corners.md and, for the predicted ones, results/prediction.md | `make full` on this machine from the tree of 814baa7 |
 | Kit median error over the kit's six corners | delays and slews 2.28% (slow 1.35 V 125 C) to 2.91% (fast 1.32 V -40 C), constraints 4.87% (typ 1.20 V 25 C) to 9.17% (slow 1.35 V 125 C) | the same run, figures kit_median_error_CORNER_plain_pct and kit_median_error_CORNER_constraints_pct |

@@ -336,7 +336,7 @@ A predicted library is one at a temperature that no cell run visits. `bin/bether
 
 ### The form
 
-Every entry v of a delay, slew, energy, pin capacitance, input power or constraint table is
+Every entry v of a delay, slew, pin capacitance or constraint table is
 
 v(T) = a + b x g(T) + c x h(T), with g(T) = Ion(25 C) / Ion(T) and h(T) = |Vth_sat(T)| - |Vth_sat(25 C)|
 
@@ -344,16 +344,16 @@ and its three coefficients pass exactly through the same entry of the anchors at
 
 | Table | Ion of | Vth of |
 |---|---|---|
-| cell_rise, rise_transition, rise_power | lv_pmos, which pulls the output up | the device that the input edge turns on: lv_nmos for a rising input, lv_pmos for a falling one |
-| cell_fall, fall_transition, fall_power | lv_nmos, which pulls the output down | as above |
-| rise_capacitance, rise input power, rise_constraint | lv_nmos | lv_nmos |
-| fall_capacitance, fall input power, fall_constraint | lv_pmos | lv_pmos |
+| cell_rise, rise_transition | lv_pmos, which pulls the output up | the device that the input edge turns on: lv_nmos for a rising input, lv_pmos for a falling one |
+| cell_fall, fall_transition | lv_nmos, which pulls the output down | as above |
+| rise_capacitance, rise_constraint | lv_nmos | lv_nmos |
+| fall_capacitance, fall_constraint | lv_pmos | lv_pmos |
 
 Energy, the rise_power and fall_power of the arcs and the flip-flop's input power, is instead
 
 v(T) = a + b x h(T) + c x s(T), with s(T) = (m(T) / m(25 C))^3 and m(T) = VDD - |Vtn_sat(T)| - |Vtp_sat(T)|
 
-with h(T) of the input device as above and m from the `vth_sat_V` fits of lv_nmos and lv_pmos at the library's section and supply. The charge that flows while both devices conduct grows with the cube of that margin (Veendrick's short-circuit energy), and at slow 1.08 V the margin is small and opens fast with temperature, so the energy of long ramps turns up steeply where delay hardly moves. A margin at or below zero at any of the four temperatures refuses the library.
+with h(T) of the input device as above, lv_nmos for the rise input power and lv_pmos for the fall, and m from the `vth_sat_V` fits of lv_nmos and lv_pmos at the library's section and supply. The charge that flows while both devices conduct grows with the cube of that margin (Veendrick's short-circuit energy), and at slow 1.08 V the margin is small and opens fast with temperature, so the energy of long ramps turns up steeply where delay hardly moves. A margin at or below zero at any of the four temperatures refuses the library.
 
 We chose the form on the bench's direct runs of slow 1.08 V and typ 1.20 V at 60 C, over the 1,446 energy entries of the eight cells on the bench's slew rows, counting entries beyond 5% or 0.011 fJ, the step A/B figure of the design review. The table gives the counts of the forms we tried. The libraries at -20 and 105 C were not used to choose, and results/prediction.md gives their errors.
 
@@ -415,7 +415,14 @@ signoff judges delay and slew, and a bench of ours every other figure that a pre
 - The step writes build/reference/LIB.md for each library and, with `-report`, results/prediction.md over all of them. It exits 1 on a miss or a failure. CI runs leakage and max_capacitance of the 60 C library (`-figures leakage,max_capacitance`). `make full` runs every figure of the eight predicted libraries and writes results/prediction.md, and a miss fails `make full` by name.
 - The report gives, for each library and figure, the worst error with its cell, arc and entry, the count beyond the bound, and the same for a plain quadratic in T through the same entry of the three anchors. It also gives signoff's worst delay or slew item at each predicted corner and the cost.
 
-The energy floor is the energy's own measurement resolution, the largest change of any entry when the step is quartered or the window doubled (section "Resolution of energy"). `bin/betherm resolution -libraries betherm_slow_1p08V_25C` on all eight cells measured it at 1.134 fJ, at sg13g2_buf_8 A to X rise, 2.507 ns and 5.0 pF, with the step quartered, 0.019% of that load's C x VDD^2 (2,399 job-seconds on this machine, from the tree that became 814baa7). We measured it on that one anchor only, the section where energy is predicted worst. The largest change elsewhere was 0.45 fJ (sg13g2_dfrbp_1), and under 0.19 fJ for every combinational cell but sg13g2_buf_8, so the floor is set by the largest load of the index.
+The energy floor is the energy's own measurement resolution, the largest change of any entry when the step is quartered or the window doubled (section "Resolution of energy"). We ran `bin/betherm resolution` on all eight cells at two anchors, slow 1.08 V 25 C, the section where energy is predicted worst, and typ 1.20 V 25 C, on this machine. The floor is the larger of the two.
+
+| Anchor | Largest change | Where | Variant | Job-seconds | Tree |
+|---|---|---|---|---|---|
+| betherm_slow_1p08V_25C | 1.134 fJ, 0.019% of the load's C x VDD^2 | sg13g2_buf_8 A to X rise, 2.507 ns, 5.0 pF | step quartered | 2,399 | the tree that became 814baa7 |
+| betherm_typ_1p20V_25C | 0.607 fJ | sg13g2_dfrbp_1 RESET_B input power, fall, 2.507 ns | window doubled | 2,034 | 719c3b4 |
+
+At slow 1.08 V every combinational cell but sg13g2_buf_8 moved by under 0.19 fJ and sg13g2_dfrbp_1 by 0.45 fJ, so the floor is set by the largest load of the index. We did not run the other four anchors.
 
 ### Cost
 

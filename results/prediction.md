@@ -10,7 +10,7 @@ Written by `bin/betherm reference -report` at the end of `make full`, from the d
 | Internal energy | 5% of the direct value or 1.134 fJ, whichever is larger |
 | Constraints | 5% of the direct value or 2 ps, whichever is larger |
 
-A library marked extrapolated lies outside the rated -40 to 125 C. The quadratic columns give the same comparison for a plain quadratic in T through the same entry of the three anchors, with the leakage and max_capacitance read the same way from it. A cell whose quadratic gives a leakage or capacitance at or below zero, or no max_capacitance, has no usable value and is counted apart.
+A library marked extrapolated lies outside the rated -40 to 125 C. For a figure with a floor, the last column counts the entries that 5% of the direct value alone would not allow. The quadratic columns give the same comparison for a plain quadratic in T through the same entry of the three anchors, with the leakage and max_capacitance read the same way from it. A cell whose quadratic gives a leakage or capacitance at or below zero, or no max_capacitance, has no usable value and is counted apart.
 
 ## Leakage
 
@@ -53,29 +53,29 @@ A library marked extrapolated lies outside the rated -40 to 125 C. The quadratic
 
 ## Internal energy
 
-| Library | Worst error | Cell and entry | Beyond the bound | Quadratic worst | Quadratic beyond |
-|---|---|---|---|---|---|
-| betherm_typ_1p20V_m20C | +1.17% (+0.3058 fJ) | sg13g2_dfrbp_1 CLK-Q_N rise_power [0,6] 0.0186 ns 0.2137 pF | 0 of 1446 | +1.19% (+0.309 fJ) | 0 of 1446 |
-| betherm_typ_1p20V_60C | -0.93% (-0.1826 fJ) | sg13g2_dfrbp_1 RESET_B input fall_power when !CLK&D&!Q [7] 2.507 ns | 0 of 1446 | +1.08% (+0.4295 fJ) | 0 of 1446 |
-| betherm_typ_1p20V_105C | -0.87% (-0.3145 fJ) | sg13g2_dfrbp_1 RESET_B-Q_N preset rise_power [0,7] 0.0186 ns 0.625 pF | 0 of 1446 | -0.81% (-0.2915 fJ) | 0 of 1446 |
-| betherm_typ_1p20V_m55C (extrapolated) | -1.43% (-0.3805 fJ) | sg13g2_dfrbp_1 CLK-Q_N rise_power [0,6] 0.0186 ns 0.2137 pF | 0 of 1446 | -1.45% (-0.3854 fJ) | 0 of 1446 |
-| betherm_typ_1p20V_150C (extrapolated) | +4.33% (+0.5596 fJ) | sg13g2_xor2_1 A-X@!B fall_power [0,9] 0.0186 ns 0.3089 pF | 0 of 1446 | +3.42% (+0.4415 fJ) | 0 of 1446 |
-| betherm_slow_1p08V_m20C | +1.99% (+0.4161 fJ) | sg13g2_buf_8 A-X rise_power [9,9] 2.507 ns 5.004 pF | 0 of 1446 | +1.49% (+0.3116 fJ) | 0 of 1446 |
-| betherm_slow_1p08V_60C | -2.63% (-0.6152 fJ) | sg13g2_dfrbp_1 CLK-Q fall_power [7,7] 2.507 ns 0.625 pF | 0 of 1446 | +1.95% (+0.4859 fJ) | 0 of 1446 |
-| betherm_slow_1p08V_105C | +2.03% (+0.4684 fJ) | sg13g2_dfrbp_1 CLK-Q_N fall_power [7,7] 2.507 ns 0.625 pF | 0 of 1446 | +2.87% (+0.662 fJ) | 0 of 1446 |
+| Library | Worst error | Cell and entry | Beyond the bound | Quadratic worst | Quadratic beyond | Beyond 5% alone |
+|---|---|---|---|---|---|---|
+| betherm_typ_1p20V_m20C | +1.17% (+0.3058 fJ) | sg13g2_dfrbp_1 CLK-Q_N rise_power [0,6] 0.0186 ns 0.2137 pF | 0 of 1446 | +1.19% (+0.309 fJ) | 0 of 1446 | 22 |
+| betherm_typ_1p20V_60C | -0.93% (-0.1826 fJ) | sg13g2_dfrbp_1 RESET_B input fall_power when !CLK&D&!Q [7] 2.507 ns | 0 of 1446 | +1.08% (+0.4295 fJ) | 0 of 1446 | 18 |
+| betherm_typ_1p20V_105C | -0.87% (-0.3145 fJ) | sg13g2_dfrbp_1 RESET_B-Q_N preset rise_power [0,7] 0.0186 ns 0.625 pF | 0 of 1446 | -0.81% (-0.2915 fJ) | 0 of 1446 | 32 |
+| betherm_typ_1p20V_m55C (extrapolated) | -1.43% (-0.3805 fJ) | sg13g2_dfrbp_1 CLK-Q_N rise_power [0,6] 0.0186 ns 0.2137 pF | 0 of 1446 | -1.45% (-0.3854 fJ) | 0 of 1446 | 36 |
+| betherm_typ_1p20V_150C (extrapolated) | +4.33% (+0.5596 fJ) | sg13g2_xor2_1 A-X@!B fall_power [0,9] 0.0186 ns 0.3089 pF | 0 of 1446 | +3.42% (+0.4415 fJ) | 0 of 1446 | 30 |
+| betherm_slow_1p08V_m20C | +1.99% (+0.4161 fJ) | sg13g2_buf_8 A-X rise_power [9,9] 2.507 ns 5.004 pF | 0 of 1446 | +1.49% (+0.3116 fJ) | 0 of 1446 | 43 |
+| betherm_slow_1p08V_60C | -2.63% (-0.6152 fJ) | sg13g2_dfrbp_1 CLK-Q fall_power [7,7] 2.507 ns 0.625 pF | 0 of 1446 | +1.95% (+0.4859 fJ) | 0 of 1446 | 82 |
+| betherm_slow_1p08V_105C | +2.03% (+0.4684 fJ) | sg13g2_dfrbp_1 CLK-Q_N fall_power [7,7] 2.507 ns 0.625 pF | 0 of 1446 | +2.87% (+0.662 fJ) | 0 of 1446 | 50 |
 
 ## Constraints
 
-| Library | Worst error | Cell and entry | Beyond the bound | Quadratic worst | Quadratic beyond |
-|---|---|---|---|---|---|
-| betherm_typ_1p20V_m20C | +8.12% (+0.8118 ps) | sg13g2_dfrbp_1 D CLK hold_rising rise_constraint [0,1] | 0 of 108 | -7.52% (-0.7524 ps) | 0 of 108 |
-| betherm_typ_1p20V_60C | +2.49% (+1.839 ps) | sg13g2_dfrbp_1 D CLK setup_rising fall_constraint [0,2] | 0 of 108 | +21.21% (+1.061 ps) | 0 of 108 |
-| betherm_typ_1p20V_105C | -4.93% (-1.727 ps) | sg13g2_dfrbp_1 D CLK hold_rising fall_constraint [1,3] | 0 of 108 | -3.36% (-1.177 ps) | 0 of 108 |
-| betherm_typ_1p20V_m55C (extrapolated) | +4.74% (+2.463 ps) | sg13g2_dfrbp_1 D CLK setup_rising fall_constraint [1,3] | 0 of 108 | +3.35% (+1.741 ps) | 0 of 108 |
-| betherm_typ_1p20V_150C (extrapolated) | +7.32% (+2.78 ps) | sg13g2_dfrbp_1 D CLK hold_rising rise_constraint [0,3] | 3 of 108, 3 left out | -19.65% (-1.965 ps) | 0 of 108 |
-| betherm_slow_1p08V_m20C | -9.63% (-1.252 ps) | sg13g2_dfrbp_1 RESET_B CLK recovery_rising rise_constraint [0,2] | 0 of 108 | -3.05% (-1.22 ps) | 0 of 108 |
-| betherm_slow_1p08V_60C | +4.68% (+1.31 ps) | sg13g2_dfrbp_1 D CLK hold_rising fall_constraint [1,2] | 0 of 108 | -3.95% (-1.697 ps) | 0 of 108 |
-| betherm_slow_1p08V_105C | -8.95% (-3.76 ps) | sg13g2_dfrbp_1 D CLK hold_rising rise_constraint [0,0] | 2 of 108, 2 left out | -9.08% (-3.812 ps) | 3 of 108 |
+| Library | Worst error | Cell and entry | Beyond the bound | Quadratic worst | Quadratic beyond | Beyond 5% alone |
+|---|---|---|---|---|---|---|
+| betherm_typ_1p20V_m20C | +8.12% (+0.8118 ps) | sg13g2_dfrbp_1 D CLK hold_rising rise_constraint [0,1] | 0 of 108 | -7.52% (-0.7524 ps) | 0 of 108 | 4 |
+| betherm_typ_1p20V_60C | +2.49% (+1.839 ps) | sg13g2_dfrbp_1 D CLK setup_rising fall_constraint [0,2] | 0 of 108 | +21.21% (+1.061 ps) | 0 of 108 | 3 |
+| betherm_typ_1p20V_105C | -4.93% (-1.727 ps) | sg13g2_dfrbp_1 D CLK hold_rising fall_constraint [1,3] | 0 of 108 | -3.36% (-1.177 ps) | 0 of 108 | 4 |
+| betherm_typ_1p20V_m55C (extrapolated) | +4.74% (+2.463 ps) | sg13g2_dfrbp_1 D CLK setup_rising fall_constraint [1,3] | 0 of 108 | +3.35% (+1.741 ps) | 0 of 108 | 1 |
+| betherm_typ_1p20V_150C (extrapolated) | +7.32% (+2.78 ps) | sg13g2_dfrbp_1 D CLK hold_rising rise_constraint [0,3] | 3 of 108, 3 left out | -19.65% (-1.965 ps) | 0 of 108 | 7 |
+| betherm_slow_1p08V_m20C | -9.63% (-1.252 ps) | sg13g2_dfrbp_1 RESET_B CLK recovery_rising rise_constraint [0,2] | 0 of 108 | -3.05% (-1.22 ps) | 0 of 108 | 3 |
+| betherm_slow_1p08V_60C | +4.68% (+1.31 ps) | sg13g2_dfrbp_1 D CLK hold_rising fall_constraint [1,2] | 0 of 108 | -3.95% (-1.697 ps) | 0 of 108 | 1 |
+| betherm_slow_1p08V_105C | -8.95% (-3.76 ps) | sg13g2_dfrbp_1 D CLK hold_rising rise_constraint [0,0] | 2 of 108, 2 left out | -9.08% (-3.812 ps) | 3 of 108 | 5 |
 
 ## Delay and slew
 
