@@ -188,8 +188,9 @@ anchor. A cover marked "not built yet" waits for a later part.
        and the energy of every arc on three slew rows, with the leakage,
        pin capacitance and max_capacitance, of the eight predicted libraries
        (results/prediction.md). tests/reference.test holds each bound on
-       both sides and checks one entry of each kind by hand. CI runs the
-       leakage and max_capacitance of the 60 C library.
+       both sides and recomputes one entry of each kind from the two tables
+       in its own code. CI runs the leakage and max_capacitance of the 60 C
+       library.
    * - S2
      - ``.op`` has no history. In sg13g2_dfrbp_1 with RESET_B high, a closed
        latch may settle at either stored value or at its balance point, where

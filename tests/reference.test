@@ -433,7 +433,7 @@ test reference-constraint-2 {a direct constraint table on another index, or miss
     return $found
 } -result {{the direct index_2 of D CLK setup_rising rise_constraint differs from the predicted one} {the direct table of sg13g2_dfrbp_1 has no pin D, related CLK, type setup_rising, group rise_constraint}}
 
-test reference-constraint-3 {a hand-checked constraint entry: the error equals predicted less direct over the size of direct} -body {
+test reference-constraint-3 {one constraint entry against the test's own arithmetic: the error equals predicted less direct over the size of direct} -body {
     set items [betherm::reference::table_items constraint [constraint_table {{-38e-12 110e-12} {120e-12 130e-12}}] \
         [constraint_table {{-41e-12 110e-12} {120e-12 130e-12}}] {}]
     set item [lindex $items 0]
@@ -441,7 +441,7 @@ test reference-constraint-3 {a hand-checked constraint entry: the error equals p
         [llength [betherm::reference::misses $items]]
 } -result {{D CLK setup_rising rise_constraint [0,0]} 0.073171 0.073171 1}
 
-test reference-pin-1 {a hand-checked pin capacitance: the error of each pin and edge from the two tables} -body {
+test reference-pin-1 {one pin capacitance against the test's own arithmetic: the error of each pin and edge from the two tables} -body {
     set items [betherm::reference::table_items pin_capacitance \
         [dict create cell sg13g2_nand2_1 pins {A {rise_capacitance 3.1e-15 fall_capacitance 2.9e-15}}] \
         [dict create cell sg13g2_nand2_1 pins {A {rise_capacitance 3.0e-15 fall_capacitance 3.0e-15}}] {}]
@@ -460,10 +460,10 @@ test reference-quadratic-1 {the plain quadratic's weights pass through each anch
 } -result {{-0.0 1.0 0.0} 1.000000000 {-0.212121 1.000000 0.212121}}
 
 # The energy bench of sg13g2_inv_1 at 60 C with its direct runs, against the predicted table
-# of the build. The hand check takes the fall energy of the middle bench row at the fourth
+# of the build. The test's own check takes the fall energy of the middle bench row at the fourth
 # load from the raw supply charge and window of the direct run and the supply currents of the
 # leakage run: -VDD x charge less VDD x the mean leakage current x window.
-test reference-hand-2 {the bench's energy and pin capacitance errors of sg13g2_inv_1 at 60 C equal those from the two tables by hand} -setup {
+test reference-hand-2 {the bench's energy and pin capacitance errors of sg13g2_inv_1 at 60 C equal those the test computes from the raw runs} -setup {
     set folder [scratch reference_hand_2]
     set tables [file join $betherm::root build tables]
 } -body {
@@ -514,6 +514,13 @@ test reference-left-1 {a miss in a table listed as left out passes and is counte
     }
     return $found
 } -result {{1 0 1} {0 1 0} {0 1 0}}
+
+test reference-left-4 {a miss of a figure whose tables the Liberty can't leave out fails, even when its place is listed} -body {
+    set items [betherm::reference::leakage_items sg13g2_inv_1 [states !A 100e-12 A 112e-12] [states !A 100e-12 A 100e-12]]
+    set outcome [dict create cells sg13g2_inv_1 figures leakage items [dict create leakage $items] failures {} \
+        jobs 1 ran 0 seconds 0.0 extrapolated 0 left_out {{sg13g2_inv_1 A} {sg13g2_inv_1 cell_leakage_power}}]
+    list [betherm::reference::passed $outcome] [betherm::reference::miss_count $outcome] [betherm::reference::left_count $outcome]
+} -result {0 2 0}
 
 test reference-left-2 {a listed table whose entries all lie within the bound fails, naming it} -body {
     set items [betherm::reference::table_items constraint [constraint_table {{-40e-12 110e-12} {120e-12 130e-12}}] \

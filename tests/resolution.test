@@ -135,7 +135,7 @@ test resolution-value-6 {a failed or missing job fails, naming it} -body {
 # 0.2 ns and the variant 3.1 fC over 0.4 ns, so the energies are
 #   1.2 x 3.0e-15 - 1.2 x 2e-9 x 0.2e-9 = 3.59952 fJ and 1.2 x 3.1e-15 - 1.2 x 2e-9 x 0.4e-9 = 3.71904 fJ,
 # a change of 0.11952 fJ on row 3 of a seven-row index.
-test resolution-hand-1 {the change of one entry from two made-up value sets, by hand} -body {
+test resolution-hand-1 {the change of one entry from two made-up value sets, computed in the test} -body {
     set description [betherm::cells::describe sg13g2_inv_1]
     set unit [lindex [betherm::resolution::units $description] 0]
     set slews {0.0186 0.04 0.08 0.16 0.32 0.64 1.28}

@@ -141,17 +141,21 @@ proc betherm::pool::recorded {jobs} {
     set cache [betherm::config::build jobs]
     set found {}
     foreach job $jobs {
-        set record [file join $cache [key [dict get $job deck]].seconds]
-        set cost ""
-        if {[file readable $record]} {
-            set cost [string trim [read_file $record]]
-            if {![string is double -strict $cost] || $cost < 0} {
-                set cost ""
-            }
-        }
-        dict set found [dict get $job name] $cost
+        dict set found [dict get $job name] [recorded_cost [file join $cache [key [dict get $job deck]].seconds]]
     }
     return $found
+}
+
+# Seconds in a cost record, or empty where it is missing or garbled
+proc betherm::pool::recorded_cost {record} {
+    if {![file readable $record]} {
+        return ""
+    }
+    set cost [string trim [read_file $record]]
+    if {![string is double -strict $cost] || $cost < 0} {
+        return ""
+    }
+    return $cost
 }
 
 # Jobs of a step of their own, with the cache and run folders under build/FOLDER, so that no
@@ -317,11 +321,8 @@ proc betherm::pool::finish {job text ran code seconds} {
             file rename -force $target.part $target
         }
         set cost $seconds
-    } elseif {[file readable $record]} {
-        set cost [string trim [read_file $record]]
-        if {![string is double -strict $cost] || $cost < 0} {
-            set cost ""
-        }
+    } else {
+        set cost [recorded_cost $record]
     }
     set outcome [expr {$reason eq "" ? "done" : "failed"}]
     dict set state(results) $name [dict create state $outcome values $values reason $reason ran $ran \

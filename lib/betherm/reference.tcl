@@ -201,15 +201,10 @@ proc betherm::reference::arc_label {arc} {
     betherm::predict::arc_label $arc
 }
 
-# The table an entry belongs to, as the setting prediction_left_out names it: the place up to
-# its entry, with spaces as dots
+# The table of an entry that the Liberty writer can leave out, as the setting
+# prediction_left_out names it, or empty where it can leave none out
 proc betherm::reference::part {item} {
-    set place [dict get $item place]
-    set end [string first " \[" $place]
-    if {$end >= 0} {
-        set place [string range $place 0 $end-1]
-    }
-    string map {" " .} $place
+    expr {[dict exists $item part] ? [dict get $item part] : ""}
 }
 
 proc betherm::reference::entry_label {table row column} {
@@ -227,10 +222,11 @@ proc betherm::reference::bench_row {rows index length what} {
 }
 
 # Energy of every arc on the bench rows, and the flip-flop's input power. Predicted row
-# rows(k) pairs with direct row k.
+# rows(k) pairs with direct row k. Input power has no table that can be left out.
 proc betherm::reference::energy_places {predicted direct rows} {
     set guesses {}
     set measured {}
+    set parts {}
     set width [llength [dict get $predicted index_2]]
     foreach arc [dict get $predicted arcs] {
         set key [betherm::predict::arc_key $arc]
@@ -248,6 +244,7 @@ proc betherm::reference::energy_places {predicted direct rows} {
                     set place "$label $kind [entry_label $predicted $row $column]"
                     dict set guesses $place $a
                     dict set measured $place $b
+                    dict set parts $place [betherm::predict::energy_part $arc $kind]
                 }
             }
         }
@@ -271,15 +268,16 @@ proc betherm::reference::energy_places {predicted direct rows} {
             }
         }
     }
-    list $guesses $measured
+    list $guesses $measured $parts
 }
 
 # Every constraint entry, matched by pin, related pin, type and group
 proc betherm::reference::constraint_places {predicted direct} {
     set guesses {}
     set measured {}
+    set parts {}
     if {![dict exists $predicted constraints]} {
-        return [list {} {}]
+        return [list {} {} {}]
     }
     foreach entry [dict get $predicted constraints] {
         set keys {pin related type group}
@@ -301,10 +299,11 @@ proc betherm::reference::constraint_places {predicted direct} {
             foreach a $row b $other j [betherm::table::iota [llength $row]] {
                 dict set guesses "$label \[$i,$j\]" $a
                 dict set measured "$label \[$i,$j\]" $b
+                dict set parts "$label \[$i,$j\]" [betherm::predict::constraint_part $entry]
             }
         }
     }
-    list $guesses $measured
+    list $guesses $measured $parts
 }
 
 proc betherm::reference::pin_places {predicted direct} {
@@ -317,23 +316,28 @@ proc betherm::reference::pin_places {predicted direct} {
             }
         }
     }
-    list $guesses $measured
+    list $guesses $measured {}
 }
 
-# Items of one table figure
+# Items of one table figure, each with the table it belongs to where that can be left out
 proc betherm::reference::table_items {figure predicted direct rows} {
     variable nouns
     set cell [dict get $predicted cell]
     switch -- $figure {
-        energy { lassign [energy_places $predicted $direct $rows] guesses measured }
-        constraint { lassign [constraint_places $predicted $direct] guesses measured }
-        pin_capacitance { lassign [pin_places $predicted $direct] guesses measured }
+        energy { lassign [energy_places $predicted $direct $rows] guesses measured parts }
+        constraint { lassign [constraint_places $predicted $direct] guesses measured parts }
+        pin_capacitance { lassign [pin_places $predicted $direct] guesses measured parts }
         default { error "no table figure $figure" }
     }
     if {![dict size $guesses] && ![dict size $measured]} {
         return {}
     }
-    items $cell $figure [dict get $nouns $figure] $guesses $measured
+    lmap item [items $cell $figure [dict get $nouns $figure] $guesses $measured] {
+        if {[dict exists $parts [dict get $item place]]} {
+            dict set item part [dict get $parts [dict get $item place]]
+        }
+        set item
+    }
 }
 
 # A predicted table of one cell, with the keys that the comparison reads
@@ -744,14 +748,14 @@ proc betherm::reference::stale {items listed} {
 proc betherm::reference::left {outcome items} {
     set listed [expr {[dict exists $outcome left_out] ? [dict get $outcome left_out] : {}}]
     lmap item [misses $items] {
-        expr {[list [dict get $item cell] [part $item]] in $listed ? $item : [continue]}
+        expr {[part $item] ne "" && [list [dict get $item cell] [part $item]] in $listed ? $item : [continue]}
     }
 }
 
 proc betherm::reference::unlisted {outcome items} {
     set listed [expr {[dict exists $outcome left_out] ? [dict get $outcome left_out] : {}}]
     lmap item [misses $items] {
-        expr {[list [dict get $item cell] [part $item]] in $listed ? [continue] : $item}
+        expr {[part $item] ne "" && [list [dict get $item cell] [part $item]] in $listed ? [continue] : $item}
     }
 }
 

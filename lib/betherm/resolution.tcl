@@ -120,10 +120,7 @@ proc betherm::resolution::cell_jobs {context description slews loads} {
 # VALUES
 
 proc betherm::resolution::number {value where} {
-    if {![string is double -strict $value] || $value != $value || abs($value) >= 1e300} {
-        error "$where is '$value', not a number"
-    }
-    return $value
+    betherm::reference::finite $value $where
 }
 
 # Values of a job that ran and printed every expected result as a number

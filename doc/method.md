@@ -411,7 +411,7 @@ signoff judges delay and slew, and a bench of ours every other figure that a pre
 - Each split part and each default arc is compared, the direct default arc being the slower part entry by entry as characterisation writes it. The slew rows are indexes 0, floor(n/2) and n - 1 of the cell's index.
 - An entry misses where the predicted value lies further from the direct value than the bound allows. The worst entry of a figure is the one furthest past its bound as a share of what the bound allows, so a small energy under the floor does not outrank a large one.
 - A failed direct run, a missing or garbled predicted or direct table, or an entry on one side only fails its figure for that cell, and is listed as not compared. Nothing is skipped.
-- A table with an entry beyond its bound is left out of the written Liberty and listed. The setting `prediction_left_out` of lib/betherm/config.tcl names it by library, cell and table, as D.CLK.hold_rising.rise_constraint for a constraint table or A-Y.fall_power for an arc's energy. The predicted table still holds it, so the bench goes on comparing it, and a run of every figure writes its row in signoff/pending with its worst entry. The bench fails on an entry beyond its bound in a table not listed, and on a listed table whose entries all lie within the bound again. The Liberty writer drops a listed table, and a timing or internal_power group left with no table.
+- A table with an entry beyond its bound is left out of the written Liberty and listed. The setting `prediction_left_out` of lib/betherm/config.tcl names it by library, cell and table, as D.CLK.hold_rising.rise_constraint for a constraint table or A-Y.fall_power for an arc's energy. The predicted table still holds it, so the bench goes on comparing it, and a run of every figure writes its row in signoff/pending with its worst entry. The bench fails on an entry beyond its bound in a table not listed, and on a listed table whose entries all lie within the bound again. Only an arc's energy table and a constraint table can be left out, so a miss in leakage, max_capacitance, pin capacitance or the flip-flop's input power always fails the bench. The Liberty writer drops a listed table, and a timing or internal_power group left with no table.
 - The step writes build/reference/LIB.md for each library and, with `-report`, results/prediction.md over all of them. It exits 1 on a miss or a failure. CI runs leakage and max_capacitance of the 60 C library (`-figures leakage,max_capacitance`). `make full` runs every figure of the eight predicted libraries and writes results/prediction.md, and a miss fails `make full` by name.
 - The report gives, for each library and figure, the worst error with its cell, arc and entry, the count beyond the bound, and the same for a plain quadratic in T through the same entry of the three anchors. It also gives signoff's worst delay or slew item at each predicted corner and the cost.
 
@@ -431,7 +431,7 @@ The predict step's cost is its CPU seconds, recorded in each predicted table. Th
 ### Tests
 
 - tests/predict.test solves one sg13g2_nor3_2 delay entry and one energy entry with Cramer's rule in its own code, from the anchor tables and the fits, and expects the written entries, and swaps the pull device of the falling edge to show that entry move.
-- tests/reference.test holds each bound just inside and just past on both sides, with the floor deciding and with 5% deciding, picks the worst entry in both orders, fails a missing or garbled direct table, and checks one entry of each figure kind by hand. reference-hand-2 runs sg13g2_inv_1 at 60 C and rebuilds one fall energy from the raw supply charge, window and leakage currents of the direct runs, and the pin capacitance from the input charge.
+- tests/reference.test holds each bound just inside and just past on both sides, with the floor deciding and with 5% deciding, picks the worst entry in both orders, fails a missing or garbled direct table, and recomputes one entry of each figure kind from the two tables in the test's own code. reference-hand-2 runs sg13g2_inv_1 at 60 C and rebuilds one fall energy from the raw supply charge, window and leakage currents of the direct runs, and the pin capacitance from the input charge.
 
 ## Temperature-inversion supply
 
