@@ -6,8 +6,10 @@ case, its severity, what the design does about it and what covers it. R1 to
 R12 come from the review of the first design, S1 and S2 from a second
 reading of it, T1 to T5 from the review of the revised design,
 U1 to U5 from the review of the time step, prediction and the budgets, V1
-to V5 from the review of the breakpoint train, and W1 and W3 from the review
-of the prediction range, paths and histograms (W2 waits for the timed paths).
+to V5 from the review of the breakpoint train, W1 and W3 from the review
+of the prediction range, paths and histograms (W2 waits for the timed paths),
+and X1 from the review of the constraint resolution, energy floor,
+flip-flop inversion supply and mapping (X2 to X4 wait for their parts).
 
 Every figure in the R rows, R3 and R12 included, comes from the reviewers'
 own runs or from arithmetic and was not repeated here. S1 and S2 were found by
@@ -50,9 +52,9 @@ anchor. A cover marked "not built yet" waits for a later part.
        A job fails only when its relaxed reference fails or the bracket does
        not straddle the boundary.
      - tests/sequential.test: a bracket that does not straddle fails the
-       job, the thirteenth step fails it, a pushout of 9.9% passes and 10.1%
+       job, the fifteenth step fails it, a pushout of 9.9% passes and 10.1%
        fails, a glitch of 9.9% of the supply passes and 10.1% fails, and a
-       direct run 2 ps above and below each written constraint of the 25 C
+       direct run 0.5 ps above and below each written constraint of the 25 C
        library passes and fails. signoff's arcs check simulates each
        constraint again at one grid point.
    * - R2
@@ -389,13 +391,13 @@ anchor. A cover marked "not built yet" waits for a later part.
        would fail such a probe or run about half of every search again at
        the fine step, and a probe that reads a level would become an error.
      - high
-     - Constraint probes keep the fine step over the whole window and read
-       a level, as before. The train runs only in the timing decks, where
-       every edge moves its output.
-     - The constraint decks are unchanged, so their jobs keep their keys, and
-       the A/B run of the method note found every constraint equal.
-       tests/sequential.test keeps its probes that do not switch
-       (sequential-glitch-1).
+     - Constraint probes keep the plain probe step over the whole window and
+       read a level, as before. The train runs only in the timing decks,
+       where every edge moves its output.
+     - The constraint decks did not change with the train, so their jobs
+       kept their keys, and the A/B run of the method note found every
+       constraint equal. tests/sequential.test keeps its probes that do not
+       switch (sequential-glitch-1 and sequential-margin-1).
    * - V2
      - The first entry of a long-ramp row, and the step from 8.55 to 25 fF.
        A train placed from the unscaled neighbour missed the measured
@@ -406,13 +408,18 @@ anchor. A cover marked "not built yet" waits for a later part.
      - The expected edge is extrapolated linearly in load from the two
        entries before it in the row, and the second entry takes the change
        that the row before measured over the same two loads. The first
-       entry of a row runs at the fine step. Each job prints the edges that
-       ran again, and the characterise step each library's count.
+       entry of a row is extrapolated in the log of the ramp from the first
+       entries of the two rows before it, and never placed from one
+       neighbour, so the first two rows run at the fine step. Each job
+       prints the edges that ran again, and the characterise step each
+       library's count.
      - tests/train.test, train-placement-1: on that deck the unscaled
        neighbour's train misses both edges at both entries, the first entry
-       runs without a train, and the 25 fF entry keeps its extrapolated
-       train. The A/B run of the method note counts the edges that ran
-       again.
+       of the second row runs without a train, and the 25 fF entry keeps its
+       extrapolated train. train-placement-2: the first entry of the third
+       row keeps its train and crosses inside it. train-first-entry-1: the
+       placement against a hand extrapolation. The A/B runs of the method
+       note count the edges that ran again.
    * - V3
      - A TIV search on sg13g2_dfrbp_1 at -40 C, largest slew and 1 fF. The
        review found the delay at 4.567 ns at 0.60 V, 3.327 ns at 0.65 V and
@@ -492,6 +499,33 @@ anchor. A cover marked "not built yet" waits for a later part.
        cores, 5,892 for the eight, against the review's 24,800 for whole
        libraries. The slow 1.08 V 25 C anchor took 1,010 job-seconds, the
        anchors of the two sections 884 to 1,172 each.
+   * - X1
+     - The probe step was coarser than the new resolution. On setup of D
+       rising at typ 25 C with the step at the relaxed delay / 20, the review
+       found that halving the step moved the entry by 0.25 ps at 18.6 ps
+       slews (8.9 ps step), by 1.25 ps at 18.6 ps data and 2.507 ns clock
+       slew (26.4 ps step) and by 0.75 ps at 2.507 ns on both pins. Our own
+       ladder at reltol 1e-4, every constraint table of the three typ 1.20 V
+       anchors searched to 0.05 ps, found halving the step from the relaxed
+       delay / 20 to / 40 moved entries by up to 4.14 ps (the RESET_B low
+       pulse at 2.507 ns), from / 40 to / 80 by up to 1.56 ps and from / 80
+       to / 160 still by 0.34 ps in the 2.507 ns column.
+     - high
+     - Constraints to 0.25 ps. Each probe runs at reltol 1e-7, where the
+       step that halves without moving an entry is set for each related
+       slew by measurement, and starts from the DC point of its pre-edge
+       vector with the latch nodes seeded by a preamble run once a job.
+       Regula falsi on each probe's signed read margin, with the Illinois
+       rule and bisection where a probe has no margin, pays for the finer
+       resolution, and the far end of each bracket is placed by the
+       secant of the neighbour's margin.
+     - tests/sequential.test: a bracket of 4,096 ps takes 14 steps and one
+       of 4,102 ps fails on the 15th, regula falsi places its first step by
+       the margins of the two ends in either order, a missing margin gives a
+       bisection, a garbled or missing margin line fails the table, and
+       halving the step at both 2.507 ns clock-slew entries of setup moves
+       each by 0.25 ps at most. The ladder and the A/B run of the method note
+       (section "Flip-flop", "Constraints").
 
 Found while building
 --------------------

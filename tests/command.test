@@ -81,9 +81,11 @@ foreach step {characterise grid devices hbt} {
     }
 }
 
-# STEP AND TRAIN OF A REFERENCE BUILD
+# STEP, TRAIN AND CONSTRAINT SEARCH OF A REFERENCE BUILD
 
-foreach {option value name} {-step 0 step-zero -step 1.01 step-past-one -step abc step-word -train 2 train-two -train {} train-empty} {
+foreach {option value name} {-step 0 step-zero -step 1.01 step-past-one -step abc step-word -train 2 train-two -train {} train-empty
+        -probe 0 probe-zero -probe 1.01 probe-past-one -resolution 0 resolution-zero -resolution 1.01 resolution-past-one
+        -falsi 2 falsi-two -reltol 0 reltol-zero -reltol 0.0011 reltol-past-limit -reltol abc reltol-word} {
     test command-$name "characterise $option '$value' fails at once, and runs no ngspice" -setup {
         set folder [scratch command_$name]
         driver $folder
@@ -91,7 +93,7 @@ foreach {option value name} {-step 0 step-zero -step 1.01 step-past-one -step ab
         lassign [run_betherm $folder 300 [stand_in_path $folder] characterise \
             -libraries betherm_typ_1p20V_25C -cells sg13g2_inv_1 $option $value] code output
         list $code $output [file exists [file join $folder called]]
-    } -result [list 2 "betherm characterise: -step must be a share above 0 and at most 1, and -train 0 or 1" 0]
+    } -result [list 2 "betherm characterise: -step and -probe must be shares above 0 and at most 1, -resolution above 0 and at most 1 ps, -reltol above 0 and at most 1e-3, and -train and -falsi 0 or 1" 0]
 }
 
 test command-step-one {-step 1 and -train 0, at the ends of their ranges, pass the check and the step runs its jobs} -setup {
@@ -100,6 +102,15 @@ test command-step-one {-step 1 and -train 0, at the ends of their ranges, pass t
 } -body {
     lassign [run_betherm $folder 300 [stand_in_path $folder] characterise \
         -libraries betherm_typ_1p20V_25C -cells sg13g2_inv_1 -step 1 -train 0] code output
+    list $code [file exists [file join $folder called]]
+} -result {0 1}
+
+test command-probe-one {-probe 1, -resolution 1, -reltol 1e-3 and -falsi 0, at the ends of their ranges, pass the check} -setup {
+    set folder [scratch command_probe_one]
+    driver $folder
+} -body {
+    lassign [run_betherm $folder 300 [stand_in_path $folder] characterise \
+        -libraries betherm_typ_1p20V_25C -cells sg13g2_inv_1 -probe 1 -resolution 1 -reltol 1e-3 -falsi 0] code output
     list $code [file exists [file join $folder called]]
 } -result {0 1}
 

@@ -21,3 +21,12 @@ proc scratch {name} {
 proc relative {a b} {
     expr {abs($a - $b) / abs($b)}
 }
+
+# Values of a job that the build has run and kept, read from its log rather than run again
+proc kept_values {deck} {
+    set log [file join $betherm::root build jobs [betherm::pool::key $deck].log]
+    if {![file exists $log]} {
+        error "no kept job in build/jobs for this deck: run make first"
+    }
+    betherm::ngspice::values [betherm::pool::read_file $log]
+}

@@ -174,18 +174,18 @@ proc flop_misses {table} {
     lmap miss [dict get $verdict misses] {lrange $miss 0 1}
 }
 
-test compare-flop-bound-1 {a constraint 0.99 ps off passes and 1.01 ps off misses, later and earlier} -body {
-    # 120 ps entry, bound by the 1 ps floor alone
+test compare-flop-bound-1 {a constraint 0.24 ps off passes and 0.26 ps off misses, later and earlier} -body {
+    # 120 ps entry, bound by the 0.25 ps floor alone
     set setup {D setup_rising rise_constraint}
-    list [flop_misses [flop_moved $setup {0 0} 120.99e-12]] [flop_misses [flop_moved $setup {0 0} 121.01e-12]] \
-        [flop_misses [flop_moved $setup {0 0} 119.01e-12]] [flop_misses [flop_moved $setup {0 0} 118.99e-12]]
+    list [flop_misses [flop_moved $setup {0 0} 120.24e-12]] [flop_misses [flop_moved $setup {0 0} 120.26e-12]] \
+        [flop_misses [flop_moved $setup {0 0} 119.76e-12]] [flop_misses [flop_moved $setup {0 0} 119.74e-12]]
 } -result {{} {{constraint {betherm_typ_1p20V_25C/sg13g2_dfrbp_1 D setup_rising rise_constraint 0 0}}} {} {{constraint {betherm_typ_1p20V_25C/sg13g2_dfrbp_1 D setup_rising rise_constraint 0 0}}}}
 
-test compare-flop-bound-2 {a negative hold and a one-row min_pulse_width take the same 1 ps} -body {
+test compare-flop-bound-2 {a negative hold and a one-row min_pulse_width take the same 0.25 ps} -body {
     set hold {D hold_rising fall_constraint}
     set pulse {CLK min_pulse_width rise_constraint}
-    list [flop_misses [flop_moved $hold {1 0} -160.99e-12]] [flop_misses [flop_moved $hold {1 0} -158.99e-12]] \
-        [flop_misses [flop_moved $pulse {0 1} 299.01e-12]] [flop_misses [flop_moved $pulse {0 1} 301.01e-12]]
+    list [flop_misses [flop_moved $hold {1 0} -160.24e-12]] [flop_misses [flop_moved $hold {1 0} -159.74e-12]] \
+        [flop_misses [flop_moved $pulse {0 1} 299.76e-12]] [flop_misses [flop_moved $pulse {0 1} 300.26e-12]]
 } -result {{} {{constraint {betherm_typ_1p20V_25C/sg13g2_dfrbp_1 D hold_rising fall_constraint 1 0}}} {} {{constraint {betherm_typ_1p20V_25C/sg13g2_dfrbp_1 CLK min_pulse_width rise_constraint 0 1}}}}
 
 test compare-flop-bound-3 {input power 0.99% and 1.01% off 5 fJ, and the 1 aJ floor on 50 aJ} -body {
@@ -218,7 +218,7 @@ test compare-flop-report-1 {the constraint figure is reported among the others} 
     set verdict [betherm::compare::judge [betherm::compare::items $compare_flop \
         [flop_moved {D setup_rising rise_constraint} {0 1} 51.5e-12]]]
     set lines [split [betherm::compare::report $verdict] \n]
-    list [regexp {^constraint +10 entries, +1 beyond 0.00% or 1e-12, worst \+3.0000% at betherm_typ_1p20V_25C/sg13g2_dfrbp_1 D setup_rising rise_constraint 0 1 } [lsearch -inline $lines constraint*]] \
+    list [regexp {^constraint +10 entries, +1 beyond 0.00% or 2.5e-13, worst \+3.0000% at betherm_typ_1p20V_25C/sg13g2_dfrbp_1 D setup_rising rise_constraint 0 1 } [lsearch -inline $lines constraint*]] \
         [regexp {^energy +16 entries, +0 beyond} [lsearch -inline $lines energy*]] [lindex $lines end]
 } -result {1 1 {miss: constraint betherm_typ_1p20V_25C/sg13g2_dfrbp_1 D setup_rising rise_constraint 0 1, 5.15e-11 against 5e-11 (3.0000%)}}
 

@@ -29,24 +29,27 @@ test deck-temperature-1 {one deck at -40 and 125 C gives different delays} -setu
 
 # Halving every step of the rule, the fine and the coarse step and the train's spacing, on
 # the third and the last slew row of each cell moves no entry by more than 0.5%. The last
-# row of the flip-flop runs its small loads on trains.
+# row runs its small loads on trains, its first entry among them. The entries at the rule's
+# step are those of the 25 C build, read from its kept job, so only the halved deck runs.
 foreach cell $betherm::config::sample_cells {
     test deck-tstep-$cell "halving the steps on two rows of $cell" -setup {
         scratch tstep
     } -body {
         set header [betherm::kit::header typ 1.20 25]
         lassign [betherm::grid::index $cell $header] slews loads
-        set rows [list [lindex $slews 2] [lindex $slews end]]
-        set jobs [list [timing_job betherm_typ_1p20V_25C $cell $rows $loads 1] \
-                       [timing_job betherm_typ_1p20V_25C $cell $rows $loads 0.5]]
-        set results [betherm::pool::run $jobs -jobs 2 -quiet 1]
-        set coarse [dict get $results betherm_typ_1p20V_25C/$cell/1 values]
-        set fine [dict get $results betherm_typ_1p20V_25C/$cell/0.5 values]
+        set built [kept_values [dict get [timing_job betherm_typ_1p20V_25C $cell $slews $loads 1] deck]]
+        set rows [list 2 [expr {[llength $slews] - 1}]]
+        set halved [timing_job betherm_typ_1p20V_25C $cell [lmap i $rows {lindex $slews $i}] $loads 0.5]
+        set result [dict get [betherm::pool::run [list $halved] -jobs 1 -quiet 1] [dict get $halved name]]
+        if {[dict get $result state] ne "done"} {
+            error "halved deck: [dict get $result reason]"
+        }
+        set fine [dict get $result values]
         set worst 0.0
-        for {set i 0} {$i < 2} {incr i} {
+        foreach i $rows k {0 1} {
             for {set j 0} {$j < [llength $loads]} {incr j} {
                 foreach kind {delay_first slew_first delay_second slew_second} {
-                    set worst [expr {max($worst, [relative [dict get $coarse ${kind}_${i}_$j] [dict get $fine ${kind}_${i}_$j]])}]
+                    set worst [expr {max($worst, [relative [dict get $built ${kind}_${i}_$j] [dict get $fine ${kind}_${k}_$j]])}]
                 }
             }
         }

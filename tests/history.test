@@ -51,7 +51,11 @@ test history-nor3-1 {nor3_2 A to Y rise lies within 0.5% of a DC-start run, and 
 
 # ONE ROW OF EACH BUILT CELL
 
-# Every arc, both output edges, delay and slew, at every load of one slew row.
+# Every arc, both output edges, delay and slew, at the smaller half of the loads of one
+# slew row, where a stack node's charge weighs most against the load. signoff's arcs
+# check simulates every arc again at grid points of every load. Each arc, state and input
+# edge is one deck that runs the loads in turn, a transient each from its own DC point, so
+# the models load once a row and not once an entry.
 # An arc whose side states differ is held to the slowest of them.
 # A flip-flop's edges start from a value clocked in ahead of them, not from a DC point
 foreach cell $betherm::config::sample_cells {
@@ -62,25 +66,26 @@ foreach cell $betherm::config::sample_cells {
         set table [written_table $history_library $cell]
         set description [betherm::cells::describe $cell]
         set slew [lindex [dict get $table index_1] $history_row]
+        set loads [lrange [dict get $table index_2] 0 [expr {([llength [dict get $table index_2]] + 1) / 2 - 1}]]
         set derate [dict get [betherm::kit::header typ 1.20 -40] slew_derate_from_library]
         set jobs {}
         set plan {}
         foreach arc [betherm::cells::arcs $description] {
             set written [written_arc $table [dict get $arc related] [dict get $arc pin] [dict get $arc when]]
+            set expect_delays {}
+            set expect_slews {}
+            for {set j 0} {$j < [llength $loads]} {incr j} {
+                lappend expect_delays [tcl::mathfunc::max {*}[lmap kind {cell_rise cell_fall} {lindex [dict get $written $kind] $history_row $j}]]
+                lappend expect_slews [tcl::mathfunc::max {*}[lmap kind {rise_transition fall_transition} {lindex [dict get $written $kind] $history_row $j}]]
+            }
             set index 0
             foreach state [dict get $arc states] {
                 foreach edge {rise fall} {
-                    set j 0
-                    foreach load [dict get $table index_2] {
-                        set name [betherm::cells::arc_key $arc]/$index/$edge/$j
-                        set delays [concat {*}[lmap kind {cell_rise cell_fall} {lindex [dict get $written $kind] $history_row $j}]]
-                        set slews [concat {*}[lmap kind {rise_transition fall_transition} {lindex [dict get $written $kind] $history_row $j}]]
-                        lassign [edge_job $name $history_library $cell [dict get $arc related] [dict get $arc pin] $state \
-                            $edge $slew $load [tcl::mathfunc::max {*}$delays] [tcl::mathfunc::max {*}$slews]] job output
-                        lappend jobs $job
-                        dict lappend plan [list $written $output $j] $name
-                        incr j
-                    }
+                    set name [betherm::cells::arc_key $arc]/$index/$edge
+                    lassign [edge_row_job $name $history_library $cell [dict get $arc related] [dict get $arc pin] $state \
+                        $edge $slew $loads $expect_delays $expect_slews] job output
+                    lappend jobs $job
+                    dict lappend plan [list $written $output] $name
                 }
                 incr index
             }
@@ -90,15 +95,17 @@ foreach cell $betherm::config::sample_cells {
         set where ""
         set count 0
         dict for {key names} $plan {
-            lassign $key written output j
-            set delay [tcl::mathfunc::max {*}[lmap name $names {dict get $results $name values delay}]]
-            set transition [tcl::mathfunc::max {*}[lmap name $names {expr {[dict get $results $name values slew] / $derate}}]]
-            foreach kind [list cell_$output ${output}_transition] direct [list $delay $transition] {
-                set miss [relative [lindex [dict get $written $kind] $history_row $j] $direct]
-                incr count
-                if {$miss > $worst} {
-                    set worst $miss
-                    set where "[dict get $written related]-[dict get $written pin]@[dict get $written when] $kind load $j"
+            lassign $key written output
+            for {set j 0} {$j < [llength $loads]} {incr j} {
+                set delay [tcl::mathfunc::max {*}[lmap name $names {dict get $results $name values delay_$j}]]
+                set transition [tcl::mathfunc::max {*}[lmap name $names {expr {[dict get $results $name values slew_$j] / $derate}}]]
+                foreach kind [list cell_$output ${output}_transition] direct [list $delay $transition] {
+                    set miss [relative [lindex [dict get $written $kind] $history_row $j] $direct]
+                    incr count
+                    if {$miss > $worst} {
+                        set worst $miss
+                        set where "[dict get $written related]-[dict get $written pin]@[dict get $written when] $kind load $j"
+                    }
                 }
             }
         }

@@ -179,13 +179,15 @@ test resolution-hand-2 {an edge left unsettled in a variant fails with the job's
 
 # DECKS
 
-# Digests of the decks that HEAD at 2771cf9 wrote, which the job cache of a warm build is
-# keyed by. The window scale must leave them as they were at its default of 1.
+# Digests of the default decks, which the job cache of a warm build is keyed by: the
+# input-power deck as HEAD at 2771cf9 wrote it, and the timing decks since the first entry
+# of a row takes its train from the two rows before. The window scale must leave them as
+# they are at its default of 1.
 test resolution-deck-1 {a default timing deck and a default flip-flop deck are the text that came before the window scale} -body {
     list [sha1::sha1 -hex [kit_free [timing_text sg13g2_nand2_1]]] \
         [sha1::sha1 -hex [kit_free [timing_text sg13g2_dfrbp_1]]] \
         [sha1::sha1 -hex [kit_free [input_text]]]
-} -result {74c59a904b036cd7210f019f873bd313e6109203 d1fdd653189b7017d079d78e5dec0cd4c98d58e7 67ceed0270510d9afb0e9cd5ee7570b6f7aa5822}
+} -result {267180f6fb3e784e470df130fdaa20d32c7dddce 51b2f14ff3c04a9af4f1547c0197f379b9e774c3 67ceed0270510d9afb0e9cd5ee7570b6f7aa5822}
 
 test resolution-deck-2 {a default deck holds the rule's window with no scale term} -body {
     list [regexp -all -inline -line {^\s*let edge = .*$} [timing_text sg13g2_nand2_1]] \

@@ -86,14 +86,29 @@ test sequential-larger-1 {the two stored values of a hold merge into the larger 
     list [dict get [betherm::constraint::larger $one $two] values] [dict get [betherm::constraint::larger $two $one] values]
 } -result {{{-1e-10 4e-11} {5e-11 -1e-11}} {{-1e-10 4e-11} {5e-11 -1e-11}}}
 
+# Values of entries as a search prints them: a failing probe 0.2 ps below a passing one
+proc searched {entries} {
+    set values {}
+    dict for {at value} $entries {
+        dict set values constraint_$at $value
+        dict set values probes_$at 2
+        foreach k {1 2} offset [list [expr {$value - 0.2e-12}] $value] passed {0 1} margin {-0.01 0.01} {
+            dict set values offset_${at}_$k $offset
+            dict set values passed_${at}_$k $passed
+            dict set values margin_${at}_$k $margin
+        }
+    }
+    return $values
+}
+
 test sequential-constraint-table-1 {a constraint job with an entry missing fails} -body {
     set constraint [lindex [betherm::constraint::constraints $description] 0]
-    betherm::constraint::table $constraint {constraint_0_0 1e-10} {0.0186 0.5} {0.0186}
-} -returnCodes error -result {key "constraint_0_1" not known in dictionary}
+    betherm::constraint::table $constraint [searched {0_0 1e-10}] {0.0186 0.5} {0.0186}
+} -returnCodes error -result {entry 0 1: no constraint_0_1}
 
 test sequential-constraint-table-2 {a pulse width table has one row over its own pin's slews} -body {
     set constraint [lindex [betherm::constraint::constraints $description] end]
-    set entry [betherm::constraint::table $constraint {constraint_0_0 1e-10 constraint_0_1 3e-10} {0.0186 0.5} {0.0186}]
+    set entry [betherm::constraint::table $constraint [searched {0_0 1e-10 0_1 3e-10}] {0.0186 0.5} {0.0186}]
     list [dict get $entry index_1] [dict get $entry values] [dict exists $entry index_2]
 } -result {{0.0186 0.5} {{1e-10 3e-10}} 0}
 
@@ -119,26 +134,126 @@ proc search_job {name args} {
     global description
     set context [betherm::characterise::context betherm_typ_1p20V_25C]
     set constraint [lindex [betherm::constraint::constraints $description] 0]
-    dict create name $name expect {constraint_0_0 steps_0_0} \
+    dict create name $name expect {constraint_0_0 steps_0_0 probes_0_0} \
         deck [betherm::constraint::deck $context $description $constraint {0.0186} {0.0186} {0.001} {*}$args]
 }
 
-test sequential-bracket-1 {a bracket that does not straddle the boundary fails the job, after one widening} -setup {
+# The same search with its probe replaced by a made-up margin of the offset x, in volts,
+# so that only the search decides where the probes go. A probe passes where the margin is
+# above zero, and known gives the expression under which it has a margin at all.
+proc falsi_job {name margin known args} {
+    global description
+    set context [betherm::characterise::context betherm_typ_1p20V_25C]
+    set constraint [lindex [betherm::constraint::constraints $description] 0]
+    set stimulus [betherm::constraint::stimulus $context $description $constraint]
+    set probe [betherm::constraint::probe_lines $context $description $constraint $stimulus]
+    set made_up [join [lmap line [list "let const.margin = $margin" "let const.known = $known" \
+        "let const.pass = margin gt 0" "let const.captured = 1" "if reference = 1" "  let const.dref = 100p" "end" \
+        "let const.probes = probes + 1"] {string cat "      " $line}] \n]
+    set deck [betherm::constraint::deck $context $description $constraint {0.0186} {0.0186} {0.001} {*}$args]
+    if {[string first $probe $deck] < 0} {
+        error "the deck holds no probe to replace"
+    }
+    dict create name $name expect {constraint_0_0 steps_0_0 probes_0_0} deck [string map [list $probe $made_up] $deck]
+}
+
+# Offsets of the probes of entry 0 0, in ps
+proc offsets {values} {
+    set found {}
+    for {set k 1} {[dict exists $values offset_0_0_$k]} {incr k} {
+        lappend found [format %.4g [expr {[dict get $values offset_0_0_$k] * 1e12}]]
+    }
+    return $found
+}
+
+test sequential-bracket-1 {a bracket that does not straddle the boundary fails the job, after its widenings} -setup {
     scratch bracket
 } -body {
     set results [betherm::pool::run [list [search_job narrow -half 1e-12 -full 2e-12]] -jobs 1 -quiet 1]
     list [dict get $results narrow state] [dict get $results narrow reason]
-} -result {failed {ngspice: Error: bracket -2E-12 to 2E-12 of entry 0 0 does not straddle the boundary}}
+} -result {failed {ngspice: Error: bracket 0 plus and minus 2e-12 of entry 0 0 does not straddle the boundary}}
 
-# The centre misses, so the bracket widens to the full range. 4,096 ps halve to 1 ps in 12
-# steps, and 4,102 ps need a 13th.
-test sequential-steps-1 {a full range of 4,096 ps takes 12 steps, one of 4,102 ps fails on the 13th} -setup {
+# A centre 4,000 ps below a boundary at 100 ps and a half width of 4,096 ps give a bracket
+# of 4,096 ps, which halves to 0.25 ps in 14 steps, and one of 4,102 ps needs a 15th. The
+# margin is known everywhere, so regula falsi gives way to bisection only to keep the limit.
+test sequential-steps-1 {a bracket of 4,096 ps takes 14 steps, one of 4,102 ps fails on the 15th} -setup {
     scratch steps
 } -body {
-    set results [betherm::pool::run [list [search_job twelve -half 0.5e-12 -full 2048e-12] \
-        [search_job thirteen -half 0.5e-12 -full 2051e-12]] -jobs 2 -quiet 1]
-    list [dict get $results twelve values steps_0_0] [dict get $results thirteen state] [dict get $results thirteen reason]
-} -result {12.0 failed {ngspice: Error: entry 0 0 needs more than 12 steps}}
+    set margin "(x - 100p) * 1e9"
+    set results [betherm::pool::run [list [falsi_job fourteen $margin 1 -centre -3900e-12 -half 4096e-12 -full 4096e-12] \
+        [falsi_job fifteen $margin 1 -centre -3906e-12 -half 4102e-12 -full 4102e-12]] -jobs 2 -quiet 1]
+    set found [dict get $results fourteen values]
+    list [dict get $found steps_0_0] [format %.3f [expr {[dict get $found constraint_0_0] * 1e12}]] \
+        [dict get $results fifteen state] [dict get $results fifteen reason]
+} -result {14.0 100.000 failed {ngspice: Error: entry 0 0 needs more than 14 steps}}
+
+# A straight margin through -0.3 V at the centre and 0.1 V at the end 64 ps above it puts
+# the first step three quarters of the way up, at the boundary, and the reverse a quarter
+test sequential-falsi-1 {regula falsi places the first step by the margins of the two ends, in either order} -setup {
+    scratch falsi
+} -body {
+    set results [betherm::pool::run [list \
+        [falsi_job steep_high "(x - 48p) * 0.4 / 64p" 1 -centre 0] \
+        [falsi_job steep_low "(x - 16p) * 0.4 / 64p" 1 -centre 0]] -jobs 2 -quiet 1]
+    lmap name {steep_high steep_low} {lrange [offsets [dict get $results $name values]] 0 2}
+} -result {{0 64 48} {0 64 16}}
+
+# The same margin with none at the centre's end bisects first
+test sequential-falsi-2 {a probe with no margin at one end gives a bisection} -setup {
+    scratch falsi_missing
+} -body {
+    set results [betherm::pool::run [list [falsi_job missing "(x - 48p) * 0.4 / 64p" "x gt 1p" -centre 0]] -jobs 1 -quiet 1]
+    lrange [offsets [dict get $results missing values]] 0 2
+} -result {0 64 32}
+
+# A curved margin keeps the failing end for two steps in a row, which halves the weight of
+# the passing end. The search ends on the passing side within the resolution, in fewer
+# steps than the 8 of bisection over 64 ps.
+test sequential-falsi-3 {a curved margin ends within 0.25 ps above its boundary, in fewer steps than bisection} -setup {
+    scratch falsi_curved
+} -body {
+    set results [betherm::pool::run [list [falsi_job curved "(x - 30p) * 1e10 + (x - 30p) * (x - 30p) * 1e20" 1 -centre 0]] \
+        -jobs 1 -quiet 1]
+    set found [dict get $results curved values]
+    set value [expr {[dict get $found constraint_0_0] * 1e12}]
+    list [expr {$value >= 30 && $value <= 30.25}] [expr {[dict get $found steps_0_0] < 8}] [lrange [offsets $found] 2 3]
+} -result {1 1 {20.19 27.32}}
+
+# PROBE RECORDS
+
+# Records of one entry: a failing centre, a passing end and two steps
+proc probe_records {} {
+    dict create constraint_0_0 1.2e-10 probes_0_0 4 \
+        offset_0_0_1 0 passed_0_0_1 0 margin_0_0_1 -0.6 \
+        offset_0_0_2 6.4e-11 passed_0_0_2 1 margin_0_0_2 0.3 \
+        offset_0_0_3 1.1975e-10 passed_0_0_3 0 margin_0_0_3 -0.002 \
+        offset_0_0_4 1.2e-10 passed_0_0_4 1 margin_0_0_4 0.001
+}
+
+test sequential-records-1 {the probes of an entry bear out its written value} -body {
+    betherm::constraint::probes_check [probe_records] 0 0 0.25e-12
+} -result 4
+
+test sequential-records-2 {a failing probe 0.26 ps below the written value is too far for a 0.25 ps resolution} -body {
+    betherm::constraint::probes_check [dict replace [probe_records] offset_0_0_3 1.1974e-10] 0 0 0.25e-12
+} -returnCodes error -result {entry 0 0: no failing probe within 2.5e-13 s below the written 1.2e-10 s}
+
+test sequential-records-3 {a written value that no passing probe ran fails} -body {
+    betherm::constraint::probes_check [dict replace [probe_records] constraint_0_0 1.19e-10] 0 0 0.25e-12
+} -returnCodes error -result {entry 0 0: no passing probe at the written 1.19e-10 s}
+
+test sequential-records-4 {a margin line that is garbled or missing fails} -body {
+    set text "constraint_0_0 = 1.2e-10\nprobes_0_0 = 4\n"
+    dict for {name value} [dict remove [probe_records] constraint_0_0 probes_0_0] {
+        append text "$name = [expr {$name eq "margin_0_0_3" ? "-0.0O2" : $value}]\n"
+    }
+    list [catch {betherm::constraint::probes_check [betherm::ngspice::values $text] 0 0 0.25e-12} garbled] $garbled \
+        [catch {betherm::constraint::probes_check [dict remove [probe_records] margin_0_0_4] 0 0 0.25e-12} missing] $missing
+} -result {1 {entry 0 0: probe 3 has no margin} 1 {entry 0 0: probe 4 has no margin}}
+
+test sequential-records-5 {a probe that passes with a margin at or below zero fails} -body {
+    betherm::constraint::probes_check [dict replace [probe_records] margin_0_0_4 0.0] 0 0 0.25e-12
+} -returnCodes error -result {entry 0 0: probe 4 passed with a margin of 0.0}
 
 # PASS RULE
 
@@ -155,47 +270,95 @@ proc rule_deck {kind direction output_points x dref} {
     set lines [list "* pass rule of $kind" [dict get $stimulus sources] "vq Q 0 pwl($output_points)" ".control" \
         "let vdd = 1.2" "let edge = 31p" "let rc = 100p" "let rd = 100p" "let x = $x" "let dref = $dref" \
         "let tstep = 1p" "let reference = 0"]
-    foreach name {tc td w pass captured probes t_launch t_read t_end t_stop t_from} {
+    foreach name {tc td w pass margin known captured probes t_launch t_read t_end t_stop t_from} {
         lappend lines "let $name = 0"
     }
-    lappend lines $probe {echo "pass = $&pass"} .endc .end
+    lappend lines $probe {echo "pass = $&pass"} {echo "margin = $&margin"} {echo "known = $&known"} .endc .end
     join $lines \n
 }
 
-# Setup of D rising at x = 0 and 100 ps ramps launches at 650 ps, so with a relaxed
-# delay of 100 ps the output must cross by 760 ps.
+# Pass flag, sign of the margin and whether it is known, for each job
+proc rule_results {results names} {
+    lmap name $names {
+        set found [dict get $results $name values]
+        list [expr {int([dict get $found pass])}] [expr {[dict get $found margin] > 0}] [expr {int([dict get $found known])}]
+    }
+}
+
+# Setup of D rising at x = 0 and 100 ps ramps launches at 60 ps, 10 ps after the edges
+# start, so with a relaxed delay of 100 ps the output must cross by 170 ps.
 test sequential-pushout-1 {a pushout of 9.9% passes and one of 10.1% fails} -setup {
     scratch pushout
 } -body {
     set jobs {}
-    foreach {name crossing} {inside 759.9e-12 outside 760.1e-12} {
+    foreach {name crossing} {inside 169.9e-12 outside 170.1e-12} {
         set points "0 0 [expr {$crossing - 10e-12}] 0 [expr {$crossing + 10e-12}] 1.2"
-        lappend jobs [dict create name $name expect pass deck [rule_deck setup rise $points 0 100e-12]]
+        lappend jobs [dict create name $name expect {pass margin known} deck [rule_deck setup rise $points 0 100e-12]]
     }
-    set results [betherm::pool::run $jobs -jobs 2 -quiet 1]
-    list [dict get $results inside values pass] [dict get $results outside values pass]
-} -result {1.0 0.0}
+    rule_results [betherm::pool::run $jobs -jobs 2 -quiet 1] {inside outside}
+} -result {{1 1 1} {0 0 1}}
 
-# Removal at x = 0 and 100 ps ramps reads Q from 600 ps on
+# The same setup read at 170 ps: an output that crosses its threshold but falls back
+# before the end of the window fails with no margin, and one still at its old rail fails
+# with no margin either, while one on its way passes or fails with one
+test sequential-margin-1 {a probe that misses its rail at the end, or reads at a rail, gives no margin} -setup {
+    scratch margin
+} -body {
+    set jobs {}
+    foreach {name points} {
+        back "0 0 140e-12 0 190e-12 1.2 210e-12 1.2 230e-12 0"
+        rail "0 0 310e-12 0 330e-12 1.2"
+        rising "0 0 150e-12 0 210e-12 1.2"
+    } {
+        lappend jobs [dict create name $name expect {pass margin known} deck [rule_deck setup rise $points 0 100e-12]]
+    }
+    rule_results [betherm::pool::run $jobs -jobs 3 -quiet 1] {back rail rising}
+} -result {{0 1 0} {0 0 0} {0 0 1}}
+
+# Removal at x = 0 and 100 ps ramps reads Q from 10 ps on
 test sequential-glitch-1 {a glitch of 9.9% of the supply passes removal and one of 10.1% fails} -setup {
     scratch glitch
 } -body {
     set jobs {}
     foreach {name share} {inside 0.099 outside 0.101} {
         set peak [expr {$share * 1.2}]
-        set points "0 0 700e-12 0 720e-12 $peak 740e-12 0"
-        lappend jobs [dict create name $name expect pass deck [rule_deck removal rise $points 0 100e-12]]
+        set points "0 0 110e-12 0 130e-12 $peak 150e-12 0"
+        lappend jobs [dict create name $name expect {pass margin known} deck [rule_deck removal rise $points 0 100e-12]]
     }
-    set results [betherm::pool::run $jobs -jobs 2 -quiet 1]
-    list [dict get $results inside values pass] [dict get $results outside values pass]
-} -result {1.0 0.0}
+    rule_results [betherm::pool::run $jobs -jobs 2 -quiet 1] {inside outside}
+} -result {{1 1 1} {0 0 1}}
 
 # STEP OF THE PROBES
 
+# Both searches run to 0.05 ps, so that the comparison sees the boundary move and not the
+# resolution of the search
+proc halved_step {constraint related constrained} {
+    global description
+    set context [betherm::characterise::context betherm_typ_1p20V_25C]
+    set expect [betherm::constraint::expect $description $related $constrained]
+    set jobs {}
+    foreach scale {1 0.5} {
+        lappend jobs [dict create name $scale expect $expect deck [betherm::constraint::deck $context $description \
+            $constraint $related $constrained {0.001} -scale $scale -resolution 0.05e-12 -steps 17]]
+    }
+    set results [betherm::pool::run $jobs -jobs 2 -quiet 1]
+    set moved {}
+    foreach name [lsearch -all -inline -glob $expect constraint_*] {
+        foreach scale {1 0.5} {
+            if {[dict get $results $scale state] ne "done"} {
+                error "step scale $scale: [dict get $results $scale reason]"
+            }
+        }
+        set change [expr {abs([dict get $results 1 values $name] - [dict get $results 0.5 values $name])}]
+        lappend moved [expr {$change <= 0.25e-12 ? "within" : "moved [format %.2f [expr {$change * 1e12}]] ps"}]
+    }
+    return $moved
+}
+
 # One entry of each kind at constrained slew 0.516 ns and related slew 1.263 ns, found
-# again at half the probe step, must move by no more than the 1 ps resolution
+# again at half the probe step, must move by no more than the 0.25 ps resolution
 foreach kind {setup hold recovery removal pulse} {
-    test sequential-step-$kind "halving the probe step moves $kind by 1 ps at most" -setup {
+    test sequential-step-$kind "halving the probe step moves $kind by 0.25 ps at most" -setup {
         scratch probe_step
     } -body {
         set context [betherm::characterise::context betherm_typ_1p20V_25C]
@@ -204,22 +367,23 @@ foreach kind {setup hold recovery removal pulse} {
         }
         set slews [dict get $context header template CONSTRAINT index_1]
         if {$kind eq "pulse"} {
-            set related [list [lindex $slews 2]]
-            set constrained [lrange $slews 0 0]
+            halved_step $constraint [list [lindex $slews 2]] [lrange $slews 0 0]
         } else {
-            set related [list [lindex $slews 2]]
-            set constrained [list [lindex $slews 1]]
+            halved_step $constraint [list [lindex $slews 2]] [list [lindex $slews 1]]
         }
-        set jobs {}
-        foreach scale {1 0.5} {
-            lappend jobs [dict create name $scale expect {constraint_0_0} \
-                deck [betherm::constraint::deck $context $description $constraint $related $constrained {0.001} -scale $scale]]
-        }
-        set results [betherm::pool::run $jobs -jobs 2 -quiet 1]
-        set moved [expr {abs([dict get $results 1 values constraint_0_0] - [dict get $results 0.5 values constraint_0_0])}]
-        expr {$moved <= 1.001e-12 ? "within" : "moved [format %.1f [expr {$moved * 1e12}]] ps"}
     } -result within
 }
+
+# Setup of D rising at the longest clock slew, where the relaxed delay / 20 was too coarse:
+# halving that step moved the entry by 1.25 ps at 18.6 ps data slew and by 0.75 ps at 2.507 ns
+test sequential-step-long-clock "halving the probe step moves setup at the 2.507 ns clock slew by 0.25 ps at most" -setup {
+    scratch probe_step_long
+} -body {
+    set context [betherm::characterise::context betherm_typ_1p20V_25C]
+    set slews [dict get $context header template CONSTRAINT index_1]
+    halved_step [lindex [betherm::constraint::constraints $description] 0] [lrange $slews end end] \
+        [list [lindex $slews 0] [lindex $slews end]]
+} -result {within within}
 
 # SECOND SIMULATION OF EACH WRITTEN CONSTRAINT
 
@@ -249,13 +413,14 @@ proc written_constraint {library pin type group i j} {
 
 # At constrained slew 0.516 ns and related slew 1.263 ns, so a swapped index shows.
 # A pulse width has one axis, and its entry is the third slew. Where tables merge into one
-# group, every one must pass above and one must fail below.
+# group, every one must pass above and one must fail below. The deck probes its centre,
+# 0.5 ps above the written value, and then the end 1 ps below it.
 set groups {}
 foreach constraint [betherm::constraint::constraints $description] {
     dict lappend groups [join [lmap name {type pin group} {dict get $constraint $name}] _] $constraint
 }
 dict for {name variants} $groups {
-    test sequential-direct-$name "$name of the written 25 C library passes 2 ps above and fails 2 ps below" -setup {
+    test sequential-direct-$name "$name of the written 25 C library passes 0.5 ps above and fails 0.5 ps below" -setup {
         scratch direct
     } -body {
         set library betherm_typ_1p20V_25C
@@ -274,19 +439,24 @@ dict for {name variants} $groups {
         set loads [lindex [betherm::grid::index $flop [dict get $context header]] 1]
         set jobs {}
         foreach constraint $variants {
-            lappend jobs [dict create name [betherm::constraint::name $constraint] expect {low_pass_0_0 high_pass_0_0} \
+            lappend jobs [dict create name [betherm::constraint::name $constraint] \
+                expect {offset_0_0_1 passed_0_0_1 offset_0_0_2 passed_0_0_2} \
                 deck [betherm::constraint::deck $context $description $constraint $related $constrained $loads \
-                    -centre $value -half 2e-12 -full 2e-12 -resolution 4e-12]]
+                    -centre [expr {$value + 0.5e-12}] -half 1e-12 -full 1e-12 -resolution 2e-12]]
         }
         set results [betherm::pool::run $jobs -jobs 2 -quiet 1]
         set above 1
         set below 0
         dict for {job result} $results {
-            if {![dict exists $result values high_pass_0_0]} {
-                error "$job at [format %.1f [expr {$value * 1e12}]] ps: [dict get $result reason]"
+            if {[dict get $result state] ne "done"} {
+                error "$job at [format %.2f [expr {$value * 1e12}]] ps: [dict get $result reason]"
             }
-            set above [expr {$above && [dict get $result values high_pass_0_0] == 1}]
-            set below [expr {$below || [dict get $result values low_pass_0_0] == 0}]
+            set found [dict get $result values]
+            if {abs([dict get $found offset_0_0_2] - ($value - 0.5e-12)) > 1e-14} {
+                error "$job probed [dict get $found offset_0_0_2] s second, not 0.5 ps below the written value"
+            }
+            set above [expr {$above && [dict get $found passed_0_0_1] == 1}]
+            set below [expr {$below || [dict get $found passed_0_0_2] == 0}]
         }
         list $above $below
     } -result {1 1}

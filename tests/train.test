@@ -120,6 +120,30 @@ test train-counts-1 {edges on a train and edges run again are counted per librar
     betherm::characterise::train_counts $results lib
 } -result {edges 4 trains 3 reruns 1 jobs {lib/cell/timing/A_Y 1}}
 
+# FIRST ENTRY OF A ROW
+
+# The expected edge of each entry of three rows on ramps of 1, 2 and 8 ns, with made-up
+# measured edges: delay 100 ps + 30 ps a row + 10 ps a load, slew 20 ps + 5 ps a row.
+# In the log of the ramp the third row lies twice as far from the second as the second
+# from the first, so its first entry expects 130 + 2 x 30 = 190 ps and 25 + 2 x 5 = 35 ps.
+test train-first-entry-1 {the first entry of the third row extrapolates from the first entries of the two rows before, and the second row's has no train} -setup {
+    scratch train_first_entry
+} -body {
+    set lines [list "* first entries of rows" "v1 a 0 1" "r1 a 0 1k" ".control" "op" \
+        "compose ramps values 1e-9 2e-9 8e-9 0" "compose loads values 1e-15 2e-15 0" "let i = 0" "while i < 3" \
+        "  let j = 0" "  while j < 2" [betherm::characterise::expected_edge first 4] \
+        {    echo "extrapolated_{$&i}_{$&j} = $&extrapolated"} \
+        {    echo "delay_{$&i}_{$&j} = $&expect_delay_first"} \
+        {    echo "slew_{$&i}_{$&j} = $&expect_slew_first"} \
+        "    let delays_first\[j\] = 100p + 30p * i + 10p * j" "    let slews_first\[j\] = 20p + 5p * i" \
+        "    let j = j + 1" "  end" "  let i = i + 1" "end" ".endc" ".end"]
+    set result [dict get [betherm::pool::run [list [dict create name first deck [join $lines \n] \
+        expect {extrapolated_2_0 delay_2_0 slew_2_0}]] -jobs 1 -quiet 1] first]
+    set values [dict get $result values]
+    list [dict get $result state] [lmap at {0_0 1_0 2_0 2_1} {expr {int([dict get $values extrapolated_$at])}}] \
+        [format %.2f [expr {[dict get $values delay_2_0] * 1e12}]] [format %.2f [expr {[dict get $values slew_2_0] * 1e12}]]
+} -result {done {0 0 1 1} 190.00 35.00}
+
 # PLACEMENT ON THE FLIP-FLOP
 
 # sg13g2_dfrbp_1 CLK to Q at 25 C, 2.1 and 4.18 ns ramps. The first entry of the longer row,
@@ -156,5 +180,24 @@ test train-placement-1 {the extrapolated train holds the flip-flop's edge where 
     }
     list [dict get $result state] {*}$found
 } -result {done {unscaled misses} {unscaled misses} {0 0} {1 0} {unscaled misses} {unscaled misses} {0 0} {1 0}}
+
+# The same arc on the 1.07, 2.1 and 4.18 ns ramps: the first entry of the third row runs on
+# a train placed from the first entries of the two rows before, and its edges cross inside it
+test train-placement-2 {the first entry of a long row runs on its train and crosses inside it} -setup {
+    scratch train_placement_first
+} -body {
+    set context [betherm::characterise::context betherm_typ_1p20V_25C]
+    set description [betherm::cells::describe sg13g2_dfrbp_1]
+    set arc [lindex [betherm::sequential::arcs $description] 0]
+    set unit [lindex [dict get $arc units] 0]
+    set slews {0.6408 1.263 2.5074}
+    set loads {0.001 0.002924}
+    set result [dict get [betherm::pool::run [list [dict create name placement \
+        deck [betherm::sequential::timing_deck $context $description $arc $unit $slews $loads] \
+        expect [betherm::sequential::timing_expect $description $arc $unit $slews $loads]]] -jobs 1 -quiet 1] placement]
+    set values [dict get $result values]
+    list [dict get $result state] {*}[lmap order {first second} {betherm::characterise::train_check $values $order 2_0}] \
+        {*}[lmap order {first second} {betherm::characterise::train_check $values $order 1_0}]
+} -result {done {1 0} {1 0} {0 0} {0 0}}
 
 cleanupTests

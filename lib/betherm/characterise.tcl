@@ -617,6 +617,7 @@ proc betherm::characterise::libraries {libraries cells args} {
         set group [betherm::leakage::group $library]
         dict set outcome $library [dict create failures $failures arcs $arcs_left_out \
             seconds [job_seconds $results $library $cells] edges [train_counts $results $library] \
+            constraints [betherm::constraint::counts $results $library] \
             leakage [dict create group $group seconds [job_seconds $results $group $cells]]]
     }
     return $outcome

@@ -1,14 +1,14 @@
 namespace eval betherm::compare {
     # Bound of each figure: share of the reference, and a floor in SI units below which
     # an absolute difference passes. A constraint has no share, since its search
-    # resolves 1 ps whatever the constraint's size.
+    # resolves 0.25 ps whatever the constraint's size.
     variable bounds {
         delay {share 0.003 floor 0.1e-12}
         slew {share 0.003 floor 0.1e-12}
         energy {share 0.01 floor 1e-18}
         capacitance {share 0.005 floor 0}
         max_capacitance {share 0.005 floor 0}
-        constraint {share 0 floor 1e-12}
+        constraint {share 0 floor 0.25e-12}
     }
     variable kinds {
         cell_rise delay cell_fall delay rise_transition slew fall_transition slew

@@ -2,14 +2,25 @@ namespace eval betherm::constraint {
     # CONSTRAINT SEARCH
     variable half 64e-12
     variable full 2048e-12
-    variable resolution 1e-12
-    variable steps 12
+    variable resolution 0.25e-12
+    # The full range of 4,096 ps halves to the resolution in 14 steps
+    variable steps 14
+    # Probe step of each related slew (ns) as a share of the relaxed delay
+    variable step_shares {0.0186 0.2 0.51636 0.2 1.263 0.2 2.5074 0.2}
+    # Regula falsi on the read margins, and the probe step as a share of the rule's. The
+    # reference of a change of method bisects at a finer step.
+    variable falsi 1
+    variable probe_scale 1
     # Pass rule: clock-to-output within 10% of its relaxed value, glitch under 10% of the supply
     variable pushout 0.10
     variable glitch 0.10
     # Relaxed offset past both ramps, and the first guess of a relaxed delay
     variable relaxed 1e-9
     variable guess_delay 1e-9
+    # Start of the measured edges, from the DC point that the preamble seeded
+    variable start 10e-12
+    # ngspice's relative tolerance in a probe
+    variable reltol 1e-7
 }
 
 # KINDS
@@ -67,9 +78,11 @@ proc betherm::constraint::pulse_points {time ramp base peak} {
     list $time $base "$time+min($ramp,($ramp+w)/2)" $top "$time+max(w,($ramp+w)/2)" $top "$time+w+$ramp" $base
 }
 
-# Sources, capture offset, relaxed offset, output and launch of one constraint kind.
-# x is the searched offset: for setup and recovery the time from the pin's 50% point to
-# the clock's, for hold and removal from the clock's to the pin's, for a pulse its width. Each source is a list of pwl
+# Sources, output and launch of one constraint kind. Each pin has a preamble, which clocks
+# the stored value in and leaves the pin at its level before the measured edges, and the
+# edges of a probe, which start from the DC point at those levels. x is the searched offset:
+# for setup and recovery the time from the pin's 50% point to the clock's, for hold and
+# removal from the clock's to the pin's, for a pulse its width. Each is a list of pwl
 # points, times and levels as expressions of the control script.
 proc betherm::constraint::stimulus {context description constraint} {
     set pins [betherm::sequential::pins $description]
@@ -81,50 +94,45 @@ proc betherm::constraint::stimulus {context description constraint} {
     set direction [dict get $constraint direction]
     lassign [lmap at $betherm::sequential::phases {format %g $at}] capture release late later
     set pulse [list 0 0 $capture 0 "$capture+edge" $vdd $release $vdd "$release+edge" 0]
-    set start [expr {[lindex $betherm::sequential::phases 3] + 200e-12}]
-    set new [expr {$direction eq "rise" ? 1 : 0}]
-    set old [expr {!$new}]
-    set sources {}
+    set new [expr {$direction eq "rise" ? $vdd : 0}]
+    set old [expr {$direction eq "rise" ? 0 : $vdd}]
+    set preambles [dict create $clock $pulse $data [list 0 $vdd] $reset [list 0 $vdd]]
+    set edges [dict create $clock {} $data {} $reset {}]
     switch -- $kind {
         setup - hold {
-            dict set sources $clock [concat $pulse [ramp_points tc rc 0 $vdd]]
-            dict set sources $reset [list 0 $vdd]
+            dict set edges $clock [ramp_points tc rc 0 $vdd]
+            dict set edges $data [ramp_points td rd $old $new]
             if {[other $constraint]} {
                 # The preamble stores the new value, and D returns to the old one before the clock
-                dict set sources $data [concat [list 0 [expr {$new * $vdd}] $late [expr {$new * $vdd}] \
-                    "$late+edge" [expr {$old * $vdd}]] [ramp_points td rd [expr {$old * $vdd}] [expr {$new * $vdd}]]]
-                set output [dict create rise $old value $old stored $new]
+                dict set preambles $data [list 0 $new $late $new "$late+edge" $old]
+                set output [dict create rise [expr {$old > 0}] value [expr {$old > 0}] stored [expr {$new > 0}]]
             } else {
-                dict set sources $data [concat [list 0 [expr {$old * $vdd}]] [ramp_points td rd [expr {$old * $vdd}] [expr {$new * $vdd}]]]
-                set output [dict create rise $new value $new stored $old]
+                dict set preambles $data [list 0 $old]
+                set output [dict create rise [expr {$new > 0}] value [expr {$new > 0}] stored [expr {$old > 0}]]
             }
         }
         recovery - removal {
-            dict set sources $clock [concat $pulse [ramp_points tc rc 0 $vdd]]
-            dict set sources $data [list 0 $vdd]
-            dict set sources $reset [concat [list 0 0] [ramp_points td rd 0 $vdd]]
+            dict set edges $clock [ramp_points tc rc 0 $vdd]
+            dict set preambles $reset [list 0 0]
+            dict set edges $reset [ramp_points td rd 0 $vdd]
             set output [dict create rise 1 value 1 stored 0]
         }
         pulse {
             if {[dict get $constraint pin] eq $clock && $direction eq "rise"} {
-                dict set sources $clock [concat $pulse [pulse_points tc rc 0 $vdd]]
-                dict set sources $data [list 0 0 $late 0 "$late+edge" $vdd]
-                dict set sources $reset [list 0 $vdd]
+                dict set edges $clock [pulse_points tc rc 0 $vdd]
+                dict set preambles $data [list 0 0 $late 0 "$late+edge" $vdd]
                 set output [dict create rise 1 value 1 stored 0]
             } elseif {[dict get $constraint pin] eq $clock} {
-                dict set sources $clock [concat $pulse [list $late 0 "$late+edge" $vdd] [pulse_points tc rc $vdd 0]]
-                dict set sources $data [list 0 0 $later 0 "$later+edge" $vdd]
-                dict set sources $reset [list 0 $vdd]
+                dict set preambles $clock [concat $pulse [list $late 0 "$late+edge" $vdd]]
+                dict set edges $clock [pulse_points tc rc $vdd 0]
+                dict set preambles $data [list 0 0 $later 0 "$later+edge" $vdd]
                 set output [dict create rise 1 value 1 stored 0]
             } else {
                 # With CLK high the master is closed, so the pulse must clear it as well as the slave
                 if {[dict get $constraint clock_level]} {
-                    dict set sources $clock [lrange $pulse 0 5]
-                } else {
-                    dict set sources $clock $pulse
+                    dict set preambles $clock [lrange $pulse 0 5]
                 }
-                dict set sources $data [list 0 $vdd]
-                dict set sources $reset [concat [list 0 $vdd] [pulse_points tc rc $vdd 0]]
+                dict set edges $reset [pulse_points tc rc $vdd 0]
                 set output [dict create rise 0 value 0 stored 1]
             }
         }
@@ -132,15 +140,41 @@ proc betherm::constraint::stimulus {context description constraint} {
             error "unknown constraint kind $kind"
         }
     }
-    # The netlist holds each source at its first level, and every probe sets its points
+    # The netlist holds each source at its first level, and the preamble and every probe
+    # set their points
     set lines {}
+    set preamble {}
     set alters {}
     foreach pin [dict get $description inputs] {
-        set points [dict get $sources $pin]
+        set points [dict get $preambles $pin]
         lappend lines [betherm::sequential::hold_source $pin [lindex $points 1]]
-        lappend alters {*}[betherm::sequential::alter_source $pin $points]
+        lappend preamble {*}[betherm::sequential::alter_source $pin $points]
+        lappend alters {*}[betherm::sequential::alter_source $pin [concat [list 0 [lindex $points end]] [dict get $edges $pin]]]
     }
-    dict create sources [join $lines \n] alters $alters output $output start $start
+    dict create sources [join $lines \n] preamble $preamble alters $alters output $output \
+        start $betherm::constraint::start
+}
+
+# Preamble of a constraint job: it clocks the stored value in and moves the inputs to their
+# levels before the measured edges. The latch levels at its end seed the operating point
+# from which every probe starts, and they take a reset.
+proc betherm::constraint::preamble_lines {description stimulus} {
+    set end [format %g [expr {[lindex $betherm::sequential::phases end] + 1e-9}]]
+    set lines [list "* PREAMBLE"]
+    foreach node [betherm::sequential::latch_nodes $description] {
+        lappend lines "let seed_$node = 0"
+    }
+    lappend lines {*}[dict get $stimulus preamble] "tran 10p $end"
+    foreach node [betherm::sequential::latch_nodes $description] {
+        lappend lines "meas tran clocked_$node find v(xdut.$node) at=[format %g [expr {$end - 1e-12}]]" \
+            "let const.seed_$node = clocked_$node" "echo \"preamble_constraint_$node = \$&clocked_$node\""
+    }
+    lappend lines {destroy $curplot}
+    foreach node [betherm::sequential::latch_nodes $description] {
+        lappend lines "alterparam ns_$node = \$&seed_$node"
+    }
+    lappend lines reset
+    join $lines \n
 }
 
 # DECKS
@@ -194,28 +228,35 @@ proc betherm::constraint::probe_lines {context description constraint stimulus} 
     lappend lines {*}[dict get $stimulus alters]
     lappend lines {tran $&tstep $&t_stop} \
         "meas tran q_read find v($q) at=\$&t_read" "meas tran q_end find v($q) at=\$&t_end"
-    # Captured: the output ends within the settle share of the new rail
+    # Captured: the output ends within the settle share of the new rail. The read margin is
+    # the output level at the read time past its threshold, positive when the probe passes.
     set band [expr {$betherm::sequential::settled * 10 * $vdd}]
     if {[dict get $output value]} {
-        lappend lines "let const.captured = q_end gt [expr {$vdd - $band}]"
-        set early "q_read gt $threshold"
+        lappend lines "let const.captured = q_end gt [expr {$vdd - $band}]" "let const.margin = q_read - $threshold"
     } else {
-        lappend lines "let const.captured = q_end lt $band"
-        set early "q_read lt $threshold"
+        lappend lines "let const.captured = q_end lt $band" "let const.margin = $threshold - q_read"
     }
+    # A level within the settle share of a rail says which side the probe lies on but not
+    # how far, so such a probe gives no margin, and bisection places the next one
+    set rail [expr {$betherm::sequential::settled * $vdd}]
+    set inside "(level gt $rail) and (level lt [expr {$vdd - $rail}])"
     switch -- [rule $constraint] {
         pushout {
-            lappend lines "let const.pass = captured and ($early)"
+            # An output that reads past its threshold but misses its rail at the end fails
+            # with no margin, as its level says nothing of the distance to the boundary
+            lappend lines "let const.pass = captured and (margin gt 0)" \
+                "let level = q_read" "let const.known = (captured or (margin le 0)) and $inside"
         }
         glitch {
             set limit [expr {$glitch * $vdd}]
             if {[dict get $output stored]} {
                 lappend lines "meas tran q_far min v($q) from=\$&t_from to=\$&t_end" \
-                    "let const.pass = q_far gt [expr {$vdd - $limit}]"
+                    "let const.margin = q_far - [expr {$vdd - $limit}]"
             } else {
                 lappend lines "meas tran q_far max v($q) from=\$&t_from to=\$&t_end" \
-                    "let const.pass = q_far lt $limit"
+                    "let const.margin = $limit - q_far"
             }
+            lappend lines "let const.pass = margin gt 0" "let level = q_far" "let const.known = $inside"
         }
     }
     lappend lines "if reference = 1" \
@@ -224,16 +265,62 @@ proc betherm::constraint::probe_lines {context description constraint stimulus} 
     join [lmap line $lines {string cat "      " $line}] \n
 }
 
-# Options set the first centre, the half widths and the resolution, so that a direct run
-# at a written value is the same deck with a bracket of plus and minus 2 ps and no step
+# Search of a reference build: the probe step's scale, the resolution in seconds, regula
+# falsi on or off and ngspice's relative tolerance. The step limit follows the resolution, as
+# the halvings of the full range.
+proc betherm::constraint::configure {scale resolution falsi reltol} {
+    variable full
+    variable steps
+    set betherm::constraint::probe_scale $scale
+    set betherm::constraint::resolution $resolution
+    set betherm::constraint::falsi $falsi
+    set betherm::constraint::reltol $reltol
+    set steps [expr {int(ceil(log(2 * $full / $resolution) / log(2) - 1e-9))}]
+}
+
+# Share of the relaxed delay that each related slew's probes step by
+proc betherm::constraint::step_shares {slews} {
+    variable step_shares
+    set found {}
+    foreach slew $slews {
+        set share ""
+        dict for {listed value} $step_shares {
+            if {abs($listed - $slew) <= 1e-9 * abs($slew)} {
+                set share $value
+            }
+        }
+        if {$share eq ""} {
+            error "no probe step for related slew $slew ns"
+        }
+        lappend found $share
+    }
+    return $found
+}
+
+# Lines that print each probe of an entry: its offset, whether it passed and its margin
+proc betherm::constraint::record_lines {} {
+    set lines {"let count = count + 1"}
+    foreach {name vector} {offset x passed pass margin margin} {
+        lappend lines "echo \"${name}_{\$&i}_{\$&j}_{\$&count} = \$&$vector\""
+    }
+    join [lmap line $lines {string cat "      " $line}] \n
+}
+
+# Options set the first centre, the half widths, the resolution and its step limit, the
+# probe step's scale and whether regula falsi runs, so that a direct run at a written value
+# is the same deck with a bracket of plus and minus 2 ps and no step, and the reference of a
+# change of method bisects to a finer resolution at a finer step
 proc betherm::constraint::deck {context description constraint related_slews constrained_slews loads args} {
     variable relaxed
     variable half
     variable full
     variable resolution
     variable steps
+    variable probe_scale
+    variable falsi
     variable guess_delay
-    set options [dict merge [dict create -centre 0 -half $half -full $full -resolution $resolution -scale 1] $args]
+    set options [dict merge [dict create -centre 0 -half $half -full $full -resolution $resolution \
+        -steps $steps -scale $probe_scale -falsi $falsi] $args]
     set step_scale [dict get $options -scale]
     set stimulus [stimulus $context $description $constraint]
     set kind [dict get $constraint kind]
@@ -250,8 +337,12 @@ proc betherm::constraint::deck {context description constraint related_slews con
     set load [lindex [betherm::sequential::farads $context $loads] 0]
     set values [betherm::sequential::common $context $description "[name $constraint]"]
     dict unset values SETTLE
-    dict unset values PREAMBLE
+    dict set values OPTIONS "reltol=[format %g $betherm::constraint::reltol]"
     dict set values SOURCES [dict get $stimulus sources]
+    set nodes [betherm::sequential::latch_nodes $description]
+    dict set values NODESETS [join [lmap node $nodes {string cat "ns_$node=0"}] " "]
+    dict set values NODESET_LINE [join [lmap node $nodes {string cat "v(xdut.$node)=\{ns_$node\}"}] " "]
+    dict set values PREAMBLE [preamble_lines $description $stimulus]
     dict set values LOADS [join [lmap output [dict get $description outputs] {string cat "cload_$output $output 0 $load"}] \n]
     dict set values RELATED_RAMPS [betherm::characterise::ramps $context $related_slews]
     dict set values CONSTRAINED_RAMPS [betherm::characterise::ramps $context $constrained_slews]
@@ -270,18 +361,21 @@ proc betherm::constraint::deck {context description constraint related_slews con
     dict set values HALF [format %g [dict get $options -half]]
     dict set values FULL [format %g [dict get $options -full]]
     dict set values RESOLUTION [format %g [dict get $options -resolution]]
-    dict set values STEPS $steps
+    dict set values STEPS [dict get $options -steps]
     dict set values STEP_SCALE $step_scale
+    dict set values STEP_SHARES [step_shares $related_slews]
+    dict set values FALSI [expr {[dict get $options -falsi] ? 1 : 0}]
     dict set values PROBE [probe_lines $context $description $constraint $stimulus]
+    dict set values RECORD [record_lines]
     betherm::ngspice::fill constraint $values
 }
 
-proc betherm::constraint::expect {related_slews constrained_slews} {
-    set names {}
+proc betherm::constraint::expect {description related_slews constrained_slews} {
+    set names [lmap node [betherm::sequential::latch_nodes $description] {string cat preamble_constraint_$node}]
     for {set j 0} {$j < [llength $related_slews]} {incr j} {
         lappend names reference_$j
         for {set i 0} {$i < [llength $constrained_slews]} {incr i} {
-            lappend names constraint_${i}_$j steps_${i}_$j
+            lappend names constraint_${i}_$j steps_${i}_$j probes_${i}_$j
         }
     }
     return $names
@@ -300,11 +394,60 @@ proc betherm::constraint::slews {context constraint} {
 
 # TABLES
 
+# The probes of one entry, as its deck printed them, must bear out the written value: a
+# passing probe at that offset with a failing one no more than the resolution below, and
+# every probe with its offset, a pass flag and a margin whose sign agrees with the flag
+proc betherm::constraint::probes_check {values i j resolution} {
+    set at ${i}_$j
+    foreach name [list constraint_$at probes_$at] {
+        if {![dict exists $values $name]} {
+            error "entry $i $j: no $name"
+        }
+    }
+    set written [dict get $values constraint_$at]
+    set count [dict get $values probes_$at]
+    if {$count != round($count) || $count < 2} {
+        error "entry $i $j: probe count $count is no whole number of at least 2"
+    }
+    set failing ""
+    set found 0
+    for {set k 1} {$k <= round($count)} {incr k} {
+        foreach name {offset passed margin} {
+            if {![dict exists $values ${name}_${at}_$k]} {
+                error "entry $i $j: probe $k has no $name"
+            }
+            set $name [dict get $values ${name}_${at}_$k]
+        }
+        if {$passed != 0 && $passed != 1} {
+            error "entry $i $j: probe $k has pass flag $passed"
+        }
+        if {$passed && $margin <= 0} {
+            error "entry $i $j: probe $k passed with a margin of $margin"
+        }
+        if {$passed && abs($offset - $written) <= 1e-6 * $resolution} {
+            set found 1
+        }
+        if {!$passed && $offset < $written && ($failing eq "" || $offset > $failing)} {
+            set failing $offset
+        }
+    }
+    if {!$found} {
+        error "entry $i $j: no passing probe at the written [format %.4g $written] s"
+    }
+    # The deck prints six digits, so each offset may sit half a unit of its last digit off
+    if {$failing eq "" || $written - $failing > 1.001 * $resolution + 5e-6 * (abs($written) + abs($failing))} {
+        error "entry $i $j: no failing probe within [format %.3g $resolution] s below the written [format %.4g $written] s"
+    }
+    return [expr {round($count)}]
+}
+
 proc betherm::constraint::table {constraint values related constrained} {
+    variable resolution
     set rows {}
     for {set i 0} {$i < [llength $constrained]} {incr i} {
         set row {}
         for {set j 0} {$j < [llength $related]} {incr j} {
+            probes_check $values $i $j $resolution
             lappend row [dict get $values constraint_${i}_$j]
         }
         lappend rows $row
@@ -318,6 +461,25 @@ proc betherm::constraint::table {constraint values related constrained} {
         dict set entry index_2 $related
     }
     return $entry
+}
+
+# Entries, probes, widened brackets and job-seconds of a library's constraint searches
+proc betherm::constraint::counts {results library} {
+    set counts [dict create entries 0 probes 0 widened 0 seconds 0.0]
+    dict for {name result} $results {
+        lassign [split $name /] owner cell kind
+        if {$owner ne $library || $kind ne "constraint"} continue
+        dict set counts seconds [expr {[dict get $counts seconds] + [dict get $result seconds]}]
+        dict for {key value} [dict get $result values] {
+            if {[regexp {^probes_\d+_\d+$} $key]} {
+                dict incr counts entries
+                dict incr counts probes [expr {round($value)}]
+            } elseif {[regexp {^widened_\d+_\d+$} $key] && $value > 0} {
+                dict incr counts widened
+            }
+        }
+    }
+    return $counts
 }
 
 # Entry by entry the larger of two tables of one constraint

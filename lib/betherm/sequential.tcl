@@ -443,7 +443,7 @@ proc betherm::sequential::jobs {context description slews loads} {
         lassign [betherm::constraint::slews $context $constraint] related constrained
         lappend jobs [dict create name $library/$cell/constraint/[betherm::constraint::name $constraint] \
             deck [betherm::constraint::deck $context $description $constraint $related $constrained $loads] \
-            expect [betherm::constraint::expect $related $constrained]]
+            expect [betherm::constraint::expect $description $related $constrained]]
     }
     foreach unit [betherm::input_power::units $description] {
         lappend jobs [dict create name $library/$cell/input/[betherm::input_power::name $unit] \
@@ -570,8 +570,14 @@ proc betherm::sequential::cell_table {context description slews loads results {l
     set groups {}
     foreach constraint [betherm::constraint::constraints $description] {
         lassign [betherm::constraint::slews $context $constraint] related constrained
-        set entry [betherm::constraint::table $constraint \
-            [dict get $results $library/$cell/constraint/[betherm::constraint::name $constraint] values] $related $constrained]
+        set name [betherm::constraint::name $constraint]
+        set constraint_values [dict get $results $library/$cell/constraint/$name values]
+        if {[catch {preamble_check $description $constraint_values constraint [dict get $context vdd]} message]} {
+            error "constraint $name: $message"
+        }
+        if {[catch {betherm::constraint::table $constraint $constraint_values $related $constrained} entry]} {
+            error "constraint $name: $entry"
+        }
         set key [lmap name {pin type group} {dict get $constraint $name}]
         if {[dict exists $groups $key]} {
             set entry [betherm::constraint::larger [dict get $groups $key] $entry]

@@ -44,8 +44,8 @@ The build writes its own rows, for the cells and arcs it left out, between the l
 
 - A library's supply must be one that the kit ships for its corner (typ 1.20 or 1.50 V, slow 1.08 or 1.35 V, fast 1.32 or 1.65 V), and another name is refused. The header reader takes thresholds, units, slew derating and the delay template from the shipped Liberty of the same corner, else of the same corner and supply, else of typ_1p20V_25C. All shipped headers must agree on thresholds.
 - Arcs, senses and side states follow from each cell's `function` in lib/betherm/cells.tcl. An arc with several sensitising states, as sg13g2_a21oi_1 B1, holds the slowest of them. A non-unate arc, as sg13g2_xor2_1 A to X or sg13g2_mux2_1 S to X, is split by `when` into one part per side state, each with its own `timing_sense`, `sdf_cond` and `internal_power`, beside a default `non_unate` arc that holds the slower part.
-- One ngspice session runs each arc and side state over its whole table from templates/timing.sp. Each output edge is a transient of its own, started from the DC point of its input vector, so no stack node carries charge from an edge before. The input is a rail-to-rail ramp in ten straight segments whose 20 to 80% time is the table's slew, and the load is an ideal capacitor. Each edge steps by a twentieth of the slew that the same edge measured at the entry before, and both edges share a window sized from that entry. Where the ramp is long against the output edge, the edge runs at a 10 ps step with a train of breakpoints over its expected output edge, extrapolated from the entries before, and runs again at the fine step if its crossings leave the train.
-- sg13g2_dfrbp_1 clocks its stored value in with a preamble transient for each case, and each measured edge starts from the DC point of its pre-edge vector with the latch nodes seeded at the clocked-in levels. Setup, hold, recovery, removal and pulse width are found by bisection on the offset or width, at most 12 steps to 1 ps, with brackets centred on the neighbouring entries. Its leakage clocks each stored value in and checks every latch node against the rails. doc/method.md, section "Flip-flop", has the rules.
+- One ngspice session runs each arc and side state over its whole table from templates/timing.sp. Each output edge is a transient of its own, started from the DC point of its input vector, so no stack node carries charge from an edge before. The input is a rail-to-rail ramp in ten straight segments whose 20 to 80% time is the table's slew, and the load is an ideal capacitor. Each edge steps by a twentieth of the slew that the same edge measured at the entry before, and both edges share a window sized from that entry. Where the ramp is long against the output edge, the edge runs at a 10 ps step with a train of breakpoints over its expected output edge, extrapolated from the entries before it in its row, or for the first entry of a row from the first entries of the two rows before, and runs again at the fine step if its crossings leave the train.
+- sg13g2_dfrbp_1 clocks its stored value in with a preamble transient for each case, and each measured edge starts from the DC point of its pre-edge vector with the latch nodes seeded at the clocked-in levels. Setup, hold, recovery, removal and pulse width are found on the offset or width to 0.25 ps, at most 14 steps after the bracket, by regula falsi on each probe's signed read margin, with bisection where a probe has no margin, in brackets placed from the neighbouring entries. Every constraint probe starts from the DC point of its pre-edge vector, as the timing edges do, and runs at ngspice's reltol 1e-7. Its leakage clocks each stored value in and checks every latch node against the rails. doc/method.md, section "Flip-flop", has the rules.
 - Leakage of every state comes from operating points at the sixteen device training temperatures, one run a cell for each section and supply, interpolated as ln(leakage) against 1/T by a natural spline, so an anchor takes its own run's value and a predicted library reads the same table. max_capacitance is a bounded secant search on the load at which the slowest output slew, at the smallest input slew, reaches default_max_transition.
 - Devices: one deck per device and model section sweeps Id-Vg at |Vds| = 50 mV and VDD and Id-Vd at four gate voltages, over sixteen training and seven held-out temperatures from -55 to 150 C and three supplies, and extracts Vth, Ion, Ioff and SS in the same ngspice session. The fit step models Vth and Ion as quadratics, SS as a line and Ioff as a table along temperature, on training rows only, and plays each model back on the held-out rows. The playback benches of signoff/devices.toml run the same template under signoff's own models and temperature. npn13G2 gets a Gummel sweep at Vce = 1.0 V per HBT section, with Vbe and beta at Ic = 10 uA. doc/devices.md has the rules and numbers.
 - A predicted library runs no cell transient. Each entry of its tables is a + b x g(T) + c x h(T), solved through the same entry of the three anchors, with g the ratio of the pull device's fitted Ion at 25 C to that at T and h the change of the input device's fitted saturation threshold from 25 C. Energy takes h and the short-circuit term (m(T) / m(25 C))^3, m = VDD - |Vtn| - |Vtp| from the fitted thresholds. Its max_capacitance is read from its predicted slew tables. signoff re-simulates its delays and slews, and `bin/betherm reference` every other figure, from direct runs into build/reference/, which the predict step never reads. A table with an entry beyond its bound is left out of the Liberty and listed in signoff/pending with its error. doc/method.md, section "Prediction", has the rules.

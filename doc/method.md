@@ -98,7 +98,7 @@ On a long input ramp the output edge of a buffering cell, or of the flip-flop's 
 
 | Item | Rule |
 |---|---|
-| Expected edge | the delay and slew of the same edge, extrapolated linearly in load from the two entries before it in the row. The second entry of a row takes the first entry's plus the change that the row before measured over the same two loads. The first entry of a row has no expected edge and runs at the fine step |
+| Expected edge | the delay and slew of the same edge, extrapolated linearly in load from the two entries before it in the row. The second entry of a row takes the first entry's plus the change that the row before measured over the same two loads. The first entry of a row is extrapolated linearly in the log of the ramp from the first entries of the two rows before it, so the first entries of the first two rows have no expected edge and run at the fine step |
 | Train | breakpoints at a tenth of the expected slew, from the expected early crossing less two expected slews to the expected late crossing plus two, held inside the window. The early crossing is the 10% point of a rising output and the 90% point of a falling one. The crossings are placed from the input's threshold point plus the expected delay, and from there by the expected slew times the share of the swing between them and the delay threshold over the share between the slew thresholds, 2/3 with the kit's headers. The train is a pwl source into its own 1 kohm resistor, on a node that the cell never sees |
 | Coarse step | 10 ps |
 | Choice | the train is used where window / coarse step + 4.4 x knots is under half of window / fine step, and never where the fine step is at least the coarse step. The window is the time from 0 to the window's end. ngspice spends about 4.4 points on each knot |
@@ -107,7 +107,7 @@ On a long input ramp the output edge of a buffering cell, or of the flip-flop's 
 
 Constraint probes, max_capacitance searches and the flip-flop's input power keep their plain step over the whole window. A constraint probe whose output must not move has no crossing to check, a max_capacitance search already steps at a twentieth of default_max_transition, and an input power edge moves no output.
 
-The plain first entry and the extrapolation both answer a case of sg13g2_dfrbp_1 CLK to Q at 25 C on the 2.1 and 4.18 ns ramps (tests/train.test, train-placement-1). A train placed from the unscaled neighbour, the first entry of the row before for the first entry of the 4.18 ns row and the 8.55 fF entry for the 25 fF entry, misses the measured crossing of both edges at both entries. The extrapolated train of the 25 fF entry holds it.
+The extrapolation answers a case of sg13g2_dfrbp_1 CLK to Q at 25 C on the 2.1 and 4.18 ns ramps (tests/train.test, train-placement-1). A train placed from the unscaled neighbour, the first entry of the row before for the first entry of the 4.18 ns row and the 8.55 fF entry for the 25 fF entry, misses the measured crossing of both edges at both entries. The extrapolated train of the 25 fF entry holds it. A first entry is placed from two rows and never from one neighbour: on the 1.07, 2.1 and 4.18 ns ramps the first entry of the third row keeps its train and crosses inside it on both edges (train-placement-2), and tests/train.test, train-first-entry-1, holds the placement to a hand extrapolation on made-up edges.
 
 We measured the coarse step on sg13g2_dfrbp_1 CLK to Q at 25 C, the 2.9 and 5.7 fF entries of the 4.18 ns row, against a run at a quarter of the fine step over the whole window. At 10 ps every delay stayed within 0.013%, every slew within 0.12% and every supply charge within 0.061%. At 20 ps the slews moved by up to 0.19%, and at 40 ps by up to 0.64% with the supply charge 0.33% off, so the coarse step stays at 10 ps.
 
@@ -243,9 +243,9 @@ A change to a deck template or to a measurement is judged by building the tables
 | Delay, slew | 0.3% or 0.1 ps, whichever is larger |
 | Energy, input power | 1% or 1 aJ, whichever is larger |
 | Pin capacitance, max_capacitance | 0.5% |
-| Constraint | 1 ps |
+| Constraint | 0.25 ps |
 
-The report gives, for each figure, the count beyond its bound and the entry furthest past or nearest to it, and the step fails when any entry is beyond. The two builds must share their indexes, arcs and constraint tables. A clear or preset arc is compared on its one output edge. The flip-flop's constraints are compared within 1 ps, the resolution of their search, and its input power within the bound of energy. A third build at a fraction of the step tells which of the two moved, as in "Why the step follows each output edge". `bin/betherm characterise -step 0.25 -train 0` makes it: every timing edge runs at a quarter of the fine step over its whole window, with no train.
+The report gives, for each figure, the count beyond its bound and the entry furthest past or nearest to it, and the step fails when any entry is beyond. The two builds must share their indexes, arcs and constraint tables. A clear or preset arc is compared on its one output edge. The flip-flop's constraints are compared within 0.25 ps, the resolution of their search, and its input power within the bound of energy. A third build at a fraction of the step tells which of the two moved, as in "Why the step follows each output edge". `bin/betherm characterise -step 0.25 -train 0` makes it: every timing edge runs at a quarter of the fine step over its whole window, with no train. For the constraints, `-probe 0.5 -resolution 0.05 -falsi 0` bisects every entry to 0.05 ps at half the probe step, and `-reltol` sets ngspice's relative tolerance in the probes.
 
 ## Flip-flop
 
@@ -301,7 +301,7 @@ The energy of an edge is the supply charge times VDD over its window, less leaka
 
 ### Constraints
 
-Each constraint table is one job, and each entry is found by bisection on the offset x.
+Each constraint table is one job. The job first runs a preamble that clocks the stored value in and moves the inputs to their levels before the measured edges, at 10 ps steps, and every master and slave latch node must then sit within 10% of a rail, or the job fails. Every probe then starts from the DC point of that pre-edge vector with the latch nodes seeded at the preamble's levels, as a timing edge does, and its measured edges start at 10 ps. Each entry is found on the offset x to 0.25 ps.
 
 | Kind | Constrained edge | x | Passes when |
 |---|---|---|---|
@@ -315,15 +315,29 @@ Each constraint table is one job, and each entry is found by bisection on the of
 
 - A hold starts from the other value stored, so that the clock edge moves the output. With the old value already stored, the edge moves nothing and the slave keeps even a weak master value, and a glitch rule there gave holds below those of the other stored value at all 96 hold entries of the three anchors, by up to 301 ps (-40 C, D falling at 2.5 ns against CLK at 18.6 ps). signoff's arcs check, which starts from the other stored value, failed six hold items of that rule, and we no longer run it. The glitch rule judges removal, where the reset holds the output.
 - With CLK high the master latch is closed and holds the stored 1, and a RESET_B pulse must clear it as well as the slave, or the master drives Q back to 1 once RESET_B returns. With CLK low only the slave has to flip. The pulse width with CLK low alone passed signoff at typ 1.20 V, but in the first `make full` over the ten libraries signoff's probe from CLK = 1 still failed at slow 1.08 V, at 145.6 ps against 134 ps written at 125 C and at 127.9 ps against 116 ps at -40 C. At 18.6 ps the CLK high case needs 169 ps at slow 1.08 V 125 C and 112 ps at typ 1.20 V 25 C, where the kit gives 111.8 ps, against 134 and 96 ps with CLK low (the libraries of the full build).
-- Each probe reads Q with `meas ... find ... at` and, for a glitch, `meas ... max` or `min`, which always return a value, so a probe that fails to capture is a result and not an error.
-- The relaxed reference runs once for each related slew, at the smallest constrained slew, since it depends on the related slew only. It captures a value with the constrained edge 1 ns clear of both ramps, or with a pulse 1 ns longer than its ramp, and gives the relaxed delay. Removal, judged by a glitch, captures with RESET_B rising 1 ns before the clock's ramp and runs a second relaxed probe with it 1 ns after, which must keep the reset value. A relaxed run that fails fails the job.
-- The bracket of an entry is centred on its neighbours, plus and minus 64 ps, so 7 steps reach 1 ps. Inside the table the three entries before predict the centre (left plus below less their diagonal), on the first row and column the one neighbour does, and the first entry of a table is centred on 0. Where the bracket does not straddle the boundary, it widens to plus and minus 2,048 ps around the same centre, once. A pulse width's bracket is moved up to start at zero width.
-- Bisection halves the bracket until it is 1 ps wide, at most 12 steps, and writes its passing end. A bracket whose low end passes or whose high end fails after the widening, or a 13th step, fails the job.
 - A pulse shorter than its ramp turns at the height where its two ramps meet, so its 50% points stay the searched width apart.
 - Both outputs carry the first load of the cell's index, 1 fF.
-- Every probe steps at the relaxed delay / 20, 8.9 ps for CLK to Q at 25 C and 18.6 ps. The probe reads a level at a time, and no output edge has to be resolved. On setup of D rising at 25 C, steps of 1, 5 and 10 ps gave the same value to 1 ps, 120.7 ps at 18.6 ps slews and 321.7 ps at 2.5 ns slews, and 20 ps moved them by 0.6 ps. tests/sequential.test halves the step on one entry of each kind.
 
-A direct run at the written value plus and minus 2 ps, by the same probe and rule, must pass above and fail below for every constraint table of the 25 C library (tests/sequential.test).
+#### Probes and their margins
+
+Each probe reads Q with `meas ... find ... at` and, for a glitch, `meas ... max` or `min`, which always return a value, so a probe that fails to capture is a result and not an error. Each probe also gives a signed margin, positive exactly when it passes.
+
+| Rule | Margin |
+|---|---|
+| pushout (setup, hold, recovery, pulse widths) | Q's level at the read time, 1.1 relaxed delays after the clock's 50% point, less the 50% threshold, with the sign of the new value |
+| glitch (removal) | 10% of the supply less the glitch |
+
+A probe gives no margin where the level it reads lies within 1% of the supply of a rail, since that says which side of the boundary it lies on but not how far. A probe whose Q reads past the threshold but misses its rail at the end of the window fails, with no margin. Removal's margin is nearly always at a rail: Q either stays at 0 or flips to 1.
+
+The relaxed reference runs once for each related slew, at the smallest constrained slew, since it depends on the related slew only. It captures a value with the constrained edge 1 ns clear of both ramps, or with a pulse 1 ns longer than its ramp, and gives the relaxed delay. It runs first at a 10 ps step, which sizes the probe step, and then again at the probe step, whose delay the search uses. Removal, judged by a glitch, captures with RESET_B rising 1 ns before the clock's ramp and runs a second relaxed probe with it 1 ns after, which must keep the reset value. A relaxed run that fails fails the job.
+
+#### The search
+
+- The centre of an entry is predicted from the entries found before it. Inside the table the three entries before predict it (left plus below less their diagonal). On the first row and column the two entries before extrapolate linearly in the log of the slew, the second entry takes the first, and the first entry of a table is centred on 0. A pulse width's centre is at least zero.
+- The centre is probed first. The other end of the bracket goes on the far side of the boundary from it: twice the secant step away, at most 64 ps, where the centre has a margin and the neighbour's search ended with a margin at both ends (the slope of its margin there), and 64 ps away otherwise. An end that lands on the centre's side widens the bracket from it four times at a time up to plus and minus 2,048 ps, each probed end bounding the next. A bracket that still lies on one side fails the job.
+- Inside the bracket, regula falsi on the margins of the two ends places each probe. An end kept for two probes in a row has its margin weighed at half (the Illinois rule), so a curved margin does not stall one end. A probe stays half the resolution inside the bracket, so that a close estimate closes it with the probe after. Bisection places the probe where an end has no margin, and wherever the steps left are no more than the halvings that the bracket still needs, so no search takes more steps than bisection of its bracket would.
+- The search stops when the bracket is 0.25 ps wide and writes its passing end. At most 14 steps follow the bracket, the halvings of the full 4,096 ps to 0.25 ps, and a 15th fails the job.
+- The deck prints every probe of an entry, its offset, its pass flag and its margin. The written value must be a passing probe with a failing probe no more than the resolution below it, and every passing probe must have a margin above zero, else the table fails. A garbled or missing line fails it the same way.
 
 ## Prediction
 
