@@ -30,21 +30,35 @@ test deck-temperature-1 {one deck at -40 and 125 C gives different delays} -setu
 # Halving every step of the rule, the fine and the coarse step and the train's spacing, on
 # the third and the last slew row of each cell moves no entry by more than 0.5%. The last
 # row runs its small loads on trains, its first entry among them. The entries at the rule's
-# step are those of the 25 C build, read from its kept job, so only the halved deck runs.
+# step are those of the 25 C build, read from its kept job, so only the halved decks run,
+# every cell's in one pool on the first case that needs them.
+proc halved_rows {cell} {
+    global halved
+    set header [betherm::kit::header typ 1.20 25]
+    lassign [betherm::grid::index $cell $header] slews loads
+    set rows [list 2 [expr {[llength $slews] - 1}]]
+    if {![info exists halved]} {
+        set jobs {}
+        foreach name $betherm::config::sample_cells {
+            lassign [betherm::grid::index $name $header] name_slews name_loads
+            lappend jobs [timing_job betherm_typ_1p20V_25C $name \
+                [list [lindex $name_slews 2] [lindex $name_slews end]] $name_loads 0.5]
+        }
+        set halved [betherm::pool::run $jobs -jobs 2 -quiet 1]
+    }
+    set result [dict get $halved betherm_typ_1p20V_25C/$cell/0.5]
+    if {[dict get $result state] ne "done"} {
+        error "halved deck: [dict get $result reason]"
+    }
+    list $slews $loads $rows [dict get $result values]
+}
+
 foreach cell $betherm::config::sample_cells {
     test deck-tstep-$cell "halving the steps on two rows of $cell" -setup {
         scratch tstep
     } -body {
-        set header [betherm::kit::header typ 1.20 25]
-        lassign [betherm::grid::index $cell $header] slews loads
+        lassign [halved_rows $cell] slews loads rows fine
         set built [kept_values [dict get [timing_job betherm_typ_1p20V_25C $cell $slews $loads 1] deck]]
-        set rows [list 2 [expr {[llength $slews] - 1}]]
-        set halved [timing_job betherm_typ_1p20V_25C $cell [lmap i $rows {lindex $slews $i}] $loads 0.5]
-        set result [dict get [betherm::pool::run [list $halved] -jobs 1 -quiet 1] [dict get $halved name]]
-        if {[dict get $result state] ne "done"} {
-            error "halved deck: [dict get $result reason]"
-        }
-        set fine [dict get $result values]
         set worst 0.0
         foreach i $rows k {0 1} {
             for {set j 0} {$j < [llength $loads]} {incr j} {

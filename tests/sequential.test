@@ -447,11 +447,13 @@ dict for {name variants} $groups {
         set results [betherm::pool::run $jobs -jobs 2 -quiet 1]
         set above 1
         set below 0
+        # A merged table's smaller part passes at both offsets, so its deck stops on a
+        # bracket that does not straddle, after printing both probes
         dict for {job result} $results {
-            if {[dict get $result state] ne "done"} {
+            set found [dict get $result values]
+            if {![dict exists $found passed_0_0_2]} {
                 error "$job at [format %.2f [expr {$value * 1e12}]] ps: [dict get $result reason]"
             }
-            set found [dict get $result values]
             if {abs([dict get $found offset_0_0_2] - ($value - 0.5e-12)) > 1e-14} {
                 error "$job probed [dict get $found offset_0_0_2] s second, not 0.5 ps below the written value"
             }

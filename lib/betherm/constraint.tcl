@@ -5,7 +5,9 @@ namespace eval betherm::constraint {
     variable resolution 0.25e-12
     # The full range of 4,096 ps halves to the resolution in 14 steps
     variable steps 14
-    # Probe step of each related slew (ns) as a share of the relaxed delay
+    # Probe step of each related slew (ns) as a share of the relaxed delay. At every slew a
+    # fifth is the largest step we ran whose halving moved no entry of the typ anchors by
+    # more than 0.25 ps.
     variable step_shares {0.0186 0.2 0.51636 0.2 1.263 0.2 2.5074 0.2}
     # Regula falsi on the read margins, and the probe step as a share of the rule's. The
     # reference of a change of method bisects at a finer step.
@@ -19,7 +21,8 @@ namespace eval betherm::constraint {
     variable guess_delay 1e-9
     # Start of the measured edges, from the DC point that the preamble seeded
     variable start 10e-12
-    # ngspice's relative tolerance in a probe
+    # ngspice's relative tolerance in a probe. At the timing decks' 1e-4 the step had to
+    # fall below a 160th of the relaxed delay before halving it stopped moving entries.
     variable reltol 1e-7
 }
 

@@ -265,7 +265,7 @@ Timing tables use the cell's own index from `make grid` and the conventions of t
 
 A flip-flop's stored value is set by a clock edge ahead of the measured edge, never through RESET_B, which would clear a stored 1. Each case of a deck first runs a preamble transient from the DC point with CLK low, D at the value to store and RESET_B high. A clock pulse rises at 50 ps and falls at 250 ps and stores it, CLK moves to its side level at 300 ps, and D and RESET_B move to theirs at 400 ps, each over 31 ps, the ramp of the smallest slew. Every master and slave latch node must then sit within 10% of a rail, or the job fails.
 
-Each measured edge then starts from the DC point of its pre-edge vector, as for a combinational cell, with the latch nodes seeded by `.nodeset` at the levels that the preamble left. The output must lie within 1% of its stored rail at the start of the edge. The preamble thus costs one short transient a case and not a share of every entry. When it ran at the start of every transient, 41% of the time points of sg13g2_dfrbp_1 CLK to Q at 25 C fell before the measured edge, and the DC start moved its entries by at most 1.5% (RESET_B to Q_N at 18.6 ps and 1 fF, 191.7 to 194.5 ps).
+Each measured edge then starts from the DC point of its pre-edge vector, as for a combinational cell, with the latch nodes seeded by `.nodeset` at the levels that the preamble left. The output must lie within 1% of its stored rail at the start of the edge. The preamble thus costs one short transient a case and not a share of every entry. When it ran at the start of every transient, 41% of the time points of sg13g2_dfrbp_1 CLK to Q at 25 C fell before the measured edge, and the DC start moved its entries by at most 1.5% (RESET_B to Q_N at 18.6 ps and 1 fF, 191.7 to 194.5 ps). Every constraint probe starts the same way, from one preamble a job (section "Constraints").
 
 Every source and load is set by `alter`, which changes a pwl source's points without the `reset` that parses the model files again. A `reset` cost about 0.1 s on this deck, so only a change of `.nodeset` takes one.
 
@@ -338,6 +338,33 @@ The relaxed reference runs once for each related slew, at the smallest constrain
 - Inside the bracket, regula falsi on the margins of the two ends places each probe. An end kept for two probes in a row has its margin weighed at half (the Illinois rule), so a curved margin does not stall one end. A probe stays half the resolution inside the bracket, so that a close estimate closes it with the probe after. Bisection places the probe where an end has no margin, and wherever the steps left are no more than the halvings that the bracket still needs, so no search takes more steps than bisection of its bracket would.
 - The search stops when the bracket is 0.25 ps wide and writes its passing end. At most 14 steps follow the bracket, the halvings of the full 4,096 ps to 0.25 ps, and a 15th fails the job.
 - The deck prints every probe of an entry, its offset, its pass flag and its margin. The written value must be a passing probe with a failing probe no more than the resolution below it, and every passing probe must have a margin above zero, else the table fails. A garbled or missing line fails it the same way.
+
+#### Probe step and tolerance
+
+A probe runs at ngspice's reltol 1e-7, where the timing decks run at 1e-4, and steps at most a fifth of its related slew's relaxed delay. The setting `step_shares` of lib/betherm/constraint.tcl holds the share for each related slew: CLK's for setup, hold, recovery, removal and CLK's pulse widths, and RESET_B's own for its pulse width. We chose both by measurement on the three typ 1.20 V anchors, each run searching every entry of every constraint table of sg13g2_dfrbp_1 to 0.05 ps, so that a move of the boundary shows and not the resolution.
+
+At reltol 1e-4, with the preamble still at the start of every probe, the step had to fall far below a twentieth of the relaxed delay before halving it stopped moving entries. The largest move of an entry when the step was halved, over the three anchors, per related slew:
+
+| Step (share of the relaxed delay) | 18.6 ps | 0.516 ns | 1.263 ns | 2.507 ns | Job-seconds a library |
+|---|---|---|---|---|---|
+| 1/20 to 1/40 | 1.12 ps | 2.85 ps | 3.72 ps | 4.14 ps | 290 to 314 at 1/20 |
+| 1/40 to 1/80 | 0.39 ps | 0.55 ps | 1.57 ps | 1.25 ps | 481 to 530 at 1/40 |
+| 1/80 to 1/160 | 0.11 ps | 0.11 ps | 0.18 ps | 0.34 ps | 777 to 837 at 1/80, 1,428 to 2,001 at 1/160 |
+
+The largest moves were in the RESET_B low pulse and the holds. On that pulse with CLK high at 25 C, whose four entries we also ran at 1/320, each halving shrank the move three to four times. Tightening the tolerance instead let ngspice place its own steps where the latches decide: at reltol 1e-6 the same four entries sat still under halving the step, yet up to 0.64 ps from the 1/320 run, so a halving test alone does not show convergence where the step does not bind. At reltol 1e-7 they came within 0.18 ps of it.
+
+With every probe from the DC point at reltol 1e-7:
+
+| Step | 18.6 ps | 0.516 ns | 1.263 ns | 2.507 ns | Job-seconds a library |
+|---|---|---|---|---|---|
+| 1/5 to 1/10 | 0.09 ps | 0.04 ps | 0.05 ps | 0.05 ps | 461 to 509 at 1/5 |
+| 1/10 to 1/20 | 0.07 ps | 0.05 ps | 0.09 ps | 0.05 ps | 452 to 557 at 1/10 |
+| 1/20 to 1/40 | 0.07 ps | 0.05 ps | 0.06 ps | 0.08 ps | 496 to 562 at 1/20, 644 to 684 at 1/40 |
+| 1/5 against reltol 1e-8 at 1/40 | 0.13 ps | 0.14 ps | 0.11 ps | 0.17 ps | 774 to 992 for the run at 1e-8 |
+
+Halving moves no entry by more than 0.09 ps at any related slew from a fifth down, so every related slew takes a fifth, the largest step we ran. Each of the 108 distinct entries a library lies within 0.17 ps of the run at reltol 1e-8 and a fortieth, none beyond 0.25 ps. The job-seconds are those of the ladder's runs, six at a time on six of this machine's cores with other work beside them, so they compare the steps only roughly. The search finds about nine probes an entry at 0.05 ps and fewer at 0.25 ps.
+
+tests/sequential.test halves the step on one entry of each kind and at both 2.507 ns clock-slew entries of setup of D rising, each searched to 0.05 ps, and holds every entry within 0.25 ps. A direct run 0.5 ps above and below the written value, by the same probe and rule, must pass above and fail below for every constraint table of the 25 C library.
 
 ## Prediction
 

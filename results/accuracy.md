@@ -24,9 +24,9 @@ The worst delay or slew item of each cell at each corner, against ngspice:
 | sg13g2_buf_8 | 0.50% (-1.79 ps) | 0.91% (-1.06 ps) | 0.58% (-1.65 ps) | 1.88% (-1.07 ps) |
 | sg13g2_dfrbp_1 | 3.69% (+10.18 ps) | 1.63% (+9.74 ps) | 2.21% (+8.97 ps) | 1.99% (+8.03 ps) |
 | sg13g2_inv_1 | 2.04% (-19.28 ps) | 1.84% (-15.59 ps) | 3.01% (-8.80 ps) | 1.53% (-2.32 ps) |
-| sg13g2_mux2_1 | 1.87% (-5.99 ps) | 1.33% (-6.41 ps) | 2.50% (-1.94 ps) | 2.59% (-1.90 ps) |
+| sg13g2_mux2_1 | 1.87% (-6.00 ps) | 1.33% (-6.41 ps) | 2.51% (-1.95 ps) | 2.59% (-1.90 ps) |
 | sg13g2_nand2_1 | 1.89% (+6.79 ps) | 2.25% (-2.02 ps) | 1.23% (-1.68 ps) | 1.05% (-9.95 ps) |
 | sg13g2_nor3_2 | 1.81% (-1.38 ps) | 2.46% (-4.82 ps) | 3.50% (-4.41 ps) | 2.16% (-6.03 ps) |
-| sg13g2_xor2_1 | 1.73% (-4.62 ps) | 2.07% (-8.65 ps) | 3.14% (+2.29 ps) | 1.16% (-3.72 ps) |
+| sg13g2_xor2_1 | 1.73% (-4.61 ps) | 2.07% (-8.65 ps) | 3.14% (+2.29 ps) | 1.16% (-3.72 ps) |
 
-signoff's kit median of constraints at typ_1p20V_25C, kit_median_error_typ_1p20V_25C_constraints_pct, is 4.87%.
+signoff's kit median of constraints at typ_1p20V_25C, kit_median_error_typ_1p20V_25C_constraints_pct, is 4.52%.
