@@ -57,7 +57,7 @@ The build writes its own rows, for the cells and arcs it left out, between the l
 | Figure | Value | Run that made it |
 |---|---|---|
 | Kit median error of delays and slews, typ_1p20V_25C, CI sample of eight cells | 2.73% over 8,032 entries (bound 25%), sg13g2_buf_8 furthest at 9.04%, sg13g2_dfrbp_1 2.73% over 672. Per cell, with the worst arc error at each corner, in results/accuracy.md | `signoff run signoff/betherm.toml` in `bash .ci/run` on a fresh clone of main at 8c33177, figure kit_median_error_typ_1p20V_25C_plain_pct |
-| Kit median error of constraints, typ_1p20V_25C | 4.87%. signoff compares constraints only roughly, so our own bound is the direct run 2 ps either side of each written constraint (tests/sequential.test) | the same run, figure kit_median_error_typ_1p20V_25C_constraints_pct |
+| Kit median error of constraints, typ_1p20V_25C | 4.52% (4.87% with the search to 1 ps). signoff compares constraints only roughly, so our own bound is the direct run 0.5 ps either side of each written constraint (tests/sequential.test) | `signoff run signoff/betherm.toml` in `bash .ci/run` on a fresh clone at 6a9c3f2, figure kit_median_error_typ_1p20V_25C_constraints_pct |
 | signoff verdict, CI sample | SIGNOFF PASS, 1,035 of 1,035 arc items over the three anchors and the predicted 60 C library, each constraint of sg13g2_dfrbp_1 simulated again at one grid point among them, 112 of 112 liberty items and 4 of 4 rebuilt libraries | the same run |
 | Predicted typ 1.20 V 60 C library, delay and slew against ngspice | worst arc item per cell at 60 C: sg13g2_mux2_1 2.59% (-1.90 ps), sg13g2_a21oi_1 2.55%, sg13g2_nor3_2 2.16%, sg13g2_dfrbp_1 1.99%, sg13g2_buf_8 1.88%, sg13g2_inv_1 1.53%, sg13g2_xor2_1 1.16%, sg13g2_nand2_1 1.05%, all within signoff's 5% or 2 ps. The kit ships no 60 C table, so signoff's reference check does not apply there | signoff's arcs check in the same run, per corner in results/accuracy.md |
 | Predicted 60 C library, leakage and max_capacitance against direct runs | leakage of all 48 states within 0.02% (worst sg13g2_a21oi_1 !A1&!A2&!B1, 200.4 pW), max_capacitance of all 9 outputs within 0.43% (worst sg13g2_nand2_1 Y, 0.4475 pF predicted against 0.4456 pF), bound 5%. No value read beyond the table. The 32 reference jobs took 15 job-seconds | build/reference/betherm_typ_1p20V_60C.md of `bin/betherm reference` in the same run |
@@ -65,13 +65,14 @@ The build writes its own rows, for the cells and arcs it left out, between the l
 | Prediction across the range, full build | eight predicted libraries against direct runs at their own temperature. Worst over the eight, bound in brackets: leakage 0.10% (5%, slow 1.08 V 60 C), max_capacitance 0.99% (5%, typ 150 C), pin capacitance 0.65% (5%, slow -20 C), energy +4.33% or +0.56 fJ (5% or 1.134 fJ, typ 150 C), with no energy entry beyond its bound, though 18 to 82 of the 1,446 a library lie beyond 5% alone, within the floor. At slow 1.08 V 60 C, 72 of those 82 are under 0.5 fJ in size and none is more than 0.103 fJ off. Of 864 constraint entries, 5 in four tables of sg13g2_dfrbp_1 lie beyond 5% or 2 ps, three at typ 150 C (extrapolated) and two at slow 1.08 V 105 C, the largest 11.3 ps (+5.11%, hold of D rising at slow 105 C). Those four tables are left out of their Liberty and listed in signoff/pending. Delay and slew, signoff's worst arc item per predicted corner: 2.59% to 4.47% inside the rated range and 2.87% (-55 C) and 6.36% (+1.19 ps, 150 C) outside it, every item within 5% or 2 ps. A plain quadratic through the anchors puts every leakage state beyond 5%, worst 53% to 1,605% per library, and goes below zero at -20 C | results/prediction.md of `make full` on this machine from the tree of 814baa7 |
 | Energy resolution, the floor of the energy bound | 1.134 fJ, the larger of two anchors: at slow 1.08 V 25 C, sg13g2_buf_8 A to X rise, 2.507 ns and 5.0 pF, with the step quartered, 0.019% of that load's C x VDD^2, and 0.607 fJ at typ 1.20 V 25 C. Every combinational cell but sg13g2_buf_8 moved by under 0.19 fJ at slow 1.08 V and sg13g2_dfrbp_1 by 0.45 fJ | `bin/betherm resolution` on this machine, 2,399 job-seconds at slow 1.08 V from the tree that became 814baa7 and 2,034 at typ 1.20 V from 719c3b4 |
 | The planted Vth fault and the predicted library | with fits.csv written by the fit step patched with tests/faults/vth_tc_sign.patch, which flips the linear temperature coefficient of every Vth fit, the 60 C library moves by at most 0.77% in delay (21 of 4,484 entries beyond 0.3%, sg13g2_nor3_2 C to Y fall at the longest slews), 0.14% in slew, 0.22% (1.2 ps) in constraints and 0.03% in max_capacitance, and 29 of 4,676 energy entries move beyond 1% or 1 aJ. signoff's device playback still catches the fault | `bin/betherm compare` of the patched prediction against the unpatched one, from the tables and lut.csv of a build of 62e3183 on this machine |
-| sg13g2_dfrbp_1 at 25 C, first grid point (18.6 ps on every pin) against the kit's typ_1p20V_25C table | setup 121 and 119 ps (kit 112.5 and 114.9) for D rising and falling, hold -41 and -20 ps (kit -56.2 and -31.8), recovery 130 ps (kit 119.8), removal -103 ps (kit -102.7), pulse width of CLK 109 ps high and 134 ps low (kit 111.8 and 131.1), of RESET_B 112 ps low (kit 111.8), the larger of 96 ps with CLK low and 112 ps with CLK high | results/lib/betherm_typ_1p20V_25C.lib of the same run, kit values read from the shipped Liberty |
+| sg13g2_dfrbp_1 at 25 C, first grid point (18.6 ps on every pin) against the kit's typ_1p20V_25C table | setup 120.17 and 117.27 ps (kit 112.5 and 114.9) for D rising and falling, hold -45.62 and -22.71 ps (kit -56.2 and -31.8), recovery 129.48 ps (kit 119.8), removal -101.50 ps (kit -102.7), pulse width of CLK 108.31 ps high and 133.89 ps low (kit 111.8 and 131.1), of RESET_B 115.55 ps low (kit 111.8), the larger of 98.81 ps with CLK low and 115.55 ps with CLK high | results/lib/betherm_typ_1p20V_25C.lib from the CI run at 6a9c3f2, kit values read from the shipped Liberty |
+| Constraint search of sg13g2_dfrbp_1, typ 1.20 V anchors | to 0.25 ps in 7.62 to 8.21 probes an entry, against 11.44 to 11.75 with bisection to 1 ps before. Every one of the 324 written entries lies within 0.25 ps of a bisection to 0.05 ps at half the probe step (furthest 0.245 ps), and the probe settings of the ladder within 0.17 ps of a run at reltol 1e-8 and a fortieth of the relaxed delay (doc/method.md, section "Flip-flop") | the lines `characterise: LIBRARY found N constraint entries` of the CI run at 6a9c3f2, `bin/betherm compare` against `bin/betherm characterise -cells sg13g2_dfrbp_1 -probe 0.5 -resolution 0.05 -falsi 0` on the same jobs, and the ladder of the method note |
 | sg13g2_dfrbp_1 leakage at 25 C, twelve states | 452.6 to 610.6 pW, cell_leakage_power 527.7 pW. Each stored value clocked in, every latch node within 10% of a rail | the same library |
 | sg13g2_nor3_2 A to Y rise, -40 C, 57.6 ps, 1 fF | 75.97 ps written, 75.96 ps from a DC start, 67.84 ps 0.2 ns after the opposite edge | tests/history.test, history-nor3-1, in the same run |
 | Mapping | Yosys maps the 4-bit counter onto each of the three anchors with 4 sg13g2_dfrbp_1, 4 sg13g2_inv_1, 3 sg13g2_xor2_1, 2 sg13g2_nor3_2, 1 sg13g2_nand2_1 and 1 sg13g2_mux2_1, and proves it equal to the RTL | tests/mapping.test in the same run, counts from `betherm::mapping::run` on the libraries of the run at e472182, whose functions and cells are the same |
 | signoff verdict, devices | SIGNOFF PASS: 62 of 62 playback rows at -50, -35, -20, 60, 105, 120 and 145 C, and the Vth fault caught | `signoff run signoff/devices.toml` in the same run |
-| CI duration, libraries and devices | 2,269 s on 2 cores, 578 passed, 0 failed. Characterisation took 1,039, 1,052 and 1,069 job-seconds at -40, 25 and 125 C, of which sg13g2_dfrbp_1 648, 647 and 696, and the shared leakage runs 53. The TIV share took 84 job-seconds for 14 entries. The slowest test files were tests/deck.test (134 s, 202 core-seconds), tests/history.test (123 s, 232 core-seconds), tests/sequential.test (38 s, 59 core-seconds) and tests/train.test (27 s, 27 core-seconds). CI time varies by about a quarter from run to run on this machine: 1,773 s at 8c33177 and 2,145 s at 71d0687 with the same characterisation decks | `bash .ci/run` on a fresh clone of main at 719c3b4, empty HOME, under `taskset -c 0,1`, with other work on the other cores |
-| Job-seconds of one library, eight cells on the frozen grid | 777 (-40 C), 896 (25 C), 809 (125 C), of which sg13g2_dfrbp_1 472 to 560, sg13g2_mux2_1 114 to 160, sg13g2_xor2_1 60 to 77, sg13g2_a21oi_1 40 to 44, sg13g2_nor3_2 28 to 29, sg13g2_nand2_1 11 to 13, sg13g2_buf_8 9 to 12 and sg13g2_inv_1 4. The leakage of every state at the sixteen training temperatures, shared by the three, took 39, of which sg13g2_dfrbp_1 37 | the lines `characterise: LIBRARY ran N job-seconds` of the CI run at 8c33177 |
+| CI duration, libraries and devices | 2,531 s on 2 cores at 6a9c3f2 against 2,613 s at 34e5251, the two on fresh clones side by side, each on two cores of its own, with `make full` on four more. Characterisation took 3,940 job-seconds against 4,013: sg13g2_dfrbp_1's constraint searches 966 against 884, its timing jobs 1,215 against 1,351, sg13g2_mux2_1's timing jobs 668 against 729. The slowest test files took tests/deck.test 101 core-seconds against 152, tests/sequential.test 92 against 62, tests/train.test 44 against 28 and tests/history.test 34 against 201. The target of 1,800 s on these cores is not met (doc/method.md, section "Flip-flop") | `bash .ci/run`, empty HOME, under `taskset` on cores 0 and 1 (34e5251) and 2 and 3 (6a9c3f2) |
+| Job-seconds of one library, eight cells on the frozen grid | 1,423 (-40 C), 1,330 (25 C), 1,187 (125 C), of which sg13g2_dfrbp_1 865, 769 and 701 (its constraint searches 363, 311 and 292), sg13g2_mux2_1 201 to 244, sg13g2_xor2_1 107 to 121, sg13g2_a21oi_1 80 to 88, sg13g2_nor3_2 55 to 64, sg13g2_nand2_1 22 to 27, sg13g2_buf_8 16 to 19 and sg13g2_inv_1 6 to 8, on a machine whose other cores were busy | the lines `characterise: LIBRARY ran N job-seconds` of the CI run at 6a9c3f2 |
 | signoff verdict, full build of eight cells at eleven characterised and eight predicted libraries | SIGNOFF PASS, 4,892 of 4,892 arc items and 532 of 532 liberty items. The grid rule leaves three arcs out, each listed in signoff/pending with its miss: sg13g2_nor3_2 C to Y at typ 1.50 V 25 C and fast 1.65 V -40 C, and sg13g2_a21oi_1 B1 to Y at fast 1.65 V -40 C. Per library in results/corners.md and, for the predicted ones, results/prediction.md | `make full` on this machine from the tree of 814baa7 |
 | Kit median error over the kit's six corners | delays and slews 2.28% (slow 1.35 V 125 C) to 2.91% (fast 1.32 V -40 C), constraints 4.87% (typ 1.20 V 25 C) to 9.17% (slow 1.35 V 125 C) | the same run, figures kit_median_error_CORNER_plain_pct and kit_median_error_CORNER_constraints_pct |
 | Which temperature is slow | delay entries slower at -40 C than at 125 C: 3,109 of 4,484 at slow 1.08 V, 2,329 of 4,484 at typ 1.20 V and 1,594 of 4,484 at slow 1.35 V. The greatest at 1.08 V is sg13g2_nor3_2 A to Y rise at 2.5 ns and 1 fF, +116.6% (343.9 ps) | results/corners.md of the same run |

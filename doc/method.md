@@ -38,7 +38,7 @@ Thresholds, units, slew derating, default_max_transition and the table templates
 | Window | ramp + 3 x (expected output slew + expected delay) + 20 ps from the start of the edge, one window for both edges of an entry. The transient stops at the first whole multiple of its tstep at least 10 tsteps past the window's end. A stop between two steps ended some runs in "timestep too small" on their last step |
 | Expectations | the expected slew for an edge's step is the slew that the same edge measured at the entry before in the same row. The window takes the slower slew and the longer delay of the two edges of that entry, scaled by the ratio of the loads. The first entry of a row takes those of the first entry of the row before, and the first entry of a table takes 10 ps for the step and 100 ps for the window's slew and delay |
 | Settle rule | at the end of the window the output must lie within 1% of the supply from its final rail. Otherwise the entry fails, and with it the cell |
-| Simulator | reltol = 1e-4, ten times tighter than ngspice's default, other options at their defaults except in the leakage runs (section "Leakage along temperature"). One thread a run (`set num_threads=1`, OMP_NUM_THREADS=1). The timing deck sets the ramp's knots and the load by `alter`, since a `reset` parses the model files again. Three slew rows of sg13g2_inv_1 at 25 C, 30 transients, took 1.54 s of CPU with a reset before each and 1.19 s without. A deck that does reset sets the temperature again after it, since `reset` drops an interactive `option temp` |
+| Simulator | reltol = 1e-4, ten times tighter than ngspice's default, other options at their defaults except in the leakage runs (section "Leakage along temperature") and the constraint probes, which run at 1e-7 (section "Flip-flop"). One thread a run (`set num_threads=1`, OMP_NUM_THREADS=1). The timing deck sets the ramp's knots and the load by `alter`, since a `reset` parses the model files again. Three slew rows of sg13g2_inv_1 at 25 C, 30 transients, took 1.54 s of CPU with a reset before each and 1.19 s without. A deck that does reset sets the temperature again after it, since `reset` drops an interactive `option temp` |
 | Delay | `meas` from the input crossing its input threshold to the output crossing its output threshold |
 | Slew | `meas` between the slew thresholds of the output edge, divided by the derating |
 | Energy | -VDD x the supply charge over the window, less the leakage power, the mean of the states before and after the edge, times the window, and on a rising output less the load's C x VDD^2, which the supply delivers to the load |
@@ -143,6 +143,20 @@ We measured the rule on the eight cells at the three anchors in three builds, co
 | sg13g2_inv_1 | 13 | 10 |
 
 The rule ran 1.31 times fewer job-seconds over the three libraries. sg13g2_dfrbp_1's timing jobs went from 1,078 to 654 job-seconds, 1.65 times fewer, and its constraint searches, which keep the fine step, now take about as long as its timing (595 and 634 job-seconds in the two builds). The first entry of each long-ramp row, which runs at the fine step, is the costliest entry left in the flip-flop's tables.
+
+#### First entries of long rows
+
+The first entry of a row from the third on now takes a train placed from the first entries of the two rows before. We held those entries of the eight cells at the three typ 1.20 V anchors, 1,116 of each figure, against a quarter of the fine step with no train, run on the first load column of every timing table (1,277 job-seconds), for the build at 34e5251 and for this rule at 6a9c3f2, each from the side-by-side CI runs of the section "Constraints".
+
+| Figure | Before, against the reference | After |
+|---|---|---|
+| Delay | worst +0.126%, none beyond 0.3% or 0.1 ps | worst +0.126%, none beyond |
+| Slew | worst +0.117%, none beyond | worst +0.138%, none beyond |
+| Energy | largest difference 0.0023 fJ, none beyond 1% or 1 aJ | largest 0.078 fJ (0.23% of 33.4 fJ, sg13g2_dfrbp_1 RESET_B to Q_N at -40 C and 0.6408 ns), none beyond |
+
+- 297 energy entries lie further from the reference than before, by less than the bound of a change of method, as the train's entries did in the A/B above.
+- 845, 771 and 697 of the 4,792 output edges a library ran on a train at -40, 25 and 125 C, against 684, 619 and 565 before. 4, 2 and 1 of them ran again at the fine step, all in sg13g2_dfrbp_1 (CLK to Q, and RESET_B to Q with CLK high). On the two we looked at, RESET_B to Q with CLK high at 25 C on the 2.1 and 4.18 ns ramps, the delay grew faster than linearly in the log of the ramp, and the extrapolation fell 35 and 42 ps short of it, against a margin of 30 ps.
+- In the same runs sg13g2_dfrbp_1's timing jobs took 1,215 job-seconds against 1,351 (10% fewer), sg13g2_mux2_1's 668 against 729 and sg13g2_xor2_1's 338 against 349. The whole characterisation of the three anchors took 3,940 job-seconds against 4,013.
 
 ### Resolution of energy
 
@@ -334,7 +348,7 @@ The relaxed reference runs once for each related slew, at the smallest constrain
 #### The search
 
 - The centre of an entry is predicted from the entries found before it. Inside the table the three entries before predict it (left plus below less their diagonal). On the first row and column the two entries before extrapolate linearly in the log of the slew, the second entry takes the first, and the first entry of a table is centred on 0. A pulse width's centre is at least zero.
-- The centre is probed first. The other end of the bracket goes on the far side of the boundary from it: twice the secant step away, at most 64 ps, where the centre has a margin and the neighbour's search ended with a margin at both ends (the slope of its margin there), and 64 ps away otherwise. An end that lands on the centre's side widens the bracket from it four times at a time up to plus and minus 2,048 ps, each probed end bounding the next. A bracket that still lies on one side fails the job.
+- The centre is probed first. The other end of the bracket goes on the far side of the boundary from it: twice the secant step away, at most 64 ps and at least the resolution, where the centre has a margin and the neighbour's search ended with a margin at both ends, its slope giving the step. The neighbour is the entry before in the same column, or on the first row the entry in the column before. Otherwise the other end goes 64 ps away. An end that lands on the centre's side widens the bracket from it four times at a time up to plus and minus 2,048 ps, each probed end bounding the next. A bracket that still lies on one side fails the job.
 - Inside the bracket, regula falsi on the margins of the two ends places each probe. An end kept for two probes in a row has its margin weighed at half (the Illinois rule), so a curved margin does not stall one end. A probe stays half the resolution inside the bracket, so that a close estimate closes it with the probe after. Bisection places the probe where an end has no margin, and wherever the steps left are no more than the halvings that the bracket still needs, so no search takes more steps than bisection of its bracket would.
 - The search stops when the bracket is 0.25 ps wide and writes its passing end. At most 14 steps follow the bracket, the halvings of the full 4,096 ps to 0.25 ps, and a 15th fails the job.
 - The deck prints every probe of an entry, its offset, its pass flag and its margin. The written value must be a passing probe with a failing probe no more than the resolution below it, and every passing probe must have a margin above zero, else the table fails. A garbled or missing line fails it the same way.
@@ -362,9 +376,33 @@ With every probe from the DC point at reltol 1e-7:
 | 1/20 to 1/40 | 0.07 ps | 0.05 ps | 0.06 ps | 0.08 ps | 496 to 562 at 1/20, 644 to 684 at 1/40 |
 | 1/5 against reltol 1e-8 at 1/40 | 0.13 ps | 0.14 ps | 0.11 ps | 0.17 ps | 774 to 992 for the run at 1e-8 |
 
-Halving moves no entry by more than 0.09 ps at any related slew from a fifth down, so every related slew takes a fifth, the largest step we ran. Each of the 108 distinct entries a library lies within 0.17 ps of the run at reltol 1e-8 and a fortieth, none beyond 0.25 ps. The job-seconds are those of the ladder's runs, six at a time on six of this machine's cores with other work beside them, so they compare the steps only roughly. The search finds about nine probes an entry at 0.05 ps and fewer at 0.25 ps.
+Halving moves no entry by more than 0.09 ps at any related slew from a fifth down, so every related slew takes a fifth, the largest step we ran. Each of the 108 distinct entries a library lies within 0.17 ps of the run at reltol 1e-8 and a fortieth, none beyond 0.25 ps. The job-seconds are those of the ladder's runs, six at a time on six of this machine's cores with other work beside them, so they compare the steps only roughly. The ladder's searches at reltol 1e-7 took 8.5 to 9.2 probes an entry at 0.05 ps, and the A/B run below 7.6 to 8.2 at 0.25 ps.
 
 tests/sequential.test halves the step on one entry of each kind and at both 2.507 ns clock-slew entries of setup of D rising, each searched to 0.05 ps, and holds every entry within 0.25 ps. A direct run 0.5 ps above and below the written value, by the same probe and rule, must pass above and fail below for every constraint table of the 25 C library.
+
+#### A/B run
+
+We ran the search as it stood at 34e5251 (bisection to 1 ps, every probe at reltol 1e-4 and a twentieth of the relaxed delay, with the preamble at the start of every probe) and this search at 6a9c3f2 side by side, each inside `bash .ci/run` on a fresh clone on two cores of its own, with `make full` on four more. Over the three typ 1.20 V anchors, per table:
+
+| Table | Probes an entry, before | After | Job-seconds, before | After |
+|---|---|---|---|---|
+| setup, D rising | 11.19 | 7.86 | 121.7 | 118.2 |
+| setup, D falling | 12.06 | 6.69 | 123.5 | 106.1 |
+| hold, D rising | 9.73 | 6.44 | 117.4 | 105.5 |
+| hold, D falling | 11.19 | 7.10 | 124.4 | 111.7 |
+| recovery | 11.19 | 7.31 | 103.6 | 142.5 |
+| removal | 10.90 | 10.62 | 126.4 | 181.9 |
+| pulse width, CLK high | 14.25 | 8.67 | 42.9 | 42.9 |
+| pulse width, CLK low | 16.00 | 11.08 | 52.3 | 63.3 |
+| pulse width, RESET_B low with CLK low | 14.25 | 9.33 | 38.2 | 50.9 |
+| pulse width, RESET_B low with CLK high | 14.25 | 9.67 | 33.4 | 43.1 |
+| all, 336 entries | 11.56 | 7.96 | 884 | 966 |
+
+- Regula falsi and the bracket placed by the secant take 31% fewer probes at four times the resolution. A probe at reltol 1e-7 from the DC point costs about half as much again as one at 1e-4 with the preamble, so the searches take 9% more job-seconds.
+- Removal gains nothing: its margin sits at a rail on both sides of the boundary, as Q either stays at 0 or flips, so it bisects.
+- A reference build bisected every entry to 0.05 ps at half the probe step (`bin/betherm characterise -cells sg13g2_dfrbp_1 -probe 0.5 -resolution 0.05 -falsi 0`, 12.2 to 12.6 probes an entry, 1,253 job-seconds for the three libraries). `bin/betherm compare` holds every one of the 324 written entries within 0.25 ps of it, the furthest 0.245 ps (hold of D rising at 125 C, 2.507 ns data and 18.6 ps clock slew, -239.86 ps against -240.10 ps).
+- The written constraints moved by 1.68 ps at the median, 6.92 ps at the 90th percentile and 21.24 ps at most (the RESET_B low pulse at 2.507 ns and -40 C, 965.24 ps against 944 ps), 293 of the 324 beyond the 0.25 ps of a change of method, as the step, the tolerance, the start and the resolution all changed. We did not part the four causes. At 25 C and 18.6 ps on both pins, setup reads 120.17 and 117.27 ps against 121 and 119 ps before, recovery 129.48 against 130 ps and removal -101.50 against -103 ps. The holds moved most, -45.62 and -22.71 ps against -41 and -20 ps. A hold's D returns to its old value in the preamble, which before ran 300 ps ahead of the probe's edges in the same transient, and the probe now starts from the DC point of that level. We take that to be the cause but did not look at the latch nodes. The kit's typ 1.20 V 25 C library gives -56.2 and -31.8 ps there.
+- In the same pair of runs CI took 2,531 s against 2,613 s. The budget of 30 minutes on two cores of this machine, which would leave a host 1.5 times slower room for the timed paths, the peer and the flip-flop's inversion supply, is not met: the characterisation of the three anchors is still about 3,900 job-seconds, of which the flip-flop takes 2,300.
 
 ## Prediction
 
