@@ -198,13 +198,15 @@ test sequential-falsi-1 {regula falsi places the first step by the margins of th
     lmap name {steep_high steep_low} {lrange [offsets [dict get $results $name values]] 0 2}
 } -result {{0 64 48} {0 64 16}}
 
-# The same margin with none at the centre's end bisects first
-test sequential-falsi-2 {a probe with no margin at one end gives a bisection} -setup {
+# The same margin with none at the centre's end bisects first, and so does the reference
+# search of a change of method, which runs with regula falsi off
+test sequential-falsi-2 {a probe with no margin at one end gives a bisection, as does a search with regula falsi off} -setup {
     scratch falsi_missing
 } -body {
-    set results [betherm::pool::run [list [falsi_job missing "(x - 48p) * 0.4 / 64p" "x gt 1p" -centre 0]] -jobs 1 -quiet 1]
-    lrange [offsets [dict get $results missing values]] 0 2
-} -result {0 64 32}
+    set results [betherm::pool::run [list [falsi_job missing "(x - 48p) * 0.4 / 64p" "x gt 1p" -centre 0] \
+        [falsi_job off "(x - 48p) * 0.4 / 64p" 1 -centre 0 -falsi 0]] -jobs 2 -quiet 1]
+    lmap name {missing off} {lrange [offsets [dict get $results $name values]] 0 2}
+} -result {{0 64 32} {0 64 32}}
 
 # A curved margin keeps the failing end for two steps in a row, which halves the weight of
 # the passing end. The search ends on the passing side within the resolution, in fewer
@@ -219,7 +221,21 @@ test sequential-falsi-3 {a curved margin ends within 0.25 ps above its boundary,
     list [expr {$value >= 30 && $value <= 30.25}] [expr {[dict get $found steps_0_0] < 8}] [lrange [offsets $found] 2 3]
 } -result {1 1 {20.19 27.32}}
 
-# PROBE RECORDS
+test sequential-step-shares-1 {each related slew takes its share of the relaxed delay, and a slew with none fails} -body {
+    list [betherm::constraint::step_shares {0.0186 2.5074}] \
+        [catch {betherm::constraint::step_shares {0.0186 0.7}} message] $message
+} -result {{0.2 0.2} 1 {no probe step for related slew 0.7 ns}}
+
+test sequential-counts-1 {entries, probes and widened brackets are counted per library, constraint jobs only} -body {
+    set results [dict create \
+        lib/cell/constraint/setup [dict create seconds 2.0 values {probes_0_0 7.0 widened_0_0 0.0 probes_1_0 9.0 widened_1_0 2.0}] \
+        lib/cell/constraint/hold [dict create seconds 3.0 values {probes_0_0 5.0 widened_0_0 1.0}] \
+        lib/cell/timing/CLK_Q [dict create seconds 50.0 values {probes_0_0 4.0}] \
+        other/cell/constraint/setup [dict create seconds 4.0 values {probes_0_0 8.0 widened_0_0 1.0}]]
+    betherm::constraint::counts $results lib
+} -result {entries 3 probes 21 widened 2 seconds 5.0}
+
+# PROBE RECORDS# PROBE RECORDS
 
 # Records of one entry: a failing centre, a passing end and two steps
 proc probe_records {} {
@@ -314,6 +330,18 @@ test sequential-margin-1 {a probe that misses its rail at the end, or reads at a
     }
     rule_results [betherm::pool::run $jobs -jobs 3 -quiet 1] {back rail rising}
 } -result {{0 1 0} {0 0 0} {0 0 1}}
+
+# Setup read at 170 ps with Q held flat at 1.1% and 0.9% of the supply: the first lies just
+# past the rail's band and gives a margin, the second inside it and gives none
+test sequential-margin-2 {a level just past 1% of the supply from a rail gives a margin, one just inside gives none} -setup {
+    scratch margin_band
+} -body {
+    set jobs {}
+    foreach {name level} {past 0.0132 inside 0.0108} {
+        lappend jobs [dict create name $name expect {pass margin known} deck [rule_deck setup rise "0 $level 1e-9 $level" 0 100e-12]]
+    }
+    rule_results [betherm::pool::run $jobs -jobs 2 -quiet 1] {past inside}
+} -result {{0 0 1} {0 0 0}}
 
 # Removal at x = 0 and 100 ps ramps reads Q from 10 ps on
 test sequential-glitch-1 {a glitch of 9.9% of the supply passes removal and one of 10.1% fails} -setup {
