@@ -20,16 +20,7 @@ namespace eval betherm::config {
     # out of the written Liberty and listed in signoff/pending with their measured error, as
     # library {{cell part} ...}. The bench fails on a miss not listed here and on a listed
     # table that now passes.
-    variable prediction_left_out {
-        betherm_typ_1p20V_150C {
-            {sg13g2_dfrbp_1 D.CLK.setup_rising.rise_constraint}
-            {sg13g2_dfrbp_1 D.CLK.setup_rising.fall_constraint}
-            {sg13g2_dfrbp_1 D.CLK.hold_rising.rise_constraint}
-        }
-        betherm_slow_1p08V_105C {
-            {sg13g2_dfrbp_1 D.CLK.hold_rising.rise_constraint}
-        }
-    }
+    variable prediction_left_out {}
 
     # Grid reference corner
     variable grid_corner typ

@@ -9,16 +9,16 @@ The kit medians are signoff's figures against the kit's tables of the same corne
 | Library | Kit median, delays and slews | Kit median, constraints | Arc items passed | Worst arc error | Item | max_capacitance (pF) |
 |---|---|---|---|---|---|---|
 | betherm_typ_1p20V_m40C | no kit table | no kit table | 259 of 259 | 3.69% (+10.18 ps) | sg13g2_dfrbp_1/typ_1p20V_m40C/delay/RESET_B-Q/fall/between | 0.3261 to 5.314 |
-| betherm_typ_1p20V_25C | 2.73% | 4.87% | 258 of 258 | 2.46% (-4.82 ps) | sg13g2_nor3_2/typ_1p20V_25C/delay/C-Y/fall/between | 0.3089 to 5.004 |
+| betherm_typ_1p20V_25C | 2.73% | 4.52% | 258 of 258 | 2.46% (-4.82 ps) | sg13g2_nor3_2/typ_1p20V_25C/delay/C-Y/fall/between | 0.3089 to 5.004 |
 | betherm_typ_1p20V_125C | no kit table | no kit table | 260 of 260 | 3.50% (-4.41 ps) | sg13g2_nor3_2/typ_1p20V_125C/delay/C-Y/fall/between | 0.2976 to 4.774 |
-| betherm_typ_1p50V_25C | 2.60% | 8.06% | 251 of 251 | 3.37% (-3.77 ps) | sg13g2_inv_1/typ_1p50V_25C/delay/A-Y/rise/between | 0.4323 to 6.854 |
-| betherm_slow_1p08V_125C | 2.42% | 5.59% | 258 of 258 | 2.74% (+10.33 ps) | sg13g2_dfrbp_1/slow_1p08V_125C/delay/CLK-Q/rise | 0.1976 to 3.231 |
+| betherm_typ_1p50V_25C | 2.59% | 7.51% | 251 of 251 | 3.37% (-3.77 ps) | sg13g2_inv_1/typ_1p50V_25C/delay/A-Y/rise/between | 0.4323 to 6.854 |
+| betherm_slow_1p08V_125C | 2.42% | 5.30% | 258 of 258 | 2.74% (+10.33 ps) | sg13g2_dfrbp_1/slow_1p08V_125C/delay/CLK-Q/rise | 0.1976 to 3.231 |
 | betherm_slow_1p08V_m40C | no kit table | no kit table | 260 of 260 | 4.05% (+18.19 ps) | sg13g2_dfrbp_1/slow_1p08V_m40C/delay/RESET_B-Q/fall/between | 0.205 to 3.43 |
 | betherm_slow_1p08V_25C | no kit table | no kit table | 259 of 259 | 2.37% (-12.61 ps) | sg13g2_nand2_1/slow_1p08V_25C/delay/A-Y/fall/between | 0.1974 to 3.272 |
-| betherm_slow_1p35V_125C | 2.28% | 9.17% | 256 of 256 | 2.64% (+6.46 ps) | sg13g2_dfrbp_1/slow_1p35V_125C/delay/CLK-Q/rise | 0.2917 to 4.653 |
+| betherm_slow_1p35V_125C | 2.28% | 7.84% | 256 of 256 | 2.64% (+6.46 ps) | sg13g2_dfrbp_1/slow_1p35V_125C/delay/CLK-Q/rise | 0.2917 to 4.653 |
 | betherm_slow_1p35V_m40C | no kit table | no kit table | 259 of 259 | 2.78% (-4.51 ps) | sg13g2_nor3_2/slow_1p35V_m40C/delay/B-Y/fall/between | 0.3372 to 5.463 |
-| betherm_fast_1p32V_m40C | 2.91% | 6.12% | 257 of 257 | 2.89% (-8.53 ps) | sg13g2_inv_1/fast_1p32V_m40C/delay/A-Y/fall/between | 0.4869 to 7.811 |
-| betherm_fast_1p65V_m40C | 2.61% | 5.60% | 244 of 244 | 3.04% (-1.39 ps) | sg13g2_inv_1/fast_1p65V_m40C/delay/A-Y/fall/between | 0.6523 to 10.28 |
+| betherm_fast_1p32V_m40C | 2.91% | 5.98% | 257 of 257 | 2.89% (-8.53 ps) | sg13g2_inv_1/fast_1p32V_m40C/delay/A-Y/fall/between | 0.4869 to 7.811 |
+| betherm_fast_1p65V_m40C | 2.60% | 6.25% | 244 of 244 | 3.04% (-1.39 ps) | sg13g2_inv_1/fast_1p65V_m40C/delay/A-Y/fall/between | 0.6523 to 10.28 |
 
 ## Slowest output slew at the largest load
 
@@ -54,15 +54,15 @@ For each arc, the share of its delay entries (cell_rise and cell_fall over the w
 | sg13g2_a21oi_1 | A2 to Y | 132 of 200 | +85.8%, +316.4 ps (cell_rise, 2.5074, 0.001) | 79 of 200 | +32.0%, +71.5 ps (cell_fall, 2.5074, 0.001) | 108 of 200 | +37.0%, +92.4 ps (cell_fall, 2.5074, 0.001) |
 | sg13g2_a21oi_1 | B1 to Y | 136 of 200 | +83.8%, +199.8 ps (cell_fall, 2.5074, 0.001) | 78 of 200 | +70.6%, +66.5 ps (cell_fall, 2.5074, 0.001) | 108 of 200 | +68.0%, +79.0 ps (cell_fall, 2.5074, 0.001) |
 | sg13g2_mux2_1 | A0 to X | 121 of 180 | +47.5%, +255.4 ps (cell_rise, 2.5074, 0.001) | 45 of 180 | +26.2%, +76.9 ps (cell_rise, 2.5074, 0.001) | 85 of 180 | +31.7%, +101.5 ps (cell_rise, 2.5074, 0.001) |
-| sg13g2_mux2_1 | A1 to X | 122 of 180 | +47.5%, +255.4 ps (cell_rise, 2.5074, 0.001) | 45 of 180 | +26.2%, +76.9 ps (cell_rise, 2.5074, 0.001) | 84 of 180 | +31.7%, +101.5 ps (cell_rise, 2.5074, 0.001) |
+| sg13g2_mux2_1 | A1 to X | 122 of 180 | +47.5%, +255.5 ps (cell_rise, 2.5074, 0.001) | 45 of 180 | +26.2%, +76.9 ps (cell_rise, 2.5074, 0.001) | 84 of 180 | +31.7%, +101.5 ps (cell_rise, 2.5074, 0.001) |
 | sg13g2_mux2_1 | S to X when !A0&A1 | 121 of 180 | +54.2%, +318.2 ps (cell_fall, 2.5074, 0.001) | 59 of 180 | +29.2%, +87.4 ps (cell_rise, 2.5074, 0.001) | 95 of 180 | +36.0%, +117.1 ps (cell_rise, 2.5074, 0.001) |
-| sg13g2_mux2_1 | S to X when A0&!A1 | 120 of 180 | +49.5%, +260.5 ps (cell_rise, 2.5074, 0.001) | 45 of 180 | +17.3%, +61.0 ps (cell_fall, 2.5074, 0.001) | 83 of 180 | +24.1%, +73.2 ps (cell_rise, 2.5074, 0.001) |
+| sg13g2_mux2_1 | S to X when A0&!A1 | 120 of 180 | +49.5%, +260.6 ps (cell_rise, 2.5074, 0.001) | 45 of 180 | +17.3%, +61.0 ps (cell_fall, 2.5074, 0.001) | 83 of 180 | +24.1%, +73.2 ps (cell_rise, 2.5074, 0.001) |
 | sg13g2_mux2_1 | S to X | 120 of 180 | +51.8%, +294.4 ps (cell_rise, 2.5074, 0.001) | 46 of 180 | +23.0%, +81.6 ps (cell_rise, 2.5074, 0.00855) | 84 of 180 | +36.0%, +117.1 ps (cell_rise, 2.5074, 0.001) |
-| sg13g2_xor2_1 | A to X when !B | 136 of 200 | +72.4%, +336.1 ps (cell_fall, 2.5074, 0.001) | 65 of 200 | +23.4%, +63.4 ps (cell_fall, 2.5074, 0.001) | 99 of 200 | +38.6%, +94.6 ps (cell_fall, 2.5074, 0.001) |
+| sg13g2_xor2_1 | A to X when !B | 136 of 200 | +72.3%, +336.0 ps (cell_fall, 2.5074, 0.001) | 65 of 200 | +23.4%, +63.4 ps (cell_fall, 2.5074, 0.001) | 99 of 200 | +38.6%, +94.6 ps (cell_fall, 2.5074, 0.001) |
 | sg13g2_xor2_1 | A to X when B | 122 of 200 | +85.8%, +316.6 ps (cell_rise, 2.5074, 0.001) | 75 of 200 | +32.0%, +71.4 ps (cell_fall, 2.5074, 0.001) | 101 of 200 | +36.9%, +92.3 ps (cell_fall, 2.5074, 0.001) |
 | sg13g2_xor2_1 | B to X when !A | 141 of 200 | +56.6%, +259.2 ps (cell_fall, 2.5074, 0.001) | 56 of 200 | +27.1%, +75.9 ps (cell_rise, 2.5074, 0.001) | 93 of 200 | +32.9%, +99.5 ps (cell_rise, 2.5074, 0.001) |
 | sg13g2_xor2_1 | B to X when A | 126 of 200 | +109.3%, +319.6 ps (cell_rise, 2.5074, 0.001) | 72 of 200 | +28.1%, +38.6 ps (cell_rise, 1.263, 0.001) | 98 of 200 | +54.6%, +71.3 ps (cell_rise, 2.5074, 0.001) |
-| sg13g2_xor2_1 | A to X | 131 of 200 | +72.4%, +336.1 ps (cell_fall, 2.5074, 0.001) | 71 of 200 | +26.2%, +86.9 ps (cell_fall, 2.5074, 0.00676) | 102 of 200 | +36.9%, +92.3 ps (cell_fall, 2.5074, 0.001) |
+| sg13g2_xor2_1 | A to X | 131 of 200 | +72.3%, +336.0 ps (cell_fall, 2.5074, 0.001) | 71 of 200 | +26.2%, +86.9 ps (cell_fall, 2.5074, 0.00676) | 102 of 200 | +36.9%, +92.3 ps (cell_fall, 2.5074, 0.001) |
 | sg13g2_xor2_1 | B to X | 136 of 200 | +56.6%, +259.2 ps (cell_fall, 2.5074, 0.001) | 69 of 200 | +27.1%, +75.9 ps (cell_rise, 2.5074, 0.001) | 100 of 200 | +32.9%, +99.5 ps (cell_rise, 2.5074, 0.001) |
 | sg13g2_buf_8 | A to X | 137 of 200 | +58.0%, +259.2 ps (cell_fall, 2.5074, 0.001) | 71 of 200 | +25.5%, +67.7 ps (cell_rise, 2.5074, 0.001) | 109 of 200 | +30.8%, +90.0 ps (cell_rise, 2.5074, 0.001) |
 | sg13g2_dfrbp_1 | CLK to Q rising_edge | 102 of 128 | +38.7%, +266.1 ps (cell_fall, 2.5074, 0.001) | 41 of 128 | +16.5%, +73.4 ps (cell_rise, 2.5074, 0.001) | 67 of 128 | +22.9%, +108.9 ps (cell_rise, 2.5074, 0.001) |

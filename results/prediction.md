@@ -68,14 +68,14 @@ A library marked extrapolated lies outside the rated -40 to 125 C. For a figure 
 
 | Library | Worst error | Cell and entry | Beyond the bound | Quadratic worst | Quadratic beyond | Beyond 5% alone |
 |---|---|---|---|---|---|---|
-| betherm_typ_1p20V_m20C | +8.12% (+0.8118 ps) | sg13g2_dfrbp_1 D CLK hold_rising rise_constraint [0,1] | 0 of 108 | -7.52% (-0.7524 ps) | 0 of 108 | 4 |
-| betherm_typ_1p20V_60C | +2.49% (+1.839 ps) | sg13g2_dfrbp_1 D CLK setup_rising fall_constraint [0,2] | 0 of 108 | +21.21% (+1.061 ps) | 0 of 108 | 3 |
-| betherm_typ_1p20V_105C | -4.93% (-1.727 ps) | sg13g2_dfrbp_1 D CLK hold_rising fall_constraint [1,3] | 0 of 108 | -3.36% (-1.177 ps) | 0 of 108 | 4 |
-| betherm_typ_1p20V_m55C (extrapolated) | +4.74% (+2.463 ps) | sg13g2_dfrbp_1 D CLK setup_rising fall_constraint [1,3] | 0 of 108 | +3.35% (+1.741 ps) | 0 of 108 | 1 |
-| betherm_typ_1p20V_150C (extrapolated) | +7.32% (+2.78 ps) | sg13g2_dfrbp_1 D CLK hold_rising rise_constraint [0,3] | 3 of 108, 3 left out | -19.65% (-1.965 ps) | 0 of 108 | 7 |
-| betherm_slow_1p08V_m20C | -9.63% (-1.252 ps) | sg13g2_dfrbp_1 RESET_B CLK recovery_rising rise_constraint [0,2] | 0 of 108 | -3.05% (-1.22 ps) | 0 of 108 | 3 |
-| betherm_slow_1p08V_60C | +4.68% (+1.31 ps) | sg13g2_dfrbp_1 D CLK hold_rising fall_constraint [1,2] | 0 of 108 | -3.95% (-1.697 ps) | 0 of 108 | 1 |
-| betherm_slow_1p08V_105C | -8.95% (-3.76 ps) | sg13g2_dfrbp_1 D CLK hold_rising rise_constraint [0,0] | 2 of 108, 2 left out | -9.08% (-3.812 ps) | 3 of 108 | 5 |
+| betherm_typ_1p20V_m20C | -2.50% (-0.5995 ps) | sg13g2_dfrbp_1 D CLK setup_rising fall_constraint [1,3] | 0 of 108 | +3.94% (+0.2373 ps) | 0 of 108 | 2 |
+| betherm_typ_1p20V_60C | -2.28% (-0.8851 ps) | sg13g2_dfrbp_1 D CLK hold_rising fall_constraint [1,3] | 0 of 108 | +3.30% (+0.539 ps) | 0 of 108 | 1 |
+| betherm_typ_1p20V_105C | +3.18% (+0.8764 ps) | sg13g2_dfrbp_1 D CLK setup_rising fall_constraint [1,3] | 0 of 108 | -1.16% (-0.3253 ps) | 0 of 108 | 3 |
+| betherm_typ_1p20V_m55C (extrapolated) | -2.45% (-1.203 ps) | sg13g2_dfrbp_1 D CLK hold_rising fall_constraint [2,3] | 0 of 108 | -4.49% (-0.4855 ps) | 0 of 108 | 1 |
+| betherm_typ_1p20V_150C (extrapolated) | +5.51% (+1.859 ps) | sg13g2_dfrbp_1 D CLK hold_rising rise_constraint [0,3] | 0 of 108 | -28.57% (-0.8686 ps) | 0 of 108 | 9 |
+| betherm_slow_1p08V_m20C | -2.56% (-0.9893 ps) | sg13g2_dfrbp_1 RESET_B CLK removal_rising rise_constraint [0,2] | 0 of 108 | -2.87% (-1.109 ps) | 0 of 108 | 1 |
+| betherm_slow_1p08V_60C | +15.09% (+0.7531 ps) | sg13g2_dfrbp_1 D CLK hold_rising rise_constraint [0,1] | 0 of 108 | +8.46% (+0.9529 ps) | 0 of 108 | 2 |
+| betherm_slow_1p08V_105C | -3.07% (-0.6312 ps) | sg13g2_dfrbp_1 D CLK setup_rising fall_constraint [1,3] | 0 of 108 | -4.87% (-0.9998 ps) | 0 of 108 | 2 |
 
 ## Delay and slew
 
@@ -87,10 +87,10 @@ signoff re-simulates the delays and slews of each predicted library on and betwe
 | betherm_typ_1p20V_60C | 258 of 258 | 2.59% (-1.90 ps) | sg13g2_mux2_1/typ_1p20V_60C/slew/S-X/fall/between |
 | betherm_typ_1p20V_105C | 259 of 259 | 3.60% (-5.66 ps) | sg13g2_inv_1/typ_1p20V_105C/delay/A-Y/fall/between |
 | betherm_typ_1p20V_m55C (extrapolated) | 259 of 259 | 2.87% (+6.43 ps) | sg13g2_dfrbp_1/typ_1p20V_m55C/delay/CLK-Q/rise/between |
-| betherm_typ_1p20V_150C (extrapolated) | 255 of 255 | 6.36% (+1.19 ps) | sg13g2_nor3_2/typ_1p20V_150C/slew/C-Y/fall/between |
+| betherm_typ_1p20V_150C (extrapolated) | 258 of 258 | 6.36% (+1.19 ps) | sg13g2_nor3_2/typ_1p20V_150C/slew/C-Y/fall/between |
 | betherm_slow_1p08V_m20C | 261 of 261 | 3.34% (+7.79 ps) | sg13g2_xor2_1/slow_1p08V_m20C/delay/B-X/fall/between |
 | betherm_slow_1p08V_60C | 258 of 258 | 4.47% (+3.20 ps) | sg13g2_xor2_1/slow_1p08V_60C/slew/B-X/rise/between |
-| betherm_slow_1p08V_105C | 258 of 258 | 3.59% (-7.12 ps) | sg13g2_inv_1/slow_1p08V_105C/slew/A-Y/fall/between |
+| betherm_slow_1p08V_105C | 259 of 259 | 3.59% (-7.12 ps) | sg13g2_inv_1/slow_1p08V_105C/slew/A-Y/fall/between |
 
 ## Cost
 
@@ -98,14 +98,14 @@ The predict step's CPU seconds for all cells of a library, against the job-secon
 
 | Library | Predict (CPU s) | Anchors (job-seconds each) | Ratio to the mean anchor | Shared leakage runs (job-seconds) | Reference runs (job-seconds) |
 |---|---|---|---|---|---|
-| betherm_typ_1p20V_m20C | 0.10 | 1172, 1172, 991 | 9.1e-5 | 44 | 614 |
-| betherm_typ_1p20V_60C | 0.09 | 1172, 1172, 991 | 7.7e-5 | 44 | 1710 |
-| betherm_typ_1p20V_105C | 0.15 | 1172, 1172, 991 | 0.00013 | 44 | 626 |
-| betherm_typ_1p20V_m55C (extrapolated) | 0.09 | 1172, 1172, 991 | 8.1e-5 | 44 | 546 |
-| betherm_typ_1p20V_150C (extrapolated) | 0.07 | 1172, 1172, 991 | 6.4e-5 | 44 | 543 |
-| betherm_slow_1p08V_m20C | 0.08 | 995, 1010, 884 | 8e-5 | 46 | 704 |
-| betherm_slow_1p08V_60C | 0.08 | 995, 1010, 884 | 8.2e-5 | 46 | 606 |
-| betherm_slow_1p08V_105C | 0.08 | 995, 1010, 884 | 8.4e-5 | 46 | 543 |
+| betherm_typ_1p20V_m20C | 0.17 | 1023, 928, 871 | 0.00018 | 50 | 745 |
+| betherm_typ_1p20V_60C | 0.14 | 1023, 928, 871 | 0.00015 | 50 | 661 |
+| betherm_typ_1p20V_105C | 0.14 | 1023, 928, 871 | 0.00015 | 50 | 673 |
+| betherm_typ_1p20V_m55C (extrapolated) | 0.13 | 1023, 928, 871 | 0.00014 | 50 | 851 |
+| betherm_typ_1p20V_150C (extrapolated) | 0.13 | 1023, 928, 871 | 0.00014 | 50 | 636 |
+| betherm_slow_1p08V_m20C | 0.14 | 1050, 1015, 905 | 0.00014 | 50 | 748 |
+| betherm_slow_1p08V_60C | 0.14 | 1050, 1015, 905 | 0.00014 | 50 | 716 |
+| betherm_slow_1p08V_105C | 0.14 | 1050, 1015, 905 | 0.00015 | 50 | 765 |
 
 ## Misses
 
@@ -115,8 +115,4 @@ None.
 
 Each table below is left out of its predicted library's Liberty and listed in signoff/pending with its worst entry. Its entries beyond the bound:
 
-- betherm_typ_1p20V_150C (extrapolated), sg13g2_dfrbp_1 constraint of D CLK setup_rising rise_constraint [0,3]: -6.662 predicted against -4 direct, -66.55% (-2.662 ps).
-- betherm_typ_1p20V_150C (extrapolated), sg13g2_dfrbp_1 constraint of D CLK setup_rising fall_constraint [1,3]: 28.95 predicted against 31 direct, -6.60% (-2.045 ps).
-- betherm_typ_1p20V_150C (extrapolated), sg13g2_dfrbp_1 constraint of D CLK hold_rising rise_constraint [0,3]: 40.78 predicted against 38 direct, +7.32% (+2.78 ps).
-- betherm_slow_1p08V_105C, sg13g2_dfrbp_1 constraint of D CLK hold_rising rise_constraint [0,0]: -45.76 predicted against -42 direct, -8.95% (-3.76 ps).
-- betherm_slow_1p08V_105C, sg13g2_dfrbp_1 constraint of D CLK hold_rising rise_constraint [1,0]: -209.7 predicted against -221 direct, +5.11% (+11.29 ps).
+None.
