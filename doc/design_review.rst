@@ -525,7 +525,11 @@ anchor. A cover marked "not built yet" waits for a later part.
        bisection, a garbled or missing margin line fails the table, and
        halving the step at both 2.507 ns clock-slew entries of setup moves
        each by 0.25 ps at most. The ladder and the A/B run of the method note
-       (section "Flip-flop", "Constraints").
+       (section "Flip-flop", "Constraints"): every entry of the three anchors
+       within 0.17 ps of a run at reltol 1e-8 and within 0.25 ps of a
+       bisection to 0.05 ps at half the step. In ``make full`` the four tables
+       that the prediction bench had left out at 1 ps pass, and every one of
+       the 864 predicted constraint entries lies within 5% or 2 ps.
 
 Found while building
 --------------------

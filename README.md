@@ -58,11 +58,11 @@ The build writes its own rows, for the cells and arcs it left out, between the l
 |---|---|---|
 | Kit median error of delays and slews, typ_1p20V_25C, CI sample of eight cells | 2.73% over 8,032 entries (bound 25%), sg13g2_buf_8 furthest at 9.04%, sg13g2_dfrbp_1 2.73% over 672. Per cell, with the worst arc error at each corner, in results/accuracy.md | `signoff run signoff/betherm.toml` in `bash .ci/run` on a fresh clone of main at 8c33177, figure kit_median_error_typ_1p20V_25C_plain_pct |
 | Kit median error of constraints, typ_1p20V_25C | 4.52% (4.87% with the search to 1 ps). signoff compares constraints only roughly, so our own bound is the direct run 0.5 ps either side of each written constraint (tests/sequential.test) | `signoff run signoff/betherm.toml` in `bash .ci/run` on a fresh clone at 6a9c3f2, figure kit_median_error_typ_1p20V_25C_constraints_pct |
-| signoff verdict, CI sample | SIGNOFF PASS, 1,035 of 1,035 arc items over the three anchors and the predicted 60 C library, each constraint of sg13g2_dfrbp_1 simulated again at one grid point among them, 112 of 112 liberty items and 4 of 4 rebuilt libraries | the same run |
+| signoff verdict, CI sample | SIGNOFF PASS, 1,035 of 1,035 arc items over the three anchors and the predicted 60 C library, each constraint of sg13g2_dfrbp_1 simulated again at one grid point among them, 112 of 112 liberty items and 4 of 4 rebuilt libraries. CI ended 601 passed, 0 failed, in 2,321 s on 2 cores with `make full` on four others | `bash .ci/run` on a fresh clone at b39d076, empty HOME |
 | Predicted typ 1.20 V 60 C library, delay and slew against ngspice | worst arc item per cell at 60 C: sg13g2_mux2_1 2.59% (-1.90 ps), sg13g2_a21oi_1 2.55%, sg13g2_nor3_2 2.16%, sg13g2_dfrbp_1 1.99%, sg13g2_buf_8 1.88%, sg13g2_inv_1 1.53%, sg13g2_xor2_1 1.16%, sg13g2_nand2_1 1.05%, all within signoff's 5% or 2 ps. The kit ships no 60 C table, so signoff's reference check does not apply there | signoff's arcs check in the same run, per corner in results/accuracy.md |
 | Predicted 60 C library, leakage and max_capacitance against direct runs | leakage of all 48 states within 0.02% (worst sg13g2_a21oi_1 !A1&!A2&!B1, 200.4 pW), max_capacitance of all 9 outputs within 0.43% (worst sg13g2_nand2_1 Y, 0.4475 pF predicted against 0.4456 pF), bound 5%. No value read beyond the table. The 32 reference jobs took 15 job-seconds | build/reference/betherm_typ_1p20V_60C.md of `bin/betherm reference` in the same run |
-| Cost of a predicted library | `bin/betherm predict` took 0.07 to 0.15 s of CPU a library with the leakage runs kept from characterisation, against 884 to 1,172 job-seconds to characterise one anchor of the same section and supply, a ratio of 6.4e-5 to 1.3e-4 | the cost table of results/prediction.md, `make full` on this machine from the tree of 814baa7 |
-| Prediction across the range, full build | eight predicted libraries against direct runs at their own temperature. Worst over the eight, bound in brackets: leakage 0.10% (5%, slow 1.08 V 60 C), max_capacitance 0.99% (5%, typ 150 C), pin capacitance 0.65% (5%, slow -20 C), energy +4.33% or +0.56 fJ (5% or 1.134 fJ, typ 150 C), with no energy entry beyond its bound, though 18 to 82 of the 1,446 a library lie beyond 5% alone, within the floor. At slow 1.08 V 60 C, 72 of those 82 are under 0.5 fJ in size and none is more than 0.103 fJ off. Of 864 constraint entries, 5 in four tables of sg13g2_dfrbp_1 lie beyond 5% or 2 ps, three at typ 150 C (extrapolated) and two at slow 1.08 V 105 C, the largest 11.3 ps (+5.11%, hold of D rising at slow 105 C). Those four tables are left out of their Liberty and listed in signoff/pending. Delay and slew, signoff's worst arc item per predicted corner: 2.59% to 4.47% inside the rated range and 2.87% (-55 C) and 6.36% (+1.19 ps, 150 C) outside it, every item within 5% or 2 ps. A plain quadratic through the anchors puts every leakage state beyond 5%, worst 53% to 1,605% per library, and goes below zero at -20 C | results/prediction.md of `make full` on this machine from the tree of 814baa7 |
+| Cost of a predicted library | `bin/betherm predict` took 0.13 to 0.17 s of CPU a library with the leakage runs kept from characterisation, against 871 to 1,050 job-seconds to characterise one anchor of the same section and supply, a ratio of 1.4e-4 to 1.8e-4 | the cost table of results/prediction.md, `make full` on this machine from an empty build at 6a9c3f2, run again with its jobs kept and the emptied left-out list of f247bb5 |
+| Prediction across the range, full build | eight predicted libraries against direct runs at their own temperature. Worst over the eight, bound in brackets: leakage 0.10% (5%, slow 1.08 V 60 C), max_capacitance 0.99% (5%, typ 150 C), pin capacitance 0.65% (5%, slow -20 C), energy +4.33% or +0.56 fJ (5% or 1.134 fJ, typ 150 C), with no energy entry beyond its bound, though 18 to 82 of the 1,446 a library lie beyond 5% alone, within the floor. Every one of the 864 constraint entries lies within 5% or 2 ps, the largest 1.86 ps (+5.51%, hold of D rising at typ 150 C, extrapolated), and none of sg13g2_dfrbp_1's tables is left out: the four left out when constraints were found to 1 ps pass. Delay and slew, signoff's worst arc item per predicted corner: 2.59% to 4.47% inside the rated range and 2.87% (-55 C) and 6.36% (+1.19 ps, 150 C) outside it, every item within 5% or 2 ps. A plain quadratic through the anchors puts every leakage state beyond 5%, worst 53% to 1,605% per library, and goes below zero at -20 C | results/prediction.md of `make full` on this machine from an empty build at 6a9c3f2, run again with its jobs kept and the emptied left-out list of f247bb5 |
 | Energy resolution, the floor of the energy bound | 1.134 fJ, the larger of two anchors: at slow 1.08 V 25 C, sg13g2_buf_8 A to X rise, 2.507 ns and 5.0 pF, with the step quartered, 0.019% of that load's C x VDD^2, and 0.607 fJ at typ 1.20 V 25 C. Every combinational cell but sg13g2_buf_8 moved by under 0.19 fJ at slow 1.08 V and sg13g2_dfrbp_1 by 0.45 fJ | `bin/betherm resolution` on this machine, 2,399 job-seconds at slow 1.08 V from the tree that became 814baa7 and 2,034 at typ 1.20 V from 719c3b4 |
 | The planted Vth fault and the predicted library | with fits.csv written by the fit step patched with tests/faults/vth_tc_sign.patch, which flips the linear temperature coefficient of every Vth fit, the 60 C library moves by at most 0.77% in delay (21 of 4,484 entries beyond 0.3%, sg13g2_nor3_2 C to Y fall at the longest slews), 0.14% in slew, 0.22% (1.2 ps) in constraints and 0.03% in max_capacitance, and 29 of 4,676 energy entries move beyond 1% or 1 aJ. signoff's device playback still catches the fault | `bin/betherm compare` of the patched prediction against the unpatched one, from the tables and lut.csv of a build of 62e3183 on this machine |
 | sg13g2_dfrbp_1 at 25 C, first grid point (18.6 ps on every pin) against the kit's typ_1p20V_25C table | setup 120.17 and 117.27 ps (kit 112.5 and 114.9) for D rising and falling, hold -45.62 and -22.71 ps (kit -56.2 and -31.8), recovery 129.48 ps (kit 119.8), removal -101.50 ps (kit -102.7), pulse width of CLK 108.31 ps high and 133.89 ps low (kit 111.8 and 131.1), of RESET_B 115.55 ps low (kit 111.8), the larger of 98.81 ps with CLK low and 115.55 ps with CLK high | results/lib/betherm_typ_1p20V_25C.lib from the CI run at 6a9c3f2, kit values read from the shipped Liberty |
@@ -73,12 +73,12 @@ The build writes its own rows, for the cells and arcs it left out, between the l
 | signoff verdict, devices | SIGNOFF PASS: 62 of 62 playback rows at -50, -35, -20, 60, 105, 120 and 145 C, and the Vth fault caught | `signoff run signoff/devices.toml` in the same run |
 | CI duration, libraries and devices | 2,531 s on 2 cores at 6a9c3f2 against 2,613 s at 34e5251, the two on fresh clones side by side, each on two cores of its own, with `make full` on four more. Characterisation took 3,940 job-seconds against 4,013: sg13g2_dfrbp_1's constraint searches 966 against 884, its timing jobs 1,215 against 1,351, sg13g2_mux2_1's timing jobs 668 against 729. The slowest test files took tests/deck.test 101 core-seconds against 152, tests/sequential.test 92 against 62, tests/train.test 44 against 28 and tests/history.test 34 against 201. The target of 1,800 s on these cores is not met (doc/method.md, section "Flip-flop") | `bash .ci/run`, empty HOME, under `taskset` on cores 0 and 1 (34e5251) and 2 and 3 (6a9c3f2) |
 | Job-seconds of one library, eight cells on the frozen grid | 1,423 (-40 C), 1,330 (25 C), 1,187 (125 C), of which sg13g2_dfrbp_1 865, 769 and 701 (its constraint searches 363, 311 and 292), sg13g2_mux2_1 201 to 244, sg13g2_xor2_1 107 to 121, sg13g2_a21oi_1 80 to 88, sg13g2_nor3_2 55 to 64, sg13g2_nand2_1 22 to 27, sg13g2_buf_8 16 to 19 and sg13g2_inv_1 6 to 8, on a machine whose other cores were busy | the lines `characterise: LIBRARY ran N job-seconds` of the CI run at 6a9c3f2 |
-| signoff verdict, full build of eight cells at eleven characterised and eight predicted libraries | SIGNOFF PASS, 4,892 of 4,892 arc items and 532 of 532 liberty items. The grid rule leaves three arcs out, each listed in signoff/pending with its miss: sg13g2_nor3_2 C to Y at typ 1.50 V 25 C and fast 1.65 V -40 C, and sg13g2_a21oi_1 B1 to Y at fast 1.65 V -40 C. Per library in results/corners.md and, for the predicted ones, results/prediction.md | `make full` on this machine from the tree of 814baa7 |
-| Kit median error over the kit's six corners | delays and slews 2.28% (slow 1.35 V 125 C) to 2.91% (fast 1.32 V -40 C), constraints 4.87% (typ 1.20 V 25 C) to 9.17% (slow 1.35 V 125 C) | the same run, figures kit_median_error_CORNER_plain_pct and kit_median_error_CORNER_constraints_pct |
+| signoff verdict, full build of eight cells at eleven characterised and eight predicted libraries | SIGNOFF PASS, 4,892 of 4,892 arc items and 532 of 532 liberty items. The grid rule leaves three arcs out, each listed in signoff/pending with its miss: sg13g2_nor3_2 C to Y at typ 1.50 V 25 C and fast 1.65 V -40 C, and sg13g2_a21oi_1 B1 to Y at fast 1.65 V -40 C. Per library in results/corners.md and, for the predicted ones, results/prediction.md | `make full` on this machine from an empty build at 6a9c3f2, run again with its jobs kept and the emptied left-out list of f247bb5 |
+| Kit median error over the kit's six corners | delays and slews 2.28% (slow 1.35 V 125 C) to 2.91% (fast 1.32 V -40 C), constraints 4.52% (typ 1.20 V 25 C) to 7.84% (slow 1.35 V 125 C), against 4.87% to 9.17% when constraints were found to 1 ps | the same run, figures kit_median_error_CORNER_plain_pct and kit_median_error_CORNER_constraints_pct |
 | Which temperature is slow | delay entries slower at -40 C than at 125 C: 3,109 of 4,484 at slow 1.08 V, 2,329 of 4,484 at typ 1.20 V and 1,594 of 4,484 at slow 1.35 V. The greatest at 1.08 V is sg13g2_nor3_2 A to Y rise at 2.5 ns and 1 fF, +116.6% (343.9 ps) | results/corners.md of the same run |
 | Temperature-inversion supply, full search | 540 entries of the seven combinational cells at typ, slow and fast, 488 crossings, 53 entries above 1.8 V (all at the longest slew and 1 fF), none failed. Ranges over each section's arcs: 1.002 to 1.734 V at typ, 1.008 to 1.791 V at slow, 0.948 to 1.741 V at fast. Entries slower at -40 C: 47.2% at typ 1.20 V, 16.1% at 1.50 V, 71.7% at slow 1.08 V, 23.3% at 1.35 V, 29.4% at fast 1.32 V, 12.2% at 1.65 V. Per arc in results/tiv.md and plotted in results/tiv.svg. It took 1,635, 1,780 and 1,924 job-seconds at typ, slow and fast, 23 minutes on 4 workers | `bin/betherm tiv` on this machine from the decks of eab3fd1, whose kept jobs `make tiv` at eab3fd1 read again to write results/tiv.md |
 | Known answers of the search | sg13g2_inv_1 A to Y at typ: 1.203 and 1.202 V (rise and fall) at 18.6 ps and 1 fF, 1.427 and 1.474 V at 96.6 ps and 8.55 fF, 1.496 and 1.568 V at 329 ps and 25 fF, against review figures from a coarse scan of 1.20, 1.42 and 1.48, and 1.58 V. The 329 ps rise is 84 mV off, beyond the 30 mV bound, and stands in tests/tiv.test as a listed miss | tests/tiv.test, tiv-known-*, in the CI run at 71d0687 |
-| Cost of the full build | with every job kept but the 444 timing, constraint, input and max_capacitance jobs of the six anchors, which ran again so that their costs were recorded, `make full` ran 6,224 job-seconds and took 20 minutes 30 seconds on 7 workers, signoff over nineteen corners, the reports and the bench included. The six anchors took 1,172, 1,172 and 991 job-seconds at typ 1.20 V -40, 25 and 125 C and 995, 1,010 and 884 at slow 1.08 V. The bench's direct runs, kept from earlier runs on the same tree, had taken 543 to 704 job-seconds a library, and 1,710 for the 60 C library, which ran beside other jobs on the same cores | the lines `characterise: LIBRARY ran N job-seconds` and results/prediction.md of `make full` on this machine from the tree of 814baa7 |
+| Cost of the full build | from an empty build on four workers, with other work on the other cores: the eleven characterised libraries took 871 to 1,050 job-seconds each, of which sg13g2_dfrbp_1 547 to 691 and its constraint searches 253 to 336, the leakage runs 49 to 71 job-seconds a section and supply, and the bench's direct runs 636 to 851 job-seconds a predicted library | the lines `characterise: LIBRARY ran N job-seconds` and results/prediction.md of `make full` on this machine from an empty build at 6a9c3f2, run again with its jobs kept and the emptied left-out list of f247bb5 |
 | Load index refined over the ten libraries | two passes from the index that the anchors had refined: points added to sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_buf_8 and sg13g2_dfrbp_1, 209 intervals within 5% or 2 ps on full axes, three arcs beyond it; results/grid_report.txt | `make grid` at 0080fca, 45,829 job-seconds on 6 and then 8 workers |
 | Frozen index checked on the breakpoint train | `make grid-check` over the ten libraries finds the same 209 intervals within 5% or 2 ps on full axes as the refinement's report, the largest share 31.48% (0.48 ps, sg13g2_nand2_1 A to Y rise at fast 1.65 V, first load interval) and the largest time 25.80 ps (2.99%, sg13g2_inv_1 A to Y rise at slow 1.08 V -40 C), the same three arcs beyond it, and no interval with room for a point | `make grid-check` on a clone of main at 05bd892, 20 minutes 21 seconds on 8 workers |
 | Device temperature coefficients and worst held-out errors | results/devices.md | `bin/betherm fit` after `bin/betherm devices`, as written there; equal to build/devices/summary.md of `bash .ci/run` on a fresh clone of main at d83b4d2 |
