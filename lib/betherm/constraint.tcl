@@ -311,8 +311,8 @@ proc betherm::constraint::record_lines {} {
 
 # Options set the first centre, the half widths, the resolution and its step limit, the
 # probe step's scale and whether regula falsi runs, so that a direct run at a written value
-# is the same deck with a bracket of plus and minus 2 ps and no step, and the reference of a
-# change of method bisects to a finer resolution at a finer step
+# is the same deck probing its centre and one end with no step after them, and the
+# reference of a change of method bisects to a finer resolution at a finer step
 proc betherm::constraint::deck {context description constraint related_slews constrained_slews loads args} {
     variable relaxed
     variable half

@@ -570,13 +570,13 @@ proc betherm::sequential::cell_table {context description slews loads results {l
     set groups {}
     foreach constraint [betherm::constraint::constraints $description] {
         lassign [betherm::constraint::slews $context $constraint] related constrained
-        set name [betherm::constraint::name $constraint]
-        set constraint_values [dict get $results $library/$cell/constraint/$name values]
+        set job [betherm::constraint::name $constraint]
+        set constraint_values [dict get $results $library/$cell/constraint/$job values]
         if {[catch {preamble_check $description $constraint_values constraint [dict get $context vdd]} message]} {
-            error "constraint $name: $message"
+            error "constraint $job: $message"
         }
         if {[catch {betherm::constraint::table $constraint $constraint_values $related $constrained} entry]} {
-            error "constraint $name: $entry"
+            error "constraint $job: $entry"
         }
         set key [lmap name {pin type group} {dict get $constraint $name}]
         if {[dict exists $groups $key]} {

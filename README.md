@@ -56,11 +56,11 @@ The build writes its own rows, for the cells and arcs it left out, between the l
 
 | Figure | Value | Run that made it |
 |---|---|---|
-| Kit median error of delays and slews, typ_1p20V_25C, CI sample of eight cells | 2.73% over 8,032 entries (bound 25%), sg13g2_buf_8 furthest at 9.04%, sg13g2_dfrbp_1 2.73% over 672. Per cell, with the worst arc error at each corner, in results/accuracy.md | `signoff run signoff/betherm.toml` in `bash .ci/run` on a fresh clone of main at 8c33177, figure kit_median_error_typ_1p20V_25C_plain_pct |
+| Kit median error of delays and slews, typ_1p20V_25C, CI sample of eight cells | 2.73% over 8,032 entries (bound 25%), sg13g2_buf_8 furthest at 9.04%, sg13g2_dfrbp_1 2.73% over 672. Per cell, with the worst arc error at each corner, in results/accuracy.md | `signoff run signoff/betherm.toml` in `bash .ci/run` on a fresh clone at 6a9c3f2, figure kit_median_error_typ_1p20V_25C_plain_pct |
 | Kit median error of constraints, typ_1p20V_25C | 4.52% (4.87% with the search to 1 ps). signoff compares constraints only roughly, so our own bound is the direct run 0.5 ps either side of each written constraint (tests/sequential.test) | `signoff run signoff/betherm.toml` in `bash .ci/run` on a fresh clone at 6a9c3f2, figure kit_median_error_typ_1p20V_25C_constraints_pct |
 | signoff verdict, CI sample | SIGNOFF PASS, 1,035 of 1,035 arc items over the three anchors and the predicted 60 C library, each constraint of sg13g2_dfrbp_1 simulated again at one grid point among them, 112 of 112 liberty items and 4 of 4 rebuilt libraries. CI ended 601 passed, 0 failed, in 2,321 s on 2 cores with `make full` on four others | `bash .ci/run` on a fresh clone at b39d076, empty HOME |
 | Predicted typ 1.20 V 60 C library, delay and slew against ngspice | worst arc item per cell at 60 C: sg13g2_mux2_1 2.59% (-1.90 ps), sg13g2_a21oi_1 2.55%, sg13g2_nor3_2 2.16%, sg13g2_dfrbp_1 1.99%, sg13g2_buf_8 1.88%, sg13g2_inv_1 1.53%, sg13g2_xor2_1 1.16%, sg13g2_nand2_1 1.05%, all within signoff's 5% or 2 ps. The kit ships no 60 C table, so signoff's reference check does not apply there | signoff's arcs check in the same run, per corner in results/accuracy.md |
-| Predicted 60 C library, leakage and max_capacitance against direct runs | leakage of all 48 states within 0.02% (worst sg13g2_a21oi_1 !A1&!A2&!B1, 200.4 pW), max_capacitance of all 9 outputs within 0.43% (worst sg13g2_nand2_1 Y, 0.4475 pF predicted against 0.4456 pF), bound 5%. No value read beyond the table. The 32 reference jobs took 15 job-seconds | build/reference/betherm_typ_1p20V_60C.md of `bin/betherm reference` in the same run |
+| Predicted 60 C library, leakage and max_capacitance against direct runs | leakage of all 56 states within 0.02% (worst sg13g2_a21oi_1 !A1&!A2&!B1, 200.4 pW), max_capacitance of all 9 outputs within 0.43% (worst sg13g2_nand2_1 Y, 0.4475 pF predicted against 0.4456 pF), bound 5%. No value read beyond the table. The 32 reference jobs took 19 job-seconds | build/reference/betherm_typ_1p20V_60C.md of `bin/betherm reference` in the CI run at b39d076 |
 | Cost of a predicted library | `bin/betherm predict` took 0.13 to 0.17 s of CPU a library with the leakage runs kept from characterisation, against 871 to 1,050 job-seconds to characterise one anchor of the same section and supply, a ratio of 1.4e-4 to 1.8e-4 | the cost table of results/prediction.md, `make full` on this machine from an empty build at 6a9c3f2, run again with its jobs kept and the emptied left-out list of f247bb5 |
 | Prediction across the range, full build | eight predicted libraries against direct runs at their own temperature. Worst over the eight, bound in brackets: leakage 0.10% (5%, slow 1.08 V 60 C), max_capacitance 0.99% (5%, typ 150 C), pin capacitance 0.65% (5%, slow -20 C), energy +4.33% or +0.56 fJ (5% or 1.134 fJ, typ 150 C), with no energy entry beyond its bound, though 18 to 82 of the 1,446 a library lie beyond 5% alone, within the floor. Every one of the 864 constraint entries lies within 5% or 2 ps, the largest 1.86 ps (+5.51%, hold of D rising at typ 150 C, extrapolated), and none of sg13g2_dfrbp_1's tables is left out: the four left out when constraints were found to 1 ps pass. Delay and slew, signoff's worst arc item per predicted corner: 2.59% to 4.47% inside the rated range and 2.87% (-55 C) and 6.36% (+1.19 ps, 150 C) outside it, every item within 5% or 2 ps. A plain quadratic through the anchors puts every leakage state beyond 5%, worst 53% to 1,605% per library, and goes below zero at -20 C | results/prediction.md of `make full` on this machine from an empty build at 6a9c3f2, run again with its jobs kept and the emptied left-out list of f247bb5 |
 | Energy resolution, the floor of the energy bound | 1.134 fJ, the larger of two anchors: at slow 1.08 V 25 C, sg13g2_buf_8 A to X rise, 2.507 ns and 5.0 pF, with the step quartered, 0.019% of that load's C x VDD^2, and 0.607 fJ at typ 1.20 V 25 C. Every combinational cell but sg13g2_buf_8 moved by under 0.19 fJ at slow 1.08 V and sg13g2_dfrbp_1 by 0.45 fJ | `bin/betherm resolution` on this machine, 2,399 job-seconds at slow 1.08 V from the tree that became 814baa7 and 2,034 at typ 1.20 V from 719c3b4 |
