@@ -8,8 +8,9 @@ reading of it, T1 to T5 from the review of the revised design,
 U1 to U5 from the review of the time step, prediction and the budgets, V1
 to V5 from the review of the breakpoint train, W1 and W3 from the review
 of the prediction range, paths and histograms (W2 waits for the timed paths),
-and X1 from the review of the constraint resolution, energy floor,
-flip-flop inversion supply and mapping (X2 to X4 wait for their parts).
+X1 from the review of the constraint resolution, energy floor,
+flip-flop inversion supply and mapping (X2 to X4 wait for their parts), and
+Y1 to Y4 from the review of the rule for points inside table cells.
 
 Every figure in the R rows, R3 and R12 included, comes from the reviewers'
 own runs or from arithmetic and was not repeated here. S1 and S2 were found by

@@ -3,29 +3,50 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 # MADE-UP ARCS
 # A record of sg13g2_inv_1 A to Y as the simulate prefix returns it. Each measured kind is a
 # multiple of the surface, in ps, and the output settles on its rail at both window ends.
-proc arc_record {library cell index surface} {
-    set slews [dict get $index slews]
-    set loads [dict get $index loads]
-    set record [dict create library $library cell $cell arc A-Y state A_Y vdd 1.2 derate 1.0 edges {fall rise}]
-    foreach {table rows columns} [list grid $slews $loads axis1 [betherm::table::midpoints $slews] $loads \
-                                      axis2 $slews [betherm::table::midpoints $loads]] {
-        set values {}
-        foreach x $rows i [betherm::table::iota [llength $rows]] {
-            foreach y $columns j [betherm::table::iota [llength $columns]] {
-                foreach kind {delay_first slew_first delay_second slew_second} factor {1.0 1.5 0.8 1.2} {
-                    dict set values ${kind}_${i}_$j [expr {$factor * [{*}$surface $x $y] * 1e-12}]
-                }
-                dict set values settled_first_${i}_$j 0.0
-                dict set values settled_second_${i}_$j 1.2
+proc surface_values {surface rows columns} {
+    set values {}
+    foreach x $rows i [betherm::table::iota [llength $rows]] {
+        foreach y $columns j [betherm::table::iota [llength $columns]] {
+            foreach kind {delay_first slew_first delay_second slew_second} factor {1.0 1.5 0.8 1.2} {
+                dict set values ${kind}_${i}_$j [expr {$factor * [{*}$surface $x $y] * 1e-12}]
             }
+            dict set values settled_first_${i}_$j 0.0
+            dict set values settled_second_${i}_$j 1.2
         }
-        dict set record $table $values
+    }
+    return $values
+}
+
+proc arc_record {library cell index surface} {
+    set record [dict create library $library cell $cell arc A-Y state A_Y vdd 1.2 derate 1.0 edges {fall rise}]
+    foreach {table rows columns} [betherm::grid::shapes [dict get $index slews] [dict get $index loads]] {
+        dict set record $table [surface_values $surface $rows $columns]
     }
     return $record
 }
 
-# Simulate prefix over made-up arcs; each call's load indexes go to ::calls
-proc simulated {libraries surface indexes} {
+# Points inside the screened cells of a surface
+proc inside_of {surface indexes screened} {
+    set found {}
+    dict for {key cells} $screened {
+        set cell [lindex $key 1]
+        foreach item $cells {
+            lassign $item i j
+            dict set found $key $item [surface_values $surface \
+                [betherm::grid::shares_of [dict get $indexes $cell slews] $i] \
+                [betherm::grid::shares_of [dict get $indexes $cell loads] $j]]
+        }
+    }
+    return $found
+}
+
+# Simulate prefix over made-up arcs; each call's load indexes go to ::calls, and each call
+# for points inside cells adds its cells to ::screened
+proc simulated {libraries surface indexes {screened {}}} {
+    if {[dict size $screened]} {
+        lappend ::screened $screened
+        return [inside_of $surface $indexes $screened]
+    }
     lappend ::calls [dict map {cell index} $indexes {dict get $index loads}]
     set records {}
     foreach library $libraries {
@@ -51,7 +72,10 @@ proc plane {scale x y} {
 # One arc of betherm_typ_1p20V_25C whose cell_fall midpoint at slew 0, load 1.5 misses by
 # share and by error ps: the plane is scaled so that it interpolates there to
 # error (1 + share) / share, and the simulated entry lies error below that
-proc bumped {share error indexes} {
+proc bumped {share error indexes {screened {}}} {
+    if {[dict size $screened]} {
+        error "no cell of the bumped arc misses at its centre"
+    }
     set expected [expr {$error * (1 + $share) / $share}]
     set record [arc_record betherm_typ_1p20V_25C sg13g2_inv_1 [dict get $indexes sg13g2_inv_1] \
         [list plane [expr {$expected / 80.0}]]]
@@ -62,12 +86,12 @@ proc bumped {share error indexes} {
 set small {sg13g2_inv_1 {slews {0 1} loads {0 1 2}}}
 
 proc judged_bump {share error} {
-    set outcome [betherm::grid::converge $::small [list bumped $share $error] 3]
+    set outcome [betherm::grid::converge $::small [list bumped $share $error] 3 3]
     betherm::grid::verdict [dict get $outcome points]
 }
 
 proc point {library arc axis interval miss error} {
-    dict create library $library cell sg13g2_nor3_2 arc $arc kind cell_rise axis $axis points 4 \
+    dict create library $library cell sg13g2_nor3_2 arc $arc state ${arc}_state kind cell_rise place axis axis $axis points 4 \
         interval $interval low [lindex {0.1 0.2 0.4} $interval] high [lindex {0.2 0.4 0.8} $interval] \
         miss $miss error $error
 }
@@ -102,12 +126,15 @@ test grid-loop-3 {at the most points the half that still misses stays, and withi
     set verdict [betherm::grid::verdict [dict get $outcome points]]
     list [llength $calls] [dict get $outcome indexes sg13g2_inv_1 loads] [dict get $verdict left_out] \
         [dict get $verdict lines]
-} -result {2 {0 1 1.5 2} {} {{within bound: betherm_typ_1p20V_25C sg13g2_inv_1 A-Y, load axis 1 to 1.5 pF, fall_transition misses by 2.44% (0.47 ps)}}}
+} -result {2 {0 1 1.5 2} {} {{within bound: betherm_typ_1p20V_25C sg13g2_inv_1 A-Y, load axis 1 to 1.5 pF, fall_transition misses by 2.44% (0.47 ps)} {within bound: betherm_typ_1p20V_25C sg13g2_inv_1 A-Y, 1 cell past 2.00%, the nearest the bound cell 0 to 1 ns by 1 to 1.5 pF, fall_transition misses by 2.32% (0.47 ps) at 0.3 ns and 1.25 pF, slew part 0.00%, load part 2.44%}}}
 
 test grid-loop-4 {a miss in one library refines the index that all libraries share} -setup {
     set calls {}
 } -body {
-    proc mixed {indexes} {
+    proc mixed {indexes {screened {}}} {
+        if {[dict size $screened]} {
+            return [inside_of bent $indexes $screened]
+        }
         set records [simulated betherm_typ_1p20V_m40C {plane 1.0} $indexes]
         concat $records [simulated betherm_typ_1p20V_125C bent $indexes]
     }
@@ -258,6 +285,296 @@ test grid-garbled-6 {a cell with no arc in a library fails} -body {
     betherm::grid::misses $indexes [list $record]
 } -returnCodes error -result {the grid simulation returned no arc of sg13g2_nand2_1 in betherm_typ_1p20V_25C}
 
+# POINTS INSIDE TABLE CELLS
+
+# A bilinear plane whose centre entry of cell 0 0 lies share below the interpolation, so only
+# that cell misses, and by share exactly
+proc centre_bumped {share indexes {screened {}}} {
+    set record [arc_record betherm_typ_1p20V_25C sg13g2_inv_1 [dict get $indexes sg13g2_inv_1] {plane 1.0}]
+    set expected [expr {[plane 1.0 0.5 0.5] * 1e-12}]
+    if {[dict size $screened]} {
+        set inside [dict get [inside_of {plane 1.0} $indexes $screened] [betherm::grid::record_key $record]]
+        dict set inside {0 0} delay_first_2_2 [expr {$expected / (1 + $share)}]
+        return [dict create [betherm::grid::record_key $record] $inside]
+    }
+    dict set record centre delay_first_0_0 [expr {$expected / (1 + $share)}]
+    list $record
+}
+
+# Curved along the slew only, by curve, and along the load by a tenth of that; every corner
+# differs
+proc curved {curve x y} {
+    expr {20.0 + 10 * $x + 40 * $y + 5 * $x * $y + $curve * 10 * ($x - $x ** 2) + $curve * ($y - $y ** 2 / 2)}
+}
+
+proc cell_point {library arc axis interval miss error} {
+    dict create library $library cell sg13g2_nor3_2 arc $arc state ${arc}_state kind cell_rise place cell \
+        table_cell [list $interval 0] at {0.13 0.3} slews [list [lindex {0.1 0.2 0.4} $interval] [lindex {0.2 0.4 0.8} $interval]] \
+        loads {0.1 0.2} parts {0.03 0.01} axis $axis points 4 interval $interval \
+        low [lindex {0.1 0.2 0.4} $interval] high [lindex {0.2 0.4 0.8} $interval] miss $miss error $error
+}
+
+test grid-cell-1 {a centre just past 2% is judged inside the cell and reported; one just short of it is neither} -setup {
+    set screened {}
+} -body {
+    # The plane is 46.25 ps at the centre, simulated 2.01% below: 46.25 - 46.25 / 1.0201 = 0.91 ps
+    set past [betherm::grid::judge $small [list centre_bumped 0.0201]]
+    set short [betherm::grid::judge $small [list centre_bumped 0.0199]]
+    set point [lindex $past 0]
+    list [llength $past] [dict get $point place] [dict get $point axis] [format %.4f [dict get $point miss]] \
+        [dict get $point at] $short [lindex [dict get [betherm::grid::verdict $past] lines] 0]
+} -result {1 cell 0 0.0201 {0.5 0.5} {} {within bound: betherm_typ_1p20V_25C sg13g2_inv_1 A-Y, 1 cell past 2.00%, the nearest the bound cell 0 to 1 ns by 0 to 1 pF, cell_fall misses by 2.01% (0.91 ps) at 0.5 ns and 0.5 pF, slew part 0.00%, load part 0.00%}}
+
+test grid-cell-2 {the worst point inside a cell counts, not its centre} -body {
+    # The centre misses by 3%. The point at 0.3 ns and 0.3 pF interpolates to
+    # 0.7 * 0.7 * 20 + 0.3 * 0.7 * 30 + 0.7 * 0.3 * 60 + 0.3 * 0.3 * 75 = 35.45 ps, simulated
+    # 6% below: 35.45 - 35.45 / 1.06 = 2.007 ps
+    proc sunk {indexes {screened {}}} {
+        set record [lindex [centre_bumped 0.03 $indexes] 0]
+        if {![dict size $screened]} {
+            return [list $record]
+        }
+        set inside [dict get [inside_of {plane 1.0} $indexes $screened] [betherm::grid::record_key $record]]
+        dict set inside {0 0} delay_first_0_0 [expr {35.45e-12 / 1.06}]
+        return [dict create [betherm::grid::record_key $record] $inside]
+    }
+    set point [lindex [betherm::grid::judge $small sunk] 0]
+    list [format %.4f [dict get $point miss]] [format %.3f [expr {[dict get $point error] * 1e12}]] [dict get $point at]
+} -cleanup {
+    rename sunk {}
+} -result {0.0600 2.007 {0.3 0.3}}
+
+test grid-cell-3 {a cell's miss goes only to the axis whose own part exceeds 2%} -setup {
+    set calls {}
+} -body {
+    set records [simulated betherm_typ_1p20V_25C {curved 0.8} $small]
+    set found [betherm::grid::screen $small $records]
+    set points [betherm::grid::judge $small [list simulated betherm_typ_1p20V_25C {curved 0.8}]]
+    set cells [lmap point $points {expr {[dict get $point place] eq "cell" ? [dict get $point axis] : [continue]}}]
+    set parts [dict get [lindex [lmap point $points {expr {[dict get $point place] eq "cell" ? $point : [continue]}}] 0] parts]
+    list $found [lsort -unique $cells] [expr {[lindex $parts 0] > 0.02}] [expr {[lindex $parts 1] < 0.02}] \
+        [dict get [betherm::grid::converge $small [list simulated betherm_typ_1p20V_25C {curved 0.8}] 10] indexes]
+} -result {{{betherm_typ_1p20V_25C sg13g2_inv_1 A_Y} {{0 0} {0 1}}} 1 1 1 {sg13g2_inv_1 {slews {0 0.25 0.5 1} loads {0 1 2}}}}
+
+test grid-grow-2 {with room for one point two cells of unequal miss give the worse one's interval, in both orders} -body {
+    set index {sg13g2_nor3_2 {slews {0.1 0.2 0.4 0.8} loads {0.1 0.2}}}
+    set points [list [cell_point betherm_typ_1p20V_m40C B-Y 1 0 0.03 1e-12] [cell_point betherm_typ_1p20V_125C B-Y 1 2 0.045 1e-12]]
+    lmap order [list $points [lreverse $points]] {
+        dict get [lindex [betherm::grid::grow $index $order 5 5] 0] sg13g2_nor3_2 slews
+    }
+} -result {{0.1 0.2 0.4 0.6 0.8} {0.1 0.2 0.4 0.6 0.8}}
+
+test grid-grow-3 {a cell with no axis part past 2% adds no point} -body {
+    set index {sg13g2_nor3_2 {slews {0.1 0.2 0.4 0.8} loads {0.1 0.2}}}
+    set point [dict merge [cell_point betherm_typ_1p20V_25C B-Y 0 0 0.06 3e-12] {points 0}]
+    list [betherm::grid::grow $index [list $point] 10 16] [dict get [betherm::grid::verdict [list $point]] left_out]
+} -result {{{sg13g2_nor3_2 {slews {0.1 0.2 0.4 0.8} loads {0.1 0.2}}} 0} {betherm_typ_1p20V_25C {sg13g2_nor3_2 {B-Y {cell 0.1 to 0.2 ns by 0.1 to 0.2 pF, cell_rise misses by 6.00% (3.00 ps) at 0.13 ns and 0.3 pF, slew part 3.00%, load part 1.00%, beyond 5.00% and 2.00 ps with no axis part past 2.00%}}}}}
+
+test grid-nearest-1 {of two cells the one nearer the bound is reported, not the larger share, in both orders} -body {
+    # 40% of 0.5 ps reaches 0.25 of the bound, 4% of 3 ps reaches 0.8 of it
+    set large [dict merge [cell_point betherm_typ_1p20V_25C B-Y 1 0 0.40 0.5e-12] {table_cell {0 0}}]
+    set near [dict merge [cell_point betherm_typ_1p20V_25C B-Y 1 1 0.04 3e-12] {table_cell {1 0}}]
+    lmap order [list [list $large $near] [list $near $large]] {
+        list [betherm::grid::worst_lines $order] [lindex [dict get [betherm::grid::verdict $order] lines] 0]
+    }
+} -result [lrepeat 2 {{{nearest the bound inside a cell: betherm_typ_1p20V_25C sg13g2_nor3_2 B-Y, cell 0.2 to 0.4 ns by 0.1 to 0.2 pF, cell_rise misses by 4.00% (3.00 ps) at 0.13 ns and 0.3 pF, slew part 3.00%, load part 1.00%}} {within bound: betherm_typ_1p20V_25C sg13g2_nor3_2 B-Y, 2 cells past 2.00%, the nearest the bound cell 0.2 to 0.4 ns by 0.1 to 0.2 pF, cell_rise misses by 4.00% (3.00 ps) at 0.13 ns and 0.3 pF, slew part 3.00%, load part 1.00%}}]
+
+# PAST 10 POINTS
+
+set ten {sg13g2_inv_1 {slews {0 1} loads {0 1 2 3 4 5 6 7 8 9}}}
+
+test grid-past-1 {a miss beyond the bound at 10 points takes an eleventh; one within it does not} -body {
+    set beyond [betherm::grid::grow $ten [betherm::grid::misses $ten [bumped 0.0501 3.0 $ten]] 10 16]
+    set within [betherm::grid::grow $ten [betherm::grid::misses $ten [bumped 0.0499 3.0 $ten]] 10 16]
+    list [dict get [lindex $beyond 0] sg13g2_inv_1 loads] [lindex $within 1]
+} -result {{0 1 1.5 2 3 4 5 6 7 8 9} 0}
+
+test grid-past-2 {a miss still beyond the bound at 16 points leaves the arc out} -body {
+    proc sticky {indexes {screened {}}} {
+        bumped 0.0501 3.0 $indexes
+    }
+    set outcome [betherm::grid::converge $ten sticky 10 16]
+    list [llength [dict get $outcome indexes sg13g2_inv_1 loads]] [dict get $outcome passes] \
+        [dict get [betherm::grid::verdict [dict get $outcome points]] left_out]
+} -cleanup {
+    rename sticky {}
+} -result {16 7 {betherm_typ_1p20V_25C {sg13g2_inv_1 {A-Y {load axis 1 to 1.0156 pF, cell_fall misses by 20.83% (12.47 ps), beyond 5.00% and 2.00 ps with 16 points on the axis}}}}}
+
+# MISSING AND GARBLED POINTS INSIDE CELLS
+
+test grid-inside-1 {a missing centre entry fails} -body {
+    set record [arc_record betherm_typ_1p20V_25C sg13g2_inv_1 [dict get $small sg13g2_inv_1] {plane 1.0}]
+    dict unset record centre delay_second_0_1
+    betherm::grid::misses $small [list $record]
+} -returnCodes error -result {betherm_typ_1p20V_25C sg13g2_inv_1 A_Y cell centre entry 0 1: no delay_second}
+
+test grid-inside-2 {a cell that misses at its centre with no point inside simulated fails} -body {
+    betherm::grid::misses $small [centre_bumped 0.03 $small]
+} -returnCodes error -result {betherm_typ_1p20V_25C sg13g2_inv_1 A_Y cell 0 0 misses at its centre, but no point inside it was simulated}
+
+test grid-inside-3 {a garbled point inside a cell fails} -body {
+    proc garbled {indexes {screened {}}} {
+        if {![dict size $screened]} {
+            return [centre_bumped 0.03 $indexes]
+        }
+        set inside [centre_bumped 0.03 $indexes $screened]
+        dict set inside {betherm_typ_1p20V_25C sg13g2_inv_1 A_Y} {0 0} slew_second_1_2 0.3ns
+        return $inside
+    }
+    betherm::grid::judge $small garbled
+} -cleanup {
+    rename garbled {}
+} -returnCodes error -result {betherm_typ_1p20V_25C sg13g2_inv_1 A_Y inside cell 0 0 entry 1 2: slew_second is '0.3ns', not a number}
+
+test grid-inside-4 {an inside simulation that returns no dict fails} -body {
+    proc odd {indexes {screened {}}} {
+        if {![dict size $screened]} {
+            return [centre_bumped 0.03 $indexes]
+        }
+        return {one two three}
+    }
+    betherm::grid::judge $small odd
+} -cleanup {
+    rename odd {}
+} -returnCodes error -result {garbled inside simulation: one two three}
+
+test grid-inside-5 {a point inside a cell off its rail fails} -body {
+    proc unsettled {indexes {screened {}}} {
+        if {![dict size $screened]} {
+            return [centre_bumped 0.03 $indexes]
+        }
+        set inside [centre_bumped 0.03 $indexes $screened]
+        dict set inside {betherm_typ_1p20V_25C sg13g2_inv_1 A_Y} {0 0} settled_second_0_1 1.1
+        return $inside
+    }
+    betherm::grid::judge $small unsettled
+} -cleanup {
+    rename unsettled {}
+} -returnCodes error -result {betherm_typ_1p20V_25C sg13g2_inv_1 A_Y inside cell 0 0 entry 0 1: output at 1.1 V, not settled at the end of the second window}
+
+test grid-inside-6 {the shares of an interval} -body {
+    betherm::grid::shares_of {0.6408 1.263 1.8852} 0
+} -result {0.82746 0.88968 0.9519}
+
+# CI LIST OF POINTS INSIDE CELLS
+
+# Pool stand-in: every grid job reads the plane over its rows and columns, and the listed
+# point reads share below it on cell_rise, the second edge of sg13g2_inv_1 A to Y
+proc inside_pool {share jobs args} {
+    set results {}
+    foreach job $jobs {
+        set name [dict get $job name]
+        set slews [dict get $betherm::grids::slews sg13g2_inv_1]
+        set loads [dict get $betherm::grids::loads sg13g2_inv_1]
+        if {[regexp {/inside/([^/]+)/([^/]+)$} $name - x y]} {
+            set values [surface_values {plane 10.0} [list $x] [list $y]]
+            dict set values delay_second_0_0 [expr {[dict get $values delay_second_0_0] / (1 + $share)}]
+        } else {
+            set values [surface_values {plane 10.0} $slews $loads]
+        }
+        dict set results $name [dict create state done values $values reason ""]
+    }
+    return $results
+}
+
+proc inside_run {share points} {
+    set ::inside_share $share
+    rename betherm::pool::run pool_run
+    proc betherm::pool::run {jobs args} {
+        inside_pool $::inside_share $jobs {*}$args
+    }
+    try {
+        betherm::grid::inside_check {betherm_typ_1p20V_25C} 1 $points
+    } finally {
+        rename betherm::pool::run {}
+        rename pool_run betherm::pool::run
+    }
+}
+
+set listed {{library betherm_typ_1p20V_25C cell sg13g2_inv_1 arc A-Y state A_Y kind cell_rise slew 0.8897 load 0.01481}
+            {library betherm_typ_1p20V_m40C cell sg13g2_inv_1 arc A-Y state A_Y kind cell_rise slew 0.9519 load 0.01679}}
+
+test grid-ci-1 {a listed point just inside the bound passes, and only the named library's points run} -setup {
+    scratch grid_ci
+} -body {
+    set outcome [inside_run 0.0499 $listed]
+    list [dict get $outcome beyond] [lsearch -inline -glob [dict get $outcome lines] *cell_rise*] [lindex [dict get $outcome lines] end]
+} -result {0 {within bound: betherm_typ_1p20V_25C sg13g2_inv_1 A-Y cell_rise at 0.8897 ns and 0.01481 pF, table 236.44 ps, ngspice 225.20 ps, misses by 4.99% (11.24 ps)} {grid inside: 1 points, 0 measured kinds beyond 5.00% and 2.00 ps}}
+
+test grid-ci-2 {a listed point just past the bound is named} -setup {
+    scratch grid_ci
+} -body {
+    set outcome [inside_run 0.0501 $listed]
+    list [dict get $outcome beyond] [lsearch -inline -glob [dict get $outcome lines] *cell_rise*]
+} -result {1 {beyond bound: betherm_typ_1p20V_25C sg13g2_inv_1 A-Y cell_rise at 0.8897 ns and 0.01481 pF, table 236.44 ps, ngspice 225.16 ps, misses by 5.01% (11.28 ps)}}
+
+test grid-ci-3 {a listed point with no load fails} -body {
+    inside_run 0.0 {{library betherm_typ_1p20V_25C cell sg13g2_inv_1 arc A-Y state A_Y kind cell_rise slew 0.8897}}
+} -returnCodes error -match glob -result {point inside a cell has no load: *}
+
+test grid-ci-4 {a listed point with a garbled slew fails} -body {
+    inside_run 0.0 {{library betherm_typ_1p20V_25C cell sg13g2_inv_1 arc A-Y state A_Y kind cell_rise slew 0.89ns load 0.01481}}
+} -returnCodes error -result {point inside a cell has slew '0.89ns', not a positive number}
+
+test grid-ci-5 {a listed point of a unit the cell lacks fails} -body {
+    inside_run 0.0 {{library betherm_typ_1p20V_25C cell sg13g2_inv_1 arc B-Y state B_Y kind cell_rise slew 0.8897 load 0.01481}}
+} -returnCodes error -result {sg13g2_inv_1 has no timing unit B_Y}
+
+test grid-ci-6 {with no list of points the check fails} -setup {
+    set child [interp create]
+    $child eval [list lappend auto_path [file join $betherm::root lib]]
+    $child eval {package require betherm}
+    $child eval {unset -nocomplain betherm::grids::inside_points}
+} -body {
+    $child eval {betherm::grid::inside_check betherm_typ_1p20V_25C 1}
+} -cleanup {
+    interp delete $child
+} -returnCodes error -result {no list of points inside cells: lib/betherm/inside_points.tcl is missing}
+
+test grid-ci-7 {the worst point of each cell between 2% and the bound is listed, in both orders, and points of an arc left out or a library not named are not} -body {
+    set one [dict merge [cell_point betherm_typ_1p20V_25C B-Y 1 0 0.03 1e-12] {at {0.13 0.03}}]
+    set other [dict merge [cell_point betherm_typ_1p20V_25C B-Y 2 0 0.04 1e-12] {at {0.16 0.04}}]
+    set beyond [dict merge [cell_point betherm_typ_1p20V_25C B-Y 1 1 0.06 3e-12] {table_cell {1 0}}]
+    set cold [cell_point betherm_typ_1p20V_m40C B-Y 1 0 0.03 1e-12]
+    set out [cell_point betherm_typ_1p20V_25C C-Y 1 0 0.03 1e-12]
+    set left_out {betherm_typ_1p20V_25C {sg13g2_nor3_2 {C-Y {a reason}}}}
+    lmap order [list [list $one $other $beyond $cold $out] [list $out $cold $beyond $other $one]] {
+        betherm::grid::inside_points $order betherm_typ_1p20V_25C $left_out
+    }
+} -result [lrepeat 2 {{library betherm_typ_1p20V_25C cell sg13g2_nor3_2 arc B-Y state B-Y_state kind cell_rise slew 0.16 load 0.04 miss 0.0400 error 1e-12}}]
+
+# THE INVERTER CELL OF THE REVIEW
+# sg13g2_inv_1 A to Y rise missed by -5.01% at the centre of 0.6408 to 1.263 ns and 8.553
+# to 25.02 fF at typ 1.20 V -40 C, on the index before cells were judged, and at 25 C by
+# -5.02% at 0.8897 ns and 14.81 fF. The three points are simulated against the grid of the
+# frozen index; the grid jobs are the build's own, copied from build/jobs where it has them.
+
+test grid-inverter-1 {the inverter points of the review lie within the bound on the frozen index} -setup {
+    set folder [scratch grid_inverter]
+    set points {}
+    foreach {library slew load} {betherm_typ_1p20V_m40C 0.9519 0.016787 betherm_typ_1p20V_25C 0.9519 0.016787
+                                 betherm_typ_1p20V_25C 0.8897 0.01481} {
+        lappend points [dict create library $library cell sg13g2_inv_1 arc A-Y state A_Y kind cell_rise slew $slew load $load]
+        set context [betherm::characterise::context $library]
+        set description [betherm::cells::describe sg13g2_inv_1]
+        set arc [lindex [betherm::cells::arcs $description] 0]
+        set deck [betherm::characterise::timing_deck $context $description $arc [lindex [dict get $arc states] 0] \
+            [dict get $betherm::grids::slews sg13g2_inv_1] [dict get $betherm::grids::loads sg13g2_inv_1]]
+        set key [betherm::pool::key $deck]
+        file mkdir [file join $folder build jobs]
+        foreach suffix {log seconds} {
+            set kept [file join $betherm::root build jobs $key.$suffix]
+            if {[file exists $kept]} {
+                file copy -force $kept [file join $folder build jobs $key.$suffix]
+            }
+        }
+    }
+} -body {
+    set outcome [betherm::grid::inside_check {betherm_typ_1p20V_m40C betherm_typ_1p20V_25C} 2 $points]
+    list [dict get $outcome beyond] [llength [lsearch -all [dict get $outcome lines] "within bound: *"]] \
+        [betherm::grid::left_out betherm_typ_1p20V_m40C sg13g2_inv_1] [betherm::grid::left_out betherm_typ_1p20V_25C sg13g2_inv_1]
+} -result {0 12 {} {}}
+
 # REPORT AND FROZEN INDEX
 
 test grid-report-1 {the report is written under build/grid and printed line for line} -setup {
@@ -301,7 +618,7 @@ test grid-generate-1 {the grid step writes the refined index, the arcs left out 
     proc betherm::grid::refine_all {indexes libraries jobs_count} {
         dict set indexes sg13g2_inv_1 loads {0.001 0.003 0.009 0.018 0.027 0.081 0.243 0.729}
         dict create indexes $indexes left_out {betherm_typ_1p20V_125C {sg13g2_inv_1 {A-Y {a reason}}}} \
-            lines [list "left out: $libraries sg13g2_inv_1 A-Y, a reason"]
+            lines [list "left out: $libraries sg13g2_inv_1 A-Y, a reason"] points {}
     }
 } -body {
     set written [betherm::grid::generate sg13g2_inv_1 -refine betherm_typ_1p20V_125C -jobs 2]
@@ -367,7 +684,7 @@ test grid-generate-3 {from the frozen index no top load is searched, refinement 
     proc betherm::grid::refine_all {indexes libraries jobs_count} {
         set ::started [dict get $indexes sg13g2_inv_1]
         dict set indexes sg13g2_inv_1 loads {0.001 0.0055 0.01 0.1}
-        dict create indexes $indexes left_out {betherm_slow_1p08V_125C {sg13g2_inv_1 {A-Y {a reason}}}} lines {}
+        dict create indexes $indexes left_out {betherm_slow_1p08V_125C {sg13g2_inv_1 {A-Y {a reason}}}} lines {} points {}
     }
     set ::pool_calls {}
 } -body {
@@ -437,13 +754,13 @@ test grid-check-1 {a miss on a full axis of the frozen index is reported within 
     scratch grid_check
 } -body {
     frozen_check 3
-} -result {1 {{0 1} {0 1 2}} {{within bound: betherm_typ_1p20V_25C sg13g2_inv_1 A-Y, load axis 1 to 2 pF, rise_transition misses by 8.77% (1.50 ps)}}}
+} -result {1 {{0 1} {0 1 2}} {{within bound: betherm_typ_1p20V_25C sg13g2_inv_1 A-Y, load axis 1 to 2 pF, rise_transition misses by 8.77% (1.50 ps)} {within bound: betherm_typ_1p20V_25C sg13g2_inv_1 A-Y, 1 cell past 2.00%, the nearest the bound cell 0 to 1 ns by 1 to 2 pF, fall_transition misses by 8.38% (1.80 ps) at 0.3 ns and 1.4 pF, slew part 0.00%, load part 8.77%} {nearest the bound inside a cell: betherm_typ_1p20V_25C sg13g2_inv_1 A-Y, cell 0 to 1 ns by 1 to 2 pF, fall_transition misses by 8.38% (1.80 ps) at 0.3 ns and 1.4 pF, slew part 0.00%, load part 8.77%}}}
 
 test grid-check-2 {a miss on an axis with room is listed as room for a point} -setup {
     scratch grid_check
 } -body {
     frozen_check 10
-} -result {1 {{0 1} {0 1 2}} {{room for a point: betherm_typ_1p20V_25C sg13g2_inv_1 A-Y, load axis 1 to 2 pF, rise_transition misses by 8.77% (1.50 ps), 3 points on the axis}}}
+} -result {1 {{0 1} {0 1 2}} {{room for a point: betherm_typ_1p20V_25C sg13g2_inv_1 A-Y, load axis 1 to 2 pF, rise_transition misses by 8.77% (1.50 ps), 3 points on the axis} {nearest the bound inside a cell: betherm_typ_1p20V_25C sg13g2_inv_1 A-Y, cell 0 to 1 ns by 1 to 2 pF, fall_transition misses by 8.38% (1.80 ps) at 0.3 ns and 1.4 pF, slew part 0.00%, load part 8.77%}}}
 
 test grid-check-3 {a cell with no frozen index fails} -body {
     betherm::grid::check sg13g2_nokit_1 betherm_typ_1p20V_25C 1 [list simulated betherm_typ_1p20V_25C bent]

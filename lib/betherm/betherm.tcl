@@ -6,8 +6,10 @@ namespace eval betherm {
 foreach part {config kit ngspice pool cells table spline grid characterise sequential constraint retention leakage input_power liberty mapping compare pending tree accuracy corners reference resolution devices hbt fit predict tiv tiv_report} {
     source [file join $betherm::library $part.tcl]
 }
-if {[file exists [file join $betherm::library grids.tcl]]} {
-    source [file join $betherm::library grids.tcl]
+foreach generated {grids inside_points} {
+    if {[file exists [file join $betherm::library $generated.tcl]]} {
+        source [file join $betherm::library $generated.tcl]
+    }
 }
 
 package provide betherm 0.1

@@ -33,6 +33,10 @@ namespace eval betherm::config {
     # A miss left with an axis at grid_most_points keeps its arc unless it exceeds both
     variable grid_bound 0.05
     variable grid_bound_seconds 2e-12
+    # Past grid_most_points an axis takes points up to this count, only for a miss beyond the bound
+    variable grid_bound_points 16
+    # Shares of each interval at which a cell whose centre misses is judged again
+    variable inside_shares {0.3 0.4 0.5}
 
     # DEVICES
     # name, kit device, model library, width and length in um, polarity, supplies

@@ -197,12 +197,18 @@ Every library of a cell uses one index, so entries pair up across temperatures a
 - The slew index is the header's TIMING_DELAY index_1, seven points from 18.6 to 2507.4 ps in the kit.
 - `bin/betherm grid -cells CELLS` regenerates the named cells and keeps the frozen index, and the arcs left out, of every other cell.
 - The load index has seven points spaced geometrically from 1 fF to the load at which the cell's slowest output slew, at the smallest input slew, reaches default_max_transition at typ 1.20 V 25 C. For sg13g2_buf_8 that load is 5.0 pF, so its first index runs in steps of 4.1 times.
-- Refinement adds points by the midpoint rule. We simulate every arc and side state on the index and at the midpoint of every interval of each axis, in every library that the grid step is given. `make grid` gives it the ten libraries of the full build and starts from the frozen index (`-start frozen`), so a point is only ever added, and the top load stays the one found at typ 1.20 V 25 C. Where a midpoint misses bilinear interpolation of its interval by more than 2%, in any library, arc, side state, edge and table kind (delay or slew), the midpoint becomes a point of the index, worst interval first, up to 10 points an axis. The grid is then simulated again, so both halves of a split interval are checked again. The loop ends when no interval misses or the axis is full.
+- Refinement adds points where bilinear interpolation misses. We simulate every arc and side state on the index, at the midpoint of every interval of each axis, and at the centre of every table cell, the linear midpoint on both axes, in every library that the grid step is given. `make grid` gives it the ten libraries of the full build and starts from the frozen index (`-start frozen`), so a point is only ever added, and the top load stays the one found at typ 1.20 V 25 C. A miss is the interpolated value less the simulated one, as a share of the simulated one, in any library, arc, side state, edge and table kind (delay or slew).
+- A midpoint of an axis that misses by more than 2% names its interval on that axis.
+- A cell whose centre misses by more than 2% is judged again at 0.3, 0.4 and 0.5 of each of its two intervals, nine points with the centre, and its largest miss counts. The centre is not the worst point of a cell, as the entry grows across it and the largest relative miss lies towards its smaller slew and load.
+- A cell's miss is split into a slew part and a load part. Each part is the larger miss of the cell's two edge midpoints on that axis, the slew midpoints at its two loads or the load midpoints at its two slews. A cell past 2% names its interval only on an axis whose own part exceeds 2%, since a point on the other axis would cure little of it. A cell with neither part past 2% names no interval.
+- Each pass adds the midpoint of every named interval, worst miss first. An axis takes points up to 10 for any miss past 2%. Past 10 it takes further points, up to 16, only for a miss beyond the bound of 5% or 2 ps, whichever is larger. The grid is then simulated again, so both halves of a split interval and the cells next to the new point are judged again. The loop ends when no interval is named or the axes that are named are full.
+- The points inside a cell run as one deck for each arc, side state and load interval, with the shares of the slew interval of every cell of that column that misses as its rows. Such a deck starts at a long ramp and a large load, where the first guess of 100 ps that sizes the window of a table's first entry would leave the output unsettled, so the guess is the largest delay or slew of the grid at the far corner of the column. The grid deck is characterisation's own, so the build's kept job serves it.
 - sg13g2_dfrbp_1's index came from `bin/betherm grid -cells sg13g2_dfrbp_1`, seven slews and seven loads to 0.625 pF, which the three anchors left as it was.
 - `make grid` over the ten libraries, from the index that the three anchors had refined, took two passes. The first added 0.0576 and 0.2517 ns to sg13g2_mux2_1, 1.8852 ns to sg13g2_xor2_1, 0.0381 ns and 0.04392 pF to sg13g2_buf_8 and 0.0576 ns and 0.005737 pF to sg13g2_dfrbp_1, and the second found no interval to split. It ran 902 midpoint and grid jobs, 45,829 job-seconds on 6 and then 8 workers, and kept the grid decks that the full build had run. Its report is results/grid_report.txt.
-- A miss that remains at 10 points is judged against signoff's arcs bound, 5% or 2 ps, whichever is larger. A miss within the bound is printed in the grid report, build/grid/report.txt, with library, cell, arc, axis, interval and error. A miss beyond it leaves the arc out of that library. grids.tcl records it, and the characterise step lists it in signoff/pending as `liberty:CELL/CORNER/ARC/present` with its error.
+- A miss that remains once no point is added is judged against signoff's arcs bound, 5% or 2 ps, whichever is larger. A miss within the bound is printed in the grid report, build/grid/report.txt: each axis interval with its worst miss, and for each arc the count of its cells past 2% with the worst of them, its point and both parts. A miss beyond the bound, with its axis at 16 points or no axis part past 2%, leaves the arc out of that library. grids.tcl records it, and the characterise step lists it in signoff/pending as `liberty:CELL/CORNER/ARC/present` with its error.
+- signoff simulates one point between grid points a table, so the points inside cells are ours to judge in CI as well. `make grid` writes lib/betherm/inside_points.tcl beside grids.tcl, a generated file committed with it: the worst point of each cell left between 2% and the bound, in the three CI anchors, for every arc that the library writes. CI runs `bin/betherm grid -inside` on the anchors, which simulates each listed point again as a one-entry deck, interpolates the same arc and side state's grid from characterisation's kept job, and fails by name on any measured kind beyond the bound. The list is fixed by the grid rule, never chosen by the commit.
 - The refinement reads only settled entries. An entry that breaks the settle rule fails the grid step.
-- `bin/betherm grid -check LIBRARIES` (`make grid-check` over the ten libraries) runs one pass of the same rule on the frozen index and changes nothing. It reports misses within and beyond the bound on full axes as above, and lists a miss on an axis that still has room as room for a point, which the next `make grid` would take.
+- `bin/betherm grid -check LIBRARIES` (`make grid-check` over the ten libraries) runs one pass of the same rule, cells included, on the frozen index and changes nothing. It reports misses within and beyond the bound on full axes as above, and lists a miss on an axis that still has room as room for a point, which the next `make grid` would take: fewer than 10 points, or fewer than 16 for a miss beyond the bound.
 - On the refined index, 209 intervals miss by more than 2% on full axes and stay within the bound. The largest share is 31.48% (0.48 ps, sg13g2_nand2_1 A to Y rise at fast 1.65 V, first load interval), the largest time 25.80 ps (2.99%, sg13g2_inv_1 A to Y rise at slow 1.08 V -40 C, 8.6 to 25 fF). Three arcs miss beyond it and are left out of one library each: sg13g2_nor3_2 C to Y at typ 1.50 V 25 C (6.66%, 3.93 ps) and at fast 1.65 V -40 C (105.1%, 2.59 ps, on a fall delay near 2.5 ps), both on the 7.4 to 20.3 fF interval, and sg13g2_a21oi_1 B1 to Y at fast 1.65 V -40 C (5.05%, 3.82 ps, 6.8 to 17.6 fF).
 
 ## Corners and the full build
