@@ -16,8 +16,9 @@ Every figure in the R rows, R3 and R12 included, comes from the reviewers'
 own runs or from arithmetic and was not repeated here. S1 and S2 were found by
 reading the design. S2 is built with sg13g2_dfrbp_1, and S1 with the bench
 that holds every figure of a predicted library but delay and slew against
-direct runs. The T rows say which of their figures we repeated, and W1 which
-of its figures we ran again on our own tables.
+direct runs. The T rows say which of their figures we repeated, W1 which
+of its figures we ran again on our own tables, and the Y rows which of theirs
+our own runs reproduced.
 
 So far we have built the characterise and liberty steps for the eight cells,
 sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_2, sg13g2_a21oi_1, sg13g2_mux2_1,
@@ -531,6 +532,68 @@ anchor. A cover marked "not built yet" waits for a later part.
        bisection to 0.05 ps at half the step. In ``make full`` the four tables
        that the prediction bench had left out at 1 ps pass, and every one of
        the 864 predicted constraint entries lies within 5% or 2 ps.
+   * - Y1
+     - No room for the point. sg13g2_inv_1 had 10 slews and 10 loads, and
+       dropping any of its added loads brought back a 3.1 to 3.8% miss at
+       every anchor, so at a cap of 10 the rule could only leave A to Y out
+       of typ 1.20 V -40 C, and a library without sg13g2_inv_1 can't be
+       mapped.
+     - high
+     - An axis takes points past 10, up to 16, where a miss beyond the
+       bound of 5% or 2 ps remains. ``make grid`` added 16.786 fF to
+       sg13g2_inv_1, its eleventh load, and took sg13g2_nor3_2 to 14 slews
+       and 13 loads and sg13g2_a21oi_1 to 11 slews and 12 loads. The three
+       arcs that the cap of 10 had left out are written again.
+     - tests/grid.test: a miss beyond the bound at 10 points takes an
+       eleventh, one within it takes none, and one still beyond at 16
+       leaves the arc out (grid-past-1, grid-past-2). grid-inverter-1 runs
+       the review's points again on the frozen index: at -40 C the centre
+       reads 295.89 ps against 301.18 ps from ngspice (-1.76%, it read
+       -5.01% on the earlier index).
+   * - Y2
+     - The centre is not the worst point. The same inv_1 cell at typ 25 C
+       read -4.80% at its centre and -5.02% at 0.8897 ns and 14.81 fF.
+     - high
+     - Each cell is screened at its centre, and one whose centre misses by
+       more than 2% is judged at 0.3, 0.4 and 0.5 of each interval, the
+       largest miss counting, in ``make grid`` and ``make grid-check``.
+     - tests/grid.test: a centre 2.01% off is judged inside the cell and
+       one 1.99% off is not (grid-cell-1), and a point at 0.3 of both
+       intervals that misses by 6% counts over a centre at 3% (grid-cell-2).
+       grid-inverter-1 runs the 25 C point at 0.8897 ns and 14.81 fF again
+       and reads -5.03% on the earlier index, -2.49% on the frozen one. The
+       first pass of ``make grid`` found the cell's largest miss at -40 C at
+       0.8897 ns and 15.14 fF, 5.22%, where its centre read 5.01%.
+   * - Y3
+     - A miss charged to an axis that can't cure it. sg13g2_mux2_1 A0 to X
+       rise at fast 1.65 V -40 C missed by 2.12% at a centre where the full
+       slew axis carried 2.00 and 1.96% and the load axis 0.15%.
+     - medium
+     - A cell's miss is split into a slew part and a load part, each the
+       larger miss of the cell's two edge midpoints on that axis, and a
+       point goes only onto an axis whose own part exceeds 2%. A cell with
+       no part past 2% names no interval and is judged against the bound
+       as it stands.
+     - tests/grid.test: a surface curved along the slew only sends its
+       cells' points to the slew axis and leaves the loads as they were
+       (grid-cell-3), and a cell with no part past 2% adds no point and,
+       beyond the bound, leaves its arc out (grid-grow-3).
+   * - Y4
+     - CI can't afford the centres. A centre pass of the CI sample would
+       take 16 to 20 minutes on 2 cores, and signoff's one point between
+       grid points a table read 3.69% at typ -40 C where the centre missed
+       by 5.01%.
+     - medium
+     - ``make grid`` writes lib/betherm/inside_points.tcl, the worst point
+       of each cell left between 2% and the bound at the three anchors, for
+       every arc that a library writes. CI simulates that fixed list again,
+       one deck for each arc and side state, and fails by name on any
+       measured kind beyond the bound.
+     - ``bin/betherm grid -inside`` in CI, with its cost in the CI run's
+       log, and tests/grid.test: a listed point 4.99% off passes and one
+       5.01% off fails by name, two points of one arc read their own
+       entries of a shared deck in either order, and a list with a missing
+       or garbled field, or no list, fails (grid-ci-1 to grid-ci-8).
 
 Found while building
 --------------------

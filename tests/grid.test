@@ -458,21 +458,24 @@ test grid-inside-6 {the shares of an interval} -body {
 
 # CI LIST OF POINTS INSIDE CELLS
 
-# Pool stand-in: every grid job reads the plane over its rows and columns, and the listed
-# point reads share below it on cell_rise, the second edge of sg13g2_inv_1 A to Y
+# Pool stand-in: every grid job reads the plane over its rows and columns, and the entry
+# ::inside_entry of the points' deck reads share below it on cell_rise, the second edge of
+# sg13g2_inv_1 A to Y
+set inside_entry 0_0
 proc inside_pool {share jobs args} {
     set results {}
     foreach job $jobs {
         set name [dict get $job name]
         set slews [dict get $betherm::grids::slews sg13g2_inv_1]
         set loads [dict get $betherm::grids::loads sg13g2_inv_1]
-        if {[regexp {/inside/([^/]+)/([^/]+)$} $name - x y]} {
-            set values [surface_values {plane 10.0} [list $x] [list $y]]
-            dict set values delay_second_0_0 [expr {[dict get $values delay_second_0_0] / (1 + $share)}]
+        if {[string match */inside $name]} {
+            set values [surface_values {plane 10.0} [dict get $job rows] [dict get $job columns]]
+            set at delay_second_$::inside_entry
+            dict set values $at [expr {[dict get $values $at] / (1 + $share)}]
         } else {
             set values [surface_values {plane 10.0} $slews $loads]
         }
-        dict set results $name [dict create state done values $values reason ""]
+        dict set results $name [dict create state done values $values reason "" seconds 1.5]
     }
     return $results
 }
@@ -498,8 +501,8 @@ test grid-ci-1 {a listed point just inside the bound passes, and only the named 
     scratch grid_ci
 } -body {
     set outcome [inside_run 0.0499 $listed]
-    list [dict get $outcome beyond] [lsearch -inline -glob [dict get $outcome lines] *cell_rise*] [lindex [dict get $outcome lines] end]
-} -result {0 {within bound: betherm_typ_1p20V_25C sg13g2_inv_1 A-Y cell_rise at 0.8897 ns and 0.01481 pF, table 236.44 ps, ngspice 225.20 ps, misses by 4.99% (11.24 ps)} {grid inside: 1 points, 0 measured kinds beyond 5.00% and 2.00 ps}}
+    list [dict get $outcome beyond] [lsearch -inline -glob [dict get $outcome lines] *cell_rise*] [lrange [dict get $outcome lines] end-1 end]
+} -result {0 {within bound: betherm_typ_1p20V_25C sg13g2_inv_1 A-Y cell_rise at 0.8897 ns and 0.01481 pF, table 236.44 ps, ngspice 225.20 ps, misses by 4.99% (11.24 ps)} {{grid inside: 1 points, 0 measured kinds beyond 5.00% and 2.00 ps} {cost: 2 jobs, 3 job-seconds, a kept job counted at the seconds it took when it ran}}}
 
 test grid-ci-2 {a listed point just past the bound is named} -setup {
     scratch grid_ci
@@ -507,6 +510,30 @@ test grid-ci-2 {a listed point just past the bound is named} -setup {
     set outcome [inside_run 0.0501 $listed]
     list [dict get $outcome beyond] [lsearch -inline -glob [dict get $outcome lines] *cell_rise*]
 } -result {1 {beyond bound: betherm_typ_1p20V_25C sg13g2_inv_1 A-Y cell_rise at 0.8897 ns and 0.01481 pF, table 236.44 ps, ngspice 225.16 ps, misses by 5.01% (11.28 ps)}}
+
+test grid-ci-8 {two points of one arc share a deck, the slower slew and smaller load of the pair read from their own entry, in both orders} -setup {
+    scratch grid_ci
+    set inside_entry 1_0
+} -body {
+    set pair {{library betherm_typ_1p20V_25C cell sg13g2_inv_1 arc A-Y state A_Y kind cell_rise slew 0.8897 load 0.01481}
+              {library betherm_typ_1p20V_25C cell sg13g2_inv_1 arc A-Y state A_Y kind cell_rise slew 0.3 load 0.05}}
+    lmap order [list $pair [lreverse $pair]] {
+        set outcome [inside_run 0.0501 $order]
+        list [dict get $outcome beyond] [lsearch -all -inline -glob [dict get $outcome lines] "beyond bound:*"] \
+            [lindex [dict get $outcome lines] end]
+    }
+} -cleanup {
+    set inside_entry 0_0
+} -result [lrepeat 2 {1 {{beyond bound: betherm_typ_1p20V_25C sg13g2_inv_1 A-Y cell_rise at 0.8897 ns and 0.01481 pF, table 236.44 ps, ngspice 225.16 ps, misses by 5.01% (11.28 ps)}} {cost: 2 jobs, 3 job-seconds, a kept job counted at the seconds it took when it ran}}]
+
+test grid-cost-1 {a job listed in two passes counts once, a kept one at its recorded seconds, and one with no record is named} -body {
+    set betherm::grid::spent {jobs 0 seconds 0.0 unrecorded 0 seen {}}
+    set results {a {state done seconds 2.5 cost 2.5 log /cache/one.log} b {state done seconds 0 cost 4.5 log /cache/two.log}}
+    betherm::grid::finished $results
+    betherm::grid::finished $results
+    betherm::grid::finished {c {state done seconds 0 cost "" log /cache/three.log}}
+    betherm::grid::cost_line
+} -result {cost: 3 jobs, 7 job-seconds, a kept job counted at the seconds it took when it ran, 1 kept jobs with no recorded cost}
 
 test grid-ci-3 {a listed point with no load fails} -body {
     inside_run 0.0 {{library betherm_typ_1p20V_25C cell sg13g2_inv_1 arc A-Y state A_Y kind cell_rise slew 0.8897}}
@@ -618,7 +645,7 @@ test grid-generate-1 {the grid step writes the refined index, the arcs left out 
     proc betherm::grid::refine_all {indexes libraries jobs_count} {
         dict set indexes sg13g2_inv_1 loads {0.001 0.003 0.009 0.018 0.027 0.081 0.243 0.729}
         dict create indexes $indexes left_out {betherm_typ_1p20V_125C {sg13g2_inv_1 {A-Y {a reason}}}} \
-            lines [list "left out: $libraries sg13g2_inv_1 A-Y, a reason"] points {}
+            lines [list "left out: $libraries sg13g2_inv_1 A-Y, a reason"] points {} passes 1
     }
 } -body {
     set written [betherm::grid::generate sg13g2_inv_1 -refine betherm_typ_1p20V_125C -jobs 2]
@@ -639,6 +666,8 @@ test grid-generate-1 {the grid step writes the refined index, the arcs left out 
     rename grid_refine_all betherm::grid::refine_all
 } -result {{0.001 0.003 0.009 0.018 0.027 0.081 0.243 0.729} {0.001 0.003 0.009 0.018 0.027 0.081 0.243 0.729} {A-Y {a reason}} {grid refinement over betherm_typ_1p20V_125C from the geometric index, written by bin/betherm grid -refine
 left out: betherm_typ_1p20V_125C sg13g2_inv_1 A-Y, a reason
+passes: 1
+cost: 0 jobs, 0 job-seconds, a kept job counted at the seconds it took when it ran
 }}
 
 test grid-generate-2 {a grid step that refines nothing writes no arc left out and says so in its report} -setup {
@@ -684,7 +713,7 @@ test grid-generate-3 {from the frozen index no top load is searched, refinement 
     proc betherm::grid::refine_all {indexes libraries jobs_count} {
         set ::started [dict get $indexes sg13g2_inv_1]
         dict set indexes sg13g2_inv_1 loads {0.001 0.0055 0.01 0.1}
-        dict create indexes $indexes left_out {betherm_slow_1p08V_125C {sg13g2_inv_1 {A-Y {a reason}}}} lines {} points {}
+        dict create indexes $indexes left_out {betherm_slow_1p08V_125C {sg13g2_inv_1 {A-Y {a reason}}}} lines {} points {} passes 1
     }
     set ::pool_calls {}
 } -body {
@@ -754,13 +783,13 @@ test grid-check-1 {a miss on a full axis of the frozen index is reported within 
     scratch grid_check
 } -body {
     frozen_check 3
-} -result {1 {{0 1} {0 1 2}} {{within bound: betherm_typ_1p20V_25C sg13g2_inv_1 A-Y, load axis 1 to 2 pF, rise_transition misses by 8.77% (1.50 ps)} {within bound: betherm_typ_1p20V_25C sg13g2_inv_1 A-Y, 1 cell past 2.00%, the nearest the bound cell 0 to 1 ns by 1 to 2 pF, fall_transition misses by 8.38% (1.80 ps) at 0.3 ns and 1.4 pF, slew part 0.00%, load part 8.77%} {nearest the bound inside a cell: betherm_typ_1p20V_25C sg13g2_inv_1 A-Y, cell 0 to 1 ns by 1 to 2 pF, fall_transition misses by 8.38% (1.80 ps) at 0.3 ns and 1.4 pF, slew part 0.00%, load part 8.77%}}}
+} -result {1 {{0 1} {0 1 2}} {{within bound: betherm_typ_1p20V_25C sg13g2_inv_1 A-Y, load axis 1 to 2 pF, rise_transition misses by 8.77% (1.50 ps)} {within bound: betherm_typ_1p20V_25C sg13g2_inv_1 A-Y, 1 cell past 2.00%, the nearest the bound cell 0 to 1 ns by 1 to 2 pF, fall_transition misses by 8.38% (1.80 ps) at 0.3 ns and 1.4 pF, slew part 0.00%, load part 8.77%} {nearest the bound inside a cell: betherm_typ_1p20V_25C sg13g2_inv_1 A-Y, cell 0 to 1 ns by 1 to 2 pF, fall_transition misses by 8.38% (1.80 ps) at 0.3 ns and 1.4 pF, slew part 0.00%, load part 8.77%} {cost: 0 jobs, 0 job-seconds, a kept job counted at the seconds it took when it ran}}}
 
 test grid-check-2 {a miss on an axis with room is listed as room for a point} -setup {
     scratch grid_check
 } -body {
     frozen_check 10
-} -result {1 {{0 1} {0 1 2}} {{room for a point: betherm_typ_1p20V_25C sg13g2_inv_1 A-Y, load axis 1 to 2 pF, rise_transition misses by 8.77% (1.50 ps), 3 points on the axis} {nearest the bound inside a cell: betherm_typ_1p20V_25C sg13g2_inv_1 A-Y, cell 0 to 1 ns by 1 to 2 pF, fall_transition misses by 8.38% (1.80 ps) at 0.3 ns and 1.4 pF, slew part 0.00%, load part 8.77%}}}
+} -result {1 {{0 1} {0 1 2}} {{room for a point: betherm_typ_1p20V_25C sg13g2_inv_1 A-Y, load axis 1 to 2 pF, rise_transition misses by 8.77% (1.50 ps), 3 points on the axis} {nearest the bound inside a cell: betherm_typ_1p20V_25C sg13g2_inv_1 A-Y, cell 0 to 1 ns by 1 to 2 pF, fall_transition misses by 8.38% (1.80 ps) at 0.3 ns and 1.4 pF, slew part 0.00%, load part 8.77%} {cost: 0 jobs, 0 job-seconds, a kept job counted at the seconds it took when it ran}}}
 
 test grid-check-3 {a cell with no frozen index fails} -body {
     betherm::grid::check sg13g2_nokit_1 betherm_typ_1p20V_25C 1 [list simulated betherm_typ_1p20V_25C bent]

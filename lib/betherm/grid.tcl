@@ -7,6 +7,8 @@ namespace eval betherm::grid {
     # Table and axis names
     variable tables {grid grid axis1 {slew midpoint} axis2 {load midpoint} centre {cell centre} inside {point inside a cell}}
     variable axes {1 {slews slew ns} 2 {loads load pF}}
+    # Jobs and job-seconds of the step
+    variable spent {jobs 0 seconds 0.0 unrecorded 0 seen {}}
 }
 
 proc betherm::grid::index {cell header} {
@@ -184,6 +186,7 @@ proc betherm::grid::generate {cells args} {
     }
 
     # MIDPOINT REFINEMENT
+    set betherm::grid::spent {jobs 0 seconds 0.0 unrecorded 0 seen {}}
     set left_out {}
     set lines {}
     set empty "grid: nothing to report, as no library refined the grid"
@@ -209,7 +212,7 @@ proc betherm::grid::generate {cells args} {
         if {![llength $lines]} {
             lappend lines "every midpoint and cell within [percent $betherm::config::midpoint_limit] of the grid"
         }
-        lappend lines {*}[worst_lines [dict get $outcome points]]
+        lappend lines {*}[worst_lines [dict get $outcome points]] "passes: [dict get $outcome passes]" [cost_line]
         set lines [linsert $lines 0 "grid refinement over [join $refining {, }] from the\
             [dict get $options -start] index, written by bin/betherm grid -refine"]
         set inside {}
@@ -796,13 +799,40 @@ proc betherm::grid::simulate {libraries jobs_count indexes {screened {}}} {
     return $found
 }
 
+# Results of a pool run, every job done. Each job's seconds go to the step's cost once, a
+# kept job's at what it took when it ran.
 proc betherm::grid::finished {results} {
+    variable spent
     dict for {name result} $results {
         if {[dict get $result state] ne "done"} {
             error "$name: [dict get $result reason]"
         }
+        # A job that a later pass lists again counts once
+        set key [expr {[dict exists $result log] ? [file rootname [dict get $result log]] : $name}]
+        if {[dict exists $spent seen $key]} continue
+        dict set spent seen $key 1
+        dict incr spent jobs
+        set cost [dict get $result seconds]
+        if {[dict exists $result cost]} {
+            set cost [dict get $result cost]
+        }
+        if {$cost eq ""} {
+            dict incr spent unrecorded
+            continue
+        }
+        dict set spent seconds [expr {[dict get $spent seconds] + $cost}]
     }
     return $results
+}
+
+proc betherm::grid::cost_line {} {
+    variable spent
+    set line [format "cost: %d jobs, %.0f job-seconds, a kept job counted at the seconds it took when it ran" \
+        [dict get $spent jobs] [dict get $spent seconds]]
+    if {[dict get $spent unrecorded]} {
+        append line ", [dict get $spent unrecorded] kept jobs with no recorded cost"
+    }
+    return $line
 }
 
 # Unit of a cell by name
@@ -922,6 +952,7 @@ proc betherm::grid::check {cells libraries jobs_count {simulate {}}} {
         dict set indexes $cell [dict create slews [dict get $betherm::grids::slews $cell] \
             loads [dict get $betherm::grids::loads $cell]]
     }
+    set betherm::grid::spent {jobs 0 seconds 0.0 unrecorded 0 seen {}}
     set full {}
     set room {}
     set points [judge $indexes $simulate]
@@ -946,7 +977,7 @@ proc betherm::grid::check {cells libraries jobs_count {simulate {}}} {
     if {[llength $lines] == 1} {
         lappend lines "every midpoint and cell within [percent $betherm::config::midpoint_limit] of the grid"
     }
-    lappend lines {*}$worst
+    lappend lines {*}$worst [cost_line]
     report $lines ""
     dict create left_out [dict get $outcome left_out] lines $lines
 }
@@ -1005,7 +1036,9 @@ proc betherm::grid::write_inside {file points refining} {
 }
 
 # The listed points simulated again against characterisation's grid of the same unit. Every
-# measured kind at a point is held within the bound, as the grid rule holds its own.
+# measured kind at a point is held within the bound, as the grid rule holds its own. The
+# points of one arc and side state run as one deck, its rows and columns the slews and loads
+# that they name, and only the listed points of that deck are judged.
 proc betherm::grid::inside_check {libraries jobs_count {points ""}} {
     if {$points eq ""} {
         if {![info exists betherm::grids::inside_points]} {
@@ -1013,8 +1046,8 @@ proc betherm::grid::inside_check {libraries jobs_count {points ""}} {
         }
         set points $betherm::grids::inside_points
     }
-    set jobs {}
-    set checked {}
+    set units {}
+    set listed {}
     foreach point $points {
         if {[catch {dict size $point}]} {
             error "garbled point inside a cell: [string range $point 0 60]"
@@ -1035,60 +1068,80 @@ proc betherm::grid::inside_check {libraries jobs_count {points ""}} {
         if {![dict exists $betherm::grids::loads $cell] || ![dict exists $betherm::grids::slews $cell]} {
             error "cell $cell has no frozen index in lib/betherm/grids.tcl"
         }
-        set slews [dict get $betherm::grids::slews $cell]
-        set loads [dict get $betherm::grids::loads $cell]
         set context [betherm::characterise::context $library]
-        set description [betherm::cells::describe $cell]
-        lassign [unit $context $description [dict get $point state]] name arc edges deck expect
-        set base $library/$cell/$name
-        set at [list [dict get $point slew]]
-        set by [list [dict get $point load]]
-        dict set jobs $base/grid [dict create name $base/grid deck [{*}$deck $slews $loads] expect [{*}$expect $slews $loads]]
-        set job $base/inside/[dict get $point slew]/[dict get $point load]
-        dict set jobs $job [dict create name $job deck [{*}$deck $at $by] expect [{*}$expect $at $by]]
-        lappend checked [dict create point $point grid $base/grid job $job slews $slews loads $loads edges $edges \
-            vdd [dict get $context vdd] derate [dict get $context header slew_derate_from_library]]
+        set unit [unit $context [betherm::cells::describe $cell] [dict get $point state]]
+        set base $library/$cell/[lindex $unit 0]
+        if {![dict exists $units $base]} {
+            dict set units $base [dict create unit $unit vdd [dict get $context vdd] \
+                derate [dict get $context header slew_derate_from_library] \
+                slews [dict get $betherm::grids::slews $cell] loads [dict get $betherm::grids::loads $cell]]
+        }
+        dict lappend listed $base $point
     }
-    if {![llength $checked]} {
+    if {![dict size $listed]} {
         set lines [list "grid inside: no point inside a cell is listed for [join $libraries {, }]"]
         report_inside $lines
         return [dict create lines $lines beyond 0]
     }
-    set results [finished [betherm::pool::run [dict values $jobs] -jobs $jobs_count]]
+    set jobs {}
+    dict for {base items} $listed {
+        lassign [dict get $units $base unit] name arc edges deck expect
+        set slews [dict get $units $base slews]
+        set loads [dict get $units $base loads]
+        set rows [lsort -real -unique [lmap point $items {dict get $point slew}]]
+        set columns [lsort -real -unique [lmap point $items {dict get $point load}]]
+        dict set units $base rows $rows
+        dict set units $base columns $columns
+        lappend jobs [dict create name $base/grid deck [{*}$deck $slews $loads] expect [{*}$expect $slews $loads]] \
+            [dict create name $base/inside deck [{*}$deck $rows $columns] expect [{*}$expect $rows $columns] \
+                rows $rows columns $columns]
+    }
+    set betherm::grid::spent {jobs 0 seconds 0.0 unrecorded 0 seen {}}
+    set results [finished [betherm::pool::run $jobs -jobs $jobs_count]]
     set lines {}
     set beyond 0
-    foreach item $checked {
-        set point [dict get $item point]
-        set record [dict create library [dict get $point library] cell [dict get $point cell] \
-            state [dict get $point state] vdd [dict get $item vdd] edges [dict get $item edges] \
-            grid [dict get $results [dict get $item grid] values] inside [dict get $results [dict get $item job] values]]
-        set slews [dict get $item slews]
-        set loads [dict get $item loads]
-        set x [dict get $point slew]
-        set y [dict get $point load]
-        settled $record inside [list $x] [list $y]
-        foreach kind_item [kinds $record] {
-            lassign $kind_item measure order edge
-            set kind ${measure}_$order
-            set liberty [expr {$measure eq "delay" ? "cell_$edge" : "${edge}_transition"}]
-            set scale [expr {$measure eq "slew" ? 1.0 / [dict get $item derate] : 1.0}]
-            set values [entries $record grid $kind $slews $loads]
-            set simulated [lindex [entries $record inside $kind [list $x] [list $y]] 0 0]
-            set table [betherm::table::bilinear $slews $loads $values $x $y]
-            lassign [miss_of $table $simulated] share magnitude
-            set verdict [dict create miss $share error [expr {$magnitude * $scale}]]
-            set word [expr {[beyond $verdict] ? "beyond bound" : "within bound"}]
-            if {[beyond $verdict]} {
-                incr beyond
+    set count 0
+    dict for {base items} $listed {
+        set unit [dict get $units $base]
+        lassign [dict get $unit unit] name arc edges
+        lassign [split $base /] library cell
+        set slews [dict get $unit slews]
+        set loads [dict get $unit loads]
+        set rows [dict get $unit rows]
+        set columns [dict get $unit columns]
+        set record [dict create library $library cell $cell state $name vdd [dict get $unit vdd] edges $edges \
+            grid [dict get $results $base/grid values] inside [dict get $results $base/inside values]]
+        settled $record inside $rows $columns
+        foreach point $items {
+            incr count
+            set x [dict get $point slew]
+            set y [dict get $point load]
+            set row [lsearch -real -exact $rows $x]
+            set column [lsearch -real -exact $columns $y]
+            foreach kind_item [kinds $record] {
+                lassign $kind_item measure order edge
+                set kind ${measure}_$order
+                set liberty [expr {$measure eq "delay" ? "cell_$edge" : "${edge}_transition"}]
+                set scale [expr {$measure eq "slew" ? 1.0 / [dict get $unit derate] : 1.0}]
+                set values [entries $record grid $kind $slews $loads]
+                set simulated [lindex [entries $record inside $kind $rows $columns] $row $column]
+                set table [betherm::table::bilinear $slews $loads $values $x $y]
+                lassign [miss_of $table $simulated] share magnitude
+                set verdict [dict create miss $share error [expr {$magnitude * $scale}]]
+                set word [expr {[beyond $verdict] ? "beyond bound" : "within bound"}]
+                if {[beyond $verdict]} {
+                    incr beyond
+                }
+                lappend lines [format "%s: %s %s %s %s at %s ns and %s pF, table %.2f ps, ngspice %.2f ps, misses by %s (%.2f ps)" \
+                    $word $library $cell [dict get $point arc] $liberty $x $y \
+                    [expr {$table * $scale * 1e12}] [expr {$simulated * $scale * 1e12}] [percent $share] \
+                    [expr {$magnitude * $scale * 1e12}]]
             }
-            lappend lines [format "%s: %s %s %s %s at %s ns and %s pF, table %.2f ps, ngspice %.2f ps, misses by %s (%.2f ps)" \
-                $word [dict get $point library] [dict get $point cell] [dict get $point arc] $liberty $x $y \
-                [expr {$table * $scale * 1e12}] [expr {$simulated * $scale * 1e12}] [percent $share] \
-                [expr {$magnitude * $scale * 1e12}]]
         }
     }
-    lappend lines "grid inside: [llength $checked] points, $beyond measured kinds beyond\
-        [percent $betherm::config::grid_bound] and [format %.2f [expr {$betherm::config::grid_bound_seconds * 1e12}]] ps"
+    lappend lines "grid inside: $count points, $beyond measured kinds beyond\
+        [percent $betherm::config::grid_bound] and [format %.2f [expr {$betherm::config::grid_bound_seconds * 1e12}]] ps" \
+        [cost_line]
     report_inside $lines
     dict create lines $lines beyond $beyond
 }

@@ -1,6 +1,6 @@
 # Corners of the full build
 
-Written by `bin/betherm corners` at the end of `make full`, from build/signoff/betherm-full/report.json and the tables in build/tables/. signoff's verdict on that run is SIGNOFF PASS.
+Written by `bin/betherm corners` at the end of `make full`, from build/signoff/betherm-full/report.json and the tables in build/tables/. signoff's verdict on that run is SIGNOFF FAIL.
 
 ## Libraries
 
@@ -9,16 +9,16 @@ The kit medians are signoff's figures against the kit's tables of the same corne
 | Library | Kit median, delays and slews | Kit median, constraints | Arc items passed | Worst arc error | Item | max_capacitance (pF) |
 |---|---|---|---|---|---|---|
 | betherm_typ_1p20V_m40C | no kit table | no kit table | 259 of 259 | 3.69% (+10.18 ps) | sg13g2_dfrbp_1/typ_1p20V_m40C/delay/RESET_B-Q/fall/between | 0.3261 to 5.314 |
-| betherm_typ_1p20V_25C | 2.73% | 4.52% | 258 of 258 | 2.46% (-4.82 ps) | sg13g2_nor3_2/typ_1p20V_25C/delay/C-Y/fall/between | 0.3089 to 5.004 |
-| betherm_typ_1p20V_125C | no kit table | no kit table | 260 of 260 | 3.50% (-4.41 ps) | sg13g2_nor3_2/typ_1p20V_125C/delay/C-Y/fall/between | 0.2976 to 4.774 |
-| betherm_typ_1p50V_25C | 2.59% | 7.51% | 251 of 251 | 3.37% (-3.77 ps) | sg13g2_inv_1/typ_1p50V_25C/delay/A-Y/rise/between | 0.4323 to 6.854 |
-| betherm_slow_1p08V_125C | 2.42% | 5.30% | 258 of 258 | 2.74% (+10.33 ps) | sg13g2_dfrbp_1/slow_1p08V_125C/delay/CLK-Q/rise | 0.1976 to 3.231 |
+| betherm_typ_1p20V_25C | 3.11% | 4.52% | 258 of 258 | 2.25% (-2.02 ps) | sg13g2_nand2_1/typ_1p20V_25C/delay/A-Y/fall/between | 0.3089 to 5.004 |
+| betherm_typ_1p20V_125C | no kit table | no kit table | 260 of 260 | 3.14% (+2.29 ps) | sg13g2_xor2_1/typ_1p20V_125C/slew/B-X/rise/between | 0.2976 to 4.774 |
+| betherm_typ_1p50V_25C | 3.04% | 7.51% | 259 of 259 | 3.37% (-3.77 ps) | sg13g2_inv_1/typ_1p50V_25C/delay/A-Y/rise/between | 0.4323 to 6.854 |
+| betherm_slow_1p08V_125C | 2.83% | 5.30% | 258 of 258 | 2.74% (+10.33 ps) | sg13g2_dfrbp_1/slow_1p08V_125C/delay/CLK-Q/rise | 0.1976 to 3.231 |
 | betherm_slow_1p08V_m40C | no kit table | no kit table | 260 of 260 | 4.05% (+18.19 ps) | sg13g2_dfrbp_1/slow_1p08V_m40C/delay/RESET_B-Q/fall/between | 0.205 to 3.43 |
 | betherm_slow_1p08V_25C | no kit table | no kit table | 259 of 259 | 2.37% (-12.61 ps) | sg13g2_nand2_1/slow_1p08V_25C/delay/A-Y/fall/between | 0.1974 to 3.272 |
-| betherm_slow_1p35V_125C | 2.28% | 7.84% | 256 of 256 | 2.64% (+6.46 ps) | sg13g2_dfrbp_1/slow_1p35V_125C/delay/CLK-Q/rise | 0.2917 to 4.653 |
-| betherm_slow_1p35V_m40C | no kit table | no kit table | 259 of 259 | 2.78% (-4.51 ps) | sg13g2_nor3_2/slow_1p35V_m40C/delay/B-Y/fall/between | 0.3372 to 5.463 |
-| betherm_fast_1p32V_m40C | 2.91% | 5.98% | 257 of 257 | 2.89% (-8.53 ps) | sg13g2_inv_1/fast_1p32V_m40C/delay/A-Y/fall/between | 0.4869 to 7.811 |
-| betherm_fast_1p65V_m40C | 2.60% | 6.25% | 244 of 244 | 3.04% (-1.39 ps) | sg13g2_inv_1/fast_1p65V_m40C/delay/A-Y/fall/between | 0.6523 to 10.28 |
+| betherm_slow_1p35V_125C | 2.62% | 7.84% | 256 of 256 | 2.64% (+6.46 ps) | sg13g2_dfrbp_1/slow_1p35V_125C/delay/CLK-Q/rise | 0.2917 to 4.653 |
+| betherm_slow_1p35V_m40C | no kit table | no kit table | 259 of 259 | 2.20% (+7.51 ps) | sg13g2_dfrbp_1/slow_1p35V_m40C/delay/RESET_B-Q/fall/between | 0.3372 to 5.463 |
+| betherm_fast_1p32V_m40C | 3.22% | 5.98% | 257 of 257 | 2.46% (-1.40 ps) | sg13g2_nand2_1/fast_1p32V_m40C/delay/A-Y/rise/between | 0.4869 to 7.811 |
+| betherm_fast_1p65V_m40C | 2.99% | 6.25% | 260 of 260 | 15.34% (+0.33 ps) | sg13g2_nor3_2/fast_1p65V_m40C/delay/C-Y/fall | 0.6523 to 10.28 |
 
 ## Slowest output slew at the largest load
 
@@ -29,14 +29,14 @@ The greatest output transition in ns at each cell's last load, over its arcs, ed
 | betherm_typ_1p20V_m40C | 2.403 | 2.467 | 2.450 | 2.433 | 2.363 | 2.423 | 2.362 | 2.363 |
 | betherm_typ_1p20V_25C | 2.551 past | 2.542 past | 2.577 past | 2.568 past | 2.510 past | 2.559 past | 2.509 past | 2.510 past |
 | betherm_typ_1p20V_125C | 2.687 past | 2.846 past | 2.677 past | 2.680 past | 2.631 past | 2.670 past | 2.629 past | 2.630 past |
-| betherm_typ_1p50V_25C | 1.995 | 1.868 | 1.919 | 1.975 | 1.835 | 1.933 | 1.834 | 1.832 |
+| betherm_typ_1p50V_25C | 1.995 | 1.868 | 1.963 | 1.975 | 1.835 | 1.933 | 1.834 | 1.832 |
 | betherm_slow_1p08V_125C | 3.877 past | 4.136 past | 3.898 past | 3.891 past | 3.878 past | 3.891 past | 3.876 past | 3.880 past |
 | betherm_slow_1p08V_m40C | 3.652 past | 3.900 past | 3.796 past | 3.753 past | 3.652 past | 3.754 past | 3.652 past | 3.656 past |
 | betherm_slow_1p08V_25C | 3.828 past | 3.881 past | 3.922 past | 3.896 past | 3.828 past | 3.896 past | 3.827 past | 3.831 past |
 | betherm_slow_1p35V_125C | 2.746 past | 2.708 past | 2.715 past | 2.721 past | 2.698 past | 2.713 past | 2.697 past | 2.698 past |
 | betherm_slow_1p35V_m40C | 2.346 | 2.228 | 2.375 | 2.362 | 2.297 | 2.349 | 2.296 | 2.297 |
 | betherm_fast_1p32V_m40C | 1.788 | 1.891 | 1.796 | 1.797 | 1.612 | 1.748 | 1.611 | 1.609 |
-| betherm_fast_1p65V_m40C | 1.523 | 1.538 | 1.386 | 1.413 | 1.237 | 1.413 | 1.234 | 1.223 |
+| betherm_fast_1p65V_m40C | 1.523 | 1.538 | 1.450 | 1.482 | 1.237 | 1.413 | 1.234 | 1.223 |
 
 ## Which temperature is slow
 
@@ -44,15 +44,15 @@ For each arc, the share of its delay entries (cell_rise and cell_fall over the w
 
 | Cell | Arc | 1.08 V cold slower | 1.08 V greatest | 1.35 V cold slower | 1.35 V greatest | 1.20 V cold slower | 1.20 V greatest |
 |---|---|---|---|---|---|---|---|
-| sg13g2_inv_1 | A to Y | 117 of 200 | +105.1%, +182.8 ps (cell_rise, 2.5074, 0.001) | 80 of 200 | +49.9%, +48.7 ps (cell_fall, 2.5074, 0.001) | 103 of 200 | +47.5%, +57.7 ps (cell_fall, 2.5074, 0.001) |
+| sg13g2_inv_1 | A to Y | 131 of 220 | +105.1%, +182.8 ps (cell_rise, 2.5074, 0.001) | 91 of 220 | +49.9%, +48.7 ps (cell_fall, 2.5074, 0.001) | 117 of 220 | +47.5%, +57.7 ps (cell_fall, 2.5074, 0.001) |
 | sg13g2_nand2_1 | A to Y | 129 of 200 | +100.6%, +204.8 ps (cell_rise, 2.5074, 0.001) | 85 of 200 | +39.1%, +40.0 ps (cell_rise, 2.5074, 0.001) | 109 of 200 | +95.7%, +63.1 ps (cell_rise, 2.5074, 0.001) |
 | sg13g2_nand2_1 | B to Y | 128 of 200 | +79.7%, +218.3 ps (cell_rise, 2.5074, 0.001) | 87 of 200 | +27.8%, +48.2 ps (cell_fall, 2.5074, 0.001) | 110 of 200 | +42.9%, +55.9 ps (cell_rise, 2.5074, 0.001) |
-| sg13g2_nor3_2 | A to Y | 167 of 200 | +116.6%, +343.9 ps (cell_rise, 2.5074, 0.001) | 100 of 200 | +57.9%, +87.7 ps (cell_fall, 2.5074, 0.001) | 127 of 200 | +63.8%, +109.0 ps (cell_fall, 2.5074, 0.001) |
-| sg13g2_nor3_2 | B to Y | 168 of 200 | +88.4%, +271.3 ps (cell_rise, 2.5074, 0.001) | 94 of 200 | +108.9%, +99.2 ps (cell_fall, 2.5074, 0.001) | 125 of 200 | +110.2%, +119.6 ps (cell_fall, 2.5074, 0.001) |
-| sg13g2_nor3_2 | C to Y | 171 of 200 | +111.2%, +206.1 ps (cell_fall, 2.5074, 0.001) | 79 of 200 | +868.3%, +106.8 ps (cell_fall, 2.5074, 0.001) | 112 of 200 | +448.7%, +125.3 ps (cell_fall, 2.5074, 0.001) |
-| sg13g2_a21oi_1 | A1 to Y | 133 of 200 | +109.4%, +319.3 ps (cell_rise, 2.5074, 0.001) | 77 of 200 | +28.0%, +38.5 ps (cell_rise, 1.263, 0.001) | 104 of 200 | +54.5%, +71.1 ps (cell_rise, 2.5074, 0.001) |
-| sg13g2_a21oi_1 | A2 to Y | 132 of 200 | +85.8%, +316.4 ps (cell_rise, 2.5074, 0.001) | 79 of 200 | +32.0%, +71.5 ps (cell_fall, 2.5074, 0.001) | 108 of 200 | +37.0%, +92.4 ps (cell_fall, 2.5074, 0.001) |
-| sg13g2_a21oi_1 | B1 to Y | 136 of 200 | +83.8%, +199.8 ps (cell_fall, 2.5074, 0.001) | 78 of 200 | +70.6%, +66.5 ps (cell_fall, 2.5074, 0.001) | 108 of 200 | +68.0%, +79.0 ps (cell_fall, 2.5074, 0.001) |
+| sg13g2_nor3_2 | A to Y | 326 of 364 | +116.6%, +343.9 ps (cell_rise, 2.5074, 0.001) | 227 of 364 | +58.0%, +87.8 ps (cell_fall, 2.5074, 0.001) | 275 of 364 | +63.7%, +108.8 ps (cell_fall, 2.5074, 0.001) |
+| sg13g2_nor3_2 | B to Y | 327 of 364 | +88.4%, +271.3 ps (cell_rise, 2.5074, 0.001) | 215 of 364 | +109.1%, +99.2 ps (cell_fall, 2.5074, 0.001) | 274 of 364 | +110.2%, +119.6 ps (cell_fall, 2.5074, 0.001) |
+| sg13g2_nor3_2 | C to Y | 330 of 364 | +111.2%, +206.1 ps (cell_fall, 2.5074, 0.001) | 179 of 364 | +868.8%, +106.8 ps (cell_fall, 2.5074, 0.001) | 246 of 364 | +449.1%, +125.3 ps (cell_fall, 2.5074, 0.001) |
+| sg13g2_a21oi_1 | A1 to Y | 191 of 264 | +109.4%, +319.3 ps (cell_rise, 2.5074, 0.001) | 117 of 264 | +28.8%, +36.5 ps (cell_rise, 0.9519, 0.001) | 155 of 264 | +54.5%, +71.1 ps (cell_rise, 2.5074, 0.001) |
+| sg13g2_a21oi_1 | A2 to Y | 190 of 264 | +85.8%, +316.4 ps (cell_rise, 2.5074, 0.001) | 119 of 264 | +32.0%, +71.5 ps (cell_fall, 2.5074, 0.001) | 158 of 264 | +37.0%, +92.4 ps (cell_fall, 2.5074, 0.001) |
+| sg13g2_a21oi_1 | B1 to Y | 195 of 264 | +83.8%, +199.8 ps (cell_fall, 2.5074, 0.001) | 121 of 264 | +70.6%, +66.5 ps (cell_fall, 2.5074, 0.001) | 160 of 264 | +68.0%, +79.0 ps (cell_fall, 2.5074, 0.001) |
 | sg13g2_mux2_1 | A0 to X | 121 of 180 | +47.5%, +255.4 ps (cell_rise, 2.5074, 0.001) | 45 of 180 | +26.2%, +76.9 ps (cell_rise, 2.5074, 0.001) | 85 of 180 | +31.7%, +101.5 ps (cell_rise, 2.5074, 0.001) |
 | sg13g2_mux2_1 | A1 to X | 122 of 180 | +47.5%, +255.5 ps (cell_rise, 2.5074, 0.001) | 45 of 180 | +26.2%, +76.9 ps (cell_rise, 2.5074, 0.001) | 84 of 180 | +31.7%, +101.5 ps (cell_rise, 2.5074, 0.001) |
 | sg13g2_mux2_1 | S to X when !A0&A1 | 121 of 180 | +54.2%, +318.2 ps (cell_fall, 2.5074, 0.001) | 59 of 180 | +29.2%, +87.4 ps (cell_rise, 2.5074, 0.001) | 95 of 180 | +36.0%, +117.1 ps (cell_rise, 2.5074, 0.001) |
@@ -70,6 +70,6 @@ For each arc, the share of its delay entries (cell_rise and cell_fall over the w
 | sg13g2_dfrbp_1 | CLK to Q_N rising_edge | 97 of 128 | +42.1%, +264.9 ps (cell_rise, 2.5074, 0.001) | 43 of 128 | +19.2%, +77.0 ps (cell_fall, 2.5074, 0.001) | 69 of 128 | +25.5%, +109.7 ps (cell_fall, 2.5074, 0.001) |
 | sg13g2_dfrbp_1 | RESET_B to Q_N preset | 47 of 64 | +28.1%, +281.9 ps (cell_rise, 2.5074, 0.001) | 16 of 64 | +10.3%, +67.5 ps (cell_rise, 2.5074, 0.001) | 27 of 64 | +17.9%, +114.5 ps (cell_rise, 2.5074, 0.001) |
 
-- betherm_slow_1p08V_m40C against betherm_slow_1p08V_125C: 3109 of 4484 delay entries are slower at -40 C.
-- betherm_slow_1p35V_m40C against betherm_slow_1p35V_125C: 1594 of 4484 delay entries are slower at -40 C.
-- betherm_typ_1p20V_m40C against betherm_typ_1p20V_125C: 2329 of 4484 delay entries are slower at -40 C.
+- betherm_slow_1p08V_m40C against betherm_slow_1p08V_125C: 3775 of 5188 delay entries are slower at -40 C.
+- betherm_slow_1p35V_m40C against betherm_slow_1p35V_125C: 2076 of 5188 delay entries are slower at -40 C.
+- betherm_typ_1p20V_m40C against betherm_typ_1p20V_125C: 2927 of 5188 delay entries are slower at -40 C.

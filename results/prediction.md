@@ -55,14 +55,14 @@ A library marked extrapolated lies outside the rated -40 to 125 C. For a figure 
 
 | Library | Worst error | Cell and entry | Beyond the bound | Quadratic worst | Quadratic beyond | Beyond 5% alone |
 |---|---|---|---|---|---|---|
-| betherm_typ_1p20V_m20C | +1.17% (+0.3058 fJ) | sg13g2_dfrbp_1 CLK-Q_N rise_power [0,6] 0.0186 ns 0.2137 pF | 0 of 1446 | +1.19% (+0.309 fJ) | 0 of 1446 | 22 |
-| betherm_typ_1p20V_60C | -0.93% (-0.1826 fJ) | sg13g2_dfrbp_1 RESET_B input fall_power when !CLK&D&!Q [7] 2.507 ns | 0 of 1446 | +1.08% (+0.4295 fJ) | 0 of 1446 | 18 |
-| betherm_typ_1p20V_105C | -0.87% (-0.3145 fJ) | sg13g2_dfrbp_1 RESET_B-Q_N preset rise_power [0,7] 0.0186 ns 0.625 pF | 0 of 1446 | -0.81% (-0.2915 fJ) | 0 of 1446 | 32 |
-| betherm_typ_1p20V_m55C (extrapolated) | -1.43% (-0.3805 fJ) | sg13g2_dfrbp_1 CLK-Q_N rise_power [0,6] 0.0186 ns 0.2137 pF | 0 of 1446 | -1.45% (-0.3854 fJ) | 0 of 1446 | 36 |
-| betherm_typ_1p20V_150C (extrapolated) | +4.33% (+0.5596 fJ) | sg13g2_xor2_1 A-X@!B fall_power [0,9] 0.0186 ns 0.3089 pF | 0 of 1446 | +3.42% (+0.4415 fJ) | 0 of 1446 | 30 |
-| betherm_slow_1p08V_m20C | +1.99% (+0.4161 fJ) | sg13g2_buf_8 A-X rise_power [9,9] 2.507 ns 5.004 pF | 0 of 1446 | +1.49% (+0.3116 fJ) | 0 of 1446 | 43 |
-| betherm_slow_1p08V_60C | -2.63% (-0.6152 fJ) | sg13g2_dfrbp_1 CLK-Q fall_power [7,7] 2.507 ns 0.625 pF | 0 of 1446 | +1.95% (+0.4859 fJ) | 0 of 1446 | 82 |
-| betherm_slow_1p08V_105C | +2.03% (+0.4684 fJ) | sg13g2_dfrbp_1 CLK-Q_N fall_power [7,7] 2.507 ns 0.625 pF | 0 of 1446 | +2.87% (+0.662 fJ) | 0 of 1446 | 50 |
+| betherm_typ_1p20V_m20C | +1.17% (+0.3058 fJ) | sg13g2_dfrbp_1 CLK-Q_N rise_power [0,6] 0.0186 ns 0.2137 pF | 0 of 1542 | +1.19% (+0.309 fJ) | 0 of 1542 | 25 |
+| betherm_typ_1p20V_60C | -0.93% (-0.1826 fJ) | sg13g2_dfrbp_1 RESET_B input fall_power when !CLK&D&!Q [7] 2.507 ns | 0 of 1542 | +1.08% (+0.4295 fJ) | 0 of 1542 | 21 |
+| betherm_typ_1p20V_105C | -0.87% (-0.3145 fJ) | sg13g2_dfrbp_1 RESET_B-Q_N preset rise_power [0,7] 0.0186 ns 0.625 pF | 0 of 1542 | -0.81% (-0.2915 fJ) | 0 of 1542 | 29 |
+| betherm_typ_1p20V_m55C (extrapolated) | -1.43% (-0.3805 fJ) | sg13g2_dfrbp_1 CLK-Q_N rise_power [0,6] 0.0186 ns 0.2137 pF | 0 of 1542 | -1.45% (-0.3854 fJ) | 0 of 1542 | 42 |
+| betherm_typ_1p20V_150C (extrapolated) | +4.33% (+0.5596 fJ) | sg13g2_xor2_1 A-X@!B fall_power [0,9] 0.0186 ns 0.3089 pF | 0 of 1542 | +3.42% (+0.4415 fJ) | 0 of 1542 | 30 |
+| betherm_slow_1p08V_m20C | +1.99% (+0.4161 fJ) | sg13g2_buf_8 A-X rise_power [9,9] 2.507 ns 5.004 pF | 0 of 1542 | +1.49% (+0.3116 fJ) | 0 of 1542 | 50 |
+| betherm_slow_1p08V_60C | -2.63% (-0.6152 fJ) | sg13g2_dfrbp_1 CLK-Q fall_power [7,7] 2.507 ns 0.625 pF | 0 of 1542 | +1.95% (+0.4859 fJ) | 0 of 1542 | 96 |
+| betherm_slow_1p08V_105C | +2.03% (+0.4684 fJ) | sg13g2_dfrbp_1 CLK-Q_N fall_power [7,7] 2.507 ns 0.625 pF | 0 of 1542 | +2.87% (+0.662 fJ) | 0 of 1542 | 51 |
 
 ## Constraints
 
@@ -85,9 +85,9 @@ signoff re-simulates the delays and slews of each predicted library on and betwe
 |---|---|---|---|
 | betherm_typ_1p20V_m20C | 259 of 259 | 3.03% (-3.14 ps) | sg13g2_nand2_1/typ_1p20V_m20C/delay/A-Y/rise/between |
 | betherm_typ_1p20V_60C | 258 of 258 | 2.59% (-1.90 ps) | sg13g2_mux2_1/typ_1p20V_60C/slew/S-X/fall/between |
-| betherm_typ_1p20V_105C | 259 of 259 | 3.60% (-5.66 ps) | sg13g2_inv_1/typ_1p20V_105C/delay/A-Y/fall/between |
+| betherm_typ_1p20V_105C | 259 of 259 | 2.36% (+8.98 ps) | sg13g2_dfrbp_1/typ_1p20V_105C/delay/RESET_B-Q/fall/between |
 | betherm_typ_1p20V_m55C (extrapolated) | 259 of 259 | 2.87% (+6.43 ps) | sg13g2_dfrbp_1/typ_1p20V_m55C/delay/CLK-Q/rise/between |
-| betherm_typ_1p20V_150C (extrapolated) | 258 of 258 | 6.36% (+1.19 ps) | sg13g2_nor3_2/typ_1p20V_150C/slew/C-Y/fall/between |
+| betherm_typ_1p20V_150C (extrapolated) | 258 of 258 | 2.94% (+12.58 ps) | sg13g2_dfrbp_1/typ_1p20V_150C/delay/RESET_B-Q/fall |
 | betherm_slow_1p08V_m20C | 261 of 261 | 3.34% (+7.79 ps) | sg13g2_xor2_1/slow_1p08V_m20C/delay/B-X/fall/between |
 | betherm_slow_1p08V_60C | 258 of 258 | 4.47% (+3.20 ps) | sg13g2_xor2_1/slow_1p08V_60C/slew/B-X/rise/between |
 | betherm_slow_1p08V_105C | 259 of 259 | 3.59% (-7.12 ps) | sg13g2_inv_1/slow_1p08V_105C/slew/A-Y/fall/between |
@@ -98,14 +98,14 @@ The predict step's CPU seconds for all cells of a library, against the job-secon
 
 | Library | Predict (CPU s) | Anchors (job-seconds each) | Ratio to the mean anchor | Shared leakage runs (job-seconds) | Reference runs (job-seconds) |
 |---|---|---|---|---|---|
-| betherm_typ_1p20V_m20C | 0.17 | 1023, 928, 871 | 0.00018 | 50 | 745 |
-| betherm_typ_1p20V_60C | 0.14 | 1023, 928, 871 | 0.00015 | 50 | 661 |
-| betherm_typ_1p20V_105C | 0.14 | 1023, 928, 871 | 0.00015 | 50 | 673 |
-| betherm_typ_1p20V_m55C (extrapolated) | 0.13 | 1023, 928, 871 | 0.00014 | 50 | 851 |
-| betherm_typ_1p20V_150C (extrapolated) | 0.13 | 1023, 928, 871 | 0.00014 | 50 | 636 |
-| betherm_slow_1p08V_m20C | 0.14 | 1050, 1015, 905 | 0.00014 | 50 | 748 |
-| betherm_slow_1p08V_60C | 0.14 | 1050, 1015, 905 | 0.00014 | 50 | 716 |
-| betherm_slow_1p08V_105C | 0.14 | 1050, 1015, 905 | 0.00015 | 50 | 765 |
+| betherm_typ_1p20V_m20C | 0.15 | 1087, 991, 935 | 0.00015 | 50 | 752 |
+| betherm_typ_1p20V_60C | 0.15 | 1087, 991, 935 | 0.00015 | 50 | 660 |
+| betherm_typ_1p20V_105C | 0.15 | 1087, 991, 935 | 0.00015 | 50 | 664 |
+| betherm_typ_1p20V_m55C (extrapolated) | 0.13 | 1087, 991, 935 | 0.00013 | 50 | 833 |
+| betherm_typ_1p20V_150C (extrapolated) | 0.15 | 1087, 991, 935 | 0.00015 | 50 | 631 |
+| betherm_slow_1p08V_m20C | 0.15 | 1126, 1086, 988 | 0.00014 | 50 | 741 |
+| betherm_slow_1p08V_60C | 0.14 | 1126, 1086, 988 | 0.00014 | 50 | 706 |
+| betherm_slow_1p08V_105C | 0.14 | 1126, 1086, 988 | 0.00014 | 50 | 763 |
 
 ## Misses
 

@@ -16,15 +16,15 @@ The least and greatest crossing over the arc's entries and both edges, each with
 
 | Section | Cell | Arc | Entries | Least (V) | Least at | Greatest (V) | Greatest at | Below 0.6 V | Above 1.8 V | Failed |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typ | sg13g2_inv_1 | A-Y | 10 | 1.004 | first_last fall (0.0186 ns, 0.6258 pF) | 1.343 | last_first rise (2.5074 ns, 0.001 pF) | 0 | 1 | 0 |
+| typ | sg13g2_inv_1 | A-Y | 10 | 1.004 | first_last fall (0.0186 ns, 0.6258 pF) | 1.372 | middle fall (0.3294 ns, 0.04909 pF) | 0 | 1 | 0 |
 | typ | sg13g2_nand2_1 | A-Y | 10 | 1.011 | first_last rise (0.0186 ns, 0.4609 pF) | 1.509 | middle rise (0.6408 ns, 0.05966 pF) | 0 | 1 | 0 |
 | typ | sg13g2_nand2_1 | B-Y | 10 | 1.011 | first_last rise (0.0186 ns, 0.4609 pF) | 1.502 | last_first rise (2.5074 ns, 0.001 pF) | 0 | 1 | 0 |
-| typ | sg13g2_nor3_2 | A-Y | 10 | 1.003 | first_last fall (0.0186 ns, 0.4119 pF) | 1.656 | last_last fall (2.5074 ns, 0.4119 pF) | 0 | 1 | 0 |
-| typ | sg13g2_nor3_2 | B-Y | 10 | 1.004 | first_last fall (0.0186 ns, 0.4119 pF) | 1.695 | last_last fall (2.5074 ns, 0.4119 pF) | 0 | 1 | 0 |
-| typ | sg13g2_nor3_2 | C-Y | 10 | 1.004 | first_last fall (0.0186 ns, 0.4119 pF) | 1.734 | last_last fall (2.5074 ns, 0.4119 pF) | 0 | 1 | 0 |
+| typ | sg13g2_nor3_2 | A-Y | 10 | 1.003 | first_last fall (0.0186 ns, 0.4119 pF) | 1.656 | last_last fall (2.5074 ns, 0.4119 pF) | 0 | 2 | 0 |
+| typ | sg13g2_nor3_2 | B-Y | 10 | 1.004 | first_last fall (0.0186 ns, 0.4119 pF) | 1.695 | last_last fall (2.5074 ns, 0.4119 pF) | 0 | 2 | 0 |
+| typ | sg13g2_nor3_2 | C-Y | 10 | 1.004 | first_last fall (0.0186 ns, 0.4119 pF) | 1.734 | last_last fall (2.5074 ns, 0.4119 pF) | 0 | 2 | 0 |
 | typ | sg13g2_a21oi_1 | A1-Y | 10 | 1.029 | first_last fall (0.0186 ns, 0.3091 pF) | 1.590 | last_first fall (2.5074 ns, 0.001 pF) | 0 | 1 | 0 |
 | typ | sg13g2_a21oi_1 | A2-Y | 10 | 1.029 | first_last fall (0.0186 ns, 0.3091 pF) | 1.464 | last_first rise (2.5074 ns, 0.001 pF) | 0 | 1 | 0 |
-| typ | sg13g2_a21oi_1 | B1-Y | 10 | 1.002 | first_last fall (0.0186 ns, 0.3091 pF) | 1.493 | last_last fall (2.5074 ns, 0.3091 pF) | 0 | 1 | 0 |
+| typ | sg13g2_a21oi_1 | B1-Y | 10 | 1.002 | first_last fall (0.0186 ns, 0.3091 pF) | 1.510 | middle fall (0.3294 ns, 0.031645 pF) | 0 | 1 | 0 |
 | typ | sg13g2_mux2_1 | A0-X | 10 | 1.009 | first_last fall (0.0186 ns, 0.625 pF) | 1.314 | last_first fall (2.5074 ns, 0.001 pF) | 0 | 1 | 0 |
 | typ | sg13g2_mux2_1 | A1-X | 10 | 1.009 | first_last fall (0.0186 ns, 0.625 pF) | 1.314 | last_first fall (2.5074 ns, 0.001 pF) | 0 | 1 | 0 |
 | typ | sg13g2_mux2_1 | S-X@!A0&A1 | 10 | 1.007 | first_last fall (0.0186 ns, 0.625 pF) | 1.437 | last_first fall (2.5074 ns, 0.001 pF) | 0 | 1 | 0 |
@@ -37,12 +37,12 @@ The least and greatest crossing over the arc's entries and both edges, each with
 | slow | sg13g2_inv_1 | A-Y | 10 | 1.009 | first_last fall (0.0186 ns, 0.6258 pF) | 1.429 | last_first rise (2.5074 ns, 0.001 pF) | 0 | 1 | 0 |
 | slow | sg13g2_nand2_1 | A-Y | 10 | 1.016 | first_last rise (0.0186 ns, 0.4609 pF) | 1.529 | last_first fall (2.5074 ns, 0.001 pF) | 0 | 1 | 0 |
 | slow | sg13g2_nand2_1 | B-Y | 10 | 1.015 | first_last rise (0.0186 ns, 0.4609 pF) | 1.534 | last_first rise (2.5074 ns, 0.001 pF) | 0 | 1 | 0 |
-| slow | sg13g2_nor3_2 | A-Y | 10 | 1.008 | first_last fall (0.0186 ns, 0.4119 pF) | 1.562 | last_last fall (2.5074 ns, 0.4119 pF) | 0 | 1 | 0 |
-| slow | sg13g2_nor3_2 | B-Y | 10 | 1.009 | first_last fall (0.0186 ns, 0.4119 pF) | 1.575 | last_last fall (2.5074 ns, 0.4119 pF) | 0 | 1 | 0 |
-| slow | sg13g2_nor3_2 | C-Y | 10 | 1.010 | first_last fall (0.0186 ns, 0.4119 pF) | 1.589 | last_last fall (2.5074 ns, 0.4119 pF) | 0 | 1 | 0 |
+| slow | sg13g2_nor3_2 | A-Y | 10 | 1.008 | first_last fall (0.0186 ns, 0.4119 pF) | 1.562 | last_last fall (2.5074 ns, 0.4119 pF) | 0 | 2 | 0 |
+| slow | sg13g2_nor3_2 | B-Y | 10 | 1.009 | first_last fall (0.0186 ns, 0.4119 pF) | 1.575 | last_last fall (2.5074 ns, 0.4119 pF) | 0 | 2 | 0 |
+| slow | sg13g2_nor3_2 | C-Y | 10 | 1.010 | first_last fall (0.0186 ns, 0.4119 pF) | 1.589 | last_last fall (2.5074 ns, 0.4119 pF) | 0 | 2 | 0 |
 | slow | sg13g2_a21oi_1 | A1-Y | 10 | 1.032 | first_first fall (0.0186 ns, 0.001 pF) | 1.693 | last_first fall (2.5074 ns, 0.001 pF) | 0 | 1 | 0 |
 | slow | sg13g2_a21oi_1 | A2-Y | 10 | 1.025 | first_first fall (0.0186 ns, 0.001 pF) | 1.527 | last_first rise (2.5074 ns, 0.001 pF) | 0 | 1 | 0 |
-| slow | sg13g2_a21oi_1 | B1-Y | 10 | 1.009 | first_last fall (0.0186 ns, 0.3091 pF) | 1.370 | last_last fall (2.5074 ns, 0.3091 pF) | 0 | 1 | 0 |
+| slow | sg13g2_a21oi_1 | B1-Y | 10 | 1.009 | first_last fall (0.0186 ns, 0.3091 pF) | 1.420 | middle fall (0.3294 ns, 0.031645 pF) | 0 | 1 | 0 |
 | slow | sg13g2_mux2_1 | A0-X | 10 | 1.015 | first_last fall (0.0186 ns, 0.625 pF) | 1.392 | last_first fall (2.5074 ns, 0.001 pF) | 0 | 1 | 0 |
 | slow | sg13g2_mux2_1 | A1-X | 10 | 1.015 | first_last fall (0.0186 ns, 0.625 pF) | 1.392 | last_first fall (2.5074 ns, 0.001 pF) | 0 | 1 | 0 |
 | slow | sg13g2_mux2_1 | S-X@!A0&A1 | 10 | 1.013 | first_last fall (0.0186 ns, 0.625 pF) | 1.507 | last_first fall (2.5074 ns, 0.001 pF) | 0 | 1 | 0 |
@@ -55,12 +55,12 @@ The least and greatest crossing over the arc's entries and both edges, each with
 | fast | sg13g2_inv_1 | A-Y | 10 | 0.950 | first_last fall (0.0186 ns, 0.6258 pF) | 1.736 | last_first rise (2.5074 ns, 0.001 pF) | 0 | 1 | 0 |
 | fast | sg13g2_nand2_1 | A-Y | 10 | 0.971 | first_last fall (0.0186 ns, 0.4609 pF) | 1.624 | middle rise (0.6408 ns, 0.05966 pF) | 0 | 1 | 0 |
 | fast | sg13g2_nand2_1 | B-Y | 10 | 0.971 | first_last fall (0.0186 ns, 0.4609 pF) | 1.582 | last_first fall (2.5074 ns, 0.001 pF) | 0 | 1 | 0 |
-| fast | sg13g2_nor3_2 | A-Y | 10 | 0.951 | first_last fall (0.0186 ns, 0.4119 pF) | 1.603 | last_last fall (2.5074 ns, 0.4119 pF) | 0 | 1 | 0 |
-| fast | sg13g2_nor3_2 | B-Y | 10 | 0.952 | first_last fall (0.0186 ns, 0.4119 pF) | 1.660 | last_last fall (2.5074 ns, 0.4119 pF) | 0 | 1 | 0 |
-| fast | sg13g2_nor3_2 | C-Y | 10 | 0.952 | first_last fall (0.0186 ns, 0.4119 pF) | 1.714 | last_last fall (2.5074 ns, 0.4119 pF) | 0 | 1 | 0 |
-| fast | sg13g2_a21oi_1 | A1-Y | 10 | 0.971 | first_last fall (0.0186 ns, 0.3091 pF) | 1.443 | last_last rise (2.5074 ns, 0.3091 pF) | 0 | 1 | 0 |
-| fast | sg13g2_a21oi_1 | A2-Y | 10 | 0.971 | first_last fall (0.0186 ns, 0.3091 pF) | 1.429 | last_last rise (2.5074 ns, 0.3091 pF) | 0 | 2 | 0 |
-| fast | sg13g2_a21oi_1 | B1-Y | 10 | 0.948 | first_last fall (0.0186 ns, 0.3091 pF) | 1.439 | last_last fall (2.5074 ns, 0.3091 pF) | 0 | 1 | 0 |
+| fast | sg13g2_nor3_2 | A-Y | 10 | 0.951 | first_last fall (0.0186 ns, 0.4119 pF) | 1.603 | last_last fall (2.5074 ns, 0.4119 pF) | 0 | 2 | 0 |
+| fast | sg13g2_nor3_2 | B-Y | 10 | 0.952 | first_last fall (0.0186 ns, 0.4119 pF) | 1.660 | last_last fall (2.5074 ns, 0.4119 pF) | 0 | 2 | 0 |
+| fast | sg13g2_nor3_2 | C-Y | 10 | 0.952 | first_last fall (0.0186 ns, 0.4119 pF) | 1.714 | last_last fall (2.5074 ns, 0.4119 pF) | 0 | 2 | 0 |
+| fast | sg13g2_a21oi_1 | A1-Y | 10 | 0.971 | first_last fall (0.0186 ns, 0.3091 pF) | 1.478 | middle rise (0.3294 ns, 0.031645 pF) | 0 | 1 | 0 |
+| fast | sg13g2_a21oi_1 | A2-Y | 10 | 0.971 | first_last fall (0.0186 ns, 0.3091 pF) | 1.459 | middle rise (0.3294 ns, 0.031645 pF) | 0 | 2 | 0 |
+| fast | sg13g2_a21oi_1 | B1-Y | 10 | 0.948 | first_last fall (0.0186 ns, 0.3091 pF) | 1.459 | middle fall (0.3294 ns, 0.031645 pF) | 0 | 1 | 0 |
 | fast | sg13g2_mux2_1 | A0-X | 10 | 0.958 | first_last fall (0.0186 ns, 0.625 pF) | 1.295 | last_first fall (2.5074 ns, 0.001 pF) | 0 | 1 | 0 |
 | fast | sg13g2_mux2_1 | A1-X | 10 | 0.958 | first_last fall (0.0186 ns, 0.625 pF) | 1.296 | last_first fall (2.5074 ns, 0.001 pF) | 0 | 1 | 0 |
 | fast | sg13g2_mux2_1 | S-X@!A0&A1 | 10 | 0.957 | first_last fall (0.0186 ns, 0.625 pF) | 1.464 | last_first fall (2.5074 ns, 0.001 pF) | 0 | 1 | 0 |
@@ -77,12 +77,12 @@ The share of entries, over all arcs and both edges of a section, whose delay at 
 
 | Section | Supply (V) | Entries | Slower at -40 C | Share |
 |---|---|---|---|---|
-| typ | 1.20 | 180 | 85 | 47.2% |
-| typ | 1.50 | 180 | 29 | 16.1% |
+| typ | 1.20 | 180 | 89 | 49.4% |
+| typ | 1.50 | 180 | 30 | 16.7% |
 | slow | 1.08 | 180 | 129 | 71.7% |
-| slow | 1.35 | 180 | 42 | 23.3% |
-| fast | 1.32 | 180 | 53 | 29.4% |
-| fast | 1.65 | 180 | 22 | 12.2% |
+| slow | 1.35 | 180 | 46 | 25.6% |
+| fast | 1.32 | 180 | 54 | 30.0% |
+| fast | 1.65 | 180 | 25 | 13.9% |
 
 ## Failed entries
 
