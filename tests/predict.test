@@ -311,7 +311,7 @@ test predict-refuse-7 {anchors whose load indexes differ are refused} -setup {
 } -body {
     list [catch {betherm::predict::run [list $target] {sg13g2_inv_1} -jobs 1} message] \
         $message [predicted_files]
-} -result {1 {the anchors' index_2 differ: betherm_typ_1p20V_m40C has 0.001, 0.002925, 0.008553, 0.02502, 0.04909, 0.07316, 0.14358, 0.214, 0.4199, 0.6258 and betherm_typ_1p20V_125C 0.001, 0.0021, 0.008553, 0.02502, 0.04909, 0.07316, 0.14358, 0.214, 0.4199, 0.6258} {}}
+} -result {1 {the anchors' index_2 differ: betherm_typ_1p20V_m40C has 0.001, 0.002925, 0.008553, 0.016786, 0.02502, 0.04909, 0.07316, 0.14358, 0.214, 0.4199, 0.6258 and betherm_typ_1p20V_125C 0.001, 0.0021, 0.008553, 0.016786, 0.02502, 0.04909, 0.07316, 0.14358, 0.214, 0.4199, 0.6258} {}}
 
 test predict-refuse-8 {a held-out temperature in the device training set is refused} -setup {
     scratch_anchors predict-refuse-8 {sg13g2_inv_1}

@@ -209,6 +209,6 @@ test tiv-known-csv-1 {the table has a header and a row for each entry and edge} 
     set lines [split [string trim [read $stream]] \n]
     close $stream
     list [lindex $lines 0] [llength $lines] [lmap line [lrange $lines 1 end] {lindex [split $line ,] 5}]
-} -result [list [join [betherm::tiv::columns] ,] 7 {0_0 3_2 5_3 0_0 3_2 5_3}]
+} -result [list [join [betherm::tiv::columns] ,] 7 {0_0 3_2 5_4 0_0 3_2 5_4}]
 
 cleanupTests

@@ -56,13 +56,13 @@ The build writes its own rows, for the cells and arcs it left out, between the l
 
 | Figure | Value | Run that made it |
 |---|---|---|
-| Kit median error of delays and slews, typ_1p20V_25C, CI sample of eight cells | 2.73% over 8,032 entries (bound 25%), sg13g2_buf_8 furthest at 9.04%, sg13g2_dfrbp_1 2.73% over 672. Per cell, with the worst arc error at each corner, in results/accuracy.md | `signoff run signoff/betherm.toml` in `bash .ci/run` on a fresh clone at 6a9c3f2, figure kit_median_error_typ_1p20V_25C_plain_pct |
-| Kit median error of constraints, typ_1p20V_25C | 4.52% (4.87% with the search to 1 ps). signoff compares constraints only roughly, so our own bound is the direct run 0.5 ps either side of each written constraint (tests/sequential.test) | `signoff run signoff/betherm.toml` in `bash .ci/run` on a fresh clone at 6a9c3f2, figure kit_median_error_typ_1p20V_25C_constraints_pct |
-| signoff verdict, CI sample | SIGNOFF PASS, 1,035 of 1,035 arc items over the three anchors and the predicted 60 C library, each constraint of sg13g2_dfrbp_1 simulated again at one grid point among them, 112 of 112 liberty items and 4 of 4 rebuilt libraries. CI ended 601 passed, 0 failed, in 2,321 s on 2 cores with `make full` on four others | `bash .ci/run` on a fresh clone at b39d076, empty HOME |
-| Predicted typ 1.20 V 60 C library, delay and slew against ngspice | worst arc item per cell at 60 C: sg13g2_mux2_1 2.59% (-1.90 ps), sg13g2_a21oi_1 2.55%, sg13g2_nor3_2 2.16%, sg13g2_dfrbp_1 1.99%, sg13g2_buf_8 1.88%, sg13g2_inv_1 1.53%, sg13g2_xor2_1 1.16%, sg13g2_nand2_1 1.05%, all within signoff's 5% or 2 ps. The kit ships no 60 C table, so signoff's reference check does not apply there | signoff's arcs check in the same run, per corner in results/accuracy.md |
-| Predicted 60 C library, leakage and max_capacitance against direct runs | leakage of all 56 states within 0.02% (worst sg13g2_a21oi_1 !A1&!A2&!B1, 200.4 pW), max_capacitance of all 9 outputs within 0.43% (worst sg13g2_nand2_1 Y, 0.4475 pF predicted against 0.4456 pF), bound 5%. No value read beyond the table. The 32 reference jobs took 19 job-seconds | build/reference/betherm_typ_1p20V_60C.md of `bin/betherm reference` in the CI run at b39d076 |
-| Cost of a predicted library | `bin/betherm predict` took 0.13 to 0.17 s of CPU a library with the leakage runs kept from characterisation, against 871 to 1,050 job-seconds to characterise one anchor of the same section and supply, a ratio of 1.4e-4 to 1.8e-4 | the cost table of results/prediction.md, `make full` on this machine from an empty build at 6a9c3f2, run again with its jobs kept and the emptied left-out list of f247bb5 |
-| Prediction across the range, full build | eight predicted libraries against direct runs at their own temperature. Worst over the eight, bound in brackets: leakage 0.10% (5%, slow 1.08 V 60 C), max_capacitance 0.99% (5%, typ 150 C), pin capacitance 0.65% (5%, slow -20 C), energy +4.33% or +0.56 fJ (5% or 1.134 fJ, typ 150 C), with no energy entry beyond its bound, though 18 to 82 of the 1,446 a library lie beyond 5% alone, within the floor. Every one of the 864 constraint entries lies within 5% or 2 ps, the largest 1.86 ps (+5.51%, hold of D rising at typ 150 C, extrapolated), and none of sg13g2_dfrbp_1's tables is left out: the four left out when constraints were found to 1 ps pass. Delay and slew, signoff's worst arc item per predicted corner: 2.59% to 4.47% inside the rated range and 2.87% (-55 C) and 6.36% (+1.19 ps, 150 C) outside it, every item within 5% or 2 ps. A plain quadratic through the anchors puts every leakage state beyond 5%, worst 53% to 1,605% per library, and goes below zero at -20 C | results/prediction.md of `make full` on this machine from an empty build at 6a9c3f2, run again with its jobs kept and the emptied left-out list of f247bb5 |
+| Kit median error of delays and slews, typ_1p20V_25C, CI sample of eight cells | 3.11% over 9,428 entries (bound 25%), sg13g2_buf_8 furthest at 9.04%, sg13g2_dfrbp_1 2.73% over 672. On the index before the points inside cells it was 2.73% over 8,032 entries: signoff compares more entries of the refined tables, and the three refined cells read 5.30% (sg13g2_inv_1), 4.84% (sg13g2_nor3_2) and 4.17% (sg13g2_a21oi_1). Per cell, with the worst arc error at each corner, in results/accuracy.md | `signoff run signoff/betherm.toml` in `bash .ci/run` on a fresh clone at 78d62e0, figure kit_median_error_typ_1p20V_25C_plain_pct |
+| Kit median error of constraints, typ_1p20V_25C | 4.52% (4.87% with the search to 1 ps). signoff compares constraints only roughly, so our own bound is the direct run 0.5 ps either side of each written constraint (tests/sequential.test) | `signoff run signoff/betherm.toml` in `bash .ci/run` on a fresh clone at 78d62e0, figure kit_median_error_typ_1p20V_25C_constraints_pct |
+| signoff verdict, CI sample | SIGNOFF PASS, 1,035 of 1,035 arc items over the three anchors and the predicted 60 C library, each constraint of sg13g2_dfrbp_1 simulated again at one grid point among them, 112 of 112 liberty items and 4 of 4 rebuilt libraries | `bash .ci/run` on a fresh clone at 78d62e0, empty HOME |
+| Predicted typ 1.20 V 60 C library, delay and slew against ngspice | worst arc item per cell at 60 C: sg13g2_mux2_1 2.59% (-1.90 ps), sg13g2_dfrbp_1 1.99%, sg13g2_a21oi_1 1.96%, sg13g2_buf_8 1.88%, sg13g2_nor3_2 1.63%, sg13g2_inv_1 1.53%, sg13g2_xor2_1 1.16%, sg13g2_nand2_1 1.05%, all within signoff's 5% or 2 ps. The kit ships no 60 C table, so signoff's reference check does not apply there | signoff's arcs check in the same run, per corner in results/accuracy.md |
+| Predicted 60 C library, leakage and max_capacitance against direct runs | leakage of all 56 states within 0.02% (worst sg13g2_a21oi_1 !A1&!A2&!B1, 200.4 pW), max_capacitance of all 9 outputs within 0.43% (worst sg13g2_nand2_1 Y, 0.4475 pF predicted against 0.4456 pF), bound 5%. No value read beyond the table. The 32 reference jobs took 19 job-seconds | build/reference/betherm_typ_1p20V_60C.md of `bin/betherm reference` in the CI run at 78d62e0 |
+| Cost of a predicted library | `bin/betherm predict` took 0.13 to 0.15 s of CPU a library with the leakage runs kept from characterisation, against 935 to 1,126 job-seconds to characterise one anchor of the same section and supply on the refined index, a ratio of 1.3e-4 to 1.5e-4 | the cost table of results/prediction.md, `make full` on this machine at c038f4d with the jobs of the earlier index kept, run again with every job kept once results/lib held its libraries |
+| Prediction across the range, full build | eight predicted libraries against direct runs at their own temperature. Worst over the eight, bound in brackets: leakage 0.10% (5%, slow 1.08 V 60 C), max_capacitance 0.99% (5%, typ 150 C), pin capacitance 0.65% (5%, slow -20 C), energy +4.33% or +0.56 fJ (5% or 1.134 fJ, typ 150 C), with no energy entry beyond its bound, though 21 to 96 of the 1,542 a library lie beyond 5% alone, within the floor. Every one of the 864 constraint entries lies within 5% or 2 ps, the largest 1.86 ps (+5.51%, hold of D rising at typ 150 C, extrapolated), and none of sg13g2_dfrbp_1's tables is left out: the four left out when constraints were found to 1 ps pass. Delay and slew, signoff's worst arc item per predicted corner: 2.36% to 4.47% inside the rated range and 2.87% (-55 C) and 2.94% (150 C) outside it, against 6.36% (+1.19 ps, sg13g2_nor3_2 C to Y fall slew) at 150 C on the earlier index. A plain quadratic through the anchors puts every leakage state beyond 5%, worst 53% to 1,605% per library, and goes below zero at -20 C | results/prediction.md of `make full` on this machine at c038f4d with the jobs of the earlier index kept, run again with every job kept once results/lib held its libraries |
 | Energy resolution, the floor of the energy bound | 1.134 fJ, the larger of two anchors: at slow 1.08 V 25 C, sg13g2_buf_8 A to X rise, 2.507 ns and 5.0 pF, with the step quartered, 0.019% of that load's C x VDD^2, and 0.607 fJ at typ 1.20 V 25 C. Every combinational cell but sg13g2_buf_8 moved by under 0.19 fJ at slow 1.08 V and sg13g2_dfrbp_1 by 0.45 fJ | `bin/betherm resolution` on this machine, 2,399 job-seconds at slow 1.08 V from the tree that became 814baa7 and 2,034 at typ 1.20 V from 719c3b4 |
 | The planted Vth fault and the predicted library | with fits.csv written by the fit step patched with tests/faults/vth_tc_sign.patch, which flips the linear temperature coefficient of every Vth fit, the 60 C library moves by at most 0.77% in delay (21 of 4,484 entries beyond 0.3%, sg13g2_nor3_2 C to Y fall at the longest slews), 0.14% in slew, 0.22% (1.2 ps) in constraints and 0.03% in max_capacitance, and 29 of 4,676 energy entries move beyond 1% or 1 aJ. signoff's device playback still catches the fault | `bin/betherm compare` of the patched prediction against the unpatched one, from the tables and lut.csv of a build of 62e3183 on this machine |
 | sg13g2_dfrbp_1 at 25 C, first grid point (18.6 ps on every pin) against the kit's typ_1p20V_25C table | setup 120.17 and 117.27 ps (kit 112.5 and 114.9) for D rising and falling, hold -45.62 and -22.71 ps (kit -56.2 and -31.8), recovery 129.48 ps (kit 119.8), removal -101.50 ps (kit -102.7), pulse width of CLK 108.31 ps high and 133.89 ps low (kit 111.8 and 131.1), of RESET_B 115.55 ps low (kit 111.8), the larger of 98.81 ps with CLK low and 115.55 ps with CLK high | results/lib/betherm_typ_1p20V_25C.lib from the CI run at 6a9c3f2, kit values read from the shipped Liberty |
@@ -71,16 +71,16 @@ The build writes its own rows, for the cells and arcs it left out, between the l
 | sg13g2_nor3_2 A to Y rise, -40 C, 57.6 ps, 1 fF | 75.97 ps written, 75.96 ps from a DC start, 67.84 ps 0.2 ns after the opposite edge | tests/history.test, history-nor3-1, in the same run |
 | Mapping | Yosys maps the 4-bit counter onto each of the three anchors with 4 sg13g2_dfrbp_1, 4 sg13g2_inv_1, 3 sg13g2_xor2_1, 2 sg13g2_nor3_2, 1 sg13g2_nand2_1 and 1 sg13g2_mux2_1, and proves it equal to the RTL | tests/mapping.test in the same run, counts from `betherm::mapping::run` on the libraries of the run at e472182, whose functions and cells are the same |
 | signoff verdict, devices | SIGNOFF PASS: 62 of 62 playback rows at -50, -35, -20, 60, 105, 120 and 145 C, and the Vth fault caught | `signoff run signoff/devices.toml` in the same run |
-| CI duration, libraries and devices | 2,531 s on 2 cores at 6a9c3f2 against 2,613 s at 34e5251, the two on fresh clones side by side, each on two cores of its own, with `make full` on four more. Characterisation took 3,940 job-seconds against 4,013: sg13g2_dfrbp_1's constraint searches 966 against 884, its timing jobs 1,215 against 1,351, sg13g2_mux2_1's timing jobs 668 against 729. The slowest test files took tests/deck.test 101 core-seconds against 152, tests/sequential.test 92 against 62, tests/train.test 44 against 28 and tests/history.test 34 against 201. The target of 1,800 s on these cores is not met (doc/method.md, section "Flip-flop") | `bash .ci/run`, empty HOME, under `taskset` on cores 0 and 1 (34e5251) and 2 and 3 (6a9c3f2) |
-| Job-seconds of one library, eight cells on the frozen grid | 1,423 (-40 C), 1,330 (25 C), 1,187 (125 C), of which sg13g2_dfrbp_1 865, 769 and 701 (its constraint searches 363, 311 and 292), sg13g2_mux2_1 201 to 244, sg13g2_xor2_1 107 to 121, sg13g2_a21oi_1 80 to 88, sg13g2_nor3_2 55 to 64, sg13g2_nand2_1 22 to 27, sg13g2_buf_8 16 to 19 and sg13g2_inv_1 6 to 8, on a machine whose other cores were busy | the lines `characterise: LIBRARY ran N job-seconds` of the CI run at 6a9c3f2 |
-| signoff verdict, full build of eight cells at eleven characterised and eight predicted libraries | SIGNOFF PASS, 4,892 of 4,892 arc items and 532 of 532 liberty items. The grid rule leaves three arcs out, each listed in signoff/pending with its miss: sg13g2_nor3_2 C to Y at typ 1.50 V 25 C and fast 1.65 V -40 C, and sg13g2_a21oi_1 B1 to Y at fast 1.65 V -40 C. Per library in results/corners.md and, for the predicted ones, results/prediction.md | `make full` on this machine from an empty build at 6a9c3f2, run again with its jobs kept and the emptied left-out list of f247bb5 |
-| Kit median error over the kit's six corners | delays and slews 2.28% (slow 1.35 V 125 C) to 2.91% (fast 1.32 V -40 C), constraints 4.52% (typ 1.20 V 25 C) to 7.84% (slow 1.35 V 125 C), against 4.87% to 9.17% when constraints were found to 1 ps | the same run, figures kit_median_error_CORNER_plain_pct and kit_median_error_CORNER_constraints_pct |
-| Which temperature is slow | delay entries slower at -40 C than at 125 C: 3,109 of 4,484 at slow 1.08 V, 2,329 of 4,484 at typ 1.20 V and 1,594 of 4,484 at slow 1.35 V. The greatest at 1.08 V is sg13g2_nor3_2 A to Y rise at 2.5 ns and 1 fF, +116.6% (343.9 ps) | results/corners.md of the same run |
-| Temperature-inversion supply, full search | 540 entries of the seven combinational cells at typ, slow and fast, 488 crossings, 53 entries above 1.8 V (all at the longest slew and 1 fF), none failed. Ranges over each section's arcs: 1.002 to 1.734 V at typ, 1.008 to 1.791 V at slow, 0.948 to 1.741 V at fast. Entries slower at -40 C: 47.2% at typ 1.20 V, 16.1% at 1.50 V, 71.7% at slow 1.08 V, 23.3% at 1.35 V, 29.4% at fast 1.32 V, 12.2% at 1.65 V. Per arc in results/tiv.md and plotted in results/tiv.svg. It took 1,635, 1,780 and 1,924 job-seconds at typ, slow and fast, 23 minutes on 4 workers | `bin/betherm tiv` on this machine from the decks of eab3fd1, whose kept jobs `make tiv` at eab3fd1 read again to write results/tiv.md |
+| CI duration, libraries and devices | 2,446 s on 2 cores at 78d62e0, whose first 25 minutes shared the machine with other builds, against 1,889 s at 1d83549 on the earlier index. Characterisation took 3,142 job-seconds against 2,740: sg13g2_nor3_2 202 against 108 and sg13g2_a21oi_1 219 against 158 on their refined tables, sg13g2_dfrbp_1 1,910 against 1,722. The points inside cells took 53 decks and 293 job-seconds. The target of 1,800 s on these cores is not met | `bash .ci/run`, empty HOME, under `taskset` on cores 0 and 1, and the lines `characterise: LIBRARY ran N job-seconds` of the same runs |
+| Job-seconds of one library, eight cells on the frozen grid | 1,110 (-40 C), 1,058 (25 C), 974 (125 C), of which sg13g2_dfrbp_1 694, 626 and 590 (its constraint searches 316, 301 and 279), sg13g2_mux2_1 146 to 161, sg13g2_xor2_1 76 to 86, sg13g2_a21oi_1 68 to 79, sg13g2_nor3_2 61 to 71, sg13g2_nand2_1 16 to 20, sg13g2_buf_8 11 to 12 and sg13g2_inv_1 5 to 6 | the lines `characterise: LIBRARY ran N job-seconds` of the CI run at 78d62e0 |
+| signoff verdict, full build of eight cells at eleven characterised and eight predicted libraries | SIGNOFF PASS, 4,916 of 4,916 arc items and 532 of 532 liberty items. The grid rule leaves no arc out: the three that it left out on the earlier index, sg13g2_nor3_2 C to Y at typ 1.50 V 25 C and fast 1.65 V -40 C and sg13g2_a21oi_1 B1 to Y at fast 1.65 V -40 C, are written. Per library in results/corners.md and, for the predicted ones, results/prediction.md | `make full` on this machine at c038f4d with the jobs of the earlier index kept, run again with every job kept once results/lib held its libraries |
+| Kit median error over the kit's six corners | delays and slews 2.62% (slow 1.35 V 125 C) to 3.22% (fast 1.32 V -40 C), against 2.28% to 2.91% on the earlier index, whose fewer entries signoff compared; constraints 4.52% (typ 1.20 V 25 C) to 7.84% (slow 1.35 V 125 C) | the same run, figures kit_median_error_CORNER_plain_pct and kit_median_error_CORNER_constraints_pct |
+| Which temperature is slow | delay entries slower at -40 C than at 125 C: 3,775 of 5,188 at slow 1.08 V, 2,927 of 5,188 at typ 1.20 V and 2,076 of 5,188 at slow 1.35 V. The greatest at 1.08 V is sg13g2_nor3_2 A to Y rise at 2.5 ns and 1 fF, +116.6% (343.9 ps) | results/corners.md of the same run |
+| Temperature-inversion supply, full search | 540 entries of the seven combinational cells at typ, slow and fast, 479 crossings, 62 entries above 1.8 V (53 at the longest slew and 1 fF, 9 at the middle entry of sg13g2_nor3_2, 0.6408 ns and 29.07 fF on the refined index), none failed. Ranges over each section's arcs: 1.002 to 1.734 V at typ, 1.008 to 1.791 V at slow, 0.948 to 1.741 V at fast. Entries slower at -40 C: 49.4% at typ 1.20 V, 16.7% at 1.50 V, 71.7% at slow 1.08 V, 25.6% at 1.35 V, 30.0% at fast 1.32 V, 13.9% at 1.65 V. Per arc in results/tiv.md and plotted in results/tiv.svg. The whole search took 1,635, 1,780 and 1,924 job-seconds at typ, slow and fast, 23 minutes on 4 workers, at eab3fd1 | `make tiv` within `make full` at c038f4d, which ran again the middle entries that the refined index moved and kept the rest from the decks of eab3fd1 |
 | Known answers of the search | sg13g2_inv_1 A to Y at typ: 1.203 and 1.202 V (rise and fall) at 18.6 ps and 1 fF, 1.427 and 1.474 V at 96.6 ps and 8.55 fF, 1.496 and 1.568 V at 329 ps and 25 fF, against review figures from a coarse scan of 1.20, 1.42 and 1.48, and 1.58 V. The 329 ps rise is 84 mV off, beyond the 30 mV bound, and stands in tests/tiv.test as a listed miss | tests/tiv.test, tiv-known-*, in the CI run at 71d0687 |
 | Cost of the full build | from an empty build on four workers, with other work on the other cores: the eleven characterised libraries took 871 to 1,050 job-seconds each, of which sg13g2_dfrbp_1 547 to 691 and its constraint searches 253 to 336, the leakage runs 49 to 71 job-seconds a section and supply, and the bench's direct runs 636 to 851 job-seconds a predicted library | the lines `characterise: LIBRARY ran N job-seconds` and results/prediction.md of `make full` on this machine from an empty build at 6a9c3f2, run again with its jobs kept and the emptied left-out list of f247bb5 |
-| Load index refined over the ten libraries | two passes from the index that the anchors had refined: points added to sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_buf_8 and sg13g2_dfrbp_1, 209 intervals within 5% or 2 ps on full axes, three arcs beyond it; results/grid_report.txt | `make grid` at 0080fca, 45,829 job-seconds on 6 and then 8 workers |
-| Frozen index checked on the breakpoint train | `make grid-check` over the ten libraries finds the same 209 intervals within 5% or 2 ps on full axes as the refinement's report, the largest share 31.48% (0.48 ps, sg13g2_nand2_1 A to Y rise at fast 1.65 V, first load interval) and the largest time 25.80 ps (2.99%, sg13g2_inv_1 A to Y rise at slow 1.08 V -40 C), the same three arcs beyond it, and no interval with room for a point | `make grid-check` on a clone of main at 05bd892, 20 minutes 21 seconds on 8 workers |
+| Load index refined over the ten libraries | two passes from the frozen index, judging every axis midpoint and every table cell: one load added to sg13g2_inv_1, four slews and three loads to sg13g2_nor3_2, one slew and two loads to sg13g2_a21oi_1. No arc is left out of the ten libraries, against three on the earlier index, and no point judged inside a cell misses beyond 5% and 2 ps. The point nearest the bound in each library lies inside a cell of sg13g2_nand2_1 A to Y or sg13g2_a21oi_1 B1 to Y, 4.35% (8.55 ps) at typ 1.20 V -40 C at most where the error passes 2 ps. On the earlier index sg13g2_inv_1 A to Y rise missed by 5.22% (14.51 ps) inside 0.6408 to 1.263 ns by 8.553 to 25.02 fF at -40 C. 199 axis intervals and the cells of 140 arcs stay between 2% and the bound; results/grid_report.txt | `make grid` on this machine from the tree that became c038f4d, 35,152 job-seconds on 8 workers with the full build's grid decks kept, and `bin/betherm grid -check` with the same rule on the earlier index |
+| Frozen index checked | `make grid-check` over the ten libraries on the refined index finds no arc beyond the bound and no interval or cell with room for a point, and the same 199 axis intervals and the same cells of 140 arcs between 2% and the bound as the refinement's report. Its cost line reads 1,856 jobs and 28,907 job-seconds, each job kept from `make grid` and counted at what it took then, so about an hour on 8 workers from an empty cache | `bin/betherm grid -check` over the ten libraries on this machine with the grid code of the closing commit, every job kept from `make grid` |
 | Device temperature coefficients and worst held-out errors | results/devices.md | `bin/betherm fit` after `bin/betherm devices`, as written there; equal to build/devices/summary.md of `bash .ci/run` on a fresh clone of main at d83b4d2 |
 
 The A/B runs of the step rule, the fine step of each output edge and then the breakpoint train on long ramps, with their speed-up per library and cell, are in doc/method.md, "Why the step follows each output edge" and "Breakpoint train on long ramps". results/lib/ holds the three libraries of the `make` build in the first row, which signoff's `rebuilt` check compares with each fresh build, and betherm_fast_1p65V_m40C.lib of the full build, which signoff/betherm-full.toml compares in the same way. results/accuracy.md is build/accuracy.md of the first row's run, and results/corners.md the report of the full build.

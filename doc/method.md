@@ -204,14 +204,14 @@ Every library of a cell uses one index, so entries pair up across temperatures a
 - Each pass adds the midpoint of every named interval, worst miss first. An axis takes points up to 10 for any miss past 2%. Past 10 it takes further points, up to 16, only for a miss beyond the bound of 5% or 2 ps, whichever is larger. The grid is then simulated again, so both halves of a split interval and the cells next to the new point are judged again. The loop ends when no interval is named or the axes that are named are full.
 - The points inside a cell run as one deck for each arc, side state and load interval, with the shares of the slew interval of every cell of that column that misses as its rows. Such a deck starts at a long ramp and a large load, where the first guess of 100 ps that sizes the window of a table's first entry would leave the output unsettled, so the guess is the largest delay or slew of the grid at the far corner of the column. The grid deck is characterisation's own, so the build's kept job serves it.
 - sg13g2_dfrbp_1's index came from `bin/betherm grid -cells sg13g2_dfrbp_1`, seven slews and seven loads to 0.625 pF, which the three anchors left as it was.
-- `make grid` over the ten libraries, from the frozen index that the earlier midpoint rule had refined, took two passes. The first judged every cell's centre and, in the 844 decks of points inside cells, every cell whose centre missed by more than 2%. It added 0.016786 pF to sg13g2_inv_1 (10 to 11 loads), 0.4851, 0.9519, 1.5741 and 2.1963 ns and 0.005084, 0.01387 and 0.029065 pF to sg13g2_nor3_2 (14 slews and 13 loads), and 0.9519 ns and 0.0046805 and 0.01217 pF to sg13g2_a21oi_1 (11 slews and 12 loads). The second pass simulated those three cells again and found no interval to name. It ran 2,710 jobs, 29,265 job-seconds on 8 workers: 18,435 for the first pass's midpoint and centre decks, 4,227 for its points inside cells and 6,604 for the second pass. The first pass kept the 280 grid decks that the full build had run. Its report is results/grid_report.txt.
+- `make grid` over the ten libraries, from the frozen index that the earlier midpoint rule had refined, took two passes. The first judged every cell's centre and, in the 844 decks of points inside cells, every cell whose centre missed by more than 2%. It added 0.016786 pF to sg13g2_inv_1 (10 to 11 loads), 0.4851, 0.9519, 1.5741 and 2.1963 ns and 0.005084, 0.01387 and 0.029065 pF to sg13g2_nor3_2 (14 slews and 13 loads), and 0.9519 ns and 0.0046805 and 0.01217 pF to sg13g2_a21oi_1 (11 slews and 12 loads). The second pass simulated those three cells again and found no interval to name. Its cost line reads 2,710 jobs and 35,152 job-seconds, the 280 grid decks that it kept from the full build counted at what they took then. On 8 workers the first pass's midpoint and centre decks took 18,435 job-seconds, its points inside cells 4,227 and the second pass 6,604. Its report is results/grid_report.txt, written again by `make grid` with every job kept.
 - A miss that remains once no point is added is judged against signoff's arcs bound, 5% or 2 ps, whichever is larger. A miss within the bound is printed in the grid report, build/grid/report.txt: each axis interval with its worst miss, and for each arc the count of its cells past 2% with the worst of them, its point and both parts. A miss beyond the bound, with its axis at 16 points or no axis part past 2%, leaves the arc out of that library. grids.tcl records it, and the characterise step lists it in signoff/pending as `liberty:CELL/CORNER/ARC/present` with its error.
-- signoff simulates one point between grid points a table, so the points inside cells are ours to judge in CI as well. `make grid` writes lib/betherm/inside_points.tcl beside grids.tcl, a generated file committed with it: the worst point of each cell left between 2% and the bound, in the three CI anchors, for every arc that the library writes. CI runs `bin/betherm grid -inside` on the anchors, which simulates each listed point again as a one-entry deck, interpolates the same arc and side state's grid from characterisation's kept job, and fails by name on any measured kind beyond the bound. The list is fixed by the grid rule, never chosen by the commit.
+- signoff simulates one point between grid points a table, so the points inside cells are ours to judge in CI as well. `make grid` writes lib/betherm/inside_points.tcl beside grids.tcl, a generated file committed with it: the worst point of each cell left between 2% and the bound, in the three CI anchors, for every arc that the library writes. CI runs `bin/betherm grid -inside` on the anchors, which simulates the listed points again, one deck for each arc and side state whose rows and columns are the slews and loads that its points name, interpolates the same arc and side state's grid from characterisation's kept job, and fails by name on any measured kind beyond the bound at a listed point. The other entries of such a deck are not judged. The list is fixed by the grid rule, never chosen by the commit.
 - The refinement reads only settled entries. An entry that breaks the settle rule fails the grid step.
-- `bin/betherm grid -check LIBRARIES` (`make grid-check` over the ten libraries) runs one pass of the same rule, cells included, on the frozen index and changes nothing. It reports misses within and beyond the bound on full axes as above, and lists a miss on an axis that still has room as room for a point, which the next `make grid` would take: fewer than 10 points, or fewer than 16 for a miss beyond the bound.
-- On the frozen index before this rule, the cells held what the axis midpoints did not show. sg13g2_inv_1 A to Y rise at typ 1.20 V -40 C missed by 5.22% (14.51 ps) at 0.8897 ns and 15.14 fF, inside 0.6408 to 1.263 ns by 8.553 to 25.02 fF, where the load interval's axis midpoint read 3.36%, and the same cell missed beyond the bound at typ 1.20 V 25 C, slow 1.08 V 125 C and slow 1.35 V -40 C. Three arcs were left out: sg13g2_nor3_2 C to Y at typ 1.50 V 25 C and fast 1.65 V -40 C, and sg13g2_a21oi_1 B1 to Y at fast 1.65 V -40 C.
-- On the refined index no arc is left out of any of the ten libraries, and no point judged inside a cell misses beyond the bound. 199 axis intervals miss by more than 2% on full axes and stay within the bound, the largest share 105.75% of a fall delay near 0.15 ps, and 123 arcs of the ten libraries hold cells past 2% and within the bound. In each library the point nearest the bound lies inside a cell of sg13g2_nand2_1 A to Y or sg13g2_a21oi_1 B1 to Y: 4.35% (8.55 ps) at typ 1.20 V -40 C, 4.98% (1.84 ps) at fast 1.65 V -40 C, 5.09% (1.78 ps) and 4.78% (1.71 ps) at typ 1.20 V 125 C and slow 1.35 V 125 C, within 2 ps.
-- The list for CI holds 446 points, 167 at -40 C, 149 at 25 C and 128 at 125 C, of seven cells. sg13g2_dfrbp_1 has none.
+- `bin/betherm grid -check LIBRARIES` (`make grid-check` over the ten libraries) runs one pass of the same rule, cells included, on the frozen index and changes nothing. It reports misses within and beyond the bound on full axes as above, and lists a miss on an axis that still has room as room for a point, which the next `make grid` would take: fewer than 10 points, or fewer than 16 for a miss beyond the bound. On the refined index it found nothing beyond the bound and nothing with room, and the same misses within it as the refinement's report. It lists 1,856 jobs and 28,907 job-seconds, each kept from `make grid` and counted at what it took then, so about an hour on 8 workers from an empty cache.
+- On the frozen index before this rule, the cells held what the axis midpoints did not show, as `bin/betherm grid -check` with this rule found on that index, every job kept from the first pass of `make grid`. sg13g2_inv_1 A to Y rise at typ 1.20 V -40 C missed by 5.22% (14.51 ps) at 0.8897 ns and 15.14 fF, inside 0.6408 to 1.263 ns by 8.553 to 25.02 fF, where the load interval's axis midpoint read 3.36%, and the same cell missed beyond the bound at typ 1.20 V 25 C, slow 1.08 V 125 C and slow 1.35 V -40 C. Three arcs were left out: sg13g2_nor3_2 C to Y at typ 1.50 V 25 C and fast 1.65 V -40 C, and sg13g2_a21oi_1 B1 to Y at fast 1.65 V -40 C.
+- On the refined index no arc is left out of any of the ten libraries, and no point judged inside a cell misses beyond the bound. 199 axis intervals miss by more than 2% on full axes and stay within the bound, the largest share 105.75% of a fall delay near 0.15 ps, and 140 arcs of the ten libraries hold cells past 2% and within the bound. In each library the point nearest the bound lies inside a cell of sg13g2_nand2_1 A to Y or sg13g2_a21oi_1 B1 to Y: 4.35% (8.55 ps) at typ 1.20 V -40 C, 4.98% (1.84 ps) at fast 1.65 V -40 C, 5.09% (1.78 ps) and 4.78% (1.71 ps) at typ 1.20 V 125 C and slow 1.35 V 125 C, within 2 ps.
+- The list for CI holds 444 points, 167 at -40 C, 149 at 25 C and 128 at 125 C, of seven cells. sg13g2_dfrbp_1 has none. In the CI run at 78d62e0 they ran as 53 decks in 293 job-seconds, with the grid decks kept from characterisation, and every measured kind at each of them lay within the bound.
 - A first run sized the window of each deck of points inside cells from the far corner of its whole column. The first entry of three such decks of sg13g2_inv_1 then ran a 1.7 ns window at a 0.5 ps step and ngspice ended each in "timestep too small" at its stop, which failed the run. The guess now comes from the far corner of the deck's first cell, and those decks pass.
 
 ## Corners and the full build

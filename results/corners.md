@@ -1,6 +1,6 @@
 # Corners of the full build
 
-Written by `bin/betherm corners` at the end of `make full`, from build/signoff/betherm-full/report.json and the tables in build/tables/. signoff's verdict on that run is SIGNOFF FAIL.
+Written by `bin/betherm corners` at the end of `make full`, from build/signoff/betherm-full/report.json and the tables in build/tables/. signoff's verdict on that run is SIGNOFF PASS.
 
 ## Libraries
 

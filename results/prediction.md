@@ -98,14 +98,14 @@ The predict step's CPU seconds for all cells of a library, against the job-secon
 
 | Library | Predict (CPU s) | Anchors (job-seconds each) | Ratio to the mean anchor | Shared leakage runs (job-seconds) | Reference runs (job-seconds) |
 |---|---|---|---|---|---|
-| betherm_typ_1p20V_m20C | 0.15 | 1087, 991, 935 | 0.00015 | 50 | 752 |
-| betherm_typ_1p20V_60C | 0.15 | 1087, 991, 935 | 0.00015 | 50 | 660 |
-| betherm_typ_1p20V_105C | 0.15 | 1087, 991, 935 | 0.00015 | 50 | 664 |
+| betherm_typ_1p20V_m20C | 0.14 | 1087, 991, 935 | 0.00014 | 50 | 752 |
+| betherm_typ_1p20V_60C | 0.14 | 1087, 991, 935 | 0.00014 | 50 | 660 |
+| betherm_typ_1p20V_105C | 0.14 | 1087, 991, 935 | 0.00014 | 50 | 664 |
 | betherm_typ_1p20V_m55C (extrapolated) | 0.13 | 1087, 991, 935 | 0.00013 | 50 | 833 |
-| betherm_typ_1p20V_150C (extrapolated) | 0.15 | 1087, 991, 935 | 0.00015 | 50 | 631 |
+| betherm_typ_1p20V_150C (extrapolated) | 0.13 | 1087, 991, 935 | 0.00013 | 50 | 631 |
 | betherm_slow_1p08V_m20C | 0.15 | 1126, 1086, 988 | 0.00014 | 50 | 741 |
-| betherm_slow_1p08V_60C | 0.14 | 1126, 1086, 988 | 0.00014 | 50 | 706 |
-| betherm_slow_1p08V_105C | 0.14 | 1126, 1086, 988 | 0.00014 | 50 | 763 |
+| betherm_slow_1p08V_60C | 0.15 | 1126, 1086, 988 | 0.00014 | 50 | 706 |
+| betherm_slow_1p08V_105C | 0.15 | 1126, 1086, 988 | 0.00014 | 50 | 763 |
 
 ## Misses
 
