@@ -576,8 +576,10 @@ anchor. A cover marked "not built yet" waits for a later part.
        as it stands.
      - tests/grid.test: a surface curved along the slew only sends its
        cells' points to the slew axis and leaves the loads as they were
-       (grid-cell-3), and a cell with no part past 2% adds no point and,
-       beyond the bound, leaves its arc out (grid-grow-3).
+       (grid-cell-3), a part of 2.01% takes the cell's point and one of
+       1.99% does not, with the two axes swapped (grid-part-1), and a cell
+       with no part past 2% adds no point and, beyond the bound, leaves its
+       arc out (grid-grow-3).
    * - Y4
      - CI can't afford the centres. A centre pass of the CI sample would
        take 16 to 20 minutes on 2 cores, and signoff's one point between

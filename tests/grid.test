@@ -356,6 +356,31 @@ test grid-cell-3 {a cell's miss goes only to the axis whose own part exceeds 2%}
         [dict get [betherm::grid::converge $small [list simulated betherm_typ_1p20V_25C {curved 0.8}] 10] indexes]
 } -result {{{betherm_typ_1p20V_25C sg13g2_inv_1 A_Y} {{0 0} {0 1}}} 1 1 1 {sg13g2_inv_1 {slews {0 0.25 0.5 1} loads {0 1 2}}}}
 
+# Cell 0 0 of the plane misses by 4% at its centre, its slew midpoints at both its loads by
+# slew_share and its load midpoints at both its slews by load_share
+proc parted {slew_share load_share indexes {screened {}}} {
+    set record [arc_record betherm_typ_1p20V_25C sg13g2_inv_1 [dict get $indexes sg13g2_inv_1] {plane 1.0}]
+    set centre [expr {[plane 1.0 0.5 0.5] * 1e-12 / 1.04}]
+    if {[dict size $screened]} {
+        set inside [dict get [inside_of {plane 1.0} $indexes $screened] [betherm::grid::record_key $record]]
+        dict set inside {0 0} delay_first_2_2 $centre
+        return [dict create [betherm::grid::record_key $record] $inside]
+    }
+    foreach {table at x y share} [list axis1 0_0 0.5 0 $slew_share axis1 0_1 0.5 1 $slew_share \
+                                       axis2 0_0 0 0.5 $load_share axis2 1_0 1 0.5 $load_share] {
+        dict set record $table delay_first_$at [expr {[plane 1.0 $x $y] * 1e-12 / (1 + $share)}]
+    }
+    dict set record centre delay_first_0_0 $centre
+    list $record
+}
+
+test grid-part-1 {a part just past 2% takes the cell's point and one just short of it does not, the axes in both orders} -body {
+    lmap shares {{0.0201 0.0199} {0.0199 0.0201}} {
+        set points [betherm::grid::judge $small [list parted {*}$shares]]
+        lsort -unique [lmap point $points {expr {[dict get $point place] eq "cell" ? [dict get $point axis] : [continue]}}]
+    }
+} -result {1 2}
+
 test grid-grow-2 {with room for one point two cells of unequal miss give the worse one's interval, in both orders} -body {
     set index {sg13g2_nor3_2 {slews {0.1 0.2 0.4 0.8} loads {0.1 0.2}}}
     set points [list [cell_point betherm_typ_1p20V_m40C B-Y 1 0 0.03 1e-12] [cell_point betherm_typ_1p20V_125C B-Y 1 2 0.045 1e-12]]

@@ -202,10 +202,10 @@ Every library of a cell uses one index, so entries pair up across temperatures a
 - A cell whose centre misses by more than 2% is judged again at 0.3, 0.4 and 0.5 of each of its two intervals, nine points with the centre, and its largest miss counts. The centre is not the worst point of a cell, as the entry grows across it and the largest relative miss lies towards its smaller slew and load.
 - A cell's miss is split into a slew part and a load part. Each part is the larger miss of the cell's two edge midpoints on that axis, the slew midpoints at its two loads or the load midpoints at its two slews. A cell past 2% names its interval only on an axis whose own part exceeds 2%, since a point on the other axis would cure little of it. A cell with neither part past 2% names no interval.
 - Each pass adds the midpoint of every named interval, worst miss first. An axis takes points up to 10 for any miss past 2%. Past 10 it takes further points, up to 16, only for a miss beyond the bound of 5% or 2 ps, whichever is larger. The grid is then simulated again, so both halves of a split interval and the cells next to the new point are judged again. The loop ends when no interval is named or the axes that are named are full.
-- The points inside a cell run as one deck for each arc, side state and load interval, with the shares of the slew interval of every cell of that column that misses as its rows. Such a deck starts at a long ramp and a large load, where the first guess of 100 ps that sizes the window of a table's first entry would leave the output unsettled, so the guess is the largest delay or slew of the grid at the far corner of the column. The grid deck is characterisation's own, so the build's kept job serves it.
+- The points inside a cell run as one deck for each arc, side state and load interval, with the shares of the slew interval of every cell of that column that misses as its rows. Such a deck starts at a long ramp and a large load, where the first guess of 100 ps that sizes the window of a table's first entry would leave the output unsettled, so the guess is the larger of 100 ps and the largest delay or slew of the grid at the far corner of the deck's first cell. The grid deck is characterisation's own, so the build's kept job serves it.
 - sg13g2_dfrbp_1's index came from `bin/betherm grid -cells sg13g2_dfrbp_1`, seven slews and seven loads to 0.625 pF, which the three anchors left as it was.
 - `make grid` over the ten libraries, from the frozen index that the earlier midpoint rule had refined, took two passes. The first judged every cell's centre and, in the 844 decks of points inside cells, every cell whose centre missed by more than 2%. It added 0.016786 pF to sg13g2_inv_1 (10 to 11 loads), 0.4851, 0.9519, 1.5741 and 2.1963 ns and 0.005084, 0.01387 and 0.029065 pF to sg13g2_nor3_2 (14 slews and 13 loads), and 0.9519 ns and 0.0046805 and 0.01217 pF to sg13g2_a21oi_1 (11 slews and 12 loads). The second pass simulated those three cells again and found no interval to name. Its cost line reads 2,710 jobs and 35,152 job-seconds, the 280 grid decks that it kept from the full build counted at what they took then. On 8 workers the first pass's midpoint and centre decks took 18,435 job-seconds, its points inside cells 4,227 and the second pass 6,604. Its report is results/grid_report.txt, written again by `make grid` with every job kept.
-- A miss that remains once no point is added is judged against signoff's arcs bound, 5% or 2 ps, whichever is larger. A miss within the bound is printed in the grid report, build/grid/report.txt: each axis interval with its worst miss, and for each arc the count of its cells past 2% with the worst of them, its point and both parts. A miss beyond the bound, with its axis at 16 points or no axis part past 2%, leaves the arc out of that library. grids.tcl records it, and the characterise step lists it in signoff/pending as `liberty:CELL/CORNER/ARC/present` with its error.
+- A miss that remains once no point is added is judged against signoff's arcs bound, 5% or 2 ps, whichever is larger. A miss within the bound is printed in the grid report, build/grid/report.txt: each axis interval with its worst miss, and for each arc the count of its cells past 2% with the one nearest the bound, its point and both parts. A miss's reach is the smaller of its share over 5% and its error over 2 ps, so a reach past 1 is beyond the bound, and the cell nearest the bound is the one of largest reach. A share of 100% on a delay of 0.2 ps then does not hide a miss of 4% and 8 ps. The report ends with the point nearest the bound inside a cell in each library, the passes and the step's cost. A miss beyond the bound, with its axis at 16 points or no axis part past 2%, leaves the arc out of that library. grids.tcl records it, and the characterise step lists it in signoff/pending as `liberty:CELL/CORNER/ARC/present` with its error.
 - signoff simulates one point between grid points a table, so the points inside cells are ours to judge in CI as well. `make grid` writes lib/betherm/inside_points.tcl beside grids.tcl, a generated file committed with it: the worst point of each cell left between 2% and the bound, in the three CI anchors, for every arc that the library writes. CI runs `bin/betherm grid -inside` on the anchors, which simulates the listed points again, one deck for each arc and side state whose rows and columns are the slews and loads that its points name, interpolates the same arc and side state's grid from characterisation's kept job, and fails by name on any measured kind beyond the bound at a listed point. The other entries of such a deck are not judged. The list is fixed by the grid rule, never chosen by the commit.
 - The refinement reads only settled entries. An entry that breaks the settle rule fails the grid step.
 - `bin/betherm grid -check LIBRARIES` (`make grid-check` over the ten libraries) runs one pass of the same rule, cells included, on the frozen index and changes nothing. It reports misses within and beyond the bound on full axes as above, and lists a miss on an axis that still has room as room for a point, which the next `make grid` would take: fewer than 10 points, or fewer than 16 for a miss beyond the bound. On the refined index it found nothing beyond the bound and nothing with room, and the same misses within it as the refinement's report. It lists 1,856 jobs and 28,907 job-seconds, each kept from `make grid` and counted at what it took then, so about an hour on 8 workers from an empty cache.
