@@ -559,7 +559,9 @@ anchor. A cover marked "not built yet" waits for a later part.
        largest miss counting, in ``make grid`` and ``make grid-check``.
      - tests/grid.test: a centre 2.01% off is judged inside the cell and
        one 1.99% off is not (grid-cell-1), and a point at 0.3 of both
-       intervals that misses by 6% counts over a centre at 3% (grid-cell-2).
+       intervals that misses by 6% counts over a centre at 3% (grid-cell-2),
+       and a point beyond the bound counts over one of larger share within
+       it, first or last in the cell (grid-cell-4).
        grid-inverter-1 runs the 25 C point at 0.8897 ns and 14.81 fF again
        and reads -5.03% on the earlier index, -2.49% on the frozen one. The
        first pass of ``make grid`` found the cell's largest miss at -40 C at

@@ -344,6 +344,39 @@ test grid-cell-2 {the worst point inside a cell counts, not its centre} -body {
     rename sunk {}
 } -result {0.0600 2.007 {0.3 0.3}}
 
+# Cell 0 0 of a bilinear surface with two points inside it off: the one at 0.3 of both
+# intervals by first_share and the centre by last_share
+proc two_points {surface first_share last_share indexes {screened {}}} {
+    set record [arc_record betherm_typ_1p20V_25C sg13g2_inv_1 [dict get $indexes sg13g2_inv_1] $surface]
+    set centre [expr {[{*}$surface 0.5 0.5] * 1e-12 / (1 + $last_share)}]
+    if {[dict size $screened]} {
+        set inside [dict get [inside_of $surface $indexes $screened] [betherm::grid::record_key $record]]
+        dict set inside {0 0} delay_first_0_0 [expr {[{*}$surface 0.3 0.3] * 1e-12 / (1 + $first_share)}]
+        dict set inside {0 0} delay_first_2_2 $centre
+        return [dict create [betherm::grid::record_key $record] $inside]
+    }
+    dict set record centre delay_first_0_0 $centre
+    list $record
+}
+
+proc rising {x y} {
+    expr {10.0 + 100 * $x * $y}
+}
+
+proc falling {x y} {
+    expr {100.0 - 320 * $x * $y}
+}
+
+test grid-cell-4 {a point inside a cell beyond the bound counts over one of larger share within it, first or last} -body {
+    # rising: 9% of 19 ps at 0.3, 0.3 is 1.57 ps, within; 7% of 35 ps at the centre is
+    # 2.29 ps, beyond. falling: 7% of 71.2 ps at 0.3, 0.3 is 4.66 ps, beyond; 9% of 20 ps
+    # at the centre is 1.65 ps, within.
+    lmap case {{rising 0.09 0.07} {falling 0.07 0.09}} {
+        set points [betherm::grid::judge $small [list two_points {*}$case]]
+        dict get [betherm::grid::verdict $points] left_out betherm_typ_1p20V_25C sg13g2_inv_1 A-Y
+    }
+} -result {{cell 0 to 1 ns by 0 to 1 pF, cell_fall misses by 7.00% (2.29 ps) at 0.5 ns and 0.5 pF, slew part 0.00%, load part 0.00%, beyond 5.00% and 2.00 ps with no axis part past 2.00%} {cell 0 to 1 ns by 0 to 1 pF, cell_fall misses by 7.00% (4.66 ps) at 0.3 ns and 0.3 pF, slew part 0.00%, load part 0.00%, beyond 5.00% and 2.00 ps with no axis part past 2.00%}}
+
 test grid-cell-3 {a cell's miss goes only to the axis whose own part exceeds 2%} -setup {
     set calls {}
 } -body {

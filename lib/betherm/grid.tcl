@@ -376,8 +376,10 @@ proc betherm::grid::axis_misses {record kind axis slews loads values} {
     return $found
 }
 
-# Worst point inside one cell, as share, magnitude, slew and load
-proc betherm::grid::worst_inside {record kind slews loads values i j centre} {
+# Worst point inside one cell, as share, magnitude, slew and load. A point beyond the bound
+# comes before one within it, so a larger share on a small entry never hides it; then the
+# larger share, then the larger magnitude.
+proc betherm::grid::worst_inside {record kind slews loads values i j centre {scale 1.0}} {
     set x [expr {([lindex $slews $i] + [lindex $slews $i+1]) / 2.0}]
     set y [expr {([lindex $loads $j] + [lindex $loads $j+1]) / 2.0}]
     set worst [concat $centre $x $y]
@@ -394,7 +396,10 @@ proc betherm::grid::worst_inside {record kind slews loads values i j centre} {
         foreach y $columns b [betherm::table::iota [llength $columns]] {
             lassign [miss_of [betherm::table::bilinear $slews $loads $values $x $y] [lindex $simulated $a $b]] \
                 share magnitude
-            if {$share > [lindex $worst 0] || ($share == [lindex $worst 0] && $magnitude > [lindex $worst 1])} {
+            set past [beyond [dict create miss $share error [expr {$magnitude * $scale}]]]
+            set was [beyond [dict create miss [lindex $worst 0] error [expr {[lindex $worst 1] * $scale}]]]
+            if {$past > $was || ($past == $was && ($share > [lindex $worst 0]
+                    || ($share == [lindex $worst 0] && $magnitude > [lindex $worst 1])))} {
                 set worst [list $share $magnitude $x $y]
             }
         }
@@ -453,7 +458,7 @@ proc betherm::grid::misses {indexes records} {
             }
             dict for {at centre} [centres $record $kind $slews $loads $values] {
                 lassign $at i j
-                lassign [worst_inside $record $kind $slews $loads $values $i $j $centre] relative absolute x y
+                lassign [worst_inside $record $kind $slews $loads $values $i $j $centre $scale] relative absolute x y
                 if {$relative <= $limit} continue
                 set slew_part [tcl::mathfunc::max [lindex [dict get $parts 1 [list $i $j]] 0] \
                     [lindex [dict get $parts 1 [list $i [expr {$j + 1}]]] 0]]

@@ -199,7 +199,7 @@ Every library of a cell uses one index, so entries pair up across temperatures a
 - The load index has seven points spaced geometrically from 1 fF to the load at which the cell's slowest output slew, at the smallest input slew, reaches default_max_transition at typ 1.20 V 25 C. For sg13g2_buf_8 that load is 5.0 pF, so its first index runs in steps of 4.1 times.
 - Refinement adds points where bilinear interpolation misses. We simulate every arc and side state on the index, at the midpoint of every interval of each axis, and at the centre of every table cell, the linear midpoint on both axes, in every library that the grid step is given. `make grid` gives it the ten libraries of the full build and starts from the frozen index (`-start frozen`), so a point is only ever added, and the top load stays the one found at typ 1.20 V 25 C. A miss is the interpolated value less the simulated one, as a share of the simulated one, in any library, arc, side state, edge and table kind (delay or slew).
 - A midpoint of an axis that misses by more than 2% names its interval on that axis.
-- A cell whose centre misses by more than 2% is judged again at 0.3, 0.4 and 0.5 of each of its two intervals, nine points with the centre, and its largest miss counts. The centre is not the worst point of a cell, as the entry grows across it and the largest relative miss lies towards its smaller slew and load.
+- A cell whose centre misses by more than 2% is judged again at 0.3, 0.4 and 0.5 of each of its two intervals, nine points with the centre, and its largest miss counts. A point beyond the bound counts before one of larger share within it, so a large share on a small entry never hides a miss beyond the bound elsewhere in the cell. `make grid` with this order, run again on the refined index with its jobs kept, found the same misses and the same list as the run that refined it. The centre is not the worst point of a cell, as the entry grows across it and the largest relative miss lies towards its smaller slew and load.
 - A cell's miss is split into a slew part and a load part. Each part is the larger miss of the cell's two edge midpoints on that axis, the slew midpoints at its two loads or the load midpoints at its two slews. A cell past 2% names its interval only on an axis whose own part exceeds 2%, since a point on the other axis would cure little of it. A cell with neither part past 2% names no interval.
 - Each pass adds the midpoint of every named interval, worst miss first. An axis takes points up to 10 for any miss past 2%. Past 10 it takes further points, up to 16, only for a miss beyond the bound of 5% or 2 ps, whichever is larger. The grid is then simulated again, so both halves of a split interval and the cells next to the new point are judged again. The loop ends when no interval is named or the axes that are named are full.
 - The points inside a cell run as one deck for each arc, side state and load interval, with the shares of the slew interval of every cell of that column that misses as its rows. Such a deck starts at a long ramp and a large load, where the first guess of 100 ps that sizes the window of a table's first entry would leave the output unsettled, so the guess is the larger of 100 ps and the largest delay or slew of the grid at the far corner of the deck's first cell. The grid deck is characterisation's own, so the build's kept job serves it.
