@@ -585,7 +585,7 @@ test grid-ci-8 {two points of one arc share a deck, the slower slew and smaller 
 } -result [lrepeat 2 {1 {{beyond bound: betherm_typ_1p20V_25C sg13g2_inv_1 A-Y cell_rise at 0.8897 ns and 0.01481 pF, table 236.44 ps, ngspice 225.16 ps, misses by 5.01% (11.28 ps)}} {cost: 2 jobs, 3 job-seconds, a kept job counted at the seconds it took when it ran}}]
 
 test grid-cost-1 {a job listed in two passes counts once, a kept one at its recorded seconds, and one with no record is named} -body {
-    set betherm::grid::spent {jobs 0 seconds 0.0 unrecorded 0 seen {}}
+    betherm::grid::reset_cost
     set results {a {state done seconds 2.5 cost 2.5 log /cache/one.log} b {state done seconds 0 cost 4.5 log /cache/two.log}}
     betherm::grid::finished $results
     betherm::grid::finished $results

@@ -186,7 +186,7 @@ proc betherm::grid::generate {cells args} {
     }
 
     # MIDPOINT REFINEMENT
-    set betherm::grid::spent {jobs 0 seconds 0.0 unrecorded 0 seen {}}
+    reset_cost
     set left_out {}
     set lines {}
     set empty "grid: nothing to report, as no library refined the grid"
@@ -634,14 +634,14 @@ proc betherm::grid::describe {point} {
     format "%s axis %s to %s %s, %s" $axis [dict get $point low] [dict get $point high] $unit $what
 }
 
-# Count of points on the axis that a point would go to
+# Points on the axis that a point would go to
 proc betherm::grid::room {point} {
     variable axes
     if {[dict get $point axis] == 0} {
-        return "with no axis part past [percent $betherm::config::midpoint_limit]"
+        return "no axis part past [percent $betherm::config::midpoint_limit]"
     }
     set axis [expr {[dict get $point place] eq "cell" ? "the [lindex [dict get $axes [dict get $point axis]] 1] axis" : "the axis"}]
-    return "with [dict get $point points] points on $axis"
+    return "[dict get $point points] points on $axis"
 }
 
 # Arcs left out and report lines
@@ -678,7 +678,7 @@ proc betherm::grid::verdict {points} {
     dict for {library cells} $beyond {
         dict for {cell arcs} $cells {
             dict for {arc point} $arcs {
-                set reason "[describe $point], $bound [room $point]"
+                set reason "[describe $point], $bound with [room $point]"
                 dict set left_out $library $cell $arc $reason
                 lappend lines "left out: $library $cell $arc, $reason"
             }
@@ -830,6 +830,11 @@ proc betherm::grid::finished {results} {
     return $results
 }
 
+proc betherm::grid::reset_cost {} {
+    variable spent
+    set spent {jobs 0 seconds 0.0 unrecorded 0 seen {}}
+}
+
 proc betherm::grid::cost_line {} {
     variable spent
     set line [format "cost: %d jobs, %.0f job-seconds, a kept job counted at the seconds it took when it ran" \
@@ -957,7 +962,7 @@ proc betherm::grid::check {cells libraries jobs_count {simulate {}}} {
         dict set indexes $cell [dict create slews [dict get $betherm::grids::slews $cell] \
             loads [dict get $betherm::grids::loads $cell]]
     }
-    set betherm::grid::spent {jobs 0 seconds 0.0 unrecorded 0 seen {}}
+    reset_cost
     set full {}
     set room {}
     set points [judge $indexes $simulate]
@@ -977,7 +982,7 @@ proc betherm::grid::check {cells libraries jobs_count {simulate {}}} {
     set worst [worst_lines $points]
     dict for {key point} $room {
         lassign $key library cell arc
-        lappend lines "room for a point: $library $cell $arc, [describe $point], [string range [room $point] 5 end]"
+        lappend lines "room for a point: $library $cell $arc, [describe $point], [room $point]"
     }
     if {[llength $lines] == 1} {
         lappend lines "every midpoint and cell within [percent $betherm::config::midpoint_limit] of the grid"
@@ -1101,7 +1106,7 @@ proc betherm::grid::inside_check {libraries jobs_count {points ""}} {
             [dict create name $base/inside deck [{*}$deck $rows $columns] expect [{*}$expect $rows $columns] \
                 rows $rows columns $columns]
     }
-    set betherm::grid::spent {jobs 0 seconds 0.0 unrecorded 0 seen {}}
+    reset_cost
     set results [finished [betherm::pool::run $jobs -jobs $jobs_count]]
     set lines {}
     set beyond 0
