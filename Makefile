@@ -7,7 +7,7 @@ FULL_PREDICTED = betherm_typ_1p20V_m20C,betherm_typ_1p20V_60C,betherm_typ_1p20V_
 FULL_CELLS = sg13g2_inv_1,sg13g2_nand2_1,sg13g2_nor3_2,sg13g2_a21oi_1,sg13g2_mux2_1,sg13g2_xor2_1,sg13g2_buf_8,sg13g2_dfrbp_1
 JOBS ?= $(shell nproc)
 
-.PHONY: all libraries devices predicted benches grid grid-check check test full tiv
+.PHONY: all libraries devices predicted benches grid grid-check constraint-grid constraint-grid-check check test full tiv
 
 all: libraries devices predicted
 
@@ -36,6 +36,14 @@ grid-check:
 # Committed load index, refined from the frozen one over the full build
 grid:
 	bin/betherm grid -refine $(GRID_LIBRARIES) -cells $(FULL_CELLS) -start frozen -jobs $(JOBS)
+
+# Committed index of each constraint table, refined over the full build
+constraint-grid:
+	bin/betherm constraint-grid -refine $(GRID_LIBRARIES) -start frozen -jobs $(JOBS)
+
+# Frozen constraint index checked over the full build
+constraint-grid-check:
+	bin/betherm constraint-grid -check $(GRID_LIBRARIES) -jobs $(JOBS)
 
 check:
 	tclsh tests/all.tcl

@@ -10,7 +10,8 @@ to V5 from the review of the breakpoint train, W1 and W3 from the review
 of the prediction range, paths and histograms (W2 waits for the timed paths),
 X1 from the review of the constraint resolution, energy floor,
 flip-flop inversion supply and mapping (X2 to X4 wait for their parts), and
-Y1 to Y4 from the review of the rule for points inside table cells.
+Y1 to Y4 from the review of the rule for points inside table cells, and Z1
+from the flip-flop's constraints between grid points.
 
 Every figure in the R rows, R3 and R12 included, comes from the reviewers'
 own runs or from arithmetic and was not repeated here. S1 and S2 were found by
@@ -598,6 +599,13 @@ anchor. A cover marked "not built yet" waits for a later part.
        5.01% off fails by name, two points of one arc read their own
        entries of a shared deck in either order, and a list with a missing
        or garbled field, or no list, fails (grid-ci-1 to grid-ci-8).
+   * - Z1
+     - Setup of D rising at 0.2675 and 1.885 ns, 25 C: 53.61 ps interpolated,
+       64.31 ps direct.
+     - high
+     - Each constraint table has its own refined index.
+     - tests/constraint_grid.test, sequential-between-1, and
+       ``constraint-grid -between`` in CI.
 
 Found while building
 --------------------

@@ -221,10 +221,10 @@ test sequential-falsi-3 {a curved margin ends within 0.25 ps above its boundary,
     list [expr {$value >= 30 && $value <= 30.25}] [expr {[dict get $found steps_0_0] < 8}] [lrange [offsets $found] 2 3]
 } -result {1 1 {20.19 27.32}}
 
-test sequential-step-shares-1 {each related slew takes its share of the relaxed delay, and a slew with none fails} -body {
-    list [betherm::constraint::step_shares {0.0186 2.5074}] \
-        [catch {betherm::constraint::step_shares {0.0186 0.7}} message] $message
-} -result {{0.2 0.2} 1 {no probe step for related slew 0.7 ns}}
+test sequential-step-shares-1 {every related slew takes a fifth of the relaxed delay, and a garbled slew fails} -body {
+    list [betherm::constraint::step_shares {0.0186 1.8852 2.5074}] \
+        [catch {betherm::constraint::step_shares {0.0186 0.7ns}} message] $message
+} -result {{0.2 0.2 0.2} 1 {related slew '0.7ns' is not a positive number of ns}}
 
 test sequential-counts-1 {entries, probes and widened brackets are counted per library, constraint jobs only} -body {
     set results [dict create \
@@ -415,8 +415,8 @@ test sequential-step-long-clock "halving the probe step moves setup at the 2.507
 
 # SECOND SIMULATION OF EACH WRITTEN CONSTRAINT
 
-# Value of one constraint table entry as the written Liberty holds it, in seconds
-proc written_constraint {library pin type group i j} {
+# One constraint table as the written Liberty holds it, its values in seconds
+proc written_table {library pin type group} {
     set file [file join $betherm::root build lib $library.lib]
     if {![file exists $file]} {
         error "no written library $file: run make first"
@@ -432,11 +432,34 @@ proc written_constraint {library pin type group i j} {
     if {$start < 0 || $at < 0 || ($limit > 0 && $at > $limit)} {
         error "$library has no $type $group on $pin of sg13g2_dfrbp_1"
     }
-    if {![regexp {values \(\s*\\?\s*([^)]*)\)} [string range $text $at end] -> rows]} {
+    set body [string range $text $at [string first "\}" $text $at]]
+    set table {}
+    foreach key {index_1 index_2} {
+        if {[regexp "$key \\(\"(\[^\"\]*)\"\\)" $body -> list]} {
+            dict set table $key [lmap value [split $list ,] {string trim $value}]
+        }
+    }
+    if {![dict exists $table index_1] || ![regexp {values \(\s*\\?\s*([^)]*)\)} $body -> rows]} {
         error "garbled $group of $type on $pin"
     }
-    set rows [lmap row [regexp -all -inline {"[^"]*"} $rows] {split [string trim $row {"}] ,}]
-    expr {[string trim [lindex $rows $i $j]] * 1e-9}
+    dict set table values [lmap row [regexp -all -inline {"[^"]*"} $rows] {
+        lmap value [split [string trim $row {"}] ,] {expr {[string trim $value] * 1e-9}}
+    }]
+    return $table
+}
+
+# Entry of a written table at a constrained and a related slew, each a point of its index. A
+# pulse width's one row runs along its own pin's slew.
+proc written_constraint {table constrained {related ""}} {
+    set i [lsearch -real -exact [dict get $table index_1] $constrained]
+    set j [expr {$related eq "" ? 0 : [lsearch -real -exact [dict get $table index_2] $related]}]
+    if {$i < 0 || $j < 0} {
+        error "no entry of the written table at $constrained and $related ns"
+    }
+    if {$related eq ""} {
+        return [lindex [dict get $table values] 0 $i]
+    }
+    lindex [dict get $table values] $i $j
 }
 
 # At constrained slew 0.516 ns and related slew 1.263 ns, so a swapped index shows.
@@ -453,16 +476,16 @@ dict for {name variants} $groups {
     } -body {
         set library betherm_typ_1p20V_25C
         set context [betherm::characterise::context $library]
-        set slews [dict get $context header template CONSTRAINT index_1]
         set first [lindex $variants 0]
+        set table [written_table $library [dict get $first pin] [dict get $first type] [dict get $first group]]
         if {[dict get $first kind] eq "pulse"} {
-            set value [written_constraint $library [dict get $first pin] [dict get $first type] [dict get $first group] 0 2]
-            set related [list [lindex $slews 2]]
-            set constrained [lrange $slews 0 0]
+            set value [written_constraint $table 1.263]
+            set related {1.263}
+            set constrained {0.0186}
         } else {
-            set value [written_constraint $library [dict get $first pin] [dict get $first type] [dict get $first group] 1 2]
-            set related [list [lindex [dict get $context header template CONSTRAINT index_2] 2]]
-            set constrained [list [lindex $slews 1]]
+            set value [written_constraint $table 0.51636 1.263]
+            set related {1.263}
+            set constrained {0.51636}
         }
         set loads [lindex [betherm::grid::index $flop [dict get $context header]] 1]
         set jobs {}
@@ -491,5 +514,34 @@ dict for {name variants} $groups {
         list $above $below
     } -result {1 1}
 }
+
+# SEARCH BETWEEN GRID POINTS
+
+# Setup of D rising at 0.26748 ns on D and 1.8852 ns on CLK, the centre of a cell of the
+# header's template, where the written table once read 53.61 ps by interpolation against a
+# direct search of 64.31 ps. The written table must hold 5% or 2 ps there.
+test sequential-between-1 {setup of D rising between grid points at 25 C lies within 5% or 2 ps of a direct search} -setup {
+    scratch between
+} -body {
+    set library betherm_typ_1p20V_25C
+    set context [betherm::characterise::context $library]
+    set constraint [lindex [betherm::constraint::constraints $description] 0]
+    set table [written_table $library D setup_rising rise_constraint]
+    set written [betherm::table::bilinear [dict get $table index_1] [dict get $table index_2] [dict get $table values] \
+        0.26748 1.8852]
+    set loads [lindex [betherm::grid::index $flop [dict get $context header]] 1]
+    set results [betherm::pool::run [list [dict create name setup expect {constraint_0_0} \
+        deck [betherm::constraint::deck $context $description $constraint {1.8852} {0.26748} $loads -centre $written]]] \
+        -jobs 1 -quiet 1]
+    if {[dict get $results setup state] ne "done"} {
+        error [dict get $results setup reason]
+    }
+    set direct [dict get $results setup values constraint_0_0]
+    set error [expr {abs($written - $direct)}]
+    if {$error <= max(0.05 * abs($direct), 2e-12)} {
+        return within
+    }
+    format "written %.2f ps, direct %.2f ps" [expr {$written * 1e12}] [expr {$direct * 1e12}]
+} -result within
 
 cleanupTests

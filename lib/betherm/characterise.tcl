@@ -600,7 +600,8 @@ proc betherm::characterise::libraries {libraries cells args} {
         set failures {}
         set arcs_left_out {}
         dict for {cell entry} $plan {
-            set left_out [betherm::grid::left_out $library $cell]
+            set left_out [dict merge [betherm::grid::left_out $library $cell] \
+                [betherm::constraint_grid::parts_left_out $library $cell]]
             if {[dict size $left_out]} {
                 dict set arcs_left_out $cell $left_out
             }

@@ -37,6 +37,13 @@ namespace eval betherm::config {
     variable grid_bound_points 16
     # Shares of each interval at which a cell whose centre misses is judged again
     variable inside_shares {0.3 0.4 0.5}
+    # Constraint index. A point between grid points whose miss reaches past this share of the
+    # bound names its interval, so that the search's 0.25 ps on each entry keeps a judged point
+    # inside the bound, and an axis takes points up to the count.
+    variable constraint_limit 0.8
+    variable constraint_most_points 10
+    # Past constraint_most_points an axis takes points up to this count, only for a miss beyond the bound
+    variable constraint_bound_points 12
 
     # DEVICES
     # name, kit device, model library, width and length in um, polarity, supplies

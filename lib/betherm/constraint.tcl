@@ -5,10 +5,10 @@ namespace eval betherm::constraint {
     variable resolution 0.25e-12
     # The full range of 4,096 ps halves to the resolution in 14 steps
     variable steps 14
-    # Probe step of each related slew (ns) as a share of the relaxed delay. At every slew a
-    # fifth is the largest step we ran whose halving moved no entry of the typ anchors by
-    # more than 0.25 ps.
-    variable step_shares {0.0186 0.2 0.51636 0.2 1.263 0.2 2.5074 0.2}
+    # Probe step as a share of the relaxed delay, at every related slew. At each slew of the
+    # header's template a fifth is the largest step we ran whose halving moved no entry of the
+    # typ anchors by more than 0.25 ps.
+    variable step_share 0.2
     # Regula falsi on the read margins, and the probe step as a share of the rule's. The
     # reference of a change of method bisects at a finer step.
     variable falsi 1
@@ -43,6 +43,11 @@ proc betherm::constraint::constraints {description} {
         [dict create pin $clock related $clock type min_pulse_width group fall_constraint kind pulse direction fall] \
         [dict create pin $reset related $reset type min_pulse_width group fall_constraint kind pulse direction fall clock_level 0] \
         [dict create pin $reset related $reset type min_pulse_width group fall_constraint kind pulse direction fall clock_level 1]
+}
+
+# Liberty table of a constraint, which the RESET_B pulse widths at either clock level share
+proc betherm::constraint::table_name {constraint} {
+    join [lmap key {type pin group} {dict get $constraint $key}] _
 }
 
 proc betherm::constraint::name {constraint} {
@@ -283,21 +288,13 @@ proc betherm::constraint::configure {scale resolution falsi reltol} {
 
 # Share of the relaxed delay that each related slew's probes step by
 proc betherm::constraint::step_shares {slews} {
-    variable step_shares
-    set found {}
-    foreach slew $slews {
-        set share ""
-        dict for {listed value} $step_shares {
-            if {abs($listed - $slew) <= 1e-9 * abs($slew)} {
-                set share $value
-            }
+    variable step_share
+    lmap slew $slews {
+        if {![string is double -strict $slew] || $slew <= 0} {
+            error "related slew '$slew' is not a positive number of ns"
         }
-        if {$share eq ""} {
-            error "no probe step for related slew $slew ns"
-        }
-        lappend found $share
+        set step_share
     }
-    return $found
 }
 
 # Lines that print each probe of an entry: its offset, whether it passed and its margin
@@ -384,15 +381,13 @@ proc betherm::constraint::expect {description related_slews constrained_slews} {
     return $names
 }
 
-proc betherm::constraint::slews {context constraint} {
-    set template [dict get $context header template CONSTRAINT]
-    set related [dict get $template index_2]
-    set constrained [dict get $template index_1]
-    # A pulse has one axis, its own pin's slew
+# Related and constrained slews of a table's deck, from its index. A pulse has one axis, its
+# own pin's slew, which the deck runs as its related slews.
+proc betherm::constraint::slews {index constraint} {
     if {[dict get $constraint kind] eq "pulse"} {
-        return [list [dict get $template index_1] [lrange $constrained 0 0]]
+        return [list [dict get $index index_1] [lrange [dict get $index index_1] 0 0]]
     }
-    list $related $constrained
+    list [dict get $index index_2] [dict get $index index_1]
 }
 
 # TABLES

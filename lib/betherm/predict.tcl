@@ -278,6 +278,20 @@ proc betherm::predict::find_arc {arcs key what} {
     error "$what has no arc [lindex $key 0] to [lindex $key 1][expr {[lindex $key 2] ne "" ? " when [lindex $key 2]" : ""}]"
 }
 
+# Tables of each cell of a predicted library that an anchor leaves out, as cell to part to reason
+proc betherm::predict::anchor_left_out {library cells} {
+    set found {}
+    foreach cell $cells {
+        set file [betherm::config::build tables $library $cell.tcl]
+        if {![file exists $file]} continue
+        set table [betherm::table::load $file]
+        if {[dict exists $table anchor_left_out]} {
+            dict set found $cell [dict get $table anchor_left_out]
+        }
+    }
+    return $found
+}
+
 proc betherm::predict::find_by {entries keys values what} {
     foreach entry $entries {
         set match 1
@@ -433,8 +447,34 @@ proc betherm::predict::cell_table {target tables names weights {energy ""}} {
     }
     if {[dict exists $middle constraints]} {
         set entries {}
-        foreach entry [dict get $middle constraints] {
-            set keys {pin related type group}
+        set keys {pin related type group}
+        # A table that an anchor leaves out, as its index misses between grid points there, is
+        # not predicted
+        set all {}
+        foreach anchor $tables {
+            foreach entry [dict get $anchor constraints] {
+                set match [lmap key $keys {dict get $entry $key}]
+                if {![dict exists $all $match]} {
+                    dict set all $match $entry
+                }
+            }
+        }
+        set anchor_left_out {}
+        dict for {match entry} $all {
+            foreach name $names {
+                set reasons [betherm::constraint_grid::left_out $name $cell]
+                set table_name [betherm::constraint::table_name $entry]
+                if {[dict exists $reasons $table_name]} {
+                    dict set anchor_left_out [constraint_part $entry] "left out of its anchor $name, [dict get $reasons $table_name]"
+                    dict unset all $match
+                    break
+                }
+            }
+        }
+        if {[dict size $anchor_left_out]} {
+            dict set table anchor_left_out $anchor_left_out
+        }
+        foreach entry [dict values $all] {
             set match [lmap key $keys {dict get $entry $key}]
             set sources {}
             foreach anchor $tables name $names {

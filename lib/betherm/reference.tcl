@@ -712,6 +712,11 @@ proc betherm::reference::record {library outcome cells {target {}}} {
                 predicted against [scaled $figure [dict get $chosen direct]] direct"
         }
     }
+    dict for {cell parts} [betherm::predict::anchor_left_out $library $cells] {
+        dict for {part reason} $parts {
+            dict set rows $cell $part $reason
+        }
+    }
     betherm::pending::record $library $cells {} $target $rows
 }
 

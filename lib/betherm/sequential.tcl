@@ -440,7 +440,7 @@ proc betherm::sequential::jobs {context description slews loads} {
         }
     }
     foreach constraint [betherm::constraint::constraints $description] {
-        lassign [betherm::constraint::slews $context $constraint] related constrained
+        lassign [betherm::constraint::slews [betherm::constraint_grid::index $cell $constraint] $constraint] related constrained
         lappend jobs [dict create name $library/$cell/constraint/[betherm::constraint::name $constraint] \
             deck [betherm::constraint::deck $context $description $constraint $related $constrained $loads] \
             expect [betherm::constraint::expect $description $related $constrained]]
@@ -569,7 +569,7 @@ proc betherm::sequential::cell_table {context description slews loads results {l
     # Tables of one Liberty group merge entry by entry into the larger
     set groups {}
     foreach constraint [betherm::constraint::constraints $description] {
-        lassign [betherm::constraint::slews $context $constraint] related constrained
+        lassign [betherm::constraint::slews [betherm::constraint_grid::index $cell $constraint] $constraint] related constrained
         set job [betherm::constraint::name $constraint]
         set constraint_values [dict get $results $library/$cell/constraint/$job values]
         if {[catch {preamble_check $description $constraint_values constraint [dict get $context vdd]} message]} {
@@ -584,7 +584,11 @@ proc betherm::sequential::cell_table {context description slews loads results {l
         }
         dict set groups $key $entry
     }
-    set constraints [lmap entry [dict values $groups] {dict remove $entry stored clock_level}]
+    # A table whose index misses beyond the bound between grid points is left out
+    set omitted [betherm::constraint_grid::left_out $library $cell]
+    set constraints [lmap entry [dict values $groups] {
+        expr {[dict exists $omitted [betherm::constraint::table_name $entry]] ? [continue] : [dict remove $entry stored clock_level]}
+    }]
 
     dict set table arcs $arcs
     dict set table input_power $inputs

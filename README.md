@@ -7,11 +7,11 @@ Betherm turns ngspice runs of the IHP SG13G2 kit into temperature models: Libert
 | Command | What it does |
 |---|---|
 | `make` | the main job on its default: characterises the CI sample, all eight built cells (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_2, sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_buf_8 and the flip-flop sg13g2_dfrbp_1), at typ 1.20 V and -40, 25 and 125 C into build/lib/betherm_typ_1p20V_{m40C,25C,125C}.lib, sweeps and models the four MOS devices and npn13G2 into build/devices/ (lut.csv, hbt_lut.csv, fits.csv, tables.csv, hbt_fits.csv), and predicts build/lib/betherm_typ_1p20V_60C.lib from the three anchors and the device fits |
-| `make test` | builds the same, runs the tcltest suites in tests/, runs `signoff run` on signoff/betherm.toml and signoff/devices.toml, writes the accuracy of each cell from signoff's report to build/accuracy.md with `bin/betherm accuracy`, simulates again each point of lib/betherm/inside_points.tcl, the worst point inside each table cell that the grid rule left between 2% and the bound at the anchors, with `bin/betherm grid -inside`, holds the leakage and max_capacitance of the 60 C library against direct runs with `bin/betherm reference`, runs the CI share of the inversion-supply search (`bin/betherm tiv -sections typ -entries middle -arcs first`, the middle entry of the first arc of each combinational cell) and its report into build/tiv/, prints signoff/pending, judges it with `bin/betherm pending`, checks the tree with `bin/betherm tree` and ends with "N passed, N failed" |
+| `make test` | builds the same, runs the tcltest suites in tests/, runs `signoff run` on signoff/betherm.toml and signoff/devices.toml, writes the accuracy of each cell from signoff's report to build/accuracy.md with `bin/betherm accuracy`, simulates again each point of lib/betherm/inside_points.tcl, the worst point inside each table cell that the grid rule left between 2% and the bound at the anchors, with `bin/betherm grid -inside`, simulates again the point nearest the bound between grid points of each constraint table, listed in lib/betherm/constraint_grids.tcl, at the anchors and in the 60 C library with `bin/betherm constraint-grid -between`, holds the leakage and max_capacitance of the 60 C library against direct runs with `bin/betherm reference`, runs the CI share of the inversion-supply search (`bin/betherm tiv -sections typ -entries middle -arcs first`, the middle entry of the first arc of each combinational cell) and its report into build/tiv/, prints signoff/pending, judges it with `bin/betherm pending`, checks the tree with `bin/betherm tree` and ends with "N passed, N failed" |
 
 `make full` characterises the same eight cells at eleven libraries: the three anchors, the kit's other five corners (typ 1.50 V 25 C, slow 1.08 and 1.35 V 125 C, fast 1.32 and 1.65 V -40 C), the slow corners at -40 C and slow 1.08 V at 25 C, the third anchor of that section. It predicts eight libraries from the anchors, typ 1.20 V at -20, 60, 105, -55 and 150 C and slow 1.08 V at -20, 60 and 105 C, the last two typ ones flagged as extrapolation. It runs `signoff run signoff/betherm-full.toml` on all nineteen, writes results/corners.md with `bin/betherm corners`, and holds every figure of the predicted libraries but delay and slew against direct runs with `bin/betherm reference`, which writes results/prediction.md. Jobs whose key is unchanged are kept, so a second `make full` runs only what changed.
 
-`make tiv` searches the temperature-inversion supply of every arc, output edge and five entries (the four corners of the table and its middle) of the seven combinational cells at typ, slow and fast, and writes results/tiv.md and results/tiv.svg with `bin/betherm tiv-report`. `make full` runs it first. `make grid` refines lib/betherm/grids.tcl, the frozen index of each cell, over the ten libraries of the full build, starting from the frozen index: it judges the midpoint of every interval and the worst point inside every table cell, writes its report of what the rule could not fix to build/grid/report.txt, and writes lib/betherm/inside_points.tcl, the points that CI simulates again. `bin/betherm grid -start geometric` builds a new index from the top load instead. `make grid-check` runs the same rule once on the frozen index over the ten libraries and changes nothing. `make benches` regenerates the device playback benches in benches/ and signoff/devices.toml from the device templates and settings. Both outputs are committed. `bin/betherm resolution` measures the energy's own resolution, the floor of the prediction bench's energy bound, once on the anchors. Each step is also a subcommand of bin/betherm (`grid`, `characterise`, `predict`, `liberty`, `reference`, `resolution`, `tiv`, `tiv-report`, `devices`, `hbt`, `fit`, `bench`, `pending`, `tree`, `accuracy`, `corners`, `compare`), and `bin/betherm STEP -help` lists its options. `bin/betherm compare -reference FOLDER` holds the tables of build/tables/ against another build's, entry by entry, as doc/method.md sets out for a change of method.
+`make tiv` searches the temperature-inversion supply of every arc, output edge and five entries (the four corners of the table and its middle) of the seven combinational cells at typ, slow and fast, and writes results/tiv.md and results/tiv.svg with `bin/betherm tiv-report`. `make full` runs it first. `make grid` refines lib/betherm/grids.tcl, the frozen index of each cell, over the ten libraries of the full build, starting from the frozen index: it judges the midpoint of every interval and the worst point inside every table cell, writes its report of what the rule could not fix to build/grid/report.txt, and writes lib/betherm/inside_points.tcl, the points that CI simulates again. `bin/betherm grid -start geometric` builds a new index from the top load instead. `make grid-check` runs the same rule once on the frozen index over the ten libraries and changes nothing. `make constraint-grid` refines lib/betherm/constraint_grids.tcl, the frozen index of each constraint table of sg13g2_dfrbp_1, over the same ten libraries: it judges the midpoints of both axes and the centre of every table cell between grid points, adds points where the written table misses, and writes its report to build/grid/constraint_report.txt. `make constraint-grid-check` judges the frozen index once and changes nothing. `make benches` regenerates the device playback benches in benches/ and signoff/devices.toml from the device templates and settings. Both outputs are committed. `bin/betherm resolution` measures the energy's own resolution, the floor of the prediction bench's energy bound, once on the anchors. Each step is also a subcommand of bin/betherm (`grid`, `constraint-grid`, `characterise`, `predict`, `liberty`, `reference`, `resolution`, `tiv`, `tiv-report`, `devices`, `hbt`, `fit`, `bench`, `pending`, `tree`, `accuracy`, `corners`, `compare`), and `bin/betherm STEP -help` lists its options. `bin/betherm compare -reference FOLDER` holds the tables of build/tables/ against another build's, entry by entry, as doc/method.md sets out for a change of method.
 
 ## Tools
 
@@ -36,7 +36,7 @@ Betherm turns ngspice runs of the IHP SG13G2 kit into temperature models: Libert
 | a part the build left out, with its error or failure | `spec:AREA/ITEM`, signoff's `NAME:liberty:CELL/CORNER/present` and `NAME:liberty:CORNER/present`, or our `liberty:CELL/CORNER/ARC/present` for one arc or one table of a predicted library | starts with "left out", except on signoff's keys |
 | a fault of signoff itself | any | starts with "tool:" and names `stand-in: CASE`, a tcltest case that passed in the same run |
 
-Every other row fails CI by name. Above all that holds for an accuracy check, which must pass and can't wait on the list: signoff's `arcs` (delay and slew of each arc against ngspice), `reference` (the kit median) and `spec` (the device playback rows, and later the timed paths), our `bin/betherm grid -inside` (the listed points inside table cells within 5% or 2 ps, whichever is larger) and our `bin/betherm reference` (every figure of a predicted library but delay and slew against direct runs at its temperature: leakage, max_capacitance and pin capacitance within 5%, energy within 5% or 1.134 fJ and constraints within 5% or 2 ps; CI runs the leakage and max_capacitance of the 60 C library). A model that misses its bound is left out of what we write and listed as left out, so the check that judges it still runs. A missing or empty list, or a row without a key or a reason, fails too.
+Every other row fails CI by name. Above all that holds for an accuracy check, which must pass and can't wait on the list: signoff's `arcs` (delay and slew of each arc against ngspice), `reference` (the kit median) and `spec` (the device playback rows, and later the timed paths), our `bin/betherm grid -inside` (the listed points inside table cells within 5% or 2 ps, whichever is larger), our `bin/betherm constraint-grid -between` (the listed points between constraint grid points within the same bound) and our `bin/betherm reference` (every figure of a predicted library but delay and slew against direct runs at its temperature: leakage, max_capacitance and pin capacitance within 5%, energy within 5% or 1.134 fJ and constraints within 5% or 2 ps; CI runs the leakage and max_capacitance of the 60 C library). A model that misses its bound is left out of what we write and listed as left out, so the check that judges it still runs. A missing or empty list, or a row without a key or a reason, fails too.
 
 The build writes its own rows, for the cells and arcs it left out, between the lines "# LEFT OUT BY THE BUILD" and "# END OF BUILD ROWS" of signoff/pending. `bin/betherm tree` lets that block differ from the committed file, since a fresh build may leave a part out, and judges every other line of the tree against the commit.
 
@@ -45,7 +45,7 @@ The build writes its own rows, for the cells and arcs it left out, between the l
 - A library's supply must be one that the kit ships for its corner (typ 1.20 or 1.50 V, slow 1.08 or 1.35 V, fast 1.32 or 1.65 V), and another name is refused. The header reader takes thresholds, units, slew derating and the delay template from the shipped Liberty of the same corner, else of the same corner and supply, else of typ_1p20V_25C. All shipped headers must agree on thresholds.
 - Arcs, senses and side states follow from each cell's `function` in lib/betherm/cells.tcl. An arc with several sensitising states, as sg13g2_a21oi_1 B1, holds the slowest of them. A non-unate arc, as sg13g2_xor2_1 A to X or sg13g2_mux2_1 S to X, is split by `when` into one part per side state, each with its own `timing_sense`, `sdf_cond` and `internal_power`, beside a default `non_unate` arc that holds the slower part.
 - One ngspice session runs each arc and side state over its whole table from templates/timing.sp. Each output edge is a transient of its own, started from the DC point of its input vector, so no stack node carries charge from an edge before. The input is a rail-to-rail ramp in ten straight segments whose 20 to 80% time is the table's slew, and the load is an ideal capacitor. Each edge steps by a twentieth of the slew that the same edge measured at the entry before, and both edges share a window sized from that entry. Where the ramp is long against the output edge, the edge runs at a 10 ps step with a train of breakpoints over its expected output edge, extrapolated from the entries before it in its row, or for the first entry of a row from the first entries of the two rows before, and runs again at the fine step if its crossings leave the train.
-- sg13g2_dfrbp_1 clocks its stored value in with a preamble transient for each case, and each measured edge starts from the DC point of its pre-edge vector with the latch nodes seeded at the clocked-in levels. Setup, hold, recovery, removal and pulse width are found on the offset or width to 0.25 ps, at most 14 steps after the bracket, by regula falsi on each probe's signed read margin, with bisection where a probe has no margin, in brackets placed from the neighbouring entries. Every constraint probe starts from the DC point of its pre-edge vector, as the timing edges do, and runs at ngspice's reltol 1e-7. Its leakage clocks each stored value in and checks every latch node against the rails. doc/method.md, section "Flip-flop", has the rules.
+- sg13g2_dfrbp_1 clocks its stored value in with a preamble transient for each case, and each measured edge starts from the DC point of its pre-edge vector with the latch nodes seeded at the clocked-in levels. Setup, hold, recovery, removal and pulse width are found on the offset or width to 0.25 ps, at most 14 steps after the bracket, by regula falsi on each probe's signed read margin, with bisection where a probe has no margin, in brackets placed from the neighbouring entries. Every constraint probe starts from the DC point of its pre-edge vector, as the timing edges do, and runs at ngspice's reltol 1e-7. Each constraint table has its own index, refined so that the value a timing tool interpolates between grid points holds 5% or 2 ps, whichever is larger. Its leakage clocks each stored value in and checks every latch node against the rails. doc/method.md, section "Flip-flop", has the rules.
 - Leakage of every state comes from operating points at the sixteen device training temperatures, one run a cell for each section and supply, interpolated as ln(leakage) against 1/T by a natural spline, so an anchor takes its own run's value and a predicted library reads the same table. max_capacitance is a bounded secant search on the load at which the slowest output slew, at the smallest input slew, reaches default_max_transition.
 - Devices: one deck per device and model section sweeps Id-Vg at |Vds| = 50 mV and VDD and Id-Vd at four gate voltages, over sixteen training and seven held-out temperatures from -55 to 150 C and three supplies, and extracts Vth, Ion, Ioff and SS in the same ngspice session. The fit step models Vth and Ion as quadratics, SS as a line and Ioff as a table along temperature, on training rows only, and plays each model back on the held-out rows. The playback benches of signoff/devices.toml run the same template under signoff's own models and temperature. npn13G2 gets a Gummel sweep at Vce = 1.0 V per HBT section, with Vbe and beta at Ic = 10 uA. doc/devices.md has the rules and numbers.
 - A predicted library runs no cell transient. Each entry of its tables is a + b x g(T) + c x h(T), solved through the same entry of the three anchors, with g the ratio of the pull device's fitted Ion at 25 C to that at T and h the change of the input device's fitted saturation threshold from 25 C. Energy takes h and the short-circuit term (m(T) / m(25 C))^3, m = VDD - |Vtn| - |Vtp| from the fitted thresholds. Its max_capacitance is read from its predicted slew tables. signoff re-simulates its delays and slews, and `bin/betherm reference` every other figure, from direct runs into build/reference/, which the predict step never reads. A table with an entry beyond its bound is left out of the Liberty and listed in signoff/pending with its error. doc/method.md, section "Prediction", has the rules.

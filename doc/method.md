@@ -282,7 +282,7 @@ sg13g2_dfrbp_1 stores D on the rising edge of CLK, and RESET_B low clears it. It
 | Q | function IQ, `rising_edge` from CLK (`non_unate`, both edges), `clear` from RESET_B (`positive_unate`, fall), max_capacitance, internal power of both arcs |
 | Q_N | function IQN, `rising_edge` from CLK (`non_unate`, both edges), `preset` from RESET_B (`negative_unate`, rise), max_capacitance, internal power of both arcs |
 
-Timing tables use the cell's own index from `make grid` and the conventions of the combinational cells: the ten-segment ramp, the ideal load with 1 fF on the other output, the step and window of each edge, the settle rule and the energy definition. The flip-flop's delay runs through its latches and is up to ten times its output slew at small loads, so the window's tail of three slews and delays holds about 70% of its time points. We tried a tail of 1.5 at 25 C. It left every delay and slew of the four arcs unchanged in the six figures that the deck prints and ran 35% fewer time points, but it cut the slow tail of the supply charge and moved output energies by up to 3.5% (Q_N rising from CLK), past the 1% bound of a change of method, so the window stays as for the other cells. Constraint tables use the header's CONSTRAINT template, constrained pin slew against related pin slew, and a pulse width the same template's first index alone.
+Timing tables use the cell's own index from `make grid` and the conventions of the combinational cells: the ten-segment ramp, the ideal load with 1 fF on the other output, the step and window of each edge, the settle rule and the energy definition. The flip-flop's delay runs through its latches and is up to ten times its output slew at small loads, so the window's tail of three slews and delays holds about 70% of its time points. We tried a tail of 1.5 at 25 C. It left every delay and slew of the four arcs unchanged in the six figures that the deck prints and ran 35% fewer time points, but it cut the slow tail of the supply charge and moved output energies by up to 3.5% (Q_N rising from CLK), past the 1% bound of a change of method, so the window stays as for the other cells. Each constraint table has its own index, constrained pin slew against related pin slew, and a pulse width its own pin's slew alone, refined from the header's CONSTRAINT template by `bin/betherm constraint-grid` (section "Constraint index").
 
 ### Stored value
 
@@ -362,9 +362,42 @@ The relaxed reference runs once for each related slew, at the smallest constrain
 - The search stops when the bracket is 0.25 ps wide and writes its passing end. At most 14 steps follow the bracket, the halvings of the full 4,096 ps to 0.25 ps, and a 15th fails the job.
 - The deck prints every probe of an entry, its offset, its pass flag and its margin. The written value must be a passing probe with a failing probe no more than the resolution below it, and every passing probe must have a margin above zero, else the table fails. A garbled or missing line fails it the same way.
 
+#### Constraint index
+
+A timing tool reads a constraint between grid points by linear interpolation along each axis, so the written table must hold the bound of 5% or 2 ps, whichever is larger, there as well as at its entries. Constraints bend most at short slews, on both pins, so the header's CONSTRAINT template (0.0186, 0.51636, 1.263 and 2.5074 ns on both axes) is far too coarse for them. Each table therefore has its own index in lib/betherm/constraint_grids.tcl, which `bin/betherm constraint-grid` writes and which is committed with it. Every library of the cell uses the same index, so the prediction pairs entries across the anchors.
+
+- A table is a Liberty group. The RESET_B pulse widths at either clock level share one table and are judged at the larger value, as written.
+- The rule judges three sets of points between grid points: the midpoint of every interval of index_1 at every related slew, the midpoint of every interval of index_2 at every constrained slew, and the centre of every table cell. A pulse width has the midpoints of its one axis. Each set is one deck of each constraint job, searched by the same deck and rule as the table, and the grid deck is characterisation's own, so a kept job serves both.
+- A point's miss is the interpolated value less the direct one. Its reach is the smaller of its share of the direct value over 5% and its time over 2 ps, so a reach past 1 is beyond the bound.
+- A point whose reach is past 0.8, a miss of 4% and 1.6 ps, names intervals. The margin keeps a judged point inside the bound when the search's 0.25 ps moves the entries and the direct run. An axis midpoint names its own interval. A cell centre names its interval on each axis whose part, the larger reach of the cell's two edge midpoints on that axis, is past 0.8, and on both axes where neither is.
+- Each pass adds the linear midpoint of every named interval, worst first. An axis takes points up to 10, and past 10 up to 12 only for a miss beyond the bound. The loop ends when no interval is named or every named axis is full.
+- A table with a point beyond the bound once no point is added is left out of that library. constraint_grids.tcl records it, and the characterise step lists it in signoff/pending as `liberty:CELL/CORNER/PIN.RELATED.TYPE.GROUP/present` with its error.
+- constraint_grids.tcl also lists, for CI, the point nearest the bound of each written table at each anchor. `bin/betherm constraint-grid -between` simulates those points again, one deck for each constraint at each point with its first centre at the written value, and holds the larger value of a shared table against the table that the library writes. A predicted library is held at the points of its section's 25 C anchor against its own predicted table. CI runs it on the three anchors and the 60 C library, and it fails on any point beyond the bound.
+- `bin/betherm constraint-grid -check LIBRARIES` (`make constraint-grid-check`) judges the frozen index once and changes nothing.
+
+On the template the tables missed far beyond the bound. At typ 1.20 V 25 C, 73 of the 207 points between grid points lay beyond it, the furthest setup of D falling at 18.6 ps on D and 0.2675 ns on CLK, 54.16 ps interpolated against 34.34 ps direct, and setup of D rising at 0.2675 ns on D and 1.885 ns on CLK read 53.61 ps against 64.31 ps.
+
+We ran the rule first over the three anchors from the template (`bin/betherm constraint-grid -refine` with `-start template`, five passes, 15,596 job-seconds), then over the ten libraries of `make grid` from that index (`make constraint-grid`, five passes, 740 jobs and 53,215 job-seconds on 8 workers, each job that the first run kept counted at what it took then). The second run added points to every table, most in the first interval of both axes. Its report is results/constraint_grid_report.txt.
+
+| Table | index_1 points | index_2 points | Entries |
+|---|---|---|---|
+| setup, D rising | 9 | 10 | 90 |
+| setup, D falling | 10 | 12 | 120 |
+| hold, D rising | 11 | 9 | 99 |
+| hold, D falling | 12 | 12 | 144 |
+| recovery | 7 | 10 | 70 |
+| removal | 8 | 10 | 80 |
+| pulse width, CLK high | 8 | | 8 |
+| pulse width, CLK low | 8 | | 8 |
+| pulse width, RESET_B low | 7 | | 7 |
+
+- One table is left out: setup of D falling at slow 1.08 V -40 C, where the related midpoint at 0.88968 and 2.1963 ns reads 2.15 ps against 0.01 ps direct, 2.14 ps off, with index_2 at 12 points. The slow 1.08 V libraries predicted from that anchor leave the table out as well.
+- Every other table of the ten libraries holds every judged point within the bound. The point nearest it reaches 0.915 of the bound, setup of D falling at fast 1.65 V -40 C, 29.21 ps interpolated against 31.04 ps direct (5.89%, 1.83 ps), on an index_1 already at 10 points.
+- Each anchor's refined tables hold 633 entries, against 112 on the template, found in 4.80 to 4.92 probes an entry against 7.6 to 8.2, as the neighbours place the brackets closer (the lines `characterise: LIBRARY found N constraint entries` of `make` on this machine with the jobs of the refinement kept).
+
 #### Probe step and tolerance
 
-A probe runs at ngspice's reltol 1e-7, where the timing decks run at 1e-4, and steps at most a fifth of its related slew's relaxed delay. The setting `step_shares` of lib/betherm/constraint.tcl holds the share for each related slew: CLK's for setup, hold, recovery, removal and CLK's pulse widths, and RESET_B's own for its pulse width. We chose both by measurement on the three typ 1.20 V anchors, each run searching every entry of every constraint table of sg13g2_dfrbp_1 to 0.05 ps, so that a move of the boundary shows and not the resolution.
+A probe runs at ngspice's reltol 1e-7, where the timing decks run at 1e-4, and steps at most a fifth of its related slew's relaxed delay (`step_share` of lib/betherm/constraint.tcl), at every related slew: CLK's for setup, hold, recovery, removal and CLK's pulse widths, and RESET_B's own for its pulse width. We chose both by measurement on the three typ 1.20 V anchors, each run searching every entry of every constraint table of sg13g2_dfrbp_1 to 0.05 ps, so that a move of the boundary shows and not the resolution.
 
 At reltol 1e-4, with the preamble still at the start of every probe, the step had to fall far below a twentieth of the relaxed delay before halving it stopped moving entries. The largest move of an entry when the step was halved, over the three anchors, per related slew:
 
