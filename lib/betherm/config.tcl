@@ -20,7 +20,9 @@ namespace eval betherm::config {
     # out of the written Liberty and listed in signoff/pending with their measured error, as
     # library {{cell part} ...}. The bench fails on a miss not listed here and on a listed
     # table that now passes.
-    variable prediction_left_out {}
+    variable prediction_left_out {
+        betherm_typ_1p20V_150C {{sg13g2_dfrbp_1 D.CLK.hold_rising.fall_constraint}}
+    }
 
     # Grid reference corner
     variable grid_corner typ

@@ -57,24 +57,25 @@ The build writes its own rows, for the cells and arcs it left out, between the l
 | Figure | Value | Run that made it |
 |---|---|---|
 | Kit median error of delays and slews, typ_1p20V_25C, CI sample of eight cells | 3.11% over 9,428 entries (bound 25%), sg13g2_buf_8 furthest at 9.04%, sg13g2_dfrbp_1 2.73% over 672. On the index before the points inside cells it was 2.73% over 8,032 entries: signoff compares more entries of the refined tables, and the three refined cells read 5.30% (sg13g2_inv_1), 4.84% (sg13g2_nor3_2) and 4.17% (sg13g2_a21oi_1). Per cell, with the worst arc error at each corner, in results/accuracy.md | `signoff run signoff/betherm.toml` in `bash .ci/run` on a fresh clone at 78d62e0, figure kit_median_error_typ_1p20V_25C_plain_pct |
-| Kit median error of constraints, typ_1p20V_25C | 4.52% (4.87% with the search to 1 ps). signoff compares constraints only roughly, so our own bound is the direct run 0.5 ps either side of each written constraint (tests/sequential.test) | `signoff run signoff/betherm.toml` in `bash .ci/run` on a fresh clone at 78d62e0, figure kit_median_error_typ_1p20V_25C_constraints_pct |
-| signoff verdict, CI sample | SIGNOFF PASS, 1,035 of 1,035 arc items over the three anchors and the predicted 60 C library, each constraint of sg13g2_dfrbp_1 simulated again at one grid point among them, 112 of 112 liberty items and 4 of 4 rebuilt libraries | `bash .ci/run` on a fresh clone at 78d62e0, empty HOME |
+| Kit median error of constraints, typ_1p20V_25C | 5.51% on the refined constraint index, against 4.52% on the header's template. signoff compares constraints only roughly, so our own bounds are the direct run 0.5 ps either side of each written constraint and the points between grid points (tests/sequential.test, `bin/betherm constraint-grid -between`) | `signoff run signoff/betherm.toml` in `bash .ci/run` on a fresh clone at 4b77576, figure kit_median_error_typ_1p20V_25C_constraints_pct |
+| signoff verdict, CI sample | 1,035 of 1,035 arc items over the three anchors and the predicted 60 C library, each constraint of sg13g2_dfrbp_1 simulated again at one grid point among them, 112 of 112 liberty items, and 3 of 4 rebuilt libraries: the committed 60 C library still held the template's constraint tables, so that run ended SIGNOFF FAIL, and the commit after it writes the library again | `bash .ci/run` on a fresh clone at 4b77576, empty HOME |
 | Predicted typ 1.20 V 60 C library, delay and slew against ngspice | worst arc item per cell at 60 C: sg13g2_mux2_1 2.59% (-1.90 ps), sg13g2_dfrbp_1 1.99%, sg13g2_a21oi_1 1.96%, sg13g2_buf_8 1.88%, sg13g2_nor3_2 1.63%, sg13g2_inv_1 1.53%, sg13g2_xor2_1 1.16%, sg13g2_nand2_1 1.05%, all within signoff's 5% or 2 ps. The kit ships no 60 C table, so signoff's reference check does not apply there | signoff's arcs check in the same run, per corner in results/accuracy.md |
 | Predicted 60 C library, leakage and max_capacitance against direct runs | leakage of all 56 states within 0.02% (worst sg13g2_a21oi_1 !A1&!A2&!B1, 200.4 pW), max_capacitance of all 9 outputs within 0.43% (worst sg13g2_nand2_1 Y, 0.4475 pF predicted against 0.4456 pF), bound 5%. No value read beyond the table. The 32 reference jobs took 19 job-seconds | build/reference/betherm_typ_1p20V_60C.md of `bin/betherm reference` in the CI run at 78d62e0 |
-| Cost of a predicted library | `bin/betherm predict` took 0.13 to 0.15 s of CPU a library with the leakage runs kept from characterisation, against 935 to 1,126 job-seconds to characterise one anchor of the same section and supply on the refined index, a ratio of 1.3e-4 to 1.5e-4 | the cost table of results/prediction.md, `make full` on this machine at c038f4d with the jobs of the earlier index kept, run again with every job kept once results/lib held its libraries |
-| Prediction across the range, full build | eight predicted libraries against direct runs at their own temperature. Worst over the eight, bound in brackets: leakage 0.10% (5%, slow 1.08 V 60 C), max_capacitance 0.99% (5%, typ 150 C), pin capacitance 0.65% (5%, slow -20 C), energy +4.33% or +0.56 fJ (5% or 1.134 fJ, typ 150 C), with no energy entry beyond its bound, though 21 to 96 of the 1,542 a library lie beyond 5% alone, within the floor. Every one of the 864 constraint entries lies within 5% or 2 ps, the largest 1.86 ps (+5.51%, hold of D rising at typ 150 C, extrapolated), and none of sg13g2_dfrbp_1's tables is left out: the four left out when constraints were found to 1 ps pass. Delay and slew, signoff's worst arc item per predicted corner: 2.36% to 4.47% inside the rated range and 2.87% (-55 C) and 2.94% (150 C) outside it, against 6.36% (+1.19 ps, sg13g2_nor3_2 C to Y fall slew) at 150 C on the earlier index. A plain quadratic through the anchors puts every leakage state beyond 5%, worst 53% to 1,605% per library, and goes below zero at -20 C | results/prediction.md of `make full` on this machine at c038f4d with the jobs of the earlier index kept, run again with every job kept once results/lib held its libraries |
+| Cost of a predicted library | `bin/betherm predict` took 0.08 s of CPU a library with the leakage runs kept from characterisation, against 1,340 to 1,631 job-seconds to characterise one anchor of the same section and supply on the refined constraint index, a ratio of 5.2e-5 to 5.7e-5. The anchors' figures count each kept job at what it took when it ran, most of them with every core busy | the cost table of results/prediction.md, `make full` on this machine at 4b77576, its predict, liberty, signoff, corners and reference steps run again once prediction_left_out listed hold of D falling at typ 150 C |
+| Prediction across the range, full build | eight predicted libraries against direct runs at their own temperature. Worst over the eight, bound in brackets: leakage 0.10% (5%, slow 1.08 V 60 C), max_capacitance 0.99% (5%, typ 150 C), pin capacitance 0.65% (5%, slow -20 C), energy +4.33% or +0.56 fJ (5% or 1.134 fJ, typ 150 C), with no energy entry beyond its bound, though 21 to 96 of the 1,542 a library lie beyond 5% alone, within the floor. Of the 4,648 constraint entries on the refined index, one lies beyond 5% or 2 ps: hold of D falling at typ 150 C, extrapolated, 3.906 ps predicted against 1.76 ps direct (+2.146 ps), so that table is left out of the 150 C library and listed. The next largest error is 1.502 ps (+3.41%, setup of D falling at -55 C). The slow 1.08 V libraries leave out setup of D falling with their -40 C anchor. Delay and slew, signoff's worst arc item per predicted corner: 2.36% to 4.47% inside the rated range and 2.87% (-55 C) and 2.94% (150 C) outside it, against 6.36% (+1.19 ps, sg13g2_nor3_2 C to Y fall slew) at 150 C on the earlier index. A plain quadratic through the anchors puts every leakage state beyond 5%, worst 53% to 1,605% per library, and goes below zero at -20 C | results/prediction.md of the same run. The 6.36% on the earlier index is the figure this row gave at c038f4d |
 | Energy resolution, the floor of the energy bound | 1.134 fJ, the larger of two anchors: at slow 1.08 V 25 C, sg13g2_buf_8 A to X rise, 2.507 ns and 5.0 pF, with the step quartered, 0.019% of that load's C x VDD^2, and 0.607 fJ at typ 1.20 V 25 C. Every combinational cell but sg13g2_buf_8 moved by under 0.19 fJ at slow 1.08 V and sg13g2_dfrbp_1 by 0.45 fJ | `bin/betherm resolution` on this machine, 2,399 job-seconds at slow 1.08 V from the tree that became 814baa7 and 2,034 at typ 1.20 V from 719c3b4 |
 | The planted Vth fault and the predicted library | with fits.csv written by the fit step patched with tests/faults/vth_tc_sign.patch, which flips the linear temperature coefficient of every Vth fit, the 60 C library moves by at most 0.77% in delay (21 of 4,484 entries beyond 0.3%, sg13g2_nor3_2 C to Y fall at the longest slews), 0.14% in slew, 0.22% (1.2 ps) in constraints and 0.03% in max_capacitance, and 29 of 4,676 energy entries move beyond 1% or 1 aJ. signoff's device playback still catches the fault | `bin/betherm compare` of the patched prediction against the unpatched one, from the tables and lut.csv of a build of 62e3183 on this machine |
 | sg13g2_dfrbp_1 at 25 C, first grid point (18.6 ps on every pin) against the kit's typ_1p20V_25C table | setup 120.17 and 117.27 ps (kit 112.5 and 114.9) for D rising and falling, hold -45.62 and -22.71 ps (kit -56.2 and -31.8), recovery 129.48 ps (kit 119.8), removal -101.50 ps (kit -102.7), pulse width of CLK 108.31 ps high and 133.89 ps low (kit 111.8 and 131.1), of RESET_B 115.55 ps low (kit 111.8), the larger of 98.81 ps with CLK low and 115.55 ps with CLK high | results/lib/betherm_typ_1p20V_25C.lib from the CI run at 6a9c3f2, kit values read from the shipped Liberty |
-| Constraint search of sg13g2_dfrbp_1, typ 1.20 V anchors | to 0.25 ps in 7.62 to 8.21 probes an entry, against 11.44 to 11.75 with bisection to 1 ps before. Every one of the 324 written entries lies within 0.25 ps of a bisection to 0.05 ps at half the probe step (furthest 0.245 ps), and the probe settings of the ladder within 0.17 ps of a run at reltol 1e-8 and a fortieth of the relaxed delay (doc/method.md, section "Flip-flop") | the lines `characterise: LIBRARY found N constraint entries` of the CI run at 6a9c3f2, `bin/betherm compare` against `bin/betherm characterise -cells sg13g2_dfrbp_1 -probe 0.5 -resolution 0.05 -falsi 0` on the same jobs, and the ladder of the method note |
+| Constraint index of sg13g2_dfrbp_1 | each table refined between grid points over the ten libraries of `make grid`: 7 to 12 points an axis, 626 written entries a library against 108 on the header's template, whose 633 searches (112 on the template) took 4.80 to 4.92 probes an entry at the anchors. Every point judged between grid points lies within 5% or 2 ps but in setup of D falling at slow 1.08 V -40 C, which is left out (2.14 ps at a value of 0.01 ps) and listed. On the template 73 of 207 points at typ 1.20 V 25 C lay beyond the bound, setup of D rising at 0.2675 and 1.885 ns reading 53.61 ps against 64.31 ps. doc/method.md, section "Constraint index", and results/constraint_grid_report.txt | `make constraint-grid` on this machine from the index of the same rule over the three anchors, and `make` with its jobs kept |
+| Constraint search of sg13g2_dfrbp_1, typ 1.20 V anchors, on the header's template | to 0.25 ps in 7.62 to 8.21 probes an entry, against 11.44 to 11.75 with bisection to 1 ps before. Every one of the 324 written entries lies within 0.25 ps of a bisection to 0.05 ps at half the probe step (furthest 0.245 ps), and the probe settings of the ladder within 0.17 ps of a run at reltol 1e-8 and a fortieth of the relaxed delay (doc/method.md, section "Flip-flop") | the lines `characterise: LIBRARY found N constraint entries` of the CI run at 6a9c3f2, `bin/betherm compare` against `bin/betherm characterise -cells sg13g2_dfrbp_1 -probe 0.5 -resolution 0.05 -falsi 0` on the same jobs, and the ladder of the method note |
 | sg13g2_dfrbp_1 leakage at 25 C, twelve states | 452.6 to 610.6 pW, cell_leakage_power 527.7 pW. Each stored value clocked in, every latch node within 10% of a rail | the same library |
 | sg13g2_nor3_2 A to Y rise, -40 C, 57.6 ps, 1 fF | 75.97 ps written, 75.96 ps from a DC start, 67.84 ps 0.2 ns after the opposite edge | tests/history.test, history-nor3-1, in the same run |
 | Mapping | Yosys maps the 4-bit counter onto each of the three anchors with 4 sg13g2_dfrbp_1, 4 sg13g2_inv_1, 3 sg13g2_xor2_1, 2 sg13g2_nor3_2, 1 sg13g2_nand2_1 and 1 sg13g2_mux2_1, and proves it equal to the RTL | tests/mapping.test in the same run, counts from `betherm::mapping::run` on the libraries of the run at e472182, whose functions and cells are the same |
 | signoff verdict, devices | SIGNOFF PASS: 62 of 62 playback rows at -50, -35, -20, 60, 105, 120 and 145 C, and the Vth fault caught | `signoff run signoff/devices.toml` in the same run |
-| CI duration, libraries and devices | 2,446 s on 2 cores at 78d62e0, whose first 25 minutes shared the machine with other builds, against 1,889 s at 1d83549 on the earlier index. Characterisation took 3,142 job-seconds against 2,740: sg13g2_nor3_2 202 against 108 and sg13g2_a21oi_1 219 against 158 on their refined tables, sg13g2_dfrbp_1 1,910 against 1,722. The points inside cells took 53 decks and 293 job-seconds. The target of 1,800 s on these cores is not met | `bash .ci/run`, empty HOME, under `taskset` on cores 0 and 1, and the lines `characterise: LIBRARY ran N job-seconds` of the same runs |
-| Job-seconds of one library, eight cells on the frozen grid | 1,110 (-40 C), 1,058 (25 C), 974 (125 C), of which sg13g2_dfrbp_1 694, 626 and 590 (its constraint searches 316, 301 and 279), sg13g2_mux2_1 146 to 161, sg13g2_xor2_1 76 to 86, sg13g2_a21oi_1 68 to 79, sg13g2_nor3_2 61 to 71, sg13g2_nand2_1 16 to 20, sg13g2_buf_8 11 to 12 and sg13g2_inv_1 5 to 6 | the lines `characterise: LIBRARY ran N job-seconds` of the CI run at 78d62e0 |
-| signoff verdict, full build of eight cells at eleven characterised and eight predicted libraries | SIGNOFF PASS, 4,916 of 4,916 arc items and 532 of 532 liberty items. The grid rule leaves no arc out: the three that it left out on the earlier index, sg13g2_nor3_2 C to Y at typ 1.50 V 25 C and fast 1.65 V -40 C and sg13g2_a21oi_1 B1 to Y at fast 1.65 V -40 C, are written. Per library in results/corners.md and, for the predicted ones, results/prediction.md | `make full` on this machine at c038f4d with the jobs of the earlier index kept, run again with every job kept once results/lib held its libraries |
-| Kit median error over the kit's six corners | delays and slews 2.62% (slow 1.35 V 125 C) to 3.22% (fast 1.32 V -40 C), against 2.28% to 2.91% on the earlier index, whose fewer entries signoff compared; constraints 4.52% (typ 1.20 V 25 C) to 7.84% (slow 1.35 V 125 C) | the same run, figures kit_median_error_CORNER_plain_pct and kit_median_error_CORNER_constraints_pct |
+| CI duration, libraries and devices | 2,556 s on 2 cores at 4b77576, against 2,617 s at 49b831c on the header's constraint template. Characterisation took 3,899 job-seconds against 2,740 at 1d83549, sg13g2_dfrbp_1 2,929 of them, its constraint searches 2,181. The 36 points between constraint grid points took 40 decks and 111 job-seconds. The target of 1,800 s on these cores is not met | `bash .ci/run`, empty HOME, under `taskset` on cores 0 and 1, and the lines `characterise: LIBRARY ran N job-seconds` of the same runs |
+| Job-seconds of one library, eight cells | 1,449 (-40 C), 1,261 (25 C), 1,189 (125 C), of which sg13g2_dfrbp_1 1,127, 945 and 857 (its constraint searches 876, 696 and 609 on the refined constraint index), sg13g2_mux2_1 126 to 133, sg13g2_xor2_1 55 to 66, sg13g2_a21oi_1 53 to 60, sg13g2_nor3_2 48 to 50, sg13g2_nand2_1 12 to 13, sg13g2_buf_8 9 to 11 and sg13g2_inv_1 4 to 7 | the lines `characterise: LIBRARY ran N job-seconds` of the CI run at 4b77576 |
+| signoff verdict, full build of eight cells at eleven characterised and eight predicted libraries | SIGNOFF PASS, 4,911 of 4,911 arc items and 532 of 532 liberty items. The grid rule leaves no arc out. The constraint index leaves out setup of D falling at slow 1.08 V -40 C and the three slow 1.08 V libraries predicted from it, and the prediction bench hold of D falling at typ 150 C, which signoff notes as left out and signoff/pending lists with the error. Per library in results/corners.md and, for the predicted ones, results/prediction.md | `make full` on this machine at 4b77576, with the combinational cells' jobs kept from a run at 49b831c, whose decks this change leaves as they were, and the constraint jobs from `make constraint-grid`, its signoff run again once results/lib held the new betherm_fast_1p65V_m40C.lib |
+| Kit median error over the kit's six corners | delays and slews 2.62% (slow 1.35 V 125 C) to 3.22% (fast 1.32 V -40 C); constraints 5.51% (typ 1.20 V 25 C) to 8.09% (fast 1.65 V -40 C), against 4.52% to 7.84% on the header's template, as signoff compares the refined tables | the same run, figures kit_median_error_CORNER_plain_pct and kit_median_error_CORNER_constraints_pct |
 | Which temperature is slow | delay entries slower at -40 C than at 125 C: 3,775 of 5,188 at slow 1.08 V, 2,927 of 5,188 at typ 1.20 V and 2,076 of 5,188 at slow 1.35 V. The greatest at 1.08 V is sg13g2_nor3_2 A to Y rise at 2.5 ns and 1 fF, +116.6% (343.9 ps) | results/corners.md of the same run |
 | Temperature-inversion supply, full search | 540 entries of the seven combinational cells at typ, slow and fast, 479 crossings, 62 entries above 1.8 V (53 at the longest slew and 1 fF, 9 at the middle entry of sg13g2_nor3_2, 0.6408 ns and 29.07 fF on the refined index), none failed. Ranges over each section's arcs: 1.002 to 1.734 V at typ, 1.008 to 1.791 V at slow, 0.948 to 1.741 V at fast. Entries slower at -40 C: 49.4% at typ 1.20 V, 16.7% at 1.50 V, 71.7% at slow 1.08 V, 25.6% at 1.35 V, 30.0% at fast 1.32 V, 13.9% at 1.65 V. Per arc in results/tiv.md and plotted in results/tiv.svg. The whole search took 1,635, 1,780 and 1,924 job-seconds at typ, slow and fast, 23 minutes on 4 workers, at eab3fd1 | `make tiv` within `make full` at c038f4d, which ran again the middle entries that the refined index moved and kept the rest from the decks of eab3fd1 |
 | Known answers of the search | sg13g2_inv_1 A to Y at typ: 1.203 and 1.202 V (rise and fall) at 18.6 ps and 1 fF, 1.427 and 1.474 V at 96.6 ps and 8.55 fF, 1.496 and 1.568 V at 329 ps and 25 fF, against review figures from a coarse scan of 1.20, 1.42 and 1.48, and 1.58 V. The 329 ps rise is 84 mV off, beyond the 30 mV bound, and stands in tests/tiv.test as a listed miss | tests/tiv.test, tiv-known-*, in the CI run at 71d0687 |

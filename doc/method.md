@@ -374,6 +374,7 @@ A timing tool reads a constraint between grid points by linear interpolation alo
 - A table with a point beyond the bound once no point is added is left out of that library. constraint_grids.tcl records it, and the characterise step lists it in signoff/pending as `liberty:CELL/CORNER/PIN.RELATED.TYPE.GROUP/present` with its error.
 - constraint_grids.tcl also lists, for CI, the point nearest the bound of each written table at each anchor. `bin/betherm constraint-grid -between` simulates those points again, one deck for each constraint at each point with its first centre at the written value, and holds the larger value of a shared table against the table that the library writes. A predicted library is held at the points of its section's 25 C anchor against its own predicted table. CI runs it on the three anchors and the 60 C library, and it fails on any point beyond the bound.
 - `bin/betherm constraint-grid -check LIBRARIES` (`make constraint-grid-check`) judges the frozen index once and changes nothing.
+- The list holds 27 points, nine tables at each anchor, and the 60 C library takes the nine of 25 C. In the CI run at 4b77576 the 36 points ran as 40 decks in 111 job-seconds, and each lay within the bound, the nearest it hold of D falling at 125 C, 4.37% (1.60 ps).
 
 On the template the tables missed far beyond the bound. At typ 1.20 V 25 C, 73 of the 207 points between grid points lay beyond it, the furthest setup of D falling at 18.6 ps on D and 0.2675 ns on CLK, 54.16 ps interpolated against 34.34 ps direct, and setup of D rising at 0.2675 ns on D and 1.885 ns on CLK read 53.61 ps against 64.31 ps.
 
@@ -393,7 +394,7 @@ We ran the rule first over the three anchors from the template (`bin/betherm con
 
 - One table is left out: setup of D falling at slow 1.08 V -40 C, where the related midpoint at 0.88968 and 2.1963 ns reads 2.15 ps against 0.01 ps direct, 2.14 ps off, with index_2 at 12 points. The slow 1.08 V libraries predicted from that anchor leave the table out as well.
 - Every other table of the ten libraries holds every judged point within the bound. The point nearest it reaches 0.915 of the bound, setup of D falling at fast 1.65 V -40 C, 29.21 ps interpolated against 31.04 ps direct (5.89%, 1.83 ps), on an index_1 already at 10 points.
-- Each anchor's refined tables hold 633 entries, against 112 on the template, found in 4.80 to 4.92 probes an entry against 7.6 to 8.2, as the neighbours place the brackets closer (the lines `characterise: LIBRARY found N constraint entries` of `make` on this machine with the jobs of the refinement kept).
+- Each anchor's refined tables hold 626 written entries, against 108 on the template. The 633 searched entries, which count the RESET_B pulse width at both clock levels, took 4.80 to 4.92 probes an entry against 7.6 to 8.2 on the template, as the neighbours place the brackets closer (the lines `characterise: LIBRARY found N constraint entries` of `make` on this machine with the jobs of the refinement kept).
 
 #### Probe step and tolerance
 

@@ -29,4 +29,4 @@ The worst delay or slew item of each cell at each corner, against ngspice:
 | sg13g2_nor3_2 | 1.05% (-2.90 ps) | 0.94% (-1.71 ps) | 0.93% (-0.48 ps) | 1.63% (-2.49 ps) |
 | sg13g2_xor2_1 | 1.73% (-4.61 ps) | 2.07% (-8.65 ps) | 3.14% (+2.29 ps) | 1.16% (-3.72 ps) |
 
-signoff's kit median of constraints at typ_1p20V_25C, kit_median_error_typ_1p20V_25C_constraints_pct, is 4.52%.
+signoff's kit median of constraints at typ_1p20V_25C, kit_median_error_typ_1p20V_25C_constraints_pct, is 5.51%.

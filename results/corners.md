@@ -9,16 +9,16 @@ The kit medians are signoff's figures against the kit's tables of the same corne
 | Library | Kit median, delays and slews | Kit median, constraints | Arc items passed | Worst arc error | Item | max_capacitance (pF) |
 |---|---|---|---|---|---|---|
 | betherm_typ_1p20V_m40C | no kit table | no kit table | 259 of 259 | 3.69% (+10.18 ps) | sg13g2_dfrbp_1/typ_1p20V_m40C/delay/RESET_B-Q/fall/between | 0.3261 to 5.314 |
-| betherm_typ_1p20V_25C | 3.11% | 4.52% | 258 of 258 | 2.25% (-2.02 ps) | sg13g2_nand2_1/typ_1p20V_25C/delay/A-Y/fall/between | 0.3089 to 5.004 |
+| betherm_typ_1p20V_25C | 3.11% | 5.51% | 258 of 258 | 2.25% (-2.02 ps) | sg13g2_nand2_1/typ_1p20V_25C/delay/A-Y/fall/between | 0.3089 to 5.004 |
 | betherm_typ_1p20V_125C | no kit table | no kit table | 260 of 260 | 3.14% (+2.29 ps) | sg13g2_xor2_1/typ_1p20V_125C/slew/B-X/rise/between | 0.2976 to 4.774 |
-| betherm_typ_1p50V_25C | 3.04% | 7.51% | 259 of 259 | 3.37% (-3.77 ps) | sg13g2_inv_1/typ_1p50V_25C/delay/A-Y/rise/between | 0.4323 to 6.854 |
-| betherm_slow_1p08V_125C | 2.83% | 5.30% | 258 of 258 | 2.74% (+10.33 ps) | sg13g2_dfrbp_1/slow_1p08V_125C/delay/CLK-Q/rise | 0.1976 to 3.231 |
-| betherm_slow_1p08V_m40C | no kit table | no kit table | 260 of 260 | 4.05% (+18.19 ps) | sg13g2_dfrbp_1/slow_1p08V_m40C/delay/RESET_B-Q/fall/between | 0.205 to 3.43 |
+| betherm_typ_1p50V_25C | 3.04% | 7.68% | 259 of 259 | 3.37% (-3.77 ps) | sg13g2_inv_1/typ_1p50V_25C/delay/A-Y/rise/between | 0.4323 to 6.854 |
+| betherm_slow_1p08V_125C | 2.83% | 5.60% | 258 of 258 | 2.74% (+10.33 ps) | sg13g2_dfrbp_1/slow_1p08V_125C/delay/CLK-Q/rise | 0.1976 to 3.231 |
+| betherm_slow_1p08V_m40C | no kit table | no kit table | 259 of 259 | 4.05% (+18.19 ps) | sg13g2_dfrbp_1/slow_1p08V_m40C/delay/RESET_B-Q/fall/between | 0.205 to 3.43 |
 | betherm_slow_1p08V_25C | no kit table | no kit table | 259 of 259 | 2.37% (-12.61 ps) | sg13g2_nand2_1/slow_1p08V_25C/delay/A-Y/fall/between | 0.1974 to 3.272 |
-| betherm_slow_1p35V_125C | 2.62% | 7.84% | 256 of 256 | 2.64% (+6.46 ps) | sg13g2_dfrbp_1/slow_1p35V_125C/delay/CLK-Q/rise | 0.2917 to 4.653 |
+| betherm_slow_1p35V_125C | 2.62% | 7.77% | 256 of 256 | 2.64% (+6.46 ps) | sg13g2_dfrbp_1/slow_1p35V_125C/delay/CLK-Q/rise | 0.2917 to 4.653 |
 | betherm_slow_1p35V_m40C | no kit table | no kit table | 259 of 259 | 2.20% (+7.51 ps) | sg13g2_dfrbp_1/slow_1p35V_m40C/delay/RESET_B-Q/fall/between | 0.3372 to 5.463 |
-| betherm_fast_1p32V_m40C | 3.22% | 5.98% | 257 of 257 | 2.46% (-1.40 ps) | sg13g2_nand2_1/fast_1p32V_m40C/delay/A-Y/rise/between | 0.4869 to 7.811 |
-| betherm_fast_1p65V_m40C | 2.99% | 6.25% | 260 of 260 | 15.34% (+0.33 ps) | sg13g2_nor3_2/fast_1p65V_m40C/delay/C-Y/fall | 0.6523 to 10.28 |
+| betherm_fast_1p32V_m40C | 3.22% | 6.97% | 257 of 257 | 2.46% (-1.40 ps) | sg13g2_nand2_1/fast_1p32V_m40C/delay/A-Y/rise/between | 0.4869 to 7.811 |
+| betherm_fast_1p65V_m40C | 2.99% | 8.09% | 260 of 260 | 15.34% (+0.33 ps) | sg13g2_nor3_2/fast_1p65V_m40C/delay/C-Y/fall | 0.6523 to 10.28 |
 
 ## Slowest output slew at the largest load
 

@@ -68,14 +68,14 @@ A library marked extrapolated lies outside the rated -40 to 125 C. For a figure 
 
 | Library | Worst error | Cell and entry | Beyond the bound | Quadratic worst | Quadratic beyond | Beyond 5% alone |
 |---|---|---|---|---|---|---|
-| betherm_typ_1p20V_m20C | -2.50% (-0.5995 ps) | sg13g2_dfrbp_1 D CLK setup_rising fall_constraint [1,3] | 0 of 108 | +3.94% (+0.2373 ps) | 0 of 108 | 2 |
-| betherm_typ_1p20V_60C | -2.28% (-0.8851 ps) | sg13g2_dfrbp_1 D CLK hold_rising fall_constraint [1,3] | 0 of 108 | +3.30% (+0.539 ps) | 0 of 108 | 1 |
-| betherm_typ_1p20V_105C | +3.18% (+0.8764 ps) | sg13g2_dfrbp_1 D CLK setup_rising fall_constraint [1,3] | 0 of 108 | -1.16% (-0.3253 ps) | 0 of 108 | 3 |
-| betherm_typ_1p20V_m55C (extrapolated) | -2.45% (-1.203 ps) | sg13g2_dfrbp_1 D CLK hold_rising fall_constraint [2,3] | 0 of 108 | -4.49% (-0.4855 ps) | 0 of 108 | 1 |
-| betherm_typ_1p20V_150C (extrapolated) | +5.51% (+1.859 ps) | sg13g2_dfrbp_1 D CLK hold_rising rise_constraint [0,3] | 0 of 108 | -28.57% (-0.8686 ps) | 0 of 108 | 9 |
-| betherm_slow_1p08V_m20C | -2.56% (-0.9893 ps) | sg13g2_dfrbp_1 RESET_B CLK removal_rising rise_constraint [0,2] | 0 of 108 | -2.87% (-1.109 ps) | 0 of 108 | 1 |
-| betherm_slow_1p08V_60C | +15.09% (+0.7531 ps) | sg13g2_dfrbp_1 D CLK hold_rising rise_constraint [0,1] | 0 of 108 | +8.46% (+0.9529 ps) | 0 of 108 | 2 |
-| betherm_slow_1p08V_105C | -3.07% (-0.6312 ps) | sg13g2_dfrbp_1 D CLK setup_rising fall_constraint [1,3] | 0 of 108 | -4.87% (-0.9998 ps) | 0 of 108 | 2 |
+| betherm_typ_1p20V_m20C | +2.01% (+0.6776 ps) | sg13g2_dfrbp_1 D CLK hold_rising fall_constraint [6,11] | 0 of 626 | +1.43% (+0.3668 ps) | 0 of 626 | 11 |
+| betherm_typ_1p20V_60C | -11.22% (-1.024 ps) | sg13g2_dfrbp_1 D CLK hold_rising fall_constraint [5,10] | 0 of 626 | -5.52% (-0.5035 ps) | 0 of 626 | 16 |
+| betherm_typ_1p20V_105C | -20.16% (-0.9488 ps) | sg13g2_dfrbp_1 D CLK hold_rising fall_constraint [5,10] | 0 of 626 | -10.23% (-0.4817 ps) | 0 of 626 | 17 |
+| betherm_typ_1p20V_m55C (extrapolated) | +3.41% (+1.502 ps) | sg13g2_dfrbp_1 D CLK setup_rising fall_constraint [6,11] | 0 of 626 | -4.53% (-0.7558 ps) | 0 of 626 | 15 |
+| betherm_typ_1p20V_150C (extrapolated) | +121.93% (+2.146 ps) | sg13g2_dfrbp_1 D CLK hold_rising fall_constraint [6,11] | 1 of 626, 1 left out | +13.36% (+0.9573 ps) | 0 of 626 | 39 |
+| betherm_slow_1p08V_m20C | -2.44% (-0.941 ps) | sg13g2_dfrbp_1 RESET_B CLK removal_rising rise_constraint [0,6] | 0 of 506 | -36.28% (-1.181 ps) | 0 of 506 | 12 |
+| betherm_slow_1p08V_60C | +13.39% (+1.046 ps) | sg13g2_dfrbp_1 D CLK hold_rising rise_constraint [1,5] | 0 of 506 | +16.02% (+1.252 ps) | 0 of 506 | 11 |
+| betherm_slow_1p08V_105C | +2.42% (+0.844 ps) | sg13g2_dfrbp_1 D CLK hold_rising rise_constraint [2,5] | 0 of 506 | +3.14% (+1.094 ps) | 0 of 506 | 11 |
 
 ## Delay and slew
 
@@ -87,10 +87,10 @@ signoff re-simulates the delays and slews of each predicted library on and betwe
 | betherm_typ_1p20V_60C | 258 of 258 | 2.59% (-1.90 ps) | sg13g2_mux2_1/typ_1p20V_60C/slew/S-X/fall/between |
 | betherm_typ_1p20V_105C | 259 of 259 | 2.36% (+8.98 ps) | sg13g2_dfrbp_1/typ_1p20V_105C/delay/RESET_B-Q/fall/between |
 | betherm_typ_1p20V_m55C (extrapolated) | 259 of 259 | 2.87% (+6.43 ps) | sg13g2_dfrbp_1/typ_1p20V_m55C/delay/CLK-Q/rise/between |
-| betherm_typ_1p20V_150C (extrapolated) | 258 of 258 | 2.94% (+12.58 ps) | sg13g2_dfrbp_1/typ_1p20V_150C/delay/RESET_B-Q/fall |
-| betherm_slow_1p08V_m20C | 261 of 261 | 3.34% (+7.79 ps) | sg13g2_xor2_1/slow_1p08V_m20C/delay/B-X/fall/between |
-| betherm_slow_1p08V_60C | 258 of 258 | 4.47% (+3.20 ps) | sg13g2_xor2_1/slow_1p08V_60C/slew/B-X/rise/between |
-| betherm_slow_1p08V_105C | 259 of 259 | 3.59% (-7.12 ps) | sg13g2_inv_1/slow_1p08V_105C/slew/A-Y/fall/between |
+| betherm_typ_1p20V_150C (extrapolated) | 257 of 257 | 2.94% (+12.58 ps) | sg13g2_dfrbp_1/typ_1p20V_150C/delay/RESET_B-Q/fall |
+| betherm_slow_1p08V_m20C | 260 of 260 | 3.34% (+7.79 ps) | sg13g2_xor2_1/slow_1p08V_m20C/delay/B-X/fall/between |
+| betherm_slow_1p08V_60C | 257 of 257 | 4.47% (+3.20 ps) | sg13g2_xor2_1/slow_1p08V_60C/slew/B-X/rise/between |
+| betherm_slow_1p08V_105C | 258 of 258 | 3.59% (-7.12 ps) | sg13g2_inv_1/slow_1p08V_105C/slew/A-Y/fall/between |
 
 ## Cost
 
@@ -98,14 +98,14 @@ The predict step's CPU seconds for all cells of a library, against the job-secon
 
 | Library | Predict (CPU s) | Anchors (job-seconds each) | Ratio to the mean anchor | Shared leakage runs (job-seconds) | Reference runs (job-seconds) |
 |---|---|---|---|---|---|
-| betherm_typ_1p20V_m20C | 0.14 | 1087, 991, 935 | 0.00014 | 50 | 752 |
-| betherm_typ_1p20V_60C | 0.14 | 1087, 991, 935 | 0.00014 | 50 | 660 |
-| betherm_typ_1p20V_105C | 0.14 | 1087, 991, 935 | 0.00014 | 50 | 664 |
-| betherm_typ_1p20V_m55C (extrapolated) | 0.13 | 1087, 991, 935 | 0.00013 | 50 | 833 |
-| betherm_typ_1p20V_150C (extrapolated) | 0.13 | 1087, 991, 935 | 0.00013 | 50 | 631 |
-| betherm_slow_1p08V_m20C | 0.15 | 1126, 1086, 988 | 0.00014 | 50 | 741 |
-| betherm_slow_1p08V_60C | 0.15 | 1126, 1086, 988 | 0.00014 | 50 | 706 |
-| betherm_slow_1p08V_105C | 0.15 | 1126, 1086, 988 | 0.00014 | 50 | 763 |
+| betherm_typ_1p20V_m20C | 0.08 | 1631, 1340, 1443 | 5.6e-5 | 38 | 990 |
+| betherm_typ_1p20V_60C | 0.08 | 1631, 1340, 1443 | 5.4e-5 | 38 | 1195 |
+| betherm_typ_1p20V_105C | 0.08 | 1631, 1340, 1443 | 5.7e-5 | 38 | 1560 |
+| betherm_typ_1p20V_m55C (extrapolated) | 0.08 | 1631, 1340, 1443 | 5.4e-5 | 38 | 1032 |
+| betherm_typ_1p20V_150C (extrapolated) | 0.08 | 1631, 1340, 1443 | 5.2e-5 | 38 | 878 |
+| betherm_slow_1p08V_m20C | 0.08 | 1624, 1394, 1512 | 5.2e-5 | 40 | 971 |
+| betherm_slow_1p08V_60C | 0.08 | 1624, 1394, 1512 | 5.2e-5 | 40 | 877 |
+| betherm_slow_1p08V_105C | 0.08 | 1624, 1394, 1512 | 5.3e-5 | 40 | 838 |
 
 ## Misses
 
@@ -115,4 +115,4 @@ None.
 
 Each table below is left out of its predicted library's Liberty and listed in signoff/pending with its worst entry. Its entries beyond the bound:
 
-None.
+- betherm_typ_1p20V_150C (extrapolated), sg13g2_dfrbp_1 constraint of D CLK hold_rising fall_constraint [6,11]: 3.906 predicted against 1.76 direct, +121.93% (+2.146 ps).
